@@ -2,7 +2,7 @@
 
 import re
 
-TOKEN = re.compile(r"\s*(?:(?P<name>[A-Za-z_][A-Za-z0-9_\[\]]*)|(?P<const>[01])|(?P<op>[!'()*&+|^]))")
+TOKEN = re.compile(r"\s*(?:(?P<name>[A-Za-z_][A-Za-z0-9_\[\]]*)|(?P<const>[01](?![A-Za-z0-9_]))|(?P<op>[!'()*&+|^]))")
 
 
 class ExpressionError(ValueError):
@@ -25,7 +25,7 @@ def tokens(text):
 
 
 class _Parser:
-    # precedence: ^ lowest after |, then &, then ! and postfix '
+    # precedence from loose to tight: | then & then ^ then ! and postfix '
     def __init__(self, text):
         self.text = text
         self.items = tokens(text)
@@ -48,28 +48,28 @@ class _Parser:
         return tree
 
     def parse_or(self):
-        terms = [self.parse_xor()]
+        terms = [self.parse_and()]
         while self.peek() in (("op", "+"), ("op", "|")):
             self.take()
-            terms.append(self.parse_xor())
+            terms.append(self.parse_and())
         return terms[0] if len(terms) == 1 else ("or", terms)
 
     def parse_xor(self):
-        terms = [self.parse_and()]
+        terms = [self.parse_unary()]
         while self.peek() == ("op", "^"):
             self.take()
-            terms.append(self.parse_and())
+            terms.append(self.parse_unary())
         return terms[0] if len(terms) == 1 else ("xor", terms)
 
     def parse_and(self):
-        terms = [self.parse_unary()]
+        terms = [self.parse_xor()]
         while True:
             kind, value = self.peek()
             if (kind, value) in (("op", "*"), ("op", "&")):
                 self.take()
-                terms.append(self.parse_unary())
+                terms.append(self.parse_xor())
             elif kind in ("name", "const") or (kind, value) in (("op", "!"), ("op", "(")):
-                terms.append(self.parse_unary())
+                terms.append(self.parse_xor())
             else:
                 break
         return terms[0] if len(terms) == 1 else ("and", terms)
@@ -156,10 +156,10 @@ def cube_of(text):
         if kind == "and":
             for child in body:
                 walk(child)
-        elif kind == "var":
-            cube[body] = 1
-        elif kind == "not" and body[0][0] == "var":
-            cube[body[0][1]] = 0
+        elif kind == "var" or (kind == "not" and body[0][0] == "var"):
+            name, value = (body, 1) if kind == "var" else (body[0][1], 0)
+            if cube.setdefault(name, value) != value:
+                raise ExpressionError(f"'{text}' holds both {name} and !{name}")
         else:
             raise ExpressionError(f"'{text}' is not a product of literals")
 

@@ -200,6 +200,13 @@ def read_cell(name, cdl_path, spice_path):
                                f"({spice_path}:{spice_line}) but not in the CDL")
     if cdl_ports != spice_ports:
         raise NetlistError(f"{spice_path}:{spice_line}: port order of {name} differs from the CDL")
+    for path, devices in ((cdl_path, cdl_devices), (spice_path, spice_devices)):
+        first = {}
+        for number, device in devices:
+            if device.name in first:
+                raise NetlistError(f"{path}:{number}: device {device.name} of {name} is listed again "
+                                   f"(first at line {first[device.name]})")
+            first[device.name] = number
     cdl_by_name = {d.name: (n, d) for n, d in cdl_devices}
     spice_by_name = {d.name: (n, d) for n, d in spice_devices}
     for device_name, (number, device) in spice_by_name.items():
@@ -235,7 +242,8 @@ def subckt_text(cell, name=None):
     # devices with m=N are written as N instances because ngspice can drop m= on a subcircuit
     lines = [f".subckt {name or cell.name} {' '.join(cell.ports)}"]
     for device in cell.devices:
-        params = [f"{k}={v}" for k, v in device.params if k != "m"]
+        params = [f"w={device.w:.6g}", f"l={device.l:.6g}", f"ng={device.ng}"]
+        params += [f"{k}={v}" for k, v in device.params if k not in ("w", "l", "ng", "m")]
         for copy in range(device.m):
             suffix = "" if device.m == 1 else f"_{copy}"
             lines.append(f"X{device.name}{suffix} {device.drain} {device.gate} {device.source} "

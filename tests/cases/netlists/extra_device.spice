@@ -1,0 +1,7 @@
+* SPICE netlist with a second pull-down the CDL lacks
+
+.subckt inv_m2 Y A VDD VSS
+XN0 Y A VSS VSS sg13_lv_nmos w=740.00n l=130.00n ng=1 m=2
+XN1 Y A VSS VSS sg13_lv_nmos w=740.00n l=130.00n ng=1 m=1
+XP0 Y A VDD VDD sg13_lv_pmos w=1.12u l=130.00n ng=1 m=1
+.ends

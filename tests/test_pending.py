@@ -1,0 +1,167 @@
+# Pending-list gate tests
+
+import subprocess
+import sys
+from pathlib import Path
+
+import pytest
+
+from worstarc.pending import PendingError, check, gate_rows, main, read_pending
+
+CASES = Path(__file__).parent / "cases" / "pending"
+ROOT = Path(__file__).parent.parent
+
+
+def expect_error(path, *fragments):
+    with pytest.raises(PendingError) as caught:
+        check(path)
+    message = str(caught.value)
+    print(message)
+    for fragment in fragments:
+        assert fragment in message
+    return message
+
+
+def test_allowed_list_passes(capsys):
+    rows = check(CASES / "allowed")
+    assert len(rows) == 9
+    assert gate_rows(rows) == []
+
+    # every row is shown
+    shown = capsys.readouterr().out
+    for row in rows:
+        assert row.key in shown
+        assert row.reason in shown
+
+
+def test_rows_keep_key_reason_and_line():
+    rows = read_pending(CASES / "allowed")
+    first = rows[0]
+    assert first.key == "worstarc:liberty:sg13g2_xor2_1/slow_1p08V_125C/present"
+    assert first.reason == "the xor2 slow corner is left out of the library"
+    assert first.line == 3
+    assert rows[-1].reason.startswith("tool:")
+
+
+@pytest.mark.parametrize("case, key", [
+    ("gate_arcs", "worstarc:arcs"),
+    ("gate_arcs_item", "worstarc:arcs:sg13g2_xor2_1/A->X"),
+    ("gate_reference", "worstarc:reference"),
+    ("gate_reference_item", "worstarc:reference:typ_1p20V_25C/sg13g2_inv_1"),
+    ("gate_median", "own:median"),
+    ("gate_unseen", "own:unseen:sg13g2_a21oi_1"),
+    ("gate_paths", "own:paths"),
+    ("gate_playback", "own:playback:sg13g2_xor2_1"),
+    ("gate_solver", "own:solver"),
+    ("gate_receiver", "own:receiver:sg13g2_inv_1/A"),
+])
+def test_each_gate_fails(case, key):
+    path = CASES / case
+    rows = read_pending(path)
+    assert [row.key for row in gate_rows(rows)] == [key]
+    expect_error(path, f"{path}:3:", key)
+
+
+def test_gate_under_glob_name_fails():
+    path = CASES / "gate_star_name"
+    expect_error(path, f"{path}:3:", "worst*:arcs:sg13g2_inv_1/A->Y")
+
+
+def test_bare_glob_covers_own_gates():
+    path = CASES / "gate_star_own"
+    expect_error(path, f"{path}:3:", "*:median")
+
+
+def test_tool_reason_does_not_excuse_a_gate():
+    path = CASES / "gate_tool_arcs"
+    expect_error(path, f"{path}:3:", "worstarc:arcs", "tool:")
+
+
+def test_gate_rows_are_all_listed(tmp_path):
+    path = tmp_path / "pending"
+    path.write_text("own:solver  not met\nown:ccs  not built\nworstarc:arcs  missing\n")
+    message = expect_error(path, f"{path}:1:", f"{path}:3:")
+    assert "own:ccs" not in message
+
+
+def test_missing_file_fails(tmp_path):
+    path = tmp_path / "pending"
+    expect_error(path, str(path), "cannot read")
+
+
+def test_row_without_reason_fails():
+    path = CASES / "no_reason"
+    expect_error(path, f"{path}:3:", "no reason")
+
+
+def test_bad_key_fails():
+    path = CASES / "bad_key"
+    expect_error(path, f"{path}:3:", "#2")
+
+
+def test_unknown_name_fails():
+    path = CASES / "wrong_name"
+    expect_error(path, f"{path}:1:", "nokit")
+
+
+def test_duplicate_key_fails():
+    path = CASES / "duplicate"
+    expect_error(path, f"{path}:3:", "own:ccs", "line 1")
+
+
+def test_tool_marker_without_reason_fails():
+    path = CASES / "empty_tool"
+    expect_error(path, f"{path}:1:", "worstarc:power")
+
+
+@pytest.mark.parametrize("key", [
+    "worstarc",
+    "worstarc:",
+    "worstarc::item",
+    "worstarc:arcs:",
+    "worstarc:ar*s",
+    "own:median:a:b",
+])
+def test_garbled_keys_fail(tmp_path, key):
+    path = tmp_path / "pending"
+    path.write_text(f"own:ccs  not built\n{key}  some reason\n")
+    with pytest.raises(PendingError) as caught:
+        read_pending(path)
+    print(caught.value)
+    assert f"{path}:2:" in str(caught.value)
+
+
+def test_undecodable_file_fails(tmp_path):
+    path = tmp_path / "pending"
+    path.write_bytes(b"own:ccs  not built \xff\n")
+    expect_error(path, str(path))
+
+
+def test_empty_file_passes(capsys):
+    assert check(CASES / "empty") == []
+    assert "empty" in capsys.readouterr().out
+
+
+def test_comments_only_pass():
+    assert check(CASES / "comments_only") == []
+
+
+def test_main_exit_codes(capsys):
+    assert main([str(CASES / "allowed")]) == 0
+    assert main([str(CASES / "empty")]) == 0
+    assert main([str(CASES / "gate_solver")]) == 1
+    assert main([str(CASES / "no_reason")]) == 1
+    assert main([str(CASES / "absent")]) == 1
+    errors = capsys.readouterr().err
+    assert "own:solver" in errors
+    assert "no reason" in errors
+    assert "absent" in errors
+
+
+def test_module_runs_from_the_command_line():
+    for case, code in (("allowed", 0), ("gate_arcs", 1)):
+        print(f"running python -m worstarc.pending on {case}")
+        result = subprocess.run([sys.executable, "-m", "worstarc.pending", str(CASES / case)],
+                                cwd=ROOT, capture_output=True, text=True, timeout=60)
+        assert result.returncode == code, result.stdout + result.stderr
+        assert "own:ccs" in result.stdout

@@ -1,0 +1,260 @@
+# Kit library header and comparison
+
+import re
+from dataclasses import dataclass
+from functools import lru_cache
+from pathlib import Path
+
+from liberty.parser import parse_liberty
+
+from . import boolean
+from .spice import PDK, pdk_root
+
+HEADER_ATTRIBUTES = (
+    "delay_model", "time_unit", "voltage_unit", "current_unit", "pulling_resistance_unit",
+    "leakage_power_unit", "input_threshold_pct_rise", "input_threshold_pct_fall",
+    "output_threshold_pct_rise", "output_threshold_pct_fall", "slew_lower_threshold_pct_rise",
+    "slew_lower_threshold_pct_fall", "slew_upper_threshold_pct_rise", "slew_upper_threshold_pct_fall",
+    "slew_derate_from_library", "nom_process", "nom_temperature", "nom_voltage",
+)
+DELAY_TEMPLATE = "TIMING_DELAY_7x7ds1"
+
+
+class KitError(Exception):
+    pass
+
+
+@dataclass(frozen=True)
+class Corner:
+    name: str
+    section: str
+    vdd: float
+    temp: float
+    process: str
+
+    @property
+    def kit_library(self):
+        return f"sg13g2_stdcell_{self.name}.lib"
+
+
+CORNERS = {
+    "typ_1p20V_25C": Corner("typ_1p20V_25C", "mos_tt", 1.20, 25.0, "tt"),
+    "slow_1p08V_125C": Corner("slow_1p08V_125C", "mos_ss", 1.08, 125.0, "ss"),
+}
+
+
+def corner(name):
+    if name not in CORNERS:
+        raise KitError(f"unknown corner '{name}'; the corners are {', '.join(CORNERS)}")
+    return CORNERS[name]
+
+
+def kit_folder():
+    return pdk_root() / PDK / "libs.ref" / "sg13g2_stdcell"
+
+
+def _unquote(value):
+    text = str(value).strip()
+    return text[1:-1] if len(text) >= 2 and text[0] == text[-1] == '"' else text
+
+
+@lru_cache(maxsize=None)
+def kit_library(corner_name):
+    path = kit_folder() / "lib" / corner(corner_name).kit_library
+    try:
+        text = path.read_text()
+    except OSError as error:
+        raise KitError(f"{path}: cannot read the kit Liberty ({error.strerror})") from None
+    try:
+        return parse_liberty(text)
+    except Exception as error:
+        raise KitError(f"{path}: cannot parse the kit Liberty: {error}") from None
+
+
+@dataclass
+class Header:
+    attributes: dict
+    capacitive_load_unit: tuple
+    slews: list
+    loads: list
+    library_name: str
+
+    def number(self, name):
+        return float(self.attributes[name])
+
+    @property
+    def thresholds(self):
+        return {key: self.number(key) for key in HEADER_ATTRIBUTES if "threshold" in key}
+
+    @property
+    def derate(self):
+        return self.number("slew_derate_from_library")
+
+    @property
+    def time_scale(self):
+        return _unit_scale(self.attributes["time_unit"], "s")
+
+    @property
+    def capacitance_scale(self):
+        value, unit = self.capacitive_load_unit
+        return float(value) * _unit_scale("1" + unit, "f")
+
+    @property
+    def current_scale(self):
+        return _unit_scale(self.attributes["current_unit"], "A")
+
+
+def _unit_scale(text, base):
+    match = re.fullmatch(r"(\d*\.?\d*)\s*([munpf]?)" + re.escape(base), _unquote(text).strip())
+    if not match:
+        raise KitError(f"cannot read the unit '{text}'")
+    prefix = {"": 1.0, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15}[match.group(2)]
+    return float(match.group(1) or 1) * prefix
+
+
+def _numbers(value):
+    return [float(v) for v in _unquote(value).replace('"', "").split(",")]
+
+
+def header(corner_name):
+    library = kit_library(corner_name)
+    attributes = {}
+    for name in HEADER_ATTRIBUTES:
+        value = library[name]
+        if value is None:
+            raise KitError(f"kit library of {corner_name} has no {name}")
+        attributes[name] = _unquote(value)
+    unit = library.get_attributes("capacitive_load_unit")
+    if not unit:
+        raise KitError(f"kit library of {corner_name} has no capacitive_load_unit")
+    load_unit = tuple(_unquote(v) for v in unit[0])
+    template = library.get_group("lu_table_template", DELAY_TEMPLATE)
+    if template is None:
+        raise KitError(f"kit library of {corner_name} has no template {DELAY_TEMPLATE}")
+    slews = _numbers(template["index_1"][0])
+    loads = _numbers(template["index_2"][0])
+    for name, expected in (("variable_1", "input_net_transition"),
+                           ("variable_2", "total_output_net_capacitance")):
+        if _unquote(template[name]) != expected:
+            raise KitError(f"template {DELAY_TEMPLATE} has {name} {template[name]}, not {expected}")
+    return Header(attributes, load_unit, slews, loads, str(library.args[0]))
+
+
+def lef_area(cell_name):
+    path = kit_folder() / "lef" / "sg13g2_stdcell.lef"
+    inside = False
+    for number, line in enumerate(path.read_text().splitlines(), 1):
+        words = line.split()
+        if words[:2] == ["MACRO", cell_name]:
+            inside = True
+        elif inside and words[:1] == ["SIZE"]:
+            if len(words) < 4 or words[2] != "BY":
+                raise KitError(f"{path}:{number}: cannot read SIZE of {cell_name}")
+            return round(float(words[1]) * float(words[3]), 6)
+        elif inside and words[:1] == ["END"] and words[1:2] == [cell_name]:
+            break
+    raise KitError(f"{path}: no SIZE for {cell_name}")
+
+
+# comparison with the kit
+
+@dataclass
+class KitArc:
+    pin: str
+    related_pin: str
+    timing_type: str
+    timing_sense: str
+    when: object
+
+
+def kit_cell(corner_name, cell_name):
+    library = kit_library(corner_name)
+    group = library.get_group("cell", cell_name)
+    if group is None:
+        raise KitError(f"the kit library of {corner_name} has no cell {cell_name}")
+    pins, arcs = {}, []
+    for pin in group.get_groups("pin"):
+        name = _unquote(pin.args[0])
+        pins[name] = {key: _unquote(pin[key]) if pin[key] is not None else None
+                      for key in ("direction", "function", "three_state")}
+        for timing in pin.get_groups("timing"):
+            when = timing["when"]
+            arcs.append(KitArc(name, _unquote(timing["related_pin"]),
+                               _unquote(timing["timing_type"] or "combinational"),
+                               _unquote(timing["timing_sense"]),
+                               _unquote(when) if when is not None else None))
+    return pins, arcs
+
+
+def compare(discovery, corner_name):
+    """Differences between a discovery and the kit cell, as (kind, arc or pin, reason)."""
+    cell = discovery.cell
+    pins, kit_arcs = kit_cell(corner_name, cell.name)
+    inputs = cell.inputs
+    findings = []
+
+    # functions and three_state as truth tables
+    for output in cell.outputs:
+        kit = pins.get(output)
+        if kit is None or kit["direction"] != "output":
+            findings.append(("miss", output, "the kit has no output pin of this name"))
+            continue
+        ours_floating = tuple(v == "Z" for v in discovery.tables[output])
+        kit_floating = (boolean.truth_table(kit["three_state"], inputs) if kit["three_state"]
+                        else tuple(False for _ in ours_floating))
+        kit_values = boolean.truth_table(kit["function"], inputs)
+        differ = []
+        for index, value in enumerate(discovery.tables[output]):
+            state = " ".join(f"{p}={(index >> b) & 1}" for b, p in enumerate(inputs))
+            if kit_floating[index] and value != "Z":
+                differ.append(f"{state}: drives {value}, the kit floats")
+            elif value == "Z" and not kit_floating[index]:
+                differ.append(f"{state}: floats, the kit drives {int(kit_values[index])}")
+            elif value != "Z" and bool(value) != kit_values[index]:
+                differ.append(f"{state}: drives {value}, the kit drives {int(kit_values[index])}")
+        if differ:
+            floats = sum(1 for d in differ if "floats, the kit drives" in d)
+            total = 2 ** len(inputs)
+            summary = (f"{output} floats in {floats} of {total} states where the kit drives a level"
+                       if floats else f"{output} differs in {len(differ)} of {total} states")
+            findings.append(("miss", f"{output} function", summary + "; " + "; ".join(differ[:4])))
+
+    # arcs by pin, related pin, type and sense; when conditions as cubes
+    ours = {}
+    for arc in discovery.arcs:
+        ours[(arc.pin, arc.related_pin, arc.timing_type)] = arc
+    kit_keys = set()
+    for kit_arc in kit_arcs:
+        key = (kit_arc.pin, kit_arc.related_pin, kit_arc.timing_type)
+        kit_keys.add(key)
+        name = f"{kit_arc.related_pin}->{kit_arc.pin} {kit_arc.timing_type}"
+        arc = ours.get(key)
+        if arc is None:
+            findings.append(("miss", name, "the kit has this arc and discovery does not"))
+            continue
+        if kit_arc.when is None:
+            if kit_arc.timing_sense != arc.timing_sense:
+                findings.append(("miss", name, f"sense {arc.timing_sense}, the kit {kit_arc.timing_sense}"))
+            continue
+        cube = boolean.cube_of(kit_arc.when)
+        match = [c for c in arc.cubes if c.when == cube] if len(arc.cubes) > 1 else []
+        if not match:
+            findings.append(("miss", f"{name} when {kit_arc.when}",
+                             "discovery has no when arc with this cube"))
+        elif match[0].sense != kit_arc.timing_sense:
+            findings.append(("miss", f"{name} when {kit_arc.when}",
+                             f"sense {match[0].sense}, the kit {kit_arc.timing_sense}"))
+    for key, arc in ours.items():
+        name = f"{arc.related_pin}->{arc.pin} {arc.timing_type}"
+        if key not in kit_keys:
+            findings.append(("extra", name, "discovery has this arc and the kit does not"))
+            continue
+        kit_cubes = [boolean.cube_of(k.when) for k in kit_arcs
+                     if (k.pin, k.related_pin, k.timing_type) == key and k.when is not None]
+        if len(arc.cubes) > 1:
+            for cube in arc.cubes:
+                if cube.when not in kit_cubes:
+                    findings.append(("extra", f"{name} when {boolean.cube_text(cube.when)}",
+                                     f"only discovery has this when; it covers the side state "
+                                     f"{boolean.cube_text(cube.states[0])} ({cube.sense})"))
+    return findings

@@ -1,0 +1,137 @@
+# Pending-list gate
+
+import argparse
+import fnmatch
+import re
+import sys
+from dataclasses import dataclass
+from pathlib import Path
+
+# accuracy gates that must never stand on the list
+SIGNOFF_GATES = ("arcs", "reference*")
+OWN_GATES = ("median", "unseen", "paths", "playback", "solver", "receiver")
+
+TOOL = "worstarc"
+OWN = "own"
+KEY = re.compile(r"^(?P<name>[A-Za-z0-9_*]+):(?P<check>[A-Za-z0-9_]+)"
+                 r"(?::(?P<item>[A-Za-z0-9_./*@()!&>-]+))?$")
+
+
+class PendingError(Exception):
+    pass
+
+
+@dataclass(frozen=True)
+class Row:
+    key: str
+    reason: str
+    line: int
+
+    @property
+    def fields(self):
+        match = KEY.match(self.key)
+        return match.group("name"), match.group("check"), match.group("item")
+
+
+def _parse_key(key, where):
+    match = KEY.match(key)
+    if not match:
+        raise PendingError(f"{where}: key '{key}' is not NAME:CHECK or NAME:CHECK:ITEM")
+
+    # check the name against the tool
+    name = match.group("name")
+    if name != OWN and not fnmatch.fnmatchcase(TOOL, name):
+        raise PendingError(f"{where}: key '{key}' names '{name}', which is neither "
+                           f"{TOOL} (with or without '*') nor {OWN}")
+
+
+def read_pending(path):
+    try:
+        text = Path(path).read_text(encoding="utf-8")
+    except OSError as error:
+        raise PendingError(f"{path}: cannot read the pending list ({error.strerror})") from None
+    except UnicodeDecodeError as error:
+        raise PendingError(f"{path}: the pending list is not UTF-8 text ({error.reason})") from None
+
+    rows = []
+    first_line = {}
+    for number, raw in enumerate(text.splitlines(), 1):
+        where = f"{path}:{number}"
+        line = raw.strip()
+        if not line or line.startswith("#"):
+            continue
+
+        # split the key from its reason
+        parts = line.split(None, 1)
+        key = parts[0]
+        reason = parts[1].strip() if len(parts) == 2 else ""
+        _parse_key(key, where)
+        if not reason:
+            raise PendingError(f"{where}: row '{key}' has no reason")
+        if reason.startswith("tool:") and not reason[len("tool:"):].strip():
+            raise PendingError(f"{where}: row '{key}' marks the sign-off tool as wrong "
+                               f"but gives no reason")
+
+        # reject a key listed twice
+        if key in first_line:
+            raise PendingError(f"{where}: key '{key}' is already listed on line {first_line[key]}")
+        first_line[key] = number
+        rows.append(Row(key=key, reason=reason, line=number))
+    return rows
+
+
+def is_gate(row):
+    # a glob in NAME (such as *) can cover the project's own keys as well as the tool's
+    name, check, _ = row.fields
+    check = check.lower()
+    if fnmatch.fnmatchcase(TOOL, name):
+        if any(fnmatch.fnmatchcase(check, pattern) for pattern in SIGNOFF_GATES):
+            return True
+    if fnmatch.fnmatchcase(OWN, name):
+        if check in OWN_GATES:
+            return True
+    return False
+
+
+def gate_rows(rows):
+    return [row for row in rows if is_gate(row)]
+
+
+def show(path, rows):
+    if not rows:
+        print(f"{path}: the pending list is empty")
+        return
+    print(f"{path}: {len(rows)} pending row{'s' if len(rows) != 1 else ''}")
+    width = max(len(row.key) for row in rows)
+    for row in rows:
+        print(f"  {row.line:4d}  {row.key:<{width}}  {row.reason}")
+
+
+def check(path):
+    rows = read_pending(path)
+    show(path, rows)
+
+    gates = gate_rows(rows)
+    if gates:
+        lines = [f"{path}:{row.line}: {row.key} is an accuracy gate and must be met, "
+                 f"not listed as pending ({row.reason})" for row in gates]
+        raise PendingError("\n".join(lines))
+    return rows
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python -m worstarc.pending",
+                                     description="Print the pending list and fail on accuracy gates.")
+    parser.add_argument("path", nargs="?", default="signoff/pending")
+    arguments = parser.parse_args(argv)
+    try:
+        check(arguments.path)
+    except PendingError as error:
+        print(f"FAIL: {error}", file=sys.stderr)
+        return 1
+    print("PASS: no accuracy gate is pending")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
