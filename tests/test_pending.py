@@ -165,3 +165,18 @@ def test_module_runs_from_the_command_line():
                                 cwd=ROOT, capture_output=True, text=True, timeout=60)
         assert result.returncode == code, result.stdout + result.stderr
         assert "own:ccs" in result.stdout
+
+
+def test_omitted_arc_must_be_listed(capsys):
+    print("an arc that the build left out passes only when the list names it")
+    report = str(CASES / "build_omitted.json")
+    assert main([str(CASES / "omitted_listed"), "--build-report", report]) == 0
+    assert main([str(CASES / "empty"), "--build-report", report]) == 1
+    assert "own:arc:sg13g2_xor2_1/typ_1p20V_25C/B->X is left out" in capsys.readouterr().err
+
+
+@pytest.mark.parametrize("report", ["build_garbled.json", "build_absent.json", "omitted_listed"])
+def test_unreadable_build_report_fails(capsys, report):
+    print(f"build report {report} cannot be read")
+    assert main([str(CASES / "empty"), "--build-report", str(CASES / report)]) == 1
+    assert report in capsys.readouterr().err

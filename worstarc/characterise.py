@@ -7,13 +7,11 @@ import numpy
 
 from . import decks
 from .boolean import cube_text
-from .measure import MeasureError, bilinear, measure_edge, misses
+from .grid import ArcGrid, slowest_table
+from .measure import MeasureError, measure_edge
 from .spice import Session, SpiceError
 
 START = 10e-12
-HALF_BOUND_PERCENT = 2.5
-HALF_BOUND_SECONDS = 1e-12
-REFINE_ROUNDS = 3
 RETRIES = 4
 MAX_STEPS = 200_000
 FIRST_WINDOW = 1e-9
@@ -61,7 +59,10 @@ class CellResult:
     transients: int = 0
     cpu_seconds: float = 0.0
     wall_seconds: float = 0.0
-    residual: list = field(default_factory=list)
+    omitted: dict = field(default_factory=dict)
+
+    def largest_grid(self):
+        return max(self.axes.values(), key=lambda pair: len(pair[0]) * len(pair[1]))
 
 
 def drive_strength(cell):
@@ -91,9 +92,6 @@ class CellJob:
                     for rising in (True, False):
                         self.states.append(StateEdge(arc.name, arc.pin, arc.related_pin,
                                                      tuple(sorted(side.items())), cube.sense, rising))
-        slews = list(header.slews)
-        loads = load_axis(header.loads, self.drive)
-        self.axes = {True: (list(slews), list(loads)), False: (list(slews), list(loads))}
         self.data = {state: {} for state in self.states}
         deck = decks.cell_deck(cell, corner, [arc.name for arc in discovery.arcs])
         self.session = Session(deck, folder, f"{cell.name} at {corner.name}", cache)
@@ -162,96 +160,18 @@ class CellJob:
 
     # grids and tables
 
-    def fill(self, rising):
-        slews, loads = self.axes[rising]
-        for state in self.states:
-            if state.output_rising != rising:
-                continue
-            for load in loads:
-                for slew in slews:
-                    self.point(state, slew, load)
-
     def arc_states(self, arc, rising, when=None):
         return [s for s in self.states if s.arc == arc.name and s.output_rising == rising
                 and (when is None or all(dict(s.side)[p] == v for p, v in when.items()))]
 
-    def table(self, states, rising, axes=None):
-        slews, loads = axes or self.axes[rising]
-        delay = numpy.zeros((len(slews), len(loads)))
-        slew_table = numpy.zeros_like(delay)
-        chosen = {}
-        for i, slew in enumerate(slews):
-            for j, load in enumerate(loads):
-                points = [(self.data[s][(slew, load)], s) for s in states]
-                worst, state = max(points, key=lambda item: item[0].delay)
-                delay[i, j], slew_table[i, j] = worst.delay, worst.slew
-                chosen[(slew, load)] = state
-        return delay, slew_table, chosen
-
-    def refine(self, rising):
-        checked = set()
-        for round_number in range(1, REFINE_ROUNDS + 1):
-            new_slews, new_loads, _ = self._check(rising, checked, split=True)
-            if not new_slews and not new_loads:
-                break
-            slews, loads = self.axes[rising]
-            self.axes[rising] = (sorted(set(slews) | new_slews), sorted(set(loads) | new_loads))
-            self.log(f"  {self.cell.name} {self.corner.name} {'rise' if rising else 'fall'} round "
-                     f"{round_number}: +{len(new_slews)} slews, +{len(new_loads)} loads")
-            self.fill(rising)
-
-        # check the cells that the last round made, against the full bound
-        return self._check(rising, checked, split=False)[2]
-
-    def _check(self, rising, checked, split):
-        slews, loads = self.axes[rising]
-        new_slews, new_loads, residual = set(), set(), []
-        floor = HALF_BOUND_SECONDS / self.time_scale
-        for arc in self.discovery.arcs:
-            states = self.arc_states(arc, rising)
-            if not states:
-                continue
-            delay, slew_table, _ = self.table(states, rising)
-            for i in range(len(slews) - 1):
-                for j in range(len(loads) - 1):
-                    cell_key = (arc.name, slews[i], slews[i + 1], loads[j], loads[j + 1])
-                    if cell_key in checked:
-                        continue
-                    checked.add(cell_key)
-                    corners = [(slews[a], loads[b]) for a in (i, i + 1) for b in (j, j + 1)]
-                    state = max(states, key=lambda s: sum(self.data[s][c].delay for c in corners))
-                    middle_slew = round((slews[i] + slews[i + 1]) / 2, 6)
-                    middle_load = round((loads[j] + loads[j + 1]) / 2, 6)
-                    errors = self._errors(state, slews, loads, delay, slew_table, middle_slew, middle_load)
-                    if not split:
-                        if any(misses(measured, table, 2 * HALF_BOUND_PERCENT, 2 * floor)
-                               for measured, table in errors):
-                            residual.append(f"{arc.name} {'rise' if rising else 'fall'} at slew {middle_slew}, "
-                                            f"load {middle_load}: table {errors[0][1]:.5g}/{errors[1][1]:.5g}, "
-                                            f"ngspice {errors[0][0]:.5g}/{errors[1][0]:.5g} (delay/slew)")
-                        continue
-                    if not self._misses(errors):
-                        continue
-                    slew_bad = any(self._misses(self._errors(state, slews, loads, delay, slew_table,
-                                                             middle_slew, load))
-                                   for load in (loads[j], loads[j + 1]))
-                    load_bad = any(self._misses(self._errors(state, slews, loads, delay, slew_table,
-                                                             slew, middle_load))
-                                   for slew in (slews[i], slews[i + 1]))
-                    if slew_bad or not load_bad:
-                        new_slews.add(middle_slew)
-                    if load_bad or not slew_bad:
-                        new_loads.add(middle_load)
-        return new_slews, new_loads, residual
-
-    def _errors(self, state, slews, loads, delay, slew_table, slew, load):
-        measured = self.point(state, slew, load)
-        return [(measured.delay, bilinear(slews, loads, delay, slew, load)),
-                (measured.slew, bilinear(slews, loads, slew_table, slew, load))]
-
-    def _misses(self, errors):
-        floor = HALF_BOUND_SECONDS / self.time_scale
-        return any(misses(measured, table, HALF_BOUND_PERCENT, floor) for measured, table in errors)
+    def grid(self, arc, rising):
+        states = self.arc_states(arc, rising)
+        if not states:
+            return None
+        name = f"{self.cell.name} {self.corner.name} {arc.name} {'rise' if rising else 'fall'}"
+        grid = ArcGrid(name, states, list(self.header.slews), load_axis(self.header.loads, self.drive),
+                       self.point, self.time_scale, self.log)
+        return grid.refine()
 
     def capacitance(self):
         slews, loads = self.header.slews, load_axis(self.header.loads, self.drive)
@@ -270,32 +190,31 @@ class CellJob:
 
     def run(self):
         started = time.perf_counter()
+        axes, tables, omitted = {}, {}, {}
         try:
-            residual = []
-            for rising in (True, False):
-                self.fill(rising)
-                residual += self.refine(rising)
-            tables = {}
-            for rising in (True, False):
-                for arc in self.discovery.arcs:
-                    states = self.arc_states(arc, rising)
-                    if not states:
+            for arc in self.discovery.arcs:
+                for rising in (True, False):
+                    grid = self.grid(arc, rising)
+                    if grid is None:
                         continue
-                    entries = [(None, states)]
+                    axes[(arc.name, rising)] = grid.axes
+                    if grid.residual:
+                        omitted.setdefault(arc.name, []).extend(m.text() for m in grid.residual)
+
+                    # default arc over every state, and one table per when cube
+                    entries = [(None, grid.states)]
                     if len(arc.cubes) > 1:
                         entries += [(cube_text(c.when), self.arc_states(arc, rising, c.when)) for c in arc.cubes]
                     for when, members in entries:
-                        delay, slew_table, _ = self.table(members, rising)
+                        delay, slew_table, _ = slowest_table(members, grid.axes, self.point)
                         tables[(arc.name, when, rising)] = (delay, slew_table)
             capacitance = self.capacitance()
         finally:
             self.session.close()
         loads = load_axis(self.header.loads, self.drive)
-        result = CellResult(self.cell, self.discovery, self.corner, self.drive,
-                            {rising: axes for rising, axes in self.axes.items()}, tables, capacitance,
-                            loads[-1], self.session.transients, self.session.cpu_seconds,
-                            time.perf_counter() - started, residual)
-        return result
+        return CellResult(self.cell, self.discovery, self.corner, self.drive, axes, tables, capacitance,
+                          loads[-1], self.session.transients, self.session.cpu_seconds,
+                          time.perf_counter() - started, omitted)
 
 
 @dataclass

@@ -14,6 +14,7 @@ from .discovery import discover
 from .liberty import library_name, write_library
 from .netlist import NetlistError, kit_paths, read_cell
 from .spice import Cache, SpiceError, pdk_root
+from .tools import ToolError
 
 CELLS = ["sg13g2_inv_1", "sg13g2_nand2_1", "sg13g2_nor2_1", "sg13g2_a21oi_1", "sg13g2_xor2_1"]
 SAMPLE_CELL = "sg13g2_inv_1"
@@ -48,8 +49,13 @@ def _job(cell_name, corner_name, build):
     corner = kitlib.corner(corner_name)
     header = kitlib.header(corner_name)
     folder = Path(build) / "run" / corner_name / cell_name
-    job = CellJob(cell, discovery, corner, header, folder, Cache(Path(build) / "cache"), log=lambda *a: None)
+    job = CellJob(cell, discovery, corner, header, folder, Cache(Path(build) / "cache"),
+                  log=lambda line: print(line, flush=True))
     return job.run()
+
+
+def _shape(axes):
+    return f"{len(axes[0])}x{len(axes[1])}"
 
 
 def build_command(arguments):
@@ -57,14 +63,15 @@ def build_command(arguments):
     cells = arguments.cell
     corners = arguments.corner
     jobs = arguments.jobs or os.cpu_count() or 1
-    command = "worstarc build"
+    full = sorted(cells) == sorted(CELLS)
+    command = "worstarc build" + ("" if full else "".join(f" --cell {c}" for c in cells))
     started = time.perf_counter()
     results = {corner: [] for corner in corners}
 
     # characterise every cell at every corner, largest jobs first
     order = sorted(((c, k) for c in cells for k in corners),
                    key=lambda item: -len(load(item[0])[1].arcs))
-    print(f"build: {len(order)} cell and corner jobs on {jobs} workers")
+    print(f"build: {len(order)} cell and corner jobs on {jobs} workers", flush=True)
     failures = []
     with ProcessPoolExecutor(max_workers=jobs) as pool:
         futures = {pool.submit(_job, cell, corner, str(build)): (cell, corner) for cell, corner in order}
@@ -74,38 +81,39 @@ def build_command(arguments):
                 result = future.result()
             except (CharacteriseError, SpiceError, NetlistError, kitlib.KitError) as error:
                 failures.append(str(error))
-                print(f"  FAILED {cell} {corner}: {error}")
+                print(f"  FAILED {cell} {corner}: {error}", flush=True)
                 continue
             results[corner].append(result)
             mean = result.cpu_seconds / result.transients if result.transients else 0.0
-            shape = {edge: f"{len(a[0])}x{len(a[1])}" for edge, a in
-                     (("rise", result.axes[True]), ("fall", result.axes[False]))}
             print(f"  {cell} {corner}: {result.transients} transients, {result.cpu_seconds:.1f} s CPU "
-                  f"({mean * 1000:.0f} ms mean), grid rise {shape['rise']} fall {shape['fall']}, "
-                  f"{result.wall_seconds:.0f} s")
-            for line in result.residual:
-                print(f"    interpolation still misses: {line}")
+                  f"({mean * 1000:.0f} ms mean), largest grid {_shape(result.largest_grid())}, "
+                  f"{result.wall_seconds:.0f} s", flush=True)
+            for arc, lines in result.omitted.items():
+                print(f"    {arc} is left out of the library; interpolation still misses:")
+                for line in lines:
+                    print(f"      {line}")
     if failures:
         print(f"build: {len(failures)} jobs failed; no library is written", file=sys.stderr)
         return 1
 
-    # libraries
-    summary = {"cells": cells, "corners": {}, "command": command}
+    # libraries: a partial build goes where it cannot replace a corner library
+    folder = build / "lib" if full else build / "lib" / "partial"
+    suffix = "" if full else "_partial"
+    summary = {"cells": cells, "corners": {}, "command": command, "partial": not full}
     for corner_name in corners:
         corner = kitlib.corner(corner_name)
         header = kitlib.header(corner_name)
         areas = {r.cell.name: kitlib.lef_area(r.cell.name) for r in results[corner_name]}
-        name = library_name(corner_name)
-        path = write_library(build / "lib" / corner_name / f"{name}.lib", name, corner, header,
+        name = library_name(corner_name, suffix)
+        path = write_library(folder / corner_name / f"{name}.lib", name, corner, header,
                              results[corner_name], areas, command)
         print(f"wrote {path}")
-        if corner_name == SAMPLE_CORNER:
+        if full and corner_name == SAMPLE_CORNER:
             sample = [r for r in results[corner_name] if r.cell.name == SAMPLE_CELL]
-            if sample:
-                sample_name = library_name(corner_name, f"_{SAMPLE_CELL}")
-                sample_path = write_library(build / "lib" / "sample" / f"{sample_name}.lib", sample_name,
-                                            corner, header, sample, areas, command)
-                print(f"wrote {sample_path}")
+            sample_name = library_name(corner_name, f"_{SAMPLE_CELL}")
+            sample_path = write_library(folder / "sample" / f"{sample_name}.lib", sample_name,
+                                        corner, header, sample, areas, command)
+            print(f"wrote {sample_path}")
         transients = sum(r.transients for r in results[corner_name])
         cpu = sum(r.cpu_seconds for r in results[corner_name])
         summary["corners"][corner_name] = {
@@ -113,21 +121,53 @@ def build_command(arguments):
             "mean_ms": round(1000 * cpu / transients, 1) if transients else None,
             "jobs": {r.cell.name: {"transients": r.transients, "cpu_seconds": round(r.cpu_seconds, 1),
                                    "wall_seconds": round(r.wall_seconds, 1),
-                                   "grid": {"rise": [len(a) for a in r.axes[True]],
-                                            "fall": [len(a) for a in r.axes[False]]},
-                                   "residual": r.residual}
-                     for r in results[corner_name]},
+                                   "largest_grid": _shape(r.largest_grid()),
+                                   "grids": {f"{arc} {'rise' if rising else 'fall'}": _shape(axes)
+                                             for (arc, rising), axes in r.axes.items()},
+                                   "omitted": r.omitted}
+                     for r in sorted(results[corner_name], key=lambda r: r.cell.name)},
         }
     transients = sum(c["transients"] for c in summary["corners"].values())
     cpu = sum(c["cpu_seconds"] for c in summary["corners"].values())
     wall = time.perf_counter() - started
     summary.update(transients=transients, cpu_seconds=round(cpu, 1), wall_seconds=round(wall, 1),
                    workers=jobs, mean_ms=round(1000 * cpu / transients, 1) if transients else None)
-    report = build / "reports" / "build.json"
+    report = build / "reports" / ("build.json" if full else "build_partial.json")
     report.parent.mkdir(parents=True, exist_ok=True)
     report.write_text(json.dumps(summary, indent=1) + "\n")
     print(f"build: {transients} transients (uncached), {cpu:.1f} s CPU in ngspice, "
           f"{summary['mean_ms']} ms mean per transient, {wall:.0f} s wall on {jobs} workers")
+    return 0
+
+
+def _libraries(build, corners):
+    found = {}
+    for corner_name in corners:
+        path = Path(build) / "lib" / corner_name / f"{library_name(corner_name)}.lib"
+        if not path.is_file():
+            raise kitlib.KitError(f"{path} is missing; run worstarc build first")
+        found[corner_name] = path
+    return found
+
+
+def read_command(arguments):
+    from .tools import read_check
+
+    libraries = list(_libraries(arguments.build, arguments.corner).values())
+    libraries += sorted((Path(arguments.build) / "lib" / "sample").glob("*.lib"))
+    log = Path(arguments.build) / "reports" / "sta_read.log"
+    read_check(libraries, log)
+    print(f"read: OpenSTA read {len(libraries)} libraries with no warning ({log})")
+    return 0
+
+
+def map_command(arguments):
+    from .tools import map_check
+
+    for corner_name, path in _libraries(arguments.build, arguments.corner).items():
+        counts = map_check(path, Path(arguments.build) / "map" / corner_name)
+        cells = ", ".join(f"{count} {name}" for name, count in sorted(counts.items()))
+        print(f"map: {corner_name}: small mapped to {cells}, and OpenSTA timed it with no warning")
     return 0
 
 
@@ -145,16 +185,18 @@ def main(argv=None):
     build.add_argument("--corner", action="append")
     build.add_argument("--jobs", "-j", type=int, default=0)
 
+    commands.add_parser("read", help="read every written Liberty in OpenSTA").add_argument("--corner", action="append")
+    commands.add_parser("map", help="map the small design with each library").add_argument("--corner", action="append")
+
     arguments = parser.parse_args(argv)
-    arguments.cell = arguments.cell or list(CELLS)
+    arguments.cell = getattr(arguments, "cell", None) or list(CELLS)
     arguments.corner = arguments.corner or list(kitlib.CORNERS)
     try:
         for name in arguments.corner:
             kitlib.corner(name)
-        if arguments.command == "discover":
-            return discover_command(arguments)
-        return build_command(arguments)
-    except (NetlistError, kitlib.KitError, SpiceError, CharacteriseError) as error:
+        return {"discover": discover_command, "build": build_command, "read": read_command,
+                "map": map_command}[arguments.command](arguments)
+    except (NetlistError, kitlib.KitError, SpiceError, CharacteriseError, ToolError) as error:
         print(f"worstarc: {error}", file=sys.stderr)
         return 2
 

@@ -16,9 +16,18 @@ def _sdf_cond(when):
     return " && ".join(f"{pin} == 1'b{value}" for pin, value in sorted(when.items()))
 
 
-def template_name(cell_name, rising, axes):
-    slews, loads = axes
-    return f"{cell_name}_{'rise' if rising else 'fall'}_{len(slews)}x{len(loads)}"
+def template_names(results):
+    """One lu_table_template for every distinct pair of axes of a cell and edge."""
+    names, shapes = {}, {}
+    for result in results:
+        for (arc, rising), (slews, loads) in sorted(result.axes.items(), key=lambda item: (not item[0][1], item[0][0])):
+            key = (result.cell.name, rising, tuple(slews), tuple(loads))
+            if key in names:
+                continue
+            base = f"{result.cell.name}_{'rise' if rising else 'fall'}_{len(slews)}x{len(loads)}"
+            shapes[base] = shapes.get(base, 0) + 1
+            names[key] = base if shapes[base] == 1 else f"{base}_{shapes[base]}"
+    return names
 
 
 def _table(lines, group, template, axes, values, indent):
@@ -83,10 +92,10 @@ def header_lines(name, corner, header, templates, command):
     return lines
 
 
-def cell_lines(result, area):
+def cell_lines(result, area, names):
     cell = result.cell
     discovery = result.discovery
-    slews = result.axes[True][0]
+    slews = [slew for axes in result.axes.values() for slew in axes[0]]
     lines = [f"  cell ({cell.name}) {{", f"    area : {_number(area)};",
              f"    pg_pin ({cell.power}) {{", f"      voltage_name : VDD;", "      pg_type : primary_power;", "    }",
              f"    pg_pin ({cell.ground}) {{", f"      voltage_name : VSS;", "      pg_type : primary_ground;", "    }"]
@@ -117,7 +126,7 @@ def cell_lines(result, area):
             f"      max_capacitance : {_number(result.max_capacitance)};",
         ]
         for arc in discovery.arcs:
-            if arc.pin != pin:
+            if arc.pin != pin or arc.name in result.omitted:
                 continue
             entries = []
             if len(arc.cubes) > 1:
@@ -134,8 +143,8 @@ def cell_lines(result, area):
                     if key not in result.tables:
                         continue
                     delay, slew = result.tables[key]
-                    axes = result.axes[rising]
-                    template = template_name(cell.name, rising, axes)
+                    axes = result.axes[(arc.name, rising)]
+                    template = names[(cell.name, rising, tuple(axes[0]), tuple(axes[1]))]
                     edge = "rise" if rising else "fall"
                     _table(lines, f"cell_{edge}", template, axes, delay, 8)
                     _table(lines, f"{edge}_transition", template, axes, slew, 8)
@@ -146,13 +155,11 @@ def cell_lines(result, area):
 
 
 def write_library(path, name, corner, header, results, areas, command):
-    templates = {}
-    for result in results:
-        for rising in (True, False):
-            templates[template_name(result.cell.name, rising, result.axes[rising])] = result.axes[rising]
+    names = template_names(results)
+    templates = {template: (list(slews), list(loads)) for (_, _, slews, loads), template in names.items()}
     lines = header_lines(name, corner, header, templates, command)
     for result in sorted(results, key=lambda r: r.cell.name):
-        lines += cell_lines(result, areas[result.cell.name])
+        lines += cell_lines(result, areas[result.cell.name], names)
     lines.append("}")
     path.parent.mkdir(parents=True, exist_ok=True)
     partial = path.with_suffix(".partial")

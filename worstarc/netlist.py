@@ -229,6 +229,7 @@ def read_cell(name, cdl_path, spice_path):
     cell = Cell(name=name, ports=list(spice_ports), directions=directions,
                 devices=[d for _, d in spice_devices],
                 sources={"cdl": str(cdl_path), "spice": str(spice_path)})
+    # fail early when the rails cannot be told apart
     cell.power, cell.ground
     return cell
 

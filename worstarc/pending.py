@@ -2,6 +2,7 @@
 
 import argparse
 import fnmatch
+import json
 import re
 import sys
 from dataclasses import dataclass
@@ -119,17 +120,44 @@ def check(path):
     return rows
 
 
+def omitted_keys(build_report):
+    """Own keys of the arcs that a build left out of its libraries."""
+    try:
+        summary = json.loads(Path(build_report).read_text(encoding="utf-8"))
+        corners = summary["corners"]
+        return [f"{OWN}:arc:{cell}/{corner}/{arc}"
+                for corner, found in corners.items()
+                for cell, job in found["jobs"].items()
+                for arc in job["omitted"]]
+    except OSError as error:
+        raise PendingError(f"{build_report}: cannot read the build report ({error.strerror})") from None
+    except (ValueError, KeyError, TypeError, AttributeError) as error:
+        raise PendingError(f"{build_report}: the build report cannot be read as a build summary "
+                           f"({type(error).__name__}: {error})") from None
+
+
+def check_omitted(rows, build_report):
+    listed = {row.key for row in rows}
+    missing = [key for key in omitted_keys(build_report) if key not in listed]
+    if missing:
+        raise PendingError("\n".join(f"{build_report}: {key} is left out of the library and must stand "
+                                      f"in the pending list with its measured error" for key in missing))
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python -m worstarc.pending",
                                      description="Print the pending list and fail on accuracy gates.")
     parser.add_argument("path", nargs="?", default="signoff/pending")
+    parser.add_argument("--build-report", help="build.json whose omitted arcs must stand in the list")
     arguments = parser.parse_args(argv)
     try:
-        check(arguments.path)
+        rows = check(arguments.path)
+        if arguments.build_report:
+            check_omitted(rows, arguments.build_report)
     except PendingError as error:
         print(f"FAIL: {error}", file=sys.stderr)
         return 1
-    print("PASS: no accuracy gate is pending")
+    print("PASS: no accuracy gate is pending, and every omitted arc is listed")
     return 0
 
 

@@ -100,12 +100,14 @@ class Cache:
             return {name: data[name].astype(float) for name in data.files}
 
     def store(self, key, waves):
+        # return what a later load returns, so that a rebuild measures the same numbers and runs the same points
         path = self.folder / f"{key}.npz"
         partial = path.with_suffix(f".{os.getpid()}.tmp.npz")
         arrays = {name: (values if name == "time" else values.astype(numpy.float32))
                   for name, values in waves.items()}
         numpy.savez_compressed(partial, **arrays)
         os.replace(partial, path)
+        return {name: values.astype(float) for name, values in arrays.items()}
 
 
 class Session:
@@ -174,8 +176,7 @@ class Session:
         self.transients += 1
         self.cpu_seconds += self._cpu() - before
         waves = self._read(output, columns, what)
-        self.cache.store(key, waves)
-        return waves
+        return self.cache.store(key, waves)
 
     def _read(self, path, columns, what):
         if not path.is_file():

@@ -1,0 +1,49 @@
+# worstarc-finder
+
+PYTHON3 ?= python3.11
+VENV ?= .venv
+PYTHON := $(VENV)/bin/python
+WORSTARC := $(PYTHON) -m worstarc.cli
+JOBS ?= $(shell nproc)
+
+export PDK_ROOT ?= /opt/pdk
+# the source tree wins over the installed copy, so a patched copy of the project runs its own code
+export PYTHONPATH := $(CURDIR)
+# Yosys's abc hangs when TMPDIR is long
+export TMPDIR := /tmp
+
+.PHONY: lib check test discover read map paths signoff pending clean
+
+lib: $(VENV)/installed
+	$(WORSTARC) build --jobs $(JOBS)
+
+check: test lib discover read map paths signoff pending
+
+$(VENV)/installed: pyproject.toml
+	$(PYTHON3) -m venv $(VENV)
+	$(PYTHON) -m pip install --quiet --no-cache-dir '.[test]'
+	touch $@
+
+test: $(VENV)/installed
+	$(PYTHON) -m pytest -q
+
+discover: $(VENV)/installed
+	$(WORSTARC) discover
+
+read: $(VENV)/installed
+	$(WORSTARC) read
+
+map: $(VENV)/installed
+	$(WORSTARC) map
+
+paths: $(VENV)/installed
+	$(PYTHON) -m worstarc.paths
+
+signoff:
+	signoff run signoff/worstarc.toml
+
+pending: $(VENV)/installed
+	$(PYTHON) -m worstarc.pending signoff/pending --build-report build/reports/build.json
+
+clean:
+	rm -rf build

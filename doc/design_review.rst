@@ -1,0 +1,128 @@
+Design review
+=============
+
+Rows 1 to 10 are the findings of the design review of the plan, and rows 11 to 13 the cases of its
+second reading. Later rows were found by the project's own builds. Each row gives the failing case,
+its severity, the fix taken into the design (or the reason for none), and the test or run that
+covers it. A row whose part is not built yet names its row in ``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 30 24
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covered by
+   * - 1
+     - Drive taken as the total pull-down NMOS width gives a21oi 3, a221oi 5 and ebufn_2 4, so
+       a221oi reaches 1.5 pF with a 23 ns output slew at the slow corner and no load point on the
+       kit grid.
+     - high
+     - Drive is the widest single NMOS on the output over the 0.74 µm output NMOS of inv_1 (1, 2
+       and 8). The first load of 1 fF is not scaled.
+     - ``tests/test_characterise.py::test_max_capacitance_matches_the_kit`` (all nine cells)
+   * - 2
+     - ``tmax`` at 1/40 of an 18.6 ps input ramp, held through a long stop, costs 0.16 to 0.5 s a
+       transient and puts CI at 70 to 109 minutes on 2 cores.
+     - high
+     - A 40-segment PWL ramp holds the input through its breakpoints. ``tmax`` is 1/40 of the
+       expected output edge and the window ends six expected slews after the expected crossing,
+       both from the nearest point already simulated.
+     - ``test_point_against_a_fine_step_simulation`` (within 0.5 ps); the mean CPU a transient in
+       ``doc/results.md``
+   * - 3
+     - A CCS window opened at 2 % of the peak current starts inside the Miller kick (a21oi B1
+       falling, 18.6 ps, 1 fF), and the rebuilt voltage ends 7 % of VDD high.
+     - high
+     - A vector starts where the output last leaves its starting rail. Delay and slew already use
+       the last crossings.
+     - ``test_miller_excursion_is_passed_over`` for delay; vectors pending as ``own:format:ccs``
+   * - 4
+     - Adding CCS samples where the rebuilt voltage error is largest stalls at 4 or 5 samples.
+     - high
+     - Split the interval with the largest lost charge at its midpoint.
+     - not built; ``own:format:ccs``
+   * - 5
+     - A table with 9 load points under a 7-point template makes ABC abort, so Yosys cannot map
+       with a refined library.
+     - high
+     - One ``lu_table_template`` for every cell, output edge and shape.
+     - ``worstarc map`` on every written library in ``make check``
+   * - 6
+     - Dropping a PMOS of a221oi leaves ``Y`` floating, so characterisation stops on a missing
+       crossing, an error rather than a value.
+     - high
+     - The fault is a command fault on ``worstarc discover``, which fails on the function.
+     - not built; ``own:fault:a221oi_dropped_pmos``
+   * - 7
+     - Rise and fall vectors swapped on the mux2 select arc give a playback that never crosses
+       50 %, so there is no delay to compare.
+     - high
+     - Playback also reports the largest voltage difference over the edge in % of VDD.
+     - not built; ``own:fault:mux2_vectors_swapped``
+   * - 8
+     - With the xor2 ``when`` conditions inverted, ``signoff`` fails ``liberty`` and stops
+       simulating those arcs, so no ``arcs`` item fails.
+     - medium
+     - The fault declares ``fails = "liberty"``.
+     - ``[[fault]] xor2_when_inverted``
+   * - 9
+     - OpenSTA adds the ``Z`` capacitance of ebufn_2 to the net load, so tables indexed by the
+       external load alone read 22 % (rise) and 32 % (fall) slow on a short net.
+     - high
+     - ``Z`` tables are indexed by the external load plus the ``Z`` capacitance of that edge.
+     - not built; ``own:cell:sg13g2_ebufn_2``
+   * - 10
+     - A cache keyed on the deck alone returns stale results after a threshold change, ignores
+       included model files and OSDI binaries, and hides a scaling fault planted before it.
+     - medium
+     - Raw waveforms are cached, keyed by the deck, every file the corner loads, the OSDI
+       binaries and the ngspice version. Measurement always runs again.
+     - ``test_cache_key_follows_included_model_files``, ``test_threshold_change_moves_the_measurement``
+   * - 11
+     - Falling receiver capacitances 1 and 2 defined from the lower slew threshold to the delay
+       threshold are swapped in time: a pin of 2 fF before the threshold and 4 fF after it is
+       written as 4 then 2, and a solver using the same definition hides it.
+     - high
+     - Both segments are defined in time order on both edges, and the solver switches in the same
+       order (``doc/design.md``, CCS and receiver capacitance).
+     - not built; ``own:format:receiver_capacitance``
+   * - 12
+     - The ebufn_2 ``Z`` current vectors hold only the external load's charge while ``index_2``
+       adds the ``Z`` capacitance. At 1 fF external and an example 5 fF ``Z`` capacitance, a
+       reader's rebuilt voltage stops at VDD/6 and never crosses 50 %.
+     - high
+     - For ``Z`` the vector holds ``index_2`` times dV/dt and the charge check integrates into
+       ``index_2``. Playback adds the ``Z`` capacitance at the driver node of the solver's net.
+     - not built; ``own:format:ccs``
+   * - 13
+     - With the whole-path check not built, ``signoff/pending`` lists the 10 % path gate, every
+       built check passes and CI is green with an accuracy gate on the list.
+     - high
+     - ``make check`` runs ``python -m worstarc.pending``, which fails on a row for ``arcs``,
+       ``reference``, median, unseen points, paths, playback, solver or receiver accuracy, on a
+       missing file and on a line it cannot read. The path check is built.
+     - ``tests/test_pending.py``; ``make check``
+   * - 14
+     - Refinement against the default arc, whose slew jumps where the slowest side state changes
+       (xor2 ``B`` falling output: 54 ps and 168 ps at one point), grew the shared xor2 fall grid to
+       49 x 17, took 66 of the 77 CPU minutes of the five-cell build and still left 316 midpoints
+       missing.
+     - high
+     - Each arc and output edge has its own grid. Every side state of the arc is judged on its own
+       table at each interval midpoint, and a midpoint joins the arc's axis when any state misses
+       half the bound. The default arc is built from the states' tables and never refined.
+     - ``tests/test_grid.py``; CPU minutes and remaining misses of the five-cell build in
+       ``doc/results.md``
+   * - 15
+     - Two rounds of midpoints leave the intervals made by the last round unjudged. A state that
+       still bends there (nor2 ``A`` rise at typ read 232 ps against 241.5 ps in ngspice between
+       1.263 and 2.5074 ns in an early build) would be written without notice.
+     - medium
+     - The last round's intervals are judged against the full bound (5 % or 2 ps). An arc that
+       misses there is left out of the library, printed with its error and kept in
+       ``build/reports/build.json``, and ``make check`` fails unless it stands in
+       ``signoff/pending``.
+     - ``test_full_bound_after_the_last_round``, ``test_omitted_arc_must_be_listed``

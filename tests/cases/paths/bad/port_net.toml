@@ -1,0 +1,14 @@
+# Path that puts a net case on its output port
+verilog = "../chain.v"
+top = "chain"
+input = "in"
+output = "out"
+slew_ns = 0.1
+load_pf = 0.01
+
+[case]
+high = 1
+low = 0
+
+[nets]
+out = "short"

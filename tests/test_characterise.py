@@ -1,0 +1,147 @@
+# Characterisation tests
+
+import os
+import shutil
+
+import numpy
+import pytest
+
+from worstarc import kitlib, spice
+from worstarc.characterise import CellJob, Measured, drive_strength, load_axis
+from worstarc.discovery import discover
+from worstarc.grid import slowest_table
+from worstarc.netlist import kit_paths, read_cell
+
+NINE = ["sg13g2_inv_1", "sg13g2_nand2_1", "sg13g2_nor2_1", "sg13g2_a21oi_1", "sg13g2_xor2_1",
+        "sg13g2_a221oi_1", "sg13g2_mux2_1", "sg13g2_ebufn_2", "sg13g2_buf_8"]
+
+
+def cell(name):
+    return read_cell(name, *kit_paths(os.environ.get("PDK_ROOT", "/opt/pdk")))
+
+
+@pytest.mark.parametrize("name", NINE)
+def test_max_capacitance_matches_the_kit(name):
+    header = kitlib.header("typ_1p20V_25C")
+    ours = load_axis(header.loads, drive_strength(cell(name)))
+    pins, _ = kitlib.kit_cell("typ_1p20V_25C", name)
+    library = kitlib.kit_library("typ_1p20V_25C")
+    group = library.get_group("cell", name)
+    kit = [float(p["max_capacitance"]) for p in group.get_groups("pin") if p["max_capacitance"] is not None]
+    print(f"{name}: drive {drive_strength(cell(name))}, last load {ours[-1]} pF, kit {kit}")
+    assert kit and ours[-1] == pytest.approx(kit[0], rel=1e-6)
+    assert set(header.loads[:1]) <= set(ours)
+
+
+def make_job(name, tmp_path):
+    found = cell(name)
+    return CellJob(found, discover(found), kitlib.corner("typ_1p20V_25C"), kitlib.header("typ_1p20V_25C"),
+                   tmp_path / "run", spice.Cache(tmp_path / "cache"), log=print)
+
+
+@pytest.mark.parametrize("order", [(0.2, 0.3), (0.3, 0.2)])
+def test_default_table_takes_the_slowest_state(tmp_path, order):
+    print(f"two side states of a21oi B1 with delays {order}")
+    job = make_job("sg13g2_a21oi_1", tmp_path)
+    arc = next(a for a in job.discovery.arcs if a.related_pin == "B1")
+    states = job.arc_states(arc, True)[:2]
+    axes = ([0.1, 0.2], [0.01, 0.02])
+    for state, delay in zip(states, order):
+        for slew in axes[0]:
+            for load in axes[1]:
+                job.data[state][(slew, load)] = Measured(delay, delay * 2, 0.0)
+    delay, slew, chosen = slowest_table(states, axes, job.point)
+    assert numpy.all(delay == 0.3) and numpy.all(slew == 0.6)
+    assert chosen[(0.1, 0.01)] == states[order.index(0.3)]
+
+
+def test_pin_capacitance_takes_the_largest_state(tmp_path):
+    print("capacitance of a21oi B1 over three side states, largest in the middle")
+    job = make_job("sg13g2_a21oi_1", tmp_path)
+    slew, load = job.header.slews[2], load_axis(job.header.loads, job.drive)[2]
+    charges = iter([1e-15, 3e-15, 2e-15] * 20)
+    for state in job.states:
+        job.data[state][(slew, load)] = Measured(0.1, 0.1, next(charges) * job.corner.vdd)
+    capacitance = job.capacitance()
+    assert capacitance["B1"]["rise"] == pytest.approx(0.003)
+    assert capacitance["B1"]["fall"] == pytest.approx(0.003)
+
+
+def test_point_against_a_fine_step_simulation(tmp_path):
+    print("inv_1 at typ, slew 174 ps, load 39 fF: window rule against tmax of 0.1 ps")
+    job = make_job("sg13g2_inv_1", tmp_path)
+    rising = next(s for s in job.states if s.output_rising)
+    falling = next(s for s in job.states if not s.output_rising)
+    try:
+        for state in (rising, falling):
+            job.point(state, 0.0966, 0.039)
+            normal = job.point(state, 0.174, 0.039)
+            fine = _fine(job, state, 0.174, 0.039)
+            print(f"  {state.label}: {normal.delay * 1000:.3f} ps against {fine * 1000:.3f} ps")
+            assert abs(normal.delay - fine) * 1000 < 0.5
+        rise, fall = job.data[rising][(0.174, 0.039)], job.data[falling][(0.174, 0.039)]
+        assert rise.delay != pytest.approx(fall.delay, rel=0.02)
+    finally:
+        job.session.close()
+
+
+def _fine(job, state, slew, load):
+    from worstarc import decks
+    from worstarc.measure import measure_edge
+
+    full = slew * 1e-9 / 0.6
+    commands = decks.point_commands(job.cell, state.related, state.input_rising, state.side_dict,
+                                    state.pin, load * 1e-12, 10e-12, full, job.corner.vdd, 3e-9, 0.1e-12)
+    columns = {"vin": f"v({state.related})", "vout": f"v({state.pin})", "iin": f"i(v{state.related})"}
+    waves = job.session.run(commands, columns, "fine step")
+    edge = measure_edge(waves, job.corner.vdd, job.header, state.input_rising, state.output_rising, 10e-12)
+    return edge.delay * 1e9
+
+
+def fake_kit(root):
+    # a copy of the kit's ngspice set-up, so that a model file can be touched
+    source = spice.pdk_root() / spice.PDK / "libs.tech" / "ngspice"
+    target = root / spice.PDK / "libs.tech" / "ngspice"
+    shutil.copytree(source, target)
+    return target
+
+
+def test_cache_key_follows_included_model_files(tmp_path, monkeypatch):
+    print("touching a model file reached through .lib changes the key")
+    cache = spice.Cache(tmp_path / "cache")
+    spice.environment_hash.cache_clear()
+    models = fake_kit(tmp_path / "kit") / "models"
+    monkeypatch.setenv("PDK_ROOT", str(tmp_path / "kit"))
+    try:
+        before = cache.key("deck", "tran")
+        with open(models / "sg13g2_moslv_parm.lib", "a") as handle:
+            handle.write("\n* touched\n")
+        spice.environment_hash.cache_clear()
+        after = cache.key("deck", "tran")
+        assert before != after
+        assert cache.key("deck", "tran") != cache.key("deck2", "tran")
+        assert cache.key("deck", "tran") != cache.key("deck", "tran 1")
+    finally:
+        spice.environment_hash.cache_clear()
+
+
+def test_threshold_change_moves_the_measurement():
+    print("the same waveform measured with other thresholds gives another delay")
+    from dataclasses import replace
+
+    from tests.test_measure import rc_waves
+    from worstarc.measure import measure_edge
+
+    header = kitlib.header("typ_1p20V_25C")
+    other = replace(header, attributes=dict(header.attributes, output_threshold_pct_rise="40"))
+    waves = rc_waves(50e-12, True)
+    first = measure_edge(waves, 1.2, header, True, True, 10e-12)
+    second = measure_edge(waves, 1.2, other, True, True, 10e-12)
+    assert second.delay < first.delay
+
+
+def test_missing_kit_fails(monkeypatch, tmp_path):
+    print("a PDK_ROOT without the kit is an error")
+    monkeypatch.setenv("PDK_ROOT", str(tmp_path / "nokit"))
+    with pytest.raises(spice.SpiceError, match="spiceinit"):
+        spice.ngspice_dir()

@@ -1,0 +1,423 @@
+# Whole path check tests
+
+import re
+from pathlib import Path
+
+import numpy
+import pytest
+
+from worstarc import kitlib, nets, paths
+from worstarc.paths import PathError, Row
+
+CASES = Path(__file__).parent / "cases"
+NETS = CASES / "nets"
+PATHS = CASES / "paths"
+LIBERTY = CASES / "liberty" / "cells.lib"
+TYPICAL = kitlib.CORNERS["typ_1p20V_25C"]
+
+STA_OUTPUT = """\
+point rise in 0.000000
+point rise u4/Y 0.310000
+delay rise fall 0.310000
+point fall in 0.000000
+point fall u4/Y 0.290000
+delay fall rise 0.290000
+timed fanout
+"""
+
+
+def row(name, sta, spice):
+    return Row(name, "typ_1p20V_25C", "rise", "fall", sta, spice)
+
+
+def sections(text):
+    """SPEF *CAP and *RES figures of the single net in text."""
+    found = {"*CAP": [], "*RES": []}
+    current = None
+    for line in text.splitlines():
+        words = line.split()
+        if words and words[0] in found:
+            current = words[0]
+        elif words and words[0].startswith("*"):
+            current = None
+        elif current and words:
+            found[current].append(float(words[-1]))
+    return found
+
+
+# comparison
+
+def test_bound_just_past_in_both_signs():
+    print("comparing delays just past 10 % high and low")
+    assert paths.misses_bound(1.1001, 1.0)
+    assert paths.misses_bound(0.8999, 1.0)
+
+
+def test_bound_just_inside_in_both_signs():
+    print("comparing delays just inside 10 % high and low")
+    assert not paths.misses_bound(1.0999, 1.0)
+    assert not paths.misses_bound(0.9001, 1.0)
+
+
+def test_error_is_relative_to_ngspice():
+    print("checking the sign and base of the error")
+    assert paths.percent_error(1.5, 1.0) == pytest.approx(50.0)
+    assert paths.percent_error(0.5, 1.0) == pytest.approx(-50.0)
+    with pytest.raises(PathError, match="not positive"):
+        paths.percent_error(1.0, 0.0)
+
+
+def test_worst_path_in_both_orders():
+    print("picking the worst path from two orders")
+    small, large = row("small", 1.04, 1.0), row("large", 0.93, 1.0)
+    assert paths.worst([small, large]) is large
+    assert paths.worst([large, small]) is large
+
+
+def test_worst_of_nothing_fails():
+    print("picking the worst of no path")
+    with pytest.raises(PathError, match="no path"):
+        paths.worst([])
+
+
+def test_sdf_delays_just_past_and_inside():
+    print("comparing SPEF and SDF delays around the tolerance")
+    first = paths.parse_sta(STA_OUTPUT, "sta.log", "fanout")
+    inside = paths.parse_sta(STA_OUTPUT.replace("delay rise fall 0.310000", "delay rise fall 0.310009"),
+                             "sta_sdf.log", "fanout")
+    paths.same_delays(first, inside, "case")
+    paths.same_delays(inside, first, "case")
+    past = paths.parse_sta(STA_OUTPUT.replace("delay fall rise 0.290000", "delay fall rise 0.290011"),
+                           "sta_sdf.log", "fanout")
+    for one, other in ((first, past), (past, first)):
+        with pytest.raises(PathError, match="input fall"):
+            paths.same_delays(one, other, "case")
+    swapped = paths.parse_sta(STA_OUTPUT.replace("delay rise fall", "delay rise rise"),
+                              "sta_sdf.log", "fanout")
+    with pytest.raises(PathError, match="to a fall from SPEF"):
+        paths.same_delays(first, swapped, "case")
+
+
+def test_step_count_just_past_the_limit():
+    print("checking the transient step limit")
+    paths.check_steps(paths.MAX_STEPS * paths.MAX_STEP * 0.999, "case")
+    with pytest.raises(PathError, match="more than"):
+        paths.check_steps(paths.MAX_STEPS * paths.MAX_STEP * 1.001, "case")
+
+
+# OpenSTA output
+
+def test_good_output_parses():
+    print("parsing a good OpenSTA output")
+    result = paths.parse_sta(STA_OUTPUT, "sta.log", "fanout")
+    assert result.delays == {"rise": ("fall", 0.31), "fall": ("rise", 0.29)}
+    assert result.points["rise"][-1] == ("u4/Y", 0.31)
+
+
+@pytest.mark.parametrize("broken, message", [
+    (STA_OUTPUT.replace("delay rise fall 0.310000", "delay rise fall"), "cannot read"),
+    (STA_OUTPUT.replace("delay rise fall 0.310000", "delay rise fall 0.31x"), "cannot read"),
+    (STA_OUTPUT.replace("delay fall rise 0.290000", "delay fall rise nan"), "cannot read"),
+    (STA_OUTPUT.replace("point fall u4/Y 0.290000", "point fall u4/Y"), "cannot read"),
+    (STA_OUTPUT.replace("delay fall rise 0.290000\n", ""), "no delay for a fall"),
+    (STA_OUTPUT + "delay rise fall 0.320000\n", "second delay"),
+    (STA_OUTPUT.replace("timed fanout\n", ""), "no 'timed fanout'"),
+    (STA_OUTPUT + "Warning: pin u4/A not found\n", "Warning"),
+    (STA_OUTPUT.replace("timed fanout", "Error: 2 paths from rise at in to out"), "Error: 2 paths"),
+    ("", "no delay"),
+])
+def test_garbled_output_fails(broken, message):
+    print(f"parsing an OpenSTA output that should fail with '{message}'")
+    with pytest.raises(PathError, match=message):
+        paths.parse_sta(broken, "sta.log", "fanout")
+
+
+def test_missing_opensta_fails(tmp_path, monkeypatch):
+    print("timing with no sta on PATH")
+    design = paths.build_design(paths.read_path(PATHS / "fanout.toml"))
+    (tmp_path / "path.spef").write_text(paths.spef_text(design))
+    monkeypatch.setenv("PATH", str(tmp_path / "empty"))
+    with pytest.raises(PathError, match="sta not found"):
+        paths.sta_check(design, LIBERTY, tmp_path, paths.CALCULATOR)
+
+
+# net and path cases
+
+def test_missing_net_case_fails():
+    print("reading a path whose net case is missing")
+    case = PATHS / "bad" / "missing_net.toml"
+    with pytest.raises(PathError, match=rf"{re.escape(str(case))}:14: net n1: .*absent\.toml: cannot read"):
+        paths.read_path(case)
+
+
+def test_missing_net_file_fails(tmp_path):
+    print("reading a net case that does not exist")
+    with pytest.raises(nets.NetError, match=r"absent\.toml: cannot read the net case"):
+        nets.read_net(tmp_path / "absent.toml")
+
+
+@pytest.mark.parametrize("name, message", [
+    ("unknown_kind", ":2: kind is 'tree'"),
+    ("negative", ":3: 'length_um' must be positive"),
+    ("missing_key", ": a pi net needs 'far_ff'"),
+    ("fractional", ":4: 'segments' must be a whole number"),
+    ("garbled", ": Invalid value (at line 4"),
+    ("text_value", ":3: 'ohm' must be a number"),
+])
+def test_bad_net_case_fails(name, message):
+    print(f"reading the bad net case {name}")
+    path = NETS / "bad" / f"{name}.toml"
+    with pytest.raises(nets.NetError) as caught:
+        nets.read_net(path)
+    assert str(caught.value).startswith(f"{path}{message}")
+
+
+@pytest.mark.parametrize("name, message", [
+    ("no_case", "side input low has no case value"),
+    ("port_net", "net out is a port"),
+    ("garbled", r"garbled\.v:9: expected '\)', found ','"),
+])
+def test_bad_path_case_fails(name, message):
+    print(f"reading the bad path case {name}")
+    with pytest.raises(PathError, match=message):
+        paths.build_design(paths.read_path(PATHS / "bad" / f"{name}.toml"))
+
+
+def test_every_path_case_builds():
+    print("reading every path case and its netlist")
+    cases = sorted(PATHS.glob("*.toml"))
+    assert [case.stem for case in cases] == ["chain", "fanout", "long_wire"]
+    ladders = set()
+    for path in cases:
+        design = paths.build_design(paths.read_path(path))
+        ladders |= {net.name for net in design.case.nets.values()}
+    assert "ladder_1mm" in ladders
+
+
+# SPEF and wire figures
+
+def test_metal2_figures_match_the_lef():
+    print("deriving the Metal2 figures from the technology LEF")
+    lef = kitlib.kit_folder() / "lef" / "sg13g2_tech.lef"
+    text = lef.read_text()
+    block = re.search(r"^LAYER Metal2\n(.*?)^END Metal2", text, re.S | re.M)
+    assert block, f"{lef} has no Metal2 layer"
+    figures = {key: float(re.search(rf"^\s*{key}\s+(?:RPERSQ|CPERSQDIST)?\s*([-\d.E]+)\s*;",
+                                    block.group(1), re.M).group(1))
+               for key in ("WIDTH", "RESISTANCE", "CAPACITANCE", "EDGECAPACITANCE")}
+    ohm_per_um = figures["RESISTANCE"] / figures["WIDTH"]
+    ff_per_um = (figures["CAPACITANCE"] * figures["WIDTH"] + 2 * figures["EDGECAPACITANCE"]) * 1e3
+    lengths = {"ladder_200um": 200, "ladder_1mm": 1000, "fanout_200um": 200, "pi_300um": 300}
+    for name, length in lengths.items():
+        wire = nets.read_net(NETS / f"{name}.toml")
+        assert wire.total_ohm / length == pytest.approx(ohm_per_um, rel=0.01)
+        assert wire.total_ff / length == pytest.approx(ff_per_um, rel=0.01)
+
+
+def test_spef_ladder_totals_by_hand():
+    print("summing the SPEF of the 1 mm ladder")
+    text = nets.spef_net(nets.read_net(NETS / "ladder_1mm.toml"), "n3", "u3:Y", ["u4:A"])
+    found = sections(text)
+
+    # sum 1000 um at 0.515 ohm/um and 0.093 fF/um in ten pi sections
+    assert sum(found["*RES"]) == pytest.approx(515.0, rel=1e-6)
+    assert sum(found["*CAP"]) == pytest.approx(93.0, rel=1e-6)
+    assert len(found["*RES"]) == 10 and len(found["*CAP"]) == 11
+    assert found["*CAP"][0] == pytest.approx(4.65) and found["*CAP"][1] == pytest.approx(9.3)
+    assert text.splitlines()[0] == "*D_NET n3 93"
+    assert "*I u3:Y O" in text and "*I u4:A I" in text
+
+
+def test_spef_fanout_joins_each_receiver():
+    print("writing a shared net with two receivers")
+    wire = nets.read_net(NETS / "fanout_200um.toml")
+    text = nets.spef_net(wire, "n1", "u1:Y", ["u2:A", "u3:A1"])
+    found = sections(text)
+    assert sum(found["*RES"]) == pytest.approx(200 * 0.515 + 2 * 20.0, rel=1e-6)
+    assert sum(found["*CAP"]) == pytest.approx(200 * 0.093, rel=1e-6)
+    assert "n1:4 u2:A 20" in text and "n1:4 u3:A1 20" in text
+    plain = nets.read_net(NETS / "ladder_200um.toml")
+    with pytest.raises(nets.NetError, match="2 receivers, which needs a pin_ohm"):
+        nets.spef_net(plain, "n1", "u1:Y", ["u2:A", "u3:A1"])
+
+
+def test_spef_header_units():
+    print("checking the SPEF header units")
+    text = nets.spef_file("top", [])
+    for line in ("*T_UNIT 1 NS", "*C_UNIT 1 FF", "*R_UNIT 1 OHM", "*DELIMITER :"):
+        assert line in text.splitlines()
+
+
+def test_opensta_reads_the_spef_without_warning(tmp_path):
+    print("timing the fanout path from its SPEF and then from its SDF")
+    design = paths.build_design(paths.read_path(PATHS / "fanout.toml"))
+    (tmp_path / "path.spef").write_text(paths.spef_text(design))
+    result = paths.sta_check(design, LIBERTY, tmp_path, paths.CALCULATOR)
+    assert result.delays["rise"][0] == "fall" and result.delays["fall"][0] == "rise"
+    log = (tmp_path / "sta.log").read_text()
+    assert not re.search(r"Warning|Error", log)
+    assert "u1/Y" not in paths.unannotated(log) and "u2/Y" not in paths.unannotated(log)
+    assert "(INTERCONNECT u1/Y u3/A1" in (tmp_path / "path.sdf").read_text()
+
+
+def test_sdf_that_loses_edges_fails(tmp_path):
+    print("timing the chain with the case library, whose xor2 arcs are non_unate without when")
+
+    # The SDF holds one delay per output edge for a non_unate arc, so the
+    # read-back cannot tell which input edge it came from.
+    design = paths.build_design(paths.read_path(PATHS / "chain.toml"))
+    (tmp_path / "path.spef").write_text(paths.spef_text(design))
+    with pytest.raises(PathError, match=r"input rise times [\d.]+ ns to a rise from SPEF and [\d.]+ ns"):
+        paths.sta_check(design, LIBERTY, tmp_path, paths.CALCULATOR)
+
+
+def test_net_left_out_of_the_spef_fails(tmp_path):
+    print("timing the fanout path from a SPEF without the net n2")
+    design = paths.build_design(paths.read_path(PATHS / "fanout.toml"))
+    text = paths.spef_text(design)
+    (tmp_path / "path.spef").write_text(text[:text.index("*D_NET n2")])
+    with pytest.raises(PathError, match="leaves u2/Y without the SPEF parasitics"):
+        paths.sta_check(design, LIBERTY, tmp_path, paths.CALCULATOR)
+
+
+def test_missing_report_sections_fail():
+    print("reading OpenSTA output without its annotation reports")
+    with pytest.raises(PathError, match="no parasitic annotation report"):
+        paths.unannotated(STA_OUTPUT)
+    with pytest.raises(PathError, match="fewer than 2"):
+        paths.unannotated("Found 2 unannotated drivers.\n in\n")
+    with pytest.raises(PathError, match="no annotated delay report"):
+        paths.not_annotated(STA_OUTPUT)
+    report = "Delay type   Total   Annotated   Annotated\n----\ncell arcs   4   3   1\n----\n   9   8   1\n"
+    assert paths.not_annotated(report) == 1
+    with pytest.raises(PathError, match="no total row"):
+        paths.not_annotated("Delay type   Total   Annotated   Annotated\n----\n")
+
+
+def test_ngspice_error_fails(tmp_path):
+    print("running a deck that names a missing subcircuit")
+    deck = "* broken deck\nv1 a 0 dc 1\nx1 a 0 nosuch\n" + paths.control_block(["a"], 1e-10)
+    with pytest.raises(PathError, match="unknown subckt"):
+        paths.run_ngspice(deck, tmp_path, "broken")
+
+
+def test_missing_ngspice_fails(tmp_path, monkeypatch):
+    print("simulating with no ngspice on PATH")
+    deck = "* resistor\nv1 a 0 dc 1\nr1 a 0 1k\n" + paths.control_block(["a"], 1e-10)
+    monkeypatch.setenv("PATH", str(tmp_path / "empty"))
+    with pytest.raises(PathError, match="ngspice not found"):
+        paths.run_ngspice(deck, tmp_path, "resistor")
+
+
+def test_opensta_warning_on_the_spef_fails(tmp_path):
+    print("timing the fanout path from a SPEF naming a missing pin")
+    design = paths.build_design(paths.read_path(PATHS / "fanout.toml"))
+    (tmp_path / "path.spef").write_text(paths.spef_text(design).replace("u3:A1", "u9:A1"))
+    with pytest.raises(PathError, match=r"sta\.log line \d+: Warning"):
+        paths.sta_check(design, LIBERTY, tmp_path, paths.CALCULATOR)
+
+
+# ngspice
+
+def test_ladder_elmore_delay_and_charge_by_hand(tmp_path):
+    print("driving the 1 mm ladder through 1 kohm and integrating the response")
+    source_ohm, load_ff = 1000.0, 10.0
+    wire = nets.read_net(NETS / "ladder_1mm.toml")
+    deck = "\n".join([
+        "* 1 mm ladder step response",
+        "vstep src 0 pwl(0 0 1e-12 1)",
+        f"rsource src near {source_ohm:g}",
+        nets.spice_net(wire, "w", "near", ["far"]).rstrip(),
+        f"cload far 0 {load_ff:g}f",
+    ]) + "\n"
+    stop = 4e-9
+    data = paths.run_ngspice(deck + paths.control_block(["src", "near", "far"], stop), tmp_path, "ladder")
+    time_axis, source, near, far = data.T
+
+    # compare the Elmore delay, which is the area between the input and the far end
+    resistance, capacitance = 1000 * 0.515, 1000 * 0.093e-15
+    load = load_ff * 1e-15
+    elmore = source_ohm * (capacitance + load) + resistance * capacitance / 2 + resistance * load
+    assert elmore == pytest.approx(132.0975e-12, rel=1e-6)
+    measured = numpy.trapezoid(source - far, time_axis)
+    print(f"  Elmore {elmore * 1e12:.2f} ps by hand, {measured * 1e12:.2f} ps from ngspice")
+    assert measured == pytest.approx(elmore, rel=0.01)
+
+    # compare the charge through the source resistor with the wire and the load
+    charge = numpy.trapezoid((source - near) / source_ohm, time_axis)
+    print(f"  charge {(capacitance + load) * 1e15:.2f} fC by hand, {charge * 1e15:.2f} fC from ngspice")
+    assert charge == pytest.approx(capacitance + load, rel=0.01)
+
+
+def synthetic(output_end, output_rising=False):
+    time_axis = numpy.linspace(0.0, 10e-9, 2001)
+    vin = numpy.clip((time_axis - 1e-9) / 0.5e-9, 0, 1) * 1.2
+    ramp = numpy.clip((time_axis - 3e-9) / 1e-9, 0, 1)
+    if output_rising:
+        vout = ramp * output_end
+    else:
+        vout = 1.2 - ramp * (1.2 - output_end)
+    return time_axis, vin, vout
+
+
+def test_measure_finds_the_path_delay():
+    print("measuring a synthetic path of known delay")
+    header = paths.library_header(LIBERTY, TYPICAL)
+    time_axis, vin, vout = synthetic(0.0)
+    rising, delay, _ = paths.measure_path(time_axis, vin, vout, 1.2, header, True, (0.0, 10e-9), "case")
+    assert not rising
+    assert delay == pytest.approx(3.5e-9 - 1.25e-9, rel=1e-6)
+
+
+def test_measure_output_settling_just_past_and_inside():
+    print("measuring outputs that end just short of and just inside the rail")
+    header = paths.library_header(LIBERTY, TYPICAL)
+    window = (0.0, 10e-9)
+    paths.measure_path(*synthetic(1.2 * 0.981, True), 1.2, header, True, window, "case")
+    with pytest.raises(PathError, match="does not settle"):
+        paths.measure_path(*synthetic(1.2 * 0.979, True), 1.2, header, True, window, "case")
+    paths.measure_path(*synthetic(1.2 * 0.019), 1.2, header, True, window, "case")
+    with pytest.raises(PathError, match="does not settle"):
+        paths.measure_path(*synthetic(1.2 * 0.021), 1.2, header, True, window, "case")
+
+
+def test_measure_without_an_input_crossing_fails():
+    print("measuring a path whose input never crosses")
+    header = paths.library_header(LIBERTY, TYPICAL)
+    time_axis, vin, vout = synthetic(0.0)
+    with pytest.raises(PathError, match="input never crosses"):
+        paths.measure_path(time_axis, vin * 0.4, vout, 1.2, header, True, (0.0, 10e-9), "case")
+
+
+def test_library_of_another_corner_fails():
+    print("reading the typical case library as the slow corner")
+    with pytest.raises(PathError, match=r"cells\.lib: nom_voltage is 1\.2, corner slow_1p08V_125C has 1\.08"):
+        paths.library_header(LIBERTY, kitlib.CORNERS["slow_1p08V_125C"])
+
+
+# whole runs
+
+def test_fanout_path_runs_end_to_end(tmp_path):
+    print("running the fanout path with the case library at the typical corner")
+    job = paths.run_job(paths.read_path(PATHS / "fanout.toml"), TYPICAL, LIBERTY, tmp_path)
+    assert [(r.input_edge, r.output_edge) for r in job.rows] == [("rise", "fall"), ("fall", "rise")]
+    for item in job.rows:
+        print(f"  input {item.input_edge}: OpenSTA {item.sta:.4f} ns, ngspice {item.spice:.4f} ns")
+        assert item.spice > 0
+    stages = (tmp_path / "stages.md").read_text()
+    for pin in ("u1/Y", "u2/A", "u2/Y", "u4/B1", "out"):
+        assert f"| {pin} |" in stages
+    assert "no edge" not in stages
+
+
+def test_missing_library_fails(tmp_path):
+    print("running the paths with a Liberty that does not exist")
+    absent = tmp_path / "absent.lib"
+    assert paths.run_paths({"typ_1p20V_25C": absent}, tmp_path, log=lambda *a: None) == 1
+    assert f"{absent}: Liberty of typ_1p20V_25C not found" in (tmp_path / "reports" / "paths.md").read_text()
+
+
+def test_unknown_corner_fails(tmp_path):
+    print("running the paths at the corner nokit")
+    assert paths.run_paths({"nokit": LIBERTY}, tmp_path, log=lambda *a: None) == 1
+    assert "unknown corner 'nokit'" in (tmp_path / "reports" / "paths.md").read_text()

@@ -1,0 +1,71 @@
+# worstarc-finder
+
+worstarc-finder characterises cells of IHP's sg13g2_stdcell kit from their transistor netlists
+alone. It reads the kit's CDL and SPICE netlists, rebuilds the pull-up and pull-down networks of
+every stage, derives the Liberty function and every timing arc with its sense and `when`
+conditions, simulates the arcs in ngspice and writes a Liberty library for each corner. The
+shipped Liberty of the kit serves only for its header (units, thresholds, index template) and as
+the reference that discovery and the tables are compared with. No number is taken from its
+tables.
+
+## Setting up and running
+
+You need Python 3.11, ngspice 45, OpenSTA (`sta`), Yosys, the sign-off command `signoff` and the
+ihp-sg13g2 kit under `$PDK_ROOT` (default `/opt/pdk`). Two commands set up a fresh machine:
+
+| Command | What it does |
+|---|---|
+| `make lib` | creates the virtual environment `.venv`, installs the package and builds both corners' Liberty into `build/lib/<corner>/` |
+| `make check` | runs the tests, builds the libraries, compares discovery with the kit, reads every library in OpenSTA, maps a small design with Yosys, times whole paths against ngspice, runs `signoff run signoff/worstarc.toml` and checks `signoff/pending` |
+
+`signoff` is a tool that the project needs. It simulates the written tables again, compares them
+with the kit's tables and reads the libraries in OpenSTA and Yosys. Only a run whose last line is
+`SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed stands on the
+pending list, which is not a sign-off.
+
+## Corners
+
+| Corner | Models | VDD | Temperature | Kit library compared with |
+|---|---|---|---|---|
+| typ_1p20V_25C | `cornerMOSlv.lib mos_tt` | 1.20 V | 25 °C | sg13g2_stdcell_typ_1p20V_25C |
+| slow_1p08V_125C | `cornerMOSlv.lib mos_ss` | 1.08 V | 125 °C | sg13g2_stdcell_slow_1p08V_125C |
+
+1.20 V is the kit's nominal core supply. The reduced supply is 1.08 V, 10 % below nominal. It is
+taken at the slow process corner and 125 °C because the kit ships a library for exactly that
+condition, so every corner has kit tables to be compared with.
+
+## Commands
+
+| Command | Output |
+|---|---|
+| `worstarc discover` | `build/reports/discovery.md`; exits non-zero on a function or arc that the kit has and discovery does not |
+| `worstarc build [--corner K] [-j N]` | `build/lib/<corner>/worstarc_sg13g2_<corner>.lib`, the one-cell sample in `build/lib/sample/` and `build/reports/build.json` |
+| `worstarc build --cell C [--cell D]` | a partial library in `build/lib/partial/<corner>/` and `build/reports/build_partial.json`, leaving the corner libraries alone |
+| `worstarc read` | OpenSTA reads every written library; any line with `Warning` or `Error` fails |
+| `worstarc map` | Yosys maps `tests/cases/designs/small.v` with each library, and OpenSTA times the result |
+| `python -m worstarc.paths` | whole paths timed by OpenSTA against ngspice, `build/reports/paths.md` |
+| `python -m worstarc.pending signoff/pending --build-report build/reports/build.json` | prints the pending list, and fails on an accuracy gate in it or on an arc that the build left out and the list does not name |
+
+The build runs one ngspice process for each cell and corner, with one worker process a core. Raw
+waveforms are cached in `build/cache/`, keyed by the deck, the `.spiceinit`, every model file that
+the corner loads, the OSDI binaries and the ngspice version. Measurement always runs again on the
+cached waveforms, so a change to a threshold or to the grid rule takes effect without a stale
+result. A second build of the same cells runs no transient. A failed simulation stops the build
+with the cell, corner, arc and point, and no library is written. An arc whose tables still miss the
+bound between points after refinement is left out of the library and printed with its error.
+
+## Cells
+
+The library holds sg13g2_inv_1, sg13g2_nand2_1, sg13g2_nor2_1, sg13g2_a21oi_1 and sg13g2_xor2_1.
+The other cells of the specification, and every part not built yet, stand in `signoff/pending`
+with their reasons. The design and its rules are in `doc/design.md`, the design review in
+`doc/design_review.rst` and measured figures in `doc/results.md`.
+
+## Notes
+
+ABC prints `genlib library reader cannot detect the buffer gate` for a library without a buffer
+cell, which is the case for the five cells above. The mapping check lets that one line pass and
+fails on every other warning or error. The default ABC script crashes on such a library, so
+`yosys/map.ys` maps with `amap`.
+
+Every package that the specification names is served by PyPI (liberty-parser 0.0.29 among them).

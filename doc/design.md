@@ -1,0 +1,98 @@
+# Design
+
+worstarc-finder turns a kit netlist into Liberty in one direction: the netlist reader builds a cell,
+discovery derives its function and arcs, the characterisation simulates every arc state in ngspice,
+and the writer puts the tables into one library for each corner. This page gives the rules that
+the code follows and that verification needs. Parts that are not built yet are marked so, and
+stand in `signoff/pending`.
+
+## Netlist and discovery
+
+The reader takes pin directions from the CDL (`*.PININFO`) and device geometry from the SPICE
+netlist, and fails with the file and line when the two views differ in a pin or a device, when a
+subcircuit has no `.ends`, or when a device model is not `sg13_lv_nmos` or `sg13_lv_pmos`.
+
+A stage is a channel-connected group of devices. Its output is every node of the group that is a
+cell output or drives a gate. The pull-down function is the OR over simple paths of NMOS devices
+from the output to VSS, and the pull-up function the same over PMOS devices to VDD. A stage is 0
+where its pull-down conducts, 1 where only its pull-up conducts, and floats where neither does.
+Both conducting at once is a netlist error that names the cell and the input state. Stages are
+evaluated in topological order over every input vector, which gives the truth table of each output
+and, for an output that can float, its `three_state` condition.
+
+For each output and input, the side states that sensitise the arc are those where the output
+differs between the two input levels. Two side states are merged into one cube when, with the
+related pin at both levels, the same devices lie on conducting paths from a rail to a stage output.
+Devices in branches that are cut off from every rail therefore do not split a cube (mux2 `A0` and
+`A1` have one cube each), while parallel pull-ups of different strength do (a21oi `B1` keeps three).
+An arc with more than one cube is written as one `when` arc for each cube and a default arc.
+
+## Characterisation
+
+| Figure | Definition |
+|---|---|
+| Delay | output crossing of `output_threshold_pct` minus input crossing of `input_threshold_pct`, linearly interpolated, taken at the last crossing so that a Miller excursion is passed over |
+| Slew | time between the slew thresholds divided by `slew_derate_from_library` |
+| Pin capacitance | charge into the pin from the start of its ramp to the end of the window, over VDD, at the template's third slew and the cell's third load, the largest over the pin's side states; `capacitance` is the mean of rise and fall |
+| Default arc | at every table point, the delay and slew of the side state with the largest delay |
+
+The input is a straight full-swing ramp of 40 equal PWL segments whose 20 to 80 % time equals the
+index slew times the derate. Side inputs are held at their levels. The load is a capacitor in
+series with a 0 V source that reads its current. One ngspice process runs every point of one cell
+at one corner through `alter` commands, with `num_threads=1` and `reltol=1e-4`.
+
+The window ends at the expected output crossing plus six expected output slews, taken from the
+nearest point already simulated (the same load at the next smaller slew where there is one), and
+`tmax` is 1/40 of the expected output edge. The first point of a state has a 1 ns window. A point
+whose output does not reach 98 % of the swing, or whose window ends before its own crossing plus
+four slews, is run again with a longer window, at most four times, and then stops the build.
+
+The slew axis is the kit template's `index_1`. The load axis is its `index_2` scaled by the drive
+(the widest NMOS on the output over the 0.74 µm output NMOS of inv_1), except the first point of
+1 fF. Both axes then gain midpoints, and each arc and output edge has its own grid, shared by
+the arc's side states. For each interval of an axis, its midpoint is simulated for every state at
+every point of the other axis, and each state is judged on the linear interpolation of its own
+table. Where the delay or slew misses by more than half the arc bound (2.5 % or 1 ps), the midpoint
+joins the arc's axis. A midpoint that joins already holds its row of points, so only the probes that
+pass cost extra transients. This runs twice at most, giving 7 to 25 points an axis, and the
+intervals made by the second round are then judged against the full bound (5 % or 2 ps).
+
+An arc that still misses is left out of the library. The build prints it with the worst error of
+each state and keeps it in `build/reports/build.json`, and `make check` fails unless it stands in
+`signoff/pending` as `own:arc:CELL/CORNER/PIN->OUTPUT` with its error.
+
+The default arc is never refined on its own. At each point it takes the delay and slew of the
+slowest state, so its slew jumps where the slowest state changes, and no added point can make it
+interpolate there. `signoff` judges a default arc's slew against the range of its states, and the
+`when` arcs carry each state's values. Every distinct pair of axes of a cell and edge gets its own
+`lu_table_template`, named after the cell, the edge and the shape.
+
+A transient that ngspice finished is cached as a waveform whether its window was long enough or
+not, and the build measures the cached form of a new waveform too, so a second build of the same
+cells asks for the same points and runs no transient. `worstarc build --cell X` writes
+`build/lib/partial/CORNER/worstarc_sg13g2_CORNER_partial.lib` and `build/reports/build_partial.json`,
+so it never replaces a corner library.
+
+## CCS and receiver capacitance (not built yet)
+
+The CCS vectors and receiver capacitance are the next part of the characterisation. Their rules
+are fixed here so that the writer, the solver and the checks use one definition.
+
+| Item | Rule |
+|---|---|
+| Current vector | load current, positive into the load, from where the output last leaves its starting rail to where it falls below 2 % of its peak for good |
+| Three-state output | the `Z` tables are indexed by the external load plus the `Z` capacitance of that edge. The vector must hold the current that this whole capacitance takes, `index_2` times dV/dt, and the charge check integrates into `index_2`. In playback the `Z` capacitance is added at the driver node of the solver's net and not in ngspice, where the cell already holds it |
+| Receiver capacitance | both segments in time order on both edges. On a rising input, capacitance 1 is the charge from the lower slew threshold to the delay threshold over that voltage step, and capacitance 2 from there to the upper slew threshold. On a falling input, capacitance 1 runs from the upper slew threshold down to the delay threshold and capacitance 2 from there to the lower one. The solver switches from 1 to 2 at the delay threshold in the same order |
+
+## Checks
+
+`signoff run signoff/worstarc.toml` simulates the written tables again at grid points, between
+points and at bends, compares them with the kit's tables and reads the libraries in OpenSTA and
+Yosys. The project checks what it leaves out: discovery against the kit, reading and mapping with
+the written libraries, and whole paths timed by OpenSTA against ngspice within 10 %.
+
+`signoff/pending` holds one row for every part of the specification that is not built or not met,
+with its reason. Rows that name a cell, arc, format, part or fault not built yet use keys of the
+form `own:TOPIC:ITEM`. An accuracy gate (`arcs`, `reference`, kit median, unseen points, timed
+paths, playback, solver and receiver accuracy) never stands on the list, and `make check` fails
+when one does, when the file is missing or when a line cannot be read.
