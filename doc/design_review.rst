@@ -126,3 +126,12 @@ covers it. A row whose part is not built yet names its row in ``signoff/pending`
        ``build/reports/build.json``, and ``make check`` fails unless it stands in
        ``signoff/pending``.
      - ``test_full_bound_after_the_last_round``, ``test_omitted_arc_must_be_listed``
+   * - 16
+     - With the B1 NMOS length doubled, the a21oi B1 fall tables bend at the slowest slew and the
+       smallest loads more than two rounds of midpoints can follow (11.5 % to 17.5 % at typ, 6.1 %
+       to 6.8 % at slow). The build leaves B1->Y out, so ``arcs`` has no item of it, and a fault
+       declared on ``arcs`` is not caught.
+     - medium
+     - The omission rule stays. The fault is declared on the pending gate, which fails because the
+       omitted arc is not listed.
+     - ``[[fault]] a21oi_b1_length``
