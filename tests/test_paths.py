@@ -340,12 +340,12 @@ def test_ladder_elmore_delay_and_charge_by_hand(tmp_path):
     elmore = source_ohm * (capacitance + load) + resistance * capacitance / 2 + resistance * load
     assert elmore == pytest.approx(132.0975e-12, rel=1e-6)
     measured = numpy.trapezoid(source - far, time_axis)
-    print(f"  Elmore {elmore * 1e12:.2f} ps by hand, {measured * 1e12:.2f} ps from ngspice")
+    print(f"  Elmore {elmore * 1e12:.2f} ps from the formula, {measured * 1e12:.2f} ps from ngspice")
     assert measured == pytest.approx(elmore, rel=0.01)
 
     # compare the charge through the source resistor with the wire and the load
     charge = numpy.trapezoid((source - near) / source_ohm, time_axis)
-    print(f"  charge {(capacitance + load) * 1e15:.2f} fC by hand, {charge * 1e15:.2f} fC from ngspice")
+    print(f"  charge {(capacitance + load) * 1e15:.2f} fC from C times 1 V, {charge * 1e15:.2f} fC from ngspice")
     assert charge == pytest.approx(capacitance + load, rel=0.01)
 
 

@@ -58,13 +58,19 @@ def _shape(axes):
     return f"{len(axes[0])}x{len(axes[1])}"
 
 
+def is_full_build(cells, corners):
+    # a build of fewer cells or corners is partial, so that it never replaces a library or build.json
+    return sorted(cells) == sorted(CELLS) and sorted(corners) == sorted(kitlib.CORNERS)
+
+
 def build_command(arguments):
     build = Path(arguments.build)
     cells = arguments.cell
     corners = arguments.corner
     jobs = arguments.jobs or os.cpu_count() or 1
-    full = sorted(cells) == sorted(CELLS)
-    command = "worstarc build" + ("" if full else "".join(f" --cell {c}" for c in cells))
+    full = is_full_build(cells, corners)
+    command = "worstarc build" + ("" if full else "".join(f" --cell {c}" for c in cells)
+                                  + "".join(f" --corner {k}" for k in corners))
     started = time.perf_counter()
     results = {corner: [] for corner in corners}
 
@@ -96,7 +102,7 @@ def build_command(arguments):
         print(f"build: {len(failures)} jobs failed; no library is written", file=sys.stderr)
         return 1
 
-    # libraries: a partial build goes where it cannot replace a corner library
+    # libraries
     folder = build / "lib" if full else build / "lib" / "partial"
     suffix = "" if full else "_partial"
     summary = {"cells": cells, "corners": {}, "command": command, "partial": not full}

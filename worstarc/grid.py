@@ -61,7 +61,6 @@ class ArcGrid:
     time_scale: float = 1e-9
     log: object = None
     residual: list = field(default_factory=list)
-    added: list = field(default_factory=list)
 
     def floor(self, scale):
         return HALF_BOUND_PS * 1e-12 * scale / self.time_scale
@@ -105,7 +104,6 @@ class ArcGrid:
                 return self
             self.slews = sorted(set(self.slews) | new["slew"])
             self.loads = sorted(set(self.loads) | new["load"])
-            self.added.append((len(new["slew"]), len(new["load"])))
             if self.log:
                 self.log(f"  {self.name} round {round_number}: +{len(new['slew'])} slews, "
                          f"+{len(new['load'])} loads, grid {len(self.slews)}x{len(self.loads)}")

@@ -39,8 +39,8 @@ condition, so every corner has kit tables to be compared with.
 | Command | Output |
 |---|---|
 | `worstarc discover` | `build/reports/discovery.md`; exits non-zero on a function or arc that the kit has and discovery does not |
-| `worstarc build [--corner K] [-j N]` | `build/lib/<corner>/worstarc_sg13g2_<corner>.lib`, the one-cell sample in `build/lib/sample/` and `build/reports/build.json` |
-| `worstarc build --cell C [--cell D]` | a partial library in `build/lib/partial/<corner>/` and `build/reports/build_partial.json`, leaving the corner libraries alone |
+| `worstarc build [-j N]` | `build/lib/<corner>/worstarc_sg13g2_<corner>.lib`, the one-cell sample in `build/lib/sample/` and `build/reports/build.json` |
+| `worstarc build --cell C [--corner K]` | a partial library in `build/lib/partial/<corner>/` and `build/reports/build_partial.json`, leaving the corner libraries and `build.json` alone (any build of fewer cells or corners is partial) |
 | `worstarc read` | OpenSTA reads every written library; any line with `Warning` or `Error` fails |
 | `worstarc map` | Yosys maps `tests/cases/designs/small.v` with each library, and OpenSTA times the result |
 | `python -m worstarc.paths` | whole paths timed by OpenSTA against ngspice, `build/reports/paths.md` |

@@ -69,9 +69,10 @@ interpolate there. `signoff` judges a default arc's slew against the range of it
 
 A transient that ngspice finished is cached as a waveform whether its window was long enough or
 not, and the build measures the cached form of a new waveform too, so a second build of the same
-cells asks for the same points and runs no transient. `worstarc build --cell X` writes
+cells asks for the same points and runs no transient. A build of fewer cells or corners than the
+full set (`worstarc build --cell X` or `--corner K`) writes
 `build/lib/partial/CORNER/worstarc_sg13g2_CORNER_partial.lib` and `build/reports/build_partial.json`,
-so it never replaces a corner library.
+so it never replaces a corner library or the build report that the pending gate reads.
 
 ## CCS and receiver capacitance (not built yet)
 
