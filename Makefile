@@ -12,7 +12,7 @@ export PYTHONPATH := $(CURDIR)
 # Yosys's abc hangs when TMPDIR is long
 export TMPDIR := /tmp
 
-.PHONY: lib check test discover read map paths signoff pending clean
+.PHONY: lib check test discover doc/discovery.md read map paths signoff pending clean
 
 lib: $(VENV)/installed
 	$(WORSTARC) build --jobs $(JOBS)
@@ -27,8 +27,14 @@ $(VENV)/installed: pyproject.toml
 test: $(VENV)/installed
 	$(PYTHON) -m pytest -q
 
+# the comparison with the kit fails on any miss, and on a committed summary that is out of date
 discover: $(VENV)/installed
-	$(WORSTARC) discover
+	$(WORSTARC) discover --summary build/reports/discovery_summary.md
+	@cmp -s build/reports/discovery_summary.md doc/discovery.md || \
+	  { echo "discover: doc/discovery.md differs from build/reports/discovery_summary.md; run make doc/discovery.md" >&2; exit 1; }
+
+doc/discovery.md: $(VENV)/installed
+	$(WORSTARC) discover --summary doc/discovery.md
 
 read: $(VENV)/installed
 	$(WORSTARC) read

@@ -2,9 +2,9 @@ Design review
 =============
 
 Rows 1 to 10 are the findings of the design review of the plan, and rows 11 to 13 the cases of its
-second reading. Later rows were found by the project's own builds. Each row gives the failing case,
-its severity, the fix taken into the design (or the reason for none), and the test or run that
-covers it. A row whose part is not built yet names its row in ``signoff/pending``.
+second reading. Later rows were found by the project's own builds and while its parts were added,
+as each row says. Each row gives the failing case, its severity, the fix taken into the design (or
+the reason for none), and the test or run that covers it. A row whose part is not built yet names its row in ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -55,7 +55,7 @@ covers it. A row whose part is not built yet names its row in ``signoff/pending`
        crossing, an error rather than a value.
      - high
      - The fault is a command fault on ``worstarc discover``, which fails on the function.
-     - not built; ``own:fault:a221oi_dropped_pmos``
+     - ``[[fault]] a221oi_dropped_pmos``; ``test_dropped_pmos_is_a_miss_on_the_function``
    * - 7
      - Rise and fall vectors swapped on the mux2 select arc give a playback that never crosses
        50 %, so there is no delay to compare.
@@ -135,3 +135,22 @@ covers it. A row whose part is not built yet names its row in ``signoff/pending`
      - The omission rule stays. The fault is declared on the pending gate, which fails because the
        omitted arc is not listed.
      - ``[[fault]] a21oi_b1_length``
+   * - 17
+     - The ``three_state_enable`` and ``three_state_disable`` arcs of ebufn_2 both run from
+       ``TE_B`` to ``Z``. Named by pins alone, they share one name, so their grids, tables and
+       ``own:arc`` rows would overwrite each other.
+     - medium
+     - An arc that is not combinational carries its type in its name
+       (``TE_B->Z(three_state_enable)``). Found by reading the arc names while adding the
+       three-state arcs; nothing had been measured under the shared name.
+     - ``test_ebufn_three_state_arcs``
+   * - 18
+     - An enable device left out of a three-state netlist leaves an internal node that one channel
+       alone reaches (``net2`` of ebufn_2 without ``MP2``). Without a check, discovery found no
+       pull-up for ``Z`` and reported a constant function with three_state ``A|TE_B``, without naming
+       the broken netlist (run of ``discover`` on ``tests/cases/netlists/ebufn_no_enable_pmos``
+       with the node check switched off in a one-off script).
+     - medium
+     - Every inner node must reach two channel terminals or a gate; the error names the node, the
+       device and its SPICE line. A floating gate names the input state.
+     - ``test_garbled_three_state_netlist_fails`` (both cases)

@@ -36,13 +36,19 @@ def test_function_equals_the_kit_truth_table(name):
             assert not any(floating)
 
 
-@pytest.mark.parametrize("name", BUILT)
+C1_EXTRAS = ["C1->Y combinational when !A1&A2&!B1&B2", "C1->Y combinational when !A1&A2&B1&!B2",
+             "C1->Y combinational when A1&!A2&!B1&B2", "C1->Y combinational when A1&!A2&B1&!B2"]
+
+
+@pytest.mark.parametrize("name", NINE)
 def test_every_kit_arc_and_when_is_found(name):
     found = discover(kit_cell(name))
     for corner in kitlib.CORNERS:
         findings = kitlib.compare(found, corner)
         print(f"{name} {corner}: {findings or 'no difference'}")
         assert not [f for f in findings if f[0] == "miss"]
+        extras = sorted(f[1] for f in findings if f[0] == "extra")
+        assert extras == (C1_EXTRAS if name == "sg13g2_a221oi_1" else [])
 
 
 def test_xor2_when_arcs_have_opposite_senses():
@@ -82,3 +88,118 @@ def test_fighting_networks_fail_with_the_state():
 def test_function_text(names, table, text):
     assert liberty_function(names, table) == text
     assert boolean.truth_table(text, names) == table
+
+
+def test_a221oi_cubes():
+    # two cubes of three states for each AND input (the fourth state has the other pair on), and
+    # nine for C1, one for each side state where neither pair conducts
+    found = discover(kit_cell("sg13g2_a221oi_1"))
+    counts = {a.related_pin: len(a.cubes) for a in found.arcs}
+    print(counts)
+    assert counts == {"A1": 3, "A2": 3, "B1": 3, "B2": 3, "C1": 9}
+    assert sum(len(a.states) for a in found.arcs) == 21
+    assert all(a.conditional and a.timing_sense == "negative_unate" for a in found.arcs)
+
+
+def test_ebufn_three_state_arcs():
+    found = discover(kit_cell("sg13g2_ebufn_2"))
+    arcs = {a.name: a for a in found.arcs}
+    print({n: (a.timing_sense, [(c.when, c.level) for c in a.cubes]) for n, a in arcs.items()})
+    assert sorted(arcs) == ["A->Z", "TE_B->Z(three_state_disable)", "TE_B->Z(three_state_enable)"]
+    # A switches Z only while TE_B is low
+    assert arcs["A->Z"].states == [{"TE_B": 0}] and arcs["A->Z"].timing_sense == "positive_unate"
+    # TE_B falling enables and rising disables; A sets the level, so no when is needed
+    enable, disable = arcs["TE_B->Z(three_state_enable)"], arcs["TE_B->Z(three_state_disable)"]
+    assert enable.timing_sense == "negative_unate" and disable.timing_sense == "positive_unate"
+    for arc in (enable, disable):
+        assert sorted((c.when["A"], c.level) for c in arc.cubes) == [(0, 0), (1, 1)]
+        assert not arc.conditional
+
+
+def test_three_state_arc_with_two_states_at_one_level_is_conditional():
+    from worstarc.discovery import Arc, Cube
+    cubes = [Cube({"A": 0, "B": 1}, "negative_unate", [{}], 0), Cube({"A": 1, "B": 0}, "negative_unate", [{}], 0),
+             Cube({"A": 1, "B": 1}, "negative_unate", [{}], 1)]
+    assert Arc("Z", "E", "three_state_enable", "negative_unate", cubes).conditional
+    assert not Arc("Z", "E", "three_state_enable", "negative_unate", cubes[1:]).conditional
+    assert Arc("Z", "E", "combinational", "negative_unate", cubes[1:]).conditional
+
+
+def test_merge_rule_keeps_a_when_where_the_other_input_is_not_cut_off():
+    # in the kit mux2 the other data input sits behind an off select device on both networks; in
+    # this AOI mux its PMOS lies in parallel with the on select PMOS, in the path that pulls Y up
+    cell = read_cell("mux_aoi", CASES / "mux_aoi.cdl", CASES / "mux_aoi.spice")
+    found = discover(cell)
+    assert found.functions["X"] == "(A0&!S)|(A1&S)"
+    arc = next(a for a in found.arcs if a.related_pin == "A0")
+    print([(boolean.cube_text(c.when), c.sense) for c in arc.cubes])
+    assert sorted(boolean.cube_text(c.when) for c in arc.cubes) == ["!A1&!S", "A1&!S"]
+    assert arc.conditional and arc.timing_sense == "positive_unate"
+
+
+@pytest.mark.parametrize("name, message", [
+    ("ebufn_no_enable_pmos", r"ebufn_no_enable_pmos\.spice:\d+: ebufn_no_enable_pmos: node net2 reaches "
+                             r"only the source of XP3, so a device in series with it is missing"),
+    ("ebufn_no_enable_inverter", r"ebufn_no_enable_inverter: gate net3 of N3 floats at A=0 TE_B=1"),
+])
+def test_garbled_three_state_netlist_fails(name, message):
+    cell = read_cell(name, CASES / f"{name}.cdl", CASES / f"{name}.spice")
+    with pytest.raises(NetlistError, match=message):
+        discover(cell)
+
+
+def dropped_pmos():
+    cell = kit_cell("sg13g2_a221oi_1")
+    cell.devices = [d for d in cell.devices if d.name != "P0"]
+    return cell, discover(cell)
+
+
+def test_dropped_pmos_is_a_miss_on_the_function():
+    cell, found = dropped_pmos()
+    findings = kitlib.compare(found, "typ_1p20V_25C")
+    function = [f for f in findings if f[1] == "Y function"]
+    print(function)
+    assert function[0][0] == "miss"
+    assert function[0][2].startswith("Y floats in 3 of 32 states where the kit drives 1; ")
+
+
+def test_missing_when_and_wrong_sense_are_misses():
+    found = discover(kit_cell("sg13g2_a21oi_1"))
+    arc = next(a for a in found.arcs if a.related_pin == "B1")
+    arc.cubes = [c for c in arc.cubes if c.when != {"A1": 0, "A2": 0}]
+    other = next(a for a in found.arcs if a.related_pin == "A1")
+    other.timing_sense = "positive_unate"
+    misses = [f for f in kitlib.compare(found, "slow_1p08V_125C") if f[0] == "miss"]
+    print(misses)
+    assert any(f[1].startswith("B1->Y combinational when") and "no when arc" in f[2] for f in misses)
+    assert ("miss", "A1->Y combinational", "sense positive_unate, the kit negative_unate") in misses
+    assert len(misses) == 2
+
+
+def test_discover_command_fails_on_a_miss_and_writes_both_reports(tmp_path, monkeypatch):
+    from worstarc import cli
+    monkeypatch.setattr(cli, "load", lambda name: dropped_pmos())
+    summary = tmp_path / "summary.md"
+    status = cli.main(["--build", str(tmp_path), "discover", "--cell", "sg13g2_a221oi_1",
+                       "--summary", str(summary)])
+    assert status == 1
+    assert "Y floats in 3 of 32 states where the kit drives 1" in summary.read_text()
+    assert "| sg13g2_a221oi_1 | miss | Y function |" in summary.read_text()
+    assert "0 of them on the" not in summary.read_text()
+    assert (tmp_path / "reports" / "discovery.md").exists()
+
+
+def test_discover_command_names_an_unknown_cell(tmp_path, capsys):
+    from worstarc import cli
+    assert cli.main(["--build", str(tmp_path), "discover", "--cell", "nokit_inv_1"]) == 2
+    assert "no subcircuit nokit_inv_1" in capsys.readouterr().err
+
+
+@pytest.mark.parametrize("table, text", [
+    ((False, None, None, None), "0"),
+    ((None, True, None, True), "1"),
+    ((False, True, None, False), "A&!B"),
+])
+def test_function_with_floating_states(table, text):
+    from worstarc.discovery import _function_with_dont_cares
+    assert _function_with_dont_cares(["A", "B"], list(table)) == text

@@ -87,6 +87,9 @@ class CellJob:
         self.drive = drive_strength(cell)
         self.states = []
         for arc in discovery.arcs:
+            if arc.timing_type != "combinational":
+                raise CharacteriseError(f"{cell.name}: {arc.name} is a {arc.timing_type} arc, which "
+                                        f"the characterisation does not measure yet")
             for cube in arc.cubes:
                 for side in cube.states:
                     for rising in (True, False):
@@ -203,7 +206,7 @@ class CellJob:
 
                     # default arc over every state, and one table per when cube
                     entries = [(None, grid.states)]
-                    if len(arc.cubes) > 1:
+                    if arc.conditional:
                         entries += [(cube_text(c.when), self.arc_states(arc, rising, c.when)) for c in arc.cubes]
                     for when, members in entries:
                         delay, slew_table, _ = slowest_table(members, grid.axes, self.point)

@@ -17,6 +17,8 @@ from .spice import Cache, SpiceError, pdk_root
 from .tools import ToolError
 
 CELLS = ["sg13g2_inv_1", "sg13g2_nand2_1", "sg13g2_nor2_1", "sg13g2_a21oi_1", "sg13g2_xor2_1"]
+# discovery covers every cell of the project; the build covers CELLS until the others are measured
+DISCOVERED = CELLS + ["sg13g2_a221oi_1", "sg13g2_mux2_1", "sg13g2_ebufn_2", "sg13g2_buf_8"]
 SAMPLE_CELL = "sg13g2_inv_1"
 SAMPLE_CORNER = "typ_1p20V_25C"
 
@@ -30,12 +32,16 @@ def load(cell_name):
 def discover_command(arguments):
     from .report import discovery_report
 
-    text, misses = discovery_report(arguments.cell, arguments.corner, load)
+    cells = arguments.cell or list(DISCOVERED)
+    text, summary, misses = discovery_report(cells, arguments.corner, load)
     path = Path(arguments.build) / "reports" / "discovery.md"
     path.parent.mkdir(parents=True, exist_ok=True)
     path.write_text(text)
     print(text)
     print(f"wrote {path}")
+    if arguments.summary:
+        Path(arguments.summary).write_text(summary)
+        print(f"wrote {arguments.summary}")
     if misses:
         print(f"discover: {len(misses)} misses against the kit:", file=sys.stderr)
         for miss in misses:
@@ -185,6 +191,7 @@ def main(argv=None):
     found = commands.add_parser("discover", help="derive functions and arcs and compare with the kit")
     found.add_argument("--cell", action="append", help="cell name (repeat; default: the project's cells)")
     found.add_argument("--corner", action="append", help="corner (repeat; default: both)")
+    found.add_argument("--summary", help="also write the short summary to this file")
 
     build = commands.add_parser("build", help="characterise cells and write Liberty")
     build.add_argument("--cell", action="append")
@@ -195,7 +202,8 @@ def main(argv=None):
     commands.add_parser("map", help="map the small design with each library").add_argument("--corner", action="append")
 
     arguments = parser.parse_args(argv)
-    arguments.cell = getattr(arguments, "cell", None) or list(CELLS)
+    if arguments.command != "discover":
+        arguments.cell = getattr(arguments, "cell", None) or list(CELLS)
     arguments.corner = arguments.corner or list(kitlib.CORNERS)
     try:
         for name in arguments.corner:

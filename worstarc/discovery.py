@@ -43,6 +43,7 @@ class Cube:
     when: dict
     sense: str
     states: list
+    level: object = None  # three-state arcs: the level that the output is driven to in these states
 
 
 @dataclass
@@ -59,7 +60,21 @@ class Arc:
 
     @property
     def name(self):
-        return f"{self.related_pin}->{self.pin}"
+        # enable and disable arcs share their pins, so their type is part of the name
+        arc = f"{self.related_pin}->{self.pin}"
+        return arc if self.timing_type == "combinational" else f"{arc}({self.timing_type})"
+
+    @property
+    def conditional(self):
+        """Whether the arc gets one when arc per cube besides its default arc.
+
+        A combinational arc needs them when it has more than one cube. The cubes of a three-state
+        arc that drive the output to different levels are its rise and fall tables, so it needs
+        them only when two cubes drive the same level."""
+        if self.timing_type == "combinational":
+            return len(self.cubes) > 1
+        levels = [cube.level for cube in self.cubes]
+        return len(levels) != len(set(levels))
 
 
 @dataclass
@@ -73,8 +88,30 @@ class Discovery:
     arcs: list = field(default_factory=list)
 
 
+def _check_nodes(cell):
+    # a node inside the cell that one channel alone reaches, and no gate reads, ends a broken chain
+    rails = {cell.power, cell.ground}
+    channel, gates = {}, {}
+    for device in cell.devices:
+        for node in {device.drain, device.source}:
+            channel.setdefault(node, []).append(device)
+        gates.setdefault(device.gate, []).append(device)
+    for node, devices in channel.items():
+        if node in rails or node in cell.ports or len(devices) > 1 or node in gates:
+            continue
+        device = devices[0]
+        terminal = "drain" if device.drain == node else "source"
+        raise NetlistError(f"{cell.where(device.name)}: {cell.name}: node {node} reaches only the "
+                           f"{terminal} of X{device.name}, so a device in series with it is missing")
+    for node, devices in gates.items():
+        if node not in channel and node not in rails and node not in cell.inputs:
+            raise NetlistError(f"{cell.where(devices[0].name)}: {cell.name}: gate {node} of "
+                               f"X{devices[0].name} is driven by no device")
+
+
 def _stages(cell):
     power, ground = cell.power, cell.ground
+    _check_nodes(cell)
     rails = {power, ground}
     graph = networkx.MultiGraph()
     for device in cell.devices:
@@ -148,15 +185,20 @@ def _on(cell, values):
 def evaluate(cell, order, inputs):
     values = dict(inputs)
     active = set()
-    for stage in order:
+    state = " ".join(f"{p}={inputs[p]}" for p in cell.inputs)
+    try:
+        for stage in order:
+            on = _on(cell, values)
+            value = stage.value(on)
+            if value == "X":
+                raise NetlistError(f"{cell.name}: pull-up and pull-down of {stage.output} conduct "
+                                   f"together at {state}")
+            values[stage.output] = value
         on = _on(cell, values)
-        value = stage.value(on)
-        if value == "X":
-            state = " ".join(f"{p}={inputs[p]}" for p in cell.inputs)
-            raise NetlistError(f"{cell.name}: pull-up and pull-down of {stage.output} conduct "
-                               f"together at {state}")
-        values[stage.output] = value
-    on = _on(cell, values)
+    except NetlistError as error:
+        if state in str(error):
+            raise
+        raise NetlistError(f"{error} at {state}") from None
     for stage in order:
         active |= stage.active(on)
     return values, frozenset(active)
@@ -225,13 +267,17 @@ def discover(cell):
         functions[output] = _function_with_dont_cares(inputs, driven)
 
     result = Discovery(cell, stages, order, functions, three_state, tables)
-    result.arcs = _arcs(cell, inputs, tables, actives)
+    result.arcs = _arcs(cell, inputs, tables, actives) + _three_state_arcs(cell, inputs, tables, actives)
     return result
 
 
 def _function_with_dont_cares(names, table):
     if None not in table:
         return liberty_function(names, table)
+    if True not in table:
+        return "0"
+    if False not in table:
+        return "1"
     symbols = sympy.symbols(names)
     bits = lambda k: [(k >> i) & 1 for i in range(len(names))]
     ones = [bits(k) for k, v in enumerate(table) if v is True]
@@ -266,18 +312,53 @@ def _arcs(cell, inputs, tables, actives):
     return arcs
 
 
+def _three_state_arcs(cell, inputs, tables, actives):
+    # an input whose edge moves the output between high impedance and a driven level enables it
+    # on one edge and disables it on the other; each side state fixes the driven level
+    arcs = []
+    for output, table in tables.items():
+        for pin in inputs:
+            bit = inputs.index(pin)
+            side_pins = [p for p in inputs if p != pin]
+            enable, disable = [], []
+            for index in range(2 ** len(inputs)):
+                if (index >> bit) & 1:
+                    continue
+                low, high = table[index], table[index | (1 << bit)]
+                if (low == "Z") == (high == "Z"):
+                    continue
+                side = {p: (index >> inputs.index(p)) & 1 for p in side_pins}
+                level = high if low == "Z" else low
+                # the edge that enables is the one that leaves Z
+                rising_enables = low == "Z"
+                signature = (actives[index], actives[index | (1 << bit)])
+                enable.append((side, "positive_unate" if rising_enables else "negative_unate",
+                               signature, level))
+                disable.append((side, "negative_unate" if rising_enables else "positive_unate",
+                                signature, level))
+            for timing_type, states in (("three_state_enable", enable), ("three_state_disable", disable)):
+                if not states:
+                    continue
+                cubes = _merge(side_pins, states)
+                senses = {c.sense for c in cubes}
+                timing_sense = senses.pop() if len(senses) == 1 else "non_unate"
+                arcs.append(Arc(output, pin, timing_type, timing_sense, cubes))
+    return arcs
+
+
 def _merge(side_pins, states):
-    # group side states that switch the same devices, then keep groups that form a cube
+    # group side states that switch the same devices, then keep groups that form a cube;
+    # a three-state arc's states also carry the level they drive, and levels never merge
     groups = {}
-    for side, sense, signature in states:
-        groups.setdefault((sense, signature), []).append(side)
+    for side, sense, signature, *level in states:
+        groups.setdefault((sense, signature, level[0] if level else None), []).append(side)
     cubes = []
-    for (sense, _), members in groups.items():
+    for (sense, _, level), members in groups.items():
         fixed = {p: members[0][p] for p in side_pins if all(m[p] == members[0][p] for m in members)}
         free = len(side_pins) - len(fixed)
         if len(members) == 2 ** free:
-            cubes.append(Cube(fixed, sense, members))
+            cubes.append(Cube(fixed, sense, members, level))
         else:
-            cubes.extend(Cube(dict(m), sense, [m]) for m in members)
+            cubes.extend(Cube(dict(m), sense, [m], level) for m in members)
     cubes.sort(key=lambda c: [(p, c.when.get(p, 2)) for p in side_pins])
     return cubes

@@ -213,10 +213,13 @@ def compare(discovery, corner_name):
             elif value != "Z" and bool(value) != kit_values[index]:
                 differ.append(f"{state}: drives {value}, the kit drives {int(kit_values[index])}")
         if differ:
-            floats = sum(1 for d in differ if "floats, the kit drives" in d)
+            floating = [index for index, value in enumerate(discovery.tables[output])
+                        if value == "Z" and not kit_floating[index]]
+            levels = sorted({int(kit_values[index]) for index in floating})
             total = 2 ** len(inputs)
-            summary = (f"{output} floats in {floats} of {total} states where the kit drives a level"
-                       if floats else f"{output} differs in {len(differ)} of {total} states")
+            level = str(levels[0]) if len(levels) == 1 else "a level"
+            summary = (f"{output} floats in {len(floating)} of {total} states where the kit drives {level}"
+                       if floating else f"{output} differs in {len(differ)} of {total} states")
             findings.append(("miss", f"{output} function", summary + "; " + "; ".join(differ[:4])))
 
     # arcs by pin, related pin, type and sense; when conditions as cubes
@@ -237,7 +240,7 @@ def compare(discovery, corner_name):
                 findings.append(("miss", name, f"sense {arc.timing_sense}, the kit {kit_arc.timing_sense}"))
             continue
         cube = boolean.cube_of(kit_arc.when)
-        match = [c for c in arc.cubes if c.when == cube] if len(arc.cubes) > 1 else []
+        match = [c for c in arc.cubes if c.when == cube] if arc.conditional else []
         if not match:
             findings.append(("miss", f"{name} when {kit_arc.when}",
                              "discovery has no when arc with this cube"))
@@ -251,7 +254,7 @@ def compare(discovery, corner_name):
             continue
         kit_cubes = [boolean.cube_of(k.when) for k in kit_arcs
                      if (k.pin, k.related_pin, k.timing_type) == key and k.when is not None]
-        if len(arc.cubes) > 1:
+        if arc.conditional:
             for cube in arc.cubes:
                 if cube.when not in kit_cubes:
                     findings.append(("extra", f"{name} when {boolean.cube_text(cube.when)}",

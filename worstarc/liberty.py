@@ -129,7 +129,7 @@ def cell_lines(result, area, names):
             if arc.pin != pin or arc.name in result.omitted:
                 continue
             entries = []
-            if len(arc.cubes) > 1:
+            if arc.conditional:
                 entries = [(cube, cube.sense) for cube in arc.cubes]
             entries.append((None, arc.timing_sense))
             for cube, sense in entries:

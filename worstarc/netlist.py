@@ -40,6 +40,11 @@ class Cell:
     directions: dict
     devices: list
     sources: dict = field(default_factory=dict)
+    lines: dict = field(default_factory=dict)
+
+    def where(self, device_name):
+        # file and line of a device in the SPICE netlist, for messages
+        return self.lines.get(device_name, self.sources.get("spice", self.name))
 
     @property
     def inputs(self):
@@ -228,7 +233,8 @@ def read_cell(name, cdl_path, spice_path):
 
     cell = Cell(name=name, ports=list(spice_ports), directions=directions,
                 devices=[d for _, d in spice_devices],
-                sources={"cdl": str(cdl_path), "spice": str(spice_path)})
+                sources={"cdl": str(cdl_path), "spice": str(spice_path)},
+                lines={d.name: f"{spice_path}:{n}" for n, d in spice_devices})
     # fail early when the rails cannot be told apart
     cell.power, cell.ground
     return cell

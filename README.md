@@ -38,7 +38,7 @@ condition, so every corner has kit tables to be compared with.
 
 | Command | Output |
 |---|---|
-| `worstarc discover` | `build/reports/discovery.md`; exits non-zero on a function or arc that the kit has and discovery does not |
+| `worstarc discover [--summary FILE]` | `build/reports/discovery.md` for all nine cells at both corners (and the short summary; `make doc/discovery.md` renews the committed one); exits non-zero on a function, three_state, arc or `when` that the kit has and discovery does not |
 | `worstarc build [-j N]` | `build/lib/<corner>/worstarc_sg13g2_<corner>.lib`, the one-cell sample in `build/lib/sample/` and `build/reports/build.json` |
 | `worstarc build --cell C [--corner K]` | a partial library in `build/lib/partial/<corner>/` and `build/reports/build_partial.json`, leaving the corner libraries and `build.json` alone (any build of fewer cells or corners is partial) |
 | `worstarc read` | OpenSTA reads every written library; any line with `Warning` or `Error` fails |

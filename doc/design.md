@@ -27,6 +27,28 @@ Devices in branches that are cut off from every rail therefore do not split a cu
 `A1` have one cube each), while parallel pull-ups of different strength do (a21oi `B1` keeps three).
 An arc with more than one cube is written as one `when` arc for each cube and a default arc.
 
+Before the stages are formed, every node inside the cell must reach at least two channel terminals
+or a gate, and every gate node must be an input, a rail or a channel node. A node that one channel
+alone reaches ends a broken series chain (an enable device left out of ebufn_2 leaves `net2` with
+only the source of `XP3`), and the error names the SPICE file and line of that device. A gate that
+floats in some input state is an error naming the device and the state.
+
+An input whose edge moves an output between high impedance and a driven level gets a
+`three_state_enable` arc (the edge that leaves high impedance) and a `three_state_disable` arc (the
+edge that enters it). The sense is that of the enabling or disabling edge: for ebufn_2, `TE_B`
+falling enables (`negative_unate`) and rising disables (`positive_unate`), as in the kit. Each
+side state of such an arc fixes the level the output is driven to (`A` for ebufn_2), so the side
+states are the arc's rise and fall tables and need no `when`; an arc gets `when` arcs only when
+two of its cubes drive the same level. The combinational `A` arc holds only the enabled states.
+Enable and disable arcs share their pins, so their type is part of the arc's name
+(`TE_B->Z(three_state_enable)`), which is also the name that `own:arc` rows use.
+
+`worstarc discover` compares all nine cells with the shipped Liberty of both corners and writes
+`build/reports/discovery.md`; `make doc/discovery.md` writes the short summary that is committed,
+and `make discover` fails when the committed summary differs from a fresh one. The function check
+lists each state where discovery floats or drives another level than the kit, so a PMOS dropped
+from a221oi fails with `Y floats in 3 of 32 states where the kit drives 1`.
+
 ## Characterisation
 
 | Figure | Definition |
