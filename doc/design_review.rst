@@ -154,3 +154,39 @@ the reason for none), and the test or run that covers it. A row whose part is no
      - Every inner node must reach two channel terminals or a gate; the error names the node, the
        device and its SPICE line. A floating gate names the input state.
      - ``test_garbled_three_state_netlist_fails`` (both cases)
+   * - 19
+     - ngspice 45 stops with ``timestep too small`` when ``tmax`` divides the time of an input
+       breakpoint exactly. An ebufn_2 disable point with the 2e-14 s floor step and a ramp ending
+       at 126 ps stopped the build; the same deck ran with 2.1e-14 s and with 5e-13 s.
+     - high
+     - A point that ngspice stops this way runs again with ``tmax`` times 0.97, within the four
+       runs again that a point has. Found by the first ebufn_2 build and a standalone ngspice run
+       of that deck at three steps.
+     - ``test_timestep_too_small_runs_again_with_a_nudged_step``; the nine-cell build
+   * - 20
+     - A ``three_state_disable`` group with ``cell_rise`` and ``cell_fall`` only makes OpenSTA warn
+       ``missing rise_transition`` (warning 1210), and ``worstarc read`` fails on it.
+     - medium
+     - The disable arc's transition tables hold the slew of ``Z`` under the pull resistor: the
+       time between the slew thresholds of the way from its driven level to the rail it is pulled
+       to, over the derate. The kit writes its disable delays there.
+     - ``test_disable_delay_against_hand_calculation`` (delay and slew); ``worstarc read``
+   * - 21
+     - OpenSTA 3.1 writes the ``TE_B`` arcs of ebufn_2 as a two-value ``IOPATH`` and does not read
+       it back onto its Z transitions, so the SDF run of a path through ebufn_2 left
+       ``u4/TE_B -> u4/Z`` without SDF and the path check failed.
+     - medium
+     - The path check reads the list of delays without SDF and lets through only arcs from a pin
+       in a three-state condition to that output, naming them in ``stages.md``. Every other delay
+       must still come from the SDF.
+     - ``test_only_three_state_arcs_may_lack_sdf``; the ``named`` path case
+   * - 22
+     - With a slow ``TE_B`` edge the ebufn_2 driver turns on before ``TE_B`` reaches 50 %, so the
+       enable rise delay at slew 2.5074 ns climbs from -189 ps to +105 ps between index 6.7 fF and
+       18.2 fF at typ. Two rounds of midpoints leave 29 ps (235 %) at typ and 35 ps (17.4 %) at
+       slow between points.
+     - medium
+     - None in the grid rule, which the architecture bounds at two rounds. The enable arc is left
+       out of both libraries and stands in ``signoff/pending`` with its error.
+     - ``make pending`` (the omitted arcs must be listed)
+

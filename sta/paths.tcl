@@ -58,7 +58,7 @@ foreach in_edge {rise fall} {
 
 # write or check the annotation
 if {$sdf_read ne ""} {
-  report_annotated_delay
+  report_annotated_delay -report_unannotated
 } else {
   write_sdf -digits 6 -no_timestamp -no_version $sdf_write
 }

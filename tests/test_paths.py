@@ -186,7 +186,7 @@ def test_bad_path_case_fails(name, message):
 def test_every_path_case_builds():
     print("reading every path case and its netlist")
     cases = sorted(PATHS.glob("*.toml"))
-    assert [case.stem for case in cases] == ["chain", "fanout", "long_wire"]
+    assert [case.stem for case in cases] == ["chain", "fanout", "long_wire", "named"]
     ladders = set()
     for path in cases:
         design = paths.build_design(paths.read_path(path))
@@ -421,3 +421,40 @@ def test_unknown_corner_fails(tmp_path):
     print("running the paths at the corner nokit")
     assert paths.run_paths({"nokit": LIBERTY}, tmp_path, log=lambda *a: None) == 1
     assert "unknown corner 'nokit'" in (tmp_path / "reports" / "paths.md").read_text()
+
+
+# delays left without SDF
+
+ANNOTATED = """                                                          Not
+Delay type                        Total    Annotated   Annotated
+----------------------------------------------------------------
+cell arcs                            35          34           {count}
+----------------------------------------------------------------
+                                     48          47           {count}
+
+Unannotated Arcs
+{arcs}
+timed named
+"""
+
+
+def annotation_report(arcs, count=None):
+    listed = "\n".join(f" delay              {a} -> {b} " for a, b in arcs)
+    return ANNOTATED.format(count=len(arcs) if count is None else count, arcs=listed)
+
+
+def test_only_three_state_arcs_may_lack_sdf():
+    design = paths.build_design(paths.read_path(PATHS / "named.toml"))
+    print(f"enable arcs of the named path: {paths.enable_arcs(design)}")
+    assert paths.enable_arcs(design) == {("u4/TE_B", "u4/Z")}
+    assert paths.check_sdf_annotation(annotation_report([("u4/TE_B", "u4/Z")]), design, "log") == [("u4/TE_B", "u4/Z")]
+    assert paths.check_sdf_annotation(annotation_report([]), design, "log") == []
+    with pytest.raises(paths.PathError, match="leaves delays without SDF: u4/A -> u4/Z"):
+        paths.check_sdf_annotation(annotation_report([("u4/TE_B", "u4/Z"), ("u4/A", "u4/Z")]), design, "log")
+    with pytest.raises(paths.PathError, match="counts 2 delays without SDF and lists 1"):
+        paths.check_sdf_annotation(annotation_report([("u4/TE_B", "u4/Z")], count=2), design, "log")
+
+
+def test_listed_arcs_pass_the_sta_parser():
+    text = STA_OUTPUT + annotation_report([("u4/TE_B", "u4/Z")]).replace("timed named\n", "")
+    assert paths.parse_sta(text, "sta_sdf.log", "fanout").delays

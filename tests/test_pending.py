@@ -180,3 +180,18 @@ def test_unreadable_build_report_fails(capsys, report):
     print(f"build report {report} cannot be read")
     assert main([str(CASES / "empty"), "--build-report", str(CASES / report)]) == 1
     assert report in capsys.readouterr().err
+
+
+def test_tool_row_narrowed_to_one_cell_passes(capsys):
+    path = CASES / "tool_arcs_cell"
+    assert main([str(path)]) == 0
+    out = capsys.readouterr().out
+    print(out)
+    assert "NOTE: worstarc:arcs:sg13g2_ebufn_2/* stands open because the sign-off command" in out
+
+
+@pytest.mark.parametrize("case, key", [("gate_tool_arcs_star", "worstarc:arcs:*"),
+                                       ("gate_tool_own", "own:paths:named")])
+def test_tool_reason_over_every_item_or_an_own_gate_fails(case, key):
+    path = CASES / case
+    expect_error(path, f"{path}:3:", key)

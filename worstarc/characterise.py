@@ -8,7 +8,7 @@ import numpy
 from . import decks
 from .boolean import cube_text
 from .grid import ArcGrid, slowest_table
-from .measure import MeasureError, measure_edge
+from .measure import MeasureError, measure_disable, measure_edge, pin_charge
 from .spice import Session, SpiceError
 
 START = 10e-12
@@ -16,6 +16,21 @@ RETRIES = 4
 MAX_STEPS = 200_000
 FIRST_WINDOW = 1e-9
 REFERENCE_NMOS_WIDTH = 0.74e-6
+DISABLE_PULL = 10e3          # ohm from a disabled output to the other rail
+TMAX_NUDGE = 0.97           # tmax factor for a run again after 'timestep too small'
+PIN_LOAD = 1e-18             # F left on an output while its own capacitance is measured
+
+
+def output_edges(timing_type, level):
+    """Liberty's output edges that a side state gives: a combinational arc both, an enable arc
+    the level it drives to (Z to 1 is rise), a disable arc the level it leaves (0 to Z is rise)."""
+    if timing_type == "combinational":
+        return (True, False)
+    if timing_type == "three_state_enable":
+        return (level == 1,)
+    if timing_type == "three_state_disable":
+        return (level == 0,)
+    raise CharacteriseError(f"timing_type {timing_type} is not measured")
 
 
 class CharacteriseError(Exception):
@@ -30,9 +45,13 @@ class StateEdge:
     side: tuple
     sense: str
     output_rising: bool
+    timing_type: str = "combinational"
 
     @property
     def input_rising(self):
+        # an enable or disable arc's sense is that of the related pin's edge
+        if self.timing_type != "combinational":
+            return self.sense == "positive_unate"
         return self.output_rising == (self.sense == "positive_unate")
 
     @property
@@ -43,7 +62,7 @@ class StateEdge:
     def label(self):
         edge = "rise" if self.output_rising else "fall"
         state = cube_text(self.side_dict) or "no side inputs"
-        return f"{self.related}->{self.pin} {edge} at {state}"
+        return f"{self.arc} {edge} at {state}"
 
 
 @dataclass
@@ -85,18 +104,20 @@ class CellJob:
         self.time_scale = header.time_scale
         self.load_scale = header.capacitance_scale
         self.drive = drive_strength(cell)
+        self.floating = sorted(discovery.three_state)
+        # the capacitance of a three-state output by edge, in load units; its tables are indexed by
+        # the external load plus this, and the deck places the index minus it
+        self.offsets = {}
         self.states = []
         for arc in discovery.arcs:
-            if arc.timing_type != "combinational":
-                raise CharacteriseError(f"{cell.name}: {arc.name} is a {arc.timing_type} arc, which "
-                                        f"the characterisation does not measure yet")
             for cube in arc.cubes:
                 for side in cube.states:
-                    for rising in (True, False):
+                    for rising in output_edges(arc.timing_type, cube.level):
                         self.states.append(StateEdge(arc.name, arc.pin, arc.related_pin,
-                                                     tuple(sorted(side.items())), cube.sense, rising))
+                                                     tuple(sorted(side.items())), cube.sense, rising,
+                                                     arc.timing_type))
         self.data = {state: {} for state in self.states}
-        deck = decks.cell_deck(cell, corner, [arc.name for arc in discovery.arcs])
+        deck = decks.cell_deck(cell, corner, [arc.name for arc in discovery.arcs], self.floating)
         self.session = Session(deck, folder, f"{cell.name} at {corner.name}", cache)
 
     # one point, with the window taken from its neighbours
@@ -131,25 +152,35 @@ class CellJob:
             stop = max(START + full / 2 + max(delay, 0.0) + 6 * out_slew, START + full * 1.05)
             step = max(out_slew / 0.6 / 40, 2e-14)
         what = f"{state.label}, slew {slew} ns, load {load} pF"
+        placed = load - self.offsets.get((state.pin, state.output_rising), 0.0)
+        if placed <= 0:
+            raise CharacteriseError(f"{self.cell.name} at {self.corner.name}: {what}: the index is "
+                                    f"below the pin's own capacitance, so no load can be placed")
+        measure = measure_disable if state.timing_type == "three_state_disable" else measure_edge
         for attempt in range(RETRIES + 1):
             if stop / step > MAX_STEPS:
                 raise CharacteriseError(f"{self.cell.name} at {self.corner.name}: {what} needs "
                                         f"{stop / step:.0f} steps, more than {MAX_STEPS}")
             commands = decks.point_commands(self.cell, state.related, state.input_rising,
-                                            state.side_dict, state.pin, load * self.load_scale,
-                                            START, full, vdd, stop, step)
+                                            state.side_dict, state.pin, placed * self.load_scale,
+                                            START, full, vdd, stop, step, self.forces(state))
             columns = {"vin": f"v({state.related})", "vout": f"v({state.pin})",
                        "iload": f"i(vload_{state.pin})", "iin": f"i(v{state.related})",
                        "ivdd": "i(vvdd)"}
             try:
                 waves = self.session.run(commands, columns, what)
-                edge = measure_edge(waves, vdd, self.header, state.input_rising, state.output_rising, START)
+                edge = measure(waves, vdd, self.header, state.input_rising, state.output_rising, START)
             except MeasureError as error:
                 if attempt == RETRIES:
                     raise CharacteriseError(f"{self.cell.name} at {self.corner.name}: {what}: {error}")
                 stop, step = START + (stop - START) * 4, step * 2
                 continue
             except SpiceError as error:
+                # ngspice 45 stops with 'timestep too small' when tmax divides the time of an input
+                # breakpoint exactly (ebufn_2 disable: 2e-14 s against a ramp ending at 126 ps)
+                if "timestep too small" in str(error).lower() and attempt < RETRIES:
+                    step *= TMAX_NUDGE
+                    continue
                 raise CharacteriseError(f"{self.cell.name} at {self.corner.name}: {what}: {error}")
             if edge.settled:
                 break
@@ -161,7 +192,66 @@ class CellJob:
         known[(slew, load)] = result
         return result
 
+    def forces(self, state):
+        """The source on each three-state output: the other rail held until the enable edge,
+        a pull to the other rail on a disable edge, and cut off for the other arcs."""
+        if not self.floating:
+            return None
+        forces = {}
+        other = 0.0 if state.output_rising else self.corner.vdd
+        for pin in self.floating:
+            if pin == state.pin and state.timing_type == "three_state_enable":
+                forces[pin] = decks.hold_until(other, START)
+            elif pin == state.pin and state.timing_type == "three_state_disable":
+                # 0 to Z (rise) is pulled up, 1 to Z (fall) down
+                forces[pin] = decks.pull(self.corner.vdd - other, DISABLE_PULL)
+            else:
+                forces[pin] = decks.cut_off()
+        return forces
+
+    def off_capacitance(self, pin):
+        """Capacitance of a three-state output with its driver off, by edge: the charge that a
+        ramp source on the pin delivers over the swing, the largest over the states that float."""
+        vdd = self.corner.vdd
+        slew = self.header.slews[2]
+        inputs = self.cell.inputs
+        floating = [k for k, value in enumerate(self.discovery.tables[pin]) if value == "Z"]
+        found = {}
+        for index in floating:
+            side = {p: (index >> bit) & 1 for bit, p in enumerate(inputs)}
+            for rising in (True, False):
+                edge = "rise" if rising else "fall"
+                lower = self.header.thresholds[f"slew_lower_threshold_pct_{edge}"]
+                upper = self.header.thresholds[f"slew_upper_threshold_pct_{edge}"]
+                full = slew * self.time_scale * self.header.derate / ((upper - lower) / 100)
+                forces = {p: decks.cut_off() for p in self.floating}
+                forces[pin] = decks.drive(decks.ramp(START, full, vdd, rising))
+                stop, step = START + full * 1.1 + 20e-12, min(1e-12, full / 40)
+                what = f"{pin} capacitance {edge} with the driver off at {cube_text(side)}"
+                commands = decks.point_commands(self.cell, None, rising, side, pin, PIN_LOAD, START,
+                                                full, vdd, stop, step, forces)
+                try:
+                    waves = self.session.run(commands, {"vout": f"v({pin})", "isource": f"i(vforce_{pin})"}, what)
+                except SpiceError as error:
+                    raise CharacteriseError(f"{self.cell.name} at {self.corner.name}: {what}: {error}")
+                end = waves["vout"][-1]
+                if abs(end - (vdd if rising else 0.0)) > 0.02 * vdd:
+                    raise CharacteriseError(f"{self.cell.name} at {self.corner.name}: {what}: the pin "
+                                            f"ends at {end:.4g} V, not at the rail")
+                value = abs(pin_charge(waves, START)) / vdd / self.load_scale
+                found[edge] = max(found.get(edge, 0.0), value)
+        if set(found) != {"rise", "fall"}:
+            raise CharacteriseError(f"{self.cell.name}: {pin} never floats, so it has no capacitance "
+                                    f"with the driver off")
+        return found
+
     # grids and tables
+
+    def loads(self, pin, rising):
+        """The load index of an output edge: the external loads, plus the pin's own capacitance
+        for a three-state output."""
+        offset = self.offsets.get((pin, rising), 0.0)
+        return [round(load + offset, 6) for load in load_axis(self.header.loads, self.drive)]
 
     def arc_states(self, arc, rising, when=None):
         return [s for s in self.states if s.arc == arc.name and s.output_rising == rising
@@ -172,16 +262,15 @@ class CellJob:
         if not states:
             return None
         name = f"{self.cell.name} {self.corner.name} {arc.name} {'rise' if rising else 'fall'}"
-        grid = ArcGrid(name, states, list(self.header.slews), load_axis(self.header.loads, self.drive),
+        grid = ArcGrid(name, states, list(self.header.slews), self.loads(arc.pin, rising),
                        self.point, self.time_scale, self.log)
         return grid.refine()
 
     def capacitance(self):
-        slews, loads = self.header.slews, load_axis(self.header.loads, self.drive)
-        slew, load = slews[2], loads[2]
+        slew = self.header.slews[2]
         found = {}
         for state in self.states:
-            measured = self.point(state, slew, load)
+            measured = self.point(state, slew, self.loads(state.pin, state.output_rising)[2])
             edge = "rise" if state.input_rising else "fall"
             value = abs(measured.charge) / self.corner.vdd / self.load_scale
             pin = found.setdefault(state.related, {})
@@ -195,6 +284,14 @@ class CellJob:
         started = time.perf_counter()
         axes, tables, omitted = {}, {}, {}
         try:
+            # three-state outputs first, since their load index holds their own capacitance
+            outputs = {}
+            for pin in self.floating:
+                outputs[pin] = self.off_capacitance(pin)
+                self.log(f"  {self.cell.name} {self.corner.name} {pin} with the driver off: "
+                         f"rise {outputs[pin]['rise'] * 1000:.3f} fF, fall {outputs[pin]['fall'] * 1000:.3f} fF")
+                for rising, edge in ((True, "rise"), (False, "fall")):
+                    self.offsets[(pin, rising)] = round(outputs[pin][edge], 6)
             for arc in self.discovery.arcs:
                 for rising in (True, False):
                     grid = self.grid(arc, rising)
@@ -212,6 +309,7 @@ class CellJob:
                         delay, slew_table, _ = slowest_table(members, grid.axes, self.point)
                         tables[(arc.name, when, rising)] = (delay, slew_table)
             capacitance = self.capacitance()
+            capacitance.update(outputs)
         finally:
             self.session.close()
         loads = load_axis(self.header.loads, self.drive)

@@ -16,9 +16,10 @@ from .netlist import NetlistError, kit_paths, read_cell
 from .spice import Cache, SpiceError, pdk_root
 from .tools import ToolError
 
-CELLS = ["sg13g2_inv_1", "sg13g2_nand2_1", "sg13g2_nor2_1", "sg13g2_a21oi_1", "sg13g2_xor2_1"]
-# discovery covers every cell of the project; the build covers CELLS until the others are measured
-DISCOVERED = CELLS + ["sg13g2_a221oi_1", "sg13g2_mux2_1", "sg13g2_ebufn_2", "sg13g2_buf_8"]
+# the six cells that the specification names, and the three that ABC needs besides them to map
+CELLS = ["sg13g2_inv_1", "sg13g2_nand2_1", "sg13g2_nor2_1", "sg13g2_a21oi_1", "sg13g2_xor2_1",
+         "sg13g2_a221oi_1", "sg13g2_mux2_1", "sg13g2_ebufn_2", "sg13g2_buf_8"]
+DISCOVERED = CELLS
 SAMPLE_CELL = "sg13g2_inv_1"
 SAMPLE_CORNER = "typ_1p20V_25C"
 

@@ -1,5 +1,6 @@
 # Deck writing
 
+from dataclasses import dataclass
 from importlib import resources
 from string import Template
 
@@ -12,10 +13,24 @@ def template(name):
     return Template(resources.files("worstarc").joinpath("decks", name).read_text())
 
 
-def cell_deck(cell, corner, arcs):
+# a three-state output also has a source behind a series resistor and a switch: it holds the pin at
+# the other rail before an enable edge, pulls it through 10 kOhm on a disable edge, drives it as a
+# ramp to measure its capacitance with the driver off, and is cut off for every other arc
+FORCE = """* three-state output {pin}: forcing source, series resistor and switch
+vforce_{pin} force_{pin} 0 pwl(0 0 1 0)
+rforce_{pin} force_{pin} switch_{pin} 1
+sforce_{pin} switch_{pin} {pin} control_{pin} 0 swforce
+vcontrol_{pin} control_{pin} 0 pwl(0 0 1 0)"""
+SWITCH_MODEL = ".model swforce sw vt=0.5 vh=0.1 ron=1 roff=1e12"
+ON, OFF = 1.0, 0.0
+
+
+def cell_deck(cell, corner, arcs, floating=()):
     drivers = "\n".join(f"v{pin} {pin} 0 pwl(0 0 1 0)" for pin in cell.inputs)
     loads = "\n".join(f"cload_{pin} {pin} load_{pin} 1f\nvload_{pin} load_{pin} 0 dc 0"
                       for pin in cell.outputs)
+    if floating:
+        loads += "\n" + "\n".join(FORCE.format(pin=pin) for pin in floating) + "\n" + SWITCH_MODEL
     connections = " ".join("vdd" if p == cell.power else "vss" if p == cell.ground else p
                            for p in cell.ports)
     return template("cell.sp").substitute(
@@ -37,13 +52,53 @@ def pwl_vector(points):
     return "[ " + " ".join(f"{t:.6e} {v:.6g}" for t, v in points) + " ]"
 
 
-def point_commands(cell, related, rising, side, output, load, start, full, vdd, stop, step):
-    lines = [f"alter @v{related}[pwl] = {pwl_vector(ramp(start, full, vdd, rising))}"]
+def constant(level):
+    return pwl_vector([(0.0, level), (1.0, level)])
+
+
+@dataclass(frozen=True)
+class Force:
+    """What the source on a three-state output does during one point."""
+
+    source: list          # PWL points of the forcing source
+    resistance: float     # series resistor, ohm
+    control: list         # PWL points of the switch control (1 closed, 0 open)
+
+    def commands(self, pin):
+        return [f"alter @vforce_{pin}[pwl] = {pwl_vector(self.source)}",
+                f"alter rforce_{pin} = {self.resistance:.6g}",
+                f"alter @vcontrol_{pin}[pwl] = {pwl_vector(self.control)}"]
+
+
+def cut_off():
+    return Force([(0.0, 0.0), (1.0, 0.0)], 1.0, [(0.0, OFF), (1.0, OFF)])
+
+
+def hold_until(level, release):
+    # holds the pin at a level, then opens the switch over the last fifth of the time before release
+    return Force([(0.0, level), (1.0, level)], 1.0,
+                 [(0.0, ON), (release * 0.8, ON), (release, OFF), (1.0, OFF)])
+
+
+def pull(level, resistance):
+    return Force([(0.0, level), (1.0, level)], resistance, [(0.0, ON), (1.0, ON)])
+
+
+def drive(points):
+    return Force(points, 1.0, [(0.0, ON), (1.0, ON)])
+
+
+def point_commands(cell, related, rising, side, output, load, start, full, vdd, stop, step, forces=None):
+    lines = []
+    if related is not None:
+        lines.append(f"alter @v{related}[pwl] = {pwl_vector(ramp(start, full, vdd, rising))}")
     for pin in cell.inputs:
         if pin != related:
             level = vdd if side[pin] else 0.0
-            lines.append(f"alter @v{pin}[pwl] = {pwl_vector([(0.0, level), (1.0, level)])}")
+            lines.append(f"alter @v{pin}[pwl] = {constant(level)}")
     for pin in cell.outputs:
         lines.append(f"alter cload_{pin} = {load:.6e}")
+    for pin, force in (forces or {}).items():
+        lines += force.commands(pin)
     lines.append(f"tran {step:.4e} {stop:.6e} 0 {step:.4e}")
     return "\n".join(lines)

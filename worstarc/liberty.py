@@ -119,7 +119,14 @@ def cell_lines(result, area, names):
             f"      function : \"{discovery.functions[pin]}\";",
         ]
         if pin in discovery.three_state:
-            lines.append(f"      three_state : \"{discovery.three_state[pin]}\";")
+            # measured with the driver off; OpenSTA adds it to the net's load
+            capacitance = result.capacitance[pin]
+            lines += [
+                f"      three_state : \"{discovery.three_state[pin]}\";",
+                f"      capacitance : {_number((capacitance['rise'] + capacitance['fall']) / 2)};",
+                f"      rise_capacitance : {_number(capacitance['rise'])};",
+                f"      fall_capacitance : {_number(capacitance['fall'])};",
+            ]
         lines += [
             f"      related_power_pin : {cell.power};",
             f"      related_ground_pin : {cell.ground};",

@@ -78,6 +78,57 @@ def measure_edge(waves, vdd, header, input_rising, output_rising, start):
                 time[-1] >= complete_after, complete_after)
 
 
+DISABLE_SHARE = 0.10
+DRIVEN_WITHIN = 0.50  # a driven pin is nearer its own rail than the one it is pulled to
+
+
+def measure_disable(waves, vdd, header, input_rising, output_rising, start):
+    """Disable delay and slew of a pin pulled by a resistor to the other rail.
+
+    output_rising is Liberty's edge of the arc: rise for 0 to Z, fall for 1 to Z. The driven level
+    is where the output starts, off the rail because the pull resistor draws current from the
+    driver. The delay runs from the input's threshold to where the output has moved 10 % of the
+    swing from that level. The slew is the time between the slew thresholds of the way from the
+    driven level to the rail it is pulled to, over the derate."""
+    time = waves["time"]
+    vin, vout = waves["vin"], waves["vout"]
+    edge = "rise" if output_rising else "fall"
+    input_pct = header.thresholds[f"input_threshold_pct_{'rise' if input_rising else 'fall'}"] / 100
+    lower = header.thresholds[f"slew_lower_threshold_pct_{edge}"] / 100
+    upper = header.thresholds[f"slew_upper_threshold_pct_{edge}"] / 100
+    driven = float(vout[0])
+    rail, pulled = (0.0, vdd) if output_rising else (vdd, 0.0)
+    if abs(driven - rail) > DRIVEN_WITHIN * vdd:
+        raise MeasureError(f"output starts at {driven:.4g} V, more than {DRIVEN_WITHIN:.0%} of the "
+                           f"swing from the {'low' if output_rising else 'high'} rail it is driven to")
+    target = driven + DISABLE_SHARE * (vdd if output_rising else -vdd)
+    near, far = driven + lower * (pulled - driven), driven + upper * (pulled - driven)
+    input_time = last_crossing(time, vin, input_pct * vdd, input_rising, what="input")
+    reached = vout[-1] >= far if output_rising else vout[-1] <= far
+    if not reached:
+        raise MeasureError(f"output ends at {vout[-1]:.4g} V and has not gone {upper:.0%} of the way "
+                           f"from {driven:.4g} V to the rail it is pulled to")
+    # the driver weakens before the input reaches its threshold, so with a small load the delay can
+    # be negative; the output must still move after the input starts to
+    first = crossings(time, vout, target, output_rising)
+    if first.size and first[0] < start:
+        raise MeasureError(f"output passes {target:.4g} V before the input starts to move")
+    far_time = last_crossing(time, vout, far, output_rising, what="output")
+    output_time = last_crossing(time, vout, target, output_rising, before=far_time, what="output")
+    near_time = last_crossing(time, vout, near, output_rising, before=far_time, what="output")
+    slew = (far_time - near_time) / header.derate
+    mask = time >= start
+    charge = -float(numpy.trapezoid(waves["iin"][mask], time[mask]))
+    return Edge(output_time - input_time, slew, input_time, output_time, charge, True, far_time)
+
+
+def pin_charge(waves, start):
+    """Charge delivered by the source that drives a pin, from the start of its ramp."""
+    time = waves["time"]
+    mask = time >= start
+    return -float(numpy.trapezoid(waves["isource"][mask], time[mask]))
+
+
 def bilinear(xs, ys, table, x, y):
     """Liberty table lookup: linear inside, linear extrapolation from the edge intervals."""
     xs, ys, table = numpy.asarray(xs, float), numpy.asarray(ys, float), numpy.asarray(table, float)

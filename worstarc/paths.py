@@ -16,6 +16,7 @@ from liberty.parser import parse_liberty
 
 from . import kitlib, nets, tools
 from .decks import ramp
+from .discovery import discover
 from .liberty import library_name
 from .measure import MeasureError, last_crossing, thresholds_for
 from .netlist import NetlistError, kit_paths, read_cell, subckt_text
@@ -38,6 +39,7 @@ DELAY_LINE = re.compile(r"^delay (rise|fall) (rise|fall) (\S+)$")
 POINT_LINE = re.compile(r"^point (rise|fall) (\S+) (\S+)$")
 TIMED_LINE = re.compile(r"^timed (\S+)$")
 FOUND_LINE = re.compile(r"^Found (\d+) unannotated drivers\.$")
+ARC_LINE = re.compile(r"^delay\s+(\S+) -> (\S+)$")
 IDENTIFIER = re.compile(r"[A-Za-z_][A-Za-z0-9_$]*")
 
 
@@ -415,6 +417,7 @@ def library_header(path, corner):
 class StaResult:
     delays: dict
     points: dict
+    three_state: list = field(default_factory=list)
 
 
 def parse_sta(text, log_path, top):
@@ -426,6 +429,8 @@ def parse_sta(text, log_path, top):
         words = line.split()
         if not words:
             continue
+        if ARC_LINE.match(line.strip()):
+            continue  # an arc that report_annotated_delay lists without SDF
         if words[0] in ("delay", "point"):
             match = (DELAY_LINE if words[0] == "delay" else POINT_LINE).match(line.strip())
             value = _number(match.group(3)) if match else None
@@ -482,6 +487,47 @@ def not_annotated(text):
     return int(totals[-1][2])
 
 
+def unannotated_arcs(text):
+    """The arcs that report_annotated_delay -report_unannotated lists, as (from, to) pins."""
+    lines = text.splitlines()
+    starts = [index for index, line in enumerate(lines) if line.strip() == "Unannotated Arcs"]
+    if not starts:
+        return []
+    arcs = []
+    for line in lines[starts[-1] + 1:]:
+        match = ARC_LINE.match(line.strip())
+        if not match:
+            break
+        arcs.append((match.group(1), match.group(2)))
+    return arcs
+
+
+def enable_arcs(design):
+    """(enable pin, output) pairs of every instance with a three-state output, as instance/pin."""
+    found = set()
+    for instance in design.module.instances:
+        cell = design.cells[instance.cell]
+        for output, condition in discover(cell).three_state.items():
+            for pin in cell.inputs:
+                if re.search(rf"(?<![A-Za-z0-9_]){re.escape(pin)}(?![A-Za-z0-9_])", condition):
+                    found.add((f"{instance.name}/{pin}", f"{instance.name}/{output}"))
+    return found
+
+
+def check_sdf_annotation(text, design, log):
+    """Every delay comes from the SDF but the enable and disable arcs of three-state outputs, which
+    OpenSTA writes as a two-value IOPATH and does not read back onto its Z transitions.
+    Returns those arcs."""
+    count = not_annotated(text)
+    arcs = unannotated_arcs(text)
+    if len(arcs) != count:
+        raise PathError(f"{log}: OpenSTA counts {count} delays without SDF and lists {len(arcs)}")
+    others = [arc for arc in arcs if arc not in enable_arcs(design)]
+    if others:
+        raise PathError(f"{log} leaves delays without SDF: " + ", ".join(f"{a} -> {b}" for a, b in others))
+    return arcs
+
+
 def run_sta(design, liberty, folder, calculator, sdf_read=None):
     case = design.case
     label = "sta_sdf" if sdf_read else "sta"
@@ -521,8 +567,10 @@ def sta_check(design, liberty, folder, calculator):
     # time again from the SDF, which must agree
     text = run_sta(design, liberty, folder, calculator, sdf_read="path.sdf")
     again = parse_sta(text, folder / "sta_sdf.log", case.top)
-    if not_annotated(text) != 0:
-        raise PathError(f"OpenSTA on {case.name}: {folder / 'sta_sdf.log'} leaves delays without SDF")
+    try:
+        result.three_state = check_sdf_annotation(text, design, folder / "sta_sdf.log")
+    except PathError as error:
+        raise PathError(f"OpenSTA on {case.name}: {error}") from None
     same_delays(result, again, f"OpenSTA on {case.name}")
     return result
 
@@ -705,6 +753,10 @@ def run_job(case, corner, liberty, folder, calculator=CALCULATOR):
             crossing = node_crossing(time_axis, waves[design.nodes[pin]], corner.vdd, header, window, input_time)
             shown = f"{crossing / header.time_scale:.4f}" if crossing is not None else "no edge"
             stage_lines.append(f"| {pin} | {arrival:.4f} | {shown} |")
+    if result.three_state:
+        stage_lines.append("\nNot annotated from the SDF: " + ", ".join(f"{a} -> {b}" for a, b in result.three_state)
+                           + " (three-state arcs, which OpenSTA writes as a two-value IOPATH and does not "
+                           "read back onto its Z transitions).")
     stages = f"# {case.name} at {corner.name}\n" + "\n".join(stage_lines) + "\n"
     (folder / "stages.md").write_text(stages)
     return Job(rows, stages, time.perf_counter() - started)

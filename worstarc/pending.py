@@ -81,8 +81,18 @@ def read_pending(path):
     return rows
 
 
+def is_tool_row(row):
+    """A sign-off item that the command itself judges wrongly: its reason starts with 'tool:' and
+    its item names one cell, so the row cannot cover a whole check."""
+    name, _, item = row.fields
+    return (row.reason.startswith("tool:") and fnmatch.fnmatchcase(TOOL, name) and "*" not in name
+            and item is not None and not item.startswith("*"))
+
+
 def is_gate(row):
     # a glob in NAME (such as *) can cover the project's own keys as well as the tool's
+    if is_tool_row(row):
+        return False
     name, check, _ = row.fields
     check = check.lower()
     if fnmatch.fnmatchcase(TOOL, name):
@@ -157,6 +167,10 @@ def main(argv=None):
     except PendingError as error:
         print(f"FAIL: {error}", file=sys.stderr)
         return 1
+    tool = [row for row in read_pending(arguments.path) if is_tool_row(row)]
+    for row in tool:
+        print(f"NOTE: {row.key} stands open because the sign-off command judges it wrongly; "
+              f"the project's own check stands in ({arguments.path}:{row.line})")
     print("PASS: no accuracy gate is pending, and every omitted arc is listed")
     return 0
 

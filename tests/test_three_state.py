@@ -1,0 +1,261 @@
+# Three-state outputs: edges, forcing sources, the disable measurement and the Z load index
+
+import math
+import os
+
+import numpy
+import pytest
+
+from worstarc import characterise, decks, kitlib, spice
+from worstarc.characterise import (CellJob, CharacteriseError, Measured, StateEdge, load_axis,
+                                   output_edges)
+from worstarc.discovery import discover
+from worstarc.measure import MeasureError, measure_disable
+from worstarc.netlist import kit_paths, read_cell
+
+VDD = 1.2
+START = 10e-12
+
+
+@pytest.fixture(scope="module")
+def header():
+    return kitlib.header("typ_1p20V_25C")
+
+
+def ebufn_job(tmp_path, corner="typ_1p20V_25C"):
+    cell = read_cell("sg13g2_ebufn_2", *kit_paths(os.environ.get("PDK_ROOT", "/opt/pdk")))
+    return CellJob(cell, discover(cell), kitlib.corner(corner), kitlib.header(corner),
+                   tmp_path / "run", spice.Cache(tmp_path / "cache"), log=print)
+
+
+# edges
+
+def test_output_edges_of_each_arc_type():
+    assert output_edges("combinational", None) == (True, False)
+    # Z to 1 is rise for an enable arc, 0 to Z is rise for a disable arc
+    assert output_edges("three_state_enable", 1) == (True,)
+    assert output_edges("three_state_enable", 0) == (False,)
+    assert output_edges("three_state_disable", 0) == (True,)
+    assert output_edges("three_state_disable", 1) == (False,)
+    with pytest.raises(CharacteriseError, match="timing_type setup_rising is not measured"):
+        output_edges("setup_rising", None)
+
+
+def test_related_edge_of_enable_and_disable_states():
+    for rising in (True, False):
+        enable = StateEdge("E", "Z", "TE_B", (("A", 1),), "negative_unate", rising, "three_state_enable")
+        disable = StateEdge("D", "Z", "TE_B", (("A", 1),), "positive_unate", rising, "three_state_disable")
+        assert not enable.input_rising and disable.input_rising
+    # a combinational arc follows its output edge
+    assert StateEdge("A->Z", "Z", "A", (), "positive_unate", True).input_rising
+    assert not StateEdge("A->Z", "Z", "A", (), "positive_unate", False).input_rising
+
+
+def test_ebufn_states(tmp_path):
+    job = ebufn_job(tmp_path)
+    found = sorted((s.timing_type, s.side, s.output_rising) for s in job.states)
+    print(found)
+    assert found == [("combinational", (("TE_B", 0),), False), ("combinational", (("TE_B", 0),), True),
+                     ("three_state_disable", (("A", 0),), True), ("three_state_disable", (("A", 1),), False),
+                     ("three_state_enable", (("A", 0),), False), ("three_state_enable", (("A", 1),), True)]
+
+
+# forcing sources and decks
+
+def test_forces_by_arc_type(tmp_path):
+    job = ebufn_job(tmp_path)
+    by = {(s.timing_type, s.output_rising): job.forces(s)["Z"] for s in job.states}
+    # enable: the other rail is held until the input edge starts
+    assert by[("three_state_enable", True)] == decks.hold_until(0.0, START)
+    assert by[("three_state_enable", False)] == decks.hold_until(VDD, START)
+    # disable: 0 to Z is pulled up, 1 to Z down, through 10 kOhm
+    assert by[("three_state_disable", True)] == decks.pull(VDD, 10e3)
+    assert by[("three_state_disable", False)] == decks.pull(0.0, 10e3)
+    assert by[("combinational", True)] == decks.cut_off() == by[("combinational", False)]
+
+
+def test_hold_opens_before_the_edge():
+    force = decks.hold_until(1.2, 10e-12)
+    assert force.control[-2] == (10e-12, decks.OFF) and force.control[1][1] == decks.ON
+    text = "\n".join(force.commands("Z"))
+    assert "alter @vforce_Z[pwl] = [ 0.000000e+00 1.2 1.000000e+00 1.2 ]" in text
+    assert "alter rforce_Z = 1" in text
+
+
+def test_deck_has_a_force_network_only_on_three_state_outputs(tmp_path):
+    job = ebufn_job(tmp_path)
+    deck = decks.cell_deck(job.cell, job.corner, ["A->Z"], ["Z"])
+    assert "sforce_Z switch_Z Z control_Z 0 swforce" in deck and ".model swforce sw" in deck
+    inverter = read_cell("sg13g2_inv_1", *kit_paths(os.environ.get("PDK_ROOT", "/opt/pdk")))
+    assert "force" not in decks.cell_deck(inverter, job.corner, ["A->Y"])
+
+
+# the load index of Z
+
+def test_z_index_holds_the_pin_capacitance(tmp_path, monkeypatch):
+    job = ebufn_job(tmp_path)
+    job.offsets = {("Z", True): 0.0057, ("Z", False): 0.005}
+    external = load_axis(job.header.loads, job.drive)
+    assert job.loads("Z", True) == [round(load + 0.0057, 6) for load in external]
+    assert job.loads("Z", False)[0] == pytest.approx(0.006)
+
+    # the deck places the index minus the capacitance of that edge
+    sent = []
+
+    def run(commands, columns, what):
+        sent.append(commands)
+        raise spice.SpiceError("stop after the commands")
+
+    monkeypatch.setattr(job.session, "run", run)
+    state = next(s for s in job.states if s.timing_type == "combinational" and s.output_rising)
+    with pytest.raises(CharacteriseError, match="stop after the commands"):
+        job.point(state, job.header.slews[0], job.loads("Z", True)[0])
+    assert "alter cload_Z = 1.000000e-15" in sent[0]
+    with pytest.raises(CharacteriseError, match="below the pin's own capacitance"):
+        job.point(state, job.header.slews[0], 0.005)
+
+
+# the disable measurement on made-up waveforms
+
+def disable_waves(rising, driven, off=40e-12, tau=200e-12, ramp=20e-12, stop=2e-9):
+    # input ramps from START; the driver lets go at 'off' and the pin relaxes to the other rail
+    time = numpy.linspace(0, stop, 40001)
+    fraction = numpy.clip((time - START) / ramp, 0, 1)
+    vin = VDD * fraction  # the disabling edge of TE_B rises
+    target = VDD if rising else 0.0
+    relax = 1 - numpy.exp(-numpy.clip(time - off, 0, None) / tau)
+    vout = driven + (target - driven) * relax
+    return {"time": time, "vin": vin, "vout": vout, "iin": numpy.zeros_like(time)}
+
+
+@pytest.mark.parametrize("rising, driven", [(True, 0.05), (False, 1.15)])
+def test_disable_delay_against_hand_calculation(header, rising, driven):
+    edge = measure_disable(disable_waves(rising, driven), VDD, header, True, rising, START)
+    # the pin moves a tenth of the swing after tau * ln(|target - driven| / (|target - driven| - 0.12))
+    gap = VDD - driven if rising else driven
+    expected = 40e-12 + 200e-12 * math.log(gap / (gap - 0.12)) - (START + 10e-12)
+    # from 20 % to 80 % of the way to the pull rail an RC relaxation takes tau ln 4
+    print(f"disable {'rise' if rising else 'fall'}: {edge.delay * 1e12:.3f} ps, hand {expected * 1e12:.3f} ps; "
+          f"slew {edge.slew * 1e12:.3f} ps, hand {200 * math.log(4):.3f} ps")
+    assert edge.delay == pytest.approx(expected, abs=0.1e-12)
+    assert edge.slew == pytest.approx(200e-12 * math.log(4), abs=0.1e-12)
+
+
+def test_disable_delay_may_be_negative(header):
+    # the driver lets go before the input reaches its threshold
+    edge = measure_disable(disable_waves(True, 0.0, off=12e-12, tau=10e-12), VDD, header, True, True, START)
+    assert edge.delay < 0
+
+
+@pytest.mark.parametrize("driven, passes", [(0.599, True), (0.601, False)])
+def test_driven_level_nearer_its_own_rail(header, driven, passes):
+    # the slow corner's driver holds 0.81 V of 1.08 V against the 10 kOhm pull
+    waves = disable_waves(True, driven)
+    if passes:
+        measure_disable(waves, VDD, header, True, True, START)
+    else:
+        with pytest.raises(MeasureError, match="more than 50% of the swing from the low rail"):
+            measure_disable(waves, VDD, header, True, True, START)
+
+
+def test_pin_that_does_not_move_fails(header):
+    waves = disable_waves(True, 0.0, tau=1e-6)
+    with pytest.raises(MeasureError, match="has not gone 80% of the way"):
+        measure_disable(waves, VDD, header, True, True, START)
+
+
+def test_pin_that_moves_before_the_input_fails(header):
+    waves = disable_waves(True, 0.0, off=0.0, tau=20e-12)
+    with pytest.raises(MeasureError, match="before the input starts to move"):
+        measure_disable(waves, VDD, header, True, True, START)
+
+
+def test_missing_input_crossing_fails(header):
+    waves = disable_waves(True, 0.0)
+    waves["vin"] = numpy.zeros_like(waves["time"])
+    with pytest.raises(MeasureError, match="input never crosses"):
+        measure_disable(waves, VDD, header, True, True, START)
+
+
+# the disable measurement against a second simulation and the RC hand calculation
+
+def test_disable_point_against_a_second_pull_and_the_rc_discharge(tmp_path, monkeypatch):
+    job = ebufn_job(tmp_path)
+    capacitance = job.off_capacitance("Z")
+    job.offsets = {("Z", True): round(capacitance["rise"], 6), ("Z", False): round(capacitance["fall"], 6)}
+    state = next(s for s in job.states if s.timing_type == "three_state_disable" and s.output_rising)
+    slew, index = job.header.slews[0], job.loads("Z", True)[-1]
+    delays, levels = {}, {}
+    original = characterise.measure_disable
+
+    def keep_level(waves, *arguments):
+        levels[characterise.DISABLE_PULL] = float(waves["vout"][0])
+        return original(waves, *arguments)
+
+    monkeypatch.setattr(characterise, "measure_disable", keep_level)
+    for pull in (10e3, 20e3):
+        monkeypatch.setattr(characterise, "DISABLE_PULL", pull)
+        job.data[state].clear()
+        delays[pull] = job.point(state, slew, index).delay * 1e-9
+    smallest = job.point(state, slew, job.loads("Z", True)[0]).delay * 1e-9
+    job.session.close()
+
+    # from the driven level v0 the pin rises to VDD through R into the index capacitance, and
+    # reaches v0 + VDD/10 after R C ln((VDD - v0) / (0.9 VDD - v0))
+    farads = index * 1e-12
+    rc = {pull: pull * farads * math.log((VDD - v0) / (0.9 * VDD - v0)) for pull, v0 in levels.items()}
+    moved = delays[20e3] - delays[10e3]
+    print(f"index {index} pF, driven levels {levels}, delays {delays}, RC terms {rc}, smallest load {smallest}")
+    # doubling the pull resistor moves the delay by the difference of the RC terms
+    assert moved == pytest.approx(rc[20e3] - rc[10e3], rel=0.05)
+    # the delay is the RC term plus the driver's turn-off, which the smallest load bounds
+    assert rc[10e3] < delays[10e3] < rc[10e3] + max(smallest, 0.0) + 5e-12
+
+
+# the written Z pin
+
+def test_liberty_z_pin_and_disable_group(tmp_path):
+    from worstarc.characterise import CellResult
+    from worstarc.liberty import cell_lines, template_names
+
+    job = ebufn_job(tmp_path)
+    axes = ([0.0186, 0.0966], [0.0067, 0.0525])
+    tables, all_axes = {}, {}
+    for arc in job.discovery.arcs:
+        for rising in (True, False):
+            all_axes[(arc.name, rising)] = axes
+            tables[(arc.name, None, rising)] = (numpy.full((2, 2), 0.05), numpy.full((2, 2), 0.03))
+    capacitance = {"A": {"rise": 0.0026, "fall": 0.0025}, "TE_B": {"rise": 0.003, "fall": 0.0031},
+                   "Z": {"rise": 0.0057, "fall": 0.005}}
+    result = CellResult(job.cell, job.discovery, job.corner, 2, all_axes, tables, capacitance, 0.6)
+    text = "\n".join(cell_lines(result, 18.144, template_names([result])))
+    pin = text[text.index("pin (Z)"):]
+    assert 'three_state : "TE_B";' in pin and "rise_capacitance : 0.0057;" in pin
+    assert "fall_capacitance : 0.005;" in pin and "capacitance : 0.00535;" in pin
+    disable = pin[pin.index("timing_type : three_state_disable"):]
+    disable = disable[:disable.index("timing ()") if "timing ()" in disable else len(disable)]
+    # OpenSTA warns on a disable group without transition tables
+    assert "cell_rise" in disable and "fall_transition" in disable
+    enable = pin[pin.index("timing_type : three_state_enable"):]
+    assert "timing_sense : negative_unate;" in pin[pin.index("TE_B"):pin.index("three_state_enable")]
+    assert "rise_transition" in enable
+
+
+def test_timestep_too_small_runs_again_with_a_nudged_step(tmp_path, monkeypatch):
+    job = ebufn_job(tmp_path)
+    job.offsets = {("Z", True): 0.0057, ("Z", False): 0.005}
+    sent = []
+
+    def run(commands, columns, what):
+        sent.append(commands.splitlines()[-1])
+        if len(sent) == 1:
+            raise spice.SpiceError("ngspice error while x: doAnalyses: TRAN:  Timestep too small; time = 1.26e-10")
+        raise spice.SpiceError("stop after the second run")
+
+    monkeypatch.setattr(job.session, "run", run)
+    state = next(s for s in job.states if s.timing_type == "combinational")
+    with pytest.raises(CharacteriseError, match="stop after the second run"):
+        job.point(state, job.header.slews[0], job.loads("Z", state.output_rising)[0])
+    first, second = (float(line.split()[1]) for line in sent)
+    print(sent)
+    assert second == pytest.approx(first * 0.97, rel=1e-3)

@@ -56,15 +56,18 @@ bound between points after refinement is left out of the library and printed wit
 
 ## Cells
 
-The library holds sg13g2_inv_1, sg13g2_nand2_1, sg13g2_nor2_1, sg13g2_a21oi_1 and sg13g2_xor2_1.
-The other cells of the specification, and every part not built yet, stand in `signoff/pending`
-with their reasons. The design and its rules are in `doc/design.md`, the design review in
+The library holds the six cells that the specification names (sg13g2_a21oi_1, sg13g2_a221oi_1,
+sg13g2_mux2_1, sg13g2_xor2_1, sg13g2_ebufn_2 and sg13g2_buf_8) and sg13g2_inv_1, sg13g2_nand2_1 and
+sg13g2_nor2_1, which ABC needs to map a design. ebufn_2 has its `Z` capacitance with the driver off
+and its disable arcs; its enable arc misses the bound between points at the slowest `TE_B` slew, so
+it is left out of both libraries. That arc, and every part not built yet, stands in
+`signoff/pending` with its reason. The design and its rules are in `doc/design.md`, the design review in
 `doc/design_review.rst` and measured figures in `doc/results.md`.
 
 ## Notes
 
 ABC prints `genlib library reader cannot detect the buffer gate` for a library without a buffer
-cell, which is the case for the five cells above. The mapping check lets that one line pass and
+cell that it can use. The mapping check lets that one line pass and
 fails on every other warning or error. The default ABC script crashes on such a library, so
 `yosys/map.ys` maps with `amap`.
 

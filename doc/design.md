@@ -96,6 +96,36 @@ full set (`worstarc build --cell X` or `--corner K`) writes
 `build/lib/partial/CORNER/worstarc_sg13g2_CORNER_partial.lib` and `build/reports/build_partial.json`,
 so it never replaces a corner library or the build report that the pending gate reads.
 
+### Three-state outputs
+
+The deck of a cell with a three-state output adds, on that pin, a source behind a 1 Ω resistor
+and a switch (`ron` 1 Ω, `roff` 1 TΩ). Each point sets all three with `alter`:
+
+| Arc or figure | Source on `Z` |
+|---|---|
+| `A` to `Z` (combinational) | switch open |
+| `Z` capacitance with the driver off | switch closed, the source ramps `Z` over the swing with `TE_B` high, at the template's third slew; the charge it delivers over VDD is the capacitance, the largest over the states in which `Z` floats (`A` low and high). `PIN_LOAD` of 1 aF is left on the load capacitor |
+| `three_state_enable` | the source holds `Z` at the other rail from the start and the switch opens between 8 and 10 ps, before the input ramp starts; the edge is then measured like a delay and slew. Z to 1 is rise, Z to 0 fall (as OpenSTA reads them) |
+| `three_state_disable` | the switch stays closed and the resistor is 10 kΩ, to the other rail. The delay runs from the input threshold to where `Z` has moved 10 % of the swing from the level at which it started; that level is off the rail, because the driver feeds the resistor (0.117 V at 0 to Z at typ, 0.812 V of 1.08 V at 1 to Z at slow), and must lie nearer its own rail than the other. 0 to Z is rise, 1 to Z fall. The transition tables hold the slew of `Z` under the pull: the time between the slew thresholds (20 and 80 %) of the way from the driven level to the rail it is pulled to, over the derate. OpenSTA warns on a disable group without them (warning 1210); the kit writes its delays there |
+
+The `Z` capacitance of each edge is measured before any `Z` table. The `Z` tables are indexed by
+the external load plus it (the load axis of the cell plus 5.724 fF rise and 5.040 fF fall at typ,
+in the build of `doc/results.md`), and each deck places the index minus it. `signoff` places the
+whole index as an outside capacitor instead, so its `arcs` items of ebufn_2 read the tables about
+5 fF light; they stand open in `signoff/pending` under a `tool:` row, and the `named` path case
+(ebufn_2 into inv_1 over a short net, timed by OpenSTA against ngspice) stands in. `Z` carries
+`capacitance`, `rise_capacitance` and `fall_capacitance` from that measurement.
+
+The side states of an enable or disable arc fix the level that `Z` is driven to, so each state gives
+one output edge. The related edge is the one that the sense names: `TE_B` falls to enable and
+rises to disable. With a slow `TE_B` edge both delays can be negative, since the driver turns on or
+off before `TE_B` reaches its threshold; the measurement keeps the sign, and fails only when `Z`
+moves before the input starts to.
+
+ngspice 45 stops with `timestep too small` when `tmax` divides the time of an input breakpoint
+exactly (seen at an ebufn_2 disable point, 2e-14 s against a ramp that ends at 126 ps). Such a
+point runs again with `tmax` times 0.97, within the four runs again that a point has.
+
 ## CCS and receiver capacitance (not built yet)
 
 The CCS vectors and receiver capacitance are the next part of the characterisation. Their rules
