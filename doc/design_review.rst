@@ -189,4 +189,15 @@ the reason for none), and the test or run that covers it. A row whose part is no
      - None in the grid rule, which the architecture bounds at two rounds. The enable arc is left
        out of both libraries and stands in ``signoff/pending`` with its error.
      - ``make pending`` (the omitted arcs must be listed)
+   * - 23
+     - One ngspice session keeps the plot of every transient it ran, and each new transient gets
+       slower as they pile up. The first nine-cell build (clean clone of 437e7cd) ran a221oi at
+       306 ms a transient over 7,329 transients at slow and took 5,996 CPU seconds in all (180.9
+       ms a transient), against the architecture's 36 CPU minutes and 0.06 s.
+     - high
+     - ``destroy all`` after each waveform is written. The same 7,329 a221oi transients at slow
+       then took 452.9 CPU seconds (61.8 ms a transient). In a 1,500-transient session the last
+       250 ran at 139 ms with the plots kept and 78 ms with them freed.
+     - ``test_each_plot_is_freed_after_its_waveform_is_written``; the build figures in
+       ``doc/results.md``
 

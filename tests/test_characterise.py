@@ -145,3 +145,19 @@ def test_missing_kit_fails(monkeypatch, tmp_path):
     monkeypatch.setenv("PDK_ROOT", str(tmp_path / "nokit"))
     with pytest.raises(spice.SpiceError, match="spiceinit"):
         spice.ngspice_dir()
+
+
+def test_each_plot_is_freed_after_its_waveform_is_written(tmp_path):
+    # ngspice keeps every transient's plot; a session that kept 1,500 of them ran its last 250
+    # transients at 139 ms against 78 ms with the plots freed
+    job = make_job("sg13g2_inv_1", tmp_path)
+    state = job.states[0]
+    job.point(state, job.header.slews[0], 0.001)
+    job.point(state, job.header.slews[1], 0.001)
+    job.session.close()
+    log = (tmp_path / "run" / "ngspice.log").read_text()
+    sent = [line.split("-> ", 1)[1].strip() for line in log.splitlines() if "-> " in line]
+    writes = [index for index, line in enumerate(sent) if line.startswith("wrdata point.txt")]
+    print(f"{len(writes)} waveforms written")
+    assert len(writes) >= 2
+    assert all(sent[index + 1] == "destroy all" for index in writes)

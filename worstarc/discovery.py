@@ -286,29 +286,35 @@ def _function_with_dont_cares(names, table):
     return _sop_text(expression)
 
 
+def _side_states(inputs, table, actives, pin):
+    """Each side state of one input: the other inputs' levels, the output with the input low and
+    high, and the devices on conducting paths at both."""
+    bit = inputs.index(pin)
+    for index in range(2 ** len(inputs)):
+        if (index >> bit) & 1:
+            continue
+        upper = index | (1 << bit)
+        side = {p: (index >> inputs.index(p)) & 1 for p in inputs if p != pin}
+        yield side, table[index], table[upper], (actives[index], actives[upper])
+
+
+def _sense(cubes):
+    senses = {c.sense for c in cubes}
+    return senses.pop() if len(senses) == 1 else "non_unate"
+
+
 def _arcs(cell, inputs, tables, actives):
     arcs = []
     for output, table in tables.items():
         for pin in inputs:
-            bit = inputs.index(pin)
-            side_pins = [p for p in inputs if p != pin]
             states = []
-            for index in range(2 ** len(inputs)):
-                if (index >> bit) & 1:
-                    continue
-                low, high = table[index], table[index | (1 << bit)]
+            for side, low, high, signature in _side_states(inputs, table, actives, pin):
                 if "Z" in (low, high) or low == high:
                     continue
-                side = {p: (index >> inputs.index(p)) & 1 for p in side_pins}
-                sense = "positive_unate" if high == 1 else "negative_unate"
-                signature = (actives[index], actives[index | (1 << bit)])
-                states.append((side, sense, signature))
-            if not states:
-                continue
-            cubes = _merge(side_pins, states)
-            senses = {c.sense for c in cubes}
-            timing_sense = senses.pop() if len(senses) == 1 else "non_unate"
-            arcs.append(Arc(output, pin, "combinational", timing_sense, cubes))
+                states.append((side, "positive_unate" if high == 1 else "negative_unate", signature))
+            if states:
+                cubes = _merge([p for p in inputs if p != pin], states)
+                arcs.append(Arc(output, pin, "combinational", _sense(cubes), cubes))
     return arcs
 
 
@@ -318,31 +324,21 @@ def _three_state_arcs(cell, inputs, tables, actives):
     arcs = []
     for output, table in tables.items():
         for pin in inputs:
-            bit = inputs.index(pin)
-            side_pins = [p for p in inputs if p != pin]
             enable, disable = [], []
-            for index in range(2 ** len(inputs)):
-                if (index >> bit) & 1:
-                    continue
-                low, high = table[index], table[index | (1 << bit)]
+            for side, low, high, signature in _side_states(inputs, table, actives, pin):
                 if (low == "Z") == (high == "Z"):
                     continue
-                side = {p: (index >> inputs.index(p)) & 1 for p in side_pins}
                 level = high if low == "Z" else low
                 # the edge that enables is the one that leaves Z
                 rising_enables = low == "Z"
-                signature = (actives[index], actives[index | (1 << bit)])
                 enable.append((side, "positive_unate" if rising_enables else "negative_unate",
                                signature, level))
                 disable.append((side, "negative_unate" if rising_enables else "positive_unate",
                                 signature, level))
             for timing_type, states in (("three_state_enable", enable), ("three_state_disable", disable)):
-                if not states:
-                    continue
-                cubes = _merge(side_pins, states)
-                senses = {c.sense for c in cubes}
-                timing_sense = senses.pop() if len(senses) == 1 else "non_unate"
-                arcs.append(Arc(output, pin, timing_type, timing_sense, cubes))
+                if states:
+                    cubes = _merge([p for p in inputs if p != pin], states)
+                    arcs.append(Arc(output, pin, timing_type, _sense(cubes), cubes))
     return arcs
 
 

@@ -172,7 +172,9 @@ class Session:
         if output.exists():
             output.unlink()
         before = self._cpu()
-        self._send(commands + f"\nwrdata point.txt {' '.join(columns.values())}", what)
+        # ngspice keeps every transient's plot, and a session slows as they pile up (a221oi at slow:
+        # 306 ms a transient over 7,329 of them), so each plot is freed once it is written
+        self._send(commands + f"\nwrdata point.txt {' '.join(columns.values())}\ndestroy all", what)
         self.transients += 1
         self.cpu_seconds += self._cpu() - before
         waves = self._read(output, columns, what)
