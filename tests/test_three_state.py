@@ -135,8 +135,8 @@ def test_disable_delay_against_hand_calculation(header, rising, driven):
     gap = VDD - driven if rising else driven
     expected = 40e-12 + 200e-12 * math.log(gap / (gap - 0.12)) - (START + 10e-12)
     # from 20 % to 80 % of the way to the pull rail an RC relaxation takes tau ln 4
-    print(f"disable {'rise' if rising else 'fall'}: {edge.delay * 1e12:.3f} ps, hand {expected * 1e12:.3f} ps; "
-          f"slew {edge.slew * 1e12:.3f} ps, hand {200 * math.log(4):.3f} ps")
+    print(f"disable {'rise' if rising else 'fall'}: {edge.delay * 1e12:.3f} ps, formula {expected * 1e12:.3f} ps; "
+          f"slew {edge.slew * 1e12:.3f} ps, tau ln 4 = {200 * math.log(4):.3f} ps")
     assert edge.delay == pytest.approx(expected, abs=0.1e-12)
     assert edge.slew == pytest.approx(200e-12 * math.log(4), abs=0.1e-12)
 
@@ -177,7 +177,7 @@ def test_missing_input_crossing_fails(header):
         measure_disable(waves, VDD, header, True, True, START)
 
 
-# the disable measurement against a second simulation and the RC hand calculation
+# the disable measurement against a second simulation and the RC discharge formula
 
 def test_disable_point_against_a_second_pull_and_the_rc_discharge(tmp_path, monkeypatch):
     job = ebufn_job(tmp_path)

@@ -110,7 +110,7 @@ and a switch (`ron` 1 Ω, `roff` 1 TΩ). Each point sets all three with `alter`:
 
 The `Z` capacitance of each edge is measured before any `Z` table. The `Z` tables are indexed by
 the external load plus it (the load axis of the cell plus 5.724 fF rise and 5.040 fF fall at typ,
-in the build of `doc/results.md`), and each deck places the index minus it. `signoff` places the
+in the build of `doc/results.md`; 5.669 and 4.961 fF at slow), and each deck places the index minus it. `signoff` places the
 whole index as an outside capacitor instead, so its `arcs` items of ebufn_2 read the tables about
 5 fF light; they stand open in `signoff/pending` under a `tool:` row, and the `named` path case
 (ebufn_2 into inv_1 over a short net, timed by OpenSTA against ngspice) stands in. `Z` carries
