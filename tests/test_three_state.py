@@ -2,6 +2,8 @@
 
 import math
 import os
+import shutil
+import subprocess
 
 import numpy
 import pytest
@@ -259,3 +261,40 @@ def test_timestep_too_small_runs_again_with_a_nudged_step(tmp_path, monkeypatch)
     first, second = (float(line.split()[1]) for line in sent)
     print(sent)
     assert second == pytest.approx(first * 0.97, rel=1e-3)
+
+
+# the Z capacitance against a second simulation
+
+def test_z_capacitance_against_a_constant_current(tmp_path):
+    # A constant current charges the floating Z from 0 V to VDD with the driver off (TE_B and A
+    # high, the state that gives the larger capacitance); the charge over the swing is the current
+    # times the time it takes, which must match the ramp-source measurement of the rise edge.
+    from worstarc.netlist import subckt_text
+    job = ebufn_job(tmp_path)
+    measured = job.off_capacitance("Z")
+    job.session.close()
+    current = 20e-6
+    folder = tmp_path / "current"
+    folder.mkdir()
+    shutil.copy(spice.ngspice_dir() / ".spiceinit", folder / ".spiceinit")
+    cell = job.cell
+    deck = "\n".join([
+        "* Z of ebufn_2 charged by a constant current with the driver off",
+        ".lib cornerMOSlv.lib mos_tt", ".temp 25", ".option reltol=1e-4",
+        subckt_text(cell),
+        "vvdd vdd 0 dc 1.2", "vvss vss 0 dc 0", "va a 0 dc 1.2", "vte_b te_b 0 dc 1.2",
+        "xdut z a te_b vdd vss sg13g2_ebufn_2",
+        "rkeep z 0 1e12", ".ic v(z)=0",
+        f"iz 0 z pwl(0 0 10p 0 11p {current:g} 1 {current:g})",
+        ".control", "tran 0.1p 1n", "meas tran tfull when v(z)=1.2 rise=1", "quit", ".endc", ".end", ""])
+    (folder / "deck.sp").write_text(deck)
+    result = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, capture_output=True, text=True,
+                            env=dict(os.environ, PDK="ihp-sg13g2"), timeout=300)
+    line = next(l for l in result.stdout.splitlines() if l.strip().startswith("tfull"))
+    full_time = float(line.split("=")[1].split()[0])
+    second = current * (full_time - 10.5e-12) / 1.2 / 1e-12
+    print(f"Z rise capacitance: ramp source {measured['rise'] * 1000:.3f} fF, constant current "
+          f"{second * 1000:.3f} fF; fall by the ramp source {measured['fall'] * 1000:.3f} fF")
+    assert second == pytest.approx(measured["rise"], rel=0.05)
+    # the fall edge differs by more than the bound, so a swapped edge would show
+    assert abs(measured["fall"] - measured["rise"]) > 0.05 * measured["rise"]

@@ -61,8 +61,13 @@ sg13g2_mux2_1, sg13g2_xor2_1, sg13g2_ebufn_2 and sg13g2_buf_8) and sg13g2_inv_1,
 sg13g2_nor2_1, which ABC needs to map a design. ebufn_2 has its `Z` capacitance with the driver off
 and its disable arcs; its enable arc misses the bound between points at the slowest `TE_B` slew, so
 it is left out of both libraries. That arc, and every part not built yet, stands in
-`signoff/pending` with its reason. The design and its rules are in `doc/design.md`, the design review in
-`doc/design_review.rst` and measured figures in `doc/results.md`.
+`signoff/pending` with its reason.
+
+`signoff run` ends in `SIGNOFF OPEN`, not `SIGNOFF PASS`: its `arcs` check places the whole load
+index of ebufn_2's `Z` as an outside capacitor, while OpenSTA and the kit count the pin's own
+capacitance in that index, so seven ebufn_2 items stand open under a `tool:` row, and a whole-path
+check through ebufn_2 stands in. The design and its rules are in `doc/design.md`, the design
+review in `doc/design_review.rst` and measured figures in `doc/results.md`.
 
 ## Notes
 

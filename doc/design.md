@@ -148,4 +148,8 @@ the written libraries, and whole paths timed by OpenSTA against ngspice within 1
 with its reason. Rows that name a cell, arc, format, part or fault not built yet use keys of the
 form `own:TOPIC:ITEM`. An accuracy gate (`arcs`, `reference`, kit median, unseen points, timed
 paths, playback, solver and receiver accuracy) never stands on the list, and `make check` fails
-when one does, when the file is missing or when a line cannot be read.
+when one does, when the file is missing or when a line cannot be read. The one exception is a row
+on a `signoff` check whose reason starts with `tool:` and whose item names one cell, for items that
+the command itself judges wrongly (the ebufn_2 `Z` load, above); the gate prints it as open and
+names the own check that stands in. A `tool:` reason on a whole check, on every item (`*`) or on
+an own gate still fails.

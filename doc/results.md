@@ -86,7 +86,10 @@ minutes. That is about 23 minutes, inside 45, so CI builds the full library.
 | slow_1p08V_125C | 5.669 fF | 4.961 fF | left out: rise misses 35 ps (17.4 %) between points at slew 2.5074 ns |
 
 The capacitance is the larger of the two states with `TE_B` high; with `A` low it was 4.329 fF rise
-and 4.864 fF fall at typ (a one-off script over `CellJob.off_capacitance`). The disable arcs are
+and 4.864 fF fall at typ (a one-off script over `CellJob.off_capacitance`). `signoff` compares pin
+capacitance only within a factor of 1.35, so `test_z_capacitance_against_a_constant_current`
+charges `Z` from 0 V to VDD with 20 µA in a second ngspice run: 5.646 fF against the ramp source's
+5.724 fF at typ (1.4 %, bound 5 %), while the fall edge's 5.040 fF differs by more than the bound. The disable arcs are
 written at both corners. `test_disable_point_against_a_second_pull_and_the_rc_discharge` runs one
 disable point (typ, 0 to Z, slew 18.6 ps, index 0.6057 pF) with 10 kΩ and 20 kΩ: the delay moved
 by 640.9 ps against 633.7 ps from R C ln((VDD − v0) / (0.9 VDD − v0)), and the 10 kΩ delay of
