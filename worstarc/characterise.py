@@ -140,9 +140,7 @@ class CellJob:
         if (slew, load) in known:
             return known[(slew, load)]
         vdd = self.corner.vdd
-        lower = self.header.thresholds[f"slew_lower_threshold_pct_{'rise' if state.input_rising else 'fall'}"]
-        upper = self.header.thresholds[f"slew_upper_threshold_pct_{'rise' if state.input_rising else 'fall'}"]
-        full = slew * self.time_scale * self.header.derate / ((upper - lower) / 100)
+        full = decks.ramp_time(self.header, slew, state.input_rising)
         estimate = self._estimate(state, slew, load)
         if estimate is None:
             stop = START + full + FIRST_WINDOW
@@ -221,9 +219,7 @@ class CellJob:
             side = {p: (index >> bit) & 1 for bit, p in enumerate(inputs)}
             for rising in (True, False):
                 edge = "rise" if rising else "fall"
-                lower = self.header.thresholds[f"slew_lower_threshold_pct_{edge}"]
-                upper = self.header.thresholds[f"slew_upper_threshold_pct_{edge}"]
-                full = slew * self.time_scale * self.header.derate / ((upper - lower) / 100)
+                full = decks.ramp_time(self.header, slew, rising)
                 forces = {p: decks.cut_off() for p in self.floating}
                 forces[pin] = decks.drive(decks.ramp(START, full, vdd, rising))
                 stop, step = START + full * 1.1 + 20e-12, min(1e-12, full / 40)
@@ -238,7 +234,7 @@ class CellJob:
                 if abs(end - (vdd if rising else 0.0)) > 0.02 * vdd:
                     raise CharacteriseError(f"{self.cell.name} at {self.corner.name}: {what}: the pin "
                                             f"ends at {end:.4g} V, not at the rail")
-                value = abs(pin_charge(waves, START)) / vdd / self.load_scale
+                value = abs(pin_charge(waves, START, "isource")) / vdd / self.load_scale
                 found[edge] = max(found.get(edge, 0.0), value)
         if set(found) != {"rise", "fall"}:
             raise CharacteriseError(f"{self.cell.name}: {pin} never floats, so it has no capacitance "

@@ -39,6 +39,15 @@ def cell_deck(cell, corner, arcs, floating=()):
         drivers=drivers, loads=loads, connections=connections)
 
 
+def ramp_time(header, slew, rising):
+    """Full 0 to 100 % time of a straight ramp whose slew, between the library's thresholds of
+    that edge and over its derate, is the index value."""
+    edge = "rise" if rising else "fall"
+    lower = header.number(f"slew_lower_threshold_pct_{edge}")
+    upper = header.number(f"slew_upper_threshold_pct_{edge}")
+    return slew * header.time_scale * header.derate / ((upper - lower) / 100)
+
+
 def ramp(start, full, vdd, rising):
     # straight ramp in equal segments so that ngspice steps onto every breakpoint
     points = [(0.0, 0.0 if rising else vdd)]

@@ -71,8 +71,7 @@ def measure_edge(waves, vdd, header, input_rising, output_rising, start):
     slew = (far_time - near_time) / header.derate
 
     # charge into the pin from the start of the ramp
-    mask = time >= start
-    charge = -float(numpy.trapezoid(waves["iin"][mask], time[mask]))
+    charge = pin_charge(waves, start, "iin")
     complete_after = output_time + 4 * slew
     return Edge(output_time - input_time, slew, input_time, output_time, charge,
                 time[-1] >= complete_after, complete_after)
@@ -117,16 +116,16 @@ def measure_disable(waves, vdd, header, input_rising, output_rising, start):
     output_time = last_crossing(time, vout, target, output_rising, before=far_time, what="output")
     near_time = last_crossing(time, vout, near, output_rising, before=far_time, what="output")
     slew = (far_time - near_time) / header.derate
-    mask = time >= start
-    charge = -float(numpy.trapezoid(waves["iin"][mask], time[mask]))
+    charge = pin_charge(waves, start, "iin")
     return Edge(output_time - input_time, slew, input_time, output_time, charge, True, far_time)
 
 
-def pin_charge(waves, start):
-    """Charge delivered by the source that drives a pin, from the start of its ramp."""
+def pin_charge(waves, start, column):
+    """Charge delivered into a pin by the source in column, from the start of its ramp (ngspice
+    counts a source's current positive when it flows into the source)."""
     time = waves["time"]
     mask = time >= start
-    return -float(numpy.trapezoid(waves["isource"][mask], time[mask]))
+    return -float(numpy.trapezoid(waves[column][mask], time[mask]))
 
 
 def bilinear(xs, ys, table, x, y):

@@ -15,7 +15,7 @@ import numpy
 from liberty.parser import parse_liberty
 
 from . import kitlib, nets, tools
-from .decks import ramp
+from .decks import ramp, ramp_time
 from .discovery import discover
 from .liberty import library_name
 from .measure import MeasureError, last_crossing, thresholds_for
@@ -358,13 +358,6 @@ def spice_deck(design, corner, header, slew, half_period):
     return "\n".join(lines) + "\n"
 
 
-def ramp_time(header, slew, rising):
-    edge = "rise" if rising else "fall"
-    lower = header.number(f"slew_lower_threshold_pct_{edge}")
-    upper = header.number(f"slew_upper_threshold_pct_{edge}")
-    return slew * header.time_scale * header.derate / ((upper - lower) / 100)
-
-
 def control_block(probes, stop):
     return "\n".join([
         ".control",
@@ -504,10 +497,12 @@ def unannotated_arcs(text):
 
 def enable_arcs(design):
     """(enable pin, output) pairs of every instance with a three-state output, as instance/pin."""
-    found = set()
+    found, conditions = set(), {}
     for instance in design.module.instances:
         cell = design.cells[instance.cell]
-        for output, condition in discover(cell).three_state.items():
+        if cell.name not in conditions:
+            conditions[cell.name] = discover(cell).three_state
+        for output, condition in conditions[cell.name].items():
             for pin in cell.inputs:
                 if re.search(rf"(?<![A-Za-z0-9_]){re.escape(pin)}(?![A-Za-z0-9_])", condition):
                     found.add((f"{instance.name}/{pin}", f"{instance.name}/{output}"))

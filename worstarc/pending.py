@@ -167,8 +167,7 @@ def main(argv=None):
     except PendingError as error:
         print(f"FAIL: {error}", file=sys.stderr)
         return 1
-    tool = [row for row in read_pending(arguments.path) if is_tool_row(row)]
-    for row in tool:
+    for row in filter(is_tool_row, rows):
         print(f"NOTE: {row.key} stands open because the sign-off command judges it wrongly; "
               f"the project's own check stands in ({arguments.path}:{row.line})")
     print("PASS: no accuracy gate is pending, and every omitted arc is listed")
