@@ -170,7 +170,8 @@ def main(argv=None):
     for row in filter(is_tool_row, rows):
         print(f"NOTE: {row.key} stands open because the sign-off command judges it wrongly; "
               f"the project's own check stands in ({arguments.path}:{row.line})")
-    print("PASS: no accuracy gate is pending, and every omitted arc is listed")
+    listed = ", and every arc that the build left out is listed" if arguments.build_report else ""
+    print(f"PASS: no accuracy gate is pending{listed}")
     return 0
 
 
