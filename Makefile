@@ -12,12 +12,12 @@ export PYTHONPATH := $(CURDIR)
 # Yosys's abc hangs when TMPDIR is long
 export TMPDIR := /tmp
 
-.PHONY: lib check test discover doc/discovery.md read map paths signoff pending clean
+.PHONY: lib check test discover doc/discovery.md read map paths ccs receiver signoff pending clean
 
 lib: $(VENV)/installed
 	$(WORSTARC) build --jobs $(JOBS)
 
-check: test lib discover read map paths signoff pending
+check: test lib discover read map paths ccs receiver signoff pending
 
 $(VENV)/installed: pyproject.toml
 	$(PYTHON3) -m venv $(VENV)
@@ -44,6 +44,14 @@ map: $(VENV)/installed
 
 paths: $(VENV)/installed
 	$(PYTHON) -m worstarc.paths
+
+# current vectors read back from every written Liberty
+ccs: $(VENV)/installed
+	$(WORSTARC) check ccs
+
+# receiver capacitance at off-grid points against fresh ngspice runs
+receiver: $(VENV)/installed
+	$(WORSTARC) check receiver --jobs $(JOBS)
 
 signoff:
 	signoff run signoff/worstarc.toml

@@ -161,3 +161,33 @@ def test_each_plot_is_freed_after_its_waveform_is_written(tmp_path):
     print(f"{len(writes)} waveforms written")
     assert len(writes) >= 2
     assert all(sent[index + 1] == "destroy all" for index in writes)
+
+
+@pytest.mark.parametrize("order", [(1.0, 2.0), (2.0, 1.0)])
+def test_pin_receiver_takes_the_largest_state_on_each_segment(tmp_path, order):
+    print(f"a21oi B1 receiver capacitance from three side states, scaled {order} on the two segments")
+    from worstarc.grid import midpoint
+
+    job = make_job("sg13g2_a21oi_1", tmp_path)
+    slews = list(job.header.slews)
+    slews += [midpoint(low, high) for low, high in zip(slews[:-1], slews[1:])]
+    load = load_axis(job.header.loads, job.drive)[2]
+    for rising in (True, False):
+        states = [s for s in job.states if s.related == "B1" and s.input_rising == rising]
+        for index, state in enumerate(states):
+            # the largest first segment comes from one state, the largest second from another
+            first = (1 + (index == 0)) * order[0] * 1e-15
+            second = (1 + (index == 1)) * order[1] * 1e-15
+            for slew in slews:
+                job.data[state][(slew, load)] = Measured(0.1, 0.1, 0.0, (first + slew * 1e-16, second))
+    for state in job.states:
+        if state.related != "B1":
+            for slew in slews:
+                job.data[state][(slew, job.loads(state.pin, state.output_rising)[2])] = Measured(0.1, 0.1, 0.0, (1e-15, 1e-15))
+    found = job.pin_receivers()["B1"]
+    for rising in (True, False):
+        axis, first, second = found[rising]
+        assert axis == list(job.header.slews)
+        # in pF: twice the scale, and the first segment's slope of 0.1 fF a nanosecond
+        assert first[0] == pytest.approx((2 * order[0] + job.header.slews[0] * 0.1) * 1e-3, rel=1e-9)
+        assert second[-1] == pytest.approx(2 * order[1] * 1e-3, rel=1e-9)

@@ -5,7 +5,7 @@ from dataclasses import dataclass
 import numpy
 import pytest
 
-from worstarc.grid import ArcGrid, midpoint, slowest_table, worst_misses, Miss
+from worstarc.grid import ROUNDS, ArcGrid, Miss, midpoint, slowest_table, worst_misses
 from worstarc.measure import bilinear
 
 SLEWS = [0.01, 0.05, 0.2, 0.8]
@@ -87,12 +87,12 @@ def test_worst_error_wins_in_both_orders(order):
 
 
 def test_state_that_still_misses_is_reported():
-    print("a step in delay cannot be met by two rounds of midpoints")
+    print("a step in delay cannot be met by three rounds of midpoints")
     functions = {"step": lambda s, l: (0.1 + (0.5 if s > 0.3 else 0.0) + l, 0.05 + l),
                  "flat": plane(0.02, 0.03)}
     grid, _ = run_grid(functions)
     print("\n".join(miss.text() for miss in grid.residual))
-    assert len(grid.slews) == len(SLEWS) + 2
+    assert len(grid.slews) == len(SLEWS) + ROUNDS
     assert [(m.state, m.quantity) for m in grid.residual] == [("step", "delay")]
     assert grid.residual[0].error_percent > 5
 
@@ -108,10 +108,11 @@ def test_half_bound_just_past_and_inside():
 
 
 def test_full_bound_after_the_last_round():
-    print("a kink that the half bound splits twice and the full bound then judges")
+    print("a kink that the half bound splits three times and the full bound then judges")
     for height, missed in ((0.104, True), (0.096, False)):
-        # a tent of this height at 0.5 is split at 0.5, then at 0.25 and 0.75, and the final midpoint 0.375 misses by half the height
-        functions = {"tent": lambda s, l, h=height: (1.0 + h * max(0.0, 0.125 - abs(s - 0.5)) / 0.125, 0.5)}
+        # a tent of this height at 0.5 is split at 0.5, then at 0.25 and 0.75, then at 0.375 and
+        # 0.625, and the final midpoint 0.4375 misses by half the height
+        functions = {"tent": lambda s, l, h=height: (1.0 + h * max(0.0, 0.0625 - abs(s - 0.5)) / 0.0625, 0.5)}
         grid, _ = run_grid(functions, slews=[0.0, 1.0], loads=[0.001, 0.002])
         print(f"  height {height}: slews {grid.slews}, residual {[m.text() for m in grid.residual]}")
         assert bool(grid.residual) == missed
@@ -157,3 +158,32 @@ def test_missing_point_fails():
     grid = ArcGrid("broken", [State("a")], [0.1, 0.2], [0.01, 0.02], broken)
     with pytest.raises(RuntimeError, match="no point"):
         grid.refine()
+
+
+@dataclass
+class ReceiverPoint:
+    delay: float
+    slew: float
+    receiver: tuple
+
+
+def test_receiver_capacitance_is_judged_at_its_whole_bound():
+    print("a receiver capacitance 2 whose midpoint sits just past and just inside 5 % of its value")
+    for bulge, added in ((0.222e-15, True), (0.208e-15, False)):
+        def measure(state, slew, load, b=bulge):
+            # delay and slew are planar; capacitance 2 bulges by b at the slew midpoint
+            second = 4e-15 + b * 4 * slew * (1 - slew)
+            return ReceiverPoint(0.1 + 0.01 * slew, 0.05, (3e-15, second))
+        grid = ArcGrid("receiver", [State("one")], [0.0, 1.0], [0.001, 0.002], measure).refine()
+        print(f"  bulge {bulge * 1e15:.2f} fF: slews {grid.slews}")
+        assert (0.5 in grid.slews) == added
+
+
+def test_a_receiver_miss_after_the_last_round_is_reported_as_one():
+    print("a step in capacitance 2 that no midpoint meets")
+    def measure(state, slew, load):
+        return ReceiverPoint(0.1 + 0.01 * slew, 0.05, (3e-15, 4e-15 if slew < 0.33 else 6e-15))
+    grid = ArcGrid("receiver", [State("one")], [0.0, 1.0], [0.001, 0.002], measure).refine()
+    print("\n".join(miss.text() for miss in grid.residual))
+    assert [m.quantity for m in grid.residual] == ["receiver 2"]
+    assert "fF" in grid.residual[0].text()

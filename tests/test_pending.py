@@ -54,6 +54,7 @@ def test_rows_keep_key_reason_and_line():
     ("gate_playback", "own:playback:sg13g2_xor2_1"),
     ("gate_solver", "own:solver"),
     ("gate_receiver", "own:receiver:sg13g2_inv_1/A"),
+    ("gate_ccs", "own:ccs:sg13g2_mux2_1"),
 ])
 def test_each_gate_fails(case, key):
     path = CASES / case
@@ -79,9 +80,9 @@ def test_tool_reason_does_not_excuse_a_gate():
 
 def test_gate_rows_are_all_listed(tmp_path):
     path = tmp_path / "pending"
-    path.write_text("own:solver  not met\nown:ccs  not built\nworstarc:arcs  missing\n")
+    path.write_text("own:solver  not met\nown:part:report  not built\nworstarc:arcs  missing\n")
     message = expect_error(path, f"{path}:1:", f"{path}:3:")
-    assert "own:ccs" not in message
+    assert "own:part:report" not in message
 
 
 def test_missing_file_fails(tmp_path):
@@ -106,7 +107,7 @@ def test_unknown_name_fails():
 
 def test_duplicate_key_fails():
     path = CASES / "duplicate"
-    expect_error(path, f"{path}:3:", "own:ccs", "line 1")
+    expect_error(path, f"{path}:3:", "own:part:report", "line 1")
 
 
 def test_tool_marker_without_reason_fails():
@@ -164,7 +165,7 @@ def test_module_runs_from_the_command_line():
         result = subprocess.run([sys.executable, "-m", "worstarc.pending", str(CASES / case)],
                                 cwd=ROOT, capture_output=True, text=True, timeout=60)
         assert result.returncode == code, result.stdout + result.stderr
-        assert "own:ccs" in result.stdout
+        assert "worstarc:liberty:slow_1p08V_125C/present" in result.stdout
 
 
 def test_omitted_arc_must_be_listed(capsys):

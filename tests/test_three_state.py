@@ -217,7 +217,7 @@ def test_disable_point_against_a_second_pull_and_the_rc_discharge(tmp_path, monk
 # the written Z pin
 
 def test_liberty_z_pin_and_disable_group(tmp_path):
-    from worstarc.characterise import CellResult
+    from worstarc.characterise import ArcTables, CellResult
     from worstarc.liberty import cell_lines, template_names
 
     job = ebufn_job(tmp_path)
@@ -226,7 +226,7 @@ def test_liberty_z_pin_and_disable_group(tmp_path):
     for arc in job.discovery.arcs:
         for rising in (True, False):
             all_axes[(arc.name, rising)] = axes
-            tables[(arc.name, None, rising)] = (numpy.full((2, 2), 0.05), numpy.full((2, 2), 0.03))
+            tables[(arc.name, None, rising)] = ArcTables(numpy.full((2, 2), 0.05), numpy.full((2, 2), 0.03))
     capacitance = {"A": {"rise": 0.0026, "fall": 0.0025}, "TE_B": {"rise": 0.003, "fall": 0.0031},
                    "Z": {"rise": 0.0057, "fall": 0.005}}
     result = CellResult(job.cell, job.discovery, job.corner, 2, all_axes, tables, capacitance, 0.6)

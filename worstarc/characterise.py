@@ -7,12 +7,14 @@ import numpy
 
 from . import decks
 from .boolean import cube_text
-from .grid import ArcGrid, slowest_table
-from .measure import MeasureError, measure_disable, measure_edge, pin_charge
+from .grid import HALF_BOUND_FF, HALF_BOUND_PERCENT, ROUNDS, ArcGrid, midpoint, slowest, slowest_table
+from .ccs import CcsError, WindowShort, current_vector, receiver_capacitance, receiver_levels
+from .measure import MeasureError, coarsest_step, measure_disable, measure_edge, misses, pin_charge
 from .spice import Session, SpiceError
 
 START = 10e-12
-RETRIES = 4
+RETRIES = 6
+COARSE = 2.0                 # largest step over an output edge, in steps of the tmax rule
 MAX_STEPS = 200_000
 FIRST_WINDOW = 1e-9
 REFERENCE_NMOS_WIDTH = 0.74e-6
@@ -79,6 +81,9 @@ class CellResult:
     cpu_seconds: float = 0.0
     wall_seconds: float = 0.0
     omitted: dict = field(default_factory=dict)
+    receivers: dict = field(default_factory=dict)       # (arc, when, input rising): (output rising, first, second)
+    pin_receivers: dict = field(default_factory=dict)   # pin: {input rising: (slews, first, second)}
+    receivers_omitted: dict = field(default_factory=dict)   # arc: receiver misses left after refinement
 
     def largest_grid(self):
         return max(self.axes.values(), key=lambda pair: len(pair[0]) * len(pair[1]))
@@ -171,7 +176,7 @@ class CellJob:
             except MeasureError as error:
                 if attempt == RETRIES:
                     raise CharacteriseError(f"{self.cell.name} at {self.corner.name}: {what}: {error}")
-                stop, step = START + (stop - START) * 4, step * 2
+                stop = START + (stop - START) * 4
                 continue
             except SpiceError as error:
                 # ngspice 45 stops with 'timestep too small' when tmax divides the time of an input
@@ -180,15 +185,46 @@ class CellJob:
                     step *= TMAX_NUDGE
                     continue
                 raise CharacteriseError(f"{self.cell.name} at {self.corner.name}: {what}: {error}")
-            if edge.settled:
-                break
-            stop, step = edge.complete_after * 1.5, max(edge.slew / 0.6 / 40, 2e-14)
+            # a retry after a short window doubles tmax, so a point whose edge was run too coarsely
+            # is run again at the tmax rule of its own slew
+            target = max(edge.slew / 0.6 / 40, 2e-14)
+            if edge.settled and coarsest_step(waves["time"], edge.output_time, edge.slew) <= COARSE * target:
+                try:
+                    source = self.current_source(state, waves, load, edge)
+                    break
+                except WindowShort:
+                    stop = START + (waves["time"][-1] - START) * 2
+                    continue
+            stop, step = edge.complete_after * 1.5, target
         else:
-            raise CharacteriseError(f"{self.cell.name} at {self.corner.name}: {what}: output has not "
-                                    f"settled after {RETRIES} longer windows")
-        result = Measured(edge.delay / self.time_scale, edge.slew / self.time_scale, edge.input_charge)
+            raise CharacteriseError(f"{self.cell.name} at {self.corner.name}: {what}: the output has not "
+                                    f"settled at the tmax rule after {RETRIES} runs")
+        result = Measured(edge.delay / self.time_scale, edge.slew / self.time_scale, edge.input_charge,
+                          *source)
         known[(slew, load)] = result
         return result
+
+    def current_source(self, state, waves, load, edge):
+        """Receiver capacitance of the related pin, and the output current vector or why there is
+        none. A disable edge has no vector, since past the driver the pin follows the pull resistor
+        of the testbench."""
+        vdd = self.corner.vdd
+        try:
+            receiver = receiver_capacitance(waves["time"], waves["vin"], waves["iin"], vdd,
+                                            receiver_levels(self.header, state.input_rising))
+        except CcsError as error:
+            raise CharacteriseError(f"{self.cell.name} at {self.corner.name}: {state.label}: "
+                                    f"receiver capacitance: {error}")
+        if state.timing_type == "three_state_disable":
+            return receiver, None
+        try:
+            vector = current_vector(waves["time"], waves["vout"], load * self.load_scale, vdd,
+                                    state.output_rising, edge.input_time)
+        except WindowShort:
+            raise
+        except CcsError as error:
+            vector = str(error)
+        return receiver, vector
 
     def forces(self, state):
         """The source on each three-state output: the other rail held until the enable edge,
@@ -262,6 +298,90 @@ class CellJob:
                        self.point, self.time_scale, self.log)
         return grid.refine()
 
+    def vectors(self, chosen, axes):
+        """The current vector of the state that each point of a table takes, by slew and load."""
+        slews, loads = axes
+        rows = []
+        for slew in slews:
+            row = []
+            for load in loads:
+                state = chosen[(slew, load)]
+                vector = self.point(state, slew, load).vector
+                if isinstance(vector, str):
+                    raise CharacteriseError(f"{self.cell.name} at {self.corner.name}: {state.label}, slew "
+                                            f"{slew} ns, load {load} pF: current vector: {vector}")
+                row.append(vector)
+            rows.append(row)
+        return None if all(v is None for row in rows for v in row) else rows
+
+    def receiver_edge(self, arc, cube, input_rising, edges):
+        """The output edge whose grid holds the receiver tables of one input edge, and the states
+        that give them, or None where the input never has that edge in the group."""
+        candidates = {}
+        for rising in edges:
+            members = [s for s in self.arc_states(arc, rising, cube) if s.input_rising == input_rising]
+            if members:
+                candidates[rising] = members
+        if not candidates:
+            return None
+        rising = input_rising if input_rising in candidates else next(iter(candidates))
+        return rising, candidates[rising]
+
+    def receiver_tables(self, arc, cube, grids):
+        """Receiver capacitance 1 and 2 of the related pin for each of its edges in one timing group,
+        on the grid of the output edge that the input edge drives. Where a non-unate default arc
+        gives an input edge both output edges, the like edge is taken (input rise on output rise)."""
+        found = {}
+        for input_rising in (True, False):
+            edge = self.receiver_edge(arc, cube, input_rising, grids)
+            if edge is None:
+                continue
+            rising, members = edge
+            slews, loads = grids[rising].axes
+            first = numpy.zeros((len(slews), len(loads)))
+            second = numpy.zeros_like(first)
+            for i, slew in enumerate(slews):
+                for j, load in enumerate(loads):
+                    measured = slowest(members, slew, load, self.point)[0]
+                    first[i, j], second[i, j] = (value / self.load_scale for value in measured.receiver)
+            found[input_rising] = (rising, first, second)
+        return found
+
+    def pin_receivers(self):
+        """Pin-level receiver capacitance over the slew axis at the cell's third load, each segment
+        the largest over the states that switch the pin. The template slews gain midpoints where
+        the interpolation misses, as the arc grids do."""
+        found = {}
+        for pin in self.cell.inputs:
+            for input_rising in (True, False):
+                states = [s for s in self.states if s.related == pin and s.input_rising == input_rising]
+                if not states:
+                    raise CharacteriseError(f"{self.cell.name}: no arc switches {pin} "
+                                            f"{'rising' if input_rising else 'falling'}")
+
+                def largest(slew):
+                    values = [self.point(s, slew, self.loads(s.pin, s.output_rising)[2]).receiver for s in states]
+                    return tuple(max(v[k] for v in values) for k in (0, 1))
+
+                slews = list(self.header.slews)
+                todo = list(zip(slews[:-1], slews[1:]))
+                for _ in range(ROUNDS):
+                    added = []
+                    for low, high in todo:
+                        middle = midpoint(low, high)
+                        ends, value = (largest(low), largest(high)), largest(middle)
+                        if any(misses(value[k], (ends[0][k] + ends[1][k]) / 2, HALF_BOUND_PERCENT, HALF_BOUND_FF * 1e-15)
+                               for k in (0, 1)):
+                            added.append(middle)
+                    if not added:
+                        break
+                    slews = sorted(set(slews) | set(added))
+                    todo = [pair for pair in zip(slews[:-1], slews[1:]) if set(pair) & set(added)]
+                values = [largest(slew) for slew in slews]
+                found.setdefault(pin, {})[input_rising] = (
+                    slews, [v[0] / self.load_scale for v in values], [v[1] / self.load_scale for v in values])
+        return found
+
     def capacitance(self):
         slew = self.header.slews[2]
         found = {}
@@ -278,7 +398,7 @@ class CellJob:
 
     def run(self):
         started = time.perf_counter()
-        axes, tables, omitted = {}, {}, {}
+        axes, tables, omitted, receivers_left_out = {}, {}, {}, {}
         try:
             # three-state outputs first, since their load index holds their own capacitance
             outputs = {}
@@ -288,30 +408,51 @@ class CellJob:
                          f"rise {outputs[pin]['rise'] * 1000:.3f} fF, fall {outputs[pin]['fall'] * 1000:.3f} fF")
                 for rising, edge in ((True, "rise"), (False, "fall")):
                     self.offsets[(pin, rising)] = round(outputs[pin][edge], 6)
+            receivers = {}
             for arc in self.discovery.arcs:
+                grids = {}
                 for rising in (True, False):
                     grid = self.grid(arc, rising)
                     if grid is None:
                         continue
+                    grids[rising] = grid
                     axes[(arc.name, rising)] = grid.axes
-                    if grid.residual:
-                        omitted.setdefault(arc.name, []).extend(m.text() for m in grid.residual)
+                    # a delay or slew miss leaves the arc out, a receiver miss only its receiver tables
+                    for miss in grid.residual:
+                        found = receivers_left_out if miss.quantity.startswith("receiver") else omitted
+                        found.setdefault(arc.name, []).append(miss.text())
 
-                    # default arc over every state, and one table per when cube
-                    entries = [(None, grid.states)]
-                    if arc.conditional:
-                        entries += [(cube_text(c.when), self.arc_states(arc, rising, c.when)) for c in arc.cubes]
-                    for when, members in entries:
-                        delay, slew_table, _ = slowest_table(members, grid.axes, self.point)
-                        tables[(arc.name, when, rising)] = (delay, slew_table)
+                # default arc over every state, and one table per when cube
+                entries = [(None, None)]
+                if arc.conditional:
+                    entries += [(cube_text(c.when), c.when) for c in arc.cubes]
+                written = arc.name not in omitted
+                for when, cube in entries:
+                    for rising, grid in grids.items():
+                        members = self.arc_states(arc, rising, cube)
+                        delay, slew_table, chosen = slowest_table(members, grid.axes, self.point)
+                        vectors = self.vectors(chosen, grid.axes) if written else None
+                        tables[(arc.name, when, rising)] = ArcTables(delay, slew_table, vectors)
+                    if arc.name in receivers_left_out:
+                        continue
+                    for input_rising, found in self.receiver_tables(arc, cube, grids).items():
+                        receivers[(arc.name, when, input_rising)] = found
             capacitance = self.capacitance()
             capacitance.update(outputs)
+            pin_receivers = self.pin_receivers()
         finally:
             self.session.close()
         loads = load_axis(self.header.loads, self.drive)
         return CellResult(self.cell, self.discovery, self.corner, self.drive, axes, tables, capacitance,
                           loads[-1], self.session.transients, self.session.cpu_seconds,
-                          time.perf_counter() - started, omitted)
+                          time.perf_counter() - started, omitted, receivers, pin_receivers, receivers_left_out)
+
+
+@dataclass
+class ArcTables:
+    delay: object
+    slew: object
+    vectors: list = None      # current vectors by slew and load, None where the arc has none
 
 
 @dataclass
@@ -319,3 +460,5 @@ class Measured:
     delay: float
     slew: float
     charge: float
+    receiver: tuple = ()
+    vector: object = None     # a Vector, or the reason that the point has none

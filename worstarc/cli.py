@@ -14,6 +14,7 @@ from .discovery import discover
 from .liberty import library_name, write_library
 from .netlist import NetlistError, kit_paths, read_cell
 from .spice import Cache, SpiceError, pdk_root
+from .checks import CheckError
 from .tools import ToolError
 
 # the six cells that the specification names, and the three that ABC needs besides them to map
@@ -65,6 +66,13 @@ def _shape(axes):
     return f"{len(axes[0])}x{len(axes[1])}"
 
 
+def left_out(result):
+    """Arcs left out of the library, and arcs whose receiver tables are, as '(receiver)' names."""
+    found = dict(result.omitted)
+    found.update({f"{arc}(receiver)": lines for arc, lines in result.receivers_omitted.items()})
+    return found
+
+
 def is_full_build(cells, corners):
     # a build of fewer cells or corners is partial, so that it never replaces a library or build.json
     return sorted(cells) == sorted(CELLS) and sorted(corners) == sorted(kitlib.CORNERS)
@@ -101,7 +109,7 @@ def build_command(arguments):
             print(f"  {cell} {corner}: {result.transients} transients, {result.cpu_seconds:.1f} s CPU "
                   f"({mean * 1000:.0f} ms mean), largest grid {_shape(result.largest_grid())}, "
                   f"{result.wall_seconds:.0f} s", flush=True)
-            for arc, lines in result.omitted.items():
+            for arc, lines in left_out(result).items():
                 print(f"    {arc} is left out of the library; interpolation still misses:")
                 for line in lines:
                     print(f"      {line}")
@@ -137,7 +145,7 @@ def build_command(arguments):
                                    "largest_grid": _shape(r.largest_grid()),
                                    "grids": {f"{arc} {'rise' if rising else 'fall'}": _shape(axes)
                                              for (arc, rising), axes in r.axes.items()},
-                                   "omitted": r.omitted}
+                                   "omitted": left_out(r)}
                      for r in sorted(results[corner_name], key=lambda r: r.cell.name)},
         }
     transients = sum(c["transients"] for c in summary["corners"].values())
@@ -184,6 +192,18 @@ def map_command(arguments):
     return 0
 
 
+def check_command(arguments):
+    from .checks import ccs_command, receiver_command
+
+    libraries = _libraries(arguments.build, arguments.corner)
+    if arguments.what == "ccs":
+        paths = list(libraries.values()) + sorted((Path(arguments.build) / "lib" / "sample").glob("*.lib"))
+        failed = ccs_command(paths)
+    else:
+        failed = receiver_command(libraries, arguments.build, arguments.jobs or os.cpu_count() or 1)
+    return 1 if failed else 0
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="worstarc")
     parser.add_argument("--build", default="build", help="build folder (default: build)")
@@ -202,6 +222,11 @@ def main(argv=None):
     commands.add_parser("read", help="read every written Liberty in OpenSTA").add_argument("--corner", action="append")
     commands.add_parser("map", help="map the small design with each library").add_argument("--corner", action="append")
 
+    check = commands.add_parser("check", help="check the written current vectors or receiver capacitance")
+    check.add_argument("what", choices=["ccs", "receiver"])
+    check.add_argument("--corner", action="append")
+    check.add_argument("--jobs", "-j", type=int, default=0)
+
     arguments = parser.parse_args(argv)
     if arguments.command != "discover":
         arguments.cell = getattr(arguments, "cell", None) or list(CELLS)
@@ -210,8 +235,8 @@ def main(argv=None):
         for name in arguments.corner:
             kitlib.corner(name)
         return {"discover": discover_command, "build": build_command, "read": read_command,
-                "map": map_command}[arguments.command](arguments)
-    except (NetlistError, kitlib.KitError, SpiceError, CharacteriseError, ToolError) as error:
+                "map": map_command, "check": check_command}[arguments.command](arguments)
+    except (NetlistError, kitlib.KitError, SpiceError, CharacteriseError, ToolError, CheckError) as error:
         print(f"worstarc: {error}", file=sys.stderr)
         return 2
 

@@ -8,8 +8,9 @@ from .measure import misses
 
 HALF_BOUND_PERCENT = 2.5
 HALF_BOUND_PS = 1.0
-ROUNDS = 2
-QUANTITIES = ("delay", "slew")
+HALF_BOUND_FF = 0.1          # receiver capacitance
+ROUNDS = 3
+QUANTITIES = ("delay", "slew", "receiver 1", "receiver 2")
 
 
 @dataclass(frozen=True)
@@ -26,9 +27,18 @@ class Miss:
         return 100 * abs(self.table - self.simulated) / abs(self.simulated)
 
     def text(self, time_unit="ns", load_unit="pF"):
+        scale, unit = (1e15, " fF") if self.quantity.startswith("receiver") else (1, "")
         return (f"{self.state}: {self.quantity} at slew {self.slew:g} {time_unit}, load {self.load:g} "
-                f"{load_unit}: table {self.table:.5g}, ngspice {self.simulated:.5g} "
+                f"{load_unit}: table {self.table * scale:.5g}{unit}, ngspice {self.simulated * scale:.5g}{unit} "
                 f"({self.error_percent:.1f} %)")
+
+
+def figure(point, quantity):
+    # delay or slew, or a receiver capacitance segment in F where the point has one
+    if quantity.startswith("receiver"):
+        receiver = getattr(point, "receiver", ())
+        return receiver[int(quantity[-1]) - 1] if receiver else None
+    return getattr(point, quantity)
 
 
 def midpoint(low, high):
@@ -62,8 +72,14 @@ class ArcGrid:
     log: object = None
     residual: list = field(default_factory=list)
 
-    def floor(self, scale):
-        return HALF_BOUND_PS * 1e-12 * scale / self.time_scale
+    def bound(self, quantity, scale):
+        """Percent and floor of a miss. Delay and slew are judged at half their bound while the
+        grid grows and at the whole bound after it. Receiver capacitance is judged at its whole
+        bound throughout, since its ridge where the output switches inside the input edge would
+        otherwise grow the grid by a third."""
+        if quantity.startswith("receiver"):
+            return 2 * HALF_BOUND_PERCENT, 2 * HALF_BOUND_FF * 1e-15
+        return HALF_BOUND_PERCENT * scale, HALF_BOUND_PS * 1e-12 * scale / self.time_scale
 
     def fill(self):
         for state in self.states:
@@ -83,10 +99,11 @@ class ArcGrid:
                 first, last = self.measure(state, *at(low)), self.measure(state, *at(high))
                 simulated = self.measure(state, *at(middle))
                 for quantity in QUANTITIES:
-                    start, end = getattr(first, quantity), getattr(last, quantity)
+                    start, end, value = (figure(point, quantity) for point in (first, last, simulated))
+                    if value is None:
+                        continue
                     table = start + share * (end - start)
-                    value = getattr(simulated, quantity)
-                    if misses(value, table, HALF_BOUND_PERCENT * scale, self.floor(scale)):
+                    if misses(value, table, *self.bound(quantity, scale)):
                         found.append(Miss(state.label, quantity, *at(middle), table, value))
         return middle, found
 
@@ -132,8 +149,13 @@ def slowest_table(states, axes, measure):
     chosen = {}
     for i, slew in enumerate(slews):
         for j, load in enumerate(loads):
-            points = [(measure(state, slew, load), index) for index, state in enumerate(states)]
-            worst, index = max(points, key=lambda item: (item[0].delay, -item[1]))
+            worst, index = slowest(states, slew, load, measure)
             delay[i, j], slew_table[i, j] = worst.delay, worst.slew
             chosen[(slew, load)] = states[index]
     return delay, slew_table, chosen
+
+
+def slowest(states, slew, load, measure):
+    """The point of the state with the largest delay, and its index; the first state wins a tie."""
+    points = [(measure(state, slew, load), index) for index, state in enumerate(states)]
+    return max(points, key=lambda item: (item[0].delay, -item[1]))

@@ -58,17 +58,22 @@ def _unquote(value):
     return text[1:-1] if len(text) >= 2 and text[0] == text[-1] == '"' else text
 
 
-@lru_cache(maxsize=None)
-def kit_library(corner_name):
-    path = kit_folder() / "lib" / corner(corner_name).kit_library
+def read_liberty(path, error_class, what="Liberty"):
+    """Parse one Liberty file; an unreadable or unparsable file raises error_class naming it
+    (liberty-parser's message gives the line)."""
     try:
-        text = path.read_text()
+        text = Path(path).read_text()
     except OSError as error:
-        raise KitError(f"{path}: cannot read the kit Liberty ({error.strerror})") from None
+        raise error_class(f"{path}: cannot read the {what} ({error.strerror})") from None
     try:
         return parse_liberty(text)
     except Exception as error:
-        raise KitError(f"{path}: cannot parse the kit Liberty: {error}") from None
+        raise error_class(f"{path}: cannot parse the {what}: {error}") from None
+
+
+@lru_cache(maxsize=None)
+def kit_library(corner_name):
+    return read_liberty(kit_folder() / "lib" / corner(corner_name).kit_library, KitError, "kit Liberty")
 
 
 @dataclass

@@ -30,6 +30,54 @@ def template_names(results):
     return names
 
 
+def current_templates(results):
+    """One output_current_template for each sample count that the vectors hold."""
+    counts = set()
+    for result in results:
+        for tables in result.tables.values():
+            for row in tables.vectors or []:
+                counts.update(vector.samples for vector in row if vector is not None)
+    return {count: f"current_1x1x{count}" for count in sorted(counts)}
+
+
+def receiver_templates(results):
+    """One lu_table_template for every distinct slew axis of the pin-level receiver tables."""
+    names = {}
+    for result in results:
+        for edges in result.pin_receivers.values():
+            for slews, _, _ in edges.values():
+                key = tuple(slews)
+                if key not in names:
+                    names[key] = f"receiver_{len(key)}" + ("" if f"receiver_{len(key)}" not in names.values()
+                                                           else f"_{len(names) + 1}")
+    return names
+
+
+def _times(values):
+    # index_3 keeps more digits, so that close samples stay apart
+    return '"' + ", ".join(f"{v:.8g}" for v in values) + '"'
+
+
+def _vectors(lines, group, axes, vectors, names, header, indent):
+    """One output_current group: a vector for each slew and load, time and current in library units."""
+    pad = " " * indent
+    time_scale, current_scale = header.time_scale, header.current_scale
+    lines.append(f"{pad}{group} () {{")
+    for slew, row in zip(axes[0], vectors):
+        for load, vector in zip(axes[1], row):
+            times = [t / time_scale for t in vector.times]
+            if any(f"{b:.8g}" == f"{a:.8g}" for a, b in zip(times, times[1:])):
+                raise ValueError(f"{group} at slew {slew}, load {load}: two samples print as the same time")
+            lines += [f"{pad}  vector ({names[vector.samples]}) {{",
+                      f"{pad}    reference_time : {vector.reference_time / time_scale:.8g};",
+                      f"{pad}    index_1 (\"{_number(slew)}\");",
+                      f"{pad}    index_2 (\"{_number(load)}\");",
+                      f"{pad}    index_3 ({_times(times)});",
+                      f"{pad}    values ({_row([c / current_scale for c in vector.currents])});",
+                      f"{pad}  }}"]
+    lines.append(f"{pad}}}")
+
+
 def _table(lines, group, template, axes, values, indent):
     slews, loads = axes
     pad = " " * indent
@@ -48,7 +96,7 @@ def library_name(corner_name, suffix=""):
     return f"worstarc_sg13g2_{corner_name}{suffix}"
 
 
-def header_lines(name, corner, header, templates, command):
+def header_lines(name, corner, header, templates, command, currents=None, receivers=None):
     attributes = header.attributes
     value, unit = header.capacitive_load_unit
     lines = [
@@ -80,6 +128,21 @@ def header_lines(name, corner, header, templates, command):
         "  }",
         f"  default_operating_conditions : {corner.name};",
     ]
+    for slews, template in (receivers or {}).items():
+        lines += [
+            f"  lu_table_template ({template}) {{",
+            "    variable_1 : input_net_transition;",
+            f"    index_1 ({_row(slews)});",
+            "  }",
+        ]
+    for count, template in (currents or {}).items():
+        lines += [
+            f"  output_current_template ({template}) {{",
+            "    variable_1 : input_net_transition;",
+            "    variable_2 : total_output_net_capacitance;",
+            "    variable_3 : time;",
+            "  }",
+        ]
     for template, (slews, loads) in templates.items():
         lines += [
             f"  lu_table_template ({template}) {{",
@@ -92,7 +155,7 @@ def header_lines(name, corner, header, templates, command):
     return lines
 
 
-def cell_lines(result, area, names):
+def cell_lines(result, area, names, header=None, currents=None, receivers=None):
     cell = result.cell
     discovery = result.discovery
     slews = [slew for axes in result.axes.values() for slew in axes[0]]
@@ -110,8 +173,18 @@ def cell_lines(result, area, names):
             f"      rise_capacitance : {_number(capacitance['rise'])};",
             f"      fall_capacitance : {_number(capacitance['fall'])};",
             f"      max_transition : {_number(max(slews))};",
-            "    }",
         ]
+        if pin in result.pin_receivers:
+            lines.append("      receiver_capacitance () {")
+            for input_rising, (axis, first, second) in sorted(result.pin_receivers[pin].items(), reverse=True):
+                edge = "rise" if input_rising else "fall"
+                for segment, values in (("1", first), ("2", second)):
+                    lines += [f"        receiver_capacitance{segment}_{edge} ({receivers[tuple(axis)]}) {{",
+                              f"          index_1 ({_row(axis)});",
+                              f"          values ({_row(values)});",
+                              "        }"]
+            lines.append("      }")
+        lines.append("    }")
     for pin in cell.outputs:
         lines += [
             f"    pin ({pin}) {{",
@@ -149,12 +222,32 @@ def cell_lines(result, area, names):
                     key = (arc.name, when, rising)
                     if key not in result.tables:
                         continue
-                    delay, slew = result.tables[key]
+                    tables = result.tables[key]
                     axes = result.axes[(arc.name, rising)]
                     template = names[(cell.name, rising, tuple(axes[0]), tuple(axes[1]))]
                     edge = "rise" if rising else "fall"
-                    _table(lines, f"cell_{edge}", template, axes, delay, 8)
-                    _table(lines, f"{edge}_transition", template, axes, slew, 8)
+                    _table(lines, f"cell_{edge}", template, axes, tables.delay, 8)
+                    _table(lines, f"{edge}_transition", template, axes, tables.slew, 8)
+
+                # receiver capacitance of the related pin by its own edge, in time order
+                for input_rising in (True, False):
+                    found = result.receivers.get((arc.name, when, input_rising))
+                    if found is None:
+                        continue
+                    output_rising, first, second = found
+                    axes = result.axes[(arc.name, output_rising)]
+                    template = names[(cell.name, output_rising, tuple(axes[0]), tuple(axes[1]))]
+                    edge = "rise" if input_rising else "fall"
+                    _table(lines, f"receiver_capacitance1_{edge}", template, axes, first, 8)
+                    _table(lines, f"receiver_capacitance2_{edge}", template, axes, second, 8)
+
+                # current vectors
+                for rising in (True, False):
+                    tables = result.tables.get((arc.name, when, rising))
+                    if tables is None or tables.vectors is None:
+                        continue
+                    _vectors(lines, f"output_current_{'rise' if rising else 'fall'}",
+                             result.axes[(arc.name, rising)], tables.vectors, currents, header, 8)
                 lines.append("      }")
         lines.append("    }")
     lines.append("  }")
@@ -164,9 +257,11 @@ def cell_lines(result, area, names):
 def write_library(path, name, corner, header, results, areas, command):
     names = template_names(results)
     templates = {template: (list(slews), list(loads)) for (_, _, slews, loads), template in names.items()}
-    lines = header_lines(name, corner, header, templates, command)
+    currents = current_templates(results)
+    receivers = receiver_templates(results)
+    lines = header_lines(name, corner, header, templates, command, currents, receivers)
     for result in sorted(results, key=lambda r: r.cell.name):
-        lines += cell_lines(result, areas[result.cell.name], names)
+        lines += cell_lines(result, areas[result.cell.name], names, header, currents, receivers)
     lines.append("}")
     path.parent.mkdir(parents=True, exist_ok=True)
     partial = path.with_suffix(".partial")

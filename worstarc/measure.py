@@ -120,6 +120,16 @@ def measure_disable(waves, vdd, header, input_rising, output_rising, start):
     return Edge(output_time - input_time, slew, input_time, output_time, charge, True, far_time)
 
 
+def coarsest_step(time, centre, half_width):
+    """Largest time step of a run between centre - half_width and centre + half_width, counting
+    the steps that straddle either end."""
+    low = max(int(numpy.searchsorted(time, centre - half_width)) - 1, 0)
+    high = min(int(numpy.searchsorted(time, centre + half_width)) + 1, len(time))
+    if high - low < 2:
+        return float("inf")
+    return float(numpy.diff(time[low:high]).max())
+
+
 def pin_charge(waves, start, column):
     """Charge delivered into a pin by the source in column, from the start of its ramp (ngspice
     counts a source's current positive when it flows into the source)."""

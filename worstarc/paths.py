@@ -29,6 +29,8 @@ NET_CASES = ROOT / "tests" / "cases" / "nets"
 
 BOUND_PERCENT = 10.0
 CALCULATOR = "dmp_ceff_two_pole"
+# the current-source calculator reads the written vectors and receiver tables
+CALCULATORS = (CALCULATOR, "ccs_ceff")
 SDF_TOLERANCE_NS = 1e-5
 START = 50e-12
 MAX_STEP = 1e-12
@@ -778,6 +780,11 @@ def report_text(rows, failures, command, calculator=CALCULATOR):
     return "\n".join(lines) + "\n"
 
 
+def _folder(calculator):
+    # the default calculator keeps the plain names
+    return "paths" if calculator == CALCULATOR else f"paths_{calculator}"
+
+
 def run_paths(library_paths_by_corner, build_folder, cases=None, calculator=CALCULATOR,
               command="python -m worstarc.paths", log=print):
     build_folder = Path(build_folder)
@@ -805,7 +812,7 @@ def run_paths(library_paths_by_corner, build_folder, cases=None, calculator=CALC
             except PathError as error:
                 failures.append(str(error))
                 continue
-            jobs.append((case, corner, liberty, build_folder / "paths" / corner_name / case.name))
+            jobs.append((case, corner, liberty, build_folder / _folder(calculator) / corner_name / case.name))
     if not library_paths_by_corner:
         failures.append("no Liberty was given")
 
@@ -835,7 +842,7 @@ def run_paths(library_paths_by_corner, build_folder, cases=None, calculator=CALC
             failures.append(f"{row.path} at {row.corner}, input {row.input_edge}: OpenSTA {row.sta:.4f} ns, "
                             f"ngspice {row.spice:.4f} ns, {row.error:+.1f} % is outside {BOUND_PERCENT:g} %")
 
-    report = build_folder / "reports" / "paths.md"
+    report = build_folder / "reports" / f"{_folder(calculator)}.md"
     report.parent.mkdir(parents=True, exist_ok=True)
     report.write_text(report_text(rows, failures, command, calculator))
     log(f"paths: wrote {report} after {time.perf_counter() - started:.1f} s")
@@ -855,6 +862,8 @@ def main(argv=None):
                         help="corner to check (default every corner)")
     parser.add_argument("--lib", action="append", default=[], metavar="CORNER=FILE",
                         help="Liberty of a corner (default the library under BUILD/lib)")
+    parser.add_argument("--calculator", action="append", choices=CALCULATORS,
+                        help="OpenSTA delay calculator (default each of them in turn)")
     arguments = parser.parse_args(argv)
     build = Path(arguments.build)
     libraries = {name: build / "lib" / name / f"{library_name(name)}.lib"
@@ -865,7 +874,10 @@ def main(argv=None):
             parser.error(f"--lib {item}: expected CORNER=FILE")
         libraries[name] = Path(file)
     command = "python -m worstarc.paths " + " ".join(argv if argv is not None else sys.argv[1:])
-    return run_paths(libraries, build, command=command.strip())
+    failed = 0
+    for calculator in arguments.calculator or CALCULATORS:
+        failed |= run_paths(libraries, build, calculator=calculator, command=command.strip())
+    return failed
 
 
 if __name__ == "__main__":

@@ -10,7 +10,7 @@ from pathlib import Path
 
 # accuracy gates that must never stand on the list
 SIGNOFF_GATES = ("arcs", "reference*")
-OWN_GATES = ("median", "unseen", "paths", "playback", "solver", "receiver")
+OWN_GATES = ("median", "unseen", "paths", "playback", "solver", "receiver", "ccs")
 
 TOOL = "worstarc"
 OWN = "own"

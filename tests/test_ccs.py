@@ -1,0 +1,378 @@
+# Current vector and receiver capacitance tests
+
+from pathlib import Path
+
+import numpy
+import pytest
+from scipy.special import expit
+
+from worstarc import ccs, decks, kitlib, spice
+from worstarc.characterise import CharacteriseError, Measured
+from worstarc.checks import CheckError, check_ccs, ccs_command, off_grid, within
+
+from .test_characterise import make_job
+
+CASES = Path(__file__).parent / "cases"
+VDD = 1.2
+
+
+def edge(time, t0, width, swing=VDD):
+    # a smooth full-swing rise centred on t0
+    return swing * expit((time - t0) / width)
+
+
+# the inv_1 point against its own waveform
+
+def test_inv_1_vector_rebuilds_its_waveform(tmp_path):
+    print("inv_1 at typ, A rising, slew 57.6 ps, load 12.2 fF: vector against the ngspice waveform")
+    job = make_job("sg13g2_inv_1", tmp_path)
+    state = next(s for s in job.states if not s.output_rising)
+    kept = {}
+    source = job.current_source
+
+    def keep(state, waves, load, measured):
+        kept.update(waves=waves, measured=measured)
+        return source(state, waves, load, measured)
+
+    job.current_source = keep
+    try:
+        point = job.point(state, 0.0576, 0.0122)
+    finally:
+        job.session.close()
+    vector, waves = point.vector, kept["waves"]
+    times, currents = numpy.array(vector.times), numpy.array(vector.currents)
+    load = 0.0122e-12
+
+    # the rebuilt voltage falls from VDD by the integral of the current into the load
+    rebuilt = VDD + ccs.pwl_charge(times, currents, waves["time"]) / load
+    moved = VDD - waves["vout"]
+    judged = (waves["time"] >= times[0]) & (moved >= 0.05 * VDD) & (moved <= 0.95 * VDD)
+    error = numpy.abs(rebuilt - waves["vout"])[judged].max() / VDD
+    print(f"  {vector.samples} samples, largest rebuilt error {error:.3%} of VDD over {judged.sum()} points")
+    assert error <= ccs.VOLTAGE_BOUND
+    assert numpy.all(currents <= 0)
+    assert vector.reference_time == pytest.approx(kept["measured"].input_time)
+
+    # charge: C V = 12.2 fF x 1.2 V = 14.64 fC, negative on a fall
+    charge = float(numpy.sum(numpy.diff(times) * (currents[:-1] + currents[1:]) / 2))
+    print(f"  charge {charge * 1e15:.3f} fC against -14.64 fC")
+    assert charge == pytest.approx(-14.64e-15, rel=0.01)
+
+
+# receiver capacitance in time order
+
+def varcap_waves(tmp_path, rising):
+    deck = (CASES / "decks" / "varcap.sp").read_text()
+    session = spice.Session(deck, tmp_path / ("rise" if rising else "fall"), "varcap", spice.Cache(tmp_path / "cache"))
+    full = 0.1e-9 / 0.6
+    points = decks.ramp(10e-12, full, VDD, rising)
+    commands = f"alter @vin[pwl] = {decks.pwl_vector(points)}\ntran 0.1p 200p 0 0.1p"
+    try:
+        return session.run(commands, {"vin": "v(in)", "iin": "i(vin)"}, "varcap")
+    finally:
+        session.close()
+
+
+@pytest.mark.parametrize("rising, expected", [(False, (2e-15, 4e-15)), (True, (4e-15, 2e-15))])
+def test_receiver_segments_follow_time_order(tmp_path, rising, expected):
+    print(f"2 fF above the delay threshold and 4 fF below, input {'rising' if rising else 'falling'}")
+    header = kitlib.header("typ_1p20V_25C")
+    waves = varcap_waves(tmp_path, rising)
+    found = ccs.receiver_capacitance(waves["time"], waves["vin"], waves["iin"], VDD,
+                                     ccs.receiver_levels(header, rising))
+    print(f"  capacitance 1 {found[0] * 1e15:.4f} fF, 2 {found[1] * 1e15:.4f} fF")
+    assert found[0] == pytest.approx(expected[0], rel=0.02)
+    assert found[1] == pytest.approx(expected[1], rel=0.02)
+
+
+def test_receiver_needs_the_input_to_cross_every_level():
+    time = numpy.linspace(0, 1e-10, 50)
+    vin = numpy.linspace(0, 0.7, 50)
+    with pytest.raises(ccs.CcsError, match="never crosses 0.96 V rising"):
+        ccs.receiver_capacitance(time, vin, numpy.zeros(50), VDD, (0.2, 0.5, 0.8))
+
+
+# the start after a Miller excursion
+
+def test_vector_starts_after_a_miller_excursion():
+    print("output dips to -85 mV before it rises: no negative sample, start after the dip")
+    time = numpy.linspace(0, 400e-12, 4001)
+    dip = -0.085 * numpy.exp(-((time - 40e-12) / 12e-12) ** 2)
+    vout = edge(time, 150e-12, 15e-12) + dip
+    vector = ccs.current_vector(time, vout, 10e-15, VDD, True, 30e-12)
+    back = time[(time > 40e-12) & (vout >= ccs.RAIL_BAND * VDD)][0]
+    print(f"  {vector.samples} samples from {vector.times[0] * 1e12:.2f} ps, dip over at {back * 1e12:.2f} ps")
+    assert vector.times[0] >= back - 0.2e-12
+    assert min(vector.currents) >= 0
+    assert abs(vector.charge_error) <= ccs.CHARGE_BOUND
+
+
+def test_a_window_opened_at_the_dip_would_hold_more_charge():
+    time = numpy.linspace(0, 400e-12, 4001)
+    vout = edge(time, 150e-12, 15e-12) - 0.085 * numpy.exp(-((time - 40e-12) / 12e-12) ** 2)
+    flow = 10e-15 * numpy.gradient(vout, time)
+    positive = time > 40e-12
+    print("the dip carries charge of both signs, so a window from the first current holds the wrong charge")
+    assert flow[~positive].min() < 0 and flow[positive & (time < 60e-12)].max() > 0
+
+
+def test_a_turn_back_before_the_edge_is_netted():
+    print("output rises 28.7 mV, falls back to 20 mV, then makes its edge: no negative sample")
+    time = numpy.linspace(0, 600e-12, 6001)
+    bump = 0.0287 * numpy.exp(-((time - 30e-12) / 8e-12) ** 2)
+    step = 0.020 * expit((time - 30e-12) / 2e-12)
+    vout = numpy.maximum(bump, step) + edge(time, 250e-12, 25e-12, VDD - 0.020)
+    vector = ccs.current_vector(time, vout, 23.4e-15, VDD, True, 20e-12)
+    print(f"  {vector.samples} samples, rebuilt error {vector.voltage_error:.3%} of VDD, "
+          f"charge {vector.charge_error:+.3%}")
+    assert min(vector.currents) >= 0
+    assert vector.voltage_error <= ccs.VOLTAGE_BOUND and abs(vector.charge_error) <= ccs.CHARGE_BOUND
+
+
+def test_netting_keeps_the_charge_at_the_turn():
+    grid = numpy.array([0.0, 1.0, 2.0, 3.0, 4.0])
+    flow = numpy.array([0.0, 4.0, -2.0, 1.0, 3.0])
+    charge = numpy.array([0.0, 2.0, 2.5, 2.0, 4.0])
+    netted = ccs.net_early_current(grid, flow, charge, 3.5)
+    # the positive part before the last negative sample holds 4; the load holds 2.5 there
+    assert netted[:3] == pytest.approx([0.0, 2.5, 0.0])
+    assert netted[3:] == pytest.approx([1.0, 3.0])
+    # nothing of the wrong sign ahead of half the swing: the current is kept as it is
+    positive = numpy.abs(flow)
+    assert ccs.net_early_current(grid, positive, charge, 3.5) is positive
+    assert ccs.net_early_current(grid, flow, charge, 1.5) is flow
+
+
+# sampling limits
+
+def test_a_waveform_that_needs_more_than_forty_samples_fails():
+    print("a staircase of 30 steps cannot be held by 40 samples")
+    time = numpy.linspace(0, 3.5e-9, 35001)
+    vout = sum(edge(time, 100e-12 * (k + 1), 3e-12, VDD / 30) for k in range(30))
+    with pytest.raises(ccs.CcsError, match="40 samples leave the rebuilt voltage"):
+        ccs.current_vector(time, vout, 10e-15, VDD, True, 0.0)
+
+
+def test_a_point_without_a_vector_stops_the_build_with_its_name(tmp_path):
+    job = make_job("sg13g2_inv_1", tmp_path)
+    state = job.states[0]
+    job.data[state][(0.0186, 0.001)] = Measured(0.01, 0.01, 0.0, (1e-15, 1e-15), "40 samples leave the rebuilt voltage")
+    with pytest.raises(CharacteriseError, match=r"sg13g2_inv_1 at typ_1p20V_25C: A->Y .* slew 0.0186 ns, load 0.001 pF: "
+                                                r"current vector: 40 samples"):
+        job.vectors({(0.0186, 0.001): state}, ([0.0186], [0.001]))
+
+
+def ramp_case(scale):
+    # a straight ramp over 100 ps: the current is constant, so a two-sample vector is exact
+    time = numpy.linspace(0, 100e-12, 1001)
+    moved = VDD * time / 100e-12
+    load = 10e-15
+    current = load * VDD / 100e-12 * scale
+    judged = (moved >= 0.05 * VDD) & (moved <= 0.95 * VDD)
+    errors = ccs.rebuild_errors(numpy.array([0.0, 100e-12]), numpy.array([current, current]), load, VDD,
+                                time[judged], moved[judged])
+    return errors, moved[judged].max() / VDD
+
+
+@pytest.mark.parametrize("scale, inside", [(1.00524, True), (1.00530, False), (0.99476, True), (0.99470, False)])
+def test_rebuilt_voltage_bound(scale, inside):
+    # at the highest judged point, near 95 % of the swing, the rebuilt voltage is off by that
+    # share times (scale - 1)
+    (voltage, charge), top = ramp_case(scale)
+    print(f"current x {scale}: voltage {voltage:.4%} of VDD at {top:.2%} of the swing, charge {charge:+.4%}")
+    assert voltage == pytest.approx(top * abs(scale - 1), rel=1e-6)
+    assert charge == pytest.approx(scale - 1, rel=1e-6)
+    assert ccs.within_bounds(voltage, 0.0) == inside
+
+
+@pytest.mark.parametrize("charge, inside", [(0.0099, True), (0.0101, False), (-0.0099, True), (-0.0101, False)])
+def test_charge_bound(charge, inside):
+    assert ccs.within_bounds(0.001, charge) == inside
+
+
+@pytest.mark.parametrize("bump", [0, 1])
+def test_sampling_splits_the_interval_with_the_largest_lost_charge(bump):
+    print(f"a large bump in interval {bump} and a small one in the other")
+    grid = numpy.linspace(0, 2, 201)
+    big = numpy.exp(-((grid - (0.5 + bump)) / 0.1) ** 2)
+    small = 0.3 * numpy.exp(-((grid - (1.5 - bump)) / 0.1) ** 2)
+    times = numpy.array([0.0, 1.0, 2.0])
+    values = numpy.zeros(3)
+    assert ccs.next_split(times, values, grid, big + small) == bump
+
+
+def test_pwl_charge_between_samples_and_in_the_last_interval():
+    # samples with different slopes in each interval; integral checked off the samples
+    times = numpy.array([0.0, 1.0, 3.0, 4.0])
+    values = numpy.array([0.0, 2.0, 1.0, 5.0])
+    at = numpy.array([0.5, 2.0, 3.5, 4.0, 5.0, -1.0])
+    exact = [0.25, 1.0 + 1.75, 1.0 + 3.0 + 1.0, 7.0, 7.0, 0.0]
+    assert ccs.pwl_charge(times, values, at) == pytest.approx(exact)
+
+
+def test_a_run_that_ends_before_the_vector_asks_for_a_longer_one():
+    time = numpy.linspace(0, 200e-12, 2001)
+    vout = edge(time, 150e-12, 15e-12)
+    with pytest.raises(ccs.WindowShort, match="when the run ends"):
+        ccs.current_vector(time, vout, 10e-15, VDD, True, 0.0)
+
+
+# read-back of written vectors
+
+def test_read_back_passes_a_good_vector():
+    findings, groups = check_ccs(GOOD)
+    print([f.problem for f in findings])
+    assert groups == 2 and not [f for f in findings if f.problem]
+    assert [round(f.charge_error, 4) for f in findings if f.samples][:2] == [0.0, 0.0]
+
+
+GOOD = CASES / "liberty" / "ccs_good.lib"
+FIRST_RISE = 'values ("0, 120, 0");'
+RISE_VECTOR = """          vector (current_1x1x3) {
+            reference_time : 0.05;
+            index_1 ("0.1");
+            index_2 ("0.02");
+            index_3 ("0.1, 0.2, 0.3");
+            values ("0, 240, 0");
+          }
+"""
+BROKEN = {
+    # name: text replaced in the good library, its replacement, and the problem that is named
+    "charge_high": (FIRST_RISE, 'values ("0, 121.3, 0");', "charge is +1.08% from index_2 times the swing"),
+    "charge_low": (FIRST_RISE, 'values ("0, 118.7, 0");', "charge is -1.08% from index_2 times the swing"),
+    "negative": (FIRST_RISE, 'values ("-0.5, 120.5, 0");', "a rise vector holds a negative current (-0.5)"),
+    "positive": ('values ("0, -120, 0");', 'values ("0.5, -120.5, 0");', "a fall vector holds a positive current (0.5)"),
+    "missing": (RISE_VECTOR, "", "vectors cover 1 of 2 grid points"),
+    "no_reference": ("reference_time : 0.05;\n", "", "no reference_time"),
+    "tail": (FIRST_RISE, 'values ("0, 120, 6");', "ends at 5.0% of its peak current"),
+    "short": (FIRST_RISE, 'values ("120, 0");', "3 times against 2 currents"),
+}
+
+
+def broken(tmp_path, name):
+    text = GOOD.read_text()
+    old, new, _ = BROKEN[name]
+    assert old in text
+    path = tmp_path / f"ccs_{name}.lib"
+    path.write_text(text.replace(old, new, 1))
+    return path
+
+
+@pytest.mark.parametrize("name", sorted(BROKEN))
+def test_read_back_names_a_bad_vector(tmp_path, name):
+    findings, _ = check_ccs(broken(tmp_path, name))
+    problems = [f"{f.name}: {f.problem}" for f in findings if f.problem]
+    print(problems)
+    assert len(problems) == 1 and BROKEN[name][2] in problems[0]
+
+
+def test_read_back_fails_on_a_truncated_file(tmp_path):
+    text = GOOD.read_text()
+    path = tmp_path / "ccs_truncated.lib"
+    path.write_text(text[:text.index("output_current_fall") + 40])
+    with pytest.raises(CheckError, match="ccs_truncated.lib: cannot parse the Liberty: Error on line"):
+        check_ccs(path)
+
+
+def test_read_back_fails_on_a_garbled_number(tmp_path):
+    path = tmp_path / "ccs_garbled.lib"
+    path.write_text(GOOD.read_text().replace(FIRST_RISE, 'values ("0, 1x20, 0");'))
+    with pytest.raises(CheckError, match="cannot read the numbers"):
+        check_ccs(path)
+
+
+def test_read_back_fails_on_a_missing_file(tmp_path):
+    with pytest.raises(CheckError, match="cannot read"):
+        check_ccs(tmp_path / "missing.lib")
+
+
+def test_read_back_command_counts_failures(tmp_path, capsys):
+    failed = ccs_command([GOOD, broken(tmp_path, "charge_high")])
+    out = capsys.readouterr().out
+    assert failed == 1 and "FAIL" in out and "charge is +1.08%" in out
+
+
+def test_read_back_of_a_library_without_vectors_fails():
+    with pytest.raises(CheckError, match="no current vector"):
+        ccs_command([CASES / "liberty" / "cells.lib"], log=lambda line: None)
+
+
+# receiver check helpers
+
+@pytest.mark.parametrize("table, simulated, inside", [
+    (2.19e-15, 2.0e-15, True), (2.21e-15, 2.0e-15, False),      # 0.2 fF floor
+    (6.29e-15, 6.0e-15, True), (6.31e-15, 6.0e-15, False),      # 5 % of 6 fF
+    (1.81e-15, 2.0e-15, True), (1.79e-15, 2.0e-15, False),
+])
+def test_receiver_bound(table, simulated, inside):
+    assert within(table, simulated) == inside
+
+
+def test_off_grid_points_stay_inside_one_interval():
+    import random
+
+    rng = random.Random(20261222)
+    axis = [0.0186, 0.0966, 0.174, 2.5074]
+    found = [off_grid(axis, rng) for _ in range(200)]
+    assert not set(found) & set(axis)
+    assert all(axis[0] < v < axis[-1] for v in found)
+    # every interval is drawn, the last one too
+    assert {sum(v > a for a in axis) for v in found} == {1, 2, 3}
+
+
+@pytest.mark.parametrize("first, second", [(0.005, -0.008), (-0.008, 0.005)])
+def test_read_back_reports_the_largest_charge_error(tmp_path, capsys, first, second):
+    text = GOOD.read_text()
+    text = text.replace(FIRST_RISE, f'values ("0, {120 * (1 + first):.4f}, 0");')
+    text = text.replace('values ("0, -240, 0");', f'values ("0, {-240 * (1 + second):.4f}, 0");')
+    path = tmp_path / "two_errors.lib"
+    path.write_text(text)
+    assert ccs_command([path]) == 0
+    assert "largest charge error 0.80% of index_2 times the swing" in capsys.readouterr().out
+
+
+@pytest.mark.parametrize("ratios", [(0.5, 1.5), (1.5, 0.5)])
+def test_worst_receiver_case_in_both_orders(ratios):
+    from worstarc.checks import ReceiverCase, worst_case
+
+    # a 4 fF capacitance has a 0.2 fF bound, so the error sets the ratio
+    cases = [ReceiverCase(f"case {r}", 1, 0.1, 0.01, 4e-15 + r * 0.2e-15, 4e-15) for r in ratios]
+    assert worst_case(cases).name == "case 1.5"
+    assert worst_case(cases).ratio == pytest.approx(1.5)
+
+
+def test_receiver_tables_must_come_in_pairs(tmp_path):
+    from worstarc.checks import _receiver_groups, read_library
+
+    path = tmp_path / "one_segment.lib"
+    path.write_text(GOOD.read_text().replace('''        output_current_rise () {''', '''        receiver_capacitance1_rise (grid_1x2) {
+          index_1 ("0.1");
+          index_2 ("0.01, 0.02");
+          values ("0.002, 0.002");
+        }
+        output_current_rise () {'''))
+    timing = read_library(path).get_groups("cell")[0].get_groups("pin")[1].get_groups("timing")[0]
+    with pytest.raises(CheckError, match="receiver_capacitance1_rise and 2 must come together"):
+        _receiver_groups(timing)
+
+
+def test_receiver_check_fails_without_a_library(tmp_path):
+    from worstarc.checks import receiver_command
+
+    with pytest.raises(CheckError, match="cannot read"):
+        receiver_command({"typ_1p20V_25C": tmp_path / "absent.lib"}, tmp_path, 1, log=lambda line: None)
+
+
+def test_receiver_check_on_the_committed_sample(tmp_path):
+    print("inv_1 sample: one off-grid point per receiver table pair against fresh ngspice runs")
+    from worstarc.checks import _receiver_job, library_units, read_library
+
+    path = Path(__file__).parent.parent / "lib" / "sample" / "worstarc_sg13g2_typ_1p20V_25C_sg13g2_inv_1.lib"
+    library = read_library(path)
+    cell = library.get_groups("cell")[0]
+    cases, transients, _ = _receiver_job(cell, library_units(library, path), "typ_1p20V_25C", str(tmp_path), 1)
+    for case in cases:
+        print(f"  {case.text()}")
+    # the timing group and the pin-level group, each with both input edges and both segments
+    assert len(cases) == 8 and transients >= 2
+    assert all(case.passed for case in cases)
