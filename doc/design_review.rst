@@ -38,12 +38,15 @@ the reason for none), and the test or run that covers it. A row whose part is no
      - high
      - A vector starts where the output last leaves its starting rail. Delay and slew already use
        the last crossings.
-     - ``test_miller_excursion_is_passed_over`` for delay; vectors pending as ``own:format:ccs``
+     - ``test_miller_excursion_is_passed_over`` for delay; ``test_vector_starts_after_a_miller_excursion``
+       for the vector (no negative sample, start after the excursion)
    * - 4
      - Adding CCS samples where the rebuilt voltage error is largest stalls at 4 or 5 samples.
      - high
-     - Split the interval with the largest lost charge at its midpoint.
-     - not built; ``own:format:ccs``
+     - Split the interval with the largest lost charge at its midpoint (moved to the nearest
+       simulated time inside it, row 25).
+     - ``test_sampling_splits_the_interval_with_the_largest_lost_charge`` (both orders);
+       ``test_a_waveform_that_needs_more_than_forty_samples_fails``; ``worstarc check ccs`` in CI
    * - 5
      - A table with 9 load points under a 7-point template makes ABC abort, so Yosys cannot map
        with a refined library.
@@ -60,8 +63,11 @@ the reason for none), and the test or run that covers it. A row whose part is no
      - Rise and fall vectors swapped on the mux2 select arc give a playback that never crosses
        50 %, so there is no delay to compare.
      - high
-     - Playback also reports the largest voltage difference over the edge in % of VDD.
-     - not built; ``own:fault:mux2_vectors_swapped``
+     - Playback also reports the largest voltage difference over the edge in % of VDD. Until the
+       solver is built, the read-back of the vectors fails the swap on its sign (a rise vector
+       holds a negative current).
+     - ``[[fault]]`` ``mux2_vectors_swapped`` on ``worstarc check ccs``; playback pending as
+       ``own:part:solver``
    * - 8
      - With the xor2 ``when`` conditions inverted, ``signoff`` fails ``liberty`` and stops
        simulating those arcs, so no ``arcs`` item fails.
@@ -88,7 +94,8 @@ the reason for none), and the test or run that covers it. A row whose part is no
      - high
      - Both segments are defined in time order on both edges, and the solver switches in the same
        order (``doc/design.md``, CCS and receiver capacitance).
-     - not built; ``own:format:receiver_capacitance``
+     - ``test_receiver_segments_follow_time_order`` (a B-source of 2 fF above 0.6 V and 4 fF
+       below: 2 then 4 falling, 4 then 2 rising); the solver is pending as ``own:part:solver``
    * - 12
      - The ebufn_2 ``Z`` current vectors hold only the external load's charge while ``index_2``
        adds the ``Z`` capacitance. At 1 fF external and an example 5 fF ``Z`` capacitance, a
@@ -96,7 +103,8 @@ the reason for none), and the test or run that covers it. A row whose part is no
      - high
      - For ``Z`` the vector holds ``index_2`` times dV/dt and the charge check integrates into
        ``index_2``. Playback adds the ``Z`` capacitance at the driver node of the solver's net.
-     - not built; ``own:format:ccs``
+     - ``worstarc check ccs`` (charge of every ``Z`` vector against ``index_2`` times the swing);
+       the ``named`` path case timed with ``ccs_ceff``; playback pending as ``own:part:solver``
    * - 13
      - With the whole-path check not built, ``signoff/pending`` lists the 10 % path gate, every
        built check passes and CI is green with an accuracy gate on the list.
@@ -186,8 +194,9 @@ the reason for none), and the test or run that covers it. A row whose part is no
        18.2 fF at typ. Two rounds of midpoints leave 29 ps (235 %) at typ and 35 ps (17.4 %) at
        slow between points.
      - medium
-     - None in the grid rule, which the architecture bounds at two rounds. The enable arc is left
-       out of both libraries and stands in ``signoff/pending`` with its error.
+     - None in the grid rule. A third round (row 29) still leaves 9.3 ps (181.9 %) at typ and
+       14.1 ps (12.5 %) at slow. The enable arc is left out of both libraries and stands in
+       ``signoff/pending`` with its error.
      - ``make pending`` (the omitted arcs must be listed)
    * - 23
      - One ngspice session keeps the plot of every transient it ran, and each new transient gets
@@ -200,4 +209,92 @@ the reason for none), and the test or run that covers it. A row whose part is no
        250 ran at 139 ms with the plots kept and 78 ms with them freed.
      - ``test_each_plot_is_freed_after_its_waveform_is_written``; the build figures in
        ``doc/results.md``
-
+   * - 24
+     - The branch current of the load capacitor's 0 V source rings from step to step under the
+       trapezoidal rule. At inv_1 rising into 240 fF at slow it still reads 1.5 µA in alternate
+       steps at 12 ns, long after the output has settled, and a vector whose samples landed on
+       alternate steps held 1 % too little charge.
+     - high
+     - The current is ``index_2`` times dV/dt of the output, from a cubic spline through the
+       run's points, for every output. At xor2 ``A`` falling at 57.6 ps and 180 fF the spline's
+       rebuilt voltage is 0.19 % of VDD off at full resolution where a three-point difference is
+       0.64 % off.
+     - ``test_inv_1_vector_rebuilds_its_waveform``; ``worstarc check ccs`` in CI
+   * - 25
+     - A point whose neighbour estimate was far off ran with a coarse ``tmax``: 5 to 10 % of a
+       cell's points had fewer than 20 steps over the output edge, and the run of mux2 ``A0``
+       falling at 18.6 ps and 23.4 fF had 10 steps in its whole current window. Its current,
+       integrated at full resolution, missed the voltage by 2.7 % of VDD, so no sampling could
+       meet 0.5 %. Splitting at the plain midpoint also never lands on the simulated times where
+       such a current bends.
+     - high
+     - A point whose largest step within one slew of its crossing exceeds twice 1/40 of its own
+       edge is run again at that ``tmax``. A retry after a short window keeps its ``tmax``. The
+       split point moves to the nearest simulated time inside the interval. The reruns cost about
+       8 % more transients (a221oi at typ, 7,722 to 8,358).
+     - the build figures in ``doc/results.md``; ``worstarc check ccs`` in CI
+   * - 26
+     - A vector that ends where the current falls below 2 % of its peak leaves a slow tail out.
+       At a221oi ``A1`` falling into 1 fF the output is still 1.8 % of VDD from the rail there,
+       and the charge is 1.8 % short of ``index_2`` times the swing.
+     - high
+     - The vector ends where the current has fallen below 2 % of its peak for good and the output
+       is within 0.2 % of VDD of the other rail, whichever comes later. A run that ends before
+       that is run again with a longer window.
+     - ``test_a_run_that_ends_before_the_vector_asks_for_a_longer_one``; ``worstarc check ccs``
+   * - 27
+     - At xor2 ``B`` rising into 23.4 fF at 18.6 ps the output rises 28.7 mV, falls back to 20 mV
+       without reaching its rail, and then makes its edge. The start rule keeps the first rise,
+       and setting the negative current of the fall-back to zero leaves the rebuilt voltage 2.1 %
+       of VDD high.
+     - high
+     - The current before the last turn ahead of half the swing is replaced by its positive part,
+       scaled to the charge that the load holds at the turn. The vector of that point then meets
+       both bounds with 10 samples (0.44 % of VDD, +0.82 % charge).
+     - ``test_a_turn_back_before_the_edge_is_netted``; ``test_netting_keeps_the_charge_at_the_turn``
+   * - 28
+     - 123 written vectors held a current of the wrong sign of up to 0.8 % of their peak, mostly at
+       1 fF, where the output dips between two humps after its edge (a21oi ``B1`` rising at 174
+       ps: -0.13 µA against a 16.6 µA peak).
+     - medium
+     - Such a sample is set to zero before the bounds are judged, so what is written meets them.
+     - ``worstarc check ccs`` (sign of every vector) in CI
+   * - 29
+     - Receiver capacitance 2 has a ridge where the output switches inside the second half of the
+       input edge. On the delay and slew grids, the off-grid check found mux2 ``A1`` and a21oi
+       ``B1`` just past the bound (1.02 of it), and midpoint probes found 6 to 9 % between 1 and
+       6.6 fF at 97 to 485 ps on inv_1, nand2, nor2, a21oi and a221oi.
+     - high
+     - Refinement also judges both receiver segments, at their whole bound (5 % or 0.2 fF) in
+       every round, and runs three rounds instead of the architecture's two. At half the bound
+       and two rounds the build grew by 11,644 transients and still missed. An arc whose receiver
+       still misses loses only its receiver tables and stands in ``signoff/pending`` as
+       ``ARC(receiver)``.
+     - ``test_receiver_capacitance_is_judged_at_its_whole_bound``;
+       ``test_a_receiver_miss_after_the_last_round_is_reported_as_one``; ``worstarc check receiver``
+       in CI
+   * - 30
+     - The pin-level receiver tables on the template slews alone missed by up to 1.40 of the bound
+       (a221oi ``B2`` rising, capacitance 2 at 64 ps: 3.56 fF against 3.84 fF).
+     - medium
+     - The pin's slew axis gains midpoints where either segment misses half its bound, in three
+       rounds at most, and each distinct axis gets its own template.
+     - ``test_pin_receiver_takes_the_largest_state_on_each_segment``; ``worstarc check receiver``
+   * - 31
+     - A current vector on a disable arc would hold the current of the testbench's 10 kΩ pull
+       after the driver lets go, not the cell's, and its charge need not reach ``index_2`` times
+       the swing.
+     - medium
+     - Disable groups carry receiver tables but no output current.
+     - ``worstarc check ccs`` fails a disable group that holds a vector
+   * - 32
+     - With rows 25 and 29 the full build exceeds the architecture's budgets: 43.7 CPU minutes in
+       ngspice against 36, 66.9 ms a transient against 0.06 s, and the a221oi job at typ 12.1
+       minutes against 8 (clean clone of f917c5b, ``doc/results.md``).
+     - medium
+     - None. The reruns are what makes the current data meet its bounds, and the third round what
+       makes the receiver tables meet theirs. CI stays within its 60 minutes on 2 cores (about
+       37 minutes, estimated from the 8-core run). The
+       probes at every point of the other axis, about 60 % of a221oi's transients, are the
+       saving to look at next.
+     - the build figures in ``doc/results.md``

@@ -191,3 +191,41 @@ def test_pin_receiver_takes_the_largest_state_on_each_segment(tmp_path, order):
         # in pF: twice the scale, and the first segment's slope of 0.1 fF a nanosecond
         assert first[0] == pytest.approx((2 * order[0] + job.header.slews[0] * 0.1) * 1e-3, rel=1e-9)
         assert second[-1] == pytest.approx(2 * order[1] * 1e-3, rel=1e-9)
+
+
+def test_coarsest_step_counts_the_steps_that_straddle_the_window():
+    from worstarc.measure import coarsest_step
+
+    time = numpy.array([0.0, 1.0, 2.0, 5.0, 6.0, 6.5, 10.0])
+    assert coarsest_step(time, 5.5, 0.4) == 1.0
+    assert coarsest_step(time, 4.0, 1.5) == 3.0
+    assert coarsest_step(time, 8.0, 1.0) == 3.5
+
+
+@pytest.mark.parametrize("spacing, runs", [(1.9, 1), (2.1, 2)])
+def test_a_point_run_too_coarsely_runs_again_at_the_tmax_rule(tmp_path, monkeypatch, spacing, runs):
+    print(f"an edge run at {spacing} times the tmax rule of its own slew")
+    from scipy.special import expit
+
+    job = make_job("sg13g2_inv_1", tmp_path)
+    state = next(s for s in job.states if s.output_rising)
+    vdd = job.corner.vdd
+    width = 20e-12                      # logistic edge: 20-80 % slew of 2 ln 4 widths
+    rule = 2 * numpy.log(4) * width / 0.6 / 40
+    sent = []
+
+    def run(commands, columns, what):
+        sent.append(float(commands.splitlines()[-1].split()[1]))
+        step = rule * (spacing if len(sent) == 1 else 1.0)
+        time = numpy.arange(0, 1.2e-9, step)
+        vin = numpy.clip((time - 10e-12) / 31e-12, 0, 1) * vdd
+        vout = vdd * expit((time - 200e-12) / width)
+        return {"time": time, "vin": vdd - vin, "vout": vout, "iload": numpy.zeros_like(time),
+                "iin": numpy.zeros_like(time), "ivdd": numpy.zeros_like(time)}
+
+    monkeypatch.setattr(job.session, "run", run)
+    job.point(state, job.header.slews[0], 0.001)
+    print(f"  tmax of each run: {sent}")
+    assert len(sent) == runs
+    if runs == 2:
+        assert sent[1] == pytest.approx(rule, rel=0.01)

@@ -198,7 +198,7 @@ class CellJob:
             stop, step = edge.complete_after * 1.5, target
         else:
             raise CharacteriseError(f"{self.cell.name} at {self.corner.name}: {what}: the output has not "
-                                    f"settled at the tmax rule after {RETRIES} runs")
+                                    f"settled at the tmax rule after {RETRIES + 1} runs")
         result = Measured(edge.delay / self.time_scale, edge.slew / self.time_scale, edge.input_charge,
                           *source)
         known[(slew, load)] = result

@@ -73,6 +73,21 @@ def left_out(result):
     return found
 
 
+def vector_figures(results):
+    """Count, sample counts and largest errors of the current vectors that a library holds."""
+    found = [vector for result in results for key, tables in result.tables.items()
+             if key[0] not in result.omitted and tables.vectors
+             for row in tables.vectors for vector in row]
+    if not found:
+        return {"vectors": 0, "mean_samples": None, "most_samples": None,
+                "largest_voltage_error_pct": None, "largest_charge_error_pct": None}
+    return {"vectors": len(found),
+            "mean_samples": round(sum(v.samples for v in found) / len(found), 2),
+            "most_samples": max(v.samples for v in found),
+            "largest_voltage_error_pct": round(100 * max(v.voltage_error for v in found), 4),
+            "largest_charge_error_pct": round(100 * max(abs(v.charge_error) for v in found), 4)}
+
+
 def is_full_build(cells, corners):
     # a build of fewer cells or corners is partial, so that it never replaces a library or build.json
     return sorted(cells) == sorted(CELLS) and sorted(corners) == sorted(kitlib.CORNERS)
@@ -137,7 +152,12 @@ def build_command(arguments):
             print(f"wrote {sample_path}")
         transients = sum(r.transients for r in results[corner_name])
         cpu = sum(r.cpu_seconds for r in results[corner_name])
+        vectors = vector_figures(results[corner_name])
+        print(f"  {corner_name}: {vectors['vectors']} current vectors written, {vectors['mean_samples']} samples "
+              f"mean, {vectors['most_samples']} at most, rebuilt voltage within "
+              f"{vectors['largest_voltage_error_pct']} % of VDD, charge within {vectors['largest_charge_error_pct']} %")
         summary["corners"][corner_name] = {
+            "current_vectors": vectors,
             "transients": transients, "cpu_seconds": round(cpu, 1),
             "mean_ms": round(1000 * cpu / transients, 1) if transients else None,
             "jobs": {r.cell.name: {"transients": r.transients, "cpu_seconds": round(r.cpu_seconds, 1),

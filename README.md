@@ -16,7 +16,7 @@ ihp-sg13g2 kit under `$PDK_ROOT` (default `/opt/pdk`). Two commands set up a fre
 | Command | What it does |
 |---|---|
 | `make lib` | creates the virtual environment `.venv`, installs the package and builds both corners' Liberty into `build/lib/<corner>/` |
-| `make check` | runs the tests, builds the libraries, compares discovery with the kit, reads every library in OpenSTA, maps a small design with Yosys, times whole paths against ngspice, runs `signoff run signoff/worstarc.toml` and checks `signoff/pending` |
+| `make check` | runs the tests, builds the libraries, compares discovery with the kit, reads every library in OpenSTA, maps a small design with Yosys, times whole paths against ngspice, checks the current vectors and the receiver capacitance, runs `signoff run signoff/worstarc.toml` and checks `signoff/pending` |
 
 `signoff` is a tool that the project needs. It simulates the written tables again, compares them
 with the kit's tables and reads the libraries in OpenSTA and Yosys. Only a run whose last line is
@@ -43,7 +43,9 @@ condition, so every corner has kit tables to be compared with.
 | `worstarc build --cell C [--corner K]` | a partial library in `build/lib/partial/<corner>/` and `build/reports/build_partial.json`, leaving the corner libraries and `build.json` alone (any build of fewer cells or corners is partial) |
 | `worstarc read` | OpenSTA reads every written library; any line with `Warning` or `Error` fails |
 | `worstarc map` | Yosys maps `tests/cases/designs/small.v` with each library, and OpenSTA times the result |
-| `python -m worstarc.paths` | whole paths timed by OpenSTA against ngspice, `build/reports/paths.md` |
+| `python -m worstarc.paths [--calculator C]` | whole paths timed by OpenSTA against ngspice, with `dmp_ceff_two_pole` (`build/reports/paths.md`) and with `ccs_ceff` (`build/reports/paths_ccs_ceff.md`) |
+| `worstarc check ccs` | reads every written library back and checks each current vector's sign, start, end, grid coverage and charge against `index_2` times the swing; prints every vector that fails |
+| `worstarc check receiver [-j N]` | runs two off-grid points of every receiver table pair afresh in ngspice (seed 20261222) against the interpolated tables, within 0.2 fF or 5 %; `build/reports/receiver.md` |
 | `python -m worstarc.pending signoff/pending --build-report build/reports/build.json` | prints the pending list, and fails on an accuracy gate in it or on an arc that the build left out and the list does not name |
 
 The build runs one ngspice process for each cell and corner, with one worker process a core. Raw
@@ -58,10 +60,14 @@ bound between points after refinement is left out of the library and printed wit
 
 The library holds the six cells that the specification names (sg13g2_a21oi_1, sg13g2_a221oi_1,
 sg13g2_mux2_1, sg13g2_xor2_1, sg13g2_ebufn_2 and sg13g2_buf_8) and sg13g2_inv_1, sg13g2_nand2_1 and
-sg13g2_nor2_1, which ABC needs to map a design. ebufn_2 has its `Z` capacitance with the driver off
-and its disable arcs; its enable arc misses the bound between points at the slowest `TE_B` slew, so
-it is left out of both libraries. That arc, and every part not built yet, stands in
-`signoff/pending` with its reason.
+sg13g2_nor2_1, which ABC needs to map a design. Every timing group holds NLDM delay and transition
+tables, CCS `output_current_rise` and `output_current_fall` vectors and two-segment receiver
+capacitance, and every input pin a pin-level `receiver_capacitance` group; every cell has its
+`pg_pin` groups. ebufn_2 has its `Z` capacitance with the driver off and its disable arcs (with
+receiver tables and no current vectors); its enable arc misses the bound between points at slow
+`TE_B` slews, so it is left out of both libraries. That arc, and every part not built yet (the
+transient solver with its playback checks, and the report), stands in `signoff/pending` with its
+reason.
 
 `signoff run` ends in `SIGNOFF OPEN`, not `SIGNOFF PASS`: its `arcs` check places the whole load
 index of ebufn_2's `Z` as an outside capacitor, while OpenSTA and the kit count the pin's own

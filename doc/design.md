@@ -66,22 +66,38 @@ at one corner through `alter` commands, with `num_threads=1` and `reltol=1e-4`.
 The window ends at the expected output crossing plus six expected output slews, taken from the
 nearest point already simulated (the same load at the next smaller slew where there is one), and
 `tmax` is 1/40 of the expected output edge. The first point of a state has a 1 ns window. A point
-whose output does not reach 98 % of the swing, or whose window ends before its own crossing plus
-four slews, is run again with a longer window, at most four times, and then stops the build.
+whose output does not reach 98 % of the swing is run again with a four times longer window. A point
+whose window ends before its own crossing plus four slews, or whose largest time step within one
+slew of its crossing is more than twice 1/40 of its own edge (slew over 0.6), is run again with
+that window and `tmax`. A point is run again at most six times and then stops the build. The step check matters
+because a neighbour's estimate can be far off: before it, 5 to 10 % of the points of a cell were
+run with fewer than 20 steps over the edge (mux2 `A0` falling at 18.6 ps and 23.4 fF had 10
+steps in its whole current window), and the current rebuilt from such a run missed the voltage
+by 2.7 % of VDD.
 
 The slew axis is the kit template's `index_1`. The load axis is its `index_2` scaled by the drive
 (the widest NMOS on the output over the 0.74 µm output NMOS of inv_1), except the first point of
 1 fF. Both axes then gain midpoints, and each arc and output edge has its own grid, shared by
 the arc's side states. For each interval of an axis, its midpoint is simulated for every state at
 every point of the other axis, and each state is judged on the linear interpolation of its own
-table. Where the delay or slew misses by more than half the arc bound (2.5 % or 1 ps), the midpoint
-joins the arc's axis. A midpoint that joins already holds its row of points, so only the probes that
-pass cost extra transients. This runs twice at most, giving 7 to 25 points an axis, and the
-intervals made by the second round are then judged against the full bound (5 % or 2 ps).
+table. Where the delay or slew misses by more than half the arc bound (2.5 % or 1 ps), or either
+receiver capacitance misses its whole bound (5 % or 0.2 fF), the midpoint joins the arc's axis. A
+midpoint that joins already holds its row of points, so only the probes that pass cost extra
+transients. This runs three times at most, and the intervals made by the last round are then
+judged against the full bound (5 % or 2 ps, and 5 % or 0.2 fF).
 
-An arc that still misses is left out of the library. The build prints it with the worst error of
-each state and keeps it in `build/reports/build.json`, and `make check` fails unless it stands in
-`signoff/pending` as `own:arc:CELL/CORNER/PIN->OUTPUT` with its error.
+Receiver capacitance is judged at its whole bound in every round, because capacitance 2 has a
+ridge where the output switches inside the second half of the input edge (a21oi `A1` rising at
+329 ps: 5.06 fF at 1 fF and 3.98 fF at 6.6 fF). At half its bound it grew the nine-cell build by a
+third, and two rounds still left 6 to 9 % between 1 and 6.6 fF on inv_1, nand2, nor2, a21oi and
+a221oi. The third round closes these.
+
+An arc whose delay or slew still misses is left out of the library. An arc whose receiver
+capacitance still misses keeps its delay, transition and current tables and loses only its
+receiver tables, so a reader falls back on the pin-level group. The build prints either with the
+worst error of each state and keeps it in `build/reports/build.json` (the second as
+`ARC(receiver)`), and `make check` fails unless it stands in `signoff/pending` as
+`own:arc:CELL/CORNER/PIN->OUTPUT` with its error.
 
 The default arc is never refined on its own. At each point it takes the delay and slew of the
 slowest state, so its slew jumps where the slowest state changes, and no added point can make it
@@ -126,28 +142,70 @@ ngspice 45 stops with `timestep too small` when `tmax` divides the time of an in
 exactly (seen at an ebufn_2 disable point, 2e-14 s against a ramp that ends at 126 ps). Such a
 point runs again with `tmax` times 0.97, within the four runs again that a point has.
 
-## CCS and receiver capacitance (not built yet)
+## CCS and receiver capacitance
 
-The CCS vectors and receiver capacitance are the next part of the characterisation. Their rules
-are fixed here so that the writer, the solver and the checks use one definition.
+Every timing group that has delay tables carries `output_current_rise` and `output_current_fall`,
+with one `vector` for each point of its grid, taken from the same transients as the delay and
+slew. A default arc takes, at each point, the vector of the slowest state, as it does the delay.
+Disable groups carry none, because once the driver is off `Z` follows the testbench's 10 kΩ pull
+and not the cell.
 
 | Item | Rule |
 |---|---|
-| Current vector | load current, positive into the load, from where the output last leaves its starting rail to where it falls below 2 % of its peak for good |
-| Three-state output | the `Z` tables are indexed by the external load plus the `Z` capacitance of that edge. The vector must hold the current that this whole capacitance takes, `index_2` times dV/dt, and the charge check integrates into `index_2`. In playback the `Z` capacitance is added at the driver node of the solver's net and not in ngspice, where the cell already holds it |
-| Receiver capacitance | both segments in time order on both edges. On a rising input, capacitance 1 is the charge from the lower slew threshold to the delay threshold over that voltage step, and capacitance 2 from there to the upper slew threshold. On a falling input, capacitance 1 runs from the upper slew threshold down to the delay threshold and capacitance 2 from there to the lower one. The solver switches from 1 to 2 at the delay threshold in the same order |
+| Current | the current into the index load, `index_2` times dV/dt of the output, positive for rise and negative for fall, in the library's current unit |
+| `reference_time` | the input's crossing of `input_threshold_pct`; `index_3` is the absolute time of the same run, in the library's time unit |
+| Start | where the output last leaves its starting rail (moves 0.01 % of VDD) before half the swing, so a Miller excursion beyond the rail is passed over; the voltage is rebuilt from the rail there |
+| End | where the current has fallen below 2 % of its peak for good and the output is within 0.2 % of VDD of the other rail |
+| Samples | the two ends and the peak; the interval with the largest lost charge (the integral of the absolute difference between the piecewise-linear and the simulated current) is split at its midpoint, moved to the nearest simulated time inside it, until both bounds hold |
+| Bounds | the voltage rebuilt by integrating the vector into `index_2` within 0.5 % of VDD of ngspice between 5 and 95 % of the swing (from the start on), and the vector's charge within 1 % of `index_2` times the swing |
+| Limit | 40 samples; a point that misses the bounds with 40 stops the build with its cell, corner, arc, state and point |
+| Template | one `output_current_template` for each sample count, `current_1x1xN` |
+
+The current is taken from the output voltage and not from the source in series with the load
+capacitor. Under the trapezoidal rule that branch current rings from step to step (inv_1 at
+240 fF: 1.5 µA in alternate steps long after the edge), and a vector whose samples fall on
+alternate steps lost 1 % of its charge. The slope comes from a cubic spline through the run's
+points. For a three-state output the same rule gives `index_2` times dV/dt, since `index_2` holds
+the pin's own capacitance, whose current no source in the testbench reads.
+
+Two corrections keep a rise vector positive and a fall vector negative. Where the output moves a
+little, turns back without reaching its rail and then makes its edge (xor2 `B` rising at 18.6 ps
+and 23.4 fF: up 28.7 mV, back to 20 mV), the current before the last turn is replaced by its
+positive part, scaled to the charge that the load holds at the turn. A sample of the wrong sign
+after that (a21oi `B1` rising at 1 fF, -0.8 % of the peak between two humps) is set to zero. The
+bounds are judged on what is written.
+
+Receiver capacitance is measured on the related pin of every point, from the charge that its
+source delivers, with both segments in time order. On a rising input, capacitance 1 is the charge
+from the lower slew threshold to the delay threshold over that voltage step, and capacitance 2 from
+there to the upper slew threshold. On a falling input, capacitance 1 runs from the upper slew
+threshold down to the delay threshold, and capacitance 2 from there to the lower one.
+
+| Group | Grid and states |
+|---|---|
+| timing group | `receiver_capacitance1_rise`, `receiver_capacitance2_rise` and the fall pair, where rise and fall are the related pin's edge. They lie on the grid of the output edge that this input edge drives in the group, and take the slowest state at each point. In a non-unate default group, where an input edge drives both output edges, the like edge is taken (input rise on output rise) |
+| pin (`receiver_capacitance`) | over the template slews at the cell's third load, each segment the largest over the states that switch the pin. The slews gain midpoints, in three rounds at most, where either segment misses 2.5 % or 0.1 fF, and each distinct slew axis gets its own one-axis `lu_table_template` |
 
 ## Checks
 
 `signoff run signoff/worstarc.toml` simulates the written tables again at grid points, between
 points and at bends, compares them with the kit's tables and reads the libraries in OpenSTA and
 Yosys. The project checks what it leaves out: discovery against the kit, reading and mapping with
-the written libraries, and whole paths timed by OpenSTA against ngspice within 10 %.
+the written libraries, whole paths timed by OpenSTA against ngspice within 10 % (with
+`dmp_ceff_two_pole` and with `ccs_ceff`, which reads the current vectors and receiver tables), and
+the two checks of the current-source data:
+
+| Command | Check |
+|---|---|
+| `worstarc check ccs` | reads every written Liberty back with liberty-parser. Each timing group with delay tables must hold one `output_current_rise` and one `output_current_fall` whose vectors cover its grid once. Each vector needs a `reference_time`, at least three samples, `index_3` increasing from zero or later, no current of the wrong sign, a last current at most 2 % of its peak, and a charge within 1 % of `index_2` times the swing. A disable group must hold none. Every failing vector is printed with its error |
+| `worstarc check receiver` | draws two off-grid points for every receiver table pair (seed 20261222, a random interval of each axis and a share of it between 0.2 and 0.8), runs them afresh in ngspice, and holds both interpolated segments within 0.2 fF or 5 %, the larger. A timing group is compared with its slowest state there, a pin-level group with the largest state. It writes `build/reports/receiver.md` |
+
+Both are accuracy gates: they run in `make check` and fail it when missed.
 
 `signoff/pending` holds one row for every part of the specification that is not built or not met,
 with its reason. Rows that name a cell, arc, format, part or fault not built yet use keys of the
 form `own:TOPIC:ITEM`. An accuracy gate (`arcs`, `reference`, kit median, unseen points, timed
-paths, playback, solver and receiver accuracy) never stands on the list, and `make check` fails
+paths, playback, solver, receiver accuracy and the CCS read-back) never stands on the list, and `make check` fails
 when one does, when the file is missing or when a line cannot be read. The one exception is a row
 on a `signoff` check whose reason starts with `tool:` and whose item names one cell, for items that
 the command itself judges wrongly (the ebufn_2 `Z` load, above); the gate prints it as open and

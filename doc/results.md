@@ -1,8 +1,8 @@
 # Results
 
 Every figure on this page comes from one run unless it names another: `.ci/run` (which runs
-`make check`) on a clean clone of commit 3bf4e10, on this machine's 8 cores with `JOBS=8`, started
-at 22:12 UTC on 2026-12-22. The whole run took 12 min 24 s of wall time.
+`make check`) on a clean clone of commit f917c5b, on this machine's 8 cores with `JOBS=8`, started
+at 00:51 UTC on 2026-12-23. The whole run took 23 min 17 s of wall time.
 
 ## Sign-off
 
@@ -10,9 +10,7 @@ The last line of `signoff run signoff/worstarc.toml` was `SIGNOFF OPEN worstarc 
 5 passed; open: arcs; not applicable: lock, spec, goals`. That is not a sign-off. `arcs` is open
 only on the seven ebufn_2 items that stand under the `tool:` row of `signoff/pending`: `signoff`
 places the whole `index_2` of `Z` as an outside capacitor, while OpenSTA and the kit take it as
-the outside load plus the `Z` capacitance (design review finding 9). Read at the index plus the `Z`
-capacitance, the table gives what its ngspice run gave: 152.2 ps against 152.4 ps (delay) and
-96.7 ps against 96.82 ps (slew) at slow, slew 18.6 ps, index 17.41 fF. The lock is not applicable
+the outside load plus the `Z` capacitance (design review finding 9). The lock is not applicable
 in a clone that has no shared lock beside it.
 
 | Check | Items passed | Note |
@@ -20,70 +18,93 @@ in a clone that has no shared lock beside it.
 | liberty | 62 of 62 | OpenSTA reads both libraries with no warning |
 | logic | 18 of 18 | |
 | reference | 2 of 2 | kit median below |
-| arcs | 883 of 890 | the 7 others are the ebufn_2 `A` to `Z` items under the `tool:` row; `three_state_disable` is not simulated by `signoff` |
+| arcs | 883 of 890 | the 7 others are the ebufn_2 `A` to `Z` items under the `tool:` row. `signoff` notes that it simulates no `receiver_capacitance`, `output_current` or `three_state_disable` entry |
 | rebuilt | 1 of 1 | `lib/sample/` equals the inv_1 sample just built |
-| faults | 3 of 3 | `a21oi_b1_length`, `xor2_when_inverted`, `a221oi_dropped_pmos` |
+| faults | 5 of 5 | `a21oi_b1_length`, `xor2_when_inverted`, `a221oi_dropped_pmos`, `output_current_scaled`, `mux2_vectors_swapped` (460 s) |
 
 | Corner | Kit median error of delays and slews | arc items passed |
 |---|---|---|
-| typ_1p20V_25C | 3.02 % | 441 of 445 (4 open under the `tool:` row) |
-| slow_1p08V_125C | 2.47 % | 442 of 445 (3 open under the `tool:` row) |
+| typ_1p20V_25C | 3.36 % | 441 of 445 (4 open under the `tool:` row) |
+| slow_1p08V_125C | 2.78 % | 442 of 445 (3 open under the `tool:` row) |
+
+## Current vectors and receiver capacitance
+
+| Corner | Vectors | Samples, mean | Samples, most | Rebuilt voltage, largest error | Charge, largest error | Liberty size |
+|---|---|---|---|---|---|---|
+| typ_1p20V_25C | 7,991 | 13.87 | 34 | 0.50 % of VDD | 0.998 % | 4,460,085 bytes |
+| slow_1p08V_125C | 7,500 | 13.52 | 34 | 0.50 % of VDD | 0.996 % | 4,131,408 bytes |
+
+The vector counts and errors are printed by `worstarc build`; the run above predates that line, so
+they come from `worstarc --build BUILD build` at the next commit on that run's cache, which ran no
+transient and wrote the same libraries. The sampler stops at the first sample count that meets
+both bounds, so the largest errors sit just inside them. `worstarc check ccs` read back 15,661
+vectors (the two libraries and the 170 of the inv_1 sample) and found no failure; its largest
+charge error was 1.00 % of `index_2` times the swing, as written to six digits.
+
+`worstarc check receiver` ran 1,144 off-grid cases (572 a corner, seed 20261222) and found none
+outside 0.2 fF or 5 %:
+
+| Corner | Cases | Transients | Worst case | Ratio to bound |
+|---|---|---|---|---|
+| typ_1p20V_25C | 572 | 629 | a221oi `B1` falling, `when A1&!A2&B2&!C1`, capacitance 2 at 950 ps and 3.5 fF: table 4.939 fF, ngspice 5.159 fF | 0.85 |
+| slow_1p08V_125C | 572 | 649 | xor2 `B` rising, capacitance 2 at 422 ps and 45.4 fF: table 6.974 fF, ngspice 7.252 fF | 0.77 |
+
+The reading of the current data by OpenSTA was checked once against the fault library: with the
+writer's current scaled by 1000 (the `output_current_scaled` patch, built from the same cache),
+the `ccs_ceff` paths at typ read 36 to 75 % fast against ngspice, where the unpatched library
+reads within 8.8 % (a one-off run of `run_paths` with `ccs_ceff` on the patched library).
 
 ## Build
 
 Both corners of all nine cells were built from an empty cache.
 
-| Corner | Cell | Transients | CPU s in ngspice | Mean per transient | Largest grid |
-|---|---|---|---|---|---|
-| typ_1p20V_25C | sg13g2_a21oi_1 | 1,946 | 70.7 | 36 ms | 9 x 9 |
-| typ_1p20V_25C | sg13g2_a221oi_1 | 7,722 | 432.6 | 56 ms | 9 x 9 |
-| typ_1p20V_25C | sg13g2_buf_8 | 322 | 9.2 | 29 ms | 7 x 9 |
-| typ_1p20V_25C | sg13g2_ebufn_2 | 1,569 | 77.8 | 50 ms | 15 x 14 |
-| typ_1p20V_25C | sg13g2_inv_1 | 386 | 6.3 | 16 ms | 9 x 9 |
-| typ_1p20V_25C | sg13g2_mux2_1 | 1,932 | 153.1 | 79 ms | 7 x 9 |
-| typ_1p20V_25C | sg13g2_nand2_1 | 791 | 21.0 | 27 ms | 9 x 9 |
-| typ_1p20V_25C | sg13g2_nor2_1 | 770 | 20.7 | 27 ms | 9 x 9 |
-| typ_1p20V_25C | sg13g2_xor2_1 | 1,498 | 84.7 | 57 ms | 9 x 9 |
-| typ_1p20V_25C | nine cells | 16,936 | 876.2 | 51.7 ms | |
-| slow_1p08V_125C | sg13g2_a21oi_1 | 1,820 | 65.9 | 36 ms | 9 x 9 |
-| slow_1p08V_125C | sg13g2_a221oi_1 | 7,329 | 413.7 | 56 ms | 9 x 9 |
-| slow_1p08V_125C | sg13g2_buf_8 | 336 | 9.3 | 28 ms | 7 x 10 |
-| slow_1p08V_125C | sg13g2_ebufn_2 | 1,498 | 71.6 | 48 ms | 14 x 15 |
-| slow_1p08V_125C | sg13g2_inv_1 | 406 | 6.1 | 15 ms | 9 x 9 |
-| slow_1p08V_125C | sg13g2_mux2_1 | 2,016 | 146.7 | 73 ms | 8 x 9 |
-| slow_1p08V_125C | sg13g2_nand2_1 | 749 | 19.5 | 26 ms | 9 x 9 |
-| slow_1p08V_125C | sg13g2_nor2_1 | 728 | 20.2 | 28 ms | 9 x 9 |
-| slow_1p08V_125C | sg13g2_xor2_1 | 1,330 | 72.8 | 55 ms | 8 x 9 |
-| slow_1p08V_125C | nine cells | 16,212 | 825.9 | 50.9 ms | |
-| both | nine cells | 33,148 | 1702.1 | 51.3 ms | |
+| Corner | Cell | Transients | CPU s in ngspice | Mean per transient | Wall s | Largest grid |
+|---|---|---|---|---|---|---|
+| typ_1p20V_25C | sg13g2_a21oi_1 | 2,277 | 102.3 | 45 ms | 118 | 10 x 10 |
+| typ_1p20V_25C | sg13g2_a221oi_1 | 9,189 | 660.6 | 72 ms | 729 | 11 x 10 |
+| typ_1p20V_25C | sg13g2_buf_8 | 419 | 17.8 | 42 ms | 21 | 8 x 10 |
+| typ_1p20V_25C | sg13g2_ebufn_2 | 1,778 | 103.0 | 58 ms | 113 | 15 x 15 |
+| typ_1p20V_25C | sg13g2_inv_1 | 450 | 9.5 | 21 ms | 13 | 9 x 10 |
+| typ_1p20V_25C | sg13g2_mux2_1 | 2,384 | 246.5 | 103 ms | 265 | 8 x 10 |
+| typ_1p20V_25C | sg13g2_nand2_1 | 910 | 40.9 | 45 ms | 49 | 10 x 10 |
+| typ_1p20V_25C | sg13g2_nor2_1 | 899 | 37.1 | 41 ms | 44 | 10 x 10 |
+| typ_1p20V_25C | sg13g2_xor2_1 | 1,712 | 131.8 | 77 ms | 145 | 9 x 10 |
+| typ_1p20V_25C | nine cells | 20,018 | 1,349.6 | 67.4 ms | | |
+| slow_1p08V_125C | sg13g2_a21oi_1 | 2,156 | 102.7 | 48 ms | 117 | 9 x 10 |
+| slow_1p08V_125C | sg13g2_a221oi_1 | 8,612 | 634.7 | 74 ms | 699 | 9 x 10 |
+| slow_1p08V_125C | sg13g2_buf_8 | 401 | 14.0 | 35 ms | 17 | 8 x 10 |
+| slow_1p08V_125C | sg13g2_ebufn_2 | 1,684 | 87.4 | 52 ms | 96 | 14 x 16 |
+| slow_1p08V_125C | sg13g2_inv_1 | 468 | 9.5 | 20 ms | 13 | 9 x 10 |
+| slow_1p08V_125C | sg13g2_mux2_1 | 2,576 | 247.1 | 96 ms | 267 | 9 x 10 |
+| slow_1p08V_125C | sg13g2_nand2_1 | 859 | 28.8 | 34 ms | 35 | 9 x 10 |
+| slow_1p08V_125C | sg13g2_nor2_1 | 858 | 32.0 | 37 ms | 38 | 9 x 10 |
+| slow_1p08V_125C | sg13g2_xor2_1 | 1,554 | 116.5 | 75 ms | 129 | 9 x 9 |
+| slow_1p08V_125C | nine cells | 19,168 | 1,273.0 | 66.4 ms | | |
+| both | nine cells | 39,186 | 2,622.6 | 66.9 ms | | |
 
-The build took 460 s of wall time on 8 workers. The longest single job was
-a221oi at typ: 7,722 transients, 432.6 CPU s and 457 s of wall time. The architecture's budget is
-0.06 s a transient, 36 CPU minutes for both corners and 8 minutes for a221oi at one corner; the
-build used 51.3 ms, 28.4 CPU minutes and 7.6 minutes.
-
-The same build at commit 437e7cd, before each ngspice plot was freed, took 5,996 CPU s over the
-same 33,148 transients (180.9 ms a transient), with a221oi at 2,573 CPU s at typ and 2,240 CPU s
-at slow (`.ci/run` on a clean clone of 437e7cd, 49 min 54 s of wall time). ngspice keeps the plot
-of every transient in a session, and each new transient gets slower as they pile up: in a session
-of 1,500 a221oi transients, the last 250 took 139 ms each with the plots kept and 78 ms with them
-freed (a one-off script, `CellJob.point` on C1->Y at slow). Two changes to the step rule were tried
-on 196 a221oi and mux2 points and not kept: a PWL source whose breakpoints hold the step only
-around the expected edge took 1.6 to 1.85 times the CPU time, and `tmax` at 1/20 of the expected
-edge instead of 1/40 saved 23 to 33 % but moved slews by up to 2.2 %.
+The build took 732 s of wall time on 8 workers, set by a221oi at typ (729 s). This exceeds the
+architecture's budgets of 0.06 s a transient, 36 CPU minutes for both corners and 8 minutes for
+a221oi at one corner: the build used 66.9 ms, 43.7 CPU minutes and 12.1 minutes (design review
+row 32). Against the build of 3bf4e10 (33,148 transients, 1,702 CPU s), the step check added
+about 8 % of transients (a221oi at typ went from 7,722 to 8,358 in a one-off
+`worstarc build --cell sg13g2_a221oi_1 --corner typ_1p20V_25C` into an empty folder, before the
+receiver refinement), and the receiver refinement with its third round about 10 % more (3,728
+transients in two one-off builds on that cache). The mean CPU a transient rose from 51.3 to 66.9
+ms; reruns at the `tmax` rule take more steps, and this was not broken down further.
 
 CI on a 2-core machine was not timed. The estimate from these figures: the two a221oi jobs run
-first, side by side, for about 7.6 minutes; the other 1,702 − 846 = 856 CPU s take about 7.1 more
-minutes on 2 workers; `signoff run` with its faults took 5.5 minutes here, mostly the a21oi fault's
-rebuild on one worker, which does not shrink with cores, and the rest of `make check` under 2
-minutes. That is about 23 minutes, inside 45, so CI builds the full library.
+first, side by side, for about 12 minutes; the other 2,623 − 1,295 = 1,328 CPU s take about 11
+more minutes on 2 workers; `signoff run` with its faults took 7.7 minutes here, mostly the a21oi
+fault's rebuild on one worker; the receiver check is 135 CPU s, the two path runs about 4
+minutes on 2 cores and the tests 30 s. That is about 37 minutes, inside 60, so CI builds the full
+library.
 
 ## ebufn_2
 
 | Corner | `Z` capacitance, driver off, rise | fall | enable arc |
 |---|---|---|---|
-| typ_1p20V_25C | 5.724 fF | 5.040 fF | left out: rise misses 29 ps (235 %) between points at slew 2.5074 ns |
-| slow_1p08V_125C | 5.669 fF | 4.961 fF | left out: rise misses 35 ps (17.4 %) between points at slew 2.5074 ns |
+| typ_1p20V_25C | 5.724 fF | 5.040 fF | left out: rise misses 9.3 ps (181.9 %) between points at slew 1.8852 ns and index 9.586 fF |
+| slow_1p08V_125C | 5.669 fF | 4.961 fF | left out: rise misses 14.1 ps (12.5 %) between points at slew 2.5074 ns and index 9.532 fF |
 
 The capacitance is the larger of the two states with `TE_B` high; with `A` low it was 4.329 fF rise
 and 4.864 fF fall at typ (a one-off script over `CellJob.off_capacitance`). `signoff` compares pin
@@ -98,19 +119,20 @@ by 640.9 ps against 633.7 ps from R C ln((VDD − v0) / (0.9 VDD − v0)), and t
 ## Whole paths
 
 `python -m worstarc.paths` times four paths with OpenSTA on the written libraries and the same
-paths in ngspice on the kit netlists. The bound is 10 %. `named` runs buf_8, mux2, a221oi and
-ebufn_2 into inv_1 over a short net (design review finding 9).
+paths in ngspice on the kit netlists, once with `dmp_ceff_two_pole` and once with `ccs_ceff`,
+which reads the current vectors and receiver tables. The bound is 10 %. `named` runs buf_8, mux2,
+a221oi and ebufn_2 into inv_1 over a short net (design review findings 9 and 12).
 
-| Path | Corner | Rise | Fall |
-|---|---|---|---|
-| chain | typ_1p20V_25C | +3.1 % | +1.2 % |
-| fanout | typ_1p20V_25C | +1.5 % | +1.0 % |
-| long_wire | typ_1p20V_25C | -1.7 % | -5.3 % |
-| named | typ_1p20V_25C | +6.7 % | +8.0 % |
-| chain | slow_1p08V_125C | +3.1 % | +1.1 % |
-| fanout | slow_1p08V_125C | +1.3 % | +1.0 % |
-| long_wire | slow_1p08V_125C | -1.5 % | -5.2 % |
-| named | slow_1p08V_125C | +3.6 % | +5.5 % |
+| Path | Corner | `dmp_ceff_two_pole` rise | fall | `ccs_ceff` rise | fall |
+|---|---|---|---|---|---|
+| chain | typ_1p20V_25C | +3.0 % | +1.2 % | +4.1 % | +2.2 % |
+| fanout | typ_1p20V_25C | +1.5 % | +1.0 % | +3.0 % | +2.1 % |
+| long_wire | typ_1p20V_25C | -1.4 % | -5.1 % | -0.5 % | -3.9 % |
+| named | typ_1p20V_25C | +6.7 % | +8.4 % | +7.2 % | +8.8 % |
+| chain | slow_1p08V_125C | +3.1 % | +1.1 % | +4.2 % | +2.1 % |
+| fanout | slow_1p08V_125C | +1.3 % | +1.0 % | +2.6 % | +2.1 % |
+| long_wire | slow_1p08V_125C | -1.3 % | -5.0 % | -0.6 % | -3.1 % |
+| named | slow_1p08V_125C | +3.6 % | +6.0 % | +4.1 % | +6.4 % |
 
 OpenSTA writes the `TE_B` arcs of ebufn_2 as a two-value `IOPATH` and does not read them back, so
 the SDF run of `named` leaves `u4/TE_B -> u4/Z` without SDF; the path check allows only such
@@ -126,5 +148,8 @@ corners. The only differences are the four a221oi `C1` `when` cubes that the kit
 The xor2 fault (inverted `when`) fails `liberty` as declared. The a221oi fault drops one PMOS after
 parsing and fails `worstarc discover` with `Y floats in 3 of 32 states where the kit drives 1`. The
 a21oi fault doubles the length of the B1 NMOS; its B1 fall tables then bend so sharply at the
-slowest slew and the smallest loads that two rounds of midpoints do not meet the bound, the build
-leaves B1->Y out, and the pending gate fails because the omitted arc is not listed.
+slowest slew and the smallest loads that three rounds of midpoints do not meet the bound (35.4 %
+at 2.5074 ns and 2.4 fF at typ), the build leaves B1->Y out, and the pending gate fails because
+the omitted arc is not listed. The scaled-current fault fails `worstarc check ccs` on every
+vector's charge (`+100078.48% from index_2 times the swing` at a21oi `A1` rising, 18.6 ps, 1 fF),
+and the mux2 swap on its sign (`a rise vector holds a negative current (-34.57)`).
