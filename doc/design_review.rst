@@ -167,9 +167,9 @@ the reason for none), and the test or run that covers it. A row whose part is no
        breakpoint exactly. An ebufn_2 disable point with the 2e-14 s floor step and a ramp ending
        at 126 ps stopped the build; the same deck ran with 2.1e-14 s and with 5e-13 s.
      - high
-     - A point that ngspice stops this way runs again with ``tmax`` times 0.97, within the four
-       runs again that a point has. Found by the first ebufn_2 build and a standalone ngspice run
-       of that deck at three steps.
+     - A point that ngspice stops this way runs again with ``tmax`` times 0.97, within the runs
+       again that a point has (four then, six since row 25). Found by the first ebufn_2 build and
+       a standalone ngspice run of that deck at three steps.
      - ``test_timestep_too_small_runs_again_with_a_nudged_step``; the nine-cell build
    * - 20
      - A ``three_state_disable`` group with ``cell_rise`` and ``cell_fall`` only makes OpenSTA warn

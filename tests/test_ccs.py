@@ -229,7 +229,7 @@ def test_read_back_passes_a_good_vector():
 GOOD = CASES / "liberty" / "ccs_good.lib"
 FIRST_RISE = 'values ("0, 120, 0");'
 RISE_VECTOR = """          vector (current_1x1x3) {
-            reference_time : 0.05;
+            reference_time : 0.15;
             index_1 ("0.1");
             index_2 ("0.02");
             index_3 ("0.1, 0.2, 0.3");
@@ -243,9 +243,13 @@ BROKEN = {
     "negative": (FIRST_RISE, 'values ("-0.5, 120.5, 0");', "a rise vector holds a negative current (-0.5)"),
     "positive": ('values ("0, -120, 0");', 'values ("0.5, -120.5, 0");', "a fall vector holds a positive current (0.5)"),
     "missing": (RISE_VECTOR, "", "vectors cover 1 of 2 grid points"),
-    "no_reference": ("reference_time : 0.05;\n", "", "no reference_time"),
+    "no_reference": ("reference_time : 0.15;\n", "", "no reference_time"),
     "tail": (FIRST_RISE, 'values ("0, 120, 6");', "ends at 5.0% of its peak current"),
     "short": (FIRST_RISE, 'values ("120, 0");', "3 times against 2 currents"),
+    # the rebuilt voltage crosses 50 % at 0.2 ns, 0.05 ns after the reference; 5 % of it is 2.5 ps
+    "late": ('reference_time : 0.15;', 'reference_time : 0.1474;', "a delay of 0.0526 against the table's 0.05"),
+    "early": ('reference_time : 0.15;', 'reference_time : 0.1526;', "a delay of 0.0474 against the table's 0.05"),
+    "transition": ('values ("0.0735, 0.0735");', 'values ("0.0775, 0.0735");', "a transition of 0.073509"),
 }
 
 
@@ -264,6 +268,27 @@ def test_read_back_names_a_bad_vector(tmp_path, name):
     problems = [f"{f.name}: {f.problem}" for f in findings if f.problem]
     print(problems)
     assert len(problems) == 1 and BROKEN[name][2] in problems[0]
+
+
+@pytest.mark.parametrize("reference", ["0.1476", "0.1524"])
+def test_read_back_passes_a_delay_just_inside_the_bound(tmp_path, reference):
+    path = tmp_path / "inside.lib"
+    path.write_text(GOOD.read_text().replace("reference_time : 0.15;", f"reference_time : {reference};", 1))
+    findings, _ = check_ccs(path)
+    assert not [f.problem for f in findings if f.problem]
+
+
+def test_rebuilt_crossing_of_a_triangle():
+    # 0 to 120 and back over 0.1 ns each: a fifth of the 12 units of charge is reached at
+    # 0.1 + sqrt(2.4 / 600), half at the peak, and all of it at the end only
+    times, flow = numpy.array([0.1, 0.2, 0.3]), numpy.array([0.0, 120.0, 0.0])
+    from worstarc.checks import rebuilt_crossing
+
+    assert rebuilt_crossing(times, flow, 2.4) == pytest.approx(0.1 + (2.4 / 600) ** 0.5)
+    assert rebuilt_crossing(times, flow, 6.0) == pytest.approx(0.2)
+    assert rebuilt_crossing(times, flow, 9.6) == pytest.approx(0.3 - (2.4 / 600) ** 0.5)
+    assert rebuilt_crossing(times, numpy.array([60.0, 60.0, 60.0]), 9.0) == pytest.approx(0.25)
+    assert rebuilt_crossing(times, flow, 12.1) is None
 
 
 def test_read_back_fails_on_a_truncated_file(tmp_path):
@@ -376,3 +401,26 @@ def test_receiver_check_on_the_committed_sample(tmp_path):
     # the timing group and the pin-level group, each with both input edges and both segments
     assert len(cases) == 8 and transients >= 2
     assert all(case.passed for case in cases)
+
+
+@pytest.mark.parametrize("rise, fall", [("0.1488", "0.1510"), ("0.1510", "0.1488")])
+def test_read_back_reports_the_largest_table_disagreement(tmp_path, capsys, rise, fall):
+    # 1.2 ps and 1.0 ps off a 50 ps delay, against a 2.5 ps bound
+    text = GOOD.read_text()
+    first_fall = text.index("output_current_fall")
+    text = (text[:first_fall].replace("reference_time : 0.15;", f"reference_time : {rise};", 1)
+            + text[first_fall:].replace("reference_time : 0.15;", f"reference_time : {fall};", 1))
+    path = tmp_path / "offsets.lib"
+    path.write_text(text)
+    assert ccs_command([path]) == 0
+    assert "within 0.48 of the bound against the tables" in capsys.readouterr().out
+
+
+@pytest.mark.parametrize("flow, expected", [
+    ([5.0, 4.0, 3.0, 2.0, 1.0], [0.0, 2.0, 4.0]),      # peak at the start
+    ([1.0, 2.0, 3.0, 4.0, 5.0], [0.0, 2.0, 4.0]),      # peak at the end
+    ([1.0, 5.0, 3.0, 2.0, 1.0], [0.0, 1.0, 4.0]),      # peak inside
+])
+def test_a_vector_starts_with_three_samples(flow, expected):
+    grid = numpy.array([0.0, 1.0, 2.0, 3.0, 4.0])
+    assert list(ccs.first_samples(grid, numpy.array(flow))) == expected

@@ -138,6 +138,15 @@ def net_early_current(grid, flow, charge, half_time):
     return flow
 
 
+def first_samples(grid, flow):
+    """The two ends and the peak; where the peak sits at an end (an RC charge from its rail), the
+    middle of the window instead, so that a vector always holds three samples."""
+    times = numpy.unique([grid[0], grid[numpy.argmax(flow)], grid[-1]])
+    if len(times) < 3:
+        times = numpy.insert(times, 1, split_point(grid, times[0], times[-1]))
+    return times
+
+
 def next_split(times, values, grid, flow):
     """Index of the interval with the largest lost charge; the first wins a tie."""
     return int(numpy.argmax(lost_charge(times, values, grid, flow)))
@@ -185,8 +194,7 @@ def current_vector(time, vout, load, vdd, rising, reference_time, limit=MAX_SAMP
     grid = numpy.concatenate(([start], time[first + 1:last + 1], [end]))
     grid_flow = net_early_current(grid, numpy.interp(grid, time, flow), load * numpy.interp(grid, time, moved),
                                   _half_time(time, moved, vdd))
-    peak_time = float(grid[numpy.argmax(grid_flow)])
-    times = numpy.unique([start, peak_time, end])
+    times = first_samples(grid, grid_flow)
 
     # judged from the start on, since an excursion before it is not rebuilt
     judged = (time >= start) & (moved >= JUDGED[0] * vdd) & (moved <= JUDGED[1] * vdd)

@@ -98,16 +98,73 @@ def grid_of(group, where):
             _numbers(_attribute(group, "index_2", where)[0], where))
 
 
+TABLE_PERCENT = 5.0           # CCS against NLDM on the lumped index load
+TABLE_FLOOR = 2e-12           # s
+
+
+@dataclass
+class Thresholds:
+    output: float            # shares of VDD
+    lower: float
+    upper: float
+    derate: float
+
+
+def library_thresholds(library, edge, where):
+    def share(name):
+        return float(_attribute(library, f"{name}_{edge}", where)) / 100
+    derate = library["slew_derate_from_library"]
+    return Thresholds(share("output_threshold_pct"), share("slew_lower_threshold_pct"),
+                      share("slew_upper_threshold_pct"), float(derate) if derate is not None else 1.0)
+
+
+def rebuilt_crossing(times, flow, level):
+    """Time at which the charge of a piecewise-linear current first reaches level, solving the
+    quadratic of its interval; None where it never does."""
+    charge = numpy.concatenate(([0.0], numpy.cumsum(numpy.diff(times) * (flow[:-1] + flow[1:]) / 2)))
+    if level > charge[-1]:
+        return None
+    k = int(numpy.clip(numpy.searchsorted(charge, level) - 1, 0, len(times) - 2))
+    h = times[k + 1] - times[k]
+    a, b, c = (flow[k + 1] - flow[k]) / (2 * h), flow[k], charge[k] - level
+    if abs(a) * h < 1e-9 * max(abs(b), 1e-30):
+        return float(times[k] - c / b)
+    return float(times[k] + (-b + numpy.sqrt(max(b * b - 4 * a * c, 0.0))) / (2 * a))
+
+
+def table_agreement(times, flow, load, units, thresholds, reference, delay, transition):
+    """The delay and transition of the voltage rebuilt from a vector into its index load, against
+    the group's own tables at that point; returns the problem or an empty string, and the larger
+    error over its bound."""
+    full = load * units.capacitance * units.vdd / (units.time * units.current)
+    found = {}
+    for name, share in (("output", thresholds.output), ("lower", thresholds.lower), ("upper", thresholds.upper)):
+        found[name] = rebuilt_crossing(times, flow, share * full)
+        if found[name] is None:
+            return f"the voltage rebuilt into index_2 never reaches {share:.0%} of the swing", 0.0
+    ours = {"delay": found["output"] - reference, "transition": (found["upper"] - found["lower"]) / thresholds.derate}
+    largest = 0.0
+    for name, table in (("delay", delay), ("transition", transition)):
+        bound = max(TABLE_PERCENT / 100 * abs(table), TABLE_FLOOR / units.time)
+        largest = max(largest, abs(ours[name] - table) / bound)
+        if abs(ours[name] - table) > bound:
+            return (f"rebuilt into index_2 it gives a {name} of {ours[name]:.5g} against the table's "
+                    f"{table:.5g}, more than {TABLE_PERCENT:g} % or {TABLE_FLOOR * 1e12:g} ps"), largest
+    return "", largest
+
+
 @dataclass
 class VectorFinding:
     name: str
     samples: int
     charge_error: float
     problem: str = ""
+    table_ratio: float = 0.0     # delay or transition error against the tables, over its bound
 
 
-def check_vector(vector, rising, units, where):
-    """Sign, start, end and charge of one vector; returns its finding."""
+def check_vector(vector, rising, units, where, tables=None):
+    """Sign, start, end and charge of one vector, and its delay and transition against the
+    group's tables; returns its finding."""
     slew = _numbers(_attribute(vector, "index_1", where)[0], where)
     load = _numbers(_attribute(vector, "index_2", where)[0], where)
     if len(slew) != 1 or len(load) != 1:
@@ -138,6 +195,11 @@ def check_vector(vector, rising, units, where):
     if abs(error) > CHARGE_BOUND:
         return VectorFinding(name, len(times), error, f"its charge is {error:+.2%} from index_2 times the "
                                                       f"swing, more than {CHARGE_BOUND:.0%}")
+    if tables is not None:
+        thresholds, delay, transition = tables(slew[0], load[0])
+        problem, ratio = table_agreement(times, flow, load[0], units, thresholds,
+                                         float(vector["reference_time"]), delay, transition)
+        return VectorFinding(name, len(times), error, problem, ratio)
     return VectorFinding(name, len(times), error)
 
 
@@ -166,9 +228,24 @@ def check_ccs(path):
                 findings.append(VectorFinding(where, 0, 0.0, f"{len(currents)} output_current_{edge} groups"))
                 continue
             slews, loads = grid_of(table, where)
+            transition = _group(timing, f"{edge}_transition")
+            if transition is None:
+                findings.append(VectorFinding(where, 0, 0.0, f"output_current_{edge} without {edge}_transition"))
+                continue
+            thresholds = library_thresholds(library, edge, where)
+            delays, slews_out = (numpy.array([_numbers(row, where) for row in _attribute(t, "values", where)])
+                                 for t in (table, transition))
+            if delays.shape != (len(slews), len(loads)) or slews_out.shape != delays.shape:
+                raise CheckError(f"{where}: cell_{edge} or {edge}_transition does not fill its grid")
+
+            def at(slew, load, d=delays, t=slews_out, s=slews, l=loads, th=thresholds):
+                if slew not in s or load not in l:
+                    raise CheckError(f"{where}: a vector at slew {slew:g}, load {load:g} is off the table's grid")
+                return th, float(d[s.index(slew), l.index(load)]), float(t[s.index(slew), l.index(load)])
+
             seen = []
             for vector in currents[0].get_groups("vector"):
-                finding = check_vector(vector, rising, units, where)
+                finding = check_vector(vector, rising, units, where, at)
                 findings.append(finding)
                 seen.append((_numbers(vector["index_1"][0], where)[0], _numbers(vector["index_2"][0], where)[0]))
             expected = sorted((s, l) for s in slews for l in loads)
@@ -180,7 +257,7 @@ def check_ccs(path):
 
 
 def ccs_command(paths, log=print):
-    failed, total, samples, worst = 0, 0, [], 0.0
+    failed, total, samples, worst, agreement = 0, 0, [], 0.0, 0.0
     for path in paths:
         findings, groups = check_ccs(path)
         vectors = [f for f in findings if f.samples]
@@ -188,6 +265,7 @@ def ccs_command(paths, log=print):
         total += len(vectors)
         samples += [f.samples for f in vectors]
         worst = max([worst] + [abs(f.charge_error) for f in vectors])
+        agreement = max([agreement] + [f.table_ratio for f in vectors])
         log(f"check ccs: {path}: {len(vectors)} vectors in {groups} timing groups and edges, "
             f"{len(bad)} fail")
         for finding in bad:
@@ -196,7 +274,8 @@ def ccs_command(paths, log=print):
     if total == 0:
         raise CheckError("no current vector found in " + ", ".join(str(p) for p in paths))
     log(f"check ccs: {total} vectors, {numpy.mean(samples):.1f} samples mean, {max(samples)} largest, "
-        f"largest charge error {worst:.2%} of index_2 times the swing; {failed} failures")
+        f"largest charge error {worst:.2%} of index_2 times the swing, delay and transition rebuilt "
+        f"into index_2 within {agreement:.2f} of the bound against the tables; {failed} failures")
     return failed
 
 

@@ -44,7 +44,7 @@ condition, so every corner has kit tables to be compared with.
 | `worstarc read` | OpenSTA reads every written library; any line with `Warning` or `Error` fails |
 | `worstarc map` | Yosys maps `tests/cases/designs/small.v` with each library, and OpenSTA times the result |
 | `python -m worstarc.paths [--calculator C]` | whole paths timed by OpenSTA against ngspice, with `dmp_ceff_two_pole` (`build/reports/paths.md`) and with `ccs_ceff` (`build/reports/paths_ccs_ceff.md`) |
-| `worstarc check ccs` | reads every written library back and checks each current vector's sign, start, end, grid coverage and charge against `index_2` times the swing; prints every vector that fails |
+| `worstarc check ccs` | reads every written library back and checks each current vector's sign, start, end, grid coverage, charge against `index_2` times the swing, and the delay and transition that it gives rebuilt into `index_2` against the group's tables; prints every vector that fails |
 | `worstarc check receiver [-j N]` | runs two off-grid points of every receiver table pair afresh in ngspice (seed 20261222) against the interpolated tables, within 0.2 fF or 5 %; `build/reports/receiver.md` |
 | `python -m worstarc.pending signoff/pending --build-report build/reports/build.json` | prints the pending list, and fails on an accuracy gate in it or on an arc that the build left out and the list does not name |
 

@@ -140,7 +140,7 @@ moves before the input starts to.
 
 ngspice 45 stops with `timestep too small` when `tmax` divides the time of an input breakpoint
 exactly (seen at an ebufn_2 disable point, 2e-14 s against a ramp that ends at 126 ps). Such a
-point runs again with `tmax` times 0.97, within the four runs again that a point has.
+point runs again with `tmax` times 0.97, within the six runs again that a point has.
 
 ## CCS and receiver capacitance
 
@@ -197,7 +197,7 @@ the two checks of the current-source data:
 
 | Command | Check |
 |---|---|
-| `worstarc check ccs` | reads every written Liberty back with liberty-parser. Each timing group with delay tables must hold one `output_current_rise` and one `output_current_fall` whose vectors cover its grid once. Each vector needs a `reference_time`, at least three samples, `index_3` increasing from zero or later, no current of the wrong sign, a last current at most 2 % of its peak, and a charge within 1 % of `index_2` times the swing. A disable group must hold none. Every failing vector is printed with its error |
+| `worstarc check ccs` | reads every written Liberty back with liberty-parser. Each timing group with delay tables must hold one `output_current_rise` and one `output_current_fall` whose vectors cover its grid once. Each vector needs a `reference_time`, at least three samples, `index_3` increasing from zero or later, no current of the wrong sign, a last current at most 2 % of its peak, and a charge within 1 % of `index_2` times the swing. Rebuilt into its `index_2`, each vector must also give the group's delay and transition at that grid point within 5 % or 2 ps, which ties the vector's start and `reference_time` to the NLDM tables. A disable group must hold none. Every failing vector is printed with its error |
 | `worstarc check receiver` | draws two off-grid points for every receiver table pair (seed 20261222, a random interval of each axis and a share of it between 0.2 and 0.8), runs them afresh in ngspice, and holds both interpolated segments within 0.2 fF or 5 %, the larger. A timing group is compared with its slowest state there, a pin-level group with the largest state. It writes `build/reports/receiver.md` |
 
 Both are accuracy gates: they run in `make check` and fail it when missed.

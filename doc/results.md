@@ -39,7 +39,11 @@ they come from `worstarc --build BUILD build` at the next commit on that run's c
 transient and wrote the same libraries. The sampler stops at the first sample count that meets
 both bounds, so the largest errors sit just inside them. `worstarc check ccs` read back 15,661
 vectors (the two libraries and the 170 of the inv_1 sample) and found no failure; its largest
-charge error was 1.00 % of `index_2` times the swing, as written to six digits.
+charge error was 1.00 % of `index_2` times the swing, as written to six digits. The check of each
+vector's rebuilt delay and transition against the NLDM tables came after that run; at the next
+commit, on that run's libraries, the largest error was 0.39 of the bound of 5 % or 2 ps. This is
+the lumped-load agreement at grid points only; off the grid it needs the solver's playback, which
+stands in `signoff/pending`.
 
 `worstarc check receiver` ran 1,144 off-grid cases (572 a corner, seed 20261222) and found none
 outside 0.2 fF or 5 %:
