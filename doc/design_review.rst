@@ -231,7 +231,8 @@ the reason for none), and the test or run that covers it. A row whose part is no
      - A point whose largest step within one slew of its crossing exceeds twice 1/40 of its own
        edge is run again at that ``tmax``. A retry after a short window keeps its ``tmax``. The
        split point moves to the nearest simulated time inside the interval. The reruns cost about
-       8 % more transients (a221oi at typ, 7,722 to 8,358).
+       8 % more transients (a221oi at typ went from 7,722 in the build of 3bf4e10 to 8,358 in a
+       one-off ``worstarc build`` of that cell into an empty folder).
      - the build figures in ``doc/results.md``; ``worstarc check ccs`` in CI
    * - 26
      - A vector that ends where the current falls below 2 % of its peak leaves a slow tail out.
@@ -267,7 +268,9 @@ the reason for none), and the test or run that covers it. A row whose part is no
      - high
      - Refinement also judges both receiver segments, at their whole bound (5 % or 0.2 fF) in
        every round, and runs three rounds instead of the architecture's two. At half the bound
-       and two rounds the build grew by 11,644 transients and still missed. An arc whose receiver
+       and two rounds a one-off build on the cache of the delay and slew grids ran 11,644 more
+       transients and still missed; at the whole bound the two rounds cost 1,942 and the third
+       1,786 (one-off builds on the same cache). An arc whose receiver
        still misses loses only its receiver tables and stands in ``signoff/pending`` as
        ``ARC(receiver)``.
      - ``test_receiver_capacitance_is_judged_at_its_whole_bound``;
@@ -288,9 +291,10 @@ the reason for none), and the test or run that covers it. A row whose part is no
      - Disable groups carry receiver tables but no output current.
      - ``worstarc check ccs`` fails a disable group that holds a vector
    * - 32
-     - With rows 25 and 29 the full build exceeds the architecture's budgets: 43.7 CPU minutes in
-       ngspice against 36, 66.9 ms a transient against 0.06 s, and the a221oi job at typ 12.1
-       minutes against 8 (clean clone of f917c5b, ``doc/results.md``).
+     - With rows 25 and 29 the full build exceeds the architecture's budgets: 37.1 CPU minutes in
+       ngspice against 36, and the a221oi job at typ 10.8 minutes against 8; the mean of 56.8 ms
+       a transient stays inside 0.06 s (clean clone of f89bbd6, ``doc/results.md``; a run of
+       f917c5b on a busier machine took 43.7 CPU minutes for the same transients).
      - medium
      - None. The reruns are what makes the current data meet its bounds, and the third round what
        makes the receiver tables meet theirs. CI stays within its 60 minutes on 2 cores (about

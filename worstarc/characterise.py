@@ -185,8 +185,8 @@ class CellJob:
                     step *= TMAX_NUDGE
                     continue
                 raise CharacteriseError(f"{self.cell.name} at {self.corner.name}: {what}: {error}")
-            # a retry after a short window doubles tmax, so a point whose edge was run too coarsely
-            # is run again at the tmax rule of its own slew
+            # a neighbour's estimate can leave tmax far too coarse for this edge, so such a point is
+            # run again at the tmax rule of its own slew
             target = max(edge.slew / 0.6 / 40, 2e-14)
             if edge.settled and coarsest_step(waves["time"], edge.output_time, edge.slew) <= COARSE * target:
                 try:

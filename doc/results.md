@@ -1,8 +1,8 @@
 # Results
 
 Every figure on this page comes from one run unless it names another: `.ci/run` (which runs
-`make check`) on a clean clone of commit f917c5b, on this machine's 8 cores with `JOBS=8`, started
-at 00:51 UTC on 2026-12-23. The whole run took 23 min 17 s of wall time.
+`make check`) on a clean clone of commit f89bbd6, on this machine's 8 cores with `JOBS=8`, started
+at 01:36 UTC on 2026-12-23. The whole run took 20 min 49 s of wall time.
 
 ## Sign-off
 
@@ -20,7 +20,7 @@ in a clone that has no shared lock beside it.
 | reference | 2 of 2 | kit median below |
 | arcs | 883 of 890 | the 7 others are the ebufn_2 `A` to `Z` items under the `tool:` row. `signoff` notes that it simulates no `receiver_capacitance`, `output_current` or `three_state_disable` entry |
 | rebuilt | 1 of 1 | `lib/sample/` equals the inv_1 sample just built |
-| faults | 5 of 5 | `a21oi_b1_length`, `xor2_when_inverted`, `a221oi_dropped_pmos`, `output_current_scaled`, `mux2_vectors_swapped` (460 s) |
+| faults | 5 of 5 | `a21oi_b1_length`, `xor2_when_inverted`, `a221oi_dropped_pmos`, `output_current_scaled`, `mux2_vectors_swapped` (406 s) |
 
 | Corner | Kit median error of delays and slews | arc items passed |
 |---|---|---|
@@ -34,16 +34,13 @@ in a clone that has no shared lock beside it.
 | typ_1p20V_25C | 7,991 | 13.87 | 34 | 0.50 % of VDD | 0.998 % | 4,460,085 bytes |
 | slow_1p08V_125C | 7,500 | 13.52 | 34 | 0.50 % of VDD | 0.996 % | 4,131,408 bytes |
 
-The vector counts and errors are printed by `worstarc build`; the run above predates that line, so
-they come from `worstarc --build BUILD build` at the next commit on that run's cache, which ran no
-transient and wrote the same libraries. The sampler stops at the first sample count that meets
-both bounds, so the largest errors sit just inside them. `worstarc check ccs` read back 15,661
-vectors (the two libraries and the 170 of the inv_1 sample) and found no failure; its largest
-charge error was 1.00 % of `index_2` times the swing, as written to six digits. The check of each
-vector's rebuilt delay and transition against the NLDM tables came after that run; at the next
-commit, on that run's libraries, the largest error was 0.39 of the bound of 5 % or 2 ps. This is
-the lumped-load agreement at grid points only; off the grid it needs the solver's playback, which
-stands in `signoff/pending`.
+`worstarc build` prints these figures and keeps them in `build/reports/build.json`. The sampler
+stops at the first sample count that meets both bounds, so the largest errors sit just inside them.
+`worstarc check ccs` read back 15,661 vectors (the two libraries and the 170 of the inv_1 sample)
+and found no failure. Its largest charge error was 1.00 % of `index_2` times the swing, as written
+to six digits, and each vector rebuilt into its `index_2` gave the delay and transition of its
+group's tables within 0.39 of the bound of 5 % or 2 ps. That is the lumped-load agreement at grid
+points only; off the grid it needs the solver's playback, which stands in `signoff/pending`.
 
 `worstarc check receiver` ran 1,144 off-grid cases (572 a corner, seed 20261222) and found none
 outside 0.2 fF or 5 %:
@@ -64,43 +61,45 @@ Both corners of all nine cells were built from an empty cache.
 
 | Corner | Cell | Transients | CPU s in ngspice | Mean per transient | Wall s | Largest grid |
 |---|---|---|---|---|---|---|
-| typ_1p20V_25C | sg13g2_a21oi_1 | 2,277 | 102.3 | 45 ms | 118 | 10 x 10 |
-| typ_1p20V_25C | sg13g2_a221oi_1 | 9,189 | 660.6 | 72 ms | 729 | 11 x 10 |
-| typ_1p20V_25C | sg13g2_buf_8 | 419 | 17.8 | 42 ms | 21 | 8 x 10 |
-| typ_1p20V_25C | sg13g2_ebufn_2 | 1,778 | 103.0 | 58 ms | 113 | 15 x 15 |
-| typ_1p20V_25C | sg13g2_inv_1 | 450 | 9.5 | 21 ms | 13 | 9 x 10 |
-| typ_1p20V_25C | sg13g2_mux2_1 | 2,384 | 246.5 | 103 ms | 265 | 8 x 10 |
-| typ_1p20V_25C | sg13g2_nand2_1 | 910 | 40.9 | 45 ms | 49 | 10 x 10 |
-| typ_1p20V_25C | sg13g2_nor2_1 | 899 | 37.1 | 41 ms | 44 | 10 x 10 |
-| typ_1p20V_25C | sg13g2_xor2_1 | 1,712 | 131.8 | 77 ms | 145 | 9 x 10 |
-| typ_1p20V_25C | nine cells | 20,018 | 1,349.6 | 67.4 ms | | |
-| slow_1p08V_125C | sg13g2_a21oi_1 | 2,156 | 102.7 | 48 ms | 117 | 9 x 10 |
-| slow_1p08V_125C | sg13g2_a221oi_1 | 8,612 | 634.7 | 74 ms | 699 | 9 x 10 |
-| slow_1p08V_125C | sg13g2_buf_8 | 401 | 14.0 | 35 ms | 17 | 8 x 10 |
-| slow_1p08V_125C | sg13g2_ebufn_2 | 1,684 | 87.4 | 52 ms | 96 | 14 x 16 |
-| slow_1p08V_125C | sg13g2_inv_1 | 468 | 9.5 | 20 ms | 13 | 9 x 10 |
-| slow_1p08V_125C | sg13g2_mux2_1 | 2,576 | 247.1 | 96 ms | 267 | 9 x 10 |
-| slow_1p08V_125C | sg13g2_nand2_1 | 859 | 28.8 | 34 ms | 35 | 9 x 10 |
-| slow_1p08V_125C | sg13g2_nor2_1 | 858 | 32.0 | 37 ms | 38 | 9 x 10 |
-| slow_1p08V_125C | sg13g2_xor2_1 | 1,554 | 116.5 | 75 ms | 129 | 9 x 9 |
-| slow_1p08V_125C | nine cells | 19,168 | 1,273.0 | 66.4 ms | | |
-| both | nine cells | 39,186 | 2,622.6 | 66.9 ms | | |
+| typ_1p20V_25C | sg13g2_a21oi_1 | 2,277 | 85.7 | 38 ms | 99 | 10 x 10 |
+| typ_1p20V_25C | sg13g2_a221oi_1 | 9,189 | 582.4 | 63 ms | 646 | 11 x 10 |
+| typ_1p20V_25C | sg13g2_buf_8 | 419 | 13.1 | 31 ms | 16 | 8 x 10 |
+| typ_1p20V_25C | sg13g2_ebufn_2 | 1,778 | 89.0 | 50 ms | 98 | 15 x 15 |
+| typ_1p20V_25C | sg13g2_inv_1 | 450 | 7.7 | 17 ms | 10 | 9 x 10 |
+| typ_1p20V_25C | sg13g2_mux2_1 | 2,384 | 208.7 | 88 ms | 225 | 8 x 10 |
+| typ_1p20V_25C | sg13g2_nand2_1 | 910 | 26.0 | 29 ms | 32 | 10 x 10 |
+| typ_1p20V_25C | sg13g2_nor2_1 | 899 | 26.2 | 29 ms | 32 | 10 x 10 |
+| typ_1p20V_25C | sg13g2_xor2_1 | 1,712 | 106.5 | 62 ms | 119 | 9 x 10 |
+| typ_1p20V_25C | nine cells | 20,018 | 1,145.5 | 57.2 ms | | |
+| slow_1p08V_125C | sg13g2_a21oi_1 | 2,156 | 86.6 | 40 ms | 99 | 9 x 10 |
+| slow_1p08V_125C | sg13g2_a221oi_1 | 8,612 | 535.4 | 62 ms | 593 | 9 x 10 |
+| slow_1p08V_125C | sg13g2_buf_8 | 401 | 11.2 | 28 ms | 14 | 8 x 10 |
+| slow_1p08V_125C | sg13g2_ebufn_2 | 1,684 | 83.1 | 49 ms | 92 | 14 x 16 |
+| slow_1p08V_125C | sg13g2_inv_1 | 468 | 8.1 | 17 ms | 11 | 9 x 10 |
+| slow_1p08V_125C | sg13g2_mux2_1 | 2,576 | 211.2 | 82 ms | 228 | 9 x 10 |
+| slow_1p08V_125C | sg13g2_nand2_1 | 859 | 23.4 | 27 ms | 28 | 9 x 10 |
+| slow_1p08V_125C | sg13g2_nor2_1 | 858 | 24.6 | 29 ms | 30 | 9 x 10 |
+| slow_1p08V_125C | sg13g2_xor2_1 | 1,554 | 95.5 | 61 ms | 106 | 9 x 9 |
+| slow_1p08V_125C | nine cells | 19,168 | 1,079.0 | 56.3 ms | | |
+| both | nine cells | 39,186 | 2,224.5 | 56.8 ms | | |
 
-The build took 732 s of wall time on 8 workers, set by a221oi at typ (729 s). This exceeds the
-architecture's budgets of 0.06 s a transient, 36 CPU minutes for both corners and 8 minutes for
-a221oi at one corner: the build used 66.9 ms, 43.7 CPU minutes and 12.1 minutes (design review
-row 32). Against the build of 3bf4e10 (33,148 transients, 1,702 CPU s), the step check added
-about 8 % of transients (a221oi at typ went from 7,722 to 8,358 in a one-off
+The build took 649 s of wall time on 8 workers, set by a221oi at typ (646 s). The architecture's
+budgets are 0.06 s a transient, 36 CPU minutes for both corners and 8 minutes for a221oi at one
+corner: the build used 56.8 ms, 37.1 CPU minutes and 10.8 minutes, so the last two are exceeded
+(design review row 32). Commit f917c5b, whose build differs only in how a vector's first samples
+are chosen, ran the same 39,186 transients in 2,622.6 CPU s under `.ci/run` while other work shared
+the machine, so these CPU figures move by about
+15 % with the load on the machine. Against the build of 3bf4e10 (33,148 transients, 1,702 CPU s),
+the step check added about 8 % of transients (a221oi at typ went from 7,722 to 8,358 in a one-off
 `worstarc build --cell sg13g2_a221oi_1 --corner typ_1p20V_25C` into an empty folder, before the
 receiver refinement), and the receiver refinement with its third round about 10 % more (3,728
-transients in two one-off builds on that cache). The mean CPU a transient rose from 51.3 to 66.9
-ms; reruns at the `tmax` rule take more steps, and this was not broken down further.
+transients in two one-off builds on that cache).
 
 CI on a 2-core machine was not timed. The estimate from these figures: the two a221oi jobs run
-first, side by side, for about 12 minutes; the other 2,623 − 1,295 = 1,328 CPU s take about 11
-more minutes on 2 workers; `signoff run` with its faults took 7.7 minutes here, mostly the a21oi
-fault's rebuild on one worker; the receiver check is 135 CPU s, the two path runs about 4
-minutes on 2 cores and the tests 30 s. That is about 37 minutes, inside 60, so CI builds the full
+first, side by side, for about 11 minutes; the other 2,225 − 1,118 = 1,107 CPU s take about 9
+more minutes on 2 workers; `signoff run` with its faults took about 7 minutes here (406 s for the faults), mostly the a21oi
+fault's rebuild on one worker; the receiver check is 129 CPU s, the two path runs about 4 minutes
+on 2 cores and the tests 30 s. That is about 35 minutes, inside 60, so CI builds the full
 library.
 
 ## ebufn_2
