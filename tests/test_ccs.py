@@ -424,3 +424,36 @@ def test_read_back_reports_the_largest_table_disagreement(tmp_path, capsys, rise
 def test_a_vector_starts_with_three_samples(flow, expected):
     grid = numpy.array([0.0, 1.0, 2.0, 3.0, 4.0])
     assert list(ccs.first_samples(grid, numpy.array(flow))) == expected
+
+
+def test_receiver_template_names_do_not_follow_the_job_order():
+    from types import SimpleNamespace
+
+    from worstarc.liberty import receiver_templates
+
+    first = SimpleNamespace(pin_receivers={"A": {True: ([0.1, 0.2, 0.4], [], [])}})
+    second = SimpleNamespace(pin_receivers={"B": {True: ([0.1, 0.3, 0.4], [], []), False: ([0.1, 0.4], [], [])}})
+    names = receiver_templates([first, second])
+    assert names == receiver_templates([second, first])
+    assert names == {(0.1, 0.4): "receiver_2_1", (0.1, 0.2, 0.4): "receiver_3_1", (0.1, 0.3, 0.4): "receiver_3_2"}
+
+
+def test_written_library_does_not_follow_the_job_order(tmp_path):
+    print("two cells written in both orders give the same file")
+    from worstarc.characterise import ArcTables, CellResult
+    from worstarc.liberty import write_library
+
+    job = make_job("sg13g2_inv_1", tmp_path)
+    header, corner = job.header, job.corner
+    results = []
+    for name, loads in (("sg13g2_inv_1", [0.001, 0.0066]), ("sg13g2_buf_8", [0.001, 0.0528])):
+        cell = make_job(name, tmp_path / name)
+        axes = {(arc.name, rising): ([0.0186, 0.0966], loads) for arc in cell.discovery.arcs for rising in (True, False)}
+        tables = {(arc.name, None, rising): ArcTables(numpy.full((2, 2), 0.05), numpy.full((2, 2), 0.03))
+                  for arc in cell.discovery.arcs for rising in (True, False)}
+        capacitance = {pin: {"rise": 0.003, "fall": 0.003} for pin in cell.cell.inputs}
+        results.append(CellResult(cell.cell, cell.discovery, corner, 1, axes, tables, capacitance, 0.3))
+    areas = {r.cell.name: 1.0 for r in results}
+    one = write_library(tmp_path / "one.lib", "x", corner, header, results, areas, "test").read_text()
+    two = write_library(tmp_path / "two.lib", "x", corner, header, results[::-1], areas, "test").read_text()
+    assert one == two

@@ -21,6 +21,7 @@ class State:
 class Point:
     delay: float
     slew: float
+    receiver: tuple = ()
 
 
 class Synthetic:

@@ -5,6 +5,8 @@ from dataclasses import dataclass
 import numpy
 from scipy.interpolate import CubicSpline
 
+from .measure import crossings
+
 END_SHARE = 0.02          # a vector ends where the current stays below this share of its peak
 RAIL_END = 0.002          # and the output within this share of VDD of the other rail
 RAIL_BAND = 1e-4          # share of VDD that the output must move before it has left its rail
@@ -37,16 +39,6 @@ class Vector:
         return len(self.times)
 
 
-def _crossing(time, values, level, after=0):
-    # first upward crossing of level at or after index after, linearly interpolated
-    above = values[after:] >= level
-    hits = numpy.nonzero(~above[:-1] & above[1:])[0]
-    if hits.size == 0:
-        return None
-    k = after + int(hits[0])
-    return k, time[k] + (level - values[k]) * (time[k + 1] - time[k]) / (values[k + 1] - values[k])
-
-
 def _settle(time, values, first, level, what):
     # last sample at or above level from index first on, and where values fall below it after that
     above = numpy.nonzero(values[first:] >= level)[0]
@@ -67,10 +59,7 @@ def window(time, moved, flow, vdd):
     the swing, so a Miller excursion beyond the rail is passed over. The end is where the current
     has fallen below END_SHARE of its peak for good and the output has come within RAIL_END of VDD
     of the other rail."""
-    half_hits = numpy.nonzero((moved[:-1] < 0.5 * vdd) & (moved[1:] >= 0.5 * vdd))[0]
-    if half_hits.size == 0:
-        raise CcsError("the output never crosses half the swing")
-    half = int(half_hits[-1])
+    half = _half_index(moved, vdd)
     band = RAIL_BAND * vdd
     at_rail = numpy.nonzero(moved[:half + 1] <= band)[0]
     if at_rail.size == 0:
@@ -91,10 +80,15 @@ def window(time, moved, flow, vdd):
     return start, current_end, first, last_current
 
 
+def cumulative_charge(times, values):
+    """Integral of a piecewise-linear current from its first sample to each sample."""
+    return numpy.concatenate(([0.0], numpy.cumsum(numpy.diff(times) * (values[:-1] + values[1:]) / 2)))
+
+
 def pwl_charge(times, values, at):
     """Integral of the piecewise-linear current (times, values) from times[0] to each of at,
     held at its total after the last sample and zero before the first."""
-    cumulative = numpy.concatenate(([0.0], numpy.cumsum(numpy.diff(times) * (values[:-1] + values[1:]) / 2)))
+    cumulative = cumulative_charge(times, values)
     clipped = numpy.clip(at, times[0], times[-1])
     index = numpy.clip(numpy.searchsorted(times, clipped, side="right") - 1, 0, len(times) - 2)
     value = numpy.interp(clipped, times, values)
@@ -112,9 +106,12 @@ def lost_charge(times, values, grid, flow):
     return numpy.bincount(owner, weights=pieces, minlength=len(times) - 1)
 
 
-def _half_time(time, moved, vdd):
+def _half_index(moved, vdd):
+    # the sample before the output's last crossing of half the swing
     hits = numpy.nonzero((moved[:-1] < 0.5 * vdd) & (moved[1:] >= 0.5 * vdd))[0]
-    return float(time[hits[-1] + 1])
+    if hits.size == 0:
+        raise CcsError("the output never crosses half the swing")
+    return int(hits[-1])
 
 
 def net_early_current(grid, flow, charge, half_time):
@@ -193,7 +190,7 @@ def current_vector(time, vout, load, vdd, rising, reference_time, limit=MAX_SAMP
     # the simulated points inside the window, with the ends added
     grid = numpy.concatenate(([start], time[first + 1:last + 1], [end]))
     grid_flow = net_early_current(grid, numpy.interp(grid, time, flow), load * numpy.interp(grid, time, moved),
-                                  _half_time(time, moved, vdd))
+                                  float(time[_half_index(moved, vdd) + 1]))
     times = first_samples(grid, grid_flow)
 
     # judged from the start on, since an excursion before it is not rebuilt
@@ -234,18 +231,15 @@ def receiver_capacitance(time, vin, iin, vdd, levels):
     """Capacitance 1 and 2 of an input, in time order: the charge that the source delivers between
     the first slew threshold that the input crosses and the delay threshold, and between that and
     the second, each over its voltage step. levels holds the three shares of VDD in time order."""
-    charge = numpy.concatenate(([0.0], numpy.cumsum(-numpy.diff(time) * (iin[:-1] + iin[1:]) / 2)))
+    charge = -cumulative_charge(time, iin)
     rising = levels[-1] > levels[0]
-    sign = 1.0 if rising else -1.0
-    crossings = []
-    after = 0
+    times = []
     for level in levels:
-        found = _crossing(time, sign * vin, sign * level * vdd, after)
-        if found is None:
+        found = crossings(time, vin, level * vdd, rising)
+        if found.size == 0:
             raise CcsError(f"the input never crosses {level * vdd:.4g} V {'rising' if rising else 'falling'}")
-        after, at = found
-        crossings.append(at)
-    held = numpy.interp(crossings, time, charge)
+        times.append(found[0])
+    held = numpy.interp(times, time, charge)
     return tuple(float((held[k + 1] - held[k]) / ((levels[k + 1] - levels[k]) * vdd)) for k in range(2))
 
 

@@ -7,8 +7,8 @@ from pathlib import Path
 import numpy
 
 from . import kitlib
-from .ccs import CHARGE_BOUND, END_SHARE
-from .measure import bilinear
+from .ccs import CHARGE_BOUND, END_SHARE, cumulative_charge
+from .measure import bilinear, misses
 
 SEED = 20261222
 POINTS_PER_TABLE = 2          # off-grid points for each receiver table pair
@@ -20,14 +20,9 @@ class CheckError(Exception):
     pass
 
 
-def _unquote(value):
-    text = str(value).strip()
-    return text[1:-1] if len(text) >= 2 and text[0] == text[-1] == '"' else text
-
-
 def _numbers(value, where):
     try:
-        return [float(v) for v in _unquote(value).replace('"', "").split(",") if v.strip()]
+        return [float(v) for v in kitlib._unquote(value).replace('"', "").split(",") if v.strip()]
     except ValueError:
         raise CheckError(f"{where}: cannot read the numbers {str(value)[:60]}") from None
 
@@ -67,28 +62,28 @@ def library_units(library, path):
     if not unit:
         raise CheckError(f"{where}: no capacitive_load_unit")
     value, name = unit[0]
-    capacitance = float(value) * kitlib._unit_scale("1" + _unquote(name), "f")
+    capacitance = float(value) * kitlib._unit_scale("1" + kitlib._unquote(name), "f")
     vdd = float(_attribute(library, "nom_voltage", where))
     return Units(time, current, capacitance, vdd)
 
 
 def timing_name(cell, pin, timing):
-    related = _unquote(timing["related_pin"])
-    kind = _unquote(timing["timing_type"] or "combinational")
+    related = kitlib._unquote(timing["related_pin"])
+    kind = kitlib._unquote(timing["timing_type"] or "combinational")
     when = timing["when"]
     name = f"{cell}/{related}->{pin}"
     if kind != "combinational":
         name += f"({kind})"
     if when is not None:
-        name += f" when {_unquote(when)}"
+        name += f" when {kitlib._unquote(when)}"
     return name
 
 
 def timings(library):
     for cell in library.get_groups("cell"):
-        cell_name = _unquote(cell.args[0])
+        cell_name = kitlib._unquote(cell.args[0])
         for pin in cell.get_groups("pin"):
-            pin_name = _unquote(pin.args[0])
+            pin_name = kitlib._unquote(pin.args[0])
             for timing in pin.get_groups("timing"):
                 yield cell_name, pin_name, timing
 
@@ -121,7 +116,7 @@ def library_thresholds(library, edge, where):
 def rebuilt_crossing(times, flow, level):
     """Time at which the charge of a piecewise-linear current first reaches level, solving the
     quadratic of its interval; None where it never does."""
-    charge = numpy.concatenate(([0.0], numpy.cumsum(numpy.diff(times) * (flow[:-1] + flow[1:]) / 2)))
+    charge = cumulative_charge(times, flow)
     if level > charge[-1]:
         return None
     k = int(numpy.clip(numpy.searchsorted(charge, level) - 1, 0, len(times) - 2))
@@ -189,7 +184,7 @@ def check_vector(vector, rising, units, where, tables=None):
     if flow[-1] > END_SHARE * peak * 1.0001:
         return VectorFinding(name, len(times), 0.0, f"it ends at {flow[-1] / peak:.1%} of its peak current, "
                                                    f"above {END_SHARE:.0%}")
-    charge = float(numpy.sum(numpy.diff(times) * (flow[:-1] + flow[1:]) / 2)) * units.time * units.current
+    charge = float(cumulative_charge(times, flow)[-1]) * units.time * units.current
     target = load[0] * units.capacitance * units.vdd
     error = (charge - target) / target
     if abs(error) > CHARGE_BOUND:
@@ -210,7 +205,7 @@ def check_ccs(path):
     findings, groups = [], 0
     for cell, pin, timing in timings(library):
         name = timing_name(cell, pin, timing)
-        disable = _unquote(timing["timing_type"] or "") == "three_state_disable"
+        disable = kitlib._unquote(timing["timing_type"] or "") == "three_state_disable"
         for rising, edge in ((True, "rise"), (False, "fall")):
             table = _group(timing, f"cell_{edge}")
             currents = timing.get_groups(f"output_current_{edge}")
@@ -289,7 +284,7 @@ def off_grid(axis, rng):
 
 
 def within(table, simulated):
-    return abs(table - simulated) <= max(RECEIVER_FLOOR, RECEIVER_PERCENT / 100 * abs(simulated))
+    return not misses(simulated, table, RECEIVER_PERCENT, RECEIVER_FLOOR)
 
 
 @dataclass
@@ -342,14 +337,14 @@ def cell_receiver_cases(job, cell_group, units, rng, count, log):
     arcs = {(a.pin, a.related_pin, a.timing_type): a for a in job.discovery.arcs}
     cell_name = job.cell.name
     for pin in cell_group.get_groups("pin"):
-        pin_name = _unquote(pin.args[0])
+        pin_name = kitlib._unquote(pin.args[0])
         for timing in pin.get_groups("timing"):
             name = timing_name(cell_name, pin_name, timing)
-            kind = _unquote(timing["timing_type"] or "combinational")
-            arc = arcs.get((pin_name, _unquote(timing["related_pin"]), kind))
+            kind = kitlib._unquote(timing["timing_type"] or "combinational")
+            arc = arcs.get((pin_name, kitlib._unquote(timing["related_pin"]), kind))
             if arc is None:
                 raise CheckError(f"{name}: discovery has no such arc")
-            cube = cube_of(_unquote(timing["when"])) if timing["when"] is not None else None
+            cube = cube_of(kitlib._unquote(timing["when"])) if timing["when"] is not None else None
             edges = [rising for rising, edge in ((True, "rise"), (False, "fall")) if _group(timing, f"cell_{edge}")]
             for input_rising, tables in _receiver_groups(timing).items():
                 chosen = job.receiver_edge(arc, cube, input_rising, edges)
@@ -391,7 +386,7 @@ def _receiver_job(cell_group, units, corner_name, folder, count):
     from .cli import load
     from .spice import Cache
 
-    cell_name = _unquote(cell_group.args[0])
+    cell_name = kitlib._unquote(cell_group.args[0])
     cell, discovery = load(cell_name)
     folder = Path(folder)
     job = CellJob(cell, discovery, kitlib.corner(corner_name), kitlib.header(corner_name), folder,
@@ -399,7 +394,7 @@ def _receiver_job(cell_group, units, corner_name, folder, count):
 
     # three-state outputs are indexed by their written capacitance
     for pin in cell_group.get_groups("pin"):
-        pin_name = _unquote(pin.args[0])
+        pin_name = kitlib._unquote(pin.args[0])
         if pin_name in job.floating:
             for rising, edge in ((True, "rise"), (False, "fall")):
                 job.offsets[(pin_name, rising)] = float(_attribute(pin, f"{edge}_capacitance", pin_name))
@@ -427,7 +422,7 @@ def receiver_command(libraries, build, jobs, count=POINTS_PER_TABLE, log=print):
             if not cells:
                 raise CheckError(f"{path}: no cell")
             for cell_group in cells:
-                folder = work / corner_name / _unquote(cell_group.args[0])
+                folder = work / corner_name / kitlib._unquote(cell_group.args[0])
                 submitted.append((corner_name, pool.submit(_receiver_job, cell_group, units, corner_name,
                                                            str(folder), count)))
         results = [(corner, future.result()) for corner, future in submitted]

@@ -36,8 +36,7 @@ class Miss:
 def figure(point, quantity):
     # delay or slew, or a receiver capacitance segment in F where the point has one
     if quantity.startswith("receiver"):
-        receiver = getattr(point, "receiver", ())
-        return receiver[int(quantity[-1]) - 1] if receiver else None
+        return point.receiver[int(quantity[-1]) - 1] if point.receiver else None
     return getattr(point, quantity)
 
 

@@ -41,15 +41,14 @@ def current_templates(results):
 
 
 def receiver_templates(results):
-    """One lu_table_template for every distinct slew axis of the pin-level receiver tables."""
-    names = {}
-    for result in results:
-        for edges in result.pin_receivers.values():
-            for slews, _, _ in edges.values():
-                key = tuple(slews)
-                if key not in names:
-                    names[key] = f"receiver_{len(key)}" + ("" if f"receiver_{len(key)}" not in names.values()
-                                                           else f"_{len(names) + 1}")
+    """One lu_table_template for every distinct slew axis of the pin-level receiver tables, named
+    by length and rank, so that the names do not depend on the order in which jobs finish."""
+    axes = sorted({tuple(slews) for result in results for edges in result.pin_receivers.values()
+                   for slews, _, _ in edges.values()}, key=lambda axis: (len(axis), axis))
+    names, counts = {}, {}
+    for axis in axes:
+        counts[len(axis)] = counts.get(len(axis), 0) + 1
+        names[axis] = f"receiver_{len(axis)}_{counts[len(axis)]}"
     return names
 
 
@@ -255,12 +254,14 @@ def cell_lines(result, area, names, header=None, currents=None, receivers=None):
 
 
 def write_library(path, name, corner, header, results, areas, command):
+    # templates in cell order, so that the file does not depend on the order in which jobs finish
+    results = sorted(results, key=lambda r: r.cell.name)
     names = template_names(results)
     templates = {template: (list(slews), list(loads)) for (_, _, slews, loads), template in names.items()}
     currents = current_templates(results)
     receivers = receiver_templates(results)
     lines = header_lines(name, corner, header, templates, command, currents, receivers)
-    for result in sorted(results, key=lambda r: r.cell.name):
+    for result in results:
         lines += cell_lines(result, areas[result.cell.name], names, header, currents, receivers)
     lines.append("}")
     path.parent.mkdir(parents=True, exist_ok=True)

@@ -91,10 +91,7 @@ def measure_disable(waves, vdd, header, input_rising, output_rising, start):
     driven level to the rail it is pulled to, over the derate."""
     time = waves["time"]
     vin, vout = waves["vin"], waves["vout"]
-    edge = "rise" if output_rising else "fall"
-    input_pct = header.thresholds[f"input_threshold_pct_{'rise' if input_rising else 'fall'}"] / 100
-    lower = header.thresholds[f"slew_lower_threshold_pct_{edge}"] / 100
-    upper = header.thresholds[f"slew_upper_threshold_pct_{edge}"] / 100
+    input_pct, _, lower, upper = thresholds_for(header, input_rising, output_rising)
     driven = float(vout[0])
     rail, pulled = (0.0, vdd) if output_rising else (vdd, 0.0)
     if abs(driven - rail) > DRIVEN_WITHIN * vdd:
