@@ -282,7 +282,7 @@ def test_rebuilt_crossing_of_a_triangle():
     # 0 to 120 and back over 0.1 ns each: a fifth of the 12 units of charge is reached at
     # 0.1 + sqrt(2.4 / 600), half at the peak, and all of it at the end only
     times, flow = numpy.array([0.1, 0.2, 0.3]), numpy.array([0.0, 120.0, 0.0])
-    from worstarc.checks import rebuilt_crossing
+    from worstarc.ccs import rebuilt_crossing
 
     assert rebuilt_crossing(times, flow, 2.4) == pytest.approx(0.1 + (2.4 / 600) ** 0.5)
     assert rebuilt_crossing(times, flow, 6.0) == pytest.approx(0.2)
@@ -390,12 +390,12 @@ def test_receiver_check_fails_without_a_library(tmp_path):
 
 def test_receiver_check_on_the_committed_sample(tmp_path):
     print("inv_1 sample: one off-grid point per receiver table pair against fresh ngspice runs")
-    from worstarc.checks import _receiver_job, library_units, read_library
+    from worstarc.checks import SEED, _receiver_job, library_units, read_library
 
     path = Path(__file__).parent.parent / "lib" / "sample" / "worstarc_sg13g2_typ_1p20V_25C_sg13g2_inv_1.lib"
     library = read_library(path)
     cell = library.get_groups("cell")[0]
-    cases, transients, _ = _receiver_job(cell, library_units(library, path), "typ_1p20V_25C", str(tmp_path), 1)
+    cases, transients, _ = _receiver_job(cell, library_units(library, path), "typ_1p20V_25C", str(tmp_path), 1, SEED)
     for case in cases:
         print(f"  {case.text()}")
     # the timing group and the pin-level group, each with both input edges and both segments
@@ -457,3 +457,53 @@ def test_written_library_does_not_follow_the_job_order(tmp_path):
     one = write_library(tmp_path / "one.lib", "x", corner, header, results, areas, "test").read_text()
     two = write_library(tmp_path / "two.lib", "x", corner, header, results[::-1], areas, "test").read_text()
     assert one == two
+
+
+def test_another_seed_draws_other_receiver_points(tmp_path, capsys):
+    print("the receiver check's seed is an option, and CI's seed stays the default")
+    import random
+
+    from worstarc.checks import SEED, off_grid
+    from worstarc.cli import main
+
+    axis = [0.0186, 0.0966, 0.174, 0.3294]
+    draws = {seed: [off_grid(axis, random.Random(f"{seed} typ_1p20V_25C sg13g2_inv_1")) for _ in range(4)]
+             for seed in (SEED, 20261223)}
+    print(f"  {draws}")
+    assert draws[SEED] != draws[20261223]
+    assert main(["--build", str(tmp_path), "check", "receiver", "--seed", "20261223"]) == 2
+    assert "is missing" in capsys.readouterr().err
+
+
+def test_edge_error_just_inside_and_past_the_bound():
+    print("a constant current into 1 fF rises 1.2 V in 1 ns; its slew against targets 0.99 and 1.01 of the bound off")
+    from worstarc.ccs import EDGE_PERCENT, EdgeTarget, edge_error
+
+    times, values = numpy.array([0.0, 0.5e-9, 1e-9]), numpy.full(3, 1.2e-6)
+    exact = EdgeTarget(0.5e-9 - 0.1e-9, 0.6e-9, 0.5, 0.2, 0.8, 1.0)
+    assert edge_error(times, values, 1e-15, 1.2, 0.1e-9, exact) == pytest.approx(0.0, abs=1e-6)
+    for ratio in (0.99, 1.01):
+        # the bound is a share of the target slew, well above the picosecond floor
+        fast = EdgeTarget(exact.delay, 0.6e-9 / (1 + EDGE_PERCENT / 100 * ratio), 0.5, 0.2, 0.8, 1.0)
+        found = edge_error(times, values, 1e-15, 1.2, 0.1e-9, fast)
+        print(f"  target slew {fast.slew:.5e} s: {found:.4f} of the bound")
+        assert found == pytest.approx(ratio, rel=1e-3)
+
+
+def test_a_slow_edge_meets_its_delay_and_slew_with_a_target():
+    print("a logistic edge of 416 ps, judged on its rebuilt voltage alone and then on its delay and slew too")
+    from scipy.special import expit
+
+    from worstarc.ccs import EdgeTarget, current_vector, edge_error
+
+    vdd, load, width, middle = 1.2, 10e-15, 150e-12, 1.5e-9
+    time = numpy.linspace(0.0, 4e-9, 4001)
+    vout = vdd * expit((time - middle) / width)
+    at = lambda share: middle + width * numpy.log(share / (1 - share))
+    target = EdgeTarget(at(0.5) - 1e-9, at(0.8) - at(0.2), 0.5, 0.2, 0.8, 1.0)
+    plain = current_vector(time, vout, load, vdd, True, 1e-9)
+    timed = current_vector(time, vout, load, vdd, True, 1e-9, target)
+    errors = [edge_error(numpy.array(v.times), numpy.array(v.currents), load, vdd, 1e-9, target) for v in (plain, timed)]
+    print(f"  {plain.samples} samples: {errors[0]:.2f} of the edge bound; {timed.samples} samples: {errors[1]:.2f}")
+    assert errors[1] <= 1.0 and timed.samples >= plain.samples
+    assert timed.voltage_error <= 0.005

@@ -229,3 +229,60 @@ def test_a_point_run_too_coarsely_runs_again_at_the_tmax_rule(tmp_path, monkeypa
     assert len(sent) == runs
     if runs == 2:
         assert sent[1] == pytest.approx(rule, rel=0.01)
+
+
+def test_estimate_between_two_loads_is_interpolated(tmp_path):
+    print("a load midway between two simulated loads of the same slew takes the mean of their edges")
+    job = make_job("sg13g2_inv_1", tmp_path)
+    state = job.states[0]
+    job.data[state][(0.1, 0.01)] = Measured(0.050, 0.040, 0.0)
+    job.data[state][(0.1, 0.03)] = Measured(0.090, 0.120, 0.0)
+    job.data[state][(0.05, 0.02)] = Measured(0.500, 0.500, 0.0)
+    delay, slew = job._estimate(state, 0.1, 0.02)
+    print(f"  delay {delay:.4f} ns, slew {slew:.4f} ns")
+    assert delay == pytest.approx(0.070) and slew == pytest.approx(0.080)
+
+
+@pytest.mark.parametrize("values, expected", [((0.05, 0.08), (0.11, 0.11)), ((0.08, 0.05), (0.05, 0.05))])
+def test_estimate_beyond_two_loads_is_no_faster_than_the_nearer(tmp_path, values, expected):
+    print(f"edges {values} at 10 and 20 fF give {expected} at 30 fF")
+    job = make_job("sg13g2_inv_1", tmp_path)
+    state = job.states[0]
+    for load, value in zip((0.01, 0.02), values):
+        job.data[state][(0.1, load)] = Measured(value, value, 0.0)
+    delay, slew = job._estimate(state, 0.1, 0.03)
+    assert (delay, slew) == pytest.approx(expected)
+
+
+def test_a_waveform_whose_time_goes_back_is_refused(tmp_path):
+    print("a written waveform with a stretch of rejected time points after the last accepted one")
+    session = spice.Session("* deck", tmp_path, "test", spice.Cache(tmp_path / "cache"))
+    time = [k * 1e-12 for k in range(12)] + [5.5e-12, 6.5e-12]
+    path = tmp_path / "point.txt"
+    path.write_text("time v(y)\n" + "\n".join(f"{t:.6e} {0.1 * k:.3f}" for k, t in enumerate(time)) + "\n")
+    with pytest.raises(spice.SpiceError, match="time goes back from 1.100000e-11 s to 5.500000e-12 s"):
+        session._read(path, {"vout": "v(y)"}, "the test point")
+
+
+def test_a_point_whose_time_goes_back_runs_again_with_a_nudged_tmax(tmp_path, monkeypatch):
+    print("the first run's waveform goes back in time, the second is clean")
+    from scipy.special import expit
+
+    job = make_job("sg13g2_inv_1", tmp_path)
+    state = next(s for s in job.states if s.output_rising)
+    vdd = job.corner.vdd
+    sent = []
+
+    def run(commands, columns, what):
+        sent.append(float(commands.splitlines()[-1].split()[1]))
+        if len(sent) == 1:
+            raise spice.SpiceError(f"test: waveform of {what}: time goes back from 3.2e-09 s to 3.0e-09 s")
+        time = numpy.arange(0, 1.2e-9, 0.2e-12)
+        vin = numpy.clip((time - 10e-12) / 31e-12, 0, 1) * vdd
+        return {"time": time, "vin": vdd - vin, "vout": vdd * expit((time - 200e-12) / 20e-12),
+                "iload": numpy.zeros_like(time), "iin": numpy.zeros_like(time), "ivdd": numpy.zeros_like(time)}
+
+    monkeypatch.setattr(job.session, "run", run)
+    job.point(state, job.header.slews[0], 0.001)
+    print(f"  tmax of each run: {sent}")
+    assert len(sent) == 2 and sent[1] == pytest.approx(sent[0] * 0.97)

@@ -5,7 +5,8 @@ from dataclasses import dataclass
 import numpy
 import pytest
 
-from worstarc.grid import ROUNDS, ArcGrid, Miss, midpoint, slowest_table, worst_misses
+from worstarc.grid import (HALF_BOUND_FF, HALF_BOUND_PERCENT, MAX_POINTS, RECEIVER_SHARE, ArcGrid, Miss,
+                           midpoint, slowest_table, worst_misses)
 from worstarc.measure import bilinear
 
 SLEWS = [0.01, 0.05, 0.2, 0.8]
@@ -88,34 +89,82 @@ def test_worst_error_wins_in_both_orders(order):
 
 
 def test_state_that_still_misses_is_reported():
-    print("a step in delay cannot be met by three rounds of midpoints")
+    print("a step in delay that no count of midpoints meets stops at the count limit")
     functions = {"step": lambda s, l: (0.1 + (0.5 if s > 0.3 else 0.0) + l, 0.05 + l),
                  "flat": plane(0.02, 0.03)}
     grid, _ = run_grid(functions)
     print("\n".join(miss.text() for miss in grid.residual))
-    assert len(grid.slews) == len(SLEWS) + ROUNDS
+    assert len(grid.slews) <= MAX_POINTS
+    assert grid.loads == LOADS
     assert [(m.state, m.quantity) for m in grid.residual] == [("step", "delay")]
     assert grid.residual[0].error_percent > 5
 
 
-def test_half_bound_just_past_and_inside():
-    print("a parabola whose midpoint error sits just past and just inside 2.5 %")
-    for bulge, added in ((0.0262, True), (0.0251, False)):
-        # the midpoint lies 1 + bulge against a chord of 1
-        functions = {"curve": lambda s, l, k=bulge: (1.0 + k * 4 * s * (1 - s) + 1e-6 * l, 0.5)}
-        grid, _ = run_grid(functions, slews=[0.0, 1.0], loads=[0.001, 0.002])
-        print(f"  midpoint error {100 * bulge / (1 + bulge):.3f} %: slews {grid.slews}")
-        assert (0.5 in grid.slews) == added
+def tent(height, width=0.0625):
+    return lambda s, l: (1.0 + height * max(0.0, width - abs(s - 0.5)) / width, 0.5)
 
 
-def test_full_bound_after_the_last_round():
-    print("a kink that the half bound splits three times and the full bound then judges")
+def test_a_bend_that_needs_a_fourth_round():
+    print("a tent at 0.5 is split at 0.5, then 0.25 and 0.75, then 0.375 and 0.625, and only the "
+          "fourth round's 0.4375 and 0.5625 meet its feet")
+    lines = []
+    grid = ArcGrid("tent", [State("tent")], [0.0, 1.0], [0.001, 0.002], Synthetic({"tent": tent(0.104)}),
+                   log=lines.append).refine()
+    print("\n".join(lines))
+    print(f"  slews {grid.slews}")
+    assert 0.4375 in grid.slews and 0.5625 in grid.slews
+    assert any("round 4" in line for line in lines)
+    assert grid.residual == []
+
+
+def test_a_miss_that_shows_only_at_a_later_point_of_the_other_axis():
+    print("the slew bulge vanishes on both template loads and is 3 % at the load midpoint, "
+          "which the first round adds for a bulge in load")
+    bulge = lambda x: 4 * x * (1 - x)
+    functions = {"saddle": lambda s, l: (1.0 + 0.03 * bulge(l) + 0.03 * bulge(s) * bulge(l), 0.5)}
+    grid, measure = run_grid(functions, slews=[0.0, 1.0], loads=[0.0, 1.0])
+    print(f"  slews {grid.slews}, loads {grid.loads}")
+    assert grid.loads == [0.0, 0.5, 1.0]
+    assert grid.slews == [0.0, 0.5, 1.0]
+    assert grid.residual == []
+
+
+def bulged_axis(count, error):
+    """A slew axis of count points, planar but for a parabola in its first interval whose
+    midpoint sits error (a share) above the chord, and whose halves then pass."""
+    slews = [float(k) for k in range(count)]
+
+    def delay(s, l):
+        return 1.0 + (error / (1 - error) * 4 * s * (1 - s) if s < 1.0 else 0.0)
+    return slews, {"bulge": lambda s, l: (delay(s, l), 0.5)}
+
+
+def test_count_limit_just_reached():
+    print(f"one added slew brings the axis to exactly {MAX_POINTS} points")
+    slews, functions = bulged_axis(MAX_POINTS - 1, 0.03)
+    grid, _ = run_grid(functions, slews=slews, loads=[0.001, 0.002])
+    assert len(grid.slews) == MAX_POINTS and 0.5 in grid.slews
+    assert grid.residual == []
+
+
+@pytest.mark.parametrize("error, missed", [(0.03, False), (0.06, True)])
+def test_count_limit_just_passed(error, missed):
+    print(f"a {error:.0%} bulge would need point {MAX_POINTS + 1}, so the grid stays and the whole bound judges it")
+    slews, functions = bulged_axis(MAX_POINTS, error)
+    grid, _ = run_grid(functions, slews=slews, loads=[0.001, 0.002])
+    print("\n".join(miss.text() for miss in grid.residual))
+    assert grid.slews == slews
+    assert bool(grid.residual) == missed
+
+
+def test_full_bound_at_the_count_limit():
+    print("a tent whose fourth round would pass the count limit is judged at the whole bound")
     for height, missed in ((0.104, True), (0.096, False)):
-        # a tent of this height at 0.5 is split at 0.5, then at 0.25 and 0.75, then at 0.375 and
-        # 0.625, and the final midpoint 0.4375 misses by half the height
-        functions = {"tent": lambda s, l, h=height: (1.0 + h * max(0.0, 0.0625 - abs(s - 0.5)) / 0.0625, 0.5)}
-        grid, _ = run_grid(functions, slews=[0.0, 1.0], loads=[0.001, 0.002])
-        print(f"  height {height}: slews {grid.slews}, residual {[m.text() for m in grid.residual]}")
+        # three rounds bring 20 points to 25, and the midpoint 0.4375 then misses by half the height
+        start = [float(k) for k in range(MAX_POINTS - 5)]
+        grid = ArcGrid("tent", [State("tent")], start, [0.001, 0.002], Synthetic({"tent": tent(height)})).refine()
+        print(f"  height {height}: {len(grid.slews)} slews, residual {[m.text() for m in grid.residual]}")
+        assert len(grid.slews) == MAX_POINTS and 0.4375 not in grid.slews
         assert bool(grid.residual) == missed
 
 
@@ -168,15 +217,30 @@ class ReceiverPoint:
     receiver: tuple
 
 
-def test_receiver_capacitance_is_judged_at_its_whole_bound():
-    print("a receiver capacitance 2 whose midpoint sits just past and just inside 5 % of its value")
-    for bulge, added in ((0.222e-15, True), (0.208e-15, False)):
+@pytest.mark.parametrize("share, added", [(1.02, True), (0.98, False)])
+def test_receiver_ridge_against_its_margin(share, added):
+    margin = 2 * HALF_BOUND_PERCENT * RECEIVER_SHARE / 100
+    print(f"a capacitance 2 ridge whose midpoint sits {share} of the margin ({margin:.2%}) above its chord")
+    base = 8e-15
+
+    def measure(state, slew, load):
+        # delay and slew are planar; capacitance 2 bulges at the slew midpoint
+        bulge = share * margin / (1 - share * margin) * base
+        return ReceiverPoint(0.1 + 0.01 * slew, 0.05, (3e-15, base + bulge * 4 * slew * (1 - slew)))
+    grid = ArcGrid("receiver", [State("one")], [0.0, 1.0], [0.001, 0.002], measure).refine()
+    print(f"  slews {grid.slews}")
+    assert (0.5 in grid.slews) == added
+    assert grid.residual == []
+
+
+def test_receiver_floor_against_its_margin():
+    floor = 2 * HALF_BOUND_FF * RECEIVER_SHARE
+    print(f"a small capacitance 2 judged on the floor of {floor:.3f} fF")
+    for bulge, added in ((1.02 * floor, True), (0.98 * floor, False)):
         def measure(state, slew, load, b=bulge):
-            # delay and slew are planar; capacitance 2 bulges by b at the slew midpoint
-            second = 4e-15 + b * 4 * slew * (1 - slew)
-            return ReceiverPoint(0.1 + 0.01 * slew, 0.05, (3e-15, second))
+            return ReceiverPoint(0.1 + 0.01 * slew, 0.05, (1e-15, 1e-15 + b * 1e-15 * 4 * slew * (1 - slew)))
         grid = ArcGrid("receiver", [State("one")], [0.0, 1.0], [0.001, 0.002], measure).refine()
-        print(f"  bulge {bulge * 1e15:.2f} fF: slews {grid.slews}")
+        print(f"  bulge {bulge:.4f} fF: slews {grid.slews}")
         assert (0.5 in grid.slews) == added
 
 

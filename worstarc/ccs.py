@@ -14,6 +14,8 @@ VOLTAGE_BOUND = 0.005     # rebuilt voltage against ngspice, share of VDD
 CHARGE_BOUND = 0.01       # vector charge against load times swing
 JUDGED = (0.05, 0.95)     # share of the swing over which the rebuilt voltage is judged
 MAX_SAMPLES = 40
+EDGE_PERCENT = 4.5        # rebuilt delay and slew against ngspice, 0.9 of the read-back's bound
+EDGE_FLOOR = 1.8e-12
 
 
 class CcsError(Exception):
@@ -22,6 +24,19 @@ class CcsError(Exception):
 
 class WindowShort(CcsError):
     """The run ends before the vector does."""
+
+
+@dataclass(frozen=True)
+class EdgeTarget:
+    """The measured delay and slew of an edge in seconds, and the levels that give them as shares
+    of the way from the starting rail."""
+
+    delay: float
+    slew: float
+    output: float
+    near: float
+    far: float
+    derate: float
 
 
 @dataclass(frozen=True)
@@ -149,6 +164,20 @@ def next_split(times, values, grid, flow):
     return int(numpy.argmax(lost_charge(times, values, grid, flow)))
 
 
+def rebuilt_crossing(times, flow, level):
+    """Time at which the charge of a piecewise-linear current first reaches level, solving the
+    quadratic of its interval; None where it never does."""
+    charge = cumulative_charge(times, flow)
+    if level > charge[-1]:
+        return None
+    k = int(numpy.clip(numpy.searchsorted(charge, level) - 1, 0, len(times) - 2))
+    h = times[k + 1] - times[k]
+    a, b, c = (flow[k + 1] - flow[k]) / (2 * h), flow[k], charge[k] - level
+    if abs(a) * h < 1e-9 * max(abs(b), 1e-30):
+        return float(times[k] - c / b)
+    return float(times[k] + (-b + numpy.sqrt(max(b * b - 4 * a * c, 0.0))) / (2 * a))
+
+
 def rebuild_errors(times, values, load, vdd, judged_time, judged_moved):
     """Largest error of the voltage rebuilt by integrating the vector into load, in shares of VDD,
     and the vector's charge against load times swing."""
@@ -156,6 +185,17 @@ def rebuild_errors(times, values, load, vdd, judged_time, judged_moved):
     voltage_error = float(numpy.abs(rebuilt - judged_moved).max()) / vdd
     charge = float(pwl_charge(times, values, numpy.array([times[-1]]))[0])
     return voltage_error, (charge - load * vdd) / (load * vdd)
+
+
+def edge_error(times, values, load, vdd, reference_time, target):
+    """The larger of the delay and slew errors of the voltage rebuilt into load, each over its
+    bound; infinite where the rebuilt voltage never reaches a level."""
+    found = [rebuilt_crossing(times, values, share * load * vdd) for share in (target.output, target.near, target.far)]
+    if any(time is None for time in found):
+        return float("inf")
+    delay, slew = found[0] - reference_time, (found[2] - found[1]) / target.derate
+    return max(abs(ours - theirs) / max(EDGE_PERCENT / 100 * abs(theirs), EDGE_FLOOR)
+               for ours, theirs in ((delay, target.delay), (slew, target.slew)))
 
 
 def within_bounds(voltage_error, charge_error):
@@ -172,11 +212,13 @@ def split_point(grid, low, high):
     return float(inside[numpy.argmin(numpy.abs(inside - middle))])
 
 
-def current_vector(time, vout, load, vdd, rising, reference_time, limit=MAX_SAMPLES):
+def current_vector(time, vout, load, vdd, rising, reference_time, target=None, limit=MAX_SAMPLES):
     """Sample the current of one output edge into load so that the voltage rebuilt from it tracks vout.
 
     load is the index load in farad. Samples start as the two ends and the peak, and the interval
-    with the largest lost charge is split at its midpoint until both bounds hold."""
+    with the largest lost charge is split at its midpoint until the bounds hold. With a target, the
+    rebuilt delay and slew must also meet the measured ones, since on a slow edge 0.5 % of VDD
+    is several picoseconds (ebufn_2 enable at 2.5 ns and 13.9 fF: 2.5 ps against a 20 ps delay)."""
     # ngspice writes a breakpoint twice; keep the later sample
     distinct = numpy.concatenate((numpy.diff(time) > 0, [True]))
     time, vout = time[distinct], vout[distinct]
@@ -203,11 +245,13 @@ def current_vector(time, vout, load, vdd, rising, reference_time, limit=MAX_SAMP
         # peak between two humps), and the bounds are judged on what is written
         values = numpy.maximum(numpy.interp(times, grid, grid_flow), 0.0)
         voltage_error, charge_error = rebuild_errors(times, values, load, vdd, judged_time, judged_moved)
-        if within_bounds(voltage_error, charge_error):
+        edge = edge_error(times, values, load, vdd, reference_time, target) if target else 0.0
+        if within_bounds(voltage_error, charge_error) and edge <= 1:
             break
         if len(times) >= limit:
             raise CcsError(f"{len(times)} samples leave the rebuilt voltage {voltage_error:.2%} of VDD "
-                           f"from ngspice and the charge {charge_error:+.2%} from load times swing "
+                           f"from ngspice, the charge {charge_error:+.2%} from load times swing and the "
+                           f"delay or slew at {edge:.2f} of {EDGE_PERCENT:g} % or {EDGE_FLOOR * 1e12:g} ps "
                            f"(bounds {VOLTAGE_BOUND:.1%} and {CHARGE_BOUND:.0%})")
         worst = next_split(times, values, grid, grid_flow)
         times = numpy.insert(times, worst + 1, split_point(grid, times[worst], times[worst + 1]))

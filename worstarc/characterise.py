@@ -7,9 +7,10 @@ import numpy
 
 from . import decks
 from .boolean import cube_text
-from .grid import HALF_BOUND_FF, HALF_BOUND_PERCENT, ROUNDS, ArcGrid, midpoint, slowest, slowest_table
-from .ccs import CcsError, WindowShort, current_vector, receiver_capacitance, receiver_levels
-from .measure import MeasureError, coarsest_step, measure_disable, measure_edge, misses, pin_charge
+from .grid import HALF_BOUND_FF, HALF_BOUND_PERCENT, MAX_POINTS, ArcGrid, midpoint, slowest, slowest_table
+from .ccs import CcsError, EdgeTarget, WindowShort, current_vector, receiver_capacitance, receiver_levels
+from .measure import (MeasureError, coarsest_step, measure_disable, measure_edge, misses, pin_charge,
+                      thresholds_for)
 from .spice import Session, SpiceError
 
 START = 10e-12
@@ -97,6 +98,10 @@ def drive_strength(cell):
     return max(1, round(max(widths) / REFERENCE_NMOS_WIDTH))
 
 
+def cell_deck(cell, discovery, corner):
+    return decks.cell_deck(cell, corner, [arc.name for arc in discovery.arcs], sorted(discovery.three_state))
+
+
 def load_axis(template_loads, drive):
     # the first point (1 fF) is not scaled
     return [template_loads[0]] + [round(load * drive, 6) for load in template_loads[1:]]
@@ -122,8 +127,7 @@ class CellJob:
                                                      tuple(sorted(side.items())), cube.sense, rising,
                                                      arc.timing_type))
         self.data = {state: {} for state in self.states}
-        deck = decks.cell_deck(cell, corner, [arc.name for arc in discovery.arcs], self.floating)
-        self.session = Session(deck, folder, f"{cell.name} at {corner.name}", cache)
+        self.session = Session(cell_deck(cell, discovery, corner), folder, f"{cell.name} at {corner.name}", cache)
 
     # one point, with the window taken from its neighbours
 
@@ -131,6 +135,31 @@ class CellJob:
         known = self.data[state]
         if not known:
             return None
+
+        # interpolate between known neighbours on either axis, or go on from the two below, since
+        # delay and slew are nearly linear over one interval; one neighbour scaled by the load
+        # ratio overstates the edge, and a tmax taken from it is then too coarse and the point runs
+        # twice
+        for along in (1, 0):
+            at = (slew, load)
+            line = sorted((p[along], p) for p in known if p[1 - along] == at[1 - along])
+            below = [p for x, p in line if x < at[along]]
+            above = [p for x, p in line if x > at[along]]
+            if below and above:
+                first, second = below[-1], above[0]
+            elif len(below) >= 2:
+                first, second = below[-2], below[-1]
+            else:
+                continue
+            low, high = known[first], known[second]
+            share = (at[along] - first[along]) / (second[along] - first[along])
+            delay = low.delay + share * (high.delay - low.delay)
+            out_slew = low.slew + share * (high.slew - low.slew)
+            if share > 1:
+                # beyond both neighbours the edge is taken as no faster than the nearer one
+                delay, out_slew = max(delay, high.delay), max(out_slew, high.slew)
+            return delay, out_slew
+
         same_load = [(s, l) for (s, l) in known if l == load and s < slew]
         if same_load:
             nearest = max(same_load)
@@ -180,8 +209,11 @@ class CellJob:
                 continue
             except SpiceError as error:
                 # ngspice 45 stops with 'timestep too small' when tmax divides the time of an input
-                # breakpoint exactly (ebufn_2 disable: 2e-14 s against a ramp ending at 126 ps)
-                if "timestep too small" in str(error).lower() and attempt < RETRIES:
+                # breakpoint exactly (ebufn_2 disable: 2e-14 s against a ramp ending at 126 ps), and
+                # has once written a stretch of rejected time points after the last accepted one
+                # (a21oi B1 falling at 952 ps and 39 fF, tmax 13.945 ps)
+                if any(sign in str(error).lower() for sign in ("timestep too small", "time goes back")) \
+                        and attempt < RETRIES:
                     step *= TMAX_NUDGE
                     continue
                 raise CharacteriseError(f"{self.cell.name} at {self.corner.name}: {what}: {error}")
@@ -217,9 +249,12 @@ class CellJob:
                                     f"receiver capacitance: {error}")
         if state.timing_type == "three_state_disable":
             return receiver, None
+        _, output, lower, upper = thresholds_for(self.header, state.input_rising, state.output_rising)
+        levels = (output, lower, upper) if state.output_rising else (1 - output, 1 - upper, 1 - lower)
+        target = EdgeTarget(edge.delay, edge.slew, *levels, self.header.derate)
         try:
             vector = current_vector(waves["time"], waves["vout"], load * self.load_scale, vdd,
-                                    state.output_rising, edge.input_time)
+                                    state.output_rising, edge.input_time, target)
         except WindowShort:
             raise
         except CcsError as error:
@@ -365,7 +400,7 @@ class CellJob:
 
                 slews = list(self.header.slews)
                 todo = list(zip(slews[:-1], slews[1:]))
-                for _ in range(ROUNDS):
+                while todo:
                     added = []
                     for low, high in todo:
                         middle = midpoint(low, high)
@@ -373,8 +408,9 @@ class CellJob:
                         if any(misses(value[k], (ends[0][k] + ends[1][k]) / 2, HALF_BOUND_PERCENT, HALF_BOUND_FF * 1e-15)
                                for k in (0, 1)):
                             added.append(middle)
-                    if not added:
-                        break
+                    if len(set(slews) | set(added)) > MAX_POINTS or set(added) & set(slews):
+                        raise CharacteriseError(f"{self.cell.name} at {self.corner.name}: the pin-level receiver "
+                                                f"capacitance of {pin} still misses at {len(slews)} slews")
                     slews = sorted(set(slews) | set(added))
                     todo = [pair for pair in zip(slews[:-1], slews[1:]) if set(pair) & set(added)]
                 values = [largest(slew) for slew in slews]

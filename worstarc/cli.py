@@ -8,13 +8,13 @@ import time
 from concurrent.futures import ProcessPoolExecutor, as_completed
 from pathlib import Path
 
-from . import kitlib
-from .characterise import CellJob, CharacteriseError
+from . import kitlib, store
+from .characterise import CellJob, CharacteriseError, cell_deck
 from .discovery import discover
 from .liberty import library_name, write_library
 from .netlist import NetlistError, kit_paths, read_cell
 from .spice import Cache, SpiceError, pdk_root
-from .checks import CheckError
+from .checks import SEED, CheckError
 from .tools import ToolError
 
 # the six cells that the specification names, and the three that ABC needs besides them to map
@@ -59,7 +59,16 @@ def _job(cell_name, corner_name, build):
     folder = Path(build) / "run" / corner_name / cell_name
     job = CellJob(cell, discovery, corner, header, folder, Cache(Path(build) / "cache"),
                   log=lambda line: print(line, flush=True))
-    return job.run()
+    key = store.result_key(job.session.deck_text, corner_name)
+    result = job.run()
+    store.save(build, result, key)
+    return result
+
+
+def stored_result(cell_name, corner_name, build):
+    cell, discovery = load(cell_name)
+    deck = cell_deck(cell, discovery, kitlib.corner(corner_name))
+    return store.load(build, cell_name, corner_name, store.result_key(deck, corner_name))
 
 
 def _shape(axes):
@@ -98,17 +107,29 @@ def build_command(arguments):
     cells = arguments.cell
     corners = arguments.corner
     jobs = arguments.jobs or os.cpu_count() or 1
+    merge = arguments.merge
     full = is_full_build(cells, corners)
-    command = "worstarc build" + ("" if full else "".join(f" --cell {c}" for c in cells)
-                                  + "".join(f" --corner {k}" for k in corners))
+    command = "worstarc build" + (" --merge" if merge else "") + (
+        "" if full else "".join(f" --cell {c}" for c in cells) + "".join(f" --corner {k}" for k in corners))
     started = time.perf_counter()
     results = {corner: [] for corner in corners}
+
+    # take every other cell of a merge from its stored result
+    if merge:
+        try:
+            for corner_name in corners:
+                results[corner_name] = [stored_result(name, corner_name, build) for name in CELLS if name not in cells]
+        except store.StoreError as error:
+            print(f"build: {error}", file=sys.stderr)
+            return 1
+        print(f"build: {sum(len(found) for found in results.values())} cell results taken from build/results",
+              flush=True)
 
     # characterise every cell at every corner, largest jobs first
     order = sorted(((c, k) for c in cells for k in corners),
                    key=lambda item: -len(load(item[0])[1].arcs))
     print(f"build: {len(order)} cell and corner jobs on {jobs} workers", flush=True)
-    failures = []
+    failures, built = [], []
     with ProcessPoolExecutor(max_workers=jobs) as pool:
         futures = {pool.submit(_job, cell, corner, str(build)): (cell, corner) for cell, corner in order}
         for future in as_completed(futures):
@@ -120,6 +141,7 @@ def build_command(arguments):
                 print(f"  FAILED {cell} {corner}: {error}", flush=True)
                 continue
             results[corner].append(result)
+            built.append(result)
             mean = result.cpu_seconds / result.transients if result.transients else 0.0
             print(f"  {cell} {corner}: {result.transients} transients, {result.cpu_seconds:.1f} s CPU "
                   f"({mean * 1000:.0f} ms mean), largest grid {_shape(result.largest_grid())}, "
@@ -132,10 +154,14 @@ def build_command(arguments):
         print(f"build: {len(failures)} jobs failed; no library is written", file=sys.stderr)
         return 1
 
-    # libraries
-    folder = build / "lib" if full else build / "lib" / "partial"
-    suffix = "" if full else "_partial"
-    summary = {"cells": cells, "corners": {}, "command": command, "partial": not full}
+    # libraries; a merge writes whole corner libraries and renews their entries in build.json
+    whole = full or merge
+    folder = build / "lib" if whole else build / "lib" / "partial"
+    suffix = "" if whole else "_partial"
+    report = build / "reports" / ("build.json" if whole else "build_partial.json")
+    summary = {"cells": list(CELLS) if merge else cells, "corners": {}, "command": command, "partial": not whole}
+    if merge and report.is_file():
+        summary["corners"] = json.loads(report.read_text())["corners"]
     for corner_name in corners:
         corner = kitlib.corner(corner_name)
         header = kitlib.header(corner_name)
@@ -144,7 +170,7 @@ def build_command(arguments):
         path = write_library(folder / corner_name / f"{name}.lib", name, corner, header,
                              results[corner_name], areas, command)
         print(f"wrote {path}")
-        if full and corner_name == SAMPLE_CORNER:
+        if whole and corner_name == SAMPLE_CORNER:
             sample = [r for r in results[corner_name] if r.cell.name == SAMPLE_CELL]
             sample_name = library_name(corner_name, f"_{SAMPLE_CELL}")
             sample_path = write_library(folder / "sample" / f"{sample_name}.lib", sample_name,
@@ -173,11 +199,13 @@ def build_command(arguments):
     wall = time.perf_counter() - started
     summary.update(transients=transients, cpu_seconds=round(cpu, 1), wall_seconds=round(wall, 1),
                    workers=jobs, mean_ms=round(1000 * cpu / transients, 1) if transients else None)
-    report = build / "reports" / ("build.json" if full else "build_partial.json")
     report.parent.mkdir(parents=True, exist_ok=True)
     report.write_text(json.dumps(summary, indent=1) + "\n")
+    if merge:
+        transients, cpu = sum(r.transients for r in built), sum(r.cpu_seconds for r in built)
+    mean = f"{1000 * cpu / transients:.1f}" if transients else "no"
     print(f"build: {transients} transients (uncached), {cpu:.1f} s CPU in ngspice, "
-          f"{summary['mean_ms']} ms mean per transient, {wall:.0f} s wall on {jobs} workers")
+          f"{mean} ms mean per transient, {wall:.0f} s wall on {jobs} workers")
     return 0
 
 
@@ -220,7 +248,8 @@ def check_command(arguments):
         paths = list(libraries.values()) + sorted((Path(arguments.build) / "lib" / "sample").glob("*.lib"))
         failed = ccs_command(paths)
     else:
-        failed = receiver_command(libraries, arguments.build, arguments.jobs or os.cpu_count() or 1)
+        failed = receiver_command(libraries, arguments.build, arguments.jobs or os.cpu_count() or 1,
+                                  seed=arguments.seed)
     return 1 if failed else 0
 
 
@@ -238,6 +267,9 @@ def main(argv=None):
     build.add_argument("--cell", action="append")
     build.add_argument("--corner", action="append")
     build.add_argument("--jobs", "-j", type=int, default=0)
+    build.add_argument("--merge", action="store_true",
+                       help="characterise only the named cells, take every other cell from its stored result "
+                            "and write whole corner libraries")
 
     commands.add_parser("read", help="read every written Liberty in OpenSTA").add_argument("--corner", action="append")
     commands.add_parser("map", help="map the small design with each library").add_argument("--corner", action="append")
@@ -246,6 +278,8 @@ def main(argv=None):
     check.add_argument("what", choices=["ccs", "receiver"])
     check.add_argument("--corner", action="append")
     check.add_argument("--jobs", "-j", type=int, default=0)
+    check.add_argument("--seed", type=int, default=SEED,
+                       help=f"seed of the off-grid receiver points (default: {SEED}, the one that CI uses)")
 
     arguments = parser.parse_args(argv)
     if arguments.command != "discover":

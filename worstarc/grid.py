@@ -9,7 +9,9 @@ from .measure import misses
 HALF_BOUND_PERCENT = 2.5
 HALF_BOUND_PS = 1.0
 HALF_BOUND_FF = 0.1          # receiver capacitance
-ROUNDS = 3
+RECEIVER_SHARE = 0.9          # of the whole receiver bound, while the grid grows
+MAX_POINTS = 25              # on each axis
+AXES = ("slew", "load")
 QUANTITIES = ("delay", "slew", "receiver 1", "receiver 2")
 
 
@@ -44,6 +46,12 @@ def midpoint(low, high):
     return round((low + high) / 2, 6)
 
 
+def splittable(low, high):
+    # the midpoint must differ from both ends as rounded and as written at six digits
+    middle = midpoint(low, high)
+    return low < middle < high and f"{middle:.6g}" not in (f"{low:.6g}", f"{high:.6g}")
+
+
 def intervals(axis):
     return list(zip(axis[:-1], axis[1:]))
 
@@ -71,13 +79,14 @@ class ArcGrid:
     log: object = None
     residual: list = field(default_factory=list)
 
-    def bound(self, quantity, scale):
-        """Percent and floor of a miss. Delay and slew are judged at half their bound while the
-        grid grows and at the whole bound after it. Receiver capacitance is judged at its whole
-        bound throughout, since its ridge where the output switches inside the input edge would
-        otherwise grow the grid by a third."""
+    def bound(self, quantity, whole=False):
+        """Percent and floor of a miss. While the grid grows, delay and slew are judged at half their
+        bound and receiver capacitance at RECEIVER_SHARE of its bound; at the count limit each is
+        judged at its whole bound."""
         if quantity.startswith("receiver"):
-            return 2 * HALF_BOUND_PERCENT, 2 * HALF_BOUND_FF * 1e-15
+            share = 1.0 if whole else RECEIVER_SHARE
+            return 2 * HALF_BOUND_PERCENT * share, 2 * HALF_BOUND_FF * 1e-15 * share
+        scale = 2 if whole else 1
         return HALF_BOUND_PERCENT * scale, HALF_BOUND_PS * 1e-12 * scale / self.time_scale
 
     def fill(self):
@@ -86,53 +95,75 @@ class ArcGrid:
                 for slew in self.slews:
                     self.measure(state, slew, load)
 
-    def probe(self, axis, low, high, scale):
-        """Simulate the midpoint of one interval along the other axis and judge each state on its own table."""
+    def others(self, axis):
+        return self.loads if axis == "slew" else self.slews
+
+    def judge(self, axis, low, high, other, whole=False):
+        """Simulate the midpoint of one interval at one point of the other axis, and judge each
+        state on its own table."""
         middle = midpoint(low, high)
         share = (middle - low) / (high - low)
-        others = self.loads if axis == "slew" else self.slews
+        at = (lambda value: (value, other)) if axis == "slew" else (lambda value: (other, value))
         found = []
         for state in self.states:
-            for other in others:
-                at = (lambda value: (value, other)) if axis == "slew" else (lambda value: (other, value))
-                first, last = self.measure(state, *at(low)), self.measure(state, *at(high))
-                simulated = self.measure(state, *at(middle))
-                for quantity in QUANTITIES:
-                    start, end, value = (figure(point, quantity) for point in (first, last, simulated))
-                    if value is None:
-                        continue
-                    table = start + share * (end - start)
-                    if misses(value, table, *self.bound(quantity, scale)):
-                        found.append(Miss(state.label, quantity, *at(middle), table, value))
-        return middle, found
+            first, last = self.measure(state, *at(low)), self.measure(state, *at(high))
+            simulated = self.measure(state, *at(middle))
+            for quantity in QUANTITIES:
+                start, end, value = (figure(point, quantity) for point in (first, last, simulated))
+                if value is None:
+                    continue
+                table = start + share * (end - start)
+                if misses(value, table, *self.bound(quantity, whole)):
+                    found.append(Miss(state.label, quantity, *at(middle), table, value))
+        return found
 
     def refine(self):
+        """Add midpoints in rounds until every interval passes at every point of the other axis.
+        An interval that passed is judged again only at points that a later round adds to the
+        other axis, since its own points stay."""
         self.fill()
-        todo = {"slew": intervals(self.slews), "load": intervals(self.loads)}
-        for round_number in range(1, ROUNDS + 1):
-            new = {"slew": set(), "load": set()}
-            for axis, pairs in todo.items():
-                for low, high in pairs:
-                    middle, found = self.probe(axis, low, high, 1)
-                    if found:
-                        new[axis].add(middle)
-            if not new["slew"] and not new["load"]:
+        passed = set()
+        round_number = 0
+        while True:
+            round_number += 1
+            missed = {axis: [] for axis in AXES}
+            for axis in AXES:
+                values = self.slews if axis == "slew" else self.loads
+                for low, high in intervals(values):
+                    for other in self.others(axis):
+                        if (axis, low, high, other) in passed:
+                            continue
+                        # the interval's other probes join the grid with its midpoint
+                        if self.judge(axis, low, high, other):
+                            missed[axis].append((low, high))
+                            break
+                        passed.add((axis, low, high, other))
+            if not any(missed.values()):
+                self.residual = []
                 return self
-            self.slews = sorted(set(self.slews) | new["slew"])
-            self.loads = sorted(set(self.loads) | new["load"])
+            new = {axis: {midpoint(*pair) for pair in missed[axis]} for axis in AXES}
+            slews, loads = sorted(set(self.slews) | new["slew"]), sorted(set(self.loads) | new["load"])
+            narrow = not all(splittable(*pair) for axis in (slews, loads) for pair in intervals(axis))
+            if narrow or max(len(slews), len(loads)) > MAX_POINTS:
+                return self.stop(missed)
+            self.slews, self.loads = slews, loads
             if self.log:
                 self.log(f"  {self.name} round {round_number}: +{len(new['slew'])} slews, "
                          f"+{len(new['load'])} loads, grid {len(self.slews)}x{len(self.loads)}")
             self.fill()
-            todo = {"slew": [pair for pair in intervals(self.slews) if set(pair) & new["slew"]],
-                    "load": [pair for pair in intervals(self.loads) if set(pair) & new["load"]]}
 
-        # judge the last round's intervals against the full bound, adding nothing
+    def stop(self, missed):
+        """At the count limit, or where an added point would leave an interval too narrow to split,
+        the grid stays and the intervals that missed are judged at the whole bound."""
         found = []
-        for axis, pairs in todo.items():
+        for axis, pairs in missed.items():
             for low, high in pairs:
-                found += self.probe(axis, low, high, 2)[1]
+                for other in self.others(axis):
+                    found += self.judge(axis, low, high, other, whole=True)
         self.residual = worst_misses(found)
+        if self.log:
+            self.log(f"  {self.name}: the grid stays at {len(self.slews)}x{len(self.loads)} with "
+                     f"{len(self.residual)} misses at the whole bound")
         return self
 
     @property

@@ -165,7 +165,7 @@ class Session:
         key = self.cache.key(self.deck_text, commands + "|" + " ".join(columns.values()))
         cached = self.cache.load(key)
         if cached is not None:
-            return cached
+            return self._forward(cached, what)
         if self.process is None:
             self._start()
         output = self.folder / "point.txt"
@@ -192,6 +192,15 @@ class Session:
         waves = {"time": data[:, 0]}
         for index, name in enumerate(columns):
             waves[name] = data[:, index + 1]
+        return self._forward(waves, what)
+
+    def _forward(self, waves, what):
+        # a cached waveform is checked too, since the cache may hold one written before this check
+        back = numpy.nonzero(numpy.diff(waves["time"]) <= 0)[0]
+        if back.size:
+            index = int(back[0])
+            raise SpiceError(f"{self.label}: waveform of {what}: time goes back from {waves['time'][index]:.6e} s "
+                             f"to {waves['time'][index + 1]:.6e} s")
         return waves
 
     def _cpu(self):

@@ -41,11 +41,12 @@ condition, so every corner has kit tables to be compared with.
 | `worstarc discover [--summary FILE]` | `build/reports/discovery.md` for all nine cells at both corners (and the short summary; `make doc/discovery.md` renews the committed one); exits non-zero on a function, three_state, arc or `when` that the kit has and discovery does not |
 | `worstarc build [-j N]` | `build/lib/<corner>/worstarc_sg13g2_<corner>.lib`, the one-cell sample in `build/lib/sample/` and `build/reports/build.json` |
 | `worstarc build --cell C [--corner K]` | a partial library in `build/lib/partial/<corner>/` and `build/reports/build_partial.json`, leaving the corner libraries and `build.json` alone (any build of fewer cells or corners is partial) |
+| `worstarc build --merge --cell C --corner K` | characterises C at K, takes every other cell from its stored result in `build/results/` and writes the whole corner library and its entry in `build.json` (the faults build this way) |
 | `worstarc read` | OpenSTA reads every written library; any line with `Warning` or `Error` fails |
 | `worstarc map` | Yosys maps `tests/cases/designs/small.v` with each library, and OpenSTA times the result |
 | `python -m worstarc.paths [--calculator C]` | whole paths timed by OpenSTA against ngspice, with `dmp_ceff_two_pole` (`build/reports/paths.md`) and with `ccs_ceff` (`build/reports/paths_ccs_ceff.md`) |
 | `worstarc check ccs` | reads every written library back and checks each current vector's sign, start, end, grid coverage, charge against `index_2` times the swing, and the delay and transition that it gives rebuilt into `index_2` against the group's tables; prints every vector that fails |
-| `worstarc check receiver [-j N]` | runs two off-grid points of every receiver table pair afresh in ngspice (seed 20261222) against the interpolated tables, within 0.2 fF or 5 %; `build/reports/receiver.md` |
+| `worstarc check receiver [-j N] [--seed S]` | runs two off-grid points of every receiver table pair afresh in ngspice (seed 20261222 unless `--seed` draws others) against the interpolated tables, within 0.2 fF or 5 %; `build/reports/receiver.md`, or `receiver_S.md` for another seed |
 | `python -m worstarc.pending signoff/pending --build-report build/reports/build.json` | prints the pending list, and fails on an accuracy gate in it or on an arc that the build left out and the list does not name |
 
 The build runs one ngspice process for each cell and corner, with one worker process a core. Raw
@@ -63,11 +64,10 @@ sg13g2_mux2_1, sg13g2_xor2_1, sg13g2_ebufn_2 and sg13g2_buf_8) and sg13g2_inv_1,
 sg13g2_nor2_1, which ABC needs to map a design. Every timing group holds NLDM delay and transition
 tables, CCS `output_current_rise` and `output_current_fall` vectors and two-segment receiver
 capacitance, and every input pin a pin-level `receiver_capacitance` group; every cell has its
-`pg_pin` groups. ebufn_2 has its `Z` capacitance with the driver off and its disable arcs (with
-receiver tables and no current vectors); its enable arc misses the bound between points at slow
-`TE_B` slews, so it is left out of both libraries. That arc, and every part not built yet (the
-transient solver with its playback checks, and the report), stands in `signoff/pending` with its
-reason.
+`pg_pin` groups. ebufn_2 has its `Z` capacitance with the driver off, its enable arcs (with current
+vectors) and its disable arcs (with receiver tables and no current vectors). Every part not built
+yet (the transient solver with its playback checks, and the report) stands in `signoff/pending`
+with its reason.
 
 `signoff run` ends in `SIGNOFF OPEN`, not `SIGNOFF PASS`: its `arcs` check places the whole load
 index of ebufn_2's `Z` as an outside capacitor, while OpenSTA and the kit count the pin's own

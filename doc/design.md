@@ -63,17 +63,19 @@ index slew times the derate. Side inputs are held at their levels. The load is a
 series with a 0 V source that reads its current. One ngspice process runs every point of one cell
 at one corner through `alter` commands, with `num_threads=1` and `reltol=1e-4`.
 
-The window ends at the expected output crossing plus six expected output slews, taken from the
-nearest point already simulated (the same load at the next smaller slew where there is one), and
-`tmax` is 1/40 of the expected output edge. The first point of a state has a 1 ns window. A point
-whose output does not reach 98 % of the swing is run again with a four times longer window. A point
-whose window ends before its own crossing plus four slews, or whose largest time step within one
-slew of its crossing is more than twice 1/40 of its own edge (slew over 0.6), is run again with
-that window and `tmax`. A point is run again at most six times and then stops the build. The step check matters
-because a neighbour's estimate can be far off: before it, 5 to 10 % of the points of a cell were
-run with fewer than 20 steps over the edge (mux2 `A0` falling at 18.6 ps and 23.4 fF had 10
-steps in its whole current window), and the current rebuilt from such a run missed the voltage
-by 2.7 % of VDD.
+The window ends at the expected output crossing plus six expected output slews, and `tmax` is
+1/40 of the expected output edge. The expected delay and slew are interpolated between the two
+nearest points already simulated on the same slew or the same load, or carried on from the two
+below, and never taken as faster than the nearer of them. The first point of a state has a 1 ns
+window. A point whose output does not reach 98 % of the swing is run again with a four times
+longer window. A point whose window ends before its own crossing plus four slews, or whose largest
+time step within one slew of its crossing is more than twice 1/40 of its own edge (slew over 0.6),
+is run again with that window and `tmax`. A point is run again at most six times and then stops
+the build. The step check matters because an estimate can be far off. Before it, 5 to 10 % of the
+points of a cell were run with fewer than 20 steps over the edge (mux2 `A0` falling at 18.6 ps and
+23.4 fF had 10 steps in its whole current window), and the current rebuilt from such a run missed
+the voltage by 2.7 % of VDD. When the estimate took one neighbour scaled by the load ratio, 2,900
+points of the nine-cell build ran twice; interpolation brought that to 547.
 
 The slew axis is the kit template's `index_1`. The load axis is its `index_2` scaled by the drive
 (the widest NMOS on the output over the 0.74 µm output NMOS of inv_1), except the first point of
@@ -81,16 +83,25 @@ The slew axis is the kit template's `index_1`. The load axis is its `index_2` sc
 the arc's side states. For each interval of an axis, its midpoint is simulated for every state at
 every point of the other axis, and each state is judged on the linear interpolation of its own
 table. Where the delay or slew misses by more than half the arc bound (2.5 % or 1 ps), or either
-receiver capacitance misses its whole bound (5 % or 0.2 fF), the midpoint joins the arc's axis. A
-midpoint that joins already holds its row of points, so only the probes that pass cost extra
-transients. This runs three times at most, and the intervals made by the last round are then
-judged against the full bound (5 % or 2 ps, and 5 % or 0.2 fF).
+receiver capacitance misses 0.9 of its bound (4.5 % or 0.18 fF), the midpoint joins the arc's
+axis. Rounds go on until every interval passes at every point of the other axis. An interval that
+passed is judged again at each point that a later round adds to the other axis, and nowhere else,
+because its own points do not move. A midpoint that joins already holds its row of points, so only
+the probes that pass cost extra transients. The final grid is therefore judged everywhere, and
+its bilinear error at the middle of a cell, which is about the sum of the two axes' midpoint
+errors, stays inside the whole bound for delay and slew.
 
-Receiver capacitance is judged at its whole bound in every round, because capacitance 2 has a
-ridge where the output switches inside the second half of the input edge (a21oi `A1` rising at
-329 ps: 5.06 fF at 1 fF and 3.98 fF at 6.6 fF). At half its bound it grew the nine-cell build by a
-third, and two rounds still left 6 to 9 % between 1 and 6.6 fF on inv_1, nand2, nor2, a21oi and
-a221oi. The third round closes these.
+An axis holds at most 25 points. A round that would pass that count, or would leave an interval too
+narrow to split at six digits, adds nothing, and the intervals that missed in it are judged at the
+whole bound (5 % or 2 ps, and 5 % or 0.2 fF); what still misses there is the arc's residual.
+
+Receiver capacitance has a ridge where the output switches inside the second half of the input
+edge (a21oi `A1` rising at 329 ps: 5.06 fF at 1 fF and 3.98 fF at 6.6 fF). Judged at its whole
+bound with every interval judged everywhere, two draws of the off-grid check (seeds 20261222 and
+20261223, 1,152 cases each) found at worst 0.96 of the bound, so the grid grows on 0.9 of it. In
+one-off counts over the nine cells and both corners, 0.8 of the bound took 2,500 transients more
+than 0.9, and 0.75 took 6,100 more than the whole bound. The sum rule of delay and slew (half the
+bound) was not tried, since 0.75 alone would have pushed CI on two cores near its hour.
 
 An arc whose delay or slew still misses is left out of the library. An arc whose receiver
 capacitance still misses keeps its delay, transition and current tables and loses only its
@@ -111,6 +122,15 @@ cells asks for the same points and runs no transient. A build of fewer cells or 
 full set (`worstarc build --cell X` or `--corner K`) writes
 `build/lib/partial/CORNER/worstarc_sg13g2_CORNER_partial.lib` and `build/reports/build_partial.json`,
 so it never replaces a corner library or the build report that the pending gate reads.
+
+Each job also stores its measured result in `build/results/CORNER/CELL.pickle`, under a hash of
+the measuring sources, the cell's deck (which holds the parsed devices), the kit library that gives
+the header, and the models, `.spiceinit` and ngspice version. `worstarc build --merge --cell X
+--corner K` characterises only X at K, takes every other cell of K from its stored result and
+writes the whole corner library and its entry in `build.json`. A stored result whose hash differs
+from the present one is refused with its file name. The faults use this, so each builds only the
+cell that it patches, at one corner. The writer, the checks and the command line are not in the
+hash, so a patch to the writer reuses every stored result.
 
 ### Three-state outputs
 
@@ -139,8 +159,11 @@ off before `TE_B` reaches its threshold; the measurement keeps the sign, and fai
 moves before the input starts to.
 
 ngspice 45 stops with `timestep too small` when `tmax` divides the time of an input breakpoint
-exactly (seen at an ebufn_2 disable point, 2e-14 s against a ramp that ends at 126 ps). Such a
-point runs again with `tmax` times 0.97, within the six runs again that a point has.
+exactly (seen at an ebufn_2 disable point, 2e-14 s against a ramp that ends at 126 ps). It has also
+once written 22 rejected time points after the last accepted one, so that time went back from
+3.269 ns to 3.040 ns (a21oi `B1` falling at 952 ps and 39 fF, `tmax` 13.945 ps). A waveform whose
+time does not increase is refused, also from the cache. Either point runs again with `tmax` times
+0.97, within the six runs again that a point has.
 
 ## CCS and receiver capacitance
 
@@ -157,7 +180,7 @@ and not the cell.
 | Start | where the output last leaves its starting rail (moves 0.01 % of VDD) before half the swing, so a Miller excursion beyond the rail is passed over; the voltage is rebuilt from the rail there |
 | End | where the current has fallen below 2 % of its peak for good and the output is within 0.2 % of VDD of the other rail |
 | Samples | the two ends and the peak; the interval with the largest lost charge (the integral of the absolute difference between the piecewise-linear and the simulated current) is split at its midpoint, moved to the nearest simulated time inside it, until both bounds hold |
-| Bounds | the voltage rebuilt by integrating the vector into `index_2` within 0.5 % of VDD of ngspice between 5 and 95 % of the swing (from the start on), and the vector's charge within 1 % of `index_2` times the swing |
+| Bounds | the voltage rebuilt by integrating the vector into `index_2` within 0.5 % of VDD of ngspice between 5 and 95 % of the swing (from the start on), the vector's charge within 1 % of `index_2` times the swing, and the delay and slew of the rebuilt voltage within 4.5 % or 1.8 ps of the measured ones, 0.9 of what `worstarc check ccs` allows. On a slow edge 0.5 % of VDD is several picoseconds (ebufn_2 enable at 2.5 ns and 13.9 fF: 2.5 ps against a 20 ps delay) |
 | Limit | 40 samples; a point that misses the bounds with 40 stops the build with its cell, corner, arc, state and point |
 | Template | one `output_current_template` for each sample count, `current_1x1xN` |
 
@@ -184,7 +207,7 @@ threshold down to the delay threshold, and capacitance 2 from there to the lower
 | Group | Grid and states |
 |---|---|
 | timing group | `receiver_capacitance1_rise`, `receiver_capacitance2_rise` and the fall pair, where rise and fall are the related pin's edge. They lie on the grid of the output edge that this input edge drives in the group, and take the slowest state at each point. In a non-unate default group, where an input edge drives both output edges, the like edge is taken (input rise on output rise) |
-| pin (`receiver_capacitance`) | over the template slews at the cell's third load, each segment the largest over the states that switch the pin. The slews gain midpoints, in three rounds at most, where either segment misses 2.5 % or 0.1 fF, and each distinct slew axis gets its own one-axis `lu_table_template` |
+| pin (`receiver_capacitance`) | over the template slews at the cell's third load, each segment the largest over the states that switch the pin. The slews gain midpoints in rounds, up to 25 points, where either segment misses 2.5 % or 0.1 fF, and each distinct slew axis gets its own one-axis `lu_table_template`; a pin that still misses at 25 stops the build with its name |
 
 ## Checks
 
@@ -198,7 +221,7 @@ the two checks of the current-source data:
 | Command | Check |
 |---|---|
 | `worstarc check ccs` | reads every written Liberty back with liberty-parser. Each timing group with delay tables must hold one `output_current_rise` and one `output_current_fall` whose vectors cover its grid once. Each vector needs a `reference_time`, at least three samples, `index_3` increasing from zero or later, no current of the wrong sign, a last current at most 2 % of its peak, and a charge within 1 % of `index_2` times the swing. Rebuilt into its `index_2`, each vector must also give the group's delay and transition at that grid point within 5 % or 2 ps, which ties the vector's start and `reference_time` to the NLDM tables. A disable group must hold none. Every failing vector is printed with its error |
-| `worstarc check receiver` | draws two off-grid points for every receiver table pair (seed 20261222, a random interval of each axis and a share of it between 0.2 and 0.8), runs them afresh in ngspice, and holds both interpolated segments within 0.2 fF or 5 %, the larger. A timing group is compared with its slowest state there, a pin-level group with the largest state. It writes `build/reports/receiver.md` |
+| `worstarc check receiver` | draws two off-grid points for every receiver table pair (seed 20261222 unless `--seed` gives another, a random interval of each axis and a share of it between 0.2 and 0.8), runs them afresh in ngspice, and holds both interpolated segments within 0.2 fF or 5 %, the larger. A timing group is compared with its slowest state there, a pin-level group with the largest state. It writes `build/reports/receiver.md`, or `receiver_SEED.md` for another seed |
 
 Both are accuracy gates: they run in `make check` and fail it when missed.
 
