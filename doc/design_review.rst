@@ -302,3 +302,91 @@ the reason for none), and the test or run that covers it. A row whose part is no
        probes at every point of the other axis, about 60 % of a221oi's transients, are the
        saving to look at next.
      - the build figures in ``doc/results.md``
+   * - 33
+     - Three rounds of midpoints left the ebufn_2 enable arc out of both libraries. With a slow
+       ``TE_B`` edge the driver turns on before ``TE_B`` reaches 50 % and the delay climbs steeply
+       with load: at typ, slew 1.8852 ns and index 9.586 fF, the table gave -14.4 ps where ngspice
+       gave -5.1 ps, and at slow 98.6 against 112.6 ps at 2.5074 ns and 9.532 fF.
+     - high
+     - Rounds go on until every interval passes, with at most 25 points on an axis (a limit by
+       count). An axis that would pass 25, or an interval too narrow to split at six digits, ends
+       the rounds, and what missed in the last round is judged at the whole bound. The enable arc
+       is now written at both corners: its rise grid is 14 x 17 at typ and 13 x 13 at slow.
+     - ``test_a_bend_that_needs_a_fourth_round``; ``test_count_limit_just_reached``;
+       ``test_count_limit_just_passed``; ``test_full_bound_at_the_count_limit``; the build and
+       ``worstarc check ccs`` in ``.ci/run``
+   * - 34
+     - An interval that passed in one round was never probed at the points that a later round
+       added to the other axis, so the final grid was not judged everywhere (found by reasoning,
+       named in earlier closing notes).
+     - high
+     - Each interval is judged at every point of the other axis, and judged again at each point
+       that a later round adds there; an interval and point that passed are not judged twice.
+     - ``test_a_miss_that_shows_only_at_a_later_point_of_the_other_axis``
+   * - 35
+     - Refinement judged receiver capacitance at its whole bound, which leaves no margin for points
+       between the probed midpoints. A draw of the receiver check with seed 20261223 found slow
+       xor2 ``B->X when !A``, ``B`` rising, capacitance 2 at slew 0.494989 ns and load
+       0.0193868 pF at 1.02 of the bound (table 6.8726 fF, ngspice 7.2435 fF).
+     - medium
+     - With every interval judged everywhere (row 34) the same draw found 0.96 of the bound at
+       worst, and refinement now judges receiver capacitance at 0.9 of its bound. The xor2 point
+       reads 7.2064 fF from the new table against 7.2436 fF from a fresh ngspice run (0.10 of
+       the bound).
+     - ``test_receiver_ridge_against_its_margin``; ``test_receiver_floor_against_its_margin``;
+       ``worstarc check receiver`` in CI and the draw with another seed in ``doc/results.md``
+   * - 36
+     - The expected edge of a new point was one neighbour scaled by the load ratio, which
+       overstates the edge of a point between two loads; its ``tmax`` was then too coarse and
+       2,900 points of the nine-cell build ran twice.
+     - medium
+     - The expected delay and slew are interpolated between the nearest simulated points of the
+       same slew or load, or carried on from the two below and never taken as faster than the
+       nearer. Reruns fell to 547. Every table kept its grid, and its values moved by at most
+       0.75 % (typ 0.70 %, slow 0.75 %, the ebufn_2 three-state arcs), the difference between two
+       runs that both meet the step rule (one-off builds at the whole receiver bound).
+     - ``test_estimate_between_two_loads_is_interpolated``;
+       ``test_estimate_beyond_two_loads_is_no_faster_than_the_nearer``
+   * - 37
+     - With the new estimates, ngspice 45 wrote 22 rejected time points after the last accepted
+       one at a21oi ``B1`` falling, 952 ps and 39 fF (``tmax`` 13.945 ps): time went back from
+       3.269 ns to 3.040 ns, and the spline of the current vector raised a bare ``ValueError``
+       that stopped the build.
+     - high
+     - A waveform whose time does not increase is refused with the point's name, also when it
+       comes from the cache, and the point runs again with ``tmax`` times 0.97.
+     - ``test_a_waveform_whose_time_goes_back_is_refused``;
+       ``test_a_point_whose_time_goes_back_runs_again_with_a_nudged_tmax``
+   * - 38
+     - The enable arc, once written, held a vector whose voltage rebuilt into ``index_2`` met
+       0.5 % of VDD but gave a delay 2.5 ps from its table (typ, slew 2.5074 ns, 13.88 fF:
+       22.9 against 20.4 ps), 1.26 of the read-back's bound. On a slow edge 0.5 % of VDD is
+       several picoseconds.
+     - high
+     - The sampler also holds the rebuilt delay and slew within 4.5 % or 1.8 ps of the measured
+       ones, 0.9 of the read-back's bound. At 2.5 % or 1 ps the doubled-length a21oi of the
+       fault needed more than 40 samples (1.78 of that bound at 2.5074 ns and 1 fF), which stops
+       a build.
+     - ``test_edge_error_just_inside_and_past_the_bound``;
+       ``test_a_slow_edge_meets_its_delay_and_slew_with_a_target``; ``worstarc check ccs``
+   * - 39
+     - Each fault that builds ran ``make lib`` on one worker: 266 to 306 s to measure the cached
+       waveforms of every cell at both corners again for a patch of the writer, and 644 s for the
+       a21oi fault, so the faults took 1,006 s of a 55 min CI run on 2 cores.
+     - medium
+     - Each job stores its result under a hash of the measuring sources, the deck, the kit
+       library and the models. ``worstarc build --merge`` characterises only the patched cell at
+       one corner and takes the rest from the store, refusing a stored result whose hash
+       differs. The faults took 165 s in the two-core run of ``doc/results.md``.
+     - ``tests/test_store.py``; the faults' time in ``doc/results.md``
+   * - 40
+     - The issue's budget of 35,500 transients for the nine cells at both corners is not met:
+       refinement as rows 33 to 35 give it takes 45,279 (one-off count on the final code).
+     - medium
+     - None found that keeps the grid judged everywhere. Every transient is a grid point (15,993),
+       a probe of an interval of the final grid at a point of the other axis, with a few pin-level
+       receiver midpoints (28,731 together), or a run again (547, cut from 2,900 by row 36); a
+       probe that misses becomes a grid point. The old
+       final pass at the whole bound, which could not change a grid, is gone. CI took 29 min 36 s
+       on 2 cores (``doc/results.md``).
+     - the counts in ``doc/results.md``

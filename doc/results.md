@@ -1,123 +1,158 @@
 # Results
 
 Every figure on this page comes from one run unless it names another: `.ci/run` (which runs
-`make check`) on a clean clone of commit f89bbd6, on this machine's 8 cores with `JOBS=8`, started
-at 01:36 UTC on 2026-12-23. The whole run took 20 min 49 s of wall time.
+`make check`) on a clean clone of commit 16d4e47, pinned to two cores with `taskset -c 0,1`,
+started at 07:28 UTC on 2026-12-23. The whole run took 29 min 36 s of wall time. A second clean
+clone of the same commit ran `.ci/run` at the same time on the other six cores (`taskset -c 2-7`)
+in 19 min 32 s; it built the same 45,277 transients, and every check gave the same result.
 
 ## Sign-off
 
 The last line of `signoff run signoff/worstarc.toml` was `SIGNOFF OPEN worstarc (not signed off):
 5 passed; open: arcs; not applicable: lock, spec, goals`. That is not a sign-off. `arcs` is open
-only on the seven ebufn_2 items that stand under the `tool:` row of `signoff/pending`: `signoff`
-places the whole `index_2` of `Z` as an outside capacitor, while OpenSTA and the kit take it as
-the outside load plus the `Z` capacitance (design review finding 9). The lock is not applicable
-in a clone that has no shared lock beside it.
+only on 15 ebufn_2 items that stand under the `tool:` row of `signoff/pending`: `signoff` places
+the whole `index_2` of `Z` as an outside capacitor, while OpenSTA and the kit take it as the
+outside load plus the `Z` capacitance (design review finding 9). Eight of them are items of the
+enable arc, which is now in the library. The lock is not applicable in a clone that has no shared
+lock beside it.
 
 | Check | Items passed | Note |
 |---|---|---|
 | liberty | 62 of 62 | OpenSTA reads both libraries with no warning |
 | logic | 18 of 18 | |
 | reference | 2 of 2 | kit median below |
-| arcs | 883 of 890 | the 7 others are the ebufn_2 `A` to `Z` items under the `tool:` row. `signoff` notes that it simulates no `receiver_capacitance`, `output_current` or `three_state_disable` entry |
+| arcs | 891 of 906 | the 15 others are ebufn_2 items under the `tool:` row. `signoff` notes that it simulates no `receiver_capacitance`, `output_current` or `three_state_disable` entry |
 | rebuilt | 1 of 1 | `lib/sample/` equals the inv_1 sample just built |
-| faults | 5 of 5 | `a21oi_b1_length`, `xor2_when_inverted`, `a221oi_dropped_pmos`, `output_current_scaled`, `mux2_vectors_swapped` (406 s) |
+| faults | 5 of 5 | 165 s on two cores |
 
 | Corner | Kit median error of delays and slews | arc items passed |
 |---|---|---|
-| typ_1p20V_25C | 3.36 % | 441 of 445 (4 open under the `tool:` row) |
-| slow_1p08V_125C | 2.78 % | 442 of 445 (3 open under the `tool:` row) |
+| typ_1p20V_25C | 3.59 % | 446 of 453 (7 open under the `tool:` row) |
+| slow_1p08V_125C | 3.19 % | 445 of 453 (8 open under the `tool:` row) |
+
+For the enable arc the `tool:` row gives one item worked through: at typ, `signoff` read
+117.9 ps from the table at slew 2.041 ns and index 16.74 fF against 192.5 ps from ngspice, and the
+table read at 16.74 fF plus the 5.724 fF of `Z` gives 200.3 ps (4.0 %). The enable arc's slow rise
+at 2.5 ns, which three rounds could not meet, now has 14 x 17 points at typ and 13 x 13 at slow.
 
 ## Current vectors and receiver capacitance
 
 | Corner | Vectors | Samples, mean | Samples, most | Rebuilt voltage, largest error | Charge, largest error | Liberty size |
 |---|---|---|---|---|---|---|
-| typ_1p20V_25C | 7,991 | 13.87 | 34 | 0.50 % of VDD | 0.998 % | 4,460,085 bytes |
-| slow_1p08V_125C | 7,500 | 13.52 | 34 | 0.50 % of VDD | 0.996 % | 4,131,408 bytes |
+| typ_1p20V_25C | 9,047 | 14.0 | 33 | 0.50 % of VDD | 0.999 % | 5,046,343 bytes |
+| slow_1p08V_125C | 8,591 | 13.7 | 33 | 0.50 % of VDD | 0.999 % | 4,738,484 bytes |
 
-`worstarc build` prints these figures and keeps them in `build/reports/build.json`. The sampler
-stops at the first sample count that meets both bounds, so the largest errors sit just inside them.
-`worstarc check ccs` read back 15,661 vectors (the two libraries and the 170 of the inv_1 sample)
-and found no failure. Its largest charge error was 1.00 % of `index_2` times the swing, as written
-to six digits, and each vector rebuilt into its `index_2` gave the delay and transition of its
-group's tables within 0.39 of the bound of 5 % or 2 ps. That is the lumped-load agreement at grid
-points only; off the grid it needs the solver's playback, which stands in `signoff/pending`.
+`worstarc check ccs` read back 17,838 vectors (the two libraries and the 200 of the inv_1 sample)
+and found no failure. Each vector rebuilt into its `index_2` gave the delay and transition of its
+group's tables within 0.69 of the bound of 5 % or 2 ps, since the sampler now holds them to 0.9 of
+it.
 
-`worstarc check receiver` ran 1,144 off-grid cases (572 a corner, seed 20261222) and found none
-outside 0.2 fF or 5 %:
+`worstarc check receiver` ran 1,152 off-grid cases with CI's seed and found none outside 0.2 fF
+or 5 %. Two more draws with other seeds ran on the six-core clone's build (`worstarc check receiver
+--seed S`):
 
-| Corner | Cases | Transients | Worst case | Ratio to bound |
-|---|---|---|---|---|
-| typ_1p20V_25C | 572 | 629 | a221oi `B1` falling, `when A1&!A2&B2&!C1`, capacitance 2 at 950 ps and 3.5 fF: table 4.939 fF, ngspice 5.159 fF | 0.85 |
-| slow_1p08V_125C | 572 | 649 | xor2 `B` rising, capacitance 2 at 422 ps and 45.4 fF: table 6.974 fF, ngspice 7.252 fF | 0.77 |
+| Seed | Corner | Cases | Outside | Worst case | Ratio to bound |
+|---|---|---|---|---|---|
+| 20261222 (CI) | typ_1p20V_25C | 576 | 0 | mux2 `A0` falling, capacitance 2 at 502 ps and 8.53 fF: table 4.590 fF, ngspice 4.765 fF | 0.73 |
+| 20261222 (CI) | slow_1p08V_125C | 576 | 0 | a221oi `A2` rising, `when A1&B1&!B2&!C1`, capacitance 2 at 56.2 ps and 18.6 fF: table 3.064 fF, ngspice 3.208 fF | 0.72 |
+| 20261223 | typ_1p20V_25C | 576 | 0 | xor2 `B` rising, capacitance 2 at 1.788 ns and 44.8 fF: table 5.266 fF, ngspice 5.074 fF | 0.76 |
+| 20261223 | slow_1p08V_125C | 576 | 0 | buf_8 `A` rising, capacitance 2 at 448 ps and 373 fF: table 12.46 fF, ngspice 12.97 fF | 0.79 |
+| 20261224 | typ_1p20V_25C | 576 | 0 | a21oi `B1` rising, capacitance 2 at 427 ps and 6.0 fF: table 5.480 fF, ngspice 5.718 fF | 0.83 |
+| 20261224 | slow_1p08V_125C | 576 | 0 | a221oi `A2` rising, capacitance 2 at 65.7 ps and 9.79 fF: table 3.165 fF, ngspice 3.311 fF | 0.73 |
 
-The reading of the current data by OpenSTA was checked once against the fault library: with the
-writer's current scaled by 1000 (the `output_current_scaled` patch, built from the same cache),
-the `ccs_ceff` paths at typ read 36 to 75 % fast against ngspice, where the unpatched library
-reads within 8.8 % (a one-off run of `run_paths` with `ccs_ceff` on the patched library).
+On the build of 3c9285c the draw with seed 20261223 had found slow xor2 `B->X when !A`, `B`
+rising, capacitance 2 at slew 0.494989 ns and load 0.0193868 pF at 1.02 of the bound. The new table
+gives 7.2064 fF there, against 7.2436 fF from a fresh ngspice run (0.10 of the bound).
 
 ## Build
 
-Both corners of all nine cells were built from an empty cache.
+Both corners of all nine cells were built from an empty cache. The transients of 3c9285c are
+those of its clean-clone run.
 
-| Corner | Cell | Transients | CPU s in ngspice | Mean per transient | Wall s | Largest grid |
-|---|---|---|---|---|---|---|
-| typ_1p20V_25C | sg13g2_a21oi_1 | 2,277 | 85.7 | 38 ms | 99 | 10 x 10 |
-| typ_1p20V_25C | sg13g2_a221oi_1 | 9,189 | 582.4 | 63 ms | 646 | 11 x 10 |
-| typ_1p20V_25C | sg13g2_buf_8 | 419 | 13.1 | 31 ms | 16 | 8 x 10 |
-| typ_1p20V_25C | sg13g2_ebufn_2 | 1,778 | 89.0 | 50 ms | 98 | 15 x 15 |
-| typ_1p20V_25C | sg13g2_inv_1 | 450 | 7.7 | 17 ms | 10 | 9 x 10 |
-| typ_1p20V_25C | sg13g2_mux2_1 | 2,384 | 208.7 | 88 ms | 225 | 8 x 10 |
-| typ_1p20V_25C | sg13g2_nand2_1 | 910 | 26.0 | 29 ms | 32 | 10 x 10 |
-| typ_1p20V_25C | sg13g2_nor2_1 | 899 | 26.2 | 29 ms | 32 | 10 x 10 |
-| typ_1p20V_25C | sg13g2_xor2_1 | 1,712 | 106.5 | 62 ms | 119 | 9 x 10 |
-| typ_1p20V_25C | nine cells | 20,018 | 1,145.5 | 57.2 ms | | |
-| slow_1p08V_125C | sg13g2_a21oi_1 | 2,156 | 86.6 | 40 ms | 99 | 9 x 10 |
-| slow_1p08V_125C | sg13g2_a221oi_1 | 8,612 | 535.4 | 62 ms | 593 | 9 x 10 |
-| slow_1p08V_125C | sg13g2_buf_8 | 401 | 11.2 | 28 ms | 14 | 8 x 10 |
-| slow_1p08V_125C | sg13g2_ebufn_2 | 1,684 | 83.1 | 49 ms | 92 | 14 x 16 |
-| slow_1p08V_125C | sg13g2_inv_1 | 468 | 8.1 | 17 ms | 11 | 9 x 10 |
-| slow_1p08V_125C | sg13g2_mux2_1 | 2,576 | 211.2 | 82 ms | 228 | 9 x 10 |
-| slow_1p08V_125C | sg13g2_nand2_1 | 859 | 23.4 | 27 ms | 28 | 9 x 10 |
-| slow_1p08V_125C | sg13g2_nor2_1 | 858 | 24.6 | 29 ms | 30 | 9 x 10 |
-| slow_1p08V_125C | sg13g2_xor2_1 | 1,554 | 95.5 | 61 ms | 106 | 9 x 9 |
-| slow_1p08V_125C | nine cells | 19,168 | 1,079.0 | 56.3 ms | | |
-| both | nine cells | 39,186 | 2,224.5 | 56.8 ms | | |
+| Corner | Cell | Transients, 3c9285c | Transients | CPU s in ngspice | Mean per transient | Wall s | Largest grid |
+|---|---|---|---|---|---|---|---|
+| typ_1p20V_25C | sg13g2_a21oi_1 | 2,277 | 2,783 | 97.7 | 35 ms | 115 | 13 x 10 |
+| typ_1p20V_25C | sg13g2_a221oi_1 | 9,189 | 10,427 | 611.7 | 59 ms | 684 | 12 x 10 |
+| typ_1p20V_25C | sg13g2_buf_8 | 419 | 428 | 15.5 | 36 ms | 19 | 8 x 10 |
+| typ_1p20V_25C | sg13g2_ebufn_2 | 1,778 | 2,208 | 104.8 | 47 ms | 117 | 15 x 16 |
+| typ_1p20V_25C | sg13g2_inv_1 | 450 | 568 | 10.2 | 18 ms | 14 | 11 x 10 |
+| typ_1p20V_25C | sg13g2_mux2_1 | 2,384 | 2,568 | 235.6 | 92 ms | 254 | 8 x 10 |
+| typ_1p20V_25C | sg13g2_nand2_1 | 910 | 1,058 | 26.6 | 25 ms | 33 | 13 x 10 |
+| typ_1p20V_25C | sg13g2_nor2_1 | 899 | 1,046 | 27.0 | 26 ms | 34 | 11 x 10 |
+| typ_1p20V_25C | sg13g2_xor2_1 | 1,712 | 2,058 | 124.6 | 61 ms | 138 | 11 x 10 |
+| typ_1p20V_25C | nine cells | 20,018 | 23,144 | 1,253.7 | 54.2 ms | | |
+| slow_1p08V_125C | sg13g2_a21oi_1 | 2,156 | 2,645 | 94.9 | 36 ms | 112 | 11 x 10 |
+| slow_1p08V_125C | sg13g2_a221oi_1 | 8,612 | 10,014 | 589.6 | 59 ms | 658 | 11 x 10 |
+| slow_1p08V_125C | sg13g2_buf_8 | 401 | 405 | 13.3 | 33 ms | 16 | 8 x 10 |
+| slow_1p08V_125C | sg13g2_ebufn_2 | 1,684 | 1,976 | 91.1 | 46 ms | 101 | 14 x 17 |
+| slow_1p08V_125C | sg13g2_inv_1 | 468 | 651 | 11.4 | 17 ms | 16 | 12 x 10 |
+| slow_1p08V_125C | sg13g2_mux2_1 | 2,576 | 2,644 | 221.2 | 84 ms | 240 | 9 x 10 |
+| slow_1p08V_125C | sg13g2_nand2_1 | 859 | 993 | 24.6 | 25 ms | 30 | 11 x 10 |
+| slow_1p08V_125C | sg13g2_nor2_1 | 858 | 1,019 | 25.7 | 25 ms | 32 | 11 x 10 |
+| slow_1p08V_125C | sg13g2_xor2_1 | 1,554 | 1,786 | 103.9 | 58 ms | 116 | 10 x 10 |
+| slow_1p08V_125C | nine cells | 19,168 | 22,133 | 1,175.7 | 53.1 ms | | |
+| both | nine cells | 39,186 | 45,277 | 2,429.4 | 53.7 ms | | |
 
-The build took 649 s of wall time on 8 workers, set by a221oi at typ (646 s). The architecture's
-budgets are 0.06 s a transient, 36 CPU minutes for both corners and 8 minutes for a221oi at one
-corner: the build used 56.8 ms, 37.1 CPU minutes and 10.8 minutes, so the last two are exceeded
-(design review row 32). Commit f917c5b, whose build differs only in how a vector's first samples
-are chosen, ran the same 39,186 transients in 2,622.6 CPU s under `.ci/run` while other work shared
-the machine, so these CPU figures move by about
-15 % with the load on the machine. Against the build of 3bf4e10 (33,148 transients, 1,702 CPU s),
-the step check added about 8 % of transients (a221oi at typ went from 7,722 to 8,358 in a one-off
-`worstarc build --cell sg13g2_a221oi_1 --corner typ_1p20V_25C` into an empty folder, before the
-receiver refinement), and the receiver refinement with its third round about 10 % more (3,728
-transients in two one-off builds on that cache).
+The build took 1,372 s of wall time on 2 workers. A rebuild on the warm cache of that clone ran no
+transient and took 101 s on 2 workers, and a merge build of one cell (`worstarc build --merge`
+at typ) took 5.6 s for inv_1 and 13.7 s for mux2.
 
-CI on a 2-core machine was not timed. The estimate from these figures: the two a221oi jobs run
-first, side by side, for about 11 minutes; the other 2,225 − 1,118 = 1,107 CPU s take about 9
-more minutes on 2 workers; `signoff run` with its faults took about 7 minutes here (406 s for the faults), mostly the a21oi
-fault's rebuild on one worker; the receiver check is 129 CPU s, the two path runs about 4 minutes
-on 2 cores and the tests 30 s. That is about 35 minutes, inside 60, so CI builds the full
-library.
+### Budget
+
+The issue asked for at most 35,500 transients for the nine cells at both corners. The build takes
+45,277, so that budget is not met. A one-off count on the same code (a script that runs every cell
+job on the warm cache and classifies each point) put them in three kinds:
+
+| Kind | Transients | Share |
+|---|---|---|
+| points of the final grids | 15,993 | 35 % |
+| other points: probes, each the midpoint of an interval of a final grid at a point of the other axis, and a few pin-level receiver midpoints (60 in the four cells at typ that were classified one by one) | 28,731 | 63 % |
+| runs again at the step rule | 547 | 1 % |
+
+A probe that misses becomes a grid point, so every probe that is left judges an interval of the
+final grid at a point of the other axis, which is what judging the grid everywhere needs. What
+was cut:
+
+- The runs again. The expected edge of a new point was one neighbour scaled by the load ratio,
+  which overstates the edge of a point between two loads, and 2,900 first runs were too coarse
+  and thrown away. The edge is now interpolated (design review row 36), and 547 points run twice.
+  A thrown-away run never reaches a table. The kept run of such a point now has the `tmax` of the
+  estimate instead of its own rule, so values move: every table kept its grid, and the largest
+  change was 0.70 % at typ and 0.75 % at slow, on ebufn_2's three-state arcs (two one-off builds
+  at the whole receiver bound, with the old and the new estimate).
+- The old pass at the whole bound after the third round, which judged the intervals of that round
+  and could not change a grid. Rounds now go on until every interval passes.
+
+In one-off counts with other receiver margins, the whole receiver bound took 43,908 transients,
+0.9 (the final code) 45,279 and 0.8 47,790; the first was counted before the estimate carried on
+from the two points below. With the old estimate, 0.75 took 6,100 more than the whole bound. The counts of the final code differ from the clean build by 2
+transients (45,279 against 45,277).
+
+### Time on two cores
+
+The two-core run took 29 min 36 s, of which the build took 22 min 52 s and the faults 165 s;
+the other steps were not timed one by one. The issue gave 55 min 27 s for 3c9285c on two cores,
+with a build of 32 minutes at 88 ms a transient; this run measured 53.7 ms a transient, so the two
+runs do not compare directly. At 88 ms a transient this build would take about 33 minutes on two
+cores.
 
 ## ebufn_2
 
-| Corner | `Z` capacitance, driver off, rise | fall | enable arc |
+| Corner | `Z` capacitance, driver off, rise | fall | enable rise grid |
 |---|---|---|---|
-| typ_1p20V_25C | 5.724 fF | 5.040 fF | left out: rise misses 9.3 ps (181.9 %) between points at slew 1.8852 ns and index 9.586 fF |
-| slow_1p08V_125C | 5.669 fF | 4.961 fF | left out: rise misses 14.1 ps (12.5 %) between points at slew 2.5074 ns and index 9.532 fF |
+| typ_1p20V_25C | 5.724 fF | 5.040 fF | 14 x 17 |
+| slow_1p08V_125C | 5.669 fF | 4.961 fF | 13 x 13 |
 
 The capacitance is the larger of the two states with `TE_B` high; with `A` low it was 4.329 fF rise
-and 4.864 fF fall at typ (a one-off script over `CellJob.off_capacitance`). `signoff` compares pin
-capacitance only within a factor of 1.35, so `test_z_capacitance_against_a_constant_current`
-charges `Z` from 0 V to VDD with 20 µA in a second ngspice run: 5.646 fF against the ramp source's
-5.724 fF at typ (1.4 %, bound 5 %), while the fall edge's 5.040 fF differs by more than the bound. The disable arcs are
-written at both corners. `test_disable_point_against_a_second_pull_and_the_rc_discharge` runs one
-disable point (typ, 0 to Z, slew 18.6 ps, index 0.6057 pF) with 10 kΩ and 20 kΩ: the delay moved
-by 640.9 ps against 633.7 ps from R C ln((VDD − v0) / (0.9 VDD − v0)), and the 10 kΩ delay of
-742.5 ps lies between that RC term (711.2 ps) and the RC term plus the delay at the smallest load.
+and 4.864 fF fall at typ (a one-off script over `CellJob.off_capacitance`, on an earlier build).
+`signoff` compares pin capacitance only within a factor of 1.35, so
+`test_z_capacitance_against_a_constant_current` charges `Z` from 0 V to VDD with 20 µA in a second
+ngspice run: 5.646 fF against the ramp source's 5.724 fF at typ (1.4 %, bound 5 %), while the fall
+edge's 5.040 fF differs by more than the bound. The enable and disable arcs are written at both
+corners. `test_disable_point_against_a_second_pull_and_the_rc_discharge` runs one disable point
+(typ, 0 to Z, slew 18.6 ps, index 0.6057 pF) with 10 kΩ and 20 kΩ: the delay moved by 640.9 ps
+against 633.7 ps from R C ln((VDD − v0) / (0.9 VDD − v0)), and the 10 kΩ delay of 742.5 ps lies
+between that RC term (711.2 ps) and the RC term plus the delay at the smallest load.
 
 ## Whole paths
 
@@ -129,12 +164,12 @@ a221oi and ebufn_2 into inv_1 over a short net (design review findings 9 and 12)
 | Path | Corner | `dmp_ceff_two_pole` rise | fall | `ccs_ceff` rise | fall |
 |---|---|---|---|---|---|
 | chain | typ_1p20V_25C | +3.0 % | +1.2 % | +4.1 % | +2.2 % |
-| fanout | typ_1p20V_25C | +1.5 % | +1.0 % | +3.0 % | +2.1 % |
-| long_wire | typ_1p20V_25C | -1.4 % | -5.1 % | -0.5 % | -3.9 % |
+| fanout | typ_1p20V_25C | +1.5 % | +1.0 % | +3.0 % | +2.2 % |
+| long_wire | typ_1p20V_25C | -1.5 % | -5.1 % | -0.3 % | -3.9 % |
 | named | typ_1p20V_25C | +6.7 % | +8.4 % | +7.2 % | +8.8 % |
-| chain | slow_1p08V_125C | +3.1 % | +1.1 % | +4.2 % | +2.1 % |
-| fanout | slow_1p08V_125C | +1.3 % | +1.0 % | +2.6 % | +2.1 % |
-| long_wire | slow_1p08V_125C | -1.3 % | -5.0 % | -0.6 % | -3.1 % |
+| chain | slow_1p08V_125C | +3.1 % | +1.1 % | +4.2 % | +2.0 % |
+| fanout | slow_1p08V_125C | +1.8 % | +1.0 % | +2.9 % | +1.8 % |
+| long_wire | slow_1p08V_125C | -1.3 % | -4.8 % | -0.5 % | -2.6 % |
 | named | slow_1p08V_125C | +3.6 % | +6.0 % | +4.1 % | +6.4 % |
 
 OpenSTA writes the `TE_B` arcs of ebufn_2 as a two-value `IOPATH` and does not read them back, so
@@ -148,11 +183,17 @@ corners. The only differences are the four a221oi `C1` `when` cubes that the kit
 
 ## Faults
 
-The xor2 fault (inverted `when`) fails `liberty` as declared. The a221oi fault drops one PMOS after
-parsing and fails `worstarc discover` with `Y floats in 3 of 32 states where the kit drives 1`. The
-a21oi fault doubles the length of the B1 NMOS; its B1 fall tables then bend so sharply at the
-slowest slew and the smallest loads that three rounds of midpoints do not meet the bound (35.4 %
-at 2.5074 ns and 2.4 fF at typ), the build leaves B1->Y out, and the pending gate fails because
-the omitted arc is not listed. The scaled-current fault fails `worstarc check ccs` on every
-vector's charge (`+100078.48% from index_2 times the swing` at a21oi `A1` rising, 18.6 ps, 1 fF),
-and the mux2 swap on its sign (`a rise vector holds a negative current (-34.57)`).
+Each fault that builds characterises only the cell that it patches, at typ, and takes the eight
+others from their stored results (`worstarc build --merge`).
+
+| Fault | Build | Caught by |
+|---|---|---|
+| `a21oi_b1_length` | a21oi | `arcs`: `sg13g2_a21oi_1/typ_1p20V_25C/delay/B1-Y@!A1&!A2/fall`, 99.37 ps in the table at slew 329.4 ps and 6.6 fF against 119.9 ps from ngspice on the kit netlist (-17.1 %) |
+| `xor2_when_inverted` | xor2 | `liberty`: `sg13g2_xor2_1/typ_1p20V_25C/senses`, 4 arcs against the function |
+| `a221oi_dropped_pmos` | none | `worstarc discover --cell sg13g2_a221oi_1`: `Y floats in 3 of 32 states where the kit drives 1` |
+| `output_current_scaled` | inv_1 | `worstarc check ccs`: `from index_2 times the swing, more than 1%` |
+| `mux2_vectors_swapped` | mux2 | `worstarc check ccs`: `a rise vector holds a negative current` |
+
+With every interval judged until it passes, the doubled-length B1 arc of a21oi now meets the
+bound between points and is written, so `arcs` judges it against the kit's own netlist and fails
+on its values. Before, three rounds left it out and the pending gate caught the omission.
