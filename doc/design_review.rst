@@ -353,7 +353,7 @@ the reason for none), and the test or run that covers it. A row whose part is no
        3.269 ns to 3.040 ns, and the spline of the current vector raised a bare ``ValueError``
        that stopped the build.
      - high
-     - A waveform whose time does not increase is refused with the point's name, also when it
+     - A waveform whose time goes back is refused with the point's name, also when it
        comes from the cache, and the point runs again with ``tmax`` times 0.97.
      - ``test_a_waveform_whose_time_goes_back_is_refused``;
        ``test_a_point_whose_time_goes_back_runs_again_with_a_nudged_tmax``

@@ -243,6 +243,18 @@ def test_estimate_between_two_loads_is_interpolated(tmp_path):
     assert delay == pytest.approx(0.070) and slew == pytest.approx(0.080)
 
 
+def test_estimate_between_two_slews_is_interpolated(tmp_path):
+    print("a slew a quarter of the way between two simulated slews of the same load, with no point of its own slew")
+    job = make_job("sg13g2_inv_1", tmp_path)
+    state = job.states[0]
+    job.data[state][(0.1, 0.02)] = Measured(0.050, 0.040, 0.0)
+    job.data[state][(0.5, 0.02)] = Measured(0.130, 0.200, 0.0)
+    job.data[state][(0.5, 0.01)] = Measured(0.900, 0.900, 0.0)
+    delay, slew = job._estimate(state, 0.2, 0.02)
+    print(f"  delay {delay:.4f} ns, slew {slew:.4f} ns")
+    assert delay == pytest.approx(0.070) and slew == pytest.approx(0.080)
+
+
 @pytest.mark.parametrize("values, expected", [((0.05, 0.08), (0.11, 0.11)), ((0.08, 0.05), (0.05, 0.05))])
 def test_estimate_beyond_two_loads_is_no_faster_than_the_nearer(tmp_path, values, expected):
     print(f"edges {values} at 10 and 20 fF give {expected} at 30 fF")
@@ -262,6 +274,9 @@ def test_a_waveform_whose_time_goes_back_is_refused(tmp_path):
     path.write_text("time v(y)\n" + "\n".join(f"{t:.6e} {0.1 * k:.3f}" for k, t in enumerate(time)) + "\n")
     with pytest.raises(spice.SpiceError, match="time goes back from 1.100000e-11 s to 5.500000e-12 s"):
         session._read(path, {"vout": "v(y)"}, "the test point")
+    twice = [k * 1e-12 for k in range(12)] + [11e-12, 12e-12]
+    path.write_text("time v(y)\n" + "\n".join(f"{t:.6e} {0.1 * k:.3f}" for k, t in enumerate(twice)) + "\n")
+    assert len(session._read(path, {"vout": "v(y)"}, "the test point")["time"]) == 14
 
 
 def test_a_point_whose_time_goes_back_runs_again_with_a_nudged_tmax(tmp_path, monkeypatch):

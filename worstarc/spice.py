@@ -195,8 +195,9 @@ class Session:
         return self._forward(waves, what)
 
     def _forward(self, waves, what):
-        # a cached waveform is checked too, since the cache may hold one written before this check
-        back = numpy.nonzero(numpy.diff(waves["time"]) <= 0)[0]
+        # a cached waveform is checked too, since the cache may hold one written before this check;
+        # a time written twice is left to the measurement
+        back = numpy.nonzero(numpy.diff(waves["time"]) < 0)[0]
         if back.size:
             index = int(back[0])
             raise SpiceError(f"{self.label}: waveform of {what}: time goes back from {waves['time'][index]:.6e} s "

@@ -162,7 +162,7 @@ ngspice 45 stops with `timestep too small` when `tmax` divides the time of an in
 exactly (seen at an ebufn_2 disable point, 2e-14 s against a ramp that ends at 126 ps). It has also
 once written 22 rejected time points after the last accepted one, so that time went back from
 3.269 ns to 3.040 ns (a21oi `B1` falling at 952 ps and 39 fF, `tmax` 13.945 ps). A waveform whose
-time does not increase is refused, also from the cache. Either point runs again with `tmax` times
+time goes back is refused, also from the cache. Either point runs again with `tmax` times
 0.97, within the six runs again that a point has.
 
 ## CCS and receiver capacitance
