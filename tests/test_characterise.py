@@ -231,28 +231,20 @@ def test_a_point_run_too_coarsely_runs_again_at_the_tmax_rule(tmp_path, monkeypa
         assert sent[1] == pytest.approx(rule, rel=0.01)
 
 
-def test_estimate_between_two_loads_is_interpolated(tmp_path):
-    print("a load midway between two simulated loads of the same slew takes the mean of their edges")
+@pytest.mark.parametrize("known, asked", [
+    (((0.1, 0.01), (0.1, 0.03), (0.05, 0.02)), (0.1, 0.02)),     # two loads of the same slew
+    (((0.1, 0.02), (0.5, 0.02), (0.5, 0.01)), (0.2, 0.02)),      # two slews of the same load
+])
+def test_estimate_between_two_neighbours_is_interpolated(tmp_path, known, asked):
+    print(f"points {known}: the edge at {asked} lies between the first two, and the third is off its lines")
     job = make_job("sg13g2_inv_1", tmp_path)
     state = job.states[0]
-    job.data[state][(0.1, 0.01)] = Measured(0.050, 0.040, 0.0)
-    job.data[state][(0.1, 0.03)] = Measured(0.090, 0.120, 0.0)
-    job.data[state][(0.05, 0.02)] = Measured(0.500, 0.500, 0.0)
-    delay, slew = job._estimate(state, 0.1, 0.02)
+    for point, value in zip(known, ((0.050, 0.040), (0.130, 0.200), (0.900, 0.900))):
+        job.data[state][point] = Measured(*value, 0.0)
+    delay, slew = job._estimate(state, *asked)
     print(f"  delay {delay:.4f} ns, slew {slew:.4f} ns")
-    assert delay == pytest.approx(0.070) and slew == pytest.approx(0.080)
-
-
-def test_estimate_between_two_slews_is_interpolated(tmp_path):
-    print("a slew a quarter of the way between two simulated slews of the same load, with no point of its own slew")
-    job = make_job("sg13g2_inv_1", tmp_path)
-    state = job.states[0]
-    job.data[state][(0.1, 0.02)] = Measured(0.050, 0.040, 0.0)
-    job.data[state][(0.5, 0.02)] = Measured(0.130, 0.200, 0.0)
-    job.data[state][(0.5, 0.01)] = Measured(0.900, 0.900, 0.0)
-    delay, slew = job._estimate(state, 0.2, 0.02)
-    print(f"  delay {delay:.4f} ns, slew {slew:.4f} ns")
-    assert delay == pytest.approx(0.070) and slew == pytest.approx(0.080)
+    assert delay == pytest.approx(0.090 if asked[0] == 0.1 else 0.070)
+    assert slew == pytest.approx(0.120 if asked[0] == 0.1 else 0.080)
 
 
 @pytest.mark.parametrize("values, expected", [((0.05, 0.08), (0.11, 0.11)), ((0.08, 0.05), (0.05, 0.05))])
