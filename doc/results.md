@@ -5,6 +5,10 @@ Every figure on this page comes from one run unless it names another: `.ci/run` 
 started at 07:28 UTC on 2026-12-23. The whole run took 29 min 36 s of wall time. A second clean
 clone of the same commit ran `.ci/run` at the same time on the other six cores (`taskset -c 2-7`)
 in 19 min 32 s; it built the same 45,277 transients, and every check gave the same result.
+Commit cab30a5, which changes only the check of a waveform's time (a time written twice is no
+longer refused) and one test, was run the same two ways: 29 min 32 s on two cores (build 1,353 s,
+faults 181 s) and 18 min 53 s on six, with the same 45,277 transients and the same results of
+every check.
 
 ## Sign-off
 
