@@ -187,15 +187,25 @@ def rebuild_errors(times, values, load, vdd, judged_time, judged_moved):
     return voltage_error, (charge - load * vdd) / (load * vdd)
 
 
+def rebuilt_edge(times, flow, full, reference_time, levels, derate):
+    """Delay and slew of the voltage rebuilt from a piecewise-linear current, where full is the
+    charge of the whole swing and levels the output, near and far shares of it; None where the
+    rebuilt voltage never reaches one of them."""
+    found = [rebuilt_crossing(times, flow, share * full) for share in levels]
+    if any(time is None for time in found):
+        return None
+    return found[0] - reference_time, (found[2] - found[1]) / derate
+
+
 def edge_error(times, values, load, vdd, reference_time, target):
     """The larger of the delay and slew errors of the voltage rebuilt into load, each over its
     bound; infinite where the rebuilt voltage never reaches a level."""
-    found = [rebuilt_crossing(times, values, share * load * vdd) for share in (target.output, target.near, target.far)]
-    if any(time is None for time in found):
+    edge = rebuilt_edge(times, values, load * vdd, reference_time, (target.output, target.near, target.far),
+                        target.derate)
+    if edge is None:
         return float("inf")
-    delay, slew = found[0] - reference_time, (found[2] - found[1]) / target.derate
     return max(abs(ours - theirs) / max(EDGE_PERCENT / 100 * abs(theirs), EDGE_FLOOR)
-               for ours, theirs in ((delay, target.delay), (slew, target.slew)))
+               for ours, theirs in zip(edge, (target.delay, target.slew)))
 
 
 def within_bounds(voltage_error, charge_error):

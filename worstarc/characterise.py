@@ -7,7 +7,8 @@ import numpy
 
 from . import decks
 from .boolean import cube_text
-from .grid import HALF_BOUND_FF, HALF_BOUND_PERCENT, MAX_POINTS, ArcGrid, midpoint, slowest, slowest_table
+from .grid import (HALF_BOUND_FF, HALF_BOUND_PERCENT, MAX_POINTS, ArcGrid, intervals, midpoint, slowest,
+                   slowest_table, splittable)
 from .ccs import CcsError, EdgeTarget, WindowShort, current_vector, receiver_capacitance, receiver_levels
 from .measure import (MeasureError, coarsest_step, measure_disable, measure_edge, misses, pin_charge,
                       thresholds_for)
@@ -399,7 +400,7 @@ class CellJob:
                     return tuple(max(v[k] for v in values) for k in (0, 1))
 
                 slews = list(self.header.slews)
-                todo = list(zip(slews[:-1], slews[1:]))
+                todo = intervals(slews)
                 while todo:
                     added = []
                     for low, high in todo:
@@ -408,11 +409,12 @@ class CellJob:
                         if any(misses(value[k], (ends[0][k] + ends[1][k]) / 2, HALF_BOUND_PERCENT, HALF_BOUND_FF * 1e-15)
                                for k in (0, 1)):
                             added.append(middle)
-                    if len(set(slews) | set(added)) > MAX_POINTS or set(added) & set(slews):
+                    grown = sorted(set(slews) | set(added))
+                    if len(grown) > MAX_POINTS or not all(splittable(*pair) for pair in intervals(grown)):
                         raise CharacteriseError(f"{self.cell.name} at {self.corner.name}: the pin-level receiver "
                                                 f"capacitance of {pin} still misses at {len(slews)} slews")
-                    slews = sorted(set(slews) | set(added))
-                    todo = [pair for pair in zip(slews[:-1], slews[1:]) if set(pair) & set(added)]
+                    slews = grown
+                    todo = [pair for pair in intervals(slews) if set(pair) & set(added)]
                 values = [largest(slew) for slew in slews]
                 found.setdefault(pin, {})[input_rising] = (
                     slews, [v[0] / self.load_scale for v in values], [v[1] / self.load_scale for v in values])

@@ -7,7 +7,7 @@ from pathlib import Path
 import numpy
 
 from . import kitlib
-from .ccs import CHARGE_BOUND, END_SHARE, cumulative_charge, rebuilt_crossing
+from .ccs import CHARGE_BOUND, END_SHARE, cumulative_charge, rebuilt_edge
 from .measure import bilinear, misses
 
 SEED = 20261222
@@ -118,12 +118,12 @@ def table_agreement(times, flow, load, units, thresholds, reference, delay, tran
     the group's own tables at that point; returns the problem or an empty string, and the larger
     error over its bound."""
     full = load * units.capacitance * units.vdd / (units.time * units.current)
-    found = {}
-    for name, share in (("output", thresholds.output), ("lower", thresholds.lower), ("upper", thresholds.upper)):
-        found[name] = rebuilt_crossing(times, flow, share * full)
-        if found[name] is None:
-            return f"the voltage rebuilt into index_2 never reaches {share:.0%} of the swing", 0.0
-    ours = {"delay": found["output"] - reference, "transition": (found["upper"] - found["lower"]) / thresholds.derate}
+    levels = (thresholds.output, thresholds.lower, thresholds.upper)
+    edge = rebuilt_edge(times, flow, full, reference, levels, thresholds.derate)
+    if edge is None:
+        # the rebuilt charge only grows, so the highest level is the one not reached
+        return f"the voltage rebuilt into index_2 never reaches {max(levels):.0%} of the swing", 0.0
+    ours = dict(zip(("delay", "transition"), edge))
     largest = 0.0
     for name, table in (("delay", delay), ("transition", transition)):
         bound = max(TABLE_PERCENT / 100 * abs(table), TABLE_FLOOR / units.time)

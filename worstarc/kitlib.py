@@ -72,8 +72,12 @@ def read_liberty(path, error_class, what="Liberty"):
 
 
 @lru_cache(maxsize=None)
+def kit_library_path(corner_name):
+    return kit_folder() / "lib" / corner(corner_name).kit_library
+
+
 def kit_library(corner_name):
-    return read_liberty(kit_folder() / "lib" / corner(corner_name).kit_library, KitError, "kit Liberty")
+    return read_liberty(kit_library_path(corner_name), KitError, "kit Liberty")
 
 
 @dataclass

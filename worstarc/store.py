@@ -36,7 +36,7 @@ def result_key(deck, corner_name):
     digest = hashlib.sha256()
     digest.update(sources_hash().encode())
     digest.update(deck.encode())
-    digest.update((kitlib.kit_folder() / "lib" / kitlib.corner(corner_name).kit_library).read_bytes())
+    digest.update(kitlib.kit_library_path(corner_name).read_bytes())
     digest.update(environment_hash().encode())
     return digest.hexdigest()
 
