@@ -9,6 +9,9 @@ Commit cab30a5, which changes only the check of a waveform's time (a time writte
 longer refused) and one test, was run the same two ways: 29 min 32 s on two cores (build 1,353 s,
 faults 181 s) and 18 min 53 s on six, with the same 45,277 transients and the same results of
 every check.
+Commit a9ae381, which shares one helper between the sampler's edge bound and the read-back and
+changes nothing that is built, ran in 31 min 17 s on two cores (build 1,366 s, faults 177 s) and
+20 min 12 s on six, again with 45,277 transients and the same results.
 
 ## Sign-off
 
