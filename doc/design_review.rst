@@ -390,3 +390,89 @@ the reason for none), and the test or run that covers it. A row whose part is no
        final pass at the whole bound, which could not change a grid, is gone. CI took 29 min 36 s
        on 2 cores (``doc/results.md``).
      - the counts in ``doc/results.md``
+   * - 41
+     - A current vector that missed its bounds at 40 samples stopped the whole build, so one point
+       left every cell at both corners without a library: sg13g2_xnor2_1 ``B->Y`` falling at
+       ``A``, slew 18.6 ps and 6.6 fF, left the rebuilt voltage 6.10 % of VDD from ngspice at
+       slow and 5.34 % at typ (found on the code of 3c9285c).
+     - high
+     - Such a point leaves out every current vector of its arc, in all its timing groups and at
+       both edges; the arc keeps its NLDM and receiver tables, the build goes on and keeps the
+       misses in ``build.json`` as ``vectors_omitted``. ``make check`` fails unless the arc stands
+       in ``signoff/pending`` as ``own:ccs:CELL/CORNER/ARC``; such a row names one arc and fails
+       when the build wrote that arc's vectors, so it never covers the read-back, and
+       ``worstarc check ccs`` accepts a group without vectors only for a listed arc.
+     - ``test_a_vector_that_needs_more_than_forty_samples_leaves_out_one_arc``;
+       ``test_left_out_vectors_must_be_listed_by_arc``;
+       ``test_a_vector_row_that_the_build_does_not_leave_out_fails``;
+       ``test_read_back_passes_a_group_without_vectors_only_when_the_build_left_them_out``
+   * - 42
+     - The xnor2 point of row 41 falls 6.5 % of VDD during the input ramp, climbs back to 0.9 %
+       of VDD below the rail and only then makes its edge (delay 148.7 ps, slew 100.2 ps at slow).
+       The vector nets the current before that turn (as for xor2 ``B`` rising), so its rebuilt
+       voltage cannot follow the excursion, which lies above the 5 % floor of the judged band.
+     - high
+     - The rebuilt voltage is judged from the last early turn on; the bounds (0.5 % of VDD, 1 %
+       of charge, delay and slew within 4.5 % or 1.8 ps) and the 40-sample limit stay. The point
+       now takes 22 samples at slow and 18 at typ, and no arc of the eleven cells loses its
+       vectors. A CCS reader does not see such an early excursion.
+     - ``test_a_dip_past_five_percent_before_the_edge_is_judged_from_its_turn`` (a made-up
+       waveform of that shape); ``test_early_turn_is_the_last_backward_sample_before_half``; the
+       build of ``doc/results.md``
+   * - 43
+     - The kit writes einvn_2's three-state arcs as ``three_state_enable_rise`` and
+       ``three_state_disable_rise`` groups with only the ``Z`` rise tables. The comparison keyed
+       arcs by timing type, so it reported both kit groups as misses and the discovered enable
+       and disable arcs as extras.
+     - medium
+     - A group of a one-edge type is read as that edge of the enable or disable arc: the arc must
+       drive the edge with the group's sense, or it is a miss; an edge that the kit has no group
+       for is an extra (einvn_2's fall edges, in ``doc/discovery.md``).
+     - ``test_a_one_edge_kit_group_is_one_edge_of_the_arc`` (each of the four types);
+       ``test_a_one_edge_kit_group_of_the_wrong_sense_is_a_miss``;
+       ``test_a_kit_edge_that_the_arc_never_drives_is_a_miss``
+   * - 44
+     - einvn_2's ``A->Z`` receiver tables missed capacitance 2 by 7.4 to 7.8 % at slews of 0.0966
+       to 0.174 ns and about 9 fF on the code of 3c9285c, and its enable arc was left out as
+       ebufn_2's was.
+     - medium
+     - None needed here: with rows 33 to 35 the grids grow until every interval passes at every
+       point of the other axis, and einvn_2 builds at both corners with every arc, its vectors and
+       its receiver tables (grids up to 15 x 16 at typ and 14 x 17 at slow).
+     - the build of ``doc/results.md`` (nothing left out); ``worstarc check receiver``
+   * - 45
+     - ``signoff``'s ``arcs`` fails einvn_2's ``A->Z`` and enable items as it fails ebufn_2's: it
+       places the whole ``index_2`` of ``Z`` as an outside capacitor (at typ, ``A->Z`` rise at
+       18.6 ps and 12.45 fF: table 42.93 ps, ngspice 60.39 ps; the table read at 12.45 fF plus the
+       5.724 fF of ``Z`` gives 60.36 ps).
+     - medium
+     - The items stand under their own ``tool:`` row with what was seen; the design keeps the
+       kit's and OpenSTA's index. The path ``three_state`` (xnor2_1, einvn_2 on a short net into
+       inv_1), timed by OpenSTA against ngspice, stands in.
+     - ``python -m worstarc.paths`` (``three_state``); the row in ``signoff/pending``
+   * - 46
+     - The path ``three_state`` (xnor2_1 with ``B`` high, einvn_2 on a short net into inv_1),
+       written as the stand-in of row 45, misses the path bound: with ``dmp_ceff_two_pole`` the
+       rising input reads +20.6 % at typ and +15.7 % at slow. OpenSTA keeps one slew a pin, the
+       largest over every arc into it. At ``u1/Y`` that is xnor2's default arc for ``A`` falling
+       (the ``!B`` state, 0.307 ns against 0.159 ns in ngspice), with the kit library too. At
+       ``u2/Z`` it is einvn_2's disable arc ``TE_B ^ -> Z 1Z`` (0.1516 ns, measured against the
+       testbench's pull resistor) while ``TE_B`` is held low; the ``A`` arc gives 0.0743 ns. The
+       kit writes no disable arc that ends on a fall of ``Z``. The named path carries the same
+       disable slews of ebufn_2 and may owe part of its +8.4 % to them; that was not measured.
+     - high
+     - Not mended here. The case stays in as a listed miss (``listed_miss`` in the path case):
+       it runs in ``make paths`` and is printed, and it fails the check once it passes, so that
+       the listing comes out with the mend. What a disable arc's transition should hold (the
+       driver's turn-off against the pull, or none) is a change of the method for a later
+       issue. Setting ``sta_cond_default_arcs_enabled`` to 0 in the path Tcl changed no figure.
+     - ``python -m worstarc.paths`` (``three_state``, listed); ``test_a_listed_miss_is_noted_and_an_unlisted_one_fails``;
+       ``test_a_listed_miss_that_passes_fails``
+   * - 47
+     - Issue 15's budget of 42,000 transients for the eleven cells at both corners is not met.
+       The nine cells take 45,277 as before and xnor2_1 and einvn_2 add 8,736 (einvn_2 2,539 at
+       typ and 2,331 at slow, xnor2_1 2,062 and 1,804).
+     - medium
+     - None found that keeps every interval judged at every point of the other axis (row 40).
+       The two-core CI time is in ``doc/results.md``.
+     - the counts in ``doc/results.md``

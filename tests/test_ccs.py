@@ -129,6 +129,48 @@ def test_a_turn_back_before_the_edge_is_netted():
     assert vector.voltage_error <= ccs.VOLTAGE_BOUND and abs(vector.charge_error) <= ccs.CHARGE_BOUND
 
 
+def xnor2_shape(time, dip):
+    """A fall from VDD that dips by dip during the input ramp, climbs back to 0.9 % of VDD below
+    the rail and then makes its edge, as xnor2 B falling does at 18.6 ps and 6.6 fF."""
+    early = dip * numpy.exp(-((time - 45e-12) / 18e-12) ** 2)
+    held = 0.009 * VDD * expit((time - 45e-12) / 4e-12)
+    moved = numpy.maximum(early, held) + edge(time, 180e-12, 30e-12, VDD - 0.009 * VDD)
+    return VDD - moved
+
+
+def test_a_dip_past_five_percent_before_the_edge_is_judged_from_its_turn():
+    dip = 0.065 * VDD
+    print(f"a fall that dips {dip / VDD:.1%} of VDD, turns back and then makes its edge")
+    time = numpy.linspace(0, 1.2e-9, 12001)
+    vout = xnor2_shape(time, dip)
+    vector = ccs.current_vector(time, vout, 6.6e-15, VDD, False, 10e-12)
+    print(f"  {vector.samples} samples, rebuilt error {vector.voltage_error:.3%} of VDD after the turn, "
+          f"charge {vector.charge_error:+.3%}")
+    assert vector.samples <= ccs.MAX_SAMPLES
+    assert max(vector.currents) <= 0
+    assert vector.voltage_error <= ccs.VOLTAGE_BOUND and abs(vector.charge_error) <= ccs.CHARGE_BOUND
+
+    # after the turn the rebuilt voltage follows the waveform; before it, it holds only the net
+    # charge, so at the dip it is off by about the dip
+    times, currents = numpy.array(vector.times), numpy.array(vector.currents)
+    rebuilt = VDD + ccs.pwl_charge(times, currents, time) / 6.6e-15
+    at_dip = numpy.argmin(numpy.where(time < 100e-12, vout, VDD))
+    turn = time[at_dip + numpy.argmax(numpy.where(time[at_dip:] < 150e-12, vout[at_dip:], -1.0))]
+    after = (time >= turn) & (VDD - vout >= 0.05 * VDD) & (VDD - vout <= 0.95 * VDD)
+    print(f"  turn at {turn * 1e12:.1f} ps")
+    assert numpy.abs(rebuilt - vout)[after].max() <= ccs.VOLTAGE_BOUND * VDD
+    print(f"  at the dip: ngspice-like {vout[at_dip]:.4f} V, rebuilt {rebuilt[at_dip]:.4f} V")
+    assert abs(rebuilt[at_dip] - vout[at_dip]) > 0.5 * (dip - 0.009 * VDD)
+
+
+def test_early_turn_is_the_last_backward_sample_before_half():
+    grid = numpy.arange(6.0)
+    flow = numpy.array([1.0, -1.0, 2.0, -0.5, 3.0, -1.0])
+    assert ccs.early_turn(grid, flow, 4.5) == 3
+    assert ccs.early_turn(grid, flow, 2.5) == 1
+    assert ccs.early_turn(grid, numpy.abs(flow), 4.5) is None
+
+
 def test_netting_keeps_the_charge_at_the_turn():
     grid = numpy.array([0.0, 1.0, 2.0, 3.0, 4.0])
     flow = numpy.array([0.0, 4.0, -2.0, 1.0, 3.0])
@@ -153,13 +195,48 @@ def test_a_waveform_that_needs_more_than_forty_samples_fails():
         ccs.current_vector(time, vout, 10e-15, VDD, True, 0.0)
 
 
-def test_a_point_without_a_vector_stops_the_build_with_its_name(tmp_path):
-    job = make_job("sg13g2_inv_1", tmp_path)
-    state = job.states[0]
-    job.data[state][(0.0186, 0.001)] = Measured(0.01, 0.01, 0.0, (1e-15, 1e-15), "40 samples leave the rebuilt voltage")
-    with pytest.raises(CharacteriseError, match=r"sg13g2_inv_1 at typ_1p20V_25C: A->Y .* slew 0.0186 ns, load 0.001 pF: "
-                                                r"current vector: 40 samples"):
+def test_a_vector_that_needs_more_than_forty_samples_leaves_out_one_arc(tmp_path):
+    print("nand2 with every point stubbed: B's falling edge holds a made-up staircase that 40 samples "
+          "cannot follow, so B->Y loses its vectors and A->Y keeps them")
+    from worstarc.characterise import VectorMiss
+    from worstarc.liberty import write_library
+
+    job = make_job("sg13g2_nand2_1", tmp_path)
+    time = numpy.linspace(0, 3.5e-9, 35001)
+    good = ccs.current_vector(time, edge(time, 200e-12, 20e-12), 10e-15, VDD, True, 0.0)
+    staircase = sum(edge(time, 100e-12 * (k + 1), 3e-12, VDD / 30) for k in range(30))
+    with pytest.raises(ccs.CcsError) as raised:
+        ccs.current_vector(time, staircase, 10e-15, VDD, True, 0.0)
+    miss = str(raised.value)
+
+    def point(state, slew, load):
+        # delay and slew straight in slew and load, so that every grid keeps its template points
+        vector = miss if state.related == "B" and not state.output_rising else good
+        return Measured(0.01 + 0.2 * slew + 3 * load, 0.01 + 0.3 * slew + 5 * load, 2e-15, (2e-15, 2e-15), vector)
+
+    job.point = point
+    result = job.run()
+    assert list(result.vectors_omitted) == ["B->Y"]
+    assert all("current vector: 40 samples leave the rebuilt voltage" in line for line in result.vectors_omitted["B->Y"])
+    print(f"  {len(result.vectors_omitted['B->Y'])} points miss, first: {result.vectors_omitted['B->Y'][0]}")
+    assert all(tables.vectors is None for key, tables in result.tables.items() if key[0] == "B->Y")
+    assert all(tables.vectors is not None for key, tables in result.tables.items() if key[0] == "A->Y")
+    assert not result.omitted
+
+    text = write_library(tmp_path / "nand2.lib", "x", job.corner, job.header, [result], {"sg13g2_nand2_1": 1.0},
+                         "test").read_text()
+    groups = text.split("timing ()")[1:]
+    related = [group.split('related_pin : "')[1].split('"')[0] for group in groups]
+    assert sorted(related) == ["A", "B"]
+    for name, group in zip(related, groups):
+        assert ("output_current_rise" in group and "output_current_fall" in group) == (name == "A")
+        assert "cell_rise" in group and "cell_fall" in group
+
+    # one bad point among good ones names only that point
+    with pytest.raises(VectorMiss) as raised:
+        state = next(s for s in job.states if s.related == "B" and not s.output_rising)
         job.vectors({(0.0186, 0.001): state}, ([0.0186], [0.001]))
+    assert raised.value.lines == [f"{state.label}, slew 0.0186 ns, load 0.001 pF: current vector: {miss}"]
 
 
 def ramp_case(scale):
@@ -315,6 +392,63 @@ def test_read_back_command_counts_failures(tmp_path, capsys):
     failed = ccs_command([GOOD, broken(tmp_path, "charge_high")])
     out = capsys.readouterr().out
     assert failed == 1 and "FAIL" in out and "charge is +1.08%" in out
+
+
+def without_vectors(tmp_path):
+    # the good library with both current groups of cell_a's A->Y taken out
+    text = GOOD.read_text()
+    for edge in ("rise", "fall"):
+        start = text.index(f"output_current_{edge}")
+        depth, k = 0, text.index("{", start)
+        while True:
+            depth += {"{": 1, "}": -1}.get(text[k], 0)
+            if depth == 0:
+                break
+            k += 1
+        text = text[:start] + text[k + 1:]
+    path = tmp_path / "ccs_left_out.lib"
+    path.write_text(text)
+    return path
+
+
+def test_read_back_passes_a_group_without_vectors_only_when_the_build_left_them_out(tmp_path):
+    path = without_vectors(tmp_path)
+    assert not [f for f in check_ccs(path, frozenset({"cell_a/A->Y"}))[0] if f.problem]
+    problems = [f.problem for f in check_ccs(path)[0] if f.problem]
+    print(problems)
+    assert problems == ["0 output_current_rise groups", "0 output_current_fall groups"]
+    # listing another arc does not excuse this one
+    assert [f.problem for f in check_ccs(path, frozenset({"cell_a/B->Y"}))[0] if f.problem] == problems
+
+
+def test_read_back_fails_vectors_of_an_arc_listed_as_left_out():
+    problems = [f.problem for f in check_ccs(GOOD, frozenset({"cell_a/A->Y"}))[0] if f.problem]
+    assert len(problems) == 2 and all("yet the group carries them" in p for p in problems)
+
+
+@pytest.mark.parametrize("text, message", [
+    (None, "cannot read the build report"),
+    ("{", "no list of left-out vectors"),
+    ('{"corners": {"typ_1p20V_25C": {"jobs": {"sg13g2_inv_1": {"omitted": {}}}}}}', "no list of left-out vectors"),
+])
+def test_left_out_vectors_from_a_missing_or_garbled_report_fail(tmp_path, text, message):
+    from worstarc.checks import vectors_left_out
+
+    report = tmp_path / "build.json"
+    if text is not None:
+        report.write_text(text)
+    with pytest.raises(CheckError, match=message):
+        vectors_left_out(report, "typ_1p20V_25C")
+
+
+def test_left_out_vectors_are_read_by_corner(tmp_path):
+    from worstarc.checks import vectors_left_out
+
+    report = tmp_path / "build.json"
+    report.write_text('{"corners": {"typ_1p20V_25C": {"jobs": {"sg13g2_xnor2_1": {"vectors_omitted": {"B->Y": ["x"]}}}}, '
+                      '"slow_1p08V_125C": {"jobs": {"sg13g2_xnor2_1": {"vectors_omitted": {}}}}}}')
+    assert vectors_left_out(report, "typ_1p20V_25C") == {"sg13g2_xnor2_1/B->Y"}
+    assert vectors_left_out(report, "slow_1p08V_125C") == frozenset()
 
 
 def test_read_back_of_a_library_without_vectors_fails():

@@ -12,15 +12,16 @@ from worstarc.discovery import discover
 from worstarc.grid import slowest_table
 from worstarc.netlist import kit_paths, read_cell
 
-NINE = ["sg13g2_inv_1", "sg13g2_nand2_1", "sg13g2_nor2_1", "sg13g2_a21oi_1", "sg13g2_xor2_1",
-        "sg13g2_a221oi_1", "sg13g2_mux2_1", "sg13g2_ebufn_2", "sg13g2_buf_8"]
+ELEVEN = ["sg13g2_inv_1", "sg13g2_nand2_1", "sg13g2_nor2_1", "sg13g2_a21oi_1", "sg13g2_xor2_1",
+          "sg13g2_a221oi_1", "sg13g2_mux2_1", "sg13g2_ebufn_2", "sg13g2_buf_8", "sg13g2_xnor2_1",
+          "sg13g2_einvn_2"]
 
 
 def cell(name):
     return read_cell(name, *kit_paths(os.environ.get("PDK_ROOT", "/opt/pdk")))
 
 
-@pytest.mark.parametrize("name", NINE)
+@pytest.mark.parametrize("name", ELEVEN)
 def test_max_capacitance_matches_the_kit(name):
     header = kitlib.header("typ_1p20V_25C")
     ours = load_axis(header.loads, drive_strength(cell(name)))

@@ -12,13 +12,14 @@ from worstarc.netlist import NetlistError, kit_paths, read_cell
 CASES = Path(__file__).parent / "cases" / "netlists"
 BUILT = ["sg13g2_inv_1", "sg13g2_nand2_1", "sg13g2_nor2_1", "sg13g2_a21oi_1", "sg13g2_xor2_1"]
 NINE = BUILT + ["sg13g2_a221oi_1", "sg13g2_mux2_1", "sg13g2_ebufn_2", "sg13g2_buf_8"]
+ELEVEN = NINE + ["sg13g2_xnor2_1", "sg13g2_einvn_2"]
 
 
 def kit_cell(name):
     return read_cell(name, *kit_paths(os.environ.get("PDK_ROOT", "/opt/pdk")))
 
 
-@pytest.mark.parametrize("name", NINE)
+@pytest.mark.parametrize("name", ELEVEN)
 def test_function_equals_the_kit_truth_table(name):
     cell = kit_cell(name)
     found = discover(cell)
@@ -40,7 +41,12 @@ C1_EXTRAS = ["C1->Y combinational when !A1&A2&!B1&B2", "C1->Y combinational when
              "C1->Y combinational when A1&!A2&!B1&B2", "C1->Y combinational when A1&!A2&B1&!B2"]
 
 
-@pytest.mark.parametrize("name", NINE)
+# the kit writes einvn_2's three-state arcs as three_state_enable_rise and three_state_disable_rise only
+EXTRAS = {"sg13g2_a221oi_1": C1_EXTRAS,
+          "sg13g2_einvn_2": ["TE_B->Z three_state_disable fall", "TE_B->Z three_state_enable fall"]}
+
+
+@pytest.mark.parametrize("name", ELEVEN)
 def test_every_kit_arc_and_when_is_found(name):
     found = discover(kit_cell(name))
     for corner in kitlib.CORNERS:
@@ -48,7 +54,63 @@ def test_every_kit_arc_and_when_is_found(name):
         print(f"{name} {corner}: {findings or 'no difference'}")
         assert not [f for f in findings if f[0] == "miss"]
         extras = sorted(f[1] for f in findings if f[0] == "extra")
-        assert extras == (C1_EXTRAS if name == "sg13g2_a221oi_1" else [])
+        assert extras == EXTRAS.get(name, [])
+
+
+def ebufn_against(monkeypatch, arcs, found=None):
+    # ebufn_2's discovered arcs against a made-up kit cell holding arcs
+    found = found or discover(kit_cell("sg13g2_ebufn_2"))
+    pins, _ = kitlib.kit_cell("typ_1p20V_25C", "sg13g2_ebufn_2")
+    monkeypatch.setattr(kitlib, "kit_cell", lambda corner, name: (pins, arcs))
+    return sorted((kind, name, reason) for kind, name, reason in kitlib.compare(found, "typ_1p20V_25C"))
+
+
+BOTH = [kitlib.KitArc("Z", "A", "combinational", "positive_unate", None),
+        kitlib.KitArc("Z", "TE_B", "three_state_enable", "negative_unate", None),
+        kitlib.KitArc("Z", "TE_B", "three_state_disable", "positive_unate", None)]
+
+
+@pytest.mark.parametrize("kind, sense", [("three_state_enable", "negative_unate"),
+                                         ("three_state_disable", "positive_unate")])
+@pytest.mark.parametrize("edge", ["rise", "fall"])
+def test_a_one_edge_kit_group_is_one_edge_of_the_arc(monkeypatch, kind, sense, edge):
+    print(f"{kind}_{edge} in the kit against ebufn_2's discovered {kind} arc")
+    arcs = [a for a in BOTH if a.timing_type != kind] + [kitlib.KitArc("Z", "TE_B", f"{kind}_{edge}", sense, None)]
+    findings = ebufn_against(monkeypatch, arcs)
+    print(f"  {findings}")
+    other = "fall" if edge == "rise" else "rise"
+    assert [(k, n) for k, n, _ in findings] == [("extra", f"TE_B->Z {kind} {other}")]
+
+    # both edges as two groups: nothing differs
+    arcs += [kitlib.KitArc("Z", "TE_B", f"{kind}_{other}", sense, None)]
+    assert ebufn_against(monkeypatch, arcs) == []
+
+
+@pytest.mark.parametrize("kind, sense", [("three_state_enable", "positive_unate"),
+                                         ("three_state_disable", "negative_unate")])
+def test_a_one_edge_kit_group_of_the_wrong_sense_is_a_miss(monkeypatch, kind, sense):
+    arcs = [a for a in BOTH if a.timing_type != kind] + [kitlib.KitArc("Z", "TE_B", f"{kind}_rise", sense, None),
+                                                         kitlib.KitArc("Z", "TE_B", f"{kind}_fall", sense, None)]
+    findings = ebufn_against(monkeypatch, arcs)
+    print(findings)
+    assert [(k, n) for k, n, _ in findings] == [("miss", f"TE_B->Z {kind}_fall"), ("miss", f"TE_B->Z {kind}_rise")]
+    assert all(f"the kit {sense}" in reason for _, _, reason in findings)
+
+
+def test_a_kit_edge_that_the_arc_never_drives_is_a_miss(monkeypatch):
+    import dataclasses
+
+    found = discover(kit_cell("sg13g2_ebufn_2"))
+    enable = next(a for a in found.arcs if a.timing_type == "three_state_enable")
+    # the enable arc without its state that drives 0, so it never falls
+    only_high = dataclasses.replace(enable, cubes=[c for c in enable.cubes if c.level == 1])
+    found = dataclasses.replace(found, arcs=[only_high if a is enable else a for a in found.arcs])
+    arcs = BOTH[:1] + BOTH[2:] + [kitlib.KitArc("Z", "TE_B", "three_state_enable_rise", "negative_unate", None),
+                                  kitlib.KitArc("Z", "TE_B", "three_state_enable_fall", "negative_unate", None)]
+    findings = ebufn_against(monkeypatch, arcs, found)
+    print(findings)
+    assert findings == [("miss", "TE_B->Z three_state_enable_fall",
+                         "discovery's three_state_enable arc never drives the output fall")]
 
 
 def test_xor2_when_arcs_have_opposite_senses():

@@ -186,7 +186,7 @@ def test_bad_path_case_fails(name, message):
 def test_every_path_case_builds():
     print("reading every path case and its netlist")
     cases = sorted(PATHS.glob("*.toml"))
-    assert [case.stem for case in cases] == ["chain", "fanout", "long_wire", "named"]
+    assert [case.stem for case in cases] == ["chain", "fanout", "long_wire", "named", "three_state"]
     ladders = set()
     for path in cases:
         design = paths.build_design(paths.read_path(path))
@@ -458,3 +458,38 @@ def test_only_three_state_arcs_may_lack_sdf():
 def test_listed_arcs_pass_the_sta_parser():
     text = STA_OUTPUT + annotation_report([("u4/TE_B", "u4/Z")]).replace("timed named\n", "")
     assert paths.parse_sta(text, "sta_sdf.log", "fanout").delays
+
+
+def _row(path, error):
+    from types import SimpleNamespace
+
+    spice = 1.0
+    return SimpleNamespace(path=path, corner="typ_1p20V_25C", input_edge="rise", sta=spice * (1 + error / 100),
+                           spice=spice, error=error, misses=abs(error) > paths.BOUND_PERCENT)
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_a_listed_miss_is_noted_and_an_unlisted_one_fails(order):
+    rows = [_row("three_state", 20.6), _row("named", 10.1)][::order]
+    failures, notes = paths.listed_outcome(rows, {"three_state": "a reason"})
+    print(failures, notes)
+    assert len(failures) == 1 and failures[0].startswith("named at typ_1p20V_25C")
+    assert len(notes) == 1 and notes[0].startswith("three_state at") and notes[0].endswith("a listed miss: a reason")
+
+
+def test_a_listed_miss_that_passes_fails():
+    failures, notes = paths.listed_outcome([_row("three_state", 9.9), _row("three_state", -9.9)],
+                                           {"three_state": "a reason"})
+    assert notes == [] and failures == ["three_state is a listed miss, but every run of it is within 10 %; "
+                                        "take 'listed_miss' out of its case"]
+    assert paths.listed_outcome([_row("named", 9.9)], {}) == ([], [])
+
+
+@pytest.mark.parametrize("value", ['""', '"  "', "1"])
+def test_a_listed_miss_without_its_reason_fails(tmp_path, value):
+    text = (PATHS / "named.toml").read_text().replace("load_pf = 0.01\n", f"load_pf = 0.01\nlisted_miss = {value}\n")
+    case = tmp_path / "named.toml"
+    case.write_text(text)
+    (tmp_path / "named.v").write_text((PATHS / "named.v").read_text())
+    with pytest.raises(paths.PathError, match=r"named.toml:\d+: 'listed_miss' must give the miss"):
+        paths.read_path(case)

@@ -176,6 +176,34 @@ def test_omitted_arc_must_be_listed(capsys):
     assert "own:arc:sg13g2_xor2_1/typ_1p20V_25C/B->X is left out" in capsys.readouterr().err
 
 
+def test_left_out_vectors_must_be_listed_by_arc(capsys):
+    print("an arc whose vectors the build left out passes only when the list names it as own:ccs")
+    report = str(CASES / "build_omitted.json")
+    assert main([str(CASES / "vectors_only_arc"), "--build-report", report]) == 1
+    err = capsys.readouterr().err
+    assert "own:arc:sg13g2_xor2_1/typ_1p20V_25C/B->X is left out" in err
+    assert "own:ccs" not in err
+    rows = read_pending(CASES / "omitted_listed")
+    assert gate_rows(rows) == []
+
+
+def test_a_vector_row_that_the_build_does_not_leave_out_fails(capsys):
+    print("an own:ccs row for an arc whose vectors were written would hide the read-back, so it fails")
+    report = str(CASES / "build_omitted.json")
+    assert main([str(CASES / "vectors_stale"), "--build-report", report]) == 1
+    err = capsys.readouterr().err
+    assert "line 3: own:ccs:sg13g2_xor2_1/typ_1p20V_25C/A->X stands in the pending list" in err
+    assert "slow_1p08V_125C/A->X" not in err
+
+
+@pytest.mark.parametrize("key", ["own:ccs:sg13g2_xor2_1/typ_1p20V_25C", "own:ccs:sg13g2_xor2_1/*/A->X",
+                                 "own:ccs:sg13g2_xor2_1"])
+def test_a_vector_row_not_naming_one_arc_is_a_gate(tmp_path, key):
+    path = tmp_path / "pending"
+    path.write_text(f"{key}  vectors\n")
+    assert [row.key for row in gate_rows(read_pending(path))] == [key]
+
+
 @pytest.mark.parametrize("report", ["build_garbled.json", "build_absent.json", "omitted_listed"])
 def test_unreadable_build_report_fails(capsys, report):
     print(f"build report {report} cannot be read")

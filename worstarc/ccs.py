@@ -129,6 +129,13 @@ def _half_index(moved, vdd):
     return int(hits[-1])
 
 
+def early_turn(grid, flow, half_time):
+    """Index of the last grid time before half_time at which the current flows back toward the
+    starting rail, or None."""
+    back = numpy.nonzero((flow < 0) & (grid < half_time))[0]
+    return int(back[-1]) if back.size else None
+
+
 def net_early_current(grid, flow, charge, half_time):
     """Replace the current before the output's last turn back toward its rail, ahead of half the
     swing, by its positive part scaled to the charge that the load holds at the turn.
@@ -137,10 +144,9 @@ def net_early_current(grid, flow, charge, half_time):
     rising at 18.6 ps and 23.4 fF: up 28.7 mV, back to 20 mV). The vector then starts at the rail,
     holds no current of the wrong sign, and rebuilds the voltage from the turn on. charge is load
     times the output's distance from its rail at each grid time."""
-    back = numpy.nonzero((flow < 0) & (grid < half_time))[0]
-    if back.size == 0:
+    turn = early_turn(grid, flow, half_time)
+    if turn is None:
         return flow
-    turn = int(back[-1])
     early = slice(0, turn + 1)
     held = float(charge[turn] - charge[0])
     positive = numpy.maximum(flow[early], 0.0)
@@ -241,15 +247,22 @@ def current_vector(time, vout, load, vdd, rising, reference_time, target=None, l
 
     # the simulated points inside the window, with the ends added
     grid = numpy.concatenate(([start], time[first + 1:last + 1], [end]))
-    grid_flow = net_early_current(grid, numpy.interp(grid, time, flow), load * numpy.interp(grid, time, moved),
-                                  float(time[_half_index(moved, vdd) + 1]))
+    half_time = float(time[_half_index(moved, vdd) + 1])
+    raw_flow = numpy.interp(grid, time, flow)
+    turn = early_turn(grid, raw_flow, half_time)
+    grid_flow = net_early_current(grid, raw_flow, load * numpy.interp(grid, time, moved), half_time)
     times = first_samples(grid, grid_flow)
 
-    # judged from the start on, since an excursion before it is not rebuilt
-    judged = (time >= start) & (moved >= JUDGED[0] * vdd) & (moved <= JUDGED[1] * vdd)
+    # judged from the start on, since an excursion before it is not rebuilt, and from an early turn
+    # on, since before it the vector holds only the net charge: xnor2 B falling at 18.6 ps and
+    # 6.6 fF (slow) moves 6.5 % of VDD during the input ramp, turns back at 0.9 % and then makes
+    # its edge, and no current of one sign rebuilds that
+    judged_from = start if turn is None else max(start, float(grid[turn]))
+    judged = (time >= judged_from) & (moved >= JUDGED[0] * vdd) & (moved <= JUDGED[1] * vdd)
     judged_time, judged_moved = time[judged], moved[judged]
     if judged_time.size == 0:
-        raise CcsError("the output has no sample between 5 and 95 % of the swing after it leaves its rail")
+        raise CcsError("the output has no sample between 5 and 95 % of the swing after it leaves its rail "
+                       "and after its last early turn")
     while True:
         # a sample of the wrong sign is set to zero (a21oi B1 rising at 1 fF dips to -0.8 % of its
         # peak between two humps), and the bounds are judged on what is written

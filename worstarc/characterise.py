@@ -41,6 +41,14 @@ class CharacteriseError(Exception):
     pass
 
 
+class VectorMiss(CharacteriseError):
+    """Points of a table whose current vector misses its bounds, one line each."""
+
+    def __init__(self, lines):
+        super().__init__("; ".join(lines))
+        self.lines = lines
+
+
 @dataclass(frozen=True)
 class StateEdge:
     arc: str
@@ -86,6 +94,7 @@ class CellResult:
     receivers: dict = field(default_factory=dict)       # (arc, when, input rising): (output rising, first, second)
     pin_receivers: dict = field(default_factory=dict)   # pin: {input rising: (slews, first, second)}
     receivers_omitted: dict = field(default_factory=dict)   # arc: receiver misses left after refinement
+    vectors_omitted: dict = field(default_factory=dict)     # arc: current vector misses; its vectors are left out
 
     def largest_grid(self):
         return max(self.axes.values(), key=lambda pair: len(pair[0]) * len(pair[1]))
@@ -335,19 +344,21 @@ class CellJob:
         return grid.refine()
 
     def vectors(self, chosen, axes):
-        """The current vector of the state that each point of a table takes, by slew and load."""
+        """The current vector of the state that each point of a table takes, by slew and load; a
+        VectorMiss names every point whose vector misses its bounds."""
         slews, loads = axes
-        rows = []
+        rows, missed = [], []
         for slew in slews:
             row = []
             for load in loads:
                 state = chosen[(slew, load)]
                 vector = self.point(state, slew, load).vector
                 if isinstance(vector, str):
-                    raise CharacteriseError(f"{self.cell.name} at {self.corner.name}: {state.label}, slew "
-                                            f"{slew} ns, load {load} pF: current vector: {vector}")
+                    missed.append(f"{state.label}, slew {slew} ns, load {load} pF: current vector: {vector}")
                 row.append(vector)
             rows.append(row)
+        if missed:
+            raise VectorMiss(missed)
         return None if all(v is None for row in rows for v in row) else rows
 
     def receiver_edge(self, arc, cube, input_rising, edges):
@@ -436,7 +447,7 @@ class CellJob:
 
     def run(self):
         started = time.perf_counter()
-        axes, tables, omitted, receivers_left_out = {}, {}, {}, {}
+        axes, tables, omitted, receivers_left_out, vectors_left_out = {}, {}, {}, {}, {}
         try:
             # three-state outputs first, since their load index holds their own capacitance
             outputs = {}
@@ -469,12 +480,25 @@ class CellJob:
                     for rising, grid in grids.items():
                         members = self.arc_states(arc, rising, cube)
                         delay, slew_table, chosen = slowest_table(members, grid.axes, self.point)
-                        vectors = self.vectors(chosen, grid.axes) if written else None
+                        vectors = None
+                        if written:
+                            try:
+                                vectors = self.vectors(chosen, grid.axes)
+                            except VectorMiss as miss:
+                                found = vectors_left_out.setdefault(arc.name, [])
+                                found += [line for line in miss.lines if line not in found]
                         tables[(arc.name, when, rising)] = ArcTables(delay, slew_table, vectors)
                     if arc.name in receivers_left_out:
                         continue
                     for input_rising, found in self.receiver_tables(arc, cube, grids).items():
                         receivers[(arc.name, when, input_rising)] = found
+
+                # a vector that misses leaves out every vector of its arc, in all its groups
+                if arc.name in vectors_left_out:
+                    for key in [key for key in tables if key[0] == arc.name]:
+                        tables[key].vectors = None
+                    self.log(f"  {self.cell.name} {self.corner.name} {arc.name}: current vectors left out; "
+                             f"{len(vectors_left_out[arc.name])} points miss")
             capacitance = self.capacitance()
             capacitance.update(outputs)
             pin_receivers = self.pin_receivers()
@@ -483,7 +507,8 @@ class CellJob:
         loads = load_axis(self.header.loads, self.drive)
         return CellResult(self.cell, self.discovery, self.corner, self.drive, axes, tables, capacitance,
                           loads[-1], self.session.transients, self.session.cpu_seconds,
-                          time.perf_counter() - started, omitted, receivers, pin_receivers, receivers_left_out)
+                          time.perf_counter() - started, omitted, receivers, pin_receivers, receivers_left_out,
+                          vectors_left_out)
 
 
 @dataclass

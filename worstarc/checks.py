@@ -1,5 +1,6 @@
 # Checks of the written current-source data
 
+import json
 import random
 from dataclasses import dataclass
 from pathlib import Path
@@ -184,13 +185,16 @@ def check_vector(vector, rising, units, where, tables=None):
     return VectorFinding(name, len(times), error)
 
 
-def check_ccs(path):
-    """Every current vector of one written Liberty: the findings, and the count of timing groups."""
+def check_ccs(path, left_out=frozenset()):
+    """Every current vector of one written Liberty: the findings, and the count of timing groups.
+    left_out names the arcs ('CELL/RELATED->PIN' with a three-state type in brackets) whose vectors
+    the build left out: their groups must carry none, and every other group must."""
     library = read_library(path)
     units = library_units(library, path)
     findings, groups = [], 0
     for cell, pin, timing in timings(library):
         name = timing_name(cell, pin, timing)
+        arc = name.split(" when ")[0]
         disable = kitlib._unquote(timing["timing_type"] or "") == "three_state_disable"
         for rising, edge in ((True, "rise"), (False, "fall")):
             table = _group(timing, f"cell_{edge}")
@@ -205,6 +209,11 @@ def check_ccs(path):
                     findings.append(VectorFinding(where, 0, 0.0, f"output_current_{edge} without cell_{edge}"))
                 continue
             groups += 1
+            if arc in left_out:
+                if currents:
+                    findings.append(VectorFinding(where, 0, 0.0, "the build lists this arc's vectors as left "
+                                                                 "out, yet the group carries them"))
+                continue
             if len(currents) != 1:
                 findings.append(VectorFinding(where, 0, 0.0, f"{len(currents)} output_current_{edge} groups"))
                 continue
@@ -237,10 +246,29 @@ def check_ccs(path):
     return findings, groups
 
 
-def ccs_command(paths, log=print):
+def vectors_left_out(build_report, corner):
+    """The arcs of one corner whose current vectors the build report lists as left out, as
+    'CELL/ARC' names."""
+    try:
+        summary = json.loads(Path(build_report).read_text(encoding="utf-8"))
+        jobs = summary["corners"][corner]["jobs"]
+        return frozenset(f"{cell}/{arc}" for cell, job in jobs.items() for arc in job["vectors_omitted"])
+    except OSError as error:
+        raise CheckError(f"{build_report}: cannot read the build report ({error.strerror})") from None
+    except (ValueError, KeyError, TypeError, AttributeError) as error:
+        raise CheckError(f"{build_report}: no list of left-out vectors for {corner} "
+                         f"({type(error).__name__}: {error})") from None
+
+
+def ccs_command(paths, log=print, left_out=None):
+    """paths: the libraries; left_out: for each, the arcs whose vectors the build left out."""
     failed, total, samples, worst, agreement = 0, 0, [], 0.0, 0.0
+    left_out = left_out or {}
     for path in paths:
-        findings, groups = check_ccs(path)
+        skipped = left_out.get(path, frozenset())
+        findings, groups = check_ccs(path, skipped)
+        for arc in sorted(skipped):
+            log(f"check ccs: {path}: the vectors of {arc} are left out, as the build report lists")
         vectors = [f for f in findings if f.samples]
         bad = [f for f in findings if f.problem]
         total += len(vectors)

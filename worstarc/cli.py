@@ -17,9 +17,11 @@ from .spice import Cache, SpiceError, pdk_root
 from .checks import SEED, CheckError
 from .tools import ToolError
 
-# the six cells that the specification names, and the three that ABC needs besides them to map
+# the six cells that the specification names, the three that ABC needs besides them to map, and
+# xnor2_1 and the inverting three-state buffer einvn_2
 CELLS = ["sg13g2_inv_1", "sg13g2_nand2_1", "sg13g2_nor2_1", "sg13g2_a21oi_1", "sg13g2_xor2_1",
-         "sg13g2_a221oi_1", "sg13g2_mux2_1", "sg13g2_ebufn_2", "sg13g2_buf_8"]
+         "sg13g2_a221oi_1", "sg13g2_mux2_1", "sg13g2_ebufn_2", "sg13g2_buf_8", "sg13g2_xnor2_1",
+         "sg13g2_einvn_2"]
 DISCOVERED = CELLS
 SAMPLE_CELL = "sg13g2_inv_1"
 SAMPLE_CORNER = "typ_1p20V_25C"
@@ -150,6 +152,10 @@ def build_command(arguments):
                 print(f"    {arc} is left out of the library; interpolation still misses:")
                 for line in lines:
                     print(f"      {line}")
+            for arc, lines in result.vectors_omitted.items():
+                print(f"    the current vectors of {arc} are left out of the library; {len(lines)} points miss:")
+                for line in lines:
+                    print(f"      {line}")
     if failures:
         print(f"build: {len(failures)} jobs failed; no library is written", file=sys.stderr)
         return 1
@@ -191,7 +197,8 @@ def build_command(arguments):
                                    "largest_grid": _shape(r.largest_grid()),
                                    "grids": {f"{arc} {'rise' if rising else 'fall'}": _shape(axes)
                                              for (arc, rising), axes in r.axes.items()},
-                                   "omitted": left_out(r)}
+                                   "omitted": left_out(r),
+                                   "vectors_omitted": r.vectors_omitted}
                      for r in sorted(results[corner_name], key=lambda r: r.cell.name)},
         }
     transients = sum(c["transients"] for c in summary["corners"].values())
@@ -241,12 +248,16 @@ def map_command(arguments):
 
 
 def check_command(arguments):
-    from .checks import ccs_command, receiver_command
+    from .checks import ccs_command, receiver_command, vectors_left_out
 
     libraries = _libraries(arguments.build, arguments.corner)
     if arguments.what == "ccs":
-        paths = list(libraries.values()) + sorted((Path(arguments.build) / "lib" / "sample").glob("*.lib"))
-        failed = ccs_command(paths)
+        # the build report names the arcs whose vectors were left out; the sample is at SAMPLE_CORNER
+        report = Path(arguments.build) / "reports" / "build.json"
+        left_out = {path: vectors_left_out(report, corner) for corner, path in libraries.items()}
+        for path in sorted((Path(arguments.build) / "lib" / "sample").glob("*.lib")):
+            left_out[path] = vectors_left_out(report, SAMPLE_CORNER)
+        failed = ccs_command(list(left_out), left_out=left_out)
     else:
         failed = receiver_command(libraries, arguments.build, arguments.jobs or os.cpu_count() or 1,
                                   seed=arguments.seed)

@@ -167,6 +167,10 @@ def lef_area(cell_name):
 
 # comparison with the kit
 
+# Liberty's one-edge three-state types: enable rise is Z to 1, disable rise 0 to Z
+EDGE_TYPE = re.compile(r"^(three_state_enable|three_state_disable)_(rise|fall)$")
+
+
 @dataclass
 class KitArc:
     pin: str
@@ -174,6 +178,29 @@ class KitArc:
     timing_type: str
     timing_sense: str
     when: object
+
+    @property
+    def arc_type(self):
+        """The timing type of the arc that this group belongs to, without an edge."""
+        match = EDGE_TYPE.match(self.timing_type)
+        return match.group(1) if match else self.timing_type
+
+    @property
+    def edge(self):
+        """True for a rise-only group, False for a fall-only one, None for a group of both edges."""
+        match = EDGE_TYPE.match(self.timing_type)
+        return None if match is None else match.group(2) == "rise"
+
+
+def arc_edges(arc):
+    """The output edges that a discovered arc drives: both for a combinational arc, the level that
+    each cube drives to for an enable arc (Z to 1 is rise), and the level that it leaves for a
+    disable arc (0 to Z is rise)."""
+    if arc.timing_type == "combinational":
+        return {True, False}
+    if arc.timing_type == "three_state_enable":
+        return {cube.level == 1 for cube in arc.cubes}
+    return {cube.level == 0 for cube in arc.cubes}
 
 
 def kit_cell(corner_name, cell_name):
@@ -235,14 +262,20 @@ def compare(discovery, corner_name):
     ours = {}
     for arc in discovery.arcs:
         ours[(arc.pin, arc.related_pin, arc.timing_type)] = arc
-    kit_keys = set()
+    kit_keys, kit_edges = set(), {}
     for kit_arc in kit_arcs:
-        key = (kit_arc.pin, kit_arc.related_pin, kit_arc.timing_type)
+        key = (kit_arc.pin, kit_arc.related_pin, kit_arc.arc_type)
         kit_keys.add(key)
+        edges = {True, False} if kit_arc.edge is None else {kit_arc.edge}
+        kit_edges[key] = kit_edges.get(key, set()) | edges
         name = f"{kit_arc.related_pin}->{kit_arc.pin} {kit_arc.timing_type}"
         arc = ours.get(key)
         if arc is None:
             findings.append(("miss", name, "the kit has this arc and discovery does not"))
+            continue
+        if kit_arc.edge is not None and kit_arc.edge not in arc_edges(arc):
+            findings.append(("miss", name, f"discovery's {arc.timing_type} arc never drives the output "
+                                           f"{'rise' if kit_arc.edge else 'fall'}"))
             continue
         if kit_arc.when is None:
             if kit_arc.timing_sense != arc.timing_sense:
@@ -261,8 +294,12 @@ def compare(discovery, corner_name):
         if key not in kit_keys:
             findings.append(("extra", name, "discovery has this arc and the kit does not"))
             continue
+        for rising in sorted(arc_edges(arc) - kit_edges[key], reverse=True):
+            edge = "rise" if rising else "fall"
+            findings.append(("extra", f"{name} {edge}", f"discovery has the {edge} edge of this arc and the "
+                                                        f"kit writes only {'fall' if rising else 'rise'} groups"))
         kit_cubes = [boolean.cube_of(k.when) for k in kit_arcs
-                     if (k.pin, k.related_pin, k.timing_type) == key and k.when is not None]
+                     if (k.pin, k.related_pin, k.arc_type) == key and k.when is not None]
         if arc.conditional:
             for cube in arc.cubes:
                 if cube.when not in kit_cubes:

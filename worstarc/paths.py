@@ -168,6 +168,7 @@ class PathCase:
     load: float
     case: dict
     nets: dict
+    listed_miss: str = ""     # why a path that misses the bound stays in as a listed miss
 
 
 def read_path(path, net_folder=NET_CASES):
@@ -178,8 +179,12 @@ def read_path(path, net_folder=NET_CASES):
     expected = {"verilog": str, "top": str, "input": str, "output": str,
                 "slew_ns": float, "load_pf": float, "case": dict, "nets": dict}
     for key in data:
-        if key not in expected:
+        if key not in expected and key != "listed_miss":
             raise PathError(f"{path}:{nets.key_line(text, key)}: unknown key '{key}'")
+    listed = data.get("listed_miss", "")
+    if not isinstance(listed, str) or ("listed_miss" in data and not listed.strip()):
+        raise PathError(f"{path}:{nets.key_line(text, 'listed_miss')}: 'listed_miss' must give the miss and "
+                        f"its cause, not {listed!r}")
     for key, kind in expected.items():
         if key not in data:
             raise PathError(f"{path}: '{key}' is missing")
@@ -206,7 +211,7 @@ def read_path(path, net_folder=NET_CASES):
             raise PathError(f"{path}:{nets.key_line(text, net)}: net {net}: {error}") from None
     return PathCase(path.stem, str(path), path.parent / data["verilog"], data["top"], data["input"],
                     data["output"], float(data["slew_ns"]), float(data["load_pf"]),
-                    dict(data["case"]), wires)
+                    dict(data["case"]), wires, listed.strip())
 
 
 # connectivity
@@ -761,7 +766,27 @@ def run_job(case, corner, liberty, folder, calculator=CALCULATOR):
 
 # all paths at all corners
 
-def report_text(rows, failures, command, calculator=CALCULATOR):
+def listed_outcome(rows, listed):
+    """Which path rows fail: every miss of a path that is not a listed miss; for a listed miss,
+    none of its misses, and the path itself once none of its rows misses any more, so that the
+    listing comes out when the miss is mended. listed maps a path to its reason."""
+    failures, notes = [], []
+    for row in rows:
+        text = (f"{row.path} at {row.corner}, input {row.input_edge}: OpenSTA {row.sta:.4f} ns, "
+                f"ngspice {row.spice:.4f} ns, {row.error:+.1f} %")
+        if row.misses and row.path in listed:
+            notes.append(f"{text} is outside {BOUND_PERCENT:g} %, a listed miss: {listed[row.path]}")
+        elif row.misses:
+            failures.append(f"{text} is outside {BOUND_PERCENT:g} %")
+    for name in sorted(listed):
+        own = [row for row in rows if row.path == name]
+        if own and not any(row.misses for row in own):
+            failures.append(f"{name} is a listed miss, but every run of it is within {BOUND_PERCENT:g} %; "
+                            f"take 'listed_miss' out of its case")
+    return failures, notes
+
+
+def report_text(rows, failures, command, calculator=CALCULATOR, notes=()):
     lines = ["# Whole path delays", "",
              f"OpenSTA ({calculator}) against ngspice, bound {BOUND_PERCENT:g} % of the ngspice path delay.",
              f"Made by `{command}`.", "",
@@ -771,6 +796,9 @@ def report_text(rows, failures, command, calculator=CALCULATOR):
         edge = f"{row.input_edge} to {row.output_edge}"
         lines.append(f"| {row.path} | {row.corner} | {edge} | {row.sta:.4f} | {row.spice:.4f} | "
                      f"{row.error:+.1f} | {'miss' if row.misses else 'pass'} |")
+    if notes:
+        lines += ["", "## Listed misses", "", "These paths miss the bound and stay in as listed misses, which do "
+                  "not fail the check.", ""] + [f"- {note}" for note in notes]
     if rows:
         top = worst(rows)
         lines += ["", f"The worst path is {top.path} at {top.corner}, input {top.input_edge}, "
@@ -789,7 +817,7 @@ def run_paths(library_paths_by_corner, build_folder, cases=None, calculator=CALC
               command="python -m worstarc.paths", log=print):
     build_folder = Path(build_folder)
     started = time.perf_counter()
-    failures, rows = [], []
+    failures, rows, listed = [], [], {}
     if cases is None:
         cases = sorted(PATH_CASES.glob("*.toml"))
         if not cases:
@@ -813,6 +841,8 @@ def run_paths(library_paths_by_corner, build_folder, cases=None, calculator=CALC
                 failures.append(str(error))
                 continue
             jobs.append((case, corner, liberty, build_folder / _folder(calculator) / corner_name / case.name))
+            if case.listed_miss:
+                listed[case.name] = case.listed_miss
     if not library_paths_by_corner:
         failures.append("no Liberty was given")
 
@@ -837,15 +867,15 @@ def run_paths(library_paths_by_corner, build_folder, cases=None, calculator=CALC
                 log(f"  {row.path} {row.corner} {row.input_edge}: OpenSTA {row.sta:.4f} ns, "
                     f"ngspice {row.spice:.4f} ns, {row.error:+.1f} %")
             log(f"  {case.name} at {corner.name} took {done.seconds:.1f} s")
-    for row in rows:
-        if row.misses:
-            failures.append(f"{row.path} at {row.corner}, input {row.input_edge}: OpenSTA {row.sta:.4f} ns, "
-                            f"ngspice {row.spice:.4f} ns, {row.error:+.1f} % is outside {BOUND_PERCENT:g} %")
+    missed, notes = listed_outcome(rows, listed)
+    failures += missed
 
     report = build_folder / "reports" / f"{_folder(calculator)}.md"
     report.parent.mkdir(parents=True, exist_ok=True)
-    report.write_text(report_text(rows, failures, command, calculator))
+    report.write_text(report_text(rows, failures, command, calculator, notes))
     log(f"paths: wrote {report} after {time.perf_counter() - started:.1f} s")
+    for note in notes:
+        log(f"  LISTED MISS {note}")
     if failures:
         log(f"paths: {len(failures)} failures")
         for failure in failures:

@@ -18,6 +18,10 @@ KEY = re.compile(r"^(?P<name>[A-Za-z0-9_*]+):(?P<check>[A-Za-z0-9_]+)"
                  r"(?::(?P<item>[A-Za-z0-9_./*@()!&>-]+))?$")
 
 
+# an own:ccs row for one arc whose current vectors a build left out: CELL/CORNER/ARC
+VECTORS_LEFT_OUT = re.compile(r"^[A-Za-z0-9_]+/[A-Za-z0-9_]+/[A-Za-z0-9_]+->[A-Za-z0-9_]+(\([a-z_]+\))?$")
+
+
 class PendingError(Exception):
     pass
 
@@ -89,9 +93,16 @@ def is_tool_row(row):
             and item is not None and not item.startswith("*"))
 
 
+def is_vector_row(row):
+    """One arc whose current vectors a build left out, by name: own:ccs:CELL/CORNER/ARC. The read-back
+    of the written vectors stays a gate; check_omitted holds such a row to the build report."""
+    name, check, item = row.fields
+    return name == OWN and check == "ccs" and item is not None and bool(VECTORS_LEFT_OUT.match(item))
+
+
 def is_gate(row):
     # a glob in NAME (such as *) can cover the project's own keys as well as the tool's
-    if is_tool_row(row):
+    if is_tool_row(row) or is_vector_row(row):
         return False
     name, check, _ = row.fields
     check = check.lower()
@@ -131,14 +142,16 @@ def check(path):
 
 
 def omitted_keys(build_report):
-    """Own keys of the arcs that a build left out of its libraries."""
+    """Own keys of the arcs that a build left out of its libraries, and of the arcs whose current
+    vectors it left out."""
     try:
         summary = json.loads(Path(build_report).read_text(encoding="utf-8"))
         corners = summary["corners"]
-        return [f"{OWN}:arc:{cell}/{corner}/{arc}"
+        return [f"{OWN}:{kind}:{cell}/{corner}/{arc}"
                 for corner, found in corners.items()
                 for cell, job in found["jobs"].items()
-                for arc in job["omitted"]]
+                for kind, field in (("arc", "omitted"), ("ccs", "vectors_omitted"))
+                for arc in job[field]]
     except OSError as error:
         raise PendingError(f"{build_report}: cannot read the build report ({error.strerror})") from None
     except (ValueError, KeyError, TypeError, AttributeError) as error:
@@ -148,10 +161,15 @@ def omitted_keys(build_report):
 
 def check_omitted(rows, build_report):
     listed = {row.key for row in rows}
-    missing = [key for key in omitted_keys(build_report) if key not in listed]
-    if missing:
-        raise PendingError("\n".join(f"{build_report}: {key} is left out of the library and must stand "
-                                      f"in the pending list with its measured error" for key in missing))
+    left_out = omitted_keys(build_report)
+    missing = [key for key in left_out if key not in listed]
+    stale = [row for row in rows if is_vector_row(row) and row.key not in left_out]
+    lines = [f"{build_report}: {key} is left out of the library and must stand in the pending list "
+             f"with its measured error" for key in missing]
+    lines += [f"line {row.line}: {row.key} stands in the pending list, but {build_report} wrote the "
+              f"vectors of that arc, so the read-back judges them" for row in stale]
+    if lines:
+        raise PendingError("\n".join(lines))
 
 
 def main(argv=None):

@@ -38,7 +38,7 @@ condition, so every corner has kit tables to be compared with.
 
 | Command | Output |
 |---|---|
-| `worstarc discover [--summary FILE]` | `build/reports/discovery.md` for all nine cells at both corners (and the short summary; `make doc/discovery.md` renews the committed one); exits non-zero on a function, three_state, arc or `when` that the kit has and discovery does not |
+| `worstarc discover [--summary FILE]` | `build/reports/discovery.md` for all eleven cells at both corners (and the short summary; `make doc/discovery.md` renews the committed one); exits non-zero on a function, three_state, arc or `when` that the kit has and discovery does not |
 | `worstarc build [-j N]` | `build/lib/<corner>/worstarc_sg13g2_<corner>.lib`, the one-cell sample in `build/lib/sample/` and `build/reports/build.json` |
 | `worstarc build --cell C [--corner K]` | a partial library in `build/lib/partial/<corner>/` and `build/reports/build_partial.json`, leaving the corner libraries and `build.json` alone (any build of fewer cells or corners is partial) |
 | `worstarc build --merge --cell C --corner K` | characterises C at K, takes every other cell from its stored result in `build/results/` and writes the whole corner library and its entry in `build.json` (the faults build this way) |
@@ -55,24 +55,45 @@ the corner loads, the OSDI binaries and the ngspice version. Measurement always 
 cached waveforms, so a change to a threshold or to the grid rule takes effect without a stale
 result. A second build of the same cells runs no transient. A failed simulation stops the build
 with the cell, corner, arc and point, and no library is written. An arc whose tables still miss the
-bound between points after refinement is left out of the library and printed with its error.
+bound between points after refinement is left out of the library and printed with its error. A current
+vector that misses its bounds leaves out that arc's vectors only, and the build goes on.
 
 ## Cells
 
-The library holds the six cells that the specification names (sg13g2_a21oi_1, sg13g2_a221oi_1,
-sg13g2_mux2_1, sg13g2_xor2_1, sg13g2_ebufn_2 and sg13g2_buf_8) and sg13g2_inv_1, sg13g2_nand2_1 and
-sg13g2_nor2_1, which ABC needs to map a design. Every timing group holds NLDM delay and transition
+The library holds the six cells that the specification names, the three that ABC needs besides
+them to map a design, and two more kinds:
+
+| Cell | Why it is in | Arcs (when arcs) | Three-state |
+|---|---|---|---|
+| sg13g2_inv_1 | ABC maps with it | 1 (0) | |
+| sg13g2_nand2_1 | ABC maps with it | 2 (0) | |
+| sg13g2_nor2_1 | ABC maps with it | 2 (0) | |
+| sg13g2_a21oi_1 | named by the specification | 3 (3) | |
+| sg13g2_xor2_1 | named by the specification | 2 (4) | |
+| sg13g2_a221oi_1 | named by the specification | 5 (21) | |
+| sg13g2_mux2_1 | named by the specification | 3 (2) | |
+| sg13g2_ebufn_2 | named by the specification | 3 (0) | `Z`, enabled by `TE_B` low |
+| sg13g2_buf_8 | named by the specification | 1 (0) | |
+| sg13g2_xnor2_1 | the non-unate arcs of xor2 with the other sense | 2 (4) | |
+| sg13g2_einvn_2 | the inverting three-state buffer | 3 (0) | `Z`, enabled by `TE_B` low |
+
+Arcs counts enable and disable as two arcs. Every timing group holds NLDM delay and transition
 tables, CCS `output_current_rise` and `output_current_fall` vectors and two-segment receiver
 capacitance, and every input pin a pin-level `receiver_capacitance` group; every cell has its
-`pg_pin` groups. ebufn_2 has its `Z` capacitance with the driver off, its enable arcs (with current
-vectors) and its disable arcs (with receiver tables and no current vectors). Every part not built
-yet (the transient solver with its playback checks, and the report) stands in `signoff/pending`
-with its reason.
+`pg_pin` groups. ebufn_2 and einvn_2 have their `Z` capacitance with the driver off, their enable
+arcs (with current vectors) and their disable arcs (with receiver tables and no current vectors).
+The kit writes einvn_2's three-state arcs as `three_state_enable_rise` and
+`three_state_disable_rise` groups with only the `Z` rise edge; the comparison with the kit reads
+such a group as one edge of the enable or disable arc. An arc whose current vectors miss their
+bounds keeps its NLDM and receiver tables, loses its vectors, and stands in `signoff/pending` as
+`own:ccs:CELL/CORNER/ARC` with its measured error. Every part not built yet (the transient solver
+with its playback checks, and the report) stands in `signoff/pending` with its reason.
 
 `signoff run` ends in `SIGNOFF OPEN`, not `SIGNOFF PASS`: its `arcs` check places the whole load
-index of ebufn_2's `Z` as an outside capacitor, while OpenSTA and the kit count the pin's own
-capacitance in that index, so seven ebufn_2 items stand open under a `tool:` row, and a whole-path
-check through ebufn_2 stands in. The design and its rules are in `doc/design.md`, the design
+index of a three-state `Z` as an outside capacitor, while OpenSTA and the kit count the pin's own
+capacitance in that index, so ebufn_2 and einvn_2 items stand open under two `tool:` rows. A
+whole-path check through ebufn_2 stands in; the path through einvn_2 is a listed miss (design
+review row 46). The design and its rules are in `doc/design.md`, the design
 review in `doc/design_review.rst` and measured figures in `doc/results.md`.
 
 ## Notes

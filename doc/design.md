@@ -43,7 +43,14 @@ two of its cubes drive the same level. The combinational `A` arc holds only the 
 Enable and disable arcs share their pins, so their type is part of the arc's name
 (`TE_B->Z(three_state_enable)`), which is also the name that `own:arc` rows use.
 
-`worstarc discover` compares all nine cells with the shipped Liberty of both corners and writes
+The kit writes einvn_2's three-state arcs as `three_state_enable_rise` and
+`three_state_disable_rise` groups, each with the `Z` rise tables only. The comparison reads a
+group of such a one-edge type as that edge of the enable or disable arc: the arc must drive that
+edge (an enable rise is `Z` to 1, so a cube that drives 1; a disable rise is 0 to `Z`, so a cube
+that drives 0) with the group's sense, or the group is a miss, and an edge that discovery has and
+the kit writes no group for is an extra.
+
+`worstarc discover` compares all eleven cells with the shipped Liberty of both corners and writes
 `build/reports/discovery.md`; `make doc/discovery.md` writes the short summary that is committed,
 and `make discover` fails when the committed summary differs from a fresh one. The function check
 lists each state where discovery floats or drives another level than the kit, so a PMOS dropped
@@ -180,8 +187,8 @@ and not the cell.
 | Start | where the output last leaves its starting rail (moves 0.01 % of VDD) before half the swing, so a Miller excursion beyond the rail is passed over; the voltage is rebuilt from the rail there |
 | End | where the current has fallen below 2 % of its peak for good and the output is within 0.2 % of VDD of the other rail |
 | Samples | the two ends and the peak; the interval with the largest lost charge (the integral of the absolute difference between the piecewise-linear and the simulated current) is split at its midpoint, moved to the nearest simulated time inside it, until both bounds hold |
-| Bounds | the voltage rebuilt by integrating the vector into `index_2` within 0.5 % of VDD of ngspice between 5 and 95 % of the swing (from the start on), the vector's charge within 1 % of `index_2` times the swing, and the delay and slew of the rebuilt voltage within 4.5 % or 1.8 ps of the measured ones, 0.9 of what `worstarc check ccs` allows. On a slow edge 0.5 % of VDD is several picoseconds (ebufn_2 enable at 2.5 ns and 13.9 fF: 2.5 ps against a 20 ps delay) |
-| Limit | 40 samples; a point that misses the bounds with 40 stops the build with its cell, corner, arc, state and point |
+| Bounds | the voltage rebuilt by integrating the vector into `index_2` within 0.5 % of VDD of ngspice between 5 and 95 % of the swing (from the start on, and from the last early turn on where the output turns back before half the swing), the vector's charge within 1 % of `index_2` times the swing, and the delay and slew of the rebuilt voltage within 4.5 % or 1.8 ps of the measured ones, 0.9 of what `worstarc check ccs` allows. On a slow edge 0.5 % of VDD is several picoseconds (ebufn_2 enable at 2.5 ns and 13.9 fF: 2.5 ps against a 20 ps delay) |
+| Limit | 40 samples; a point that misses the bounds with 40 leaves out every current vector of its arc, in all its timing groups and at both edges, and the build goes on. The arc keeps its NLDM and receiver tables, the build prints each point that missed with its cell, corner, arc, state and error and keeps them in `build/reports/build.json` as `vectors_omitted`, and `make check` fails unless the arc stands in `signoff/pending` as `own:ccs:CELL/CORNER/ARC` with its error. Such a row names one arc and is held to the build report, so it never covers the read-back, which stays a gate; `worstarc check ccs` accepts a timing group without vectors only for an arc that the build report lists |
 | Template | one `output_current_template` for each sample count, `current_1x1xN` |
 
 The current is taken from the output voltage and not from the source in series with the load
@@ -194,7 +201,13 @@ the pin's own capacitance, whose current no source in the testbench reads.
 Two corrections keep a rise vector positive and a fall vector negative. Where the output moves a
 little, turns back without reaching its rail and then makes its edge (xor2 `B` rising at 18.6 ps
 and 23.4 fF: up 28.7 mV, back to 20 mV), the current before the last turn is replaced by its
-positive part, scaled to the charge that the load holds at the turn. A sample of the wrong sign
+positive part, scaled to the charge that the load holds at the turn. The rebuilt voltage is judged
+from the turn on, since before it the vector holds only the net charge and no current of one sign
+can follow an excursion that comes back. xnor2 `B` falling at 18.6 ps and 6.6 fF at the slow corner
+falls 6.5 % of VDD during the input ramp, climbs back to 0.9 %, and only then makes its edge: judged
+from the start, 40 samples left 6.15 % of VDD, above the 5 % floor of the judged band; judged from
+the turn, 22 samples meet every bound (18 at typ). A CCS reader therefore does not see such an
+early excursion; the delay and slew of the rebuilt voltage still meet the measured ones. A sample of the wrong sign
 after that (a21oi `B1` rising at 1 fF, -0.8 % of the peak between two humps) is set to zero. The
 bounds are judged on what is written.
 

@@ -13,6 +13,8 @@ Generated file: `make doc/discovery.md` writes it with `worstarc discover --summ
 | sg13g2_mux2_1 | X | `(A0&!S)|(A1&S)` |  | 3 | 2 | 6 |
 | sg13g2_ebufn_2 | Z | `A` | TE_B | 3 | 0 | 5 |
 | sg13g2_buf_8 | X | `A` |  | 1 | 0 | 1 |
+| sg13g2_xnor2_1 | Y | `!(A^B)` |  | 2 | 4 | 4 |
+| sg13g2_einvn_2 | Z | `!A` | TE_B | 3 | 0 | 5 |
 
 ## Differences
 
@@ -22,5 +24,7 @@ Generated file: `make doc/discovery.md` writes it with `worstarc discover --summ
 | sg13g2_a221oi_1 | extra | C1->Y combinational when !A1&A2&B1&!B2 | only discovery has this when; it covers the side state !A1&A2&B1&!B2 (negative_unate) | typ_1p20V_25C, slow_1p08V_125C |
 | sg13g2_a221oi_1 | extra | C1->Y combinational when A1&!A2&!B1&B2 | only discovery has this when; it covers the side state A1&!A2&!B1&B2 (negative_unate) | typ_1p20V_25C, slow_1p08V_125C |
 | sg13g2_a221oi_1 | extra | C1->Y combinational when A1&!A2&B1&!B2 | only discovery has this when; it covers the side state A1&!A2&B1&!B2 (negative_unate) | typ_1p20V_25C, slow_1p08V_125C |
+| sg13g2_einvn_2 | extra | TE_B->Z three_state_enable fall | discovery has the fall edge of this arc and the kit writes only rise groups | typ_1p20V_25C, slow_1p08V_125C |
+| sg13g2_einvn_2 | extra | TE_B->Z three_state_disable fall | discovery has the fall edge of this arc and the kit writes only rise groups | typ_1p20V_25C, slow_1p08V_125C |
 
-Misses: 0 over 9 cells and 2 corners, 0 of them on the 6 cells that the specification names.
+Misses: 0 over 11 cells and 2 corners, 0 of them on the 6 cells that the specification names.
