@@ -428,8 +428,8 @@ def test_read_back_fails_vectors_of_an_arc_listed_as_left_out():
 
 @pytest.mark.parametrize("text, message", [
     (None, "cannot read the build report"),
-    ("{", "no list of left-out vectors"),
-    ('{"corners": {"typ_1p20V_25C": {"jobs": {"sg13g2_inv_1": {"omitted": {}}}}}}', "no list of left-out vectors"),
+    ("{", "cannot be read as a build summary"),
+    ('{"corners": {"typ_1p20V_25C": {"jobs": {"sg13g2_inv_1": {"omitted": {}}}}}}', "cannot be read as a build summary"),
 ])
 def test_left_out_vectors_from_a_missing_or_garbled_report_fail(tmp_path, text, message):
     from worstarc.checks import vectors_left_out
@@ -445,8 +445,8 @@ def test_left_out_vectors_are_read_by_corner(tmp_path):
     from worstarc.checks import vectors_left_out
 
     report = tmp_path / "build.json"
-    report.write_text('{"corners": {"typ_1p20V_25C": {"jobs": {"sg13g2_xnor2_1": {"vectors_omitted": {"B->Y": ["x"]}}}}, '
-                      '"slow_1p08V_125C": {"jobs": {"sg13g2_xnor2_1": {"vectors_omitted": {}}}}}}')
+    report.write_text('{"corners": {"typ_1p20V_25C": {"jobs": {"sg13g2_xnor2_1": {"omitted": {}, "vectors_omitted": {"B->Y": ["x"]}}}}, '
+                      '"slow_1p08V_125C": {"jobs": {"sg13g2_xnor2_1": {"omitted": {"A->Y": ["y"]}, "vectors_omitted": {}}}}}}')
     assert vectors_left_out(report, "typ_1p20V_25C") == {"sg13g2_xnor2_1/B->Y"}
     assert vectors_left_out(report, "slow_1p08V_125C") == frozenset()
 

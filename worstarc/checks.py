@@ -1,6 +1,5 @@
 # Checks of the written current-source data
 
-import json
 import random
 from dataclasses import dataclass
 from pathlib import Path
@@ -10,6 +9,7 @@ import numpy
 from . import kitlib
 from .ccs import CHARGE_BOUND, END_SHARE, cumulative_charge, rebuilt_edge
 from .measure import bilinear, misses
+from .pending import OWN, PendingError, omitted_keys
 
 SEED = 20261222
 POINTS_PER_TABLE = 2          # off-grid points for each receiver table pair
@@ -248,16 +248,14 @@ def check_ccs(path, left_out=frozenset()):
 
 def vectors_left_out(build_report, corner):
     """The arcs of one corner whose current vectors the build report lists as left out, as
-    'CELL/ARC' names."""
+    'CELL/ARC' names, read by the pending gate's own reader of the report."""
     try:
-        summary = json.loads(Path(build_report).read_text(encoding="utf-8"))
-        jobs = summary["corners"][corner]["jobs"]
-        return frozenset(f"{cell}/{arc}" for cell, job in jobs.items() for arc in job["vectors_omitted"])
-    except OSError as error:
-        raise CheckError(f"{build_report}: cannot read the build report ({error.strerror})") from None
-    except (ValueError, KeyError, TypeError, AttributeError) as error:
-        raise CheckError(f"{build_report}: no list of left-out vectors for {corner} "
-                         f"({type(error).__name__}: {error})") from None
+        keys = omitted_keys(build_report)
+    except PendingError as error:
+        raise CheckError(str(error)) from None
+    prefix = f"{OWN}:ccs:"
+    found = [key[len(prefix):].split("/", 2) for key in keys if key.startswith(prefix)]
+    return frozenset(f"{cell}/{arc}" for cell, at, arc in found if at == corner)
 
 
 def ccs_command(paths, log=print, left_out=None):
