@@ -447,9 +447,11 @@ the reason for none), and the test or run that covers it. A row whose part is no
        5.724 fF of ``Z`` gives 60.36 ps).
      - medium
      - The items stand under their own ``tool:`` row with what was seen; the design keeps the
-       kit's and OpenSTA's index. The path ``three_state`` (xnor2_1, einvn_2 on a short net into
-       inv_1), timed by OpenSTA against ngspice, stands in.
-     - ``python -m worstarc.paths`` (``three_state``); the row in ``signoff/pending``
+       kit's and OpenSTA's index. Three items read from the table at the index plus the ``Z``
+       capacitance (one-off scripts, not committed) and the named path through ebufn_2, which
+       shares the placement, stand in. The path ``three_state`` written for einvn_2 is a listed
+       miss (row 46).
+     - the row in ``signoff/pending``; ``python -m worstarc.paths`` (``named``)
    * - 46
      - The path ``three_state`` (xnor2_1 with ``B`` high, einvn_2 on a short net into inv_1),
        written as the stand-in of row 45, misses the path bound: with ``dmp_ceff_two_pole`` the
