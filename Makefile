@@ -12,12 +12,12 @@ export PYTHONPATH := $(CURDIR)
 # Yosys's abc hangs when TMPDIR is long
 export TMPDIR := /tmp
 
-.PHONY: lib check test discover doc/discovery.md read map paths ccs receiver signoff pending clean
+.PHONY: lib check test solver discover doc/discovery.md read map paths ccs receiver signoff pending clean
 
 lib: $(VENV)/installed
 	$(WORSTARC) build --jobs $(JOBS)
 
-check: test lib discover read map paths ccs receiver signoff pending
+check: test solver lib discover read map paths ccs receiver signoff pending
 
 $(VENV)/installed: pyproject.toml
 	$(PYTHON3) -m venv $(VENV)
@@ -44,6 +44,10 @@ map: $(VENV)/installed
 
 paths: $(VENV)/installed
 	$(PYTHON) -m worstarc.paths
+
+# the transient solver against ngspice on every net case with a PWL current
+solver: $(VENV)/installed
+	$(WORSTARC) check solver
 
 # current vectors read back from every written Liberty
 ccs: $(VENV)/installed

@@ -67,7 +67,7 @@ the reason for none), and the test or run that covers it. A row whose part is no
        solver is built, the read-back of the vectors fails the swap on its sign (a rise vector
        holds a negative current).
      - ``[[fault]]`` ``mux2_vectors_swapped`` on ``worstarc check ccs``; playback pending as
-       ``own:part:solver``
+       ``own:part:playback_lumped``
    * - 8
      - With the xor2 ``when`` conditions inverted, ``signoff`` fails ``liberty`` and stops
        simulating those arcs, so no ``arcs`` item fails.
@@ -95,7 +95,8 @@ the reason for none), and the test or run that covers it. A row whose part is no
      - Both segments are defined in time order on both edges, and the solver switches in the same
        order (``doc/design.md``, CCS and receiver capacitance).
      - ``test_receiver_segments_follow_time_order`` (a B-source of 2 fF above 0.6 V and 4 fF
-       below: 2 then 4 falling, 4 then 2 rising); the solver is pending as ``own:part:solver``
+       below: 2 then 4 falling, 4 then 2 rising); the solver's receiver on both edges in
+       ``tests/test_solver.py::test_receiver_switches_at_its_crossing``
    * - 12
      - The ebufn_2 ``Z`` current vectors hold only the external load's charge while ``index_2``
        adds the ``Z`` capacitance. At 1 fF external and an example 5 fF ``Z`` capacitance, a
@@ -104,7 +105,8 @@ the reason for none), and the test or run that covers it. A row whose part is no
      - For ``Z`` the vector holds ``index_2`` times dV/dt and the charge check integrates into
        ``index_2``. Playback adds the ``Z`` capacitance at the driver node of the solver's net.
      - ``worstarc check ccs`` (charge of every ``Z`` vector against ``index_2`` times the swing);
-       the ``named`` path case timed with ``ccs_ceff``; playback pending as ``own:part:solver``
+       the ``named`` path case timed with ``ccs_ceff``; playback pending as
+       ``own:part:playback_lumped`` and ``own:part:playback_rc``
    * - 13
      - With the whole-path check not built, ``signoff/pending`` lists the 10 % path gate, every
        built check passes and CI is green with an accuracy gate on the list.
@@ -478,3 +480,40 @@ the reason for none), and the test or run that covers it. A row whose part is no
      - None found that keeps every interval judged at every point of the other axis (row 40).
        The two-core CI time is in ``doc/results.md``.
      - the counts in ``doc/results.md``
+   * - 48
+     - Finding 14 of the third round: a solver that stops once every node is within 0.1 % of VDD
+       of its final rail runs to the step cap on inv_1 into ``ladder_1mm``, because a current
+       vector holds its charge only to 1 % and the net rests about 2 mV below VDD. A PWL current
+       and a current step settle at no rail at all.
+     - high
+     - A run stops once it has passed every source's last breakpoint and no node has moved more
+       than 0.1 % of VDD over the last 5 % of the elapsed time. 200,000 steps is the only cap, and
+       a run that reaches it fails with the case's name and the node that still moves. The hand
+       checks give their own step.
+     - ``tests/test_solver.py::test_settled_run_stops_before_the_cap`` (a pulse 0.9 % short of the
+       charge that moves the node by VDD);
+       ``test_still_moving_node_reaches_the_step_cap``; ``worstarc check solver`` (every net case
+       stops, the steps are in ``build/reports/solver.md``)
+   * - 49
+     - Finding 15 of the third round: the driver equation ``v_d = x_d + y_d · i / 2`` weighs the
+       new current by a half, so each step delivers 75 % of the charge and every CCS playback runs
+       about a third slow. A linear check that feeds its current as a known right-hand side cannot
+       see it.
+     - high
+     - The new current enters with weight 1, and every source, the linear check's PWL current
+       included, goes through the one driver path that Newton's method solves.
+     - ``tests/test_solver.py::test_constant_current_into_one_capacitor`` (against ``I t / C``);
+       ``worstarc check solver`` (every ngspice sample at every node of the six nets within 1 % of
+       VDD, at both corners)
+   * - 50
+     - Found while writing the solver's tests: the stop rule's window is 5 % of the elapsed time,
+       so it is short early in a run. A PWL current that still flows after its last breakpoint
+       (1 µA after 1 ps into 1 fF) stops the run at 1.28 ps, where the node moves only 0.06 mV in
+       the window while it climbs at 1 V/ns.
+     - low
+     - Not mended. Every source of the playback ends at zero current (the CCS driver after the
+       vector's last sample, the linear check's PWL at 90 ps), and a longer window would hold the
+       RC hand check, which settles at ``I R`` under a held current, to its cap. The case is kept
+       as a listed miss.
+     - ``tests/test_solver.py::test_current_held_after_the_last_breakpoint_keeps_running``
+       (``xfail``, strict, so it fails once it passes)

@@ -163,6 +163,9 @@ def test_missing_net_file_fails(tmp_path):
     ("fractional", ":4: 'segments' must be a whole number"),
     ("garbled", ": Invalid value (at line 4"),
     ("text_value", ":3: 'ohm' must be a number"),
+    ("fractional_receivers", ":8: 'receivers' must be a whole number, not 1.5"),
+    ("zero_receivers", ":5: 'receivers' must be positive, not 0"),
+    ("receivers_without_pin", ":7: 3 receivers need a pin_ohm"),
 ])
 def test_bad_net_case_fails(name, message):
     print(f"reading the bad net case {name}")
@@ -207,7 +210,7 @@ def test_metal2_figures_match_the_lef():
                for key in ("WIDTH", "RESISTANCE", "CAPACITANCE", "EDGECAPACITANCE")}
     ohm_per_um = figures["RESISTANCE"] / figures["WIDTH"]
     ff_per_um = (figures["CAPACITANCE"] * figures["WIDTH"] + 2 * figures["EDGECAPACITANCE"]) * 1e3
-    lengths = {"ladder_200um": 200, "ladder_1mm": 1000, "fanout_200um": 200, "pi_300um": 300}
+    lengths = {"ladder_200um": 200, "ladder_1mm": 1000, "ladder_2mm": 2000, "fanout_200um": 200, "pi_300um": 300}
     for name, length in lengths.items():
         wire = nets.read_net(NETS / f"{name}.toml")
         assert wire.total_ohm / length == pytest.approx(ohm_per_um, rel=0.01)

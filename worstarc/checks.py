@@ -395,7 +395,7 @@ def cell_receiver_cases(job, cell_group, units, rng, count, log):
 
 def _receiver_job(cell_group, units, corner_name, folder, count, seed):
     from .characterise import CellJob
-    from .cli import load
+    from .discovery import load
     from .spice import Cache
 
     cell_name = kitlib._unquote(cell_group.args[0])

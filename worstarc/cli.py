@@ -10,10 +10,10 @@ from pathlib import Path
 
 from . import kitlib, store
 from .characterise import CellJob, CharacteriseError, cell_deck
-from .discovery import discover
+from .discovery import load
 from .liberty import library_name, write_library
-from .netlist import NetlistError, kit_paths, read_cell
-from .spice import Cache, SpiceError, pdk_root
+from .netlist import NetlistError
+from .spice import Cache, SpiceError
 from .checks import SEED, CheckError
 from .tools import ToolError
 
@@ -25,12 +25,6 @@ CELLS = ["sg13g2_inv_1", "sg13g2_nand2_1", "sg13g2_nor2_1", "sg13g2_a21oi_1", "s
 DISCOVERED = CELLS
 SAMPLE_CELL = "sg13g2_inv_1"
 SAMPLE_CORNER = "typ_1p20V_25C"
-
-
-def load(cell_name):
-    cdl, spice = kit_paths(pdk_root())
-    cell = read_cell(cell_name, cdl, spice)
-    return cell, discover(cell)
 
 
 def discover_command(arguments):
@@ -249,6 +243,14 @@ def map_command(arguments):
 
 def check_command(arguments):
     from .checks import ccs_command, receiver_command, vectors_left_out
+    from .linear import LinearError, solver_command
+
+    # the solver runs on the net cases alone and needs no library
+    if arguments.what == "solver":
+        try:
+            return 1 if solver_command(arguments.build, arguments.corner) else 0
+        except LinearError as error:
+            raise CheckError(f"check solver: {error}") from None
 
     libraries = _libraries(arguments.build, arguments.corner)
     if arguments.what == "ccs":
@@ -285,8 +287,8 @@ def main(argv=None):
     commands.add_parser("read", help="read every written Liberty in OpenSTA").add_argument("--corner", action="append")
     commands.add_parser("map", help="map the small design with each library").add_argument("--corner", action="append")
 
-    check = commands.add_parser("check", help="check the written current vectors or receiver capacitance")
-    check.add_argument("what", choices=["ccs", "receiver"])
+    check = commands.add_parser("check", help="check the written current vectors or receiver capacitance, or the solver against ngspice")
+    check.add_argument("what", choices=["ccs", "receiver", "solver"])
     check.add_argument("--corner", action="append")
     check.add_argument("--jobs", "-j", type=int, default=0)
     check.add_argument("--seed", type=int, default=SEED,

@@ -6,7 +6,8 @@ from dataclasses import dataclass, field
 import networkx
 import sympy
 
-from .netlist import NetlistError
+from .netlist import NetlistError, kit_paths, read_cell
+from .spice import pdk_root
 
 
 @dataclass
@@ -358,3 +359,10 @@ def _merge(side_pins, states):
             cubes.extend(Cube(dict(m), sense, [m], level) for m in members)
     cubes.sort(key=lambda c: [(p, c.when.get(p, 2)) for p in side_pins])
     return cubes
+
+
+def load(cell_name):
+    """A kit cell read from the PDK netlists, and its discovery."""
+    cdl, spice = kit_paths(pdk_root())
+    cell = read_cell(cell_name, cdl, spice)
+    return cell, discover(cell)

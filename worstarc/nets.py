@@ -5,12 +5,14 @@ import tomllib
 from dataclasses import dataclass
 from pathlib import Path
 
+import numpy
+
 KINDS = {
     "lumped": ("ohm", "ff"),
     "pi": ("near_ff", "ohm", "far_ff"),
     "ladder": ("length_um", "segments", "ohm_per_um", "ff_per_um"),
 }
-OPTIONAL = ("pin_ohm",)
+OPTIONAL = ("pin_ohm", "receivers")
 
 
 class NetError(Exception):
@@ -25,6 +27,7 @@ class Net:
     resistors: list
     capacitors: list
     pin_ohm: float = 0.0
+    receivers: int = 1
 
     @property
     def total_ohm(self):
@@ -84,6 +87,16 @@ def read_net(path):
             raise NetError(f"{path}:{key_line(text, key)}: '{key}' must be positive, not {value}")
         values[key] = float(value)
 
+    # check the receiver count
+    receivers = values.get("receivers", 1.0)
+    if receivers != int(receivers):
+        raise NetError(f"{path}:{key_line(text, 'receivers')}: 'receivers' must be a whole number, "
+                       f"not {data['receivers']}")
+    receivers = int(receivers)
+    if receivers > 1 and not values.get("pin_ohm"):
+        raise NetError(f"{path}:{key_line(text, 'receivers')}: {receivers} receivers need a pin_ohm "
+                       f"to join them to the wire")
+
     # expand into nodes, node 0 being the driver pin
     if kind == "lumped":
         resistors = [(0, 1, values["ohm"])]
@@ -103,7 +116,14 @@ def read_net(path):
         # split into pi sections, so each end node carries half a segment
         resistors = [(k, k + 1, ohm) for k in range(segments)]
         capacitors = [(k, ff if 0 < k < segments else ff / 2) for k in range(segments + 1)]
-    return Net(path.stem, kind, str(path), resistors, capacitors, values.get("pin_ohm", 0.0))
+    return Net(path.stem, kind, str(path), resistors, capacitors, values.get("pin_ohm", 0.0), receivers)
+
+
+def receiver_names(net):
+    """Receiver nodes of the net's own views: far, or far1 to farN when it has several."""
+    if net.receivers == 1:
+        return ["far"]
+    return [f"far{number}" for number in range(1, net.receivers + 1)]
 
 
 def _layout(net, name, driver, receivers):
@@ -173,3 +193,45 @@ def spice_net(net, name, driver, receivers):
     lines += [f"c{name}_{index} {node(n)} 0 {ff:.6g}f"
               for index, (n, ff) in enumerate(capacitors, 1)]
     return "\n".join(lines) + "\n"
+
+
+@dataclass
+class Matrices:
+    nodes: list
+    conductance: numpy.ndarray
+    capacitance: numpy.ndarray
+    driver: int
+    receivers: list
+
+
+def matrices(net):
+    """Nodal conductance (S) and capacitance (F) of the net, on the nodes of its SPEF and SPICE views."""
+    receivers = receiver_names(net)
+    resistors, capacitors = _layout(net, net.name, "driver", receivers)
+
+    # number the nodes, driver first
+    nodes = ["driver"]
+    for a, b, _ in resistors:
+        nodes += [node for node in (a, b) if node not in nodes]
+    nodes += [node for node, _ in capacitors if node not in nodes]
+    index = {node: number for number, node in enumerate(nodes)}
+
+    # stamp the resistors and capacitors
+    conductance = numpy.zeros((len(nodes), len(nodes)))
+    for a, b, ohm in resistors:
+        i, j = index[a], index[b]
+        conductance[i, i] += 1 / ohm
+        conductance[j, j] += 1 / ohm
+        conductance[i, j] -= 1 / ohm
+        conductance[j, i] -= 1 / ohm
+    capacitance = numpy.zeros((len(nodes), len(nodes)))
+    for node, ff in capacitors:
+        capacitance[index[node], index[node]] += ff * 1e-15
+    return Matrices(nodes, conductance, capacitance, index["driver"], [index[name] for name in receivers])
+
+
+def spice_subckt(net):
+    """The net as a subcircuit with the driver and the receivers as its ports."""
+    receivers = receiver_names(net)
+    body = spice_net(net, net.name, "driver", receivers)
+    return f".subckt {net.name} driver {' '.join(receivers)}\n{body}.ends {net.name}\n"

@@ -8,3 +8,5 @@ segments = 4
 ohm_per_um = 0.515
 ff_per_um = 0.093
 pin_ohm = 20.0
+# receivers that the solver and playback checks join to the far end
+receivers = 3

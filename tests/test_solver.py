@@ -1,0 +1,154 @@
+# Solver tests
+
+import math
+
+import numpy
+import pytest
+
+from worstarc import solver
+from worstarc.solver import PwlCurrent, Receiver, Solver, SolverError
+
+
+class Stuck:
+    """A driver whose current jumps across the point where the node would balance, so that no
+    voltage solves the step."""
+
+    edge = 10e-12
+    end = 10e-12
+
+    def current(self, moment, volts):
+        return (1e-3 if volts < 0.57 else -1e-3), 0.0
+
+
+# hand checks
+
+def test_constant_current_into_one_capacitor():
+    print("charging 10 fF with 100 uA against I t / C")
+    farads, amps = 10e-15, 100e-6
+    source = PwlCurrent([(0.0, amps), (200e-12, amps), (201e-12, 0.0)], "cap")
+    run = Solver([[0.0]], [[farads]], 1.2, "cap").run(source, step=1e-12)
+
+    # the new current has weight 1, so a step moves the node by I h / C and not three quarters of it
+    early = run.times <= 200e-12
+    expected = amps * run.times[early] / farads
+    assert numpy.abs(run.volts[early, 0] - expected).max() < 1e-9
+    assert run.volts[100, 0] == pytest.approx(1.0, rel=1e-9)
+
+
+def test_rc_section_against_its_step_response():
+    print("one RC section with a current step against I R (1 - exp(-t / RC))")
+    ohms, farads, amps = 1000.0, 10e-15, 100e-6
+    source = PwlCurrent([(0.0, amps), (1e-9, amps)], "rc")
+    run = Solver([[1 / ohms]], [[farads]], 1.2, "rc").run(source, step=0.1e-12)
+    expected = amps * ohms * (1 - numpy.exp(-run.times / (ohms * farads)))
+    assert numpy.abs(run.volts[:, 0] - expected).max() < 0.001 * amps * ohms
+    assert run.volts[-1, 0] == pytest.approx(amps * ohms, rel=0.001)
+
+
+@pytest.mark.parametrize("rising", [True, False])
+def test_receiver_switches_at_its_crossing(rising):
+    edge = "rising" if rising else "falling"
+    print(f"a 2 fF receiver that becomes 4 fF at 0.6 V, {edge}")
+    before, after, amps, vdd = 2e-15, 4e-15, 50e-6, 1.2
+    sign = 1 if rising else -1
+    source = PwlCurrent([(0.0, sign * amps), (60e-12, sign * amps), (61e-12, 0.0)], "receiver")
+    receiver = Receiver(0, before, after, 0.6, rising, "far")
+    run = Solver([[0.0]], [[0.0]], vdd, "receiver").run(
+        source, [receiver], initial=0.0 if rising else vdd, step=0.37e-12)
+
+    # the closed form of the two segments
+    crossing = 0.6 * before / amps
+    times = run.times[run.times <= 60e-12]
+    moved = numpy.where(times < crossing, amps * times / before, 0.6 + amps * (times - crossing) / after)
+    expected = moved if rising else vdd - moved
+    assert run.switches[0] == pytest.approx(crossing, rel=1e-9)
+    assert numpy.abs(run.volts[:len(times), 0] - expected).max() < 1e-9
+
+
+def test_receiver_waits_for_its_own_edge():
+    print("a rising receiver on a falling node keeps its first capacitance")
+    source = PwlCurrent([(0.0, -50e-6), (20e-12, -50e-6), (21e-12, 0.0)], "receiver")
+    run = Solver([[0.0]], [[0.0]], 1.2, "receiver").run(
+        source, [Receiver(0, 2e-15, 4e-15, 0.6, True, "far")], initial=1.2, step=0.1e-12)
+    assert run.switches == {}
+    assert run.volts[-1, 0] == pytest.approx(1.2 - 50e-6 * 20.5e-12 / 2e-15, rel=0.01)
+
+
+def test_ladder_settles_at_charge_over_capacitance():
+    print("a two-section ladder settles at Q over the total capacitance")
+    conductance = numpy.array([[0.01, -0.01, 0.0], [-0.01, 0.02, -0.01], [0.0, -0.01, 0.01]])
+    capacitance = numpy.diag([5e-15, 10e-15, 5e-15])
+    source = PwlCurrent([(0.0, 0.0), (10e-12, 1e-3), (30e-12, 0.0)], "ladder")
+    run = Solver(conductance, capacitance, 1.2, "ladder").run(source)
+    assert run.step == pytest.approx(10e-12 / 100)
+    assert run.factorisations == 1
+    assert run.volts[-1] == pytest.approx([1e-3 * 15e-12 / 20e-15] * 3, abs=0.001 * 1.2)
+
+
+# stop rule and caps
+
+def test_still_moving_node_reaches_the_step_cap():
+    print("a current that never stops runs into the 200,000-step cap")
+    source = PwlCurrent([(0.0, 0.0), (100e-12, 1e-4)], "ramp_forever")
+    with pytest.raises(SolverError, match=r"^ramp_forever: 200000 steps reached .* node 0 still moves"):
+        Solver([[0.0]], [[1e-15]], 1.2, "ramp_forever").run(source)
+
+
+def test_settled_run_stops_before_the_cap():
+    print("a vector 0.9 % short of its charge still stops")
+    source = PwlCurrent([(0.0, 0.0), (10e-12, 1e-4), (20e-12, 0.0)], "short_charge")
+    farads = 0.5 * 20e-12 * 1e-4 / (0.991 * 1.2)
+    run = Solver([[0.0]], [[farads]], 1.2, "short_charge").run(source)
+    assert run.steps < solver.MAX_STEPS
+    assert run.volts[-1, 0] == pytest.approx(0.991 * 1.2, rel=1e-6)
+
+
+def test_newton_failure_names_the_case_and_time():
+    print("a driver with no balance point fails its Newton steps")
+    with pytest.raises(SolverError, match=r"^stuck: the driver node did not converge in 30 Newton steps at 0\.6 ps"):
+        Solver([[0.0]], [[1e-15]], 1.2, "stuck").run(Stuck())
+
+
+# bad inputs
+
+@pytest.mark.parametrize("points, message", [
+    ([(0.0, 0.0), (10e-12, 1e-3), (10e-12, 0.0)], r"PWL time does not increase at point 2"),
+    ([(0.0, 0.0), (10e-12, 1e-3), (5e-12, 0.0)], r"PWL time does not increase at point 2"),
+    ([(0.0, 0.0)], r"a PWL current needs at least two points"),
+    ([(0.0, 0.0), (1e-12, math.nan)], r"PWL point 1 is not finite"),
+    ([(0.0, 0.0), ("soon", 1.0)], r"PWL point 1 is not a time and a current"),
+    ([(-1e-12, 0.0), (1e-12, 1.0)], r"PWL starts at -1e-12 s, before time zero"),
+])
+def test_bad_pwl_fails_with_its_name(points, message):
+    print(f"reading a bad PWL: {message}")
+    with pytest.raises(SolverError, match=rf"^case_a: {message}"):
+        PwlCurrent(points, "case_a")
+
+
+@pytest.mark.parametrize("conductance, capacitance, message", [
+    ([[1.0, -1.0]], [[1e-15]], "must be square and alike"),
+    ([[1.0, -0.5], [-1.0, 1.0]], numpy.eye(2) * 1e-15, "is not symmetric"),
+    ([[0.0]], [[-1e-15]], "negative capacitance"),
+    ([[math.inf]], [[1e-15]], "not finite"),
+])
+def test_bad_matrices_fail_with_the_name(conductance, capacitance, message):
+    print(f"building a solver from bad matrices: {message}")
+    with pytest.raises(SolverError, match=rf"^case_b: .*{message}"):
+        Solver(conductance, capacitance, 1.2, "case_b")
+
+
+def test_bad_receiver_fails_with_its_name():
+    print("a receiver off the net")
+    source = PwlCurrent([(0.0, 0.0), (1e-12, 1e-6)], "case_c")
+    with pytest.raises(SolverError, match=r"^case_c: receiver far is outside the net"):
+        Solver([[0.0]], [[1e-15]], 1.2, "case_c").run(source, [Receiver(3, 1e-15, 2e-15, 0.6, True, "far")])
+
+
+@pytest.mark.xfail(strict=True, reason="design review row 50: the 5 % window of the stop rule is short early "
+                                       "in a run, so a current held after the last breakpoint stops it")
+def test_current_held_after_the_last_breakpoint_keeps_running():
+    print("1 uA held after 1 ps into 1 fF must not stop while the node still moves at 1 V/ns")
+    source = PwlCurrent([(0.0, 0.0), (1e-12, 1e-6)], "held_current")
+    with pytest.raises(SolverError, match="200000 steps reached"):
+        run = Solver([[0.0]], [[1e-15]], 1.2, "held_current").run(source)
+        print(f"  stopped at {run.times[-1] * 1e12:.4g} ps, {run.volts[-1, 0] * 1e3:.4g} mV")

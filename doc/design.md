@@ -222,6 +222,56 @@ threshold down to the delay threshold, and capacitance 2 from there to the lower
 | timing group | `receiver_capacitance1_rise`, `receiver_capacitance2_rise` and the fall pair, where rise and fall are the related pin's edge. They lie on the grid of the output edge that this input edge drives in the group, and take the slowest state at each point. In a non-unate default group, where an input edge drives both output edges, the like edge is taken (input rise on output rise) |
 | pin (`receiver_capacitance`) | over the template slews at the cell's third load, each segment the largest over the states that switch the pin. The slews gain midpoints in rounds, up to 25 points, where either segment misses 2.5 % or 0.1 fF, and each distinct slew axis gets its own one-axis `lu_table_template`; a pin that still misses at 25 stops the build with its name |
 
+## Nets and solver
+
+The RC nets live in `tests/cases/nets/` as small TOML files, and `worstarc/nets.py` expands each
+into one node list, from which it writes the SPEF section for OpenSTA, a SPICE subcircuit for
+ngspice and the conductance and capacitance matrices for the solver. A ladder is split into pi
+sections, so each end node carries half a segment. A net with several receivers joins each of them
+to the far end through `pin_ohm` (one Via1 cut, 20 Ω).
+
+| Net | Kind | Length | Segments | Receivers |
+|---|---|---|---|---|
+| short | lumped, 15 Ω and 3 fF | | | 1 |
+| ladder_200um | ladder | 200 µm | 4 | 1 |
+| pi_300um | pi | 300 µm | 1 | 1 |
+| fanout_200um | ladder | 200 µm | 4 | 3 |
+| ladder_1mm | ladder | 1 mm | 10 | 1 |
+| ladder_2mm | ladder | 2 mm | 40 | 1 |
+
+Every wire is minimum-width Metal2, at 0.515 Ω/µm and 0.093 fF/µm from the kit's technology LEF.
+
+`worstarc/solver.py` integrates `C dv/dt + G v = i` with the trapezoidal rule at a fixed step `h`.
+With `A = 2C/h + G`, one LU factorisation of `A` gives the step matrix `A⁻¹(2C/h − G)` and the
+driver column `y = A⁻¹ e_d`, so a step is `x = A⁻¹(2C/h − G) v(n) + y i(n)` followed by
+`v(n+1) = x + y i(n+1)`. The driver node is the only nonlinear one: `v_d = x_d + y_d i(t, v_d)` is
+solved by Newton's method inside a bracket, to 1 µV in at most 30 iterations. A step that does
+not converge fails with the case and the time. Every source enters through this one path, the PWL
+current of the linear check included, and the new current has weight 1. With a weight of one half,
+each step would deliver 75 % of the charge and every playback would run about a third slow.
+
+| Item | Rule |
+|---|---|
+| Step | 1/100 of the source's shortest edge, at most 1 ps, unless the caller gives it |
+| Receiver | a capacitor at its node that holds capacitance 1 until the node crosses the delay threshold in the direction of the edge in progress, and capacitance 2 after it. The step in which it crosses is split at the crossing, and `A` is factored again |
+| Stop | once the time has passed the source's last breakpoint and no node has moved by more than 0.1 % of VDD over the last 5 % of the elapsed time. A rail is not a stop condition, because a current vector holds its charge only to 1 % and a PWL current settles at its charge over the total capacitance |
+| Cap | 200,000 steps; a run that reaches it fails with the case's name and the node that still moves |
+
+The stop rule judges movement over a window that is 5 % of the elapsed time, so a source that
+still drives a current after its last breakpoint can stop a run early: 1 µA held after 1 ps into
+1 fF stops at 1.28 ps, because the node moves only 0.06 mV in the window. The sources of the
+playback end at zero current, the CCS driver after the vector's last sample and the PWL of the
+linear check at its last point. The case is kept as a listed miss (design review row 50).
+
+`worstarc check solver` drives every net case at both corners' VDD with the same PWL current, whose
+charge moves the net by VDD (peaks at 15 ps and 50 ps, zero from 90 ps on), in the solver and in
+ngspice (`worstarc/decks/linear.sp`, which instantiates the net's subcircuit). ngspice runs to the
+solver's stop from rest (`uic`, because the net has no DC path to ground) with `reltol` 1e-5. Every
+ngspice sample at every node must lie within 1 % of VDD of the solver, which is read linearly
+between its steps. The check writes `build/reports/solver.md` with the worst error of each case,
+its node and time, and the step count, and prints the time a step on `ladder_2mm` as a benchmark
+(the budget is 20 µs). It is an accuracy gate.
+
 ## Checks
 
 `signoff run signoff/worstarc.toml` simulates the written tables again at grid points, between
@@ -229,14 +279,15 @@ points and at bends, compares them with the kit's tables and reads the libraries
 Yosys. The project checks what it leaves out: discovery against the kit, reading and mapping with
 the written libraries, whole paths timed by OpenSTA against ngspice within 10 % (with
 `dmp_ceff_two_pole` and with `ccs_ceff`, which reads the current vectors and receiver tables), and
-the two checks of the current-source data:
+the solver and the two checks of the current-source data:
 
 | Command | Check |
 |---|---|
 | `worstarc check ccs` | reads every written Liberty back with liberty-parser. Each timing group with delay tables must hold one `output_current_rise` and one `output_current_fall` whose vectors cover its grid once. Each vector needs a `reference_time`, at least three samples, `index_3` increasing from zero or later, no current of the wrong sign, a last current at most 2 % of its peak, and a charge within 1 % of `index_2` times the swing. Rebuilt into its `index_2`, each vector must also give the group's delay and transition at that grid point within 5 % or 2 ps, which ties the vector's start and `reference_time` to the NLDM tables. A disable group must hold none. Every failing vector is printed with its error |
+| `worstarc check solver` | the solver against ngspice on every net case with a PWL current, within 1 % of VDD at every sample and node (above) |
 | `worstarc check receiver` | draws two off-grid points for every receiver table pair (seed 20261222 unless `--seed` gives another, a random interval of each axis and a share of it between 0.2 and 0.8), runs them afresh in ngspice, and holds both interpolated segments within 0.2 fF or 5 %, the larger. A timing group is compared with its slowest state there, a pin-level group with the largest state. It writes `build/reports/receiver.md`, or `receiver_SEED.md` for another seed |
 
-Both are accuracy gates: they run in `make check` and fail it when missed.
+All three are accuracy gates: they run in `make check` and fail it when missed.
 
 `signoff/pending` holds one row for every part of the specification that is not built or not met,
 with its reason. Rows that name a cell, arc, format, part or fault not built yet use keys of the
