@@ -70,9 +70,10 @@ def test_node_errors_read_the_solver_at_the_samples():
 
 def test_spice_names_reach_into_the_subcircuit():
     print("naming the net's nodes for ngspice")
-    assert linear.spice_name("driver") == "driver"
-    assert linear.spice_name("far2") == "far2"
-    assert linear.spice_name("ladder_2mm:7") == "xnet.ladder_2mm_7"
+    ports = ["driver", "far1", "far2"]
+    assert linear.spice_name("driver", ports) == "driver"
+    assert linear.spice_name("far2", ports) == "far2"
+    assert linear.spice_name("far:7", ports) == "xnet.far_7"
 
 
 @pytest.mark.parametrize("name, message", [

@@ -20,6 +20,18 @@ class Stuck:
         return (1e-3 if volts < 0.57 else -1e-3), 0.0
 
 
+class RampBehindResistor:
+    """A ramp from 0 V to `volts` over `duration` behind `ohms`, the form of the NLDM driver."""
+
+    def __init__(self, volts, duration, ohms):
+        self.volts, self.duration, self.ohms = volts, duration, ohms
+        self.edge = self.end = duration
+
+    def current(self, moment, volts):
+        source = self.volts * min(moment / self.duration, 1.0)
+        return (source - volts) / self.ohms, -1.0 / self.ohms
+
+
 # hand checks
 
 def test_constant_current_into_one_capacitor():
@@ -43,6 +55,23 @@ def test_rc_section_against_its_step_response():
     expected = amps * ohms * (1 - numpy.exp(-run.times / (ohms * farads)))
     assert numpy.abs(run.volts[:, 0] - expected).max() < 0.001 * amps * ohms
     assert run.volts[-1, 0] == pytest.approx(amps * ohms, rel=0.001)
+
+
+def test_ramp_behind_a_resistor_into_a_capacitor():
+    print("a 100 ps ramp behind 2 kOhm into 20 fF against the closed form, through Newton's method")
+    volts, duration, ohms, farads = 1.2, 100e-12, 2000.0, 20e-15
+    tau = ohms * farads
+    run = Solver([[0.0]], [[farads]], volts, "ramp").run(RampBehindResistor(volts, duration, ohms))
+
+    # the ramp's response, then its decay towards the rail
+    times = run.times
+    during = volts / duration * (times - tau * (1 - numpy.exp(-times / tau)))
+    at_end = volts / duration * (duration - tau * (1 - math.exp(-duration / tau)))
+    after = volts - (volts - at_end) * numpy.exp(-(times - duration) / tau)
+    expected = numpy.where(times <= duration, during, after)
+    assert run.step == pytest.approx(1e-12)
+    assert numpy.abs(run.volts[:, 0] - expected).max() < 1e-4 * volts
+    assert run.volts[-1, 0] == pytest.approx(volts, abs=0.002 * volts)
 
 
 @pytest.mark.parametrize("rising", [True, False])

@@ -84,10 +84,10 @@ def worst_case(cases):
     return max(cases, key=lambda case: case.share)
 
 
-def spice_name(node):
+def spice_name(node, ports):
     # the subcircuit's ports keep their names, its inner nodes are reached through the instance
     name = node.replace(":", "_").lower()
-    return name if name == "driver" or name.startswith("far") else f"xnet.{name}"
+    return name if node in ports else f"xnet.{name}"
 
 
 def run_case(path, corner_name, folder):
@@ -101,10 +101,11 @@ def run_case(path, corner_name, folder):
 
     # same current into the net's subcircuit in ngspice, up to the solver's stop; uic starts it from
     # rest, because the net has no DC path to ground
+    ports = ["driver"] + nets.receiver_names(net)
     pwl = " ".join(f"{moment:.6e} {amps:.6e}" for moment, amps in zip(source.times, source.amps))
     deck = template("linear.sp").substitute(net=net.name, vdd=f"{vdd:g}", subckt=nets.spice_subckt(net).rstrip(),
-                                            receivers=" ".join(nets.receiver_names(net)), pwl=pwl)
-    columns = {node: f"v({spice_name(node)})" for node in matrices.nodes}
+                                            receivers=" ".join(ports[1:]), pwl=pwl)
+    columns = {node: f"v({spice_name(node, ports)})" for node in matrices.nodes}
     session = Session(deck, folder, where, Cache(Path(folder) / "cache"))
     try:
         stop = run.times[-1]
