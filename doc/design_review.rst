@@ -504,7 +504,8 @@ the reason for none), and the test or run that covers it. A row whose part is no
        included, goes through the one driver path that Newton's method solves.
      - ``tests/test_solver.py::test_constant_current_into_one_capacitor`` (against ``I t / C``);
        ``worstarc check solver`` (every ngspice sample at every node of the six nets within 1 % of
-       VDD, at both corners)
+       VDD, at both corners). A one-off probe on a copy with the half weight put back (not
+       committed) failed both: every solver case missed by 25 to 41 % of VDD
    * - 50
      - Found while writing the solver's tests: the stop rule's window is 5 % of the elapsed time,
        so it is short early in a run. A PWL current that still flows after its last breakpoint
