@@ -264,7 +264,8 @@ playback end at zero current, the CCS driver after the vector's last sample and 
 linear check at its last point. The case is kept as a listed miss (design review row 50).
 
 `worstarc check solver` drives every net case at both corners' VDD with the same PWL current, whose
-charge moves the net by VDD (peaks at 15 ps and 50 ps, zero from 90 ps on), in the solver and in
+charge moves the net by VDD (up to its peak at 15 ps, down to 60 % of it at 50 ps and to zero at
+90 ps), in the solver and in
 ngspice (`worstarc/decks/linear.sp`, which instantiates the net's subcircuit). ngspice runs to the
 solver's stop from rest (`uic`, because the net has no DC path to ground) with `reltol` 1e-5. Every
 ngspice sample at every node must lie within 1 % of VDD of the solver, which is read linearly

@@ -1,13 +1,12 @@
 # Results
 
 Every figure on this page comes from one run unless it names another: `.ci/run` (which runs
-`make check`) on a clean clone of commit 0c7d056, pinned to the cores 2 to 7 with
-`taskset -c 2-7`, started at 12:44 UTC on 2026-12-23, which took 19 min 43 s of wall time.
-Build, transients and the time on two cores come from `.ci/run` on a clean clone of commit
-e814fb9 pinned to two cores (`taskset -c 0,1`), started at 12:42 UTC, which took 34 min 2 s and ended in the same
-sign-off line, the same item counts and the same check results.
-0c7d056 differs from e814fb9 only in how `worstarc check ccs` reads the list of left-out vectors
-from `build/reports/build.json` (the pending gate's reader instead of its own), and one test.
+`make check`) on a clean clone of commit d4085cb, pinned to the cores 2 to 7 with
+`taskset -c 2-7`, started at 16:45 UTC on 2026-12-23, which took 21 min 33 s of wall time, and
+the same on a clean clone of d4085cb pinned to two cores (`taskset -c 0,1`), started at 16:44 UTC,
+which took 36 min 35 s and ended in the same sign-off line, the same item counts and the same
+check results. The build table below comes from the two-core run of e814fb9 (started at 12:42 UTC),
+which built the same 54,013 transients; the cells and the characterisation have not changed since.
 The figures of the nine-cell runs of the earlier issue (a9ae381 and before) are kept where this
 page compares with them.
 
@@ -28,7 +27,7 @@ enable arc). The lock is not applicable in a clone that has no shared lock besid
 | reference | 2 of 2 | kit median below |
 | arcs | 1,053 of 1,090 | the 37 others are ebufn_2 and einvn_2 items under the two `tool:` rows. `signoff` notes that it simulates no `receiver_capacitance`, `output_current` or `three_state_disable` entry |
 | rebuilt | 1 of 1 | `lib/sample/` equals the inv_1 sample just built |
-| faults | 5 of 5 | 229 s on six cores |
+| faults | 5 of 5 | 254 s on six cores, 170 s on two |
 
 | Corner | Kit median error of delays and slews | arc items passed |
 |---|---|---|
@@ -130,12 +129,36 @@ review rows 40 and 47). The two new cells were not classified one by one.
 
 ### Time on two cores
 
-The two-core run of e814fb9 took 34 min 2 s (2,042 s), of which the tests took 109 s, the build
-1,504 s and the faults 178 s; the other steps were not timed one by one. That is inside the
-60 minutes of the specification; the architecture budgets 35 minutes for CI on two cores. The
-nine-cell run of a9ae381 took 31 min 17 s with a
-build of 1,366 s. The architecture's build budget of 36 CPU minutes is exceeded: the build took
-2,653 s of ngspice CPU, about 44 minutes.
+The two-core run of d4085cb took 36 min 35 s (2,195 s), of which the tests took 112 s, the build
+1,628 s (2,872 s of ngspice CPU, 53.2 ms a transient) and the faults 170 s; the other steps were
+not timed one by one. That is inside the 60 minutes of the specification; the architecture
+budgets 35 minutes for CI on two cores. The same build took 1,504 s and 2,653 s of CPU in the run
+of e814fb9 (34 min 2 s in all), with the same transients, so the difference is the machine's and
+not the work's. The architecture's build budget of 36 CPU minutes is exceeded: about 44 to
+48 minutes of ngspice CPU.
+
+## Solver
+
+`worstarc check solver` drove each of the six net cases at both corners with the PWL current
+whose charge moves the net by VDD, in the solver and in ngspice. Both runs of d4085cb gave the
+same figures; the worst difference of every ngspice sample at every node was 0.0156 % of VDD,
+against a bound of 1 %.
+
+| Net | Nodes | Steps | Worst, typ (% of VDD) | Worst, slow (% of VDD) | Node |
+|---|---|---|---|---|---|
+| short | 2 | 640 | 0.0006 | 0.0006 | driver |
+| pi_300um | 2 | 640 | 0.0035 | 0.0035 | far |
+| ladder_200um | 5 | 640 | 0.0026 | 0.0026 | driver |
+| fanout_200um | 8 | 640 | 0.0026 | 0.0026 | driver |
+| ladder_1mm | 11 | 768 | 0.0124 | 0.0122 | driver |
+| ladder_2mm | 41 | 1,280 | 0.0156 | 0.0155 | driver |
+
+The step is 0.15 ps, 1/100 of the pulse's 15 ps rise. The worst differences lie at the driver
+node during the pulse (ladder_2mm at 26 ps at typ). A one-off solver run of the same case put the
+driver node's peak at 1.96 V at 53 ps, well above VDD, because the current enters faster than the
+wire spreads it.
+A step on ladder_2mm took 7.2 µs of wall time in the two-core run and 7.0 µs in the six-core run,
+against the architecture's 20 µs; these are benchmarks, not gates.
 
 ## ebufn_2 and einvn_2
 
