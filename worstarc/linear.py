@@ -12,7 +12,6 @@ from .solver import PwlCurrent, Solver, SolverError
 from .spice import Cache, Session, SpiceError
 
 BOUND_SHARE = 0.01
-NET_FOLDER = Path(__file__).resolve().parent.parent / "tests" / "cases" / "nets"
 BENCHMARK_NET = "ladder_2mm"
 BUDGET_SECONDS = 20e-6
 
@@ -137,7 +136,7 @@ def report(cases, benchmark):
     return "\n".join(lines)
 
 
-def solver_command(build, corners, net_folder=NET_FOLDER, log=print):
+def solver_command(build, corners, net_folder=nets.CASES, log=print):
     paths = sorted(Path(net_folder).glob("*.toml"))
     if not paths:
         raise LinearError(f"{net_folder}: no net case")

@@ -25,7 +25,7 @@ from .spice import ERROR_LINE, PDK, SpiceError, ngspice_dir, pdk_root
 ROOT = Path(__file__).resolve().parent.parent
 SCRIPT = ROOT / "sta" / "paths.tcl"
 PATH_CASES = ROOT / "tests" / "cases" / "paths"
-NET_CASES = ROOT / "tests" / "cases" / "nets"
+NET_CASES = nets.CASES
 
 BOUND_PERCENT = 10.0
 CALCULATOR = "dmp_ceff_two_pole"

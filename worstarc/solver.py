@@ -101,6 +101,13 @@ class Run:
                                    for node in range(len(self.nodes))])
 
 
+def _movement(times, history, index, moment):
+    """How far each node has moved over the last 5 % of the elapsed time."""
+    first = bisect_right(times[:index + 1], moment * (1 - SETTLE_WINDOW)) - 1
+    window = history[first:index + 1]
+    return window.max(axis=0) - window.min(axis=0)
+
+
 class Solver:
     """Trapezoidal integration of C dv/dt + G v = i(t) at a fixed step, with one nonlinear
     driver node."""
@@ -252,14 +259,10 @@ class Solver:
 
             # stop once past every breakpoint and nothing moves over the last 5 % of the time
             if index % 64 == 0 and moment > source.end:
-                first = bisect_right(times[:index + 1], moment * (1 - SETTLE_WINDOW)) - 1
-                window = history[first:index + 1]
-                if (window.max(axis=0) - window.min(axis=0)).max() <= settle:
+                if _movement(times, history, index, moment).max() <= settle:
                     break
         else:
-            first = bisect_right(times[:index + 1], moment * (1 - SETTLE_WINDOW)) - 1
-            window = history[first:index + 1]
-            moving = window.max(axis=0) - window.min(axis=0)
+            moving = _movement(times, history, index, moment)
             node = int(moving.argmax())
             raise SolverError(f"{self.name}: {MAX_STEPS} steps reached at {moment * 1e12:.6g} ps and node "
                               f"{self.nodes[node]} still moves by {moving[node] * 1e3:.4g} mV over the last "
