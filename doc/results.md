@@ -7,6 +7,11 @@ the same on a clean clone of d4085cb pinned to two cores (`taskset -c 0,1`), sta
 which took 36 min 35 s and ended in the same sign-off line, the same item counts and the same
 check results. The build table below comes from the two-core run of e814fb9 (started at 12:42 UTC),
 which built the same 54,013 transients; the cells and the characterisation have not changed since.
+235c2bb, which moves the net case folder into `worstarc/nets.py` and measures the solver's stop
+window in one function, passed `.ci/run` on a clean clone pinned to two cores in 39 min 19 s
+(started at 18:25 UTC, build 1,767 s) and on cores 2 to 7 in 27 min 17 s (started at 17:39 UTC,
+while a second two-core run of it shared the machine and took 44 min 45 s), with the same sign-off
+line and check results.
 The figures of the nine-cell runs of the earlier issue (a9ae381 and before) are kept where this
 page compares with them.
 
@@ -158,7 +163,9 @@ node during the pulse (ladder_2mm at 26 ps at typ). A one-off solver run of the 
 driver node's peak at 1.96 V at 53 ps, well above VDD, because the current enters faster than the
 wire spreads it.
 A step on ladder_2mm took 7.2 µs of wall time in the two-core run and 7.0 µs in the six-core run,
-against the architecture's 20 µs; these are benchmarks, not gates.
+against the architecture's 20 µs; these are benchmarks, not gates. The figure moves with the load
+on the machine: the runs of 235c2bb read 13.3 µs alone on two cores, and 20.7 µs on two cores
+while the six-core run took the other six.
 
 ## ebufn_2 and einvn_2
 
