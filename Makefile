@@ -12,12 +12,12 @@ export PYTHONPATH := $(CURDIR)
 # Yosys's abc hangs when TMPDIR is long
 export TMPDIR := /tmp
 
-.PHONY: lib check test solver discover doc/discovery.md read map paths ccs receiver signoff pending clean
+.PHONY: lib check test solver discover doc/discovery.md read map paths ccs receiver playback signoff pending clean
 
 lib: $(VENV)/installed
 	$(WORSTARC) build --jobs $(JOBS)
 
-check: test solver lib discover read map paths ccs receiver signoff pending
+check: test solver lib discover read map paths ccs receiver playback signoff pending
 
 $(VENV)/installed: pyproject.toml
 	$(PYTHON3) -m venv $(VENV)
@@ -56,6 +56,10 @@ ccs: $(VENV)/installed
 # receiver capacitance at off-grid points against fresh ngspice runs
 receiver: $(VENV)/installed
 	$(WORSTARC) check receiver --jobs $(JOBS)
+
+# current vectors played back into lumped loads against ngspice and the NLDM tables
+playback: $(VENV)/installed
+	$(WORSTARC) playback --jobs $(JOBS)
 
 signoff:
 	signoff run signoff/worstarc.toml

@@ -11,13 +11,24 @@ from worstarc.solver import PwlCurrent, Receiver, Solver, SolverError
 
 class Stuck:
     """A driver whose current jumps across the point where the node would balance, so that no
-    voltage solves the step."""
+    voltage solves the step and the bracket closes on the jump."""
 
     edge = 10e-12
     end = 10e-12
 
     def current(self, moment, volts):
         return (1e-3 if volts < 0.57 else -1e-3), 0.0
+
+
+class Runaway:
+    """A driver whose current outgrows the node's capacitor, so that no voltage solves the step and
+    no bracket closes."""
+
+    edge = 10e-12
+    end = 10e-12
+
+    def current(self, moment, volts):
+        return 1.0 + 1e3 * abs(volts), math.copysign(1e3, volts)
 
 
 class RampBehindResistor:
@@ -252,9 +263,15 @@ def test_settled_run_stops_before_the_cap():
 
 
 def test_newton_failure_names_the_case_and_time():
-    print("a driver with no balance point fails its Newton steps")
-    with pytest.raises(SolverError, match=r"^stuck: the driver node did not converge in 30 Newton steps at 0\.6 ps"):
-        Solver([[0.0]], [[1e-15]], 1.2, "stuck").run(Stuck())
+    print("a driver with no balance point and no bracket fails its Newton steps")
+    with pytest.raises(SolverError, match=r"^runaway: the driver node did not converge in 30 Newton steps at 0\.1 ps"):
+        Solver([[0.0]], [[1e-15]], 1.2, "runaway").run(Runaway())
+
+
+def test_current_that_jumps_holds_the_node_at_the_jump():
+    print("a driver whose current jumps across the balance point holds the node there")
+    run = Solver([[0.0]], [[1e-15]], 1.2, "stuck").run(Stuck(), step=0.1e-12)
+    assert run.volts[-1, 0] == pytest.approx(0.57, abs=2e-6)
 
 
 # bad inputs

@@ -117,7 +117,7 @@ def load_axis(template_loads, drive):
 
 
 class CellJob:
-    def __init__(self, cell, discovery, corner, header, folder, cache, log=print):
+    def __init__(self, cell, discovery, corner, header, folder, cache, log=print, deck=None):
         self.cell, self.discovery, self.corner, self.header = cell, discovery, corner, header
         self.log = log
         self.time_scale = header.time_scale
@@ -136,7 +136,10 @@ class CellJob:
                                                      tuple(sorted(side.items())), cube.sense, rising,
                                                      arc.timing_type))
         self.data = {state: {} for state in self.states}
-        self.session = Session(cell_deck(cell, discovery, corner), folder, f"{cell.name} at {corner.name}", cache)
+        # playback keeps each point's waveforms and needs no current vectors
+        self.waves = None
+        self.with_vectors = True
+        self.session = Session(deck or cell_deck(cell, discovery, corner), folder, f"{cell.name} at {corner.name}", cache)
 
     # one point, with the window taken from its neighbours
 
@@ -178,13 +181,16 @@ class CellJob:
         scale = max(1.0, load / nearest[1])
         return edge.delay * scale, edge.slew * scale * max(1.0, (slew / nearest[0]) ** 0.5)
 
-    def point(self, state, slew, load):
+    def point(self, state, slew, load, estimate=None):
+        """Delay, slew, input charge, receiver capacitance and current vector of one state at one
+        point; estimate, a delay and slew in library units, replaces the neighbours' for the window."""
         known = self.data[state]
         if (slew, load) in known:
             return known[(slew, load)]
         vdd = self.corner.vdd
         full = decks.ramp_time(self.header, slew, state.input_rising)
-        estimate = self._estimate(state, slew, load)
+        if estimate is None:
+            estimate = self._estimate(state, slew, load)
         if estimate is None:
             stop = START + full + FIRST_WINDOW
             step = min(1e-12, full / 40)
@@ -249,6 +255,8 @@ class CellJob:
         result = Measured(edge.delay / self.time_scale, edge.slew / self.time_scale, edge.input_charge,
                           *source)
         known[(slew, load)] = result
+        if self.waves is not None:
+            self.waves[(state, slew, load)] = (waves, edge)
         return result
 
     def current_source(self, state, waves, load, edge):
@@ -262,7 +270,7 @@ class CellJob:
         except CcsError as error:
             raise CharacteriseError(f"{self.cell.name} at {self.corner.name}: {state.label}: "
                                     f"receiver capacitance: {error}")
-        if state.timing_type == "three_state_disable":
+        if state.timing_type == "three_state_disable" or not self.with_vectors:
             return receiver, None
         _, output, lower, upper = thresholds_for(self.header, state.input_rising, state.output_rising)
         levels = (output, lower, upper) if state.output_rising else (1 - output, 1 - upper, 1 - lower)

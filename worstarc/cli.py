@@ -25,6 +25,7 @@ CELLS = ["sg13g2_inv_1", "sg13g2_nand2_1", "sg13g2_nor2_1", "sg13g2_a21oi_1", "s
 DISCOVERED = CELLS
 SAMPLE_CELL = "sg13g2_inv_1"
 SAMPLE_CORNER = "typ_1p20V_25C"
+PENDING = Path("signoff") / "pending"
 
 
 def discover_command(arguments):
@@ -91,6 +92,30 @@ def vector_figures(results):
             "most_samples": max(v.samples for v in found),
             "largest_voltage_error_pct": round(100 * max(v.voltage_error for v in found), 4),
             "largest_charge_error_pct": round(100 * max(abs(v.charge_error) for v in found), 4)}
+
+
+def leave_out_listed(results, corner_name, pending_path=PENDING):
+    """Leave out the vectors of every arc that an own:ccs row of the pending list names at this
+    corner; playback judges every vector that is written."""
+    from .pending import PendingError, is_vector_row, read_pending
+
+    if not Path(pending_path).is_file():
+        return
+    try:
+        rows = [row for row in read_pending(pending_path) if is_vector_row(row)]
+    except PendingError as error:
+        raise kitlib.KitError(str(error)) from None
+    for row in rows:
+        cell_name, corner, arc = row.fields[2].split("/", 2)
+        if corner != corner_name:
+            continue
+        for result in results:
+            keys = [key for key in result.tables if key[0] == arc] if result.cell.name == cell_name else []
+            if not keys:
+                continue
+            for key in keys:
+                result.tables[key].vectors = None
+            result.vectors_omitted.setdefault(arc, [f"listed in {pending_path}:{row.line}"])
 
 
 def is_full_build(cells, corners):
@@ -165,6 +190,7 @@ def build_command(arguments):
     for corner_name in corners:
         corner = kitlib.corner(corner_name)
         header = kitlib.header(corner_name)
+        leave_out_listed(results[corner_name], corner_name)
         areas = {r.cell.name: kitlib.lef_area(r.cell.name) for r in results[corner_name]}
         name = library_name(corner_name, suffix)
         path = write_library(folder / corner_name / f"{name}.lib", name, corner, header,
@@ -274,6 +300,25 @@ def check_command(arguments):
     return 1 if failed else 0
 
 
+def playback_command(arguments):
+    from .playback import PlaybackError
+    from .playback import playback_command as run_playback
+    from .playback_cases import CASES, COMMAND, SEED as CASE_SEED, CaseError, draw_cases, write_cases
+
+    libraries = _libraries(arguments.build, arguments.corner)
+    try:
+        # draw the cases afresh from the written grids
+        if arguments.draw:
+            cases = draw_cases(libraries, CASE_SEED)
+            path = write_cases(arguments.cases or CASES, cases, CASE_SEED, COMMAND)
+            print(f"playback: {len(cases)} cases drawn with seed {CASE_SEED}; wrote {path}")
+            return 0
+        failed = run_playback(libraries, arguments.build, arguments.jobs or os.cpu_count() or 1, arguments.cases)
+    except (PlaybackError, CaseError) as error:
+        raise CheckError(f"playback: {error}") from None
+    return 1 if failed else 0
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="worstarc")
     parser.add_argument("--build", default="build", help="build folder (default: build)")
@@ -304,6 +349,14 @@ def main(argv=None):
     check.add_argument("--list", action="store_true",
                        help="print the net cases that the solver check runs, and run none")
 
+    playback = commands.add_parser("playback", help="play the current vectors back into lumped loads against "
+                                                     "ngspice and the NLDM tables")
+    playback.add_argument("--corner", action="append")
+    playback.add_argument("--jobs", "-j", type=int, default=0)
+    playback.add_argument("--cases", help="case list (default: tests/cases/playback.toml)")
+    playback.add_argument("--draw", action="store_true",
+                          help="draw the case list afresh from the written libraries and run none")
+
     arguments = parser.parse_args(argv)
     if arguments.command != "discover":
         arguments.cell = getattr(arguments, "cell", None) or list(CELLS)
@@ -312,7 +365,7 @@ def main(argv=None):
         for name in arguments.corner:
             kitlib.corner(name)
         return {"discover": discover_command, "build": build_command, "read": read_command,
-                "map": map_command, "check": check_command}[arguments.command](arguments)
+                "map": map_command, "check": check_command, "playback": playback_command}[arguments.command](arguments)
     except (NetlistError, kitlib.KitError, SpiceError, CharacteriseError, ToolError, CheckError) as error:
         print(f"worstarc: {error}", file=sys.stderr)
         return 2

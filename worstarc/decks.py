@@ -31,12 +31,35 @@ def cell_deck(cell, corner, arcs, floating=()):
                       for pin in cell.outputs)
     if floating:
         loads += "\n" + "\n".join(FORCE.format(pin=pin) for pin in floating) + "\n" + SWITCH_MODEL
-    connections = " ".join("vdd" if p == cell.power else "vss" if p == cell.ground else p
-                           for p in cell.ports)
     return template("cell.sp").substitute(
         cell=cell.name, corner=corner.name, section=corner.section, vdd=f"{corner.vdd:g}",
         temp=f"{corner.temp:g}", arcs=", ".join(arcs) or "no arcs", subckt=subckt_text(cell),
-        drivers=drivers, loads=loads, connections=connections)
+        drivers=drivers, loads=loads, connections=connections(cell, lambda pin: pin))
+
+
+def net_deck(title, corner, cells, inputs, instances, loads):
+    """A testbench of kit cells, their inputs and the nets and loads that they drive; the caller
+    ends it with a control block or with .end."""
+    return template("net.sp").substitute(
+        title=title, corner=corner.name, section=corner.section, vdd=f"{corner.vdd:g}",
+        temp=f"{corner.temp:g}", subckts="\n".join(subckt_text(cell) for cell in cells),
+        inputs="\n".join(inputs), cells="\n".join(instances), loads="\n".join(loads))
+
+
+def connections(cell, node):
+    # supplies by name, every other port through node()
+    return " ".join("vdd" if p == cell.power else "vss" if p == cell.ground else node(p) for p in cell.ports)
+
+
+def lumped_deck(cell, corner, floating=()):
+    """One cell driving a capacitor from each output, with the element names of the cell deck, so
+    that point_commands drive it."""
+    inputs = [f"v{pin} {pin} 0 pwl(0 0 1 0)" for pin in cell.inputs]
+    loads = [f"cload_{pin} {pin} load_{pin} 1f\nvload_{pin} load_{pin} 0 dc 0" for pin in cell.outputs]
+    if floating:
+        loads += [FORCE.format(pin=pin) for pin in floating] + [SWITCH_MODEL]
+    instance = f"xdut {connections(cell, lambda pin: pin)} {cell.name}"
+    return net_deck(f"{cell.name} into lumped loads", corner, [cell], inputs, [instance], loads) + ".end\n"
 
 
 def ramp_time(header, slew, rising):

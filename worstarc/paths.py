@@ -15,11 +15,11 @@ import numpy
 from liberty.parser import parse_liberty
 
 from . import kitlib, nets, project, tools
-from .decks import ramp, ramp_time
+from .decks import connections, net_deck, ramp, ramp_time
 from .discovery import discover
 from .liberty import library_name
 from .measure import MeasureError, last_crossing, thresholds_for
-from .netlist import NetlistError, kit_paths, read_cell, subckt_text
+from .netlist import NetlistError, kit_paths, read_cell
 from .spice import ERROR_LINE, PDK, STEP_RETRIES, SpiceError, ngspice_dir, nudged_step, pdk_root
 
 # project files, below the project root
@@ -347,48 +347,32 @@ def spef_text(design):
 def spice_deck(design, corner, header, slew, half_period):
     case, module = design.case, design.module
     vdd = corner.vdd
-    lines = [f"* worstarc path {case.name} at {corner.name} ({corner.section}, {vdd:g} V, {corner.temp:g} C)",
-             f".lib cornerMOSlv.lib {corner.section}",
-             f".temp {corner.temp:g}",
-             ".option reltol=1e-4",
-             ""]
-    lines += [subckt_text(cell) for cell in design.cells.values()]
 
-    # drive the supplies, the input pulse and the side inputs
+    # drive the input pulse and the side inputs
     rise = ramp_time(header, slew, True)
     fall = ramp_time(header, slew, False)
     points = ramp(START, rise, vdd, True) + ramp(half_period + START, fall, vdd, False)[1:]
     pulse = " ".join(f"{t:.6e} {v:.6g}" for t, v in points)
-    lines += ["* supplies and inputs",
-              f"vvdd vdd 0 dc {vdd:g}",
-              "vvss vss 0 dc 0",
-              f"v{case.input} {design.nodes[case.input]} 0 pwl({pulse})"]
+    inputs = [f"v{case.input} {design.nodes[case.input]} 0 pwl({pulse})"]
     for port, level in case.case.items():
-        lines.append(f"v{port} {design.nodes[port]} 0 dc {vdd * level:g}")
+        inputs.append(f"v{port} {design.nodes[port]} 0 dc {vdd * level:g}")
 
     # place the cells
-    lines.append("* cells")
+    instances = []
     for instance in module.instances:
         cell = design.cells[instance.cell]
-        connections = []
-        for port in cell.ports:
-            if port == cell.power:
-                connections.append("vdd")
-            elif port == cell.ground:
-                connections.append("vss")
-            else:
-                connections.append(design.nodes[f"{instance.name}/{port}"])
-        lines.append(f"x{instance.name} {' '.join(connections)} {cell.name}")
+        node = lambda port, name=instance.name: design.nodes[f"{name}/{port}"]
+        instances.append(f"x{instance.name} {connections(cell, node)} {cell.name}")
 
     # add the wires and the loads
+    loads = []
     for net, wire in case.nets.items():
         sources = [design.nodes[f"{i}/{p}"] for i, p in design.drivers[net]]
         sinks = [design.nodes[f"{i}/{p}"] for i, p in design.receivers[net]]
-        lines.append(nets.spice_net(wire, net.lower(), sources, sinks).rstrip())
-    lines.append("* output loads")
+        loads.append(nets.spice_net(wire, net.lower(), sources, sinks).rstrip())
     for port in module.outputs:
-        lines.append(f"cload_{port} {design.nodes[port]} 0 {case.load * 1e3:g}f")
-    return "\n".join(lines) + "\n"
+        loads.append(f"cload_{port} {design.nodes[port]} 0 {case.load * 1e3:g}f")
+    return net_deck(f"path {case.name}", corner, list(design.cells.values()), inputs, instances, loads)
 
 
 def control_block(probes, stop, step=MAX_STEP):

@@ -15,6 +15,7 @@ SETTLE_SHARE = 0.001
 SETTLE_WINDOW = 0.05
 NEWTON_LIMIT = 30
 NEWTON_VOLTS = 1e-6
+BISECT_AFTER = 8
 SPLIT_SHARE = 1e-9
 
 
@@ -113,7 +114,7 @@ class Solver:
     """Trapezoidal integration of C dv/dt + G v = i(t) at a fixed step, with one nonlinear
     driver node."""
 
-    def __init__(self, conductance, capacitance, vdd, name, driver=0, nodes=None):
+    def __init__(self, conductance, capacitance, vdd, name, driver=0, nodes=None, pin_capacitance=0.0):
         self.name = name
         conductance = numpy.array(conductance, dtype=float)
         capacitance = numpy.array(capacitance, dtype=float)
@@ -133,6 +134,12 @@ class Solver:
             raise SolverError(f"{name}: VDD must be positive, not {vdd}")
         if not 0 <= driver < count:
             raise SolverError(f"{name}: driver node {driver} is outside the {count} nodes")
+
+        # place a three-state driver's own capacitance at its node
+        if not (math.isfinite(pin_capacitance) and pin_capacitance >= 0):
+            raise SolverError(f"{name}: the driver pin's capacitance must be zero or positive, not {pin_capacitance}")
+        capacitance = capacitance.copy()
+        capacitance[driver, driver] += pin_capacitance
         self.conductance = conductance
         self.capacitance = capacitance
         self.vdd = float(vdd)
@@ -153,7 +160,7 @@ class Solver:
         # bracketed Newton on v_d = x_d + y_d i(t, v_d), whose left side less right side rises with v_d
         low, high = -math.inf, math.inf
         volts = guess
-        for _ in range(NEWTON_LIMIT):
+        for iteration in range(NEWTON_LIMIT):
             current, slope = source.current(moment, volts)
             residual = volts - known - weight * current
             if abs(residual) <= NEWTON_VOLTS:
@@ -162,8 +169,20 @@ class Solver:
                 high = min(high, volts)
             else:
                 low = max(low, volts)
+
+            # a source whose current jumps leaves no root, only a bracket that closes on the jump;
+            # the node is held there by the current between the two sides that balances the step
+            if high - low <= NEWTON_VOLTS and weight > 0:
+                volts = (low + high) / 2
+                return volts, (volts - known) / weight
             derivative = 1.0 - weight * slope
             following = volts - residual / derivative if derivative > 0 else math.nan
+
+            # Newton creeps up on a kink of the source from one side, so a closed bracket is halved
+            # and an open one is closed by stepping twice as far
+            if iteration >= BISECT_AFTER:
+                closed = math.isfinite(low + high)
+                following = volts - 2 * residual / derivative if derivative > 0 and not closed else math.nan
             if not low < following < high:
                 following = (low + high) / 2 if math.isfinite(low + high) else volts - residual
             volts = following

@@ -1,0 +1,253 @@
+# CCS driver
+
+import random
+import re
+
+import numpy
+import pytest
+
+from worstarc.driver import CcsDriver, DriverError, Trajectory, Vector
+from worstarc.measure import bilinear
+from worstarc.solver import NEWTON_VOLTS, Solver
+
+VDD = 1.2
+PS = 1e-12
+FF = 1e-15
+SLEWS = (0.01, 0.08, 0.4)                 # ns
+LOADS = (2 * FF, 7 * FF, 20 * FF)
+RAMP = 0.2 * PS                           # rise and fall of a trapezoid's current
+WHERE = "case typ_1p20V_25C/sg13g2_inv_1/A->Y/rise/1"
+
+
+# made-up vectors
+
+def triangle(slew, load, rising):
+    """A triangle of current that peaks early and carries exactly load * VDD."""
+    fem = load / FF
+    start = 2 * PS + 30 * PS * slew
+    width = 10 * PS + 1.5 * PS * fem + 20 * PS * slew + 3 * PS * slew * fem
+    peak = 2 * load * VDD / width
+    sign = 1.0 if rising else -1.0
+    return Vector(slew, load, (start, start + 0.3 * width, start + width), (0.0, sign * peak, 0.0))
+
+
+def trapezoid_timing(slew, load):
+    """Start and full-swing duration of a trapezoid vector. The start does not depend on the load
+    and the duration is bilinear in slew and load, so every crossing time is bilinear too."""
+    fem = load / FF
+    start = 3 * PS + 20 * PS * slew
+    duration = 12 * PS + 1.5 * PS * fem + 30 * PS * slew + 4 * PS * slew * fem
+    return start, duration
+
+
+def trapezoid(slew, load, rising):
+    start, duration = trapezoid_timing(slew, load)
+    flat = load * VDD / duration
+    sign = 1.0 if rising else -1.0
+    times = (start, start + RAMP, start + duration, start + duration + RAMP)
+    return Vector(slew, load, times, tuple(sign * value for value in (0.0, flat, flat, 0.0)))
+
+
+def exact_crossing(slew, load, share=0.5):
+    # on the flat top the voltage is linear in time, RAMP / 2 behind the start
+    start, duration = trapezoid_timing(slew, load)
+    return start + RAMP / 2 + share * duration
+
+
+def family(shape, rising, slews=SLEWS, loads=LOADS):
+    return [shape(slew, load, rising) for slew in slews for load in loads]
+
+
+def own_crossing(vector, rising, share=0.5):
+    return float(Trajectory(vector, rising, "own").crossings([share * VDD])[0][0])
+
+
+# playback into a lumped capacitor
+
+def played(vectors, slew, load, rising):
+    """Times from the vectors' time zero and the node voltage of a lumped load driven by the vectors."""
+    driver = CcsDriver(vectors, slew, rising, VDD, load, WHERE)
+    solver = Solver([[0.0]], [[load]], VDD, WHERE)
+    run = solver.run(driver, initial=0.0 if rising else VDD, step=min(driver.edge / 100, 1e-12))
+    return run.times - driver.offset, run.volts[:, 0]
+
+
+def crossing(times, volts, rising, share=0.5):
+    moved = volts if rising else VDD - volts
+    later = numpy.nonzero(moved >= share * VDD)[0]
+    assert later.size and later[0] > 0, f"the node never crosses {share:.0%} of VDD"
+    index = later[0]
+    part = (share * VDD - moved[index - 1]) / (moved[index] - moved[index - 1])
+    return float(times[index - 1] + part * (times[index] - times[index - 1]))
+
+
+# interpolation between loads
+
+@pytest.mark.parametrize("rising", [True, False])
+def test_load_order_does_not_change_the_current(rising):
+    print(f"{'rise' if rising else 'fall'}: vectors in rising, falling and shuffled load order")
+    vectors = family(triangle, rising)
+    shuffled = list(vectors)
+    random.Random(7).shuffle(shuffled)
+    orders = (sorted(vectors, key=lambda v: v.load), sorted(vectors, key=lambda v: -v.load), shuffled)
+    drivers = [CcsDriver(order, 0.05, rising, VDD, 5 * FF, WHERE) for order in orders]
+
+    # compare on a grid of times and node voltages
+    first = drivers[0]
+    moments = numpy.linspace(first.offset, first.end, 41)
+    levels = numpy.linspace(0.0, VDD, 25)
+    reference = [[first.current(moment, volts) for volts in levels] for moment in moments]
+    for driver in drivers[1:]:
+        found = [[driver.current(moment, volts) for volts in levels] for moment in moments]
+        assert found == reference
+    print(f"  {len(moments) * len(levels)} points alike in all three orders")
+
+
+@pytest.mark.parametrize("order", ["rising", "falling"])
+@pytest.mark.parametrize("load", [4 * FF, 12 * FF])
+def test_lumped_load_crosses_between_its_neighbours(order, load):
+    vectors = sorted(family(triangle, True), key=lambda v: v.load, reverse=order == "falling")
+    slew = SLEWS[1]
+    index = 0 if load < LOADS[1] else 1
+    lighter, heavier = (own_crossing(triangle(slew, LOADS[k], True), True) for k in (index, index + 1))
+    times, volts = played(vectors, slew, load, True)
+    found = crossing(times, volts, True)
+    print(f"{load / FF:g} fF, loads given {order}: 50 % at {found / PS:.3f} ps, "
+          f"between {lighter / PS:.3f} and {heavier / PS:.3f} ps")
+    assert lighter < found < heavier
+
+
+@pytest.mark.parametrize("rising", [True, False])
+@pytest.mark.parametrize("load", [3 * FF, 5.5 * FF, 12 * FF, 18 * FF])
+def test_crossing_time_linear_in_load(rising, load):
+    slew = SLEWS[0]
+    times, volts = played(family(trapezoid, rising), slew, load, rising)
+    for share in (0.2, 0.5, 0.8):
+        found = crossing(times, volts, rising, share)
+        expected = exact_crossing(slew, load, share)
+        print(f"{'rise' if rising else 'fall'} {load / FF:g} fF: {share:.0%} at {found / PS:.4f} ps "
+              f"against {expected / PS:.4f} ps")
+        assert found == pytest.approx(expected, abs=0.05 * PS)
+
+
+def test_bracket_with_heavier_loads_later():
+    slew = SLEWS[0]
+    vectors = family(triangle, True)
+    driver = CcsDriver(vectors, slew, True, VDD, 5 * FF, WHERE)
+
+    # take a tabulated level so that no interpolation in voltage enters
+    level = float(driver.levels[len(driver.levels) // 2])
+    own = [Trajectory(triangle(slew, load, True), True, "own").crossings([level]) for load in LOADS]
+    times = [float(found[0][0]) for found in own]
+    slopes = [float(found[1][0]) for found in own]
+    assert times == sorted(times), "heavier loads must cross later in this family"
+    print(f"level {level:.4f} V crossed at " + ", ".join(f"{t / PS:.3f}" for t in times) + " ps")
+
+    # between each pair the current is the interpolated load over the interpolated slope
+    for k in (0, 1):
+        for weight in (0.25, 0.5, 0.75):
+            tau = times[k] + weight * (times[k + 1] - times[k])
+            load = LOADS[k] + weight * (LOADS[k + 1] - LOADS[k])
+            slope = slopes[k] + weight * (slopes[k + 1] - slopes[k])
+            current, _ = driver.current(tau + driver.offset, level)
+            print(f"  loads {k} and {k + 1}, weight {weight}: {current * 1e6:.3f} uA")
+            assert current == pytest.approx(load / slope, rel=1e-9)
+
+
+# past the grid and at the rail
+
+@pytest.mark.parametrize("rising", [True, False])
+def test_extrapolation_past_lightest_and_heaviest(rising):
+    slew = SLEWS[1]
+    vectors = family(trapezoid, rising)
+    light, heavy = 1 * FF, 30 * FF
+    grid = [own_crossing(vector, rising) for vector in vectors if vector.slew == slew]
+    lumped = {}
+    for load in (light, heavy):
+        times, volts = played(vectors, slew, load, rising)
+        lumped[load] = crossing(times, volts, rising)
+    order = [lumped[light]] + grid + [lumped[heavy]]
+    print(f"{'rise' if rising else 'fall'}: 1 fF, grid loads and 30 fF cross at "
+          + ", ".join(f"{t / PS:.3f}" for t in order) + " ps")
+    assert order == sorted(order) and len(set(order)) == len(order)
+
+    # the family is linear in load, so extrapolation must keep to it
+    for load, found in lumped.items():
+        assert found == pytest.approx(exact_crossing(slew, load), rel=0.002)
+
+
+@pytest.mark.parametrize("rising", [True, False])
+@pytest.mark.parametrize("load", [1 * FF, 12 * FF, 30 * FF])
+def test_node_stops_at_the_rail(rising, load):
+    vectors = family(triangle, rising)
+    times, volts = played(vectors, SLEWS[1], load, rising)
+    far = VDD if rising else 0.0
+    beyond = (volts.max() - VDD) if rising else -volts.min()
+    print(f"{'rise' if rising else 'fall'} into {load / FF:g} fF: ends at {volts[-1]:.6f} V, "
+          f"{beyond * 1e3:.4f} mV past the {far:g} V rail at most")
+    assert beyond <= NEWTON_VOLTS
+    assert abs(volts[-1] - far) < 0.02 * VDD
+
+    # no current flows at the rail, whenever it is reached
+    driver = CcsDriver(vectors, SLEWS[1], rising, VDD, load, WHERE)
+    for moment in numpy.linspace(0.0, driver.end, 9):
+        assert driver.flow(moment - driver.offset, VDD) == 0.0
+        assert driver.current(moment, far)[0] == 0.0
+
+
+# blending between slews
+
+CORNER_POINTS = [(0.03, 4 * FF), (0.25, 12 * FF)]   # first intervals, last intervals
+
+
+def test_corners_all_differ():
+    crossings = [exact_crossing(slew, load) for slew in SLEWS for load in LOADS]
+    triangles = [own_crossing(vector, True) for vector in family(triangle, True)]
+    assert len(set(crossings)) == len(crossings) and len(set(triangles)) == len(triangles)
+    print("50 % crossings of the 3 x 3 corners: " + ", ".join(f"{t / PS:.2f}" for t in crossings) + " ps")
+
+
+@pytest.mark.parametrize("rising", [True, False])
+@pytest.mark.parametrize("slew, load", CORNER_POINTS)
+def test_slew_blend_lies_between_corners(rising, slew, load):
+    i = 0 if slew < SLEWS[1] else 1
+    j = 0 if load < LOADS[1] else 1
+    corners = [own_crossing(triangle(SLEWS[a], LOADS[b], rising), rising) for a in (i, i + 1) for b in (j, j + 1)]
+    times, volts = played(family(triangle, rising), slew, load, rising)
+    found = crossing(times, volts, rising)
+    print(f"{'rise' if rising else 'fall'} at {slew} ns, {load / FF:g} fF: 50 % at {found / PS:.3f} ps, "
+          f"corners {min(corners) / PS:.3f} to {max(corners) / PS:.3f} ps")
+    assert min(corners) < found < max(corners)
+
+
+@pytest.mark.parametrize("rising", [True, False])
+@pytest.mark.parametrize("slew, load", CORNER_POINTS)
+def test_slew_blend_keeps_to_bilinear_crossing(rising, slew, load):
+    table = [[exact_crossing(s, c) for c in LOADS] for s in SLEWS]
+    expected = bilinear(SLEWS, LOADS, table, slew, load)
+    assert expected == pytest.approx(exact_crossing(slew, load), rel=1e-12)
+    times, volts = played(family(trapezoid, rising), slew, load, rising)
+    found = crossing(times, volts, rising)
+    print(f"{'rise' if rising else 'fall'} at {slew} ns, {load / FF:g} fF: 50 % at {found / PS:.4f} ps "
+          f"against bilinear {expected / PS:.4f} ps")
+    assert found == pytest.approx(expected, abs=0.05 * PS)
+
+
+# bad inputs
+
+def test_no_vectors_fail():
+    with pytest.raises(DriverError, match=f"^{re.escape(WHERE)}: no vectors"):
+        CcsDriver([], 0.05, True, VDD, 5 * FF, WHERE)
+
+
+def test_loads_differing_between_slews_fail():
+    vectors = family(triangle, True, slews=SLEWS[:1]) + family(triangle, True, slews=SLEWS[1:2],
+                                                               loads=(2 * FF, 8 * FF, 20 * FF))
+    with pytest.raises(DriverError, match=f"^{re.escape(WHERE)}: the vectors at slew 0.08 have other loads"):
+        CcsDriver(vectors, 0.05, True, VDD, 5 * FF, WHERE)
+
+
+def test_single_slew_fails():
+    vectors = family(triangle, True, slews=SLEWS[:1])
+    with pytest.raises(DriverError, match=f"^{re.escape(WHERE)}: the vectors need two slews"):
+        CcsDriver(vectors, 0.01, True, VDD, 5 * FF, WHERE)

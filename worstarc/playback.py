@@ -1,0 +1,556 @@
+# CCS playback on lumped loads
+
+import csv
+import io
+import math
+import shutil
+import time
+from concurrent.futures import ProcessPoolExecutor
+from dataclasses import dataclass, field, fields
+from pathlib import Path
+
+import numpy
+
+from . import decks, kitlib
+from .boolean import cube_of
+from .checks import (CheckError, _attribute, _group, _numbers, grid_of, library_units, read_library, timing_name,
+                     timings)
+from .driver import CcsDriver, DriverError, Vector
+from .measure import MeasureError, bilinear, measure_edge, thresholds_for
+from .characterise import CharacteriseError
+from .solver import Solver, SolverError
+from .spice import SpiceError
+
+BOUND_PERCENT = 5.0
+BOUND_FLOOR = 2e-12          # s
+LEAD = 1e-12                 # s of run before the earliest vector sample
+LONGEST_STEP = 1e-12
+STEPS_PER_EDGE = 100
+MOVED_SHARE = 0.02           # of VDD: the edge over which the voltage difference is taken
+
+
+class PlaybackError(Exception):
+    pass
+
+
+# timing groups of a written library
+
+@dataclass
+class Group:
+    name: str
+    cell: str
+    pin: str
+    related: str
+    kind: str                # timing_type, combinational where none is written
+    when: str                # empty without a when
+    edge: str                # output edge, rise or fall
+    slews: list              # library time unit
+    loads: list              # library capacitance unit
+    delay: numpy.ndarray
+    transition: numpy.ndarray
+    vectors: list = None     # Vectors in SI units, None where the group has none
+    pin_capacitance: float = 0.0   # F of a three-state output on this edge
+
+
+def _vectors(timing, edge, units, where):
+    found = timing.get_groups(f"output_current_{edge}")
+    if not found:
+        return None
+    if len(found) > 1:
+        raise PlaybackError(f"{where}: {len(found)} output_current_{edge} groups")
+    vectors = []
+    for vector in found[0].get_groups("vector"):
+        reference = vector["reference_time"]
+        if reference is None:
+            raise PlaybackError(f"{where}: a vector has no reference_time")
+        slew = _numbers(_attribute(vector, "index_1", where)[0], where)
+        load = _numbers(_attribute(vector, "index_2", where)[0], where)
+        times = _numbers(_attribute(vector, "index_3", where)[0], where)
+        values = _numbers(_attribute(vector, "values", where)[0], where)
+        if len(slew) != 1 or len(load) != 1 or len(times) != len(values):
+            raise PlaybackError(f"{where}: a vector at {slew} and {load} has {len(times)} times and "
+                                f"{len(values)} currents")
+        vectors.append(Vector(slew[0], load[0] * units.capacitance,
+                              tuple((t - float(reference)) * units.time for t in times),
+                              tuple(v * units.current for v in values)))
+    if not vectors:
+        raise PlaybackError(f"{where}: output_current_{edge} holds no vector")
+    return vectors
+
+
+def library_groups(path):
+    """Every timing group and output edge of a written library, by (cell, pin, related, kind,
+    when, edge)."""
+    try:
+        library = read_library(path)
+        units = library_units(library, path)
+        groups = {}
+        capacitance = {}
+        for cell in library.get_groups("cell"):
+            for pin in cell.get_groups("pin"):
+                for edge in ("rise", "fall"):
+                    value = pin[f"{edge}_capacitance"]
+                    if value is not None:
+                        capacitance[(kitlib._unquote(cell.args[0]), kitlib._unquote(pin.args[0]), edge)] = (
+                            float(value) * units.capacitance)
+        for cell, pin, timing in timings(library):
+            name = timing_name(cell, pin, timing)
+            kind = kitlib._unquote(timing["timing_type"] or "combinational")
+            when = kitlib._unquote(timing["when"]) if timing["when"] is not None else ""
+            three_state = timing["three_state"] is not None or kind.startswith("three_state")
+            for edge in ("rise", "fall"):
+                table = _group(timing, f"cell_{edge}")
+                if table is None:
+                    continue
+                where = f"{path}: {name} {edge}"
+                transition = _group(timing, f"{edge}_transition")
+                if transition is None:
+                    raise PlaybackError(f"{where}: cell_{edge} without {edge}_transition")
+                slews, loads = grid_of(table, where)
+                delay, slew_out = (numpy.array([_numbers(row, where) for row in _attribute(t, "values", where)])
+                                   for t in (table, transition))
+                if delay.shape != (len(slews), len(loads)) or slew_out.shape != delay.shape:
+                    raise PlaybackError(f"{where}: cell_{edge} or {edge}_transition does not fill its grid")
+                related = kitlib._unquote(timing["related_pin"])
+                key = (cell, pin, related, kind, when, edge)
+                own = capacitance.get((cell, pin, edge), 0.0) if three_state or _is_three_state(cell, pin, library) else 0.0
+                groups[key] = Group(name, cell, pin, related, kind, when, edge, slews, loads, delay, slew_out,
+                                    _vectors(timing, edge, units, where), own)
+        return groups, units
+    except CheckError as error:
+        raise PlaybackError(str(error)) from None
+
+
+def _is_three_state(cell_name, pin_name, library):
+    for cell in library.get_groups("cell"):
+        if kitlib._unquote(cell.args[0]) != cell_name:
+            continue
+        for pin in cell.get_groups("pin"):
+            if kitlib._unquote(pin.args[0]) == pin_name:
+                return pin["three_state"] is not None
+    return False
+
+
+# bound
+
+def bound(reference):
+    return max(BOUND_PERCENT / 100 * abs(reference), BOUND_FLOOR)
+
+
+def ratio(value, reference):
+    """Error over its bound against a reference, in seconds; 1 is on the limit."""
+    return abs(value - reference) / bound(reference)
+
+
+def range_ratio(value, low, high):
+    """Distance outside the range [low, high] over the bound of the nearer end; 0 inside."""
+    if low > high:
+        low, high = high, low
+    if value < low:
+        return (low - value) / bound(low)
+    if value > high:
+        return (value - high) / bound(high)
+    return 0.0
+
+
+# one playback on a lumped load
+
+@dataclass
+class Played:
+    delay: float = None      # s, None where the node never completes its edge
+    slew: float = None
+    times: numpy.ndarray = None   # s from the input's delay-threshold crossing
+    volts: numpy.ndarray = None
+    steps: int = 0
+    seconds: float = 0.0
+    problem: str = ""
+
+
+def input_ramp(times, crossing, header, slew, rising, vdd):
+    """The library's straight input ramp on a time axis, crossing its delay threshold at crossing."""
+    full = decks.ramp_time(header, slew, rising)
+    share = thresholds_for(header, rising, rising)[0]
+    start = crossing - (share if rising else 1 - share) * full
+    moved = numpy.clip((times - start) / full, 0.0, 1.0)
+    return vdd * (moved if rising else 1 - moved)
+
+
+def play(group, slew, load, units, header, input_rising, name):
+    """CCS playback of one group's vectors at an input slew into a lumped load of load (library
+    units, the index_2 value)."""
+    vdd = units.vdd
+    rising = group.edge == "rise"
+    total = load * units.capacitance
+    external = total - group.pin_capacitance
+    if external <= 0:
+        raise PlaybackError(f"{name}: the load {load:g} is below the pin's own capacitance")
+    driver = CcsDriver(group.vectors, slew, rising, vdd, total, name)
+    driver.offset += LEAD
+    driver.end += LEAD
+    solver = Solver([[0.0]], [[external]], vdd, name, nodes=[group.pin], pin_capacitance=group.pin_capacitance)
+    step = min(driver.edge / STEPS_PER_EDGE, LONGEST_STEP)
+    run = solver.run(driver, initial=0.0 if rising else vdd, step=step)
+    volts = run.volts[:, 0]
+    played = Played(times=run.times - driver.offset, volts=volts, steps=run.steps, seconds=run.seconds)
+    waves = {"time": run.times, "vout": volts, "iin": numpy.zeros_like(volts),
+             "vin": input_ramp(run.times, driver.offset, header, slew, input_rising, vdd)}
+    try:
+        edge = measure_edge(waves, vdd, header, input_rising, rising, 0.0)
+    except MeasureError as error:
+        played.problem = f"the played-back node {error}"
+        return played
+    played.delay, played.slew = edge.delay, edge.slew
+    return played
+
+
+def voltage_difference(spice_times, spice_volts, played, vdd, rising):
+    """Largest difference between ngspice and playback over the ngspice edge, in % of VDD; times
+    from the input's delay-threshold crossing."""
+    moved = spice_volts if rising else vdd - spice_volts
+    inside = numpy.nonzero((moved > MOVED_SHARE * vdd) & (moved < (1 - MOVED_SHARE) * vdd))[0]
+    if inside.size == 0:
+        raise PlaybackError("the ngspice output never moves through its edge")
+    first, last = max(int(inside[0]) - 1, 0), min(int(inside[-1]) + 1, len(spice_times) - 1)
+    times = spice_times[first:last + 1]
+    played_volts = numpy.interp(times, played.times, played.volts)
+    return 100 * float(numpy.abs(played_volts - spice_volts[first:last + 1]).max()) / vdd
+
+
+# one cell at one corner
+
+@dataclass
+class Result:
+    case: str
+    corner: str
+    cell: str
+    group: str
+    kind: str
+    edge: str
+    slew: float                  # library time unit
+    load: float                  # library capacitance unit
+    states: int
+    spice_delay: float           # s; a default group's slowest state
+    spice_slew: float
+    spice_slew_low: float        # s; the range of the states' slews
+    spice_slew_high: float
+    nldm_delay: float
+    nldm_slew: float
+    ccs_delay: float = None
+    ccs_slew: float = None
+    voltage_difference: float = None   # % of VDD
+    steps: int = 0
+    solver_seconds: float = 0.0
+    listed: str = ""             # the pending row that leaves the group's vectors out
+    problem: str = ""
+
+    @property
+    def ratios(self):
+        """Each judged error over its bound, by name."""
+        found = {"nldm_spice_delay": ratio(self.nldm_delay, self.spice_delay),
+                 "nldm_spice_slew": range_ratio(self.nldm_slew, self.spice_slew_low, self.spice_slew_high)}
+        if self.ccs_delay is not None:
+            found["ccs_spice_delay"] = ratio(self.ccs_delay, self.spice_delay)
+            found["ccs_spice_slew"] = range_ratio(self.ccs_slew, self.spice_slew_low, self.spice_slew_high)
+            found["ccs_nldm_delay"] = ratio(self.ccs_delay, self.nldm_delay)
+            found["ccs_nldm_slew"] = ratio(self.ccs_slew, self.nldm_slew)
+        return found
+
+    @property
+    def gated(self):
+        """The ratios that the gate holds: CCS against ngspice and NLDM, and for a disable arc,
+        which has no vectors, its tables against ngspice."""
+        ratios = self.ratios
+        if self.kind == "three_state_disable":
+            return {k: v for k, v in ratios.items() if k.startswith("nldm_spice")}
+        return {k: v for k, v in ratios.items() if k.startswith("ccs")}
+
+    @property
+    def worst(self):
+        gated = self.gated
+        if not gated:
+            return None, 0.0
+        name = max(gated, key=lambda key: gated[key])
+        return name, gated[name]
+
+    @property
+    def passed(self):
+        if self.problem:
+            return False
+        if self.listed:
+            return True
+        return self.worst[1] <= 1.0
+
+
+def member_states(job, group):
+    """The side states that a group covers at its output edge: a when group its cube's, a group
+    without when every state of the arc."""
+    arcs = {(a.pin, a.related_pin, a.timing_type): a for a in job.discovery.arcs}
+    arc = arcs.get((group.pin, group.related, group.kind))
+    if arc is None:
+        raise PlaybackError(f"{group.name}: discovery has no such arc")
+    cube = cube_of(group.when) if group.when else None
+    states = job.arc_states(arc, group.edge == "rise", cube)
+    if not states:
+        raise PlaybackError(f"{group.name} {group.edge}: no side state of the arc gives this edge")
+    return states
+
+
+def run_case(job, case, group, units, header, listed):
+    name = case.name
+    vdd = units.vdd
+    time_unit = units.time
+    nldm_delay = bilinear(group.slews, group.loads, group.delay, case.slew, case.load) * time_unit
+    nldm_slew = bilinear(group.slews, group.loads, group.transition, case.slew, case.load) * time_unit
+
+    # run every state of the group in ngspice
+    states = member_states(job, group)
+    estimate = (nldm_delay / time_unit, nldm_slew / time_unit)
+    measured = []
+    for state in states:
+        point = job.point(state, case.slew, case.load, estimate)
+        waves, edge = job.waves[(state, case.slew, case.load)]
+        measured.append((point.delay * time_unit, point.slew * time_unit, waves, edge, state))
+    slowest = max(measured, key=lambda item: item[0])
+    slews = [item[1] for item in measured]
+    result = Result(name, case.corner, case.cell, group.name, group.kind, group.edge, case.slew, case.load,
+                    len(states), slowest[0], slowest[1], min(slews), max(slews), nldm_delay, nldm_slew)
+
+    # play the vectors back where the library holds them
+    if group.kind == "three_state_disable":
+        return result
+    if group.vectors is None:
+        if listed:
+            result.listed = listed
+        else:
+            result.problem = f"{group.name} {group.edge} holds no output_current_{group.edge} vectors"
+        return result
+    input_rising = states[0].input_rising
+    try:
+        played = play(group, case.slew, case.load, units, header, input_rising, name)
+    except (DriverError, SolverError) as error:
+        result.problem = str(error)
+        return result
+    waves, edge = slowest[2], slowest[3]
+    result.voltage_difference = voltage_difference(waves["time"] - edge.input_time, waves["vout"], played, vdd,
+                                                   group.edge == "rise")
+    result.steps, result.solver_seconds = played.steps, played.seconds
+    if played.problem:
+        result.problem = f"{played.problem}; largest voltage difference {result.voltage_difference:.1f} % of VDD"
+        return result
+    result.ccs_delay, result.ccs_slew = played.delay, played.slew
+    return result
+
+
+def run_cell(corner_name, cell_name, cases, groups, units, folder, listed):
+    """Every case of one cell at one corner: the results, transients and ngspice CPU seconds.
+    groups are the library's timing groups of the cell, listed the arcs whose vectors a pending
+    row leaves out, with the row."""
+    from .characterise import CellJob
+    from .discovery import load
+    from .spice import Cache
+
+    header = kitlib.header(corner_name)
+    cell, discovery = load(cell_name)
+    corner = kitlib.corner(corner_name)
+    folder = Path(folder)
+    shutil.rmtree(folder, ignore_errors=True)
+    deck = decks.lumped_deck(cell, corner, sorted(discovery.three_state))
+    job = CellJob(cell, discovery, corner, header, folder, Cache(folder / "cache"), log=lambda line: None, deck=deck)
+    job.waves = {}
+    job.with_vectors = False
+
+    # three-state outputs are indexed by their written capacitance
+    for (_, pin, edge), value in _pin_capacitances(groups, cell_name).items():
+        job.offsets[(pin, edge == "rise")] = value / header.capacitance_scale
+    results = []
+    try:
+        for case in cases:
+            group = groups.get(case.group + (case.edge,))
+            if group is None:
+                raise PlaybackError(f"{case.where}: the library has no such timing group and edge")
+            try:
+                results.append(run_case(job, case, group, units, header, listed.get(_arc_key(group), "")))
+            except (CharacteriseError, SpiceError) as error:
+                raise PlaybackError(f"{case.where}: {error}") from None
+    finally:
+        job.session.close()
+    return results, job.session.transients, job.session.cpu_seconds
+
+
+def _pin_capacitances(groups, cell_name):
+    return {(g.cell, g.pin, g.edge): g.pin_capacitance for g in groups.values()
+            if g.cell == cell_name and g.pin_capacitance > 0}
+
+
+def _arc_key(group):
+    """The arc part of an own:ccs row: CELL/CORNER/RELATED->PIN, a three-state type in brackets."""
+    kind = "" if group.kind == "combinational" else f"({group.kind})"
+    return f"{group.related}->{group.pin}{kind}"
+
+
+# pending rows that leave vectors out
+
+def listed_vectors(pending_path):
+    """The own:ccs rows of the pending list by corner and cell: {corner: {cell: {arc: row}}}."""
+    from .pending import PendingError, is_vector_row, read_pending
+
+    try:
+        rows = read_pending(pending_path)
+    except PendingError as error:
+        raise PlaybackError(str(error)) from None
+    found = {}
+    for row in filter(is_vector_row, rows):
+        cell, corner, arc = row.fields[2].split("/", 2)
+        found.setdefault(corner, {}).setdefault(cell, {})[arc] = f"{pending_path}:{row.line}"
+    return found
+
+
+# all cases
+
+COLUMNS = ("case", "corner", "cell", "group", "kind", "edge", "slew_ns", "load_pf", "states",
+           "spice_delay_ps", "spice_slew_ps", "spice_slew_low_ps", "spice_slew_high_ps",
+           "ccs_delay_ps", "ccs_slew_ps", "nldm_delay_ps", "nldm_slew_ps",
+           "ccs_spice_delay_ratio", "ccs_spice_slew_ratio", "ccs_nldm_delay_ratio", "ccs_nldm_slew_ratio",
+           "nldm_spice_delay_ratio", "nldm_spice_slew_ratio", "voltage_difference_pct", "solver_steps",
+           "outcome")
+
+
+def _ps(value):
+    return "" if value is None else f"{value * 1e12:.3f}"
+
+
+def csv_row(result):
+    ratios = result.ratios
+    outcome = ("listed" if result.listed else "pass") if result.passed else "miss"
+    values = [result.case, result.corner, result.cell, result.group, result.kind, result.edge,
+              f"{result.slew:g}", f"{result.load:g}", result.states,
+              _ps(result.spice_delay), _ps(result.spice_slew), _ps(result.spice_slew_low), _ps(result.spice_slew_high),
+              _ps(result.ccs_delay), _ps(result.ccs_slew), _ps(result.nldm_delay), _ps(result.nldm_slew)]
+    values += [f"{ratios[key]:.4f}" if key in ratios else "" for key in
+               ("ccs_spice_delay", "ccs_spice_slew", "ccs_nldm_delay", "ccs_nldm_slew",
+                "nldm_spice_delay", "nldm_spice_slew")]
+    values += ["" if result.voltage_difference is None else f"{result.voltage_difference:.3f}", result.steps, outcome]
+    return values
+
+
+def case_text(result):
+    name, value = result.worst
+    figures = [f"ngspice {_ps(result.spice_delay)} ps and {_ps(result.spice_slew)} ps"]
+    if result.ccs_delay is not None:
+        figures.append(f"CCS {_ps(result.ccs_delay)} ps and {_ps(result.ccs_slew)} ps")
+    figures.append(f"NLDM {_ps(result.nldm_delay)} ps and {_ps(result.nldm_slew)} ps")
+    text = f"{result.case} (slew {result.slew:g} ns, load {result.load:g} pF): " + ", ".join(figures)
+    if name:
+        text += f"; {name.replace('_', ' ')} at {value:.2f} of the bound"
+    if result.problem:
+        text += f"; {result.problem}"
+    return text
+
+
+def report(results, budget, listed_rows):
+    lines = ["# CCS playback on lumped loads", "",
+             "Generated by `worstarc playback`. Each case plays the written vectors of one timing group back "
+             "into a capacitor in the transient solver, looks the NLDM tables up at the same point and runs "
+             "the kit netlist in ngspice there. A case passes when CCS playback lies within "
+             f"{BOUND_PERCENT:g} % or {BOUND_FLOOR * 1e12:g} ps (the larger) of ngspice and of the NLDM lookup, for "
+             "delay and slew. A group without `when` over several side states holds its delay to the slowest "
+             "state and its slew to the range of the states. A disable arc has no vectors, and its tables "
+             "are held to ngspice.", "",
+             "| Corner | Cases | Misses | Transients | ngspice CPU s | Solver steps | Solver CPU s | "
+             "Worst CCS against ngspice | Worst CCS against NLDM | Worst disable table |",
+             "|---|---|---|---|---|---|---|---|---|---|"]
+    for corner, figures in budget.items():
+        mine = [r for r in results if r.corner == corner]
+        if not mine:
+            raise PlaybackError(f"no playback case at {corner}")
+
+        def worst(prefix, kinds=None):
+            found = [(max(v for k, v in r.ratios.items() if k.startswith(prefix)), r) for r in mine
+                     if any(k.startswith(prefix) for k in r.ratios) and (kinds is None or r.kind in kinds)]
+            if not found:
+                return "none"
+            value, result = max(found, key=lambda item: item[0])
+            return f"{value:.2f} ({result.case.split('/', 1)[1]})"
+        misses = sum(not r.passed for r in mine)
+        lines.append(f"| {corner} | {len(mine)} | {misses} | {figures['transients']} | {figures['cpu']:.1f} | "
+                     f"{sum(r.steps for r in mine)} | {sum(r.solver_seconds for r in mine):.1f} | "
+                     f"{worst('ccs_spice')} | {worst('ccs_nldm')} | {worst('nldm_spice', ('three_state_disable',))} |")
+    failures = [r for r in results if not r.passed]
+    lines += ["", f"Misses: {len(failures)} of {len(results)}.", ""]
+    lines += [f"- {case_text(r)}" for r in failures]
+    left = [r for r in results if r.listed]
+    if listed_rows:
+        lines += ["", "Arcs whose vectors the pending list leaves out, with the row; their cases are run in "
+                      "ngspice and against the NLDM lookup only:", ""]
+        lines += [f"- {row}" for row in listed_rows]
+        lines.append(f"\n{len(left)} cases fall on those arcs.")
+    return "\n".join(lines) + "\n"
+
+
+def playback_command(libraries, build, jobs, cases_path=None, pending_path=None, log=print):
+    """CCS playback of every case against ngspice and the NLDM lookup; returns the count of cases
+    that miss or cannot run."""
+    from .playback_cases import CASES, CaseError, check_cases, read_cases
+
+    build = Path(build)
+    cases_path = Path(cases_path or CASES)
+    pending_path = Path(pending_path or Path("signoff") / "pending")
+    started = time.perf_counter()
+    try:
+        cases = read_cases(cases_path)
+        for corner_name, path in libraries.items():
+            check_cases(cases, path, corner_name)
+    except CaseError as error:
+        raise PlaybackError(str(error)) from None
+    listed = listed_vectors(pending_path)
+
+    # read each library once and hand every worker its cell's groups
+    work = build / "playback"
+    submitted = []
+    with ProcessPoolExecutor(max_workers=jobs) as pool:
+        for corner_name, path in libraries.items():
+            groups, units = library_groups(path)
+            mine = [c for c in cases if c.corner == corner_name]
+            for cell_name, arcs in listed.get(corner_name, {}).items():
+                for arc in arcs:
+                    if any(g.cell == cell_name and _arc_key(g) == arc and g.vectors for g in groups.values()):
+                        raise PlaybackError(f"{path}: {cell_name} {arc} carries vectors, yet {arcs[arc]} "
+                                            f"leaves them out")
+            cells = sorted({c.cell for c in mine}, key=lambda name: -sum(c.cell == name for c in mine))
+            for cell_name in cells:
+                own = {key: group for key, group in groups.items() if key[0] == cell_name}
+                submitted.append((corner_name, cell_name, pool.submit(
+                    run_cell, corner_name, cell_name, [c for c in mine if c.cell == cell_name], own, units,
+                    str(work / corner_name / cell_name), listed.get(corner_name, {}).get(cell_name, {}))))
+        results, budget = [], {name: {"transients": 0, "cpu": 0.0} for name in libraries}
+        for corner_name, cell_name, future in submitted:
+            found, transients, cpu = future.result()
+            results += found
+            budget[corner_name]["transients"] += transients
+            budget[corner_name]["cpu"] += cpu
+            misses = sum(not r.passed for r in found)
+            log(f"  {cell_name} {corner_name}: {len(found)} cases, {transients} transients, {misses} misses")
+
+    # write the report and the table
+    reports = build / "reports"
+    reports.mkdir(parents=True, exist_ok=True)
+    rows = [f"own:ccs:{cell}/{corner}/{arc} ({where})" for corner, cells in listed.items()
+            for cell, arcs in cells.items() for arc, where in arcs.items()]
+    (reports / "playback.md").write_text(report(results, budget, rows))
+    table = io.StringIO()
+    writer = csv.writer(table, lineterminator="\n")
+    writer.writerow(COLUMNS)
+    for result in results:
+        writer.writerow(csv_row(result))
+    (reports / "playback.csv").write_text(table.getvalue())
+    failures = [r for r in results if not r.passed]
+    for corner_name, figures in budget.items():
+        mine = [r for r in results if r.corner == corner_name]
+        log(f"playback: {corner_name}: {len(mine)} cases, {figures['transients']} transients, "
+            f"{figures['cpu']:.1f} s ngspice CPU, {sum(r.steps for r in mine)} solver steps in "
+            f"{sum(r.solver_seconds for r in mine):.1f} s")
+    for result in failures:
+        log(f"  MISS {case_text(result)}")
+    log(f"playback: {len(results)} cases, {len(failures)} miss; wrote {reports / 'playback.md'} and "
+        f"{reports / 'playback.csv'} in {time.perf_counter() - started:.0f} s")
+    return len(failures)
