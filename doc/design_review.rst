@@ -638,3 +638,87 @@ the reason for none), and the test or run that covers it. A row whose part is no
        ``test_disable_point_against_a_second_pull_and_the_rc_discharge`` (the turn-off at 10 and
        20 kΩ within a factor of 3/2, where the RC edge would double); the path ``bus`` in
        ``python -m worstarc.paths``
+   * - 59
+     - Finding 16 of the third round: a default group's vector at each grid point is the slowest
+       state's, so between points where that state changes, playback mixes two states. In the
+       first lumped playback (the libraries of 97f1223) six arcs of xor2 and xnor2 missed, by up
+       to 5.56 times the bound (xor2 ``B->X`` falling at typ, 0.0424 ns and 27.0 fF: CCS 191.2 ps
+       and 154.2 ps, NLDM 160.2 ps and 120.7 ps, the states 156.8 ps at most and 96.0 to 170.8 ps),
+       and 31befd9 listed them.
+     - high
+     - A default case runs every side state in ngspice. Its delay is held to the slowest state
+       and its slew to the range of the states, and CCS is held to the NLDM lookup as for every
+       group. The driver keeps to the trajectories of the case's own load (rows 62 and 63), and
+       every default case passes.
+     - ``tests/test_playback.py`` (a default case between points where the slowest state
+       changes); ``worstarc playback``
+   * - 60
+     - Finding 19 (the probe of the CCS driver): a current interpolated in voltage between
+       trajectories at the same time, and blended between slews by current, reads a lumped
+       30 fF inv_1 load 3.3 % and 4.7 % slow in slew.
+     - high
+     - The driver takes the current of the equivalent load through (time, voltage), from crossing
+       times and slopes interpolated in load and blended in slew, each trajectory integrated
+       exactly over each linear piece of its vector.
+     - ``tests/test_driver.py`` (between loads in both orders, past the lightest and heaviest
+       load, the rail, slews off the grid in both axes and in the last interval);
+       ``tests/test_playback_grid.py``; ``worstarc playback``
+   * - 61
+     - Finding 21 of the fourth round: the earlier playback issues allowed a wider bound for a
+       class of arcs.
+     - high
+     - The bound is 5 % or 2 ps, the larger, for every arc and every point. A written arc that
+       misses fails the ``playback`` gate; the fix is to leave its vectors out and list it.
+     - ``worstarc playback`` in ``make check``; ``tests/test_playback.py`` (a case just inside and
+       just past the bound)
+   * - 62
+     - Found while building the driver: the start of an edge, before the node has moved 0.2 % of
+       VDD, blended the two slews' currents at the same time, so the node left its rail with the
+       faster slew. ebufn_2 ``A->Z`` falling at slow (0.0555 ns, 19.9 fF) read 149.4 ps against
+       ngspice's 159.4 ps (1.25 of the bound).
+     - medium
+     - The start is one trajectory blended in time, as the level tables are, between the two
+       slews and between the two grid loads around the case's load: each trajectory's time is
+       mapped linearly between its first sample and its crossing of the rail band. The same case
+       reads 161.2 ps. Made-up vectors whose start moves 1 ps a femtofarad read up to 9.5 % late
+       with the start interpolated in voltage between two loads, and within 0.34 % now.
+     - ``tests/test_driver.py::test_start_that_moves_with_load_keeps_to_linear_crossing``; the
+       case ``slow_1p08V_125C/sg13g2_ebufn_2/A->Z/fall/2`` of ``worstarc playback``
+   * - 63
+     - Found while building the driver: in a default group the crossing times at one level are not
+       ordered by load, because a state that starts earlier holds the heavier loads (xor2 ``B``
+       falling output at typ: 21 ps at 39 fF against 70 ps at 23.4 fF). Forcing them into order
+       held the node at its rail until the light loads started, and xor2 ``B->X`` falling at
+       0.0737 ns and 59.4 fF read 337 ps against 301 ps. Taking the bracket nearest the case's load
+       still let the node wander onto a light load of the other state (xor2 ``A->X`` falling at
+       2.18 ns and 8.46 fF, CCS slew 262 ps against NLDM 316 ps).
+     - high
+     - Where the times are out of order, the node keeps to the ordered run of grid loads around the
+       case's load, which come from one state; where that pair itself is out of order, the
+       bracket whose equivalent load lies nearest the case's load is taken. The start is blended
+       from the two loads around the case's load only. Every xor2 and xnor2 case passes.
+     - The xor2 and xnor2 default cases of ``worstarc playback``
+   * - 64
+     - Found while building the driver: the current jumps where the driver hands over from the
+       start to the level tables and where it changes bracket, so the node's step equation has no
+       root there, and the solver stopped with ``did not converge`` on 8 cases of ebufn_2, mux2 and
+       xor2 in the first runs at typ.
+     - medium
+     - The hand-over is blended across the rail band. A Newton bracket that closes to 1 µV on a
+       jump is taken, and the node is held there by the current between the two sides that
+       balances the step. After 8 Newton steps a closed bracket is halved. A step whose bracket
+       never closes still fails with the case and the time.
+     - ``tests/test_solver.py::test_current_that_jumps_holds_the_node_at_the_jump``,
+       ``test_newton_failure_names_the_case_and_time``
+   * - 65
+     - Found while building the driver: past the heaviest trajectory the driver extrapolated from
+       the last pair of loads, whose times can be out of order at the lowest level, so the
+       equivalent load came out negative and the current zero. xor2 ``B->X`` when ``!A`` rising at
+       0.589 ns never left 2.5 mV. Vectors of the wrong sign, such as rise vectors on a fall,
+       kept their last current after their end and ran to the solver's step cap.
+     - medium
+     - The extrapolation is taken from the end trajectory with the pair's time span in magnitude.
+       A driver whose vectors never move the node gives no current after their last sample, so a
+       playback that never crosses ends and reports its voltage difference.
+     - ``tests/test_playback_grid.py`` (rise vectors on a fall); the case
+       ``typ_1p20V_25C/sg13g2_xor2_1/B->X@!A/rise/3``

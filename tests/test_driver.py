@@ -6,7 +6,7 @@ import re
 import numpy
 import pytest
 
-from worstarc.driver import CcsDriver, DriverError, Trajectory, Vector
+from worstarc.driver import RAIL_SHARE, CcsDriver, DriverError, Trajectory, Vector
 from worstarc.measure import bilinear
 from worstarc.solver import NEWTON_VOLTS, Solver
 
@@ -16,16 +16,23 @@ FF = 1e-15
 SLEWS = (0.01, 0.08, 0.4)                 # ns
 LOADS = (2 * FF, 7 * FF, 20 * FF)
 RAMP = 0.2 * PS                           # rise and fall of a trapezoid's current
+START_SHIFT = 1 * PS                      # per fF, for vectors whose start moves with the load
 WHERE = "case typ_1p20V_25C/sg13g2_inv_1/A->Y/rise/1"
+EDGES = [pytest.param(True, id="rise"), pytest.param(False, id="fall")]
+
+
+def load_id(value):
+    # name loads in fF and leave slews to pytest
+    return f"{value / FF:g}fF" if value < 1e-12 else None
 
 
 # made-up vectors
 
 def triangle(slew, load, rising):
     """A triangle of current that peaks early and carries exactly load * VDD."""
-    fem = load / FF
+    femtofarads = load / FF
     start = 2 * PS + 30 * PS * slew
-    width = 10 * PS + 1.5 * PS * fem + 20 * PS * slew + 3 * PS * slew * fem
+    width = 10 * PS + 1.5 * PS * femtofarads + 20 * PS * slew + 3 * PS * slew * femtofarads
     peak = 2 * load * VDD / width
     sign = 1.0 if rising else -1.0
     return Vector(slew, load, (start, start + 0.3 * width, start + width), (0.0, sign * peak, 0.0))
@@ -34,23 +41,34 @@ def triangle(slew, load, rising):
 def trapezoid_timing(slew, load):
     """Start and full-swing duration of a trapezoid vector. The start does not depend on the load
     and the duration is bilinear in slew and load, so every crossing time is bilinear too."""
-    fem = load / FF
+    femtofarads = load / FF
     start = 3 * PS + 20 * PS * slew
-    duration = 12 * PS + 1.5 * PS * fem + 30 * PS * slew + 4 * PS * slew * fem
+    duration = 12 * PS + 1.5 * PS * femtofarads + 30 * PS * slew + 4 * PS * slew * femtofarads
     return start, duration
 
 
-def trapezoid(slew, load, rising):
+def moving_start_timing(slew, load):
+    """As trapezoid_timing, with a start that moves 1 ps later per fF of load. The start stays
+    linear in load, so every crossing time is still bilinear."""
     start, duration = trapezoid_timing(slew, load)
+    return start + START_SHIFT * load / FF, duration
+
+
+def trapezoid(slew, load, rising, timing=trapezoid_timing):
+    start, duration = timing(slew, load)
     flat = load * VDD / duration
     sign = 1.0 if rising else -1.0
     times = (start, start + RAMP, start + duration, start + duration + RAMP)
     return Vector(slew, load, times, tuple(sign * value for value in (0.0, flat, flat, 0.0)))
 
 
-def exact_crossing(slew, load, share=0.5):
+def moving_trapezoid(slew, load, rising):
+    return trapezoid(slew, load, rising, moving_start_timing)
+
+
+def exact_crossing(slew, load, share=0.5, timing=trapezoid_timing):
     # on the flat top the voltage is linear in time, RAMP / 2 behind the start
-    start, duration = trapezoid_timing(slew, load)
+    start, duration = timing(slew, load)
     return start + RAMP / 2 + share * duration
 
 
@@ -83,7 +101,7 @@ def crossing(times, volts, rising, share=0.5):
 
 # interpolation between loads
 
-@pytest.mark.parametrize("rising", [True, False])
+@pytest.mark.parametrize("rising", EDGES)
 def test_load_order_does_not_change_the_current(rising):
     print(f"{'rise' if rising else 'fall'}: vectors in rising, falling and shuffled load order")
     vectors = family(triangle, rising)
@@ -104,7 +122,7 @@ def test_load_order_does_not_change_the_current(rising):
 
 
 @pytest.mark.parametrize("order", ["rising", "falling"])
-@pytest.mark.parametrize("load", [4 * FF, 12 * FF])
+@pytest.mark.parametrize("load", [4 * FF, 12 * FF], ids=load_id)
 def test_lumped_load_crosses_between_its_neighbours(order, load):
     vectors = sorted(family(triangle, True), key=lambda v: v.load, reverse=order == "falling")
     slew = SLEWS[1]
@@ -117,8 +135,8 @@ def test_lumped_load_crosses_between_its_neighbours(order, load):
     assert lighter < found < heavier
 
 
-@pytest.mark.parametrize("rising", [True, False])
-@pytest.mark.parametrize("load", [3 * FF, 5.5 * FF, 12 * FF, 18 * FF])
+@pytest.mark.parametrize("rising", EDGES)
+@pytest.mark.parametrize("load", [3 * FF, 5.5 * FF, 12 * FF, 18 * FF], ids=load_id)
 def test_crossing_time_linear_in_load(rising, load):
     slew = SLEWS[0]
     times, volts = played(family(trapezoid, rising), slew, load, rising)
@@ -143,7 +161,7 @@ def test_bracket_with_heavier_loads_later():
     assert times == sorted(times), "heavier loads must cross later in this family"
     print(f"level {level:.4f} V crossed at " + ", ".join(f"{t / PS:.3f}" for t in times) + " ps")
 
-    # between each pair the current is the interpolated load over the interpolated slope
+    # check that each pair gives the interpolated load over the interpolated slope
     for k in (0, 1):
         for weight in (0.25, 0.5, 0.75):
             tau = times[k] + weight * (times[k + 1] - times[k])
@@ -154,9 +172,40 @@ def test_bracket_with_heavier_loads_later():
             assert current == pytest.approx(load / slope, rel=1e-9)
 
 
+MOVING_START_POINTS = [(0.4, 4 * FF), (0.4, 12 * FF), (0.25, 4 * FF), (0.25, 12 * FF), (0.03, 12 * FF)]
+
+
+@pytest.mark.parametrize("rising", EDGES)
+def test_start_that_moves_with_load_keeps_to_linear_crossing(rising):
+    edge = "rise" if rising else "fall"
+    vectors = family(moving_trapezoid, rising)
+
+    # check the made-up family against its own formula
+    for vector in vectors:
+        for share in (0.2, 0.5, 0.8):
+            own = own_crossing(vector, rising, share)
+            expected = exact_crossing(vector.slew, vector.load, share, moving_start_timing)
+            assert own == pytest.approx(expected, abs=1e-6 * PS)
+    starts = [moving_start_timing(SLEWS[-1], load)[0] for load in LOADS]
+    print(f"{edge}: grid starts at slew {SLEWS[-1]} ns " + ", ".join(f"{t / PS:.2f}" for t in starts) + " ps")
+
+    # play loads between the grid loads, on the grid slew and off it
+    worst = 0.0
+    for slew, load in MOVING_START_POINTS:
+        times, volts = played(vectors, slew, load, rising)
+        found = crossing(times, volts, rising)
+        expected = exact_crossing(slew, load, 0.5, moving_start_timing)
+        error = (found - expected) / expected
+        worst = max(worst, abs(error))
+        print(f"  {slew} ns, {load / FF:g} fF: 50 % at {found / PS:.4f} ps against {expected / PS:.4f} ps "
+              f"({(found - expected) / PS:+.4f} ps, {error:+.3%})")
+        assert found == pytest.approx(expected, rel=0.005)
+    print(f"  largest error {worst:.3%}")
+
+
 # past the grid and at the rail
 
-@pytest.mark.parametrize("rising", [True, False])
+@pytest.mark.parametrize("rising", EDGES)
 def test_extrapolation_past_lightest_and_heaviest(rising):
     slew = SLEWS[1]
     vectors = family(trapezoid, rising)
@@ -171,24 +220,32 @@ def test_extrapolation_past_lightest_and_heaviest(rising):
           + ", ".join(f"{t / PS:.3f}" for t in order) + " ps")
     assert order == sorted(order) and len(set(order)) == len(order)
 
-    # the family is linear in load, so extrapolation must keep to it
+    # hold the extrapolation to the family, which is linear in load
     for load, found in lumped.items():
         assert found == pytest.approx(exact_crossing(slew, load), rel=0.002)
 
 
-@pytest.mark.parametrize("rising", [True, False])
-@pytest.mark.parametrize("load", [1 * FF, 12 * FF, 30 * FF])
-def test_node_stops_at_the_rail(rising, load):
-    vectors = family(triangle, rising)
+@pytest.mark.parametrize("shape", [triangle, trapezoid])
+@pytest.mark.parametrize("rising", EDGES)
+@pytest.mark.parametrize("load", [1 * FF, 12 * FF, 30 * FF], ids=load_id)
+def test_node_stops_at_the_rail(shape, rising, load):
+    vectors = family(shape, rising)
     times, volts = played(vectors, SLEWS[1], load, rising)
     far = VDD if rising else 0.0
     beyond = (volts.max() - VDD) if rising else -volts.min()
-    print(f"{'rise' if rising else 'fall'} into {load / FF:g} fF: ends at {volts[-1]:.6f} V, "
+    print(f"{shape.__name__} {'rise' if rising else 'fall'} into {load / FF:g} fF: ends at {volts[-1]:.6f} V, "
           f"{beyond * 1e3:.4f} mV past the {far:g} V rail at most")
-    assert beyond <= NEWTON_VOLTS
-    assert abs(volts[-1] - far) < 0.02 * VDD
+    # A current that stops sharply at the rail carries half of its last step past it, as the
+    # trapezoidal rule does; the rail then pulls the node back.
+    assert beyond <= RAIL_SHARE * VDD
+    assert abs(volts[-1] - far) <= 10 * NEWTON_VOLTS
 
-    # no current flows at the rail, whenever it is reached
+    # pull a node that has passed the rail back toward it
+    driver = CcsDriver(vectors, SLEWS[1], rising, VDD, load, WHERE)
+    past = far + (1e-3 if rising else -1e-3)
+    assert (driver.current(driver.end, past)[0] < 0) == rising
+
+    # check that no current flows at the rail, whenever it is reached
     driver = CcsDriver(vectors, SLEWS[1], rising, VDD, load, WHERE)
     for moment in numpy.linspace(0.0, driver.end, 9):
         assert driver.flow(moment - driver.offset, VDD) == 0.0
@@ -207,8 +264,8 @@ def test_corners_all_differ():
     print("50 % crossings of the 3 x 3 corners: " + ", ".join(f"{t / PS:.2f}" for t in crossings) + " ps")
 
 
-@pytest.mark.parametrize("rising", [True, False])
-@pytest.mark.parametrize("slew, load", CORNER_POINTS)
+@pytest.mark.parametrize("rising", EDGES)
+@pytest.mark.parametrize("slew, load", CORNER_POINTS, ids=load_id)
 def test_slew_blend_lies_between_corners(rising, slew, load):
     i = 0 if slew < SLEWS[1] else 1
     j = 0 if load < LOADS[1] else 1
@@ -220,8 +277,8 @@ def test_slew_blend_lies_between_corners(rising, slew, load):
     assert min(corners) < found < max(corners)
 
 
-@pytest.mark.parametrize("rising", [True, False])
-@pytest.mark.parametrize("slew, load", CORNER_POINTS)
+@pytest.mark.parametrize("rising", EDGES)
+@pytest.mark.parametrize("slew, load", CORNER_POINTS, ids=load_id)
 def test_slew_blend_keeps_to_bilinear_crossing(rising, slew, load):
     table = [[exact_crossing(s, c) for c in LOADS] for s in SLEWS]
     expected = bilinear(SLEWS, LOADS, table, slew, load)

@@ -309,9 +309,11 @@ def playback_command(arguments):
     try:
         # draw the cases afresh from the written grids
         if arguments.draw:
-            cases = draw_cases(libraries, CASE_SEED)
-            path = write_cases(arguments.cases or CASES, cases, CASE_SEED, COMMAND)
-            print(f"playback: {len(cases)} cases drawn with seed {CASE_SEED}; wrote {path}")
+            seed = arguments.seed
+            command = COMMAND if seed == CASE_SEED else f"{COMMAND} --seed {seed}"
+            cases = draw_cases(libraries, seed)
+            path = write_cases(arguments.cases or CASES, cases, seed, command)
+            print(f"playback: {len(cases)} cases drawn with seed {seed}; wrote {path}")
             return 0
         failed = run_playback(libraries, arguments.build, arguments.jobs or os.cpu_count() or 1, arguments.cases)
     except (PlaybackError, CaseError) as error:
@@ -356,6 +358,8 @@ def main(argv=None):
     playback.add_argument("--cases", help="case list (default: tests/cases/playback.toml)")
     playback.add_argument("--draw", action="store_true",
                           help="draw the case list afresh from the written libraries and run none")
+    playback.add_argument("--seed", type=int, default=SEED,
+                          help=f"seed of a drawn case list (default: {SEED}, the one that CI uses)")
 
     arguments = parser.parse_args(argv)
     if arguments.command != "discover":

@@ -154,35 +154,31 @@ class CcsDriver:
             self.slope = (1 - weight) * tables[0][1] + weight * tables[1][1]
             self.level_list = self.levels.tolist()
 
-        # tabulate the start of the two loads around the given one, since a default group's
-        # neighbouring loads can come from states that start apart
-        hint = loads[0] if load is None else load
-        self.early_pair = _weights(loads, hint)[0]
-        ends = []
-        for k in (self.early_pair, self.early_pair + 1):
-            pair = [row[k] for row in self.trajectories]
-            reached = [float(t.crossings([self.low])[0][0]) if self.levels is not None else float(t.times[-1])
-                       for t in pair]
-            ends.append([(float(t.times[0]), end) for t, end in zip(pair, reached)])
-        blended = [[(1 - self.slew_weight) * a + self.slew_weight * b for a, b in zip(*load_ends)]
-                   for load_ends in ends]
-        first = min(begin for begin, _ in blended)
-        last = max(end for _, end in blended)
-        self.early_times = numpy.linspace(first, max(last, first + 1e-15), EARLY_POINTS)
+            # a row between two ordered levels is ordered too
+            rows = numpy.all(numpy.diff(self.crossing, axis=1) > 0, axis=1)
+            self.ordered = (rows[:-1] & rows[1:]).tolist()
 
-        # blend the two slews in time, as the level tables do, so that the start moves with the slew
-        moved, flow = [], []
-        for k, (begin, end), load_ends in zip((self.early_pair, self.early_pair + 1), blended, ends):
-            share = (self.early_times - begin) / max(end - begin, 1e-18)
-            parts = []
-            for row, (own_begin, own_end) in zip(self.trajectories, load_ends):
-                mapped = own_begin + share * (own_end - own_begin)
-                parts.append((row[k].moved(mapped), row[k].current(mapped)))
-            weight = self.slew_weight
-            moved.append(numpy.where(share < 0, 0.0, (1 - weight) * parts[0][0] + weight * parts[1][0]))
-            flow.append(numpy.where(share < 0, 0.0, (1 - weight) * parts[0][1] + weight * parts[1][1]))
-        self.early_moved = numpy.column_stack(moved)
-        self.early_flow = numpy.column_stack(flow)
+        # tabulate the start as one trajectory, blended in time between the two slews and between
+        # the two loads around the given one, as the level tables are; a default group's
+        # neighbouring loads can come from states that start apart, so no other load takes part
+        hint = loads[0] if load is None else load
+        self.early_pair, load_weight = _weights(loads, hint)
+        load_weight = min(max(load_weight, 0.0), 1.0)
+        parts = []
+        for k, weight_k in ((self.early_pair, 1 - load_weight), (self.early_pair + 1, load_weight)):
+            for row, weight_s in zip(self.trajectories, (1 - self.slew_weight, self.slew_weight)):
+                trajectory = row[k]
+                reached = (float(trajectory.crossings([self.low])[0][0]) if self.levels is not None
+                           else float(trajectory.times[-1]))
+                parts.append((weight_k * weight_s, trajectory, float(trajectory.times[0]), reached))
+        begin = sum(weight * own_begin for weight, _, own_begin, _ in parts)
+        end = sum(weight * own_end for weight, _, _, own_end in parts)
+        self.early_times = numpy.linspace(begin, max(end, begin + 1e-15), EARLY_POINTS)
+        share = (self.early_times - begin) / max(end - begin, 1e-18)
+        flow = numpy.zeros(EARLY_POINTS)
+        for weight, trajectory, own_begin, own_end in parts:
+            flow += weight * trajectory.current(own_begin + share * (own_end - own_begin))
+        self.early_flow = flow
         self.early_list = self.early_times.tolist()
         self.edge = self._edge(load)
 
@@ -204,7 +200,12 @@ class CcsDriver:
         j = min(max(bisect_right(self.level_list, moved) - 1, 0), LEVELS - 2)
         share = (moved - self.level_list[j]) / (self.level_list[j + 1] - self.level_list[j])
         times = self.crossing[j] + share * (self.crossing[j + 1] - self.crossing[j])
-        k, weight = self._bracket(times, tau)
+        if self.ordered[j]:
+            # heavier loads cross later, so one search finds the bracket or the end to extrapolate from
+            k = min(max(int(numpy.searchsorted(times, tau, side="right")) - 1, 0), len(times) - 2)
+            weight = (tau - times[k]) / (times[k + 1] - times[k])
+        else:
+            k, weight = self._bracket(times, tau)
         slopes = [self.slope[j, i] + share * (self.slope[j + 1, i] - self.slope[j, i]) for i in (k, k + 1)]
         load = self.loads[k] + weight * (self.loads[k + 1] - self.loads[k])
         slope = slopes[0] + weight * (slopes[1] - slopes[0])
@@ -217,11 +218,41 @@ class CcsDriver:
     def _bracket(self, times, tau):
         """The pair of neighbouring loads whose crossing times at one level bracket tau, and the
         weight of the heavier. Heavier loads cross later, except in a default group whose vectors
-        come from different states at neighbouring loads; of several brackets, the one whose
-        equivalent load lies nearest the given load is taken."""
+        come from different states at neighbouring loads. There, the node keeps to the ordered run
+        of loads around the given load; where that pair itself is out of order, every bracket and
+        the pair are candidates, and the one whose equivalent load lies nearest the given load is
+        taken."""
         count = len(times)
         later = times > tau
         found = numpy.nonzero(later[:-1] != later[1:])[0]
+        ordered = bool(numpy.all(numpy.diff(times) > 0))
+        if self.hint is not None and not ordered:
+            pair = self.early_pair
+            rising = numpy.diff(times) > 0
+
+            # keep to the ordered run of loads around the given load, whose vectors come from one state
+            if rising[pair]:
+                low, high = pair, pair + 1
+                while low > 0 and rising[low - 1]:
+                    low -= 1
+                while high < count - 1 and rising[high]:
+                    high += 1
+                if tau < times[low]:
+                    k = low
+                elif tau >= times[high]:
+                    k = high - 1
+                else:
+                    k = low + int(numpy.searchsorted(times[low:high + 1], tau, side="right")) - 1
+                return k, (tau - times[k]) / (times[k + 1] - times[k])
+            candidates = [int(k) for k in found] + ([pair] if times[pair + 1] > times[pair] else [])
+            if candidates:
+                best = None
+                for k in candidates:
+                    weight = (tau - times[k]) / (times[k + 1] - times[k]) if times[k + 1] != times[k] else 0.0
+                    distance = abs(self.loads[k] + weight * (self.loads[k + 1] - self.loads[k]) - self.hint)
+                    if best is None or distance < best[0]:
+                        best = (distance, k, weight)
+                return best[1], best[2]
         if found.size == 0:
             # past the lightest or the heaviest, extrapolate from that end, whatever the order of its neighbour
             if later[0]:
@@ -229,43 +260,35 @@ class CcsDriver:
                 return 0, (-(times[0] - tau) / span if span > 0 else 0.0)
             span = abs(times[-1] - times[-2])
             return count - 2, (1 + (tau - times[-1]) / span if span > 0 else 1.0)
-        elif found.size == 1 or self.hint is None:
-            k = int(found[0])
-        else:
-            spans = times[found + 1] - times[found]
-            weights = numpy.where(spans != 0, (tau - times[found]) / numpy.where(spans != 0, spans, 1.0), 0.0)
-            equivalent = self.loads[found] + weights * (self.loads[found + 1] - self.loads[found])
-            k = int(found[numpy.argmin(numpy.abs(equivalent - self.hint))])
+        k = int(found[0])
         span = times[k + 1] - times[k]
         weight = (tau - times[k]) / span if span != 0 else (0.0 if tau <= times[k] else 1.0)
         return k, weight
 
-    def _early_flow(self, tau, moved):
+    def _early_flow(self, tau):
         if tau < self.early_list[0] or (self.levels is None and tau > self.early_list[-1]):
             return 0.0
         i = min(bisect_right(self.early_list, tau) - 1, EARLY_POINTS - 2)
         share = min((tau - self.early_list[i]) / (self.early_list[i + 1] - self.early_list[i]), 1.0)
-        positions = self.early_moved[i] + share * (self.early_moved[i + 1] - self.early_moved[i])
-        flows = self.early_flow[i] + share * (self.early_flow[i + 1] - self.early_flow[i])
-
-        # the lighter load has moved further, unless it has not started
-        order = numpy.argsort(positions)
-        return float(numpy.interp(moved, positions[order], flows[order]))
+        return float(self.early_flow[i] + share * (self.early_flow[i + 1] - self.early_flow[i]))
 
     def flow(self, tau, moved):
         """Current in the edge's direction at time tau of the vectors with the node moved by moved volts."""
         if self.levels is None:
-            return self._early_flow(tau, moved)
-        if moved < self.low and tau <= self.early_list[-1]:
+            flow = self._early_flow(tau)
+        elif moved < self.low and tau <= self.early_list[-1]:
             # hand over to the level tables across the rail band, so that the current stays continuous
             share = max(moved, 0.0) / self.low
-            return (1 - share) * self._early_flow(tau, moved) + share * self._level_flow(tau, self.low)
-        if moved >= self.vdd:
-            return 0.0
-        if moved > self.top:
-            # taper to the rail, so that the current is continuous where the vectors end
+            flow = (1 - share) * self._early_flow(tau) + share * self._level_flow(tau, self.low)
+        elif moved > self.top:
+            # Taper to the rail, so that the current is continuous where the vectors end. Past the
+            # rail the same line pulls the node back, as a driven output holds its rail.
             return self._level_flow(tau, self.top) * (self.vdd - moved) / (self.vdd - self.top)
-        return self._level_flow(tau, max(moved, self.low))
+        else:
+            flow = self._level_flow(tau, max(moved, self.low))
+
+        # a current of the wrong sign stops at the starting rail
+        return max(flow, 0.0) if moved <= 0 else flow
 
     def current(self, moment, volts):
         """Solver source: the current into the node at run time moment and its slope in volts."""

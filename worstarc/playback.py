@@ -27,6 +27,7 @@ LEAD = 1e-12                 # s of run before the earliest vector sample
 LONGEST_STEP = 1e-12
 STEPS_PER_EDGE = 100
 MOVED_SHARE = 0.02           # of VDD: the edge over which the voltage difference is taken
+PROBES = Path("tests") / "cases" / "playback_probes.toml"
 
 
 class PlaybackError(Exception):
@@ -493,11 +494,18 @@ def playback_command(libraries, build, jobs, cases_path=None, pending_path=None,
     from .playback_cases import CASES, CaseError, check_cases, read_cases
 
     build = Path(build)
-    cases_path = Path(cases_path or CASES)
     pending_path = Path(pending_path or Path("signoff") / "pending")
     started = time.perf_counter()
     try:
-        cases = read_cases(cases_path)
+        # the draw, and the cases that other draws found to miss
+        paths = [Path(cases_path)] if cases_path else [CASES] + ([PROBES] if PROBES.is_file() else [])
+        cases, seen = [], {}
+        for path in paths:
+            for case in read_cases(path):
+                if case.name in seen:
+                    raise CaseError(f"{case.where}: the case is already given in {seen[case.name]}")
+                seen[case.name] = case.where
+                cases.append(case)
         for corner_name, path in libraries.items():
             check_cases(cases, path, corner_name)
     except CaseError as error:

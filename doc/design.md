@@ -270,8 +270,10 @@ Every wire is minimum-width Metal2, at 0.515 Ω/µm and 0.093 fF/µm from the ki
 With `A = 2C/h + G`, one LU factorisation of `A` gives the step matrix `A⁻¹(2C/h − G)` and the
 driver column `y = A⁻¹ e_d`, so a step is `x = A⁻¹(2C/h − G) v(n) + y i(n)` followed by
 `v(n+1) = x + y i(n+1)`. The driver node is the only nonlinear one: `v_d = x_d + y_d i(t, v_d)` is
-solved by Newton's method inside a bracket, to 1 µV in at most 30 iterations. A step that does
-not converge fails with the case and the time. Every source enters through this one path, the PWL
+solved by Newton's method inside a bracket, to 1 µV in at most 30 iterations; after 8 iterations
+a closed bracket is halved. A source whose current jumps across the balance point leaves a bracket
+that closes on the jump, and the node is held there by the current between the two sides that
+balances the step. A step whose bracket never closes fails with the case and the time. Every source enters through this one path, the PWL
 current of the linear check included, and the new current has weight 1. With a weight of one half,
 each step would deliver 75 % of the charge and every playback would run about a third slow.
 
@@ -297,6 +299,58 @@ ngspice sample at every node must lie within 1 % of VDD of the solver, which is 
 between its steps. The check writes `build/reports/solver.md` with the worst error of each case,
 its node and time, and the step count, and prints the time a step on `ladder_2mm` as a benchmark
 (the budget is 20 µs). It is an accuracy gate.
+
+### CCS playback
+
+The CCS driver (`worstarc/driver.py`) reads one timing group's vectors back from the written
+Liberty. At each of the two grid slews around the input slew, each load `c` of `index_2` gives a
+trajectory whose voltage is the vector's charge over `c`, integrated exactly over each linear piece,
+so the voltage is quadratic between samples. Each trajectory is tabulated as the time at which it
+reaches 400 voltage levels (denser near both rails) and its `dt/dv` there, and the two slews are
+blended level by level with the linear weight of the slew. At the present time and node voltage,
+the two loads whose crossing times bracket the time give a weight, the load and the slope are
+interpolated with it, and the current is the load over the slope. Past the lightest or heaviest
+load the same formula extrapolates, and an equivalent load at or below zero gives no current. In a
+default group the crossing times need not rise with the load, because neighbouring grid points can
+take their vectors from different side states; there the node keeps to the ordered run of loads
+around the case's load.
+
+| Phase | Current |
+|---|---|
+| Before the node has moved 0.2 % of VDD | one trajectory, blended in time between the two slews and the two loads around the case's load, each mapped between its first sample and its crossing of that band; the hand-over to the level tables is linear across the band |
+| The edge | the crossing-time interpolation above |
+| Past the lowest final level of the trajectories | the current there, tapered linearly to zero at the far rail; past the rail the same line pulls the node back |
+| Wrong sign at the starting rail | zero, so a vector of the wrong sign leaves the node at its rail |
+
+A three-state output's `Z` capacitance is placed at the driver node (the solver's
+`pin_capacitance`), and the outside capacitor is the `index_2` value less it, since the vector is
+`index_2` times the simulated dV/dt. The step is 1/100 of the 10 to 90 % time of the trajectory at
+the case's load, at most 1 ps.
+
+The transistor-level reference is `worstarc/decks/net.sp`, which the path check also fills. For a
+lumped case it holds the kit subcircuit of the driving cell, its inputs as the cell deck has them
+(the library's straight ramp on the related pin and the side inputs at the group's state), a
+capacitor on each output and the forcing source of a three-state output. The point is run and
+measured by the characterisation's own code, with the NLDM lookup's delay and slew as the estimate
+for its window, so delay runs from the input's delay-threshold crossing to the output's with the
+library's thresholds and derate. A group without `when` over several side states runs every state:
+its delay is held to the slowest state and its slew to the range of the states. A disable group
+has no vectors, and its tables are held to the direct run.
+
+`tests/cases/playback.toml` holds four cases for every timing group and output edge of both written
+libraries (976), drawn by `worstarc playback --draw` with seed 20261222. Each coordinate lies in a
+random interval of that group's own grid, at least 10 % of the interval from both ends, so no case
+is a point that the build simulated, since every build point lies on a grid value in one axis at
+least. Every cell has a case in the last interval of each axis. `tests/cases/playback_probes.toml`
+keeps cases that other draws found to miss. `worstarc playback` checks the case list against the
+libraries and fails on a case near a grid value or a group without a case. It runs one worker a
+cell and corner and writes `build/reports/playback.md` and `playback.csv` with, for every case, the
+ngspice, CCS and NLDM figures, each error over its bound, the largest voltage difference from
+ngspice over the ngspice edge in % of VDD, and the solver steps. CCS must lie within 5 % or 2 ps
+(the larger) of ngspice and of the NLDM lookup, for delay and slew. A written arc that misses
+fails the check; the fix is a change to the method, or an `own:ccs` row in `signoff/pending` with
+the measured error, after which the build leaves out that arc's vectors and the playback runs its
+cases in ngspice and against the NLDM lookup only.
 
 ## Checks
 
