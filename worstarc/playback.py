@@ -2,11 +2,9 @@
 
 import csv
 import io
-import math
-import shutil
 import time
 from concurrent.futures import ProcessPoolExecutor
-from dataclasses import dataclass, field, fields
+from dataclasses import dataclass
 from pathlib import Path
 
 import numpy
@@ -16,8 +14,8 @@ from .boolean import cube_of
 from .checks import (CheckError, _attribute, _group, _numbers, grid_of, library_units, read_library, timing_name,
                      timings)
 from .driver import CcsDriver, DriverError, Vector
-from .measure import MeasureError, bilinear, measure_edge, thresholds_for
 from .characterise import CharacteriseError
+from .measure import MeasureError, bilinear, measure_edge, thresholds_for
 from .solver import Solver, SolverError
 from .spice import SpiceError
 
@@ -86,19 +84,19 @@ def library_groups(path):
         library = read_library(path)
         units = library_units(library, path)
         groups = {}
+        # the own capacitance of each three-state output, by edge
         capacitance = {}
         for cell in library.get_groups("cell"):
             for pin in cell.get_groups("pin"):
                 for edge in ("rise", "fall"):
                     value = pin[f"{edge}_capacitance"]
-                    if value is not None:
+                    if value is not None and pin["three_state"] is not None:
                         capacitance[(kitlib._unquote(cell.args[0]), kitlib._unquote(pin.args[0]), edge)] = (
                             float(value) * units.capacitance)
         for cell, pin, timing in timings(library):
             name = timing_name(cell, pin, timing)
             kind = kitlib._unquote(timing["timing_type"] or "combinational")
             when = kitlib._unquote(timing["when"]) if timing["when"] is not None else ""
-            three_state = timing["three_state"] is not None or kind.startswith("three_state")
             for edge in ("rise", "fall"):
                 table = _group(timing, f"cell_{edge}")
                 if table is None:
@@ -114,22 +112,12 @@ def library_groups(path):
                     raise PlaybackError(f"{where}: cell_{edge} or {edge}_transition does not fill its grid")
                 related = kitlib._unquote(timing["related_pin"])
                 key = (cell, pin, related, kind, when, edge)
-                own = capacitance.get((cell, pin, edge), 0.0) if three_state or _is_three_state(cell, pin, library) else 0.0
                 groups[key] = Group(name, cell, pin, related, kind, when, edge, slews, loads, delay, slew_out,
-                                    _vectors(timing, edge, units, where), own)
+                                    _vectors(timing, edge, units, where),
+                                    capacitance.get((cell, pin, edge), 0.0))
         return groups, units
     except CheckError as error:
         raise PlaybackError(str(error)) from None
-
-
-def _is_three_state(cell_name, pin_name, library):
-    for cell in library.get_groups("cell"):
-        if kitlib._unquote(cell.args[0]) != cell_name:
-            continue
-        for pin in cell.get_groups("pin"):
-            if kitlib._unquote(pin.args[0]) == pin_name:
-                return pin["three_state"] is not None
-    return False
 
 
 # bound
@@ -354,7 +342,6 @@ def run_cell(corner_name, cell_name, cases, groups, units, folder, listed):
     cell, discovery = load(cell_name)
     corner = kitlib.corner(corner_name)
     folder = Path(folder)
-    shutil.rmtree(folder, ignore_errors=True)
     deck = decks.lumped_deck(cell, corner, sorted(discovery.three_state))
     job = CellJob(cell, discovery, corner, header, folder, Cache(folder / "cache"), log=lambda line: None, deck=deck)
     job.waves = {}
@@ -457,7 +444,7 @@ def report(results, budget, listed_rows):
              "delay and slew. A group without `when` over several side states holds its delay to the slowest "
              "state and its slew to the range of the states. A disable arc has no vectors, and its tables "
              "are held to ngspice.", "",
-             "| Corner | Cases | Misses | Transients | ngspice CPU s | Solver steps | Solver CPU s | "
+             "| Corner | Cases | Misses | Transients (uncached) | ngspice CPU s | Solver steps | Solver CPU s | "
              "Worst CCS against ngspice | Worst CCS against NLDM | Worst disable table |",
              "|---|---|---|---|---|---|---|---|---|---|"]
     for corner, figures in budget.items():
@@ -554,7 +541,7 @@ def playback_command(libraries, build, jobs, cases_path=None, pending_path=None,
     failures = [r for r in results if not r.passed]
     for corner_name, figures in budget.items():
         mine = [r for r in results if r.corner == corner_name]
-        log(f"playback: {corner_name}: {len(mine)} cases, {figures['transients']} transients, "
+        log(f"playback: {corner_name}: {len(mine)} cases, {figures['transients']} transients (uncached), "
             f"{figures['cpu']:.1f} s ngspice CPU, {sum(r.steps for r in mine)} solver steps in "
             f"{sum(r.solver_seconds for r in mine):.1f} s")
     for result in failures:
