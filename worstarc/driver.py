@@ -52,15 +52,6 @@ class Trajectory:
         self.charge = cumulative_charge(self.times, self.forward)
         self.final = float(self.charge[-1]) / self.load
 
-    def moved(self, moments):
-        """Volts moved from the rail at each time, the signed current integrated into the load."""
-        moments = numpy.asarray(moments, dtype=float)
-        charge = cumulative_charge(self.times, self.flow)
-        clipped = numpy.clip(moments, self.times[0], self.times[-1])
-        index = numpy.clip(numpy.searchsorted(self.times, clipped, side="right") - 1, 0, len(self.times) - 2)
-        value = numpy.interp(clipped, self.times, self.flow)
-        return (charge[index] + (clipped - self.times[index]) * (self.flow[index] + value) / 2) / self.load
-
     def current(self, moments):
         return numpy.interp(moments, self.times, self.flow, left=0.0, right=0.0)
 
