@@ -29,6 +29,13 @@ point is measured instead of after, passed `.ci/run` on a clean clone pinned to 
 42 min 5 s (started at 01:00 UTC, alone; build 1,846 s over the same 54,383 transients and 3,250 s
 of ngspice CPU, tests 124 s with 548 passed and 1 xfailed, faults 186 s) with the same sign-off
 line and the same path figures.
+92720e4, which adds CCS playback on lumped loads (`worstarc playback` in `make check`), passed
+`.ci/run` on a clean clone pinned to two cores in 45 min 54 s (started at 03:28 UTC; build 1,868 s
+over the same 54,383 transients and 3,300 s of ngspice CPU, tests 115 s with 651 passed and
+1 xfailed, playback 203 s, faults 214 s), while playback runs of a working tree took cores 2 to 7,
+so its times are not those of a machine at rest. It ended in the same sign-off line. The playback
+and current-vector figures below come from this run. 31befd9, the first playback commit, took
+41 min 30 s in the same way (playback 139 s).
 The figures of the nine-cell runs of the earlier issue (a9ae381 and before) are kept where this
 page compares with them.
 
@@ -70,11 +77,12 @@ reads 217.3 ps at 16.74 fF plus 5.724 fF against 213.1 ps (2.0 %), and its slew 
 
 | Corner | Vectors | Samples, mean | Samples, most | Rebuilt voltage, largest error | Charge, largest error | Liberty size |
 |---|---|---|---|---|---|---|
-| typ_1p20V_25C | 10,713 | 13.9 | 33 | 0.50 % of VDD | 0.999 % | 5,961,120 bytes |
-| slow_1p08V_125C | 10,049 | 13.6 | 33 | 0.50 % of VDD | 0.999 % | 5,534,958 bytes |
+| typ_1p20V_25C | 10,059 | 13.9 | 33 | 0.50 % of VDD | 0.999 % | 5,961,120 bytes (run of 97f1223) |
+| slow_1p08V_125C | 10,049 | 13.6 | 33 | 0.50 % of VDD | 0.999 % | 5,534,958 bytes (run of 97f1223) |
 
-No arc lost its vectors, so `build.json` lists none under `vectors_omitted` and `signoff/pending`
-has no `own:ccs` row. The xnor2 point that stopped the whole build on 3c9285c (`B->Y` falling at
+No vector missed its bounds in the build. The 654 vectors of xor2 `B->X` at typ are left out
+because `signoff/pending` lists the arc after playback (below), and `build.json` names it under
+`vectors_omitted`. The xnor2 point that stopped the whole build on 3c9285c (`B->Y` falling at
 `A`, 18.6 ps and 6.6 fF) now takes 22 samples at slow and 18 at typ, judged from its early turn on
 (a one-off script over `CellJob.point` on the cached waveform, before the build).
 
@@ -100,6 +108,49 @@ cell, so the nine earlier cells drew the same points as on a9ae381 and gave the 
 On the build of 3c9285c the draw with seed 20261223 had found slow xor2 `B->X when !A`, `B`
 rising, capacitance 2 at slew 0.494989 ns and load 0.0193868 pF at 1.02 of the bound. The new table
 gives 7.2064 fF there, against 7.2436 fF from a fresh ngspice run (0.10 of the bound).
+
+## CCS playback on lumped loads
+
+`worstarc playback` played back four cases of every timing group and output edge of both
+libraries (976, seed 20261222) and the two cases of `tests/cases/playback_probes.toml`, each
+against a fresh ngspice run of the kit netlist at the same point and against the NLDM lookup. No
+case missed. The ratios are each error over the bound of 5 % or 2 ps (the larger).
+
+| Corner | Cases | Transients | ngspice CPU s | Solver steps | Solver CPU s | CCS against ngspice, median and worst | CCS against NLDM, median and worst | Disable tables against ngspice, worst |
+|---|---|---|---|---|---|---|---|---|
+| typ_1p20V_25C | 490 (26 on the listed arc) | 723 | 43.1 | 3,142,272 | 87.1 | delay 0.09 and 0.64, slew 0.16 and 0.59 | delay 0.05 and 0.14, slew 0.16 and 0.30 | 0.49 |
+| slow_1p08V_125C | 488 | 722 | 51.9 | 4,860,224 | 165.6 | delay 0.08 and 0.75, slew 0.16 and 0.70 | delay 0.06 and 0.13, slew 0.15 and 0.57 | 0.37 |
+
+The worst cases against ngspice are nand2 `A->Y` rising at typ and nor2 `A->Y` falling at slow.
+The largest voltage difference over an edge is 7.1 % of VDD at typ and 21.4 % at slow. The 21.4 %
+is the xor2 `A->X` default group falling at 1.09 ns and 5.46 fF, where the two states' slews are
+81.5 and 224.5 ps and the difference is taken against the slowest state's waveform; its CCS slew
+of 183.4 ps lies inside that range. A case takes 1.5 transients on average, since a group without
+`when` runs every state and a disable point also runs the third load of its slew. Playback took
+203 s of the two-core run, and about 250 s of CPU in the solver; the architecture's budget of
+6 CPU minutes a corner holds.
+
+The draw with seed 20261223 (`worstarc playback --draw --seed 20261223 --cases FILE`, then
+`worstarc playback --cases FILE`, on the libraries of 97f1223 and the driver of 574cb39, which
+that draw did not change) passed 974 of 976. Both misses are the xor2 `B->X` default group falling
+at typ, where the grid points around the case take both side states (`A` and `!A`):
+
+| Slew, load | ngspice, slowest state | States' slews | CCS | NLDM | Worst ratio |
+|---|---|---|---|---|---|
+| 0.617 ns, 10.38 fF | 253.2 ps | 62.2 to 181.2 ps | 242.6 ps, 133.3 ps | 254.1 ps, 146.2 ps | slew against NLDM 1.77 |
+| 1.807 ns, 5.43 fF | 331.2 ps | 79.4 to 285.6 ps | 330.8 ps, 267.4 ps | 332.3 ps, 248.2 ps | slew against NLDM 1.54 |
+
+The NLDM slew of a default group is each grid point's slowest state, so between points where that
+state changes it is a blend of two states' slews, and playback blends the same vectors in another
+way. Both CCS slews lie inside the states' range, and the `when` groups of the arc pass every case
+of both draws. The two cases are kept in `tests/cases/playback_probes.toml`, and the arc stands in
+`signoff/pending` as `own:ccs:sg13g2_xor2_1/typ_1p20V_25C/B->X`, so its vectors are left out of the
+typ library and its cases are run in ngspice and against the NLDM lookup only.
+
+The second simulation (`tests/test_playback_grid.py`) plays the inv_1 sample's `A->Y` fall group at
+its own grid point (96.6 ps, 23.4 fF) and runs the lumped testbench there: ngspice gives 103.57 ps
+and 76.04 ps, the table the same, and CCS 103.38 ps and 76.25 ps. The same vectors with the current
+doubled give 74.69 ps and 40.16 ps, and the rise vectors on the fall never bring the node down.
 
 ## Build
 
