@@ -56,7 +56,27 @@ def matrix_figures(found):
 def test_net_cases_include_the_2mm_ladder():
     print("listing the net cases")
     assert [case.stem for case in CASES] == ["bus_100um", "fanout_200um", "ladder_1mm", "ladder_200um",
-                                             "ladder_2mm", "metal1_1500um", "pi_300um", "short"]
+                                             "ladder_2mm", "ladder_2mm_400ff", "metal1_1500um", "pi_300um",
+                                             "short"]
+
+
+def test_far_load_of_a_ladder():
+    print("placing a ladder's far_ff at its far end")
+    plain = nets.read_net(NETS / "ladder_2mm.toml")
+    loaded = nets.read_net(NETS / "ladder_2mm_400ff.toml")
+    assert loaded.total_ff == pytest.approx(plain.total_ff + 400.0)
+    found = nets.matrices(loaded)
+    far = found.receivers[0]
+    assert found.capacitance[far, far] * 1e15 == pytest.approx(plain.capacitors[-1][1] + 400.0)
+    assert "far 0 400f" in nets.spice_subckt(loaded)
+
+
+def test_far_load_only_on_a_ladder(tmp_path):
+    print("refusing far_ff on a lumped net")
+    path = tmp_path / "lumped_far.toml"
+    path.write_text('kind = "lumped"\nohm = 15.0\nff = 3.0\nfar_ff = 2.0\n')
+    with pytest.raises(nets.NetError, match=r"lumped_far.toml:4: unknown key 'far_ff' for a lumped net"):
+        nets.read_net(path)
 
 
 @pytest.mark.parametrize("case", CASES, ids=lambda case: case.stem)
@@ -136,7 +156,7 @@ def test_bad_receiver_count_fails(tmp_path, value, message):
 
 def test_subckt_elmore_delays_match_the_matrices(tmp_path):
     print("driving the subcircuit of every net case through 1 kohm in ngspice")
-    source_ohm, stop = 1000.0, 4e-9
+    source_ohm, shortest = 1000.0, 4e-9
     for case in CASES:
         net = nets.read_net(case)
         found = nets.matrices(net)
@@ -146,6 +166,9 @@ def test_subckt_elmore_delays_match_the_matrices(tmp_path):
         driven = found.conductance.copy()
         driven[found.driver, found.driver] += 1 / source_ohm
         elmore = numpy.linalg.solve(driven, found.capacitance @ numpy.ones(len(found.nodes)))
+
+        # run long enough for the slowest node to settle, 10 of its Elmore delays
+        stop = max(shortest, 10 * float(elmore.max()))
 
         # measure the area between the step and each receiver
         deck = "\n".join([

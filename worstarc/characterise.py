@@ -139,6 +139,8 @@ class CellJob:
         # playback keeps each point's waveforms and needs no current vectors
         self.waves = None
         self.with_vectors = True
+        self.probes = {}
+        self.shortest_stop = 0.0     # s; an RC testbench's far ends settle after the driver pin
         self.session = Session(deck or cell_deck(cell, discovery, corner), folder, f"{cell.name} at {corner.name}", cache)
 
     # one point, with the window taken from its neighbours
@@ -215,6 +217,7 @@ class CellJob:
             def measure(*arguments):
                 return measure_disable(*arguments, own, DISABLE_PULL, turn_off)
         for attempt in range(RETRIES + 1):
+            stop = max(stop, self.shortest_stop)
             if stop / step > MAX_STEPS:
                 raise CharacteriseError(f"{self.cell.name} at {self.corner.name}: {what} needs "
                                         f"{stop / step:.0f} steps, more than {MAX_STEPS}")
@@ -223,7 +226,7 @@ class CellJob:
                                             START, full, vdd, stop, step, self.forces(state))
             columns = {"vin": f"v({state.related})", "vout": f"v({state.pin})",
                        "iload": f"i(vload_{state.pin})", "iin": f"i(v{state.related})",
-                       "ivdd": "i(vvdd)"}
+                       "ivdd": "i(vvdd)", **self.probes}
             try:
                 waves = self.session.run(commands, columns, what)
                 edge = measure(waves, vdd, self.header, state.input_rising, state.output_rising, START)

@@ -303,7 +303,8 @@ def check_command(arguments):
 def playback_command(arguments):
     from .playback import PlaybackError
     from .playback import playback_command as run_playback
-    from .playback_cases import CASES, COMMAND, SEED as CASE_SEED, CaseError, draw_cases, write_cases
+    from .playback_cases import (CASES, COMMAND, SEED as CASE_SEED, CaseError, draw_cases, draw_rc_cases,
+                                 single_driver_nets, write_cases)
 
     libraries = _libraries(arguments.build, arguments.corner)
     try:
@@ -312,8 +313,9 @@ def playback_command(arguments):
             seed = arguments.seed
             command = COMMAND if seed == CASE_SEED else f"{COMMAND} --seed {seed}"
             cases = draw_cases(libraries, seed)
-            path = write_cases(arguments.cases or CASES, cases, seed, command)
-            print(f"playback: {len(cases)} cases drawn with seed {seed}; wrote {path}")
+            rc_cases = draw_rc_cases(libraries, single_driver_nets(), seed)
+            path = write_cases(arguments.cases or CASES, cases, seed, command, rc_cases=rc_cases)
+            print(f"playback: {len(cases)} lumped and {len(rc_cases)} RC cases drawn with seed {seed}; wrote {path}")
             return 0
         failed = run_playback(libraries, arguments.build, arguments.jobs or os.cpu_count() or 1, arguments.cases)
     except (PlaybackError, CaseError) as error:

@@ -62,6 +62,34 @@ def lumped_deck(cell, corner, floating=()):
     return net_deck(f"{cell.name} into lumped loads", corner, [cell], inputs, [instance], loads) + ".end\n"
 
 
+def rc_deck(cell, corner, floating, net, receiver, receiver_pin, side, receiver_load):
+    """One cell driving an RC net with a receiver cell at every far end, each with its other
+    inputs at the levels of side (volts) and its outputs loaded by receiver_load (F). The driving
+    cell keeps the element names of the cell deck, and its own capacitor stays in place for
+    point_commands to set."""
+    from .nets import receiver_names, spice_subckt
+
+    inputs = [f"v{pin} {pin} 0 pwl(0 0 1 0)" for pin in cell.inputs]
+    inputs += [f"vside_{pin} side_{pin} 0 dc {level:g}" for pin, level in sorted(side.items())]
+    output = cell.outputs[0]
+    ends = receiver_names(net)
+    instances = [f"xdut {connections(cell, lambda pin: pin)} {cell.name}",
+                 f"xnet {output} {' '.join(ends)} {net.name}"]
+    loads = [spice_subckt(net).rstrip()]
+    for number, end in enumerate(ends, 1):
+        def node(pin, number=number, end=end):
+            if pin == receiver_pin:
+                return end
+            return f"side_{pin}" if pin in receiver.inputs else f"r{number}_{pin}"
+        instances.append(f"xr{number} {connections(receiver, node)} {receiver.name}")
+        loads += [f"cr{number}_{pin} r{number}_{pin} 0 {receiver_load:.6e}" for pin in receiver.outputs]
+    loads += [f"cload_{pin} {pin} load_{pin} 1f\nvload_{pin} load_{pin} 0 dc 0" for pin in cell.outputs]
+    if floating:
+        loads += [FORCE.format(pin=pin) for pin in floating] + [SWITCH_MODEL]
+    cells = [cell] + ([receiver] if receiver.name != cell.name else [])
+    return net_deck(f"{cell.name} into {net.name}", corner, cells, inputs, instances, loads) + ".end\n"
+
+
 def ramp_time(header, slew, rising):
     """Full 0 to 100 % time of a straight ramp whose slew, between the library's thresholds of
     that edge and over its derate, is the index value."""

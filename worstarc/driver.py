@@ -289,3 +289,45 @@ class CcsDriver:
         step = DIFFERENCE_SHARE * self.vdd
         slope = (self.flow(tau, moved + step) - flow) / step
         return self.sign * flow, slope
+
+
+# the cell's own output capacitance
+
+CAPACITANCE_LEVELS = (0.4, 0.5, 0.6, 0.7)   # shares of the swing at which the loads are compared
+FIRST_PAIR = 2                              # lighter pairs still follow the input and the inner stage
+
+
+def output_capacitance(vectors, rising, vdd, where="output capacitance"):
+    """The cell's own output capacitance that a group's vectors imply, in F. At the fastest slew the
+    input has finished before the output moves far, so at one output voltage the device current I
+    is the same for every load, and the vector of load c holds its share I c / (c + C). Two loads a
+    and b at one level then give C = (I_b - I_a) / (I_a / c_a - I_b / c_b); the median is taken over
+    the levels and the pairs of neighbouring loads from the third load on. None where no pair of
+    loads reaches a level with a current that rises with the load."""
+    fastest = min(float(v.slew) for v in vectors)
+    row = sorted((Trajectory(v, rising, where) for v in vectors if float(v.slew) == fastest),
+                 key=lambda t: t.load)
+    if len(row) < 2:
+        raise DriverError(f"{where}: one load at the fastest slew, too few to find the output capacitance")
+    first = min(FIRST_PAIR, len(row) - 2)
+    found = []
+    for share in CAPACITANCE_LEVELS:
+        level = share * vdd
+        for a in range(first, len(row) - 1):
+            light, heavy = row[a], row[a + 1]
+
+            # a vector that never reaches the level has no current there to compare
+            if min(light.final, heavy.final) <= level:
+                continue
+            currents = [t.load / t.crossings([level])[1][0] for t in (light, heavy)]
+            denominator = currents[0] / light.load - currents[1] / heavy.load
+            if denominator > 0:
+                found.append((currents[1] - currents[0]) / denominator)
+    return max(float(numpy.median(found)), 0.0) if found else None
+
+
+def with_output_capacitance(vectors, capacitance):
+    """The vectors as device currents into their load plus the output capacitance, which the
+    solver then places at the driver node."""
+    return [Vector(v.slew, v.load + capacitance, v.times,
+                   tuple(current * (v.load + capacitance) / v.load for current in v.currents)) for v in vectors]

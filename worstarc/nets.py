@@ -13,6 +13,7 @@ KINDS = {
     "ladder": ("length_um", "segments", "ohm_per_um", "ff_per_um"),
 }
 OPTIONAL = ("pin_ohm", "receivers")
+LADDER_OPTIONAL = ("far_ff",)          # a lumped load beyond the far end
 CASES = Path("tests") / "cases" / "nets"
 
 
@@ -72,13 +73,14 @@ def read_net(path):
         raise NetError(f"{path}:{key_line(text, 'kind')}: kind is {kind!r}, "
                        f"expected one of {', '.join(KINDS)}")
     needed = KINDS[kind]
+    optional = OPTIONAL + (LADDER_OPTIONAL if kind == "ladder" else ())
     for key in data:
-        if key != "kind" and key not in needed and key not in OPTIONAL:
+        if key != "kind" and key not in needed and key not in optional:
             raise NetError(f"{path}:{key_line(text, key)}: unknown key '{key}' for a {kind} net")
     values = {}
-    for key in needed + OPTIONAL:
+    for key in needed + optional:
         if key not in data:
-            if key in OPTIONAL:
+            if key in optional:
                 continue
             raise NetError(f"{path}: a {kind} net needs '{key}'")
         value = data[key]
@@ -117,6 +119,8 @@ def read_net(path):
         # split into pi sections, so each end node carries half a segment
         resistors = [(k, k + 1, ohm) for k in range(segments)]
         capacitors = [(k, ff if 0 < k < segments else ff / 2) for k in range(segments + 1)]
+        if "far_ff" in values:
+            capacitors.append((segments, values["far_ff"]))
     return Net(path.stem, kind, str(path), resistors, capacitors, values.get("pin_ohm", 0.0), receivers)
 
 

@@ -13,10 +13,10 @@ from . import decks, kitlib
 from .boolean import cube_of
 from .checks import (CheckError, _attribute, _group, _numbers, grid_of, library_units, read_library, timing_name,
                      timings)
-from .driver import CcsDriver, DriverError, Vector
-from .characterise import CharacteriseError
+from .driver import CcsDriver, DriverError, Vector, output_capacitance, with_output_capacitance
+from .characterise import START, CharacteriseError
 from .measure import MeasureError, bilinear, measure_edge, thresholds_for
-from .solver import Solver, SolverError
+from .solver import Receiver, Solver, SolverError
 from .spice import SpiceError
 
 BOUND_PERCENT = 5.0
@@ -26,6 +26,7 @@ LONGEST_STEP = 1e-12
 STEPS_PER_EDGE = 100
 MOVED_SHARE = 0.02           # of VDD: the edge over which the voltage difference is taken
 PROBES = Path("tests") / "cases" / "playback_probes.toml"
+NET_CASES = Path("tests") / "cases" / "nets"
 
 
 class PlaybackError(Exception):
@@ -49,6 +50,21 @@ class Group:
     transition: numpy.ndarray
     vectors: list = None     # Vectors in SI units, None where the group has none
     pin_capacitance: float = 0.0   # F of a three-state output on this edge
+    receivers: dict = None   # input rising: slews, loads and capacitance 1 and 2 in library units
+
+
+def _receivers(timing, where):
+    found = {}
+    for input_rising, edge in ((True, "rise"), (False, "fall")):
+        tables = [_group(timing, f"receiver_capacitance{segment}_{edge}") for segment in (1, 2)]
+        if any(table is None for table in tables):
+            continue
+        slews, loads = grid_of(tables[0], where)
+        values = [numpy.array([_numbers(row, where) for row in _attribute(t, "values", where)]) for t in tables]
+        if any(v.shape != (len(slews), len(loads)) for v in values):
+            raise PlaybackError(f"{where}: receiver_capacitance tables of the {edge} input do not fill their grid")
+        found[input_rising] = (slews, loads, *values)
+    return found
 
 
 def _vectors(timing, edge, units, where):
@@ -114,7 +130,7 @@ def library_groups(path):
                 key = (cell, pin, related, kind, when, edge)
                 groups[key] = Group(name, cell, pin, related, kind, when, edge, slews, loads, delay, slew_out,
                                     _vectors(timing, edge, units, where),
-                                    capacitance.get((cell, pin, edge), 0.0))
+                                    capacitance.get((cell, pin, edge), 0.0), _receivers(timing, where))
         return groups, units
     except CheckError as error:
         raise PlaybackError(str(error)) from None
@@ -164,32 +180,61 @@ def input_ramp(times, crossing, header, slew, rising, vdd):
     return vdd * (moved if rising else 1 - moved)
 
 
-def play(group, slew, load, units, header, input_rising, name):
-    """CCS playback of one group's vectors at an input slew into a lumped load of load (library
-    units, the index_2 value)."""
+def driver_model(group, vdd, total, name):
+    """The vectors, the capacitance at the driver node and the load that the node sees in all,
+    for a net whose capacitance outside the cell is total. A three-state output's vectors already
+    hold the current into its own capacitance, which index_2 includes. Any other output's vectors
+    hold the load current only, so they are turned into the device current into the load plus the
+    cell's own output capacitance (design review row 66)."""
+    rising = group.edge == "rise"
+    if group.pin_capacitance > 0:
+        return group.vectors, group.pin_capacitance, total + group.pin_capacitance
+    own = output_capacitance(group.vectors, rising, vdd, name)
+    if own is None:
+        # vectors that never cross, such as a rise group holding fall currents, are played as written
+        return group.vectors, 0.0, total
+    return with_output_capacitance(group.vectors, own), own, total + own
+
+
+def play_net(group, slew, units, header, input_rising, name, conductance, capacitance, nodes, receivers=()):
+    """CCS playback of one group's vectors at an input slew into a net whose node 0 is the driver
+    pin; capacitance holds everything outside the cell. Returns the solver run and the driver."""
     vdd = units.vdd
     rising = group.edge == "rise"
-    total = load * units.capacitance
-    external = total - group.pin_capacitance
-    if external <= 0:
-        raise PlaybackError(f"{name}: the load {load:g} is below the pin's own capacitance")
-    driver = CcsDriver(group.vectors, slew, rising, vdd, total, name)
+    total = float(numpy.sum(capacitance))
+    vectors, own, hint = driver_model(group, vdd, total, name)
+    driver = CcsDriver(vectors, slew, rising, vdd, hint, name)
     driver.offset += LEAD
     driver.end += LEAD
-    solver = Solver([[0.0]], [[external]], vdd, name, nodes=[group.pin], pin_capacitance=group.pin_capacitance)
+    solver = Solver(conductance, capacitance, vdd, name, nodes=nodes, pin_capacitance=own)
     step = min(driver.edge / STEPS_PER_EDGE, LONGEST_STEP)
-    run = solver.run(driver, initial=0.0 if rising else vdd, step=step)
-    volts = run.volts[:, 0]
+    return solver.run(driver, receivers, initial=0.0 if rising else vdd, step=step), driver
+
+
+def played_node(run, driver, index, header, slew, input_rising, output_rising, vdd):
+    """Delay and slew of one node of a playback, measured as the characterisation measures."""
+    volts = run.volts[:, index]
     played = Played(times=run.times - driver.offset, volts=volts, steps=run.steps, seconds=run.seconds)
     waves = {"time": run.times, "vout": volts, "iin": numpy.zeros_like(volts),
              "vin": input_ramp(run.times, driver.offset, header, slew, input_rising, vdd)}
     try:
-        edge = measure_edge(waves, vdd, header, input_rising, rising, 0.0)
+        edge = measure_edge(waves, vdd, header, input_rising, output_rising, 0.0)
     except MeasureError as error:
         played.problem = f"the played-back node {error}"
         return played
     played.delay, played.slew = edge.delay, edge.slew
     return played
+
+
+def play(group, slew, load, units, header, input_rising, name):
+    """CCS playback of one group's vectors at an input slew into a lumped load of load (library
+    units, the index_2 value)."""
+    total = load * units.capacitance
+    external = total - group.pin_capacitance
+    if external <= 0:
+        raise PlaybackError(f"{name}: the load {load:g} is below the pin's own capacitance")
+    run, driver = play_net(group, slew, units, header, input_rising, name, [[0.0]], [[external]], [group.pin])
+    return played_node(run, driver, 0, header, slew, input_rising, group.edge == "rise", units.vdd)
 
 
 def voltage_difference(spice_times, spice_volts, played, vdd, rising):
@@ -231,17 +276,22 @@ class Result:
     solver_seconds: float = 0.0
     listed: str = ""             # the pending row that leaves the group's vectors out
     problem: str = ""
+    net: str = ""                # an RC case's net, and the node of this row: driver or a far end
+    node: str = ""
 
     @property
     def ratios(self):
         """Each judged error over its bound, by name."""
-        found = {"nldm_spice_delay": ratio(self.nldm_delay, self.spice_delay),
-                 "nldm_spice_slew": range_ratio(self.nldm_slew, self.spice_slew_low, self.spice_slew_high)}
+        found = {}
+        if self.nldm_delay is not None:
+            found["nldm_spice_delay"] = ratio(self.nldm_delay, self.spice_delay)
+            found["nldm_spice_slew"] = range_ratio(self.nldm_slew, self.spice_slew_low, self.spice_slew_high)
         if self.ccs_delay is not None:
             found["ccs_spice_delay"] = ratio(self.ccs_delay, self.spice_delay)
             found["ccs_spice_slew"] = range_ratio(self.ccs_slew, self.spice_slew_low, self.spice_slew_high)
-            found["ccs_nldm_delay"] = ratio(self.ccs_delay, self.nldm_delay)
-            found["ccs_nldm_slew"] = ratio(self.ccs_slew, self.nldm_slew)
+            if self.nldm_delay is not None:
+                found["ccs_nldm_delay"] = ratio(self.ccs_delay, self.nldm_delay)
+                found["ccs_nldm_slew"] = ratio(self.ccs_slew, self.nldm_slew)
         return found
 
     @property
@@ -330,6 +380,138 @@ def run_case(job, case, group, units, header, listed):
     return result
 
 
+# one RC case
+
+RECEIVER_RUNS = 4
+RECEIVER_SETTLE = 0.01       # share by which the far-end slew may move between the last two runs
+TINY_LOAD = 1e-6             # library capacitance units left on the driver pin of an RC deck
+
+
+class ReceiverModel:
+    """Receiver capacitance 1 and 2 of the receiver's timing group at its output load."""
+
+    def __init__(self, group, load, units, header, name):
+        if not group.receivers:
+            raise PlaybackError(f"{name}: the receiver group {group.name} has no receiver_capacitance tables")
+        self.group, self.load, self.units, self.header, self.name = group, load, units, header, name
+
+    def capacitances(self, rising, slew):
+        """Capacitance 1 and 2 in F for an input edge at a slew in seconds."""
+        if rising not in self.group.receivers:
+            raise PlaybackError(f"{self.name}: {self.group.name} has no receiver tables for a "
+                                f"{'rising' if rising else 'falling'} input")
+        slews, loads, first, second = self.group.receivers[rising]
+        at = slew / self.units.time
+        return tuple(bilinear(slews, loads, table, at, self.load) * self.units.capacitance for table in (first, second))
+
+    def threshold(self, rising, vdd):
+        return thresholds_for(self.header, rising, rising)[0] * vdd
+
+
+def iterate_receivers(play_once, far_nodes, model, rising, first_slew, vdd, name, runs=RECEIVER_RUNS):
+    """Run the playback with the receivers' capacitance looked up at the far-end slews until those
+    slews move by less than 1 % between runs. play_once(receivers) returns the run and the far-end
+    slews; the first lookup takes first_slew."""
+    slews = [first_slew] * len(far_nodes)
+    for number in range(1, runs + 1):
+        receivers = []
+        for index, (node, slew) in enumerate(zip(far_nodes, slews), 1):
+            before, after = model.capacitances(rising, slew)
+            receivers.append(Receiver(node, before, after, model.threshold(rising, vdd), rising, f"far end {index}"))
+        result, found = play_once(receivers)
+        if any(value is None for value in found):
+            return result, number
+        if all(abs(new - old) <= RECEIVER_SETTLE * old for new, old in zip(found, slews)):
+            return result, number
+        slews = found
+    raise PlaybackError(f"{name}: the far-end slew still moves by more than {RECEIVER_SETTLE:.0%} after "
+                        f"{runs} runs with the receiver capacitance ({', '.join(f'{s * 1e12:.2f} ps' for s in slews)})")
+
+
+def run_rc_case(job, case, group, units, header, net, model, listed=""):
+    """One driving arc into an RC net with a receiver at every far end: a result for the driver
+    pin and for each far end. listed is the pending row that leaves the group's vectors out."""
+    from . import nets as net_cases
+
+    name = case.name
+    vdd = units.vdd
+    time_unit = units.time
+    rising = group.edge == "rise"
+    states = member_states(job, group)
+    if len({s.input_rising for s in states}) != 1:
+        raise PlaybackError(f"{case.where}: the side states of {group.name} switch the input both ways")
+    input_rising = states[0].input_rising
+
+    # look the driving arc up at the net's whole capacitance
+    found = net_cases.matrices(net)
+    outside = float(numpy.sum(found.capacitance))
+    index = (outside + group.pin_capacitance) / units.capacitance
+    nldm_delay = bilinear(group.slews, group.loads, group.delay, case.slew, index) * time_unit
+    nldm_slew = bilinear(group.slews, group.loads, group.transition, case.slew, index) * time_unit
+
+    # run the testbench, with a window long enough for the far ends
+    wire = net.total_ohm * outside
+    estimate = ((nldm_delay + wire) / time_unit, (nldm_slew + 2 * wire) / time_unit)
+    ends = net_cases.receiver_names(net)
+    job.probes = {end: f"v({end})" for end in ends}
+    offset = job.offsets.get((group.pin, rising), 0.0)
+    full = decks.ramp_time(header, case.slew, input_rising)
+    job.shortest_stop = START + full + nldm_delay + 6 * (nldm_slew + 2 * wire)
+    measured = {node: [] for node in ["driver"] + ends}
+    for state in states:
+        point = job.point(state, case.slew, offset + TINY_LOAD, estimate)
+        waves, edge = job.waves[(state, case.slew, offset + TINY_LOAD)]
+        times = waves["time"] - edge.input_time
+        measured["driver"].append((point.delay * time_unit, point.slew * time_unit, times, waves["vout"]))
+        for end in ends:
+            try:
+                far = measure_edge(dict(waves, vout=waves[end]), vdd, header, input_rising, rising, START)
+            except MeasureError as error:
+                raise PlaybackError(f"{case.where}: ngspice at {end}: {error}") from None
+            measured[end].append((far.delay, far.slew, times, waves[end]))
+
+    # hold each node's delay to the slowest state and its slew to the range of the states
+    spice = {}
+    for node, found_states in measured.items():
+        slowest = max(found_states, key=lambda item: item[0])
+        slews = [item[1] for item in found_states]
+        spice[node] = (slowest[0], slowest[1], min(slews), max(slews), slowest[2], slowest[3])
+
+    # play back, iterating the receivers on the far-end slews
+    nodes = {"driver": found.driver, **dict(zip(ends, found.receivers))}
+    if group.vectors is None:
+        problem = "" if listed else f"{group.name} {group.edge} holds no output_current_{group.edge} vectors"
+        return [Result(f"{name}/{node}", case.corner, case.cell, group.name, group.kind, group.edge, case.slew,
+                       index, len(states), *spice[node][:4], None, None, listed=listed, problem=problem,
+                       net=net.name, node=node) for node in nodes]
+
+    def play_once(receivers):
+        run, driver = play_net(group, case.slew, units, header, input_rising, name, found.conductance,
+                               found.capacitance, found.nodes, receivers)
+        played = {node: played_node(run, driver, index, header, case.slew, input_rising, rising, vdd)
+                  for node, index in nodes.items()}
+        return played, [played[end].slew for end in ends]
+
+    try:
+        played, runs = iterate_receivers(play_once, found.receivers, model, rising, nldm_slew, vdd, case.where)
+    except (DriverError, SolverError) as error:
+        raise PlaybackError(f"{case.where}: {error}") from None
+    results = []
+    for node in nodes:
+        delay, slew, low, high, times, volts = spice[node]
+        result = Result(f"{name}/{node}", case.corner, case.cell, group.name, group.kind, group.edge, case.slew,
+                        index, len(states), delay, slew, low, high, None, None, net=net.name, node=node)
+        mine = played[node]
+        result.voltage_difference = voltage_difference(times, volts, mine, vdd, rising)
+        result.steps, result.solver_seconds = mine.steps, mine.seconds
+        if mine.problem:
+            result.problem = f"{mine.problem}; largest voltage difference {result.voltage_difference:.1f} % of VDD"
+        else:
+            result.ccs_delay, result.ccs_slew = mine.delay, mine.slew
+        results.append(result)
+    return results
+
+
 def run_cell(corner_name, cell_name, cases, groups, units, folder, listed):
     """Every case of one cell at one corner: the results, transients and ngspice CPU seconds.
     groups are the library's timing groups of the cell, listed the arcs whose vectors a pending
@@ -365,6 +547,65 @@ def run_cell(corner_name, cell_name, cases, groups, units, folder, listed):
     return results, job.session.transients, job.session.cpu_seconds
 
 
+def run_rc_cell(corner_name, cell_name, cases, groups, units, folder, listed):
+    """Every RC case of one cell at one corner, one testbench a net: the results (a row for the
+    driver pin and each far end), transients and ngspice CPU seconds. groups hold the cell's own
+    timing groups and the receivers'."""
+    from .characterise import CellJob, drive_strength, load_axis
+    from .discovery import load
+    from .nets import read_net
+    from .spice import Cache
+
+    header = kitlib.header(corner_name)
+    corner = kitlib.corner(corner_name)
+    cell, discovery = load(cell_name)
+    results, transients, cpu = [], 0, 0.0
+    for net_name in sorted({case.net for case in cases}):
+        mine = [case for case in cases if case.net == net_name]
+        net = read_net(Path(NET_CASES) / f"{net_name}.toml")
+        receiver, receiver_discovery = load(mine[0].receiver)
+        pin = mine[0].receiver_pin
+        if any(case.receiver != receiver.name or case.receiver_pin != pin for case in mine):
+            raise PlaybackError(f"{mine[0].where}: the cases of {cell_name} on {net_name} name different receivers")
+
+        # hold the receiver's other inputs at a state that sensitises its pin
+        arcs = [a for a in receiver_discovery.arcs if a.related_pin == pin and a.timing_type == "combinational"]
+        if not arcs:
+            raise PlaybackError(f"{mine[0].where}: receiver {receiver.name} has no arc from {pin}")
+        side = {p: corner.vdd * level for p, level in arcs[0].cubes[0].states[0].items()}
+        receiver_load = load_axis(header.loads, drive_strength(receiver))[2]
+        key = (receiver.name, arcs[0].pin, pin, "combinational", "", "rise")
+        if key not in groups:
+            raise PlaybackError(f"{mine[0].where}: the library has no timing group {receiver.name}/{pin}->{arcs[0].pin}")
+        model = ReceiverModel(groups[key], receiver_load, units, header, mine[0].where)
+
+        # one testbench of the net
+        deck = decks.rc_deck(cell, corner, sorted(discovery.three_state), net, receiver, pin, side,
+                             receiver_load * header.capacitance_scale)
+        where = Path(folder) / net_name
+        job = CellJob(cell, discovery, corner, header, where, Cache(where / "cache"), log=lambda line: None,
+                      deck=deck)
+        job.waves = {}
+        job.with_vectors = False
+        for (_, own_pin, edge), value in _pin_capacitances(groups, cell_name).items():
+            job.offsets[(own_pin, edge == "rise")] = value / header.capacitance_scale
+        try:
+            for case in mine:
+                group = groups.get(case.group + (case.edge,))
+                if group is None:
+                    raise PlaybackError(f"{case.where}: the library has no such timing group and edge")
+                try:
+                    results += run_rc_case(job, case, group, units, header, net, model,
+                                           listed.get(_arc_key(group), ""))
+                except (CharacteriseError, SpiceError) as error:
+                    raise PlaybackError(f"{case.where}: {error}") from None
+        finally:
+            job.session.close()
+        transients += job.session.transients
+        cpu += job.session.cpu_seconds
+    return results, transients, cpu
+
+
 def _pin_capacitances(groups, cell_name):
     return {(g.cell, g.pin, g.edge): g.pin_capacitance for g in groups.values()
             if g.cell == cell_name and g.pin_capacitance > 0}
@@ -395,7 +636,7 @@ def listed_vectors(pending_path):
 
 # all cases
 
-COLUMNS = ("case", "corner", "cell", "group", "kind", "edge", "slew_ns", "load_pf", "states",
+COLUMNS = ("case", "corner", "cell", "group", "kind", "edge", "net", "node", "slew_ns", "load_pf", "states",
            "spice_delay_ps", "spice_slew_ps", "spice_slew_low_ps", "spice_slew_high_ps",
            "ccs_delay_ps", "ccs_slew_ps", "nldm_delay_ps", "nldm_slew_ps",
            "ccs_spice_delay_ratio", "ccs_spice_slew_ratio", "ccs_nldm_delay_ratio", "ccs_nldm_slew_ratio",
@@ -411,7 +652,7 @@ def csv_row(result):
     ratios = result.ratios
     outcome = ("listed" if result.listed else "pass") if result.passed else "miss"
     values = [result.case, result.corner, result.cell, result.group, result.kind, result.edge,
-              f"{result.slew:g}", f"{result.load:g}", result.states,
+              result.net, result.node, f"{result.slew:g}", f"{result.load:g}", result.states,
               _ps(result.spice_delay), _ps(result.spice_slew), _ps(result.spice_slew_low), _ps(result.spice_slew_high),
               _ps(result.ccs_delay), _ps(result.ccs_slew), _ps(result.nldm_delay), _ps(result.nldm_slew)]
     values += [f"{ratios[key]:.4f}" if key in ratios else "" for key in
@@ -426,8 +667,10 @@ def case_text(result):
     figures = [f"ngspice {_ps(result.spice_delay)} ps and {_ps(result.spice_slew)} ps"]
     if result.ccs_delay is not None:
         figures.append(f"CCS {_ps(result.ccs_delay)} ps and {_ps(result.ccs_slew)} ps")
-    figures.append(f"NLDM {_ps(result.nldm_delay)} ps and {_ps(result.nldm_slew)} ps")
-    text = f"{result.case} (slew {result.slew:g} ns, load {result.load:g} pF): " + ", ".join(figures)
+    if result.nldm_delay is not None:
+        figures.append(f"NLDM {_ps(result.nldm_delay)} ps and {_ps(result.nldm_slew)} ps")
+    where = f"net {result.net}" if result.net else f"load {result.load:g} pF"
+    text = f"{result.case} (slew {result.slew:g} ns, {where}): " + ", ".join(figures)
     if name:
         text += f"; {name.replace('_', ' ')} at {value:.2f} of the bound"
     if result.problem:
@@ -436,21 +679,25 @@ def case_text(result):
 
 
 def report(results, budget, listed_rows):
-    lines = ["# CCS playback on lumped loads", "",
-             "Generated by `worstarc playback`. Each case plays the written vectors of one timing group back "
-             "into a capacitor in the transient solver, looks the NLDM tables up at the same point and runs "
-             "the kit netlist in ngspice there. A case passes when CCS playback lies within "
-             f"{BOUND_PERCENT:g} % or {BOUND_FLOOR * 1e12:g} ps (the larger) of ngspice and of the NLDM lookup, for "
-             "delay and slew. A group without `when` over several side states holds its delay to the slowest "
-             "state and its slew to the range of the states. A disable arc has no vectors, and its tables "
-             "are held to ngspice.", "",
-             "| Corner | Cases | Misses | Transients (uncached) | ngspice CPU s | Solver steps | Solver CPU s | "
+    lines = ["# CCS playback", "",
+             "Generated by `worstarc playback`. Each lumped case plays the written vectors of one timing group "
+             "back into a capacitor in the transient solver, looks the NLDM tables up at the same point and runs "
+             "the kit netlist in ngspice there. Each RC case drives a net case with a receiver cell at every far "
+             "end, in the solver with the receivers' capacitance 1 and 2 and in ngspice with their netlists, and "
+             "is compared at the driver pin and at every far end. A case passes when CCS playback lies within "
+             f"{BOUND_PERCENT:g} % or {BOUND_FLOOR * 1e12:g} ps (the larger) of ngspice, and on a lumped load of the "
+             "NLDM lookup too, for delay and slew. A group without `when` over several side states holds its "
+             "delay to the slowest state and its slew to the range of the states. A disable arc has no "
+             "vectors, and its tables are held to ngspice.", "",
+             "| Corner | Loads | Compared (a node each) | Misses | Transients (uncached) | ngspice CPU s | Solver steps | Solver CPU s | "
              "Worst CCS against ngspice | Worst CCS against NLDM | Worst disable table |",
-             "|---|---|---|---|---|---|---|---|---|---|"]
-    for corner, figures in budget.items():
-        mine = [r for r in results if r.corner == corner]
+             "|---|---|---|---|---|---|---|---|---|---|---|"]
+    for (corner, kind), figures in budget.items():
+        mine = [r for r in results if r.corner == corner and bool(r.net) == (kind == "RC")]
         if not mine:
-            raise PlaybackError(f"no playback case at {corner}")
+            if kind == "lumped":
+                raise PlaybackError(f"no playback case at {corner}")
+            continue
 
         def worst(prefix, kinds=None):
             found = [(max(v for k, v in r.ratios.items() if k.startswith(prefix)), r) for r in mine
@@ -460,7 +707,7 @@ def report(results, budget, listed_rows):
             value, result = max(found, key=lambda item: item[0])
             return f"{value:.2f} ({result.case.split('/', 1)[1]})"
         misses = sum(not r.passed for r in mine)
-        lines.append(f"| {corner} | {len(mine)} | {misses} | {figures['transients']} | {figures['cpu']:.1f} | "
+        lines.append(f"| {corner} | {kind} | {len(mine)} | {misses} | {figures['transients']} | {figures['cpu']:.1f} | "
                      f"{sum(r.steps for r in mine)} | {sum(r.solver_seconds for r in mine):.1f} | "
                      f"{worst('ccs_spice')} | {worst('ccs_nldm')} | {worst('nldm_spice', ('three_state_disable',))} |")
     failures = [r for r in results if not r.passed]
@@ -478,23 +725,29 @@ def report(results, budget, listed_rows):
 def playback_command(libraries, build, jobs, cases_path=None, pending_path=None, log=print):
     """CCS playback of every case against ngspice and the NLDM lookup; returns the count of cases
     that miss or cannot run."""
-    from .playback_cases import CASES, CaseError, check_cases, read_cases
+    from .playback_cases import CASES, CaseError, check_cases, check_rc_cases, read_playback, single_driver_nets
 
     build = Path(build)
     pending_path = Path(pending_path or Path("signoff") / "pending")
     started = time.perf_counter()
     try:
-        # the draw, and the cases that other draws found to miss
+        # the draw, and the cases that other draws found to miss or that a finding names
         paths = [Path(cases_path)] if cases_path else [CASES] + ([PROBES] if PROBES.is_file() else [])
-        cases, seen = [], {}
+        cases, rc_cases, seen = [], [], {}
         for path in paths:
-            for case in read_cases(path):
+            lumped, rc = read_playback(path)
+            for case in lumped + rc:
                 if case.name in seen:
                     raise CaseError(f"{case.where}: the case is already given in {seen[case.name]}")
                 seen[case.name] = case.where
-                cases.append(case)
+            cases += lumped
+            rc_cases += rc
+        if cases_path is None and not rc_cases:
+            raise CaseError(f"{CASES}: no [[rc]] case")
+        net_names = single_driver_nets()
         for corner_name, path in libraries.items():
             check_cases(cases, path, corner_name)
+            check_rc_cases(rc_cases, path, corner_name, net_names)
     except CaseError as error:
         raise PlaybackError(str(error)) from None
     listed = listed_vectors(pending_path)
@@ -517,12 +770,24 @@ def playback_command(libraries, build, jobs, cases_path=None, pending_path=None,
                 submitted.append((corner_name, cell_name, pool.submit(
                     run_cell, corner_name, cell_name, [c for c in mine if c.cell == cell_name], own, units,
                     str(work / corner_name / cell_name), listed.get(corner_name, {}).get(cell_name, {}))))
-        results, budget = [], {name: {"transients": 0, "cpu": 0.0} for name in libraries}
+
+            # the RC cases of each cell, with the receivers' groups
+            mine = [c for c in rc_cases if c.corner == corner_name]
+            for cell_name in sorted({c.cell for c in mine}):
+                cell_cases = [c for c in mine if c.cell == cell_name]
+                wanted = {cell_name} | {c.receiver for c in cell_cases}
+                own = {key: group for key, group in groups.items() if key[0] in wanted}
+                submitted.append((corner_name, f"{cell_name} on RC nets", pool.submit(
+                    run_rc_cell, corner_name, cell_name, cell_cases, own, units,
+                    str(work / corner_name / f"{cell_name}_rc"), listed.get(corner_name, {}).get(cell_name, {}))))
+        results = []
+        budget = {(name, kind): {"transients": 0, "cpu": 0.0} for name in libraries for kind in ("lumped", "RC")}
         for corner_name, cell_name, future in submitted:
             found, transients, cpu = future.result()
             results += found
-            budget[corner_name]["transients"] += transients
-            budget[corner_name]["cpu"] += cpu
+            figures = budget[(corner_name, "RC" if cell_name.endswith("RC nets") else "lumped")]
+            figures["transients"] += transients
+            figures["cpu"] += cpu
             misses = sum(not r.passed for r in found)
             log(f"  {cell_name} {corner_name}: {len(found)} cases, {transients} transients, {misses} misses")
 
@@ -539,9 +804,9 @@ def playback_command(libraries, build, jobs, cases_path=None, pending_path=None,
         writer.writerow(csv_row(result))
     (reports / "playback.csv").write_text(table.getvalue())
     failures = [r for r in results if not r.passed]
-    for corner_name, figures in budget.items():
-        mine = [r for r in results if r.corner == corner_name]
-        log(f"playback: {corner_name}: {len(mine)} cases, {figures['transients']} transients (uncached), "
+    for (corner_name, kind), figures in budget.items():
+        mine = [r for r in results if r.corner == corner_name and bool(r.net) == (kind == "RC")]
+        log(f"playback: {corner_name} {kind}: {len(mine)} cases, {figures['transients']} transients (uncached), "
             f"{figures['cpu']:.1f} s ngspice CPU, {sum(r.steps for r in mine)} solver steps in "
             f"{sum(r.solver_seconds for r in mine):.1f} s")
     for result in failures:

@@ -9,7 +9,7 @@ import tomllib
 from dataclasses import dataclass, field, replace
 from pathlib import Path
 
-from . import kitlib
+from . import kitlib, nets as net_cases
 from .checks import CheckError, _group, grid_of, read_library, timings
 
 SEED = 20261222
@@ -22,6 +22,15 @@ COMMAND = "worstarc playback --draw"
 TEXT_KEYS = ("name", "corner", "cell", "pin", "related", "timing_type", "when", "edge")
 NUMBER_KEYS = ("slew", "load")
 KEYS = TEXT_KEYS + NUMBER_KEYS
+RC_KEYS = TEXT_KEYS + ("slew", "net", "receiver", "receiver_pin")
+RC_TEXT_KEYS = tuple(key for key in RC_KEYS if key != "slew")
+RC_NUMBER_KEYS = ("slew",)
+NETS_A_CELL = 3
+FEWEST_NETS = 2               # nets under every cell
+FEWEST_CELLS = 4              # cells on every net
+SHARED_NETS = ("bus_100um",)  # nets meant for several three-state drivers
+PINNED = {"sg13g2_buf_8": "ladder_2mm", "sg13g2_ebufn_2": "ladder_2mm"}
+RECEIVER = ("sg13g2_inv_1", "A")
 
 
 class CaseError(Exception):
@@ -54,6 +63,34 @@ class Case:
         return f"case {self.name}"
 
 
+@dataclass(frozen=True)
+class RcCase:
+    name: str
+    corner: str
+    cell: str
+    pin: str
+    related: str
+    timing_type: str
+    when: str
+    edge: str
+    slew: float               # ns
+    net: str                  # stem of a net case file
+    receiver: str             # cell at every far end
+    receiver_pin: str
+    line: int = field(default=0, compare=False)
+    source: str = field(default="", compare=False)
+
+    @property
+    def group(self):
+        return (self.cell, self.pin, self.related, self.timing_type, self.when)
+
+    @property
+    def where(self):
+        if self.source:
+            return f"{self.source}:{self.line}: RC case {self.name}"
+        return f"RC case {self.name}"
+
+
 def group_label(group):
     cell, pin, related, timing_type, when = group
     label = f"{cell}/{related}->{pin}"
@@ -68,6 +105,10 @@ def case_name(corner, group, edge, number):
     return f"{corner}/{group_label(group)}/{edge}/{number}"
 
 
+def rc_case_name(corner, group, edge, net):
+    return f"{corner}/{group_label(group)}/{edge}/{net}"
+
+
 # library grids
 
 def _checked_axis(values, what):
@@ -76,11 +117,12 @@ def _checked_axis(values, what):
     return tuple(values)
 
 
-def library_groups(path):
+def library_groups(path, library=None):
     """Grids of every timing group and output edge of a library, in library order:
     {group: {edge: (slews, loads)}}."""
     try:
-        library = read_library(path)
+        if library is None:
+            library = read_library(path)
         groups = {}
         for cell, pin, timing in timings(library):
             related = timing["related_pin"]
@@ -106,6 +148,123 @@ def library_groups(path):
     except CheckError as error:
         raise CaseError(str(error)) from None
     return groups
+
+
+def single_state_groups(groups):
+    """Combinational groups of one side state each, by cell in library order:
+    {cell: [(group, edges), ...]}. The default group of an arc that also has when groups
+    stands for several side states, so it is left out."""
+    stated = {group[:4] for group in groups if group[4]}
+    cells = {}
+    for group, edges in groups.items():
+        if group[3] != "combinational" or set(edges) != set(EDGES):
+            continue
+        if group[4] or group[:4] not in stated:
+            cells.setdefault(group[0], []).append((group, edges))
+    return cells
+
+
+def library_pins(library):
+    pins = {}
+    for cell in library.get_groups("cell"):
+        names = pins.setdefault(kitlib._unquote(cell.args[0]), set())
+        for pin in cell.get_groups("pin"):
+            names.update(kitlib._unquote(name) for name in pin.args)
+    return pins
+
+
+# nets
+
+def single_driver_nets(folder=net_cases.CASES):
+    """Names of the net cases of a folder that have one driver, sorted."""
+    names = []
+    for path in sorted(Path(folder).glob("*.toml")):
+        try:
+            net = net_cases.read_net(path)
+        except net_cases.NetError as error:
+            raise CaseError(str(error)) from None
+        if net.name not in SHARED_NETS:
+            names.append(net.name)
+    return names
+
+
+def _net_names(nets):
+    # take Net objects or bare names
+    return sorted({getattr(net, "name", net) for net in nets} - set(SHARED_NETS))
+
+
+def rc_rotation(cells, nets, pinned=PINNED, drivable=None):
+    """Nets of every cell, {cell: [net, ...]}. Cell number i takes the nets 3i to 3i + 2,
+    counted round the sorted names and passing over a net that the cell cannot drive (drivable
+    gives the nets of each cell whose capacitance lies within its largest load), and a pinned
+    cell that lacks its own net gives up its last."""
+    names = _net_names(nets)
+    if len(names) < NETS_A_CELL:
+        raise CaseError(f"the RC draw needs at least {NETS_A_CELL} single-driver nets, "
+                        f"not {len(names)} ({', '.join(names) or 'none'})")
+    rotation = {}
+    for number, cell in enumerate(cells):
+        allowed = names if drivable is None else [name for name in names if name in drivable[cell]]
+        if len(allowed) < NETS_A_CELL:
+            raise CaseError(f"{cell} can drive {len(allowed)} of the nets, fewer than {NETS_A_CELL}")
+        chosen = []
+        for place in range(len(names)):
+            name = names[(NETS_A_CELL * number + place) % len(names)]
+            if name in allowed and len(chosen) < NETS_A_CELL:
+                chosen.append(name)
+        own = pinned.get(cell)
+        if own is not None and own not in chosen:
+            if own not in names:
+                raise CaseError(f"{cell} must be on net {own}, which is not among the nets "
+                                f"{', '.join(names)}")
+            chosen[-1] = own
+        rotation[cell] = chosen
+
+    # give a net that few cells can drive to every cell that can, up to the count a net needs
+    for name in names:
+        able = [cell for cell in cells if drivable is None or name in drivable[cell]]
+        missing = min(FEWEST_CELLS, len(able)) - sum(name in chosen for chosen in rotation.values())
+        for cell in [cell for cell in able if name not in rotation[cell]][:max(missing, 0)]:
+            rotation[cell].append(name)
+    return rotation
+
+
+def drivable_nets(groups, corner, names, folder=None):
+    """The nets that each cell can drive, {cell: set of names}: those whose capacitance lies within
+    the cell's largest outside load, its largest index_2 less the pin's own capacitance that a
+    three-state index holds (the first index less the template's first load)."""
+    first = kitlib.header(corner).loads[0]
+    folder = Path(folder or net_cases.CASES)
+    totals = {}
+    for name in names:
+        path = folder / f"{name}.toml"
+        totals[name] = net_cases.read_net(path).total_ff * 1e-3 if path.is_file() else 0.0
+    largest = {}
+    for (cell, *_), edges in groups.items():
+        for _, loads in edges.values():
+            outside = max(loads) - (loads[0] - first)
+            largest[cell] = max(largest.get(cell, 0.0), outside)
+    return {cell: {name for name, total in totals.items() if total <= limit} for cell, limit in largest.items()}
+
+
+def _check_rotation(where, corner, cells, on_nets, names, pinned, drivable=None):
+    """Fail unless every cell is on enough nets, every net under enough cells (or under every cell
+    that can drive it, where fewer can), and every pinned cell on its own net; on_nets is
+    {cell: set of nets}."""
+    for cell in cells:
+        count = len(on_nets.get(cell, ()))
+        if count < FEWEST_NETS:
+            raise CaseError(f"{where}: {corner}/{cell} is on {count} RC nets, "
+                            f"fewer than {FEWEST_NETS}")
+        own = pinned.get(cell)
+        if own is not None and own not in on_nets[cell]:
+            raise CaseError(f"{where}: {corner}/{cell} is not on net {own}")
+    for net in names:
+        count = sum(net in chosen for chosen in on_nets.values())
+        able = len(cells) if drivable is None else sum(net in drivable[cell] for cell in cells)
+        if count < min(FEWEST_CELLS, able):
+            raise CaseError(f"{where}: net {net} is under {count} cells at {corner}, "
+                            f"fewer than {FEWEST_CELLS}")
 
 
 # placement on an axis
@@ -191,6 +350,33 @@ def draw_cases(libraries, seed=SEED, per_edge=PER_EDGE):
     return drawn
 
 
+def draw_rc_cases(libraries, nets, seed=SEED, pinned=PINNED):
+    names = _net_names(nets)
+    drawn = []
+    for corner, path in libraries.items():
+        if corner not in kitlib.CORNERS:
+            raise CaseError(f"unknown corner {corner}; the corners are {', '.join(kitlib.CORNERS)}")
+
+        # put every cell on the nets that it can drive
+        groups = library_groups(path)
+        cells = single_state_groups(groups)
+        drivable = drivable_nets(groups, corner, names)
+        rotation = rc_rotation(cells, names, pinned, drivable)
+        _check_rotation(path, corner, cells, {cell: set(chosen) for cell, chosen in rotation.items()},
+                        names, pinned, drivable)
+
+        # draw each cell from its own generator, apart from the lumped one
+        for number, (cell, groups) in enumerate(cells.items()):
+            rng = random.Random(f"{seed} {corner} {cell} rc")
+            for place, net in enumerate(rotation[cell]):
+                group, edges = groups[(number + place) % len(groups)]
+                for edge in EDGES:
+                    slew = _point(edges[edge][0], rng)
+                    drawn.append(RcCase(rc_case_name(corner, group, edge, net), corner, *group,
+                                        edge, slew, net, *RECEIVER))
+    return drawn
+
+
 # write
 
 def _toml_value(value):
@@ -199,13 +385,16 @@ def _toml_value(value):
     return repr(value)
 
 
-def write_cases(path, cases, seed, command=COMMAND):
+def write_cases(path, cases, seed, command=COMMAND, rc_cases=()):
     lines = [f"# Generated by `{command}` from the written libraries with seed {seed}.",
              "# Renew it with that command whenever the table grids change.",
              f"seed = {int(seed)}"]
     for case in cases:
         lines += ["", "[[case]]"]
         lines += [f"{key} = {_toml_value(getattr(case, key))}" for key in KEYS]
+    for case in rc_cases:
+        lines += ["", "[[rc]]"]
+        lines += [f"{key} = {_toml_value(getattr(case, key))}" for key in RC_KEYS]
     path = Path(path)
     path.parent.mkdir(parents=True, exist_ok=True)
     path.write_text("\n".join(lines) + "\n")
@@ -214,7 +403,11 @@ def write_cases(path, cases, seed, command=COMMAND):
 
 # read
 
-CASE_HEADER = re.compile(r"\s*\[\[\s*case\s*\]\]")
+HEADER = re.compile(r"\s*\[\[\s*(case|rc)\s*\]\]")
+TABLES = {
+    "case": (Case, KEYS, TEXT_KEYS, NUMBER_KEYS, "case"),
+    "rc": (RcCase, RC_KEYS, RC_TEXT_KEYS, RC_NUMBER_KEYS, "RC case"),
+}
 
 
 def _key_line(lines, start, end, key):
@@ -234,25 +427,27 @@ def _decode_error(path, error):
     return CaseError(f"{path}: bad TOML ({message})")
 
 
-def _case(path, lines, table, start, end):
+def _case(path, lines, table, start, end, kind="case"):
+    kind_class, keys, text_keys, number_keys, what = TABLES[kind]
+
     def fail(message, key=None):
         line = start if key is None else _key_line(lines, start, end, key)
         raise CaseError(f"{path}:{line}: {message}")
 
     # check the keys and types
-    missing = [key for key in KEYS if key not in table]
+    missing = [key for key in keys if key not in table]
     if missing:
-        fail(f"the case lacks {', '.join(missing)}")
+        fail(f"the {what} lacks {', '.join(missing)}")
     for key in table:
-        if key not in KEYS:
-            fail(f"unknown case key '{key}'", key)
-    for key in TEXT_KEYS:
+        if key not in keys:
+            fail(f"unknown {what} key '{key}'", key)
+    for key in text_keys:
         value = table[key]
         if not isinstance(value, str):
             fail(f"'{key}' must be a string, not {value!r}", key)
         if not value and key != "when":
             fail(f"'{key}' is empty", key)
-    for key in NUMBER_KEYS:
+    for key in number_keys:
         value = table[key]
         if isinstance(value, bool) or not isinstance(value, (int, float)):
             fail(f"'{key}' must be a number, not {value!r}", key)
@@ -266,12 +461,13 @@ def _case(path, lines, table, start, end):
         fail(f"unknown corner '{table['corner']}'; the corners are {', '.join(kitlib.CORNERS)}",
              "corner")
 
-    values = {key: table[key] for key in TEXT_KEYS}
-    values.update({key: float(table[key]) for key in NUMBER_KEYS})
-    return Case(**values, line=start, source=str(path))
+    values = {key: table[key] for key in text_keys}
+    values.update({key: float(table[key]) for key in number_keys})
+    return kind_class(**values, line=start, source=str(path))
 
 
-def read_cases(path):
+def read_playback(path):
+    """Lumped and RC cases of a playback file, ([Case, ...], [RcCase, ...])."""
     path = Path(path)
     try:
         text = path.read_text()
@@ -286,37 +482,70 @@ def read_cases(path):
     # check the top level
     everywhere = (1, len(lines) + 1)
     for key in data:
-        if key not in ("seed", "case"):
+        if key != "seed" and key not in TABLES:
             raise CaseError(f"{path}:{_key_line(lines, *everywhere, key)}: unknown key '{key}'")
     seed = data.get("seed")
     if isinstance(seed, bool) or not isinstance(seed, int):
         raise CaseError(f"{path}:{_key_line(lines, *everywhere, 'seed')}: "
                         f"seed must be a whole number, not {seed!r}")
-    tables = data.get("case")
-    if not tables:
-        raise CaseError(f"{path}:1: no [[case]] tables")
-    if not isinstance(tables, list) or not all(isinstance(table, dict) for table in tables):
-        raise CaseError(f"{path}:{_key_line(lines, *everywhere, 'case')}: "
-                        f"case must be an array of [[case]] tables")
+    for kind in TABLES:
+        tables = data.get(kind, [])
+        if not isinstance(tables, list) or not all(isinstance(table, dict) for table in tables):
+            raise CaseError(f"{path}:{_key_line(lines, *everywhere, kind)}: "
+                            f"{kind} must be an array of [[{kind}]] tables")
 
     # find each table's own lines
-    headers = [number for number, line in enumerate(lines, 1) if CASE_HEADER.match(line)]
-    if len(headers) != len(tables):
-        headers = [_key_line(lines, *everywhere, "case")] * len(tables)
-    spans = list(zip(headers, headers[1:] + [len(lines) + 1]))
+    headers = [(number, found.group(1)) for number, line in enumerate(lines, 1)
+               if (found := HEADER.match(line))]
+    starts = [number for number, _ in headers] + [len(lines) + 1]
 
-    cases, first_lines = [], {}
-    for table, (start, end) in zip(tables, spans):
-        case = _case(path, lines, table, start, end)
-        if case.name in first_lines:
-            raise CaseError(f"{path}:{_key_line(lines, start, end, 'name')}: case {case.name} "
-                            f"is already given at line {first_lines[case.name]}")
-        first_lines[case.name] = start
-        cases.append(case)
+    read, first_lines = {}, {}
+    for kind in TABLES:
+        tables = data.get(kind, [])
+        own = [number for number, found in headers if found == kind]
+        if len(own) != len(tables):
+            own = [_key_line(lines, *everywhere, kind)] * len(tables)
+        read[kind] = []
+        for table, start in zip(tables, own):
+            end = next(number for number in starts if number > start)
+            case = _case(path, lines, table, start, end, kind)
+            if case.name in first_lines:
+                raise CaseError(f"{path}:{_key_line(lines, start, end, 'name')}: case {case.name} "
+                                f"is already given at line {first_lines[case.name]}")
+            first_lines[case.name] = start
+            read[kind].append(case)
+    return read["case"], read["rc"]
+
+
+def read_cases(path):
+    cases, _ = read_playback(path)
+    if not cases:
+        raise CaseError(f"{path}:1: no [[case]] tables")
     return cases
 
 
+def read_rc_cases(path):
+    cases, rc_cases = read_playback(path)
+    if not cases and not rc_cases:
+        raise CaseError(f"{path}:1: no [[case]] or [[rc]] tables")
+    return rc_cases
+
+
 # check against a library
+
+def _check_on_grid(case, axis, value, values, unit):
+    found = placement(values, value)
+    if found is None:
+        raise CaseError(f"{case.where}: {axis} {value} {unit} lies outside the grid "
+                        f"{values[0]} to {values[-1]}")
+    index, share = found
+    if not MARGIN <= share <= 1 - MARGIN:
+        nearest = values[index] if share < 0.5 else values[index + 1]
+        distance = min(share, 1 - share) * 100
+        raise CaseError(f"{case.where}: {axis} {value} {unit} is {distance:.1f} % of its "
+                        f"interval from the grid value {nearest}, which is less than "
+                        f"{MARGIN * 100:.0f} %")
+
 
 def check_cases(cases, library_path, corner):
     """Grid of every case of the corner, {case: (slews, loads)}, after checking the cases
@@ -335,19 +564,8 @@ def check_cases(cases, library_path, corner):
             raise CaseError(f"{case.where}: {library_path} has no {case.edge} edge "
                             f"for {group_label(case.group)}")
         grid = edges[case.edge]
-        for axis, value, values, unit in (("slew", case.slew, grid[0], "ns"),
-                                          ("load", case.load, grid[1], "pF")):
-            found = placement(values, value)
-            if found is None:
-                raise CaseError(f"{case.where}: {axis} {value} {unit} lies outside the grid "
-                                f"{values[0]} to {values[-1]}")
-            index, share = found
-            if not MARGIN <= share <= 1 - MARGIN:
-                nearest = values[index] if share < 0.5 else values[index + 1]
-                distance = min(share, 1 - share) * 100
-                raise CaseError(f"{case.where}: {axis} {value} {unit} is {distance:.1f} % of its "
-                                f"interval from the grid value {nearest}, which is less than "
-                                f"{MARGIN * 100:.0f} %")
+        _check_on_grid(case, "slew", case.slew, grid[0], "ns")
+        _check_on_grid(case, "load", case.load, grid[1], "pF")
         grids[case] = grid
 
     # cover every group and edge
@@ -365,4 +583,56 @@ def check_cases(cases, library_path, corner):
             if not any(in_last_interval(grids[case][index], getattr(case, axis)) for case in own):
                 raise CaseError(f"{library_path}: no case of {corner}/{cell} lies in the last "
                                 f"{axis} interval")
+    return grids
+
+
+def check_rc_cases(rc_cases, library_path, corner, net_names, pinned=PINNED):
+    """Grid of every RC case of the corner, {case: (slews, loads)}, after checking the cases
+    against the library and the nets."""
+    try:
+        library = read_library(library_path)
+    except CheckError as error:
+        raise CaseError(str(error)) from None
+    groups = library_groups(library_path, library)
+    eligible = single_state_groups(groups)
+    pins = library_pins(library)
+    names = _net_names(net_names)
+    mine = [case for case in rc_cases if case.corner == corner]
+
+    # check each case's group, net and receiver
+    grids = {}
+    for case in mine:
+        if case.cell not in pins:
+            raise CaseError(f"{case.where}: cell {case.cell} is not in {library_path}")
+        label = group_label(case.group)
+        if case.group not in groups:
+            raise CaseError(f"{case.where}: {library_path} has no timing group {label}")
+        edges = groups[case.group]
+        if case.edge not in edges:
+            raise CaseError(f"{case.where}: {library_path} has no {case.edge} edge for {label}")
+        if case.group not in [group for group, _ in eligible.get(case.cell, [])]:
+            raise CaseError(f"{case.where}: {label} is neither a combinational when group nor the "
+                            f"group of an arc without when groups")
+        if case.net not in names:
+            raise CaseError(f"{case.where}: unknown net {case.net}; the single-driver nets are "
+                            f"{', '.join(names)}")
+        if case.receiver not in pins:
+            raise CaseError(f"{case.where}: receiver {case.receiver} is not in {library_path}")
+        if case.receiver_pin not in pins[case.receiver]:
+            raise CaseError(f"{case.where}: receiver {case.receiver} has no pin "
+                            f"{case.receiver_pin} in {library_path}")
+        _check_on_grid(case, "slew", case.slew, edges[case.edge][0], "ns")
+        grids[case] = edges[case.edge]
+
+    # hold the rotation over the corner's cases
+    if mine:
+        on_nets = {}
+        for case in mine:
+            on_nets.setdefault(case.cell, set()).add(case.net)
+        drivable = drivable_nets(groups, corner, names)
+        for case in mine:
+            if case.net not in drivable[case.cell]:
+                raise CaseError(f"{case.where}: {case.cell} cannot drive net {case.net}, whose capacitance "
+                                f"is beyond its largest load")
+        _check_rotation(library_path, corner, eligible, on_nets, names, pinned, drivable)
     return grids

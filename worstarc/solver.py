@@ -184,7 +184,9 @@ class Solver:
                 closed = math.isfinite(low + high)
                 following = volts - 2 * residual / derivative if derivative > 0 and not closed else math.nan
             if not low < following < high:
-                following = (low + high) / 2 if math.isfinite(low + high) else volts - residual
+                # with the bracket still open, step away from the side that is known, further each time,
+                # since a source whose current grows as the node moves leaves Newton no slope to use
+                following = (low + high) / 2 if math.isfinite(low + high) else volts - residual * 2 ** iteration
             volts = following
         raise SolverError(f"{self.name}: the driver node did not converge in {NEWTON_LIMIT} Newton steps "
                           f"at {moment * 1e12:.6g} ps (last {volts:.6g} V, residual {residual:.3g} V)")

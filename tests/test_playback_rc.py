@@ -1,0 +1,163 @@
+# Playback on RC nets
+
+import math
+
+import numpy
+import pytest
+
+from worstarc import decks, kitlib, nets
+from worstarc.checks import Units
+from worstarc.discovery import load
+from worstarc.driver import Vector, output_capacitance, with_output_capacitance
+from worstarc.playback import (Group, PlaybackError, ReceiverModel, Result, iterate_receivers, ratio)
+
+VDD = 1.2
+FF = 1e-15
+PS = 1e-12
+UNITS = Units(1e-9, 1e-3, 1e-12, VDD)
+
+
+@pytest.fixture(scope="module")
+def header():
+    print("reading the typ header")
+    return kitlib.header("typ_1p20V_25C")
+
+
+# the cell's own output capacitance
+
+def lumped_vectors(device, own, loads, step=0.05 * PS, span=400 * PS):
+    """Vectors of the load current when a device current device(v) charges the load plus own."""
+    found = []
+    for load in loads:
+        times = numpy.arange(0.0, span, step)
+        volts, currents = 0.0, []
+        for _ in times:
+            current = device(volts)
+            currents.append(current * load / (load + own))
+            volts = min(volts + current * step / (load + own), VDD)
+        currents = numpy.array(currents)
+        keep = numpy.nonzero(currents > 0.02 * currents.max())[0]
+        sampled = slice(keep[0], keep[-1] + 1, 40)
+        found.append(Vector(0.0186, load, tuple(times[sampled]), tuple(currents[sampled])))
+    return found
+
+
+def test_output_capacitance_against_its_hand_value():
+    # a saturated device that falls off linearly as the node nears the rail
+    def device(volts):
+        return 1e-3 * max(0.0, 1.0 - volts / VDD) ** 0.5
+
+    own = 12 * FF
+    loads = [1 * FF, 6 * FF, 12 * FF, 24 * FF, 48 * FF, 96 * FF]
+    found = output_capacitance(lumped_vectors(device, own, loads), True, VDD, "made-up")
+    print(f"made-up device into {', '.join(f'{l / FF:g}' for l in loads)} fF with 12 fF of its own: "
+          f"{found / FF:.3f} fF")
+    assert found == pytest.approx(own, rel=0.03)
+
+    # no own capacitance gives none
+    assert output_capacitance(lumped_vectors(device, 0.0, loads), True, VDD, "made-up") == pytest.approx(0.0, abs=0.3 * FF)
+
+
+def test_output_capacitance_share_on_a_vector():
+    vector = Vector(0.0186, 10 * FF, (0.0, 10 * PS, 20 * PS), (0.0, 1e-4, 0.0))
+    shifted = with_output_capacitance([vector], 5 * FF)[0]
+    print(f"a 10 fF vector with 5 fF of its own: load {shifted.load / FF:g} fF, peak {shifted.currents[1] * 1e3:g} mA")
+    assert shifted.load == pytest.approx(15 * FF)
+    assert shifted.currents[1] == pytest.approx(1.5e-4)
+    assert shifted.times == vector.times
+
+
+def test_vectors_that_never_cross_have_no_output_capacitance():
+    vector = Vector(0.0186, 10 * FF, (0.0, 10 * PS, 20 * PS), (0.0, -1e-4, 0.0))
+    assert output_capacitance([vector, Vector(0.0186, 20 * FF, vector.times, vector.currents)], True, VDD) is None
+
+
+# receiver capacitance
+
+def receiver_group(edge="rise"):
+    slews, loads = [0.02, 0.2], [0.001, 0.01]
+    tables = {True: (slews, loads, numpy.array([[2.0, 2.2], [2.4, 2.8]]) * 1e-3, numpy.array([[4.0, 4.4], [4.8, 5.6]]) * 1e-3),
+              False: (slews, loads, numpy.array([[3.0, 3.3], [3.6, 4.2]]) * 1e-3, numpy.array([[1.0, 1.1], [1.2, 1.4]]) * 1e-3)}
+    return Group("rx/A->Y", "rx", "Y", "A", "combinational", "", edge, slews, loads, numpy.zeros((2, 2)),
+                 numpy.zeros((2, 2)), receivers=tables)
+
+
+def test_receiver_tables_by_input_edge(header):
+    model = ReceiverModel(receiver_group(), 0.0055, UNITS, header, "case rx")
+    rising = model.capacitances(True, 0.11e-9)
+    falling = model.capacitances(False, 0.11e-9)
+    print(f"rising {rising[0] / FF:.4f} then {rising[1] / FF:.4f} fF, falling {falling[0] / FF:.4f} then {falling[1] / FF:.4f} fF")
+
+    # capacitance 1 holds before the threshold on either edge, read off the grid in both axes
+    assert rising[0] == pytest.approx((2.0 + 2.2 + 2.4 + 2.8) / 4 * FF)
+    assert rising[1] == pytest.approx((4.0 + 4.4 + 4.8 + 5.6) / 4 * FF)
+    assert falling[0] == pytest.approx((3.0 + 3.3 + 3.6 + 4.2) / 4 * FF)
+    assert falling[1] == pytest.approx((1.0 + 1.1 + 1.2 + 1.4) / 4 * FF)
+    assert model.threshold(True, VDD) == pytest.approx(0.6)
+
+
+def test_receiver_without_tables_fails_with_its_name(header):
+    group = receiver_group()
+    group.receivers = {}
+    with pytest.raises(PlaybackError, match=r"^case rx: the receiver group rx/A->Y has no receiver_capacitance"):
+        ReceiverModel(group, 0.0055, UNITS, header, "case rx")
+
+
+@pytest.mark.parametrize("slews, runs", [((120, 110, 100, 100.5), 4), ((120, 110, 105, 102.5), None)])
+def test_receiver_iteration_limit(header, slews, runs):
+    model = ReceiverModel(receiver_group(), 0.0055, UNITS, header, "case rx")
+    seen = []
+
+    def play_once(receivers):
+        # the far-end slew of each run, the last within 1 % of the one before or not
+        seen.append(receivers[0].before)
+        return len(seen), [slews[len(seen) - 1] * PS]
+
+    print(f"far-end slews {', '.join(f'{s:g}' for s in slews)} ps")
+    if runs is None:
+        with pytest.raises(PlaybackError, match=r"^case rx: the far-end slew still moves by more than 1% after 4 runs"):
+            iterate_receivers(play_once, [3], model, True, 200 * PS, VDD, "case rx")
+        assert len(seen) == 4
+        return
+    result, count = iterate_receivers(play_once, [3], model, True, 200 * PS, VDD, "case rx")
+    assert count == runs and result == runs
+    assert seen[0] != seen[1]
+
+
+def test_receiver_iteration_stops_at_one_percent(header):
+    model = ReceiverModel(receiver_group(), 0.0055, UNITS, header, "case rx")
+    slews = iter([100.9 * PS, 200 * PS])
+    result, count = iterate_receivers(lambda receivers: ("run", [next(slews)]), [3], model, True, 100 * PS, VDD,
+                                      "case rx")
+    assert count == 1
+
+
+# a far end against the bound
+
+@pytest.mark.parametrize("share, passed", [(0.0499, True), (0.0501, False)])
+def test_far_end_just_inside_and_past_the_bound(share, passed):
+    spice = 300 * PS
+    result = Result("case/far", "typ_1p20V_25C", "cell_a", "cell_a/A->Y", "combinational", "rise", 0.05, 0.2, 1,
+                    spice, 120 * PS, 120 * PS, 120 * PS, None, None, ccs_delay=spice * (1 + share),
+                    ccs_slew=120 * PS, net="wire_a", node="far")
+    print(f"far end {share:.2%} slow: {result.worst}")
+    assert set(result.gated) == {"ccs_spice_delay", "ccs_spice_slew"}
+    assert result.passed is passed
+    assert ratio(result.ccs_delay, spice) == pytest.approx(share / 0.05)
+
+
+# the testbench
+
+def test_rc_deck_places_the_net_and_a_receiver_at_every_far_end():
+    cell, _ = load("sg13g2_nand2_1")
+    receiver, _ = load("sg13g2_nand2_1")
+    net = nets.read_net(nets.CASES / "fanout_200um.toml")
+    deck = decks.rc_deck(cell, kitlib.corner("typ_1p20V_25C"), [], net, receiver, "A", {"B": 1.2}, 3e-15)
+    print("an RC deck of nand2_1 into fanout_200um with nand2_1 receivers")
+    assert "xnet Y far1 far2 far3 fanout_200um" in deck
+    for number in (1, 2, 3):
+        assert f"xr{number} r{number}_Y far{number} side_B vdd vss sg13g2_nand2_1" in deck
+        assert f"cr{number}_Y r{number}_Y 0 3.000000e-15" in deck
+    assert "vside_B side_B 0 dc 1.2" in deck and deck.count(".subckt sg13g2_nand2_1") == 1
+    assert "cload_Y Y load_Y 1f" in deck and deck.rstrip().endswith(".end")
+    assert not math.isnan(len(deck))
