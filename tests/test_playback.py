@@ -6,7 +6,7 @@ from dataclasses import replace
 import numpy
 import pytest
 
-from worstarc import kitlib, playback
+from worstarc import kitlib
 from worstarc.checks import Units
 from worstarc.driver import Vector
 from worstarc.playback import (Group, PlaybackError, Result, bound, library_groups, listed_vectors, play, range_ratio,
@@ -75,9 +75,7 @@ def test_right_sign_playback_crosses(header):
     assert 0 < played.delay < 100 * PS and 0 < played.slew < 100 * PS
 
 
-def test_pin_capacitance_is_part_of_the_load(header, monkeypatch):
-    # hold the plain output's own capacitance at zero, so that only the placement differs
-    monkeypatch.setattr(playback, "output_capacitance", lambda *arguments: 0.0)
+def test_pin_capacitance_is_part_of_the_load(header):
     plain = play(group("rise", 1.0), 0.05, 0.005, UNITS, header, False, "case plain")
     owned = play(group("rise", 1.0, pin_capacitance=1.5 * FF), 0.05, 0.005, UNITS, header, False, "case owned")
     print(f"5 fF with and without 1.5 fF of it in the pin: {plain.delay / PS:.4f} and {owned.delay / PS:.4f} ps")

@@ -180,7 +180,7 @@ def input_ramp(times, crossing, header, slew, rising, vdd):
     return vdd * (moved if rising else 1 - moved)
 
 
-def driver_model(group, vdd, total, name):
+def driver_model(group, vdd, total, name, own_capacitance=True):
     """The vectors, the capacitance at the driver node and the load that the node sees in all,
     for a net whose capacitance outside the cell is total. A three-state output's vectors already
     hold the current into its own capacitance, which index_2 includes. Any other output's vectors
@@ -189,6 +189,8 @@ def driver_model(group, vdd, total, name):
     rising = group.edge == "rise"
     if group.pin_capacitance > 0:
         return group.vectors, group.pin_capacitance, total + group.pin_capacitance
+    if not own_capacitance:
+        return group.vectors, 0.0, total
     own = output_capacitance(group.vectors, rising, vdd, name)
     if own is None:
         # vectors that never cross, such as a rise group holding fall currents, are played as written
@@ -196,13 +198,14 @@ def driver_model(group, vdd, total, name):
     return with_output_capacitance(group.vectors, own), own, total + own
 
 
-def play_net(group, slew, units, header, input_rising, name, conductance, capacitance, nodes, receivers=()):
+def play_net(group, slew, units, header, input_rising, name, conductance, capacitance, nodes, receivers=(),
+             own_capacitance=True):
     """CCS playback of one group's vectors at an input slew into a net whose node 0 is the driver
     pin; capacitance holds everything outside the cell. Returns the solver run and the driver."""
     vdd = units.vdd
     rising = group.edge == "rise"
     total = float(numpy.sum(capacitance))
-    vectors, own, hint = driver_model(group, vdd, total, name)
+    vectors, own, hint = driver_model(group, vdd, total, name, own_capacitance)
     driver = CcsDriver(vectors, slew, rising, vdd, hint, name)
     driver.offset += LEAD
     driver.end += LEAD
@@ -233,7 +236,10 @@ def play(group, slew, load, units, header, input_rising, name):
     external = total - group.pin_capacitance
     if external <= 0:
         raise PlaybackError(f"{name}: the load {load:g} is below the pin's own capacitance")
-    run, driver = play_net(group, slew, units, header, input_rising, name, [[0.0]], [[external]], [group.pin])
+    # a lumped load moves at the rate of the vectors' own, so their load current is exactly what it
+    # takes, and the output capacitance is left out
+    run, driver = play_net(group, slew, units, header, input_rising, name, [[0.0]], [[external]], [group.pin],
+                           own_capacitance=False)
     return played_node(run, driver, 0, header, slew, input_rising, group.edge == "rise", units.vdd)
 
 
