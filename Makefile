@@ -57,7 +57,7 @@ ccs: $(VENV)/installed
 receiver: $(VENV)/installed
 	$(WORSTARC) check receiver --jobs $(JOBS)
 
-# current vectors played back into lumped loads against ngspice and the NLDM tables
+# current vectors played back into lumped loads and RC nets against ngspice and the NLDM tables
 playback: $(VENV)/installed
 	$(WORSTARC) playback --jobs $(JOBS)
 

@@ -722,3 +722,66 @@ the reason for none), and the test or run that covers it. A row whose part is no
        playback that never crosses ends and reports its voltage difference.
      - ``tests/test_playback_grid.py`` (rise vectors on a fall); the case
        ``typ_1p20V_25C/sg13g2_xor2_1/B->X@!A/rise/3``
+   * - 66
+     - Finding 20 (the probe of the CCS driver): buf_8 rising at 135 ps read the driver pin's slew
+       6.9 % and 9.8 % slow into 1 mm and 2 mm ladders and 21 % slow with 400 fF beyond 2 mm,
+       because the vectors hold the load current only and the cell's own output capacitance
+       shares the device current at the lumped load's rate. Without it, the playback of this
+       project reads 6.3 %, 9.2 % and 20.7 % (one-off run of the three cases of
+       ``tests/cases/playback_probes.toml`` with the capacitance held at zero).
+     - high
+     - On an RC net the driver places the cell's output capacitance at the driver node and takes
+       the vectors as device currents into the load plus it. The capacitance is found from the
+       group's vectors at the fastest slew, where the device current at one output voltage is the
+       same for every load (16 fF for buf_8 rising at typ). The same cases read +0.8 %, +0.4 % and
+       +1.4 % in slew at the driver pin, and every far end within 0.9 %. The bound is not widened.
+     - ``tests/test_playback_rc.py::test_output_capacitance_against_its_hand_value``,
+       ``test_output_capacitance_share_on_a_vector``; the buf_8 cases of
+       ``tests/cases/playback_probes.toml`` in ``worstarc playback``
+   * - 67
+     - Found with the draw of seed 20261223: the output capacitance applied on lumped loads too
+       turned three more default groups of xor2 and xnor2 into misses against the NLDM lookup
+       (xnor2 ``A->Y`` rising at typ, 0.270 ns and 8.78 fF, CCS slew 92.8 ps against 85.8 ps, 1.63
+       of the bound), although on a lumped load it cancels in theory.
+     - medium
+     - A lumped load moves at the rate of the vectors' own load, so the vectors are played as
+       written there and the output capacitance is used on RC nets only. The draw is back to its
+       two misses on xor2 ``B->X`` at typ, which stand in ``signoff/pending``.
+     - ``worstarc playback --cases`` on the draw of seed 20261223 (results page)
+   * - 68
+     - Found while adding the RC cases: the first rotation put mux2_1 on ``ladder_2mm_400ff``, whose
+       586 fF lie beyond the cell's largest load of 300 fF. Playback extrapolated past the heaviest
+       trajectory and read the delay 21 % slow, a case that no design may build.
+     - medium
+     - A cell takes only nets within its largest outside load. Three cells can drive
+       ``ladder_2mm_400ff``, so that net stands under three, and every other net under four or
+       more.
+     - ``tests/test_playback_cases.py`` (the rotation); ``check_rc_cases`` in ``worstarc playback``
+   * - 69
+     - Found while adding the RC cases: with the driver node's near capacitance behind a wire, the
+       current rises with the node voltage across the rail band faster than the step can follow,
+       so the step equation loses its Newton slope. buf_8 falling at 1.62 ns into ``ladder_2mm`` at
+       slow stopped with ``did not converge``. Starting the node from the two loads around its near
+       capacitance instead read mux2_1 ``A0->X`` on ``metal1_1500um`` at slow 11 % slow, since those
+       light loads come from another side state.
+     - medium
+     - The start keeps to the loads around the net's whole capacitance. Where Newton has no usable
+       slope and the bracket is still open, the step away from the known side doubles each
+       iteration until the bracket closes. Both cases pass.
+     - ``tests/test_solver.py``; the two cases in ``worstarc playback``
+   * - 70
+     - Found while adding the RC cases: the testbench window was set by the driver pin, and a
+       rerun at a finer ``tmax`` shortened it to the driver pin's edge, so the far end of
+       ``ladder_2mm_400ff`` had not reached 98 % of its swing.
+     - low
+     - An RC testbench gives the characterisation's point a shortest stop time from the NLDM delay
+       and slew at the net's capacitance and its wire time constant.
+     - The ``ladder_2mm_400ff`` cases of ``worstarc playback``
+   * - 71
+     - Found while adding the output capacitance: the lumped playback of a three-state output took
+       the outside capacitor alone as the case's load for the start and the bracket choice, and
+       ebufn_2's enable rising at slow (0.856 ns, 9.98 fF) read 201.9 ps against 189.2 ps.
+     - medium
+     - The load that the node sees in all is the outside capacitance plus the pin's or the cell's
+       own. The case reads 186.7 ps.
+     - The case ``slow_1p08V_125C/sg13g2_ebufn_2/TE_B->Z(three_state_enable)/rise/4``

@@ -263,6 +263,7 @@ to the far end through `pin_ohm` (one Via1 cut, 20 Ω).
 | fanout_200um | ladder | 200 µm | 4 | 3 |
 | ladder_1mm | ladder | 1 mm | 10 | 1 |
 | ladder_2mm | ladder | 2 mm | 40 | 1 |
+| ladder_2mm_400ff | ladder, 400 fF beyond the far end (`far_ff`) | 2 mm | 40 | 1 |
 
 Every wire is minimum-width Metal2, at 0.515 Ω/µm and 0.093 fF/µm from the kit's technology LEF.
 
@@ -327,6 +328,19 @@ A three-state output's `Z` capacitance is placed at the driver node (the solver'
 `index_2` times the simulated dV/dt. The step is 1/100 of the 10 to 90 % time of the trajectory at
 the case's load, at most 1 ps.
 
+Any other output's vectors hold the load current only. The cell's own output capacitance takes its
+share of the device current at the rate at which the lumped load moved, so on a net whose driver
+node moves at another rate the split differs. On an RC net the driver therefore places that
+capacitance `C` at the driver node and takes each vector of load `c` as the device current
+`I c' / c` into `c' = c + C`. `C` comes from the group's own vectors: at the fastest slew the input
+has finished before the output moves far, so at one output voltage the device current is the same
+for every load, and two neighbouring loads `a` and `b` give
+`C = (I_b − I_a) / (I_a / c_a − I_b / c_b)`. The median over 40, 50, 60 and 70 % of the swing and
+over the pairs from the third load on is taken (1.7 fF for inv_1, 16 fF rising and 26 fF falling
+for buf_8 at typ). A three-state output's vectors already hold the current into its own
+capacitance, and the estimate gives zero there. On a lumped load the output capacitance cancels
+exactly, so it is left out.
+
 The transistor-level reference is `worstarc/decks/net.sp`, which the path check also fills. For a
 lumped case it holds the kit subcircuit of the driving cell, its inputs as the cell deck has them
 (the library's straight ramp on the related pin and the side inputs at the group's state), a
@@ -337,17 +351,36 @@ library's thresholds and derate. A group without `when` over several side states
 its delay is held to the slowest state and its slew to the range of the states. A disable group
 has no vectors, and its tables are held to the direct run.
 
+An RC case drives a net case with the receiver cell at every far end (sg13g2_inv_1 at `A`), in
+`worstarc/decks/net.sp` with the receiver's kit netlist, its other inputs at a state that
+sensitises the pin and its output loaded by its cell's third load. In the solver each receiver is
+a capacitor that holds capacitance 1 until its node crosses the input delay threshold and
+capacitance 2 after, read from the receiver's timing group at its input slew and its output load.
+The first run looks the receivers up at the driving arc's NLDM slew at the net's whole
+capacitance, each later run at the far-end slew of the run before, until that slew moves by less
+than 1 %; a case that has not settled after 4 runs fails with its name. Delay and slew are
+compared at the driver pin and at every far end, and the ngspice window runs until the far ends
+have settled as well.
+
 `tests/cases/playback.toml` holds four cases for every timing group and output edge of both written
-libraries (976), drawn by `worstarc playback --draw` with seed 20261222. Each coordinate lies in a
+libraries (976), drawn by `worstarc playback --draw` with seed 20261222, and 70 RC cases a corner.
+An RC case takes one group of the cell, a `when` group or the group of an arc without `when`
+groups, both of its edges, and a slew drawn off its grid in the same way. Cell number `i` takes the
+nets `3i` to `3i + 2` in the sorted list of the single-driver nets, passing over a net whose
+capacitance lies beyond the cell's largest load, and buf_8 and ebufn_2 take `ladder_2mm`. A net
+that fewer than four cells reach is then given to further cells that can drive it. Only the three
+cells of drive 2 and more can drive the 586 fF of `ladder_2mm_400ff`, so it is under three. Each coordinate lies in a
 random interval of that group's own grid, at least 10 % of the interval from both ends, so no case
 is a point that the build simulated, since every build point lies on a grid value in one axis at
 least. Every cell has a case in the last interval of each axis. `tests/cases/playback_probes.toml`
-keeps cases that other draws found to miss. `worstarc playback` checks the case list against the
+keeps cases that other draws found to miss, and the RC cases of design review finding 20 (buf_8
+rising at 135 ps into both ladders and into `ladder_2mm_400ff`). `worstarc playback` checks the case list against the
 libraries and fails on a case near a grid value or a group without a case. It runs one worker a
 cell and corner and writes `build/reports/playback.md` and `playback.csv` with, for every case, the
 ngspice, CCS and NLDM figures, each error over its bound, the largest voltage difference from
-ngspice over the ngspice edge in % of VDD, and the solver steps. CCS must lie within 5 % or 2 ps
-(the larger) of ngspice and of the NLDM lookup, for delay and slew. A written arc that misses
+ngspice over the ngspice edge in % of VDD, and the solver steps, with a row for the driver pin and
+every far end of an RC case. CCS must lie within 5 % or 2 ps (the larger) of ngspice, and on a
+lumped load of the NLDM lookup too, for delay and slew. A written arc that misses
 fails the check; the fix is a change to the method, or an `own:ccs` row in `signoff/pending` with
 the measured error, after which the build leaves out that arc's vectors and the playback runs its
 cases in ngspice and against the NLDM lookup only.
