@@ -284,6 +284,7 @@ class Result:
     problem: str = ""
     net: str = ""                # an RC case's net, and the node of this row: driver or a far end
     node: str = ""
+    receiver_runs: int = 0       # solver runs until the receivers' capacitance settled
 
     @property
     def ratios(self):
@@ -509,7 +510,7 @@ def run_rc_case(job, case, group, units, header, net, model, listed=""):
                         index, len(states), delay, slew, low, high, None, None, net=net.name, node=node)
         mine = played[node]
         result.voltage_difference = voltage_difference(times, volts, mine, vdd, rising)
-        result.steps, result.solver_seconds = mine.steps, mine.seconds
+        result.steps, result.solver_seconds, result.receiver_runs = mine.steps, mine.seconds, runs
         if mine.problem:
             result.problem = f"{mine.problem}; largest voltage difference {result.voltage_difference:.1f} % of VDD"
         else:
@@ -647,7 +648,7 @@ COLUMNS = ("case", "corner", "cell", "group", "kind", "edge", "net", "node", "sl
            "ccs_delay_ps", "ccs_slew_ps", "nldm_delay_ps", "nldm_slew_ps",
            "ccs_spice_delay_ratio", "ccs_spice_slew_ratio", "ccs_nldm_delay_ratio", "ccs_nldm_slew_ratio",
            "nldm_spice_delay_ratio", "nldm_spice_slew_ratio", "voltage_difference_pct", "solver_steps",
-           "outcome")
+           "receiver_runs", "outcome")
 
 
 def _ps(value):
@@ -664,7 +665,8 @@ def csv_row(result):
     values += [f"{ratios[key]:.4f}" if key in ratios else "" for key in
                ("ccs_spice_delay", "ccs_spice_slew", "ccs_nldm_delay", "ccs_nldm_slew",
                 "nldm_spice_delay", "nldm_spice_slew")]
-    values += ["" if result.voltage_difference is None else f"{result.voltage_difference:.3f}", result.steps, outcome]
+    values += ["" if result.voltage_difference is None else f"{result.voltage_difference:.3f}", result.steps,
+               result.receiver_runs or "", outcome]
     return values
 
 
