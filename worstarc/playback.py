@@ -14,6 +14,7 @@ from .boolean import cube_of
 from .checks import (CheckError, _attribute, _group, _numbers, grid_of, library_units, read_library, timing_name,
                      timings)
 from .driver import CcsDriver, DriverError, Vector, output_capacitance, with_output_capacitance
+from .ceff import CeffError, RampDriver, drive_resistance, effective_capacitance, pi_model
 from .characterise import START, CharacteriseError
 from .measure import MeasureError, bilinear, measure_edge, thresholds_for
 from .solver import Receiver, Solver, SolverError
@@ -285,6 +286,9 @@ class Result:
     net: str = ""                # an RC case's net, and the node of this row: driver or a far end
     node: str = ""
     receiver_runs: int = 0       # solver runs until the receivers' capacitance settled
+    ceff: float = None           # F; NLDM through the effective capacitance, reported and not bounded
+    ceff_delay: float = None
+    ceff_slew: float = None
 
     @property
     def ratios(self):
@@ -435,6 +439,45 @@ def iterate_receivers(play_once, far_nodes, model, rising, first_slew, vdd, name
                         f"{runs} runs with the receiver capacitance ({', '.join(f'{s * 1e12:.2f} ps' for s in slews)})")
 
 
+def ceff_playback(group, case, units, header, found, receivers, nodes, input_rising):
+    """NLDM through the effective capacitance on the same net: Ceff of the net's pi model with the
+    receivers at capacitance 1, then the fitted ramp behind R_d into the whole net. Returns Ceff
+    and the played node of each name."""
+    vdd = units.vdd
+    rising = group.edge == "rise"
+    name = f"{case.where}, NLDM"
+    _, output, lower, upper = thresholds_for(header, input_rising, rising)
+    thresholds = (output, lower, upper, header.derate)
+    capacitance = numpy.array(found.capacitance, dtype=float)
+    for receiver in receivers:
+        capacitance[receiver.node, receiver.node] += receiver.before
+    pi = pi_model(found.conductance, capacitance, found.driver, group.pin_capacitance, name)
+
+    # the tables along the case's slew, in SI units
+    loads = [load * units.capacitance for load in group.loads]
+    transitions = [bilinear(group.slews, group.loads, group.transition, case.slew, load) * units.time
+                   for load in group.loads]
+
+    def lookup(ceff):
+        index = ceff / units.capacitance
+        return tuple(bilinear(group.slews, group.loads, table, case.slew, index) * units.time
+                     for table in (group.delay, group.transition))
+
+    def resistance(ceff):
+        return drive_resistance(loads, transitions, ceff, lower, upper, header.derate, name)
+
+    ceff, start, duration, ohms, _ = effective_capacitance(pi, lookup, resistance, thresholds, vdd, rising, name)
+
+    # drive the whole net with the last ramp
+    driver = RampDriver(start, duration, ohms, vdd, rising, max(0.0, -start) + LEAD)
+    solver = Solver(found.conductance, found.capacitance, vdd, name, nodes=found.nodes,
+                    pin_capacitance=group.pin_capacitance)
+    step = min(max(duration, ohms * ceff) / STEPS_PER_EDGE, LONGEST_STEP)
+    run = solver.run(driver, receivers, initial=0.0 if rising else vdd, step=step)
+    return ceff, {node: played_node(run, driver, index, header, case.slew, input_rising, rising, vdd)
+                  for node, index in nodes.items()}
+
+
 def run_rc_case(job, case, group, units, header, net, model, listed=""):
     """One driving arc into an RC net with a receiver at every far end: a result for the driver
     pin and for each far end. listed is the pending row that leaves the group's vectors out."""
@@ -492,7 +535,10 @@ def run_rc_case(job, case, group, units, header, net, model, listed=""):
                        index, len(states), *spice[node][:4], None, None, listed=listed, problem=problem,
                        net=net.name, node=node) for node in nodes]
 
+    last = {}
+
     def play_once(receivers):
+        last["receivers"] = receivers
         run, driver = play_net(group, case.slew, units, header, input_rising, name, found.conductance,
                                found.capacitance, found.nodes, receivers)
         played = {node: played_node(run, driver, index, header, case.slew, input_rising, rising, vdd)
@@ -501,7 +547,8 @@ def run_rc_case(job, case, group, units, header, net, model, listed=""):
 
     try:
         played, runs = iterate_receivers(play_once, found.receivers, model, rising, nldm_slew, vdd, case.where)
-    except (DriverError, SolverError) as error:
+        ceff, through = ceff_playback(group, case, units, header, found, last["receivers"], nodes, input_rising)
+    except (DriverError, SolverError, CeffError) as error:
         raise PlaybackError(f"{case.where}: {error}") from None
     results = []
     for node in nodes:
@@ -511,6 +558,7 @@ def run_rc_case(job, case, group, units, header, net, model, listed=""):
         mine = played[node]
         result.voltage_difference = voltage_difference(times, volts, mine, vdd, rising)
         result.steps, result.solver_seconds, result.receiver_runs = mine.steps, mine.seconds, runs
+        result.ceff, result.ceff_delay, result.ceff_slew = ceff, through[node].delay, through[node].slew
         if mine.problem:
             result.problem = f"{mine.problem}; largest voltage difference {result.voltage_difference:.1f} % of VDD"
         else:
@@ -648,7 +696,8 @@ COLUMNS = ("case", "corner", "cell", "group", "kind", "edge", "net", "node", "sl
            "ccs_delay_ps", "ccs_slew_ps", "nldm_delay_ps", "nldm_slew_ps",
            "ccs_spice_delay_ratio", "ccs_spice_slew_ratio", "ccs_nldm_delay_ratio", "ccs_nldm_slew_ratio",
            "nldm_spice_delay_ratio", "nldm_spice_slew_ratio", "voltage_difference_pct", "solver_steps",
-           "receiver_runs", "outcome")
+           "receiver_runs", "ceff_ff", "ceff_delay_ps", "ceff_slew_ps", "ceff_spice_delay_pct", "ceff_spice_slew_pct",
+           "outcome")
 
 
 def _ps(value):
@@ -666,7 +715,11 @@ def csv_row(result):
                ("ccs_spice_delay", "ccs_spice_slew", "ccs_nldm_delay", "ccs_nldm_slew",
                 "nldm_spice_delay", "nldm_spice_slew")]
     values += ["" if result.voltage_difference is None else f"{result.voltage_difference:.3f}", result.steps,
-               result.receiver_runs or "", outcome]
+               result.receiver_runs or ""]
+    values += ["" if result.ceff is None else f"{result.ceff * 1e15:.4f}", _ps(result.ceff_delay), _ps(result.ceff_slew)]
+    values += ["" if figure is None else f"{100 * (figure - reference) / reference:+.3f}" for figure, reference in
+               ((result.ceff_delay, result.spice_delay), (result.ceff_slew, result.spice_slew))]
+    values.append(outcome)
     return values
 
 
@@ -718,6 +771,28 @@ def report(results, budget, listed_rows):
         lines.append(f"| {corner} | {kind} | {len(mine)} | {misses} | {figures['transients']} | {figures['cpu']:.1f} | "
                      f"{sum(r.steps for r in mine)} | {sum(r.solver_seconds for r in mine):.1f} | "
                      f"{worst('ccs_spice')} | {worst('ccs_nldm')} | {worst('nldm_spice', ('three_state_disable',))} |")
+    # NLDM through Ceff beside CCS on the RC nets, reported and not bounded
+    rc = [r for r in results if r.net and r.ceff_delay is not None and r.ccs_delay is not None]
+    if rc:
+        lines += ["", "On the RC nets, NLDM through the effective capacitance is reported beside CCS and not "
+                      "bounded. Errors against ngspice in %, median and worst of their size:", "",
+                  "| Corner | Node | Rows | CCS delay | CCS slew | NLDM through Ceff delay | NLDM through Ceff slew |",
+                  "|---|---|---|---|---|---|---|"]
+
+        def spread(values):
+            sizes = sorted(abs(value) for value in values)
+            return f"{numpy.median(sizes):.2f} and {sizes[-1]:.2f}"
+        for corner in dict.fromkeys(r.corner for r in rc):
+            for node, pick in (("driver pin", lambda r: r.node == "driver"), ("far ends", lambda r: r.node != "driver")):
+                mine = [r for r in rc if r.corner == corner and pick(r)]
+                if not mine:
+                    continue
+                error = {key: [100 * (getattr(r, key) - reference(r)) / reference(r) for r in mine]
+                         for key, reference in (("ccs_delay", lambda r: r.spice_delay), ("ccs_slew", lambda r: r.spice_slew),
+                                                ("ceff_delay", lambda r: r.spice_delay),
+                                                ("ceff_slew", lambda r: r.spice_slew))}
+                lines.append(f"| {corner} | {node} | {len(mine)} | {spread(error['ccs_delay'])} | "
+                             f"{spread(error['ccs_slew'])} | {spread(error['ceff_delay'])} | {spread(error['ceff_slew'])} |")
     failures = [r for r in results if not r.passed]
     lines += ["", f"Misses: {len(failures)} of {len(results)}.", ""]
     lines += [f"- {case_text(r)}" for r in failures]

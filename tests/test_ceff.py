@@ -1,0 +1,108 @@
+# NLDM effective capacitance
+
+import math
+
+import numpy
+import pytest
+
+from worstarc import ceff, nets
+from worstarc.ceff import (CeffError, PiModel, drive_resistance, drive_pi, effective_capacitance, fit_ramp, moments,
+                           pi_model, response_crossing, swing_time)
+
+FF = 1e-15
+PS = 1e-12
+VDD = 1.2
+THRESHOLDS = (0.5, 0.2, 0.8, 1.0)
+
+
+def one_section(ohms=100.0, near=2 * FF, far=8 * FF):
+    return [[1 / ohms, -1 / ohms], [-1 / ohms, 1 / ohms]], [[near, 0.0], [0.0, far]]
+
+
+def test_moments_and_pi_of_one_section_against_the_closed_form():
+    # Y(s) = s (C1 + C2) - s^2 R C2^2 + s^3 R^2 C2^3
+    conductance, capacitance = one_section()
+    first, second, third = moments(conductance, capacitance)
+    print(f"moments {first:.4g}, {second:.4g}, {third:.4g}")
+    assert first == pytest.approx(10 * FF)
+    assert second == pytest.approx(-100.0 * (8 * FF) ** 2)
+    assert third == pytest.approx(100.0 ** 2 * (8 * FF) ** 3)
+    pi = pi_model(conductance, capacitance)
+    assert (pi.near, pi.ohms, pi.far) == pytest.approx((2 * FF, 100.0, 8 * FF))
+
+    # a three-state driver's own capacitance joins the near end
+    assert pi_model(conductance, capacitance, pin=5 * FF).near == pytest.approx(7 * FF)
+
+
+def test_ramp_fit_meets_the_table():
+    ohms, load = 2000.0, 20 * FF
+    start, duration = fit_ramp(100 * PS, 80 * PS, ohms, load, THRESHOLDS, "fit")
+    tau = ohms * load
+    delay = start + response_crossing(0.5, duration, tau)
+    slew = response_crossing(0.8, duration, tau) - response_crossing(0.2, duration, tau)
+    print(f"ramp from {start / PS:.3f} ps over {duration / PS:.3f} ps: {delay / PS:.4f} ps and {slew / PS:.4f} ps")
+    assert delay == pytest.approx(100 * PS, rel=0.005)
+    assert slew == pytest.approx(80 * PS, rel=0.005)
+
+    # check the same ramp in the solver, through R_d into the capacitor
+    run, driver = drive_pi(PiModel(load, 0.0, 0.0), start, duration, ohms, VDD, True, "fit")
+    times = run.times - driver.offset
+    volts = run.volts[:, 0]
+    crossings = [float(numpy.interp(share * VDD, volts, times)) for share in (0.2, 0.5, 0.8)]
+    assert crossings[1] == pytest.approx(100 * PS, rel=0.005)
+    assert crossings[2] - crossings[0] == pytest.approx(80 * PS, rel=0.005)
+
+
+def test_drive_resistance_from_the_slope():
+    loads = [1 * FF, 11 * FF, 21 * FF]
+    transitions = [10 * PS, 10 * PS + 10 * FF * 1000 * math.log(4), 10 * PS + 20 * FF * 1000 * math.log(4)]
+    assert swing_time(0.2, 0.8) == pytest.approx(math.log(4))
+    assert drive_resistance(loads, transitions, 15 * FF, 0.2, 0.8, 1.0) == pytest.approx(1000.0)
+    with pytest.raises(CeffError, match=r"^case_a: the transition does not grow with the load"):
+        drive_resistance(loads, [10 * PS, 9 * PS, 8 * PS], 5 * FF, 0.2, 0.8, 1.0, "case_a")
+
+
+def table(ohms=1500.0, intrinsic=30 * PS):
+    """A made-up NLDM arc: delay and slew that grow linearly with the load."""
+    def lookup(load):
+        return intrinsic + 0.69 * ohms * load, 20 * PS + ohms * load * math.log(4)
+    return lookup, (lambda load: ohms)
+
+
+def test_no_wire_resistance_gives_the_total_capacitance():
+    lookup, resistance = table()
+    pi = pi_model([[0.0]], [[40 * FF]])
+    found, _, _, _, rounds = effective_capacitance(pi, lookup, resistance, THRESHOLDS, VDD, True, "lumped")
+    print(f"lumped 40 fF: Ceff {found / FF:.4f} fF after {rounds} rounds")
+    assert found == pytest.approx(40 * FF, rel=0.002)
+
+
+def test_ladder_2mm_is_shielded():
+    found = nets.matrices(nets.read_net(nets.CASES / "ladder_2mm.toml"))
+    pi = pi_model(found.conductance, found.capacitance, found.driver)
+    lookup, resistance = table()
+    value, _, _, _, rounds = effective_capacitance(pi, lookup, resistance, THRESHOLDS, VDD, False, "ladder_2mm")
+    print(f"ladder_2mm: pi {pi.near / FF:.2f} fF, {pi.ohms:.1f} ohm, {pi.far / FF:.2f} fF; Ceff {value / FF:.2f} fF "
+          f"of {pi.total / FF:.2f} fF after {rounds} rounds")
+    assert pi.total == pytest.approx(186 * FF, rel=1e-6)
+    assert pi.near < value < pi.total
+
+
+def test_iteration_limit_just_reached_and_just_passed():
+    found = nets.matrices(nets.read_net(nets.CASES / "ladder_2mm.toml"))
+    pi = pi_model(found.conductance, found.capacitance, found.driver)
+    lookup, resistance = table()
+    _, _, _, _, rounds = effective_capacitance(pi, lookup, resistance, THRESHOLDS, VDD, True, "ladder_2mm")
+    assert rounds > 1
+    effective_capacitance(pi, lookup, resistance, THRESHOLDS, VDD, True, "ladder_2mm", rounds=rounds)
+    with pytest.raises(CeffError, match=rf"^ladder_2mm: Ceff still moves by more than 0.1% after {rounds - 1} rounds"):
+        effective_capacitance(pi, lookup, resistance, THRESHOLDS, VDD, True, "ladder_2mm", rounds=rounds - 1)
+
+
+def test_bad_inputs_fail_with_their_names():
+    with pytest.raises(CeffError, match=r"^empty: the net holds no capacitance"):
+        pi_model([[0.0]], [[0.0]], where="empty")
+    with pytest.raises(CeffError, match=r"^slow step: a step behind 1e\+04 ohm into 100 fF is already slower"):
+        fit_ramp(100 * PS, 10 * PS, 10000.0, 100 * FF, THRESHOLDS, "slow step")
+    with pytest.raises(CeffError, match=r"positive resistance"):
+        ceff.RampDriver(0.0, 10 * PS, 0.0, VDD, True)
