@@ -785,3 +785,23 @@ the reason for none), and the test or run that covers it. A row whose part is no
      - The load that the node sees in all is the outside capacitance plus the pin's or the cell's
        own. The case reads 186.7 ps.
      - The case ``slow_1p08V_125C/sg13g2_ebufn_2/TE_B->Z(three_state_enable)/rise/4``
+   * - 72
+     - Finding 17 of the third round: the NLDM driver's resistance was fitted so that a ramp
+       already at the table slew reproduces that slew, which only a zero resistance does, and
+       the ``Z`` capacitance was missing from the reduced net.
+     - medium
+     - ``R_d`` is the table's slew-against-load slope over ln 4, the ramp's start and duration meet
+       the table delay and slew on ``Ceff``, and the ``Z`` capacitance joins the near end of the
+       pi model. The OpenSTA columns of the same cases are not built (``signoff/pending``).
+     - ``tests/test_ceff.py`` (the one-section pi model against the closed form, the fitted ramp in
+       the solver within 0.5 %, zero wire resistance giving the total capacitance, ``Ceff`` of
+       ``ladder_2mm`` below the total, the iteration limit just reached and just passed)
+   * - 73
+     - Found while adding the NLDM driver: ebufn_2 ``A->Z`` rising at typ into ``ladder_200um`` has
+       a transition that bends upward with load, so the slope gave ``R_d`` = 2805 Ω, and a step
+       behind it into ``Ceff`` = 27.1 fF was already slower than the table's slew; no ramp could
+       meet it and the case stopped.
+     - low
+     - ``R_d`` is held below 0.95 of the resistance at which a step alone gives the table's time
+       at that load. The figure is reported and not bounded.
+     - The ebufn_2 RC cases of ``worstarc playback``

@@ -362,6 +362,18 @@ than 1 %; a case that has not settled after 4 runs fails with its name. Delay an
 compared at the driver pin and at every far end, and the ngspice window runs until the far ends
 have settled as well.
 
+Each RC case is also driven from NLDM through an effective capacitance (`worstarc/ceff.py`),
+reported beside CCS and not bounded. The net, with the receivers at capacitance 1 and a
+three-state driver's own capacitance at the near end, is reduced to a pi model (near capacitance,
+resistance, far capacitance) from the first three moments `y1`, `y2`, `y3` of its driving-point
+admittance: far `y2²/y3`, resistance `−y3²/y2³`, near `y1` less far. The driver is a saturated ramp
+behind `R_d`, the slope of the table's 20 to 80 % time (slew times derate) against load over ln 4,
+held below 0.95 of the value at which a step alone gives the table's time at that load. For a
+given `Ceff` the ramp's start and duration are solved so that the voltage on `Ceff` meets the
+table's delay and slew; that ramp drives the pi model, and the new `Ceff` is the charge delivered up
+to the delay threshold over the voltage step to it. The iteration stops when `Ceff` moves by less
+than 0.1 %, after at most 20 rounds, and the last ramp and `R_d` then drive the whole net.
+
 `tests/cases/playback.toml` holds four cases for every timing group and output edge of both written
 libraries (976), drawn by `worstarc playback --draw` with seed 20261222, and 70 RC cases a corner.
 An RC case takes one group of the cell, a `when` group or the group of an arc without `when`
