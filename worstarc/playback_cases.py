@@ -151,9 +151,10 @@ def library_groups(path, library=None):
 
 
 def single_state_groups(groups):
-    """Combinational groups of one side state each, by cell in library order:
-    {cell: [(group, edges), ...]}. The default group of an arc that also has when groups
-    stands for several side states, so it is left out."""
+    """The combinational when groups, and the group of every arc without when groups, by cell in
+    library order: {cell: [(group, edges), ...]}. The default group of an arc that also has when
+    groups mixes its states between grid points, so it is left out. An arc without when groups
+    can still cover several side states (mux2_1 A0->X), and playback runs every one of them."""
     stated = {group[:4] for group in groups if group[4]}
     cells = {}
     for group, edges in groups.items():
