@@ -36,6 +36,12 @@ over the same 54,383 transients and 3,300 s of ngspice CPU, tests 115 s with 651
 so its times are not those of a machine at rest. It ended in the same sign-off line. The playback
 and current-vector figures below come from this run. 31befd9, the first playback commit, took
 41 min 30 s in the same way (playback 139 s).
+41ccfc6, which adds CCS playback on RC nets and NLDM through an effective capacitance, passed
+`.ci/run` on a clean clone pinned to two cores in 52 min 38 s (started at 04:57 UTC, alone on the
+machine; build 1,976 s over the same 54,383 transients and 3,501 s of ngspice CPU, tests 168 s with
+696 passed and 1 xfailed, playback 369 s, faults 244 s). That is inside the 60 minutes of the
+specification and above the architecture's 45 minutes with playback. It ended in the same
+sign-off line. The RC playback figures below come from this run.
 The figures of the nine-cell runs of the earlier issue (a9ae381 and before) are kept where this
 page compares with them.
 
@@ -152,6 +158,52 @@ its own grid point (96.6 ps, 23.4 fF) and runs the lumped testbench there: ngspi
 and 76.04 ps, the table the same, and CCS 103.38 ps and 76.25 ps. The same vectors with the current
 doubled give 74.69 ps and 40.16 ps, and the rise vectors on the fall never bring the node down.
 
+## CCS playback on RC nets
+
+Each RC case drives one net case from one timing group at an off-grid slew, with an inv_1 at every
+far end, and is compared with the kit netlists in ngspice at the driver pin and at every far end
+(run of 41ccfc6, 70 cases a corner and the three buf_8 cases of design review finding 20). No row
+missed the bound of 5 % or 2 ps. The lumped cases of the same run gave the figures of the lumped
+table above within a few hundredths of the bound.
+
+| Corner | Rows (a node each) | Transients | ngspice CPU s | Solver steps | Solver CPU s | Worst CCS against ngspice |
+|---|---|---|---|---|---|---|
+| typ_1p20V_25C | 162 | 82 | 8.6 | 940,800 | 62.3 | 0.93 of the bound (buf_8 `A->X` falling into `ladder_2mm_400ff`, driver pin) |
+| slow_1p08V_125C | 156 | 75 | 6.7 | 1,362,688 | 72.5 | 0.64 (buf_8 `A->X` rising into `ladder_2mm_400ff`, driver pin) |
+
+NLDM through the effective capacitance drives the same rows and is reported, not bounded. Errors
+against ngspice in %, median and worst of their size:
+
+| Corner | Node | Rows | CCS delay | CCS slew | NLDM through Ceff delay | NLDM through Ceff slew |
+|---|---|---|---|---|---|---|
+| typ_1p20V_25C | driver pin | 69 | 0.44 and 2.45 | 0.85 and 4.65 | 0.49 and 5.57 | 1.70 and 89.67 |
+| typ_1p20V_25C | far ends | 85 | 0.40 and 2.45 | 0.55 and 2.89 | 0.71 and 5.78 | 1.62 and 13.95 |
+| slow_1p08V_125C | driver pin | 70 | 0.34 and 2.54 | 0.82 and 3.22 | 0.31 and 2.55 | 1.29 and 16.24 |
+| slow_1p08V_125C | far ends | 86 | 0.33 and 2.54 | 0.69 and 2.32 | 0.39 and 2.55 | 1.15 and 12.41 |
+
+Where the wire shields the driver, the ramp behind `R_d` cannot give the driver pin's fast start
+and long tail, so NLDM's slews there part from ngspice's while CCS follows them.
+
+The buf_8 cases of finding 20 (typ, rising at 135 ps, ngspice against CCS and against NLDM through
+Ceff; the column without the output capacitance is a one-off run of the same three cases with it
+held at zero):
+
+| Net | Node | ngspice delay, slew | CCS | CCS error | Without the output capacitance | Ceff | NLDM through Ceff error |
+|---|---|---|---|---|---|---|---|
+| ladder_1mm | driver pin | 118.75 ps, 60.27 ps | 117.37 ps, 60.74 ps | -1.2 %, +0.8 % | +0.5 %, +6.3 % | 60.9 fF | -0.0 %, +5.1 % |
+| ladder_1mm | far end | 144.96 ps, 70.85 ps | 143.65 ps, 71.05 ps | -0.9 %, +0.3 % | +0.4 %, +4.2 % | | -1.1 %, +4.4 % |
+| ladder_2mm | driver pin | 121.11 ps, 94.91 ps | 120.28 ps, 95.25 ps | -0.7 %, +0.4 % | +1.6 %, +9.2 % | 68.5 fF | +0.6 %, +17.8 % |
+| ladder_2mm | far end | 220.10 ps, 174.91 ps | 219.49 ps, 174.53 ps | -0.3 %, -0.2 % | +1.4 %, +2.3 % | | +0.6 %, +9.2 % |
+| ladder_2mm_400ff | driver pin | 121.11 ps, 133.04 ps | 120.64 ps, 134.86 ps | -0.4 %, +1.4 % | +1.8 %, +20.7 % | 79.3 fF | +2.3 %, +76.0 % |
+| ladder_2mm_400ff | far end | 578.26 ps, 846.61 ps | 578.39 ps, 845.68 ps | +0.0 %, -0.1 % | +1.2 %, +0.4 % | | +4.7 %, +9.0 % |
+
+The output capacitance that the driver finds from buf_8's vectors is 16.0 fF rising and 25.9 fF
+falling at typ. The draw with seed 20261223 (run on the libraries of 97f1223 with the driver of
+aa06a97) passed every RC row as well; its worst was buf_8 `A->X` falling into `ladder_2mm` at typ
+and 74.9 ps, where the driver pin's CCS slew of 58.3 ps lies 5.0 % below ngspice's 61.3 ps (0.998
+of the bound). That is the nearest any RC row came to the bound, and it suggests that the falling
+output capacitance of buf_8 is estimated a little high.
+
 ## Build
 
 Both corners of all eleven cells were built from an empty cache in the two-core run of e814fb9.
@@ -226,6 +278,7 @@ against a bound of 1 %.
 | ladder_1mm | 11 | 768 | 0.0124 | 0.0122 | driver |
 | ladder_2mm | 41 | 1,280 | 0.0156 | 0.0155 | driver |
 | metal1_1500um (run of 835b1e9) | 31 | 1,024 | 0.0178 | 0.0185 | driver |
+| ladder_2mm_400ff (run of 41ccfc6) | 41 | 3,392 | 0.0430 | 0.0431 | driver |
 
 The step is 0.15 ps, 1/100 of the pulse's 15 ps rise. The worst differences lie at the driver
 node during the pulse (ladder_2mm at 26 ps at typ). A one-off solver run of the same case put the
