@@ -163,8 +163,8 @@ doubled give 74.69 ps and 40.16 ps, and the rise vectors on the fall never bring
 Each RC case drives one net case from one timing group at an off-grid slew, with an inv_1 at every
 far end, and is compared with the kit netlists in ngspice at the driver pin and at every far end
 (run of 41ccfc6, 70 cases a corner and the three buf_8 cases of design review finding 20). No row
-missed the bound of 5 % or 2 ps. The lumped cases of the same run gave the figures of the lumped
-table above within a few hundredths of the bound.
+missed the bound of 5 % or 2 ps. The lumped cases of the same run gave the same worst ratios as
+the lumped table above.
 
 | Corner | Rows (a node each) | Transients | ngspice CPU s | Solver steps | Solver CPU s | Worst CCS against ngspice |
 |---|---|---|---|---|---|---|
