@@ -4,12 +4,12 @@ import csv
 import io
 import time
 from concurrent.futures import ProcessPoolExecutor
-from dataclasses import dataclass
+from dataclasses import dataclass, field
 from pathlib import Path
 
 import numpy
 
-from . import decks, kitlib
+from . import decks, kitlib, sta_playback
 from .boolean import cube_of
 from .checks import (CheckError, _attribute, _group, _numbers, grid_of, library_units, read_library, timing_name,
                      timings)
@@ -19,6 +19,7 @@ from .characterise import START, CharacteriseError
 from .measure import MeasureError, bilinear, measure_edge, thresholds_for
 from .solver import Receiver, Solver, SolverError
 from .spice import SpiceError
+from .sta_playback import Bench, StaPlaybackError
 
 BOUND_PERCENT = 5.0
 BOUND_FLOOR = 2e-12          # s
@@ -289,6 +290,11 @@ class Result:
     ceff: float = None           # F; NLDM through the effective capacitance, reported and not bounded
     ceff_delay: float = None
     ceff_slew: float = None
+    pi: object = None            # the net's pi model behind the effective capacitance
+    bench: object = None         # an RC case's OpenSTA bench (sta_playback.Bench), on its driver row
+    sta: dict = field(default_factory=dict)   # OpenSTA by calculator: (delay, slew) in s at this node
+    sta_ceff: float = None       # F; dmp_ceff_two_pole's Ceff from report_dcalc, on the driver row
+    sta_pi: object = None        # and its pi model
 
     @property
     def ratios(self):
@@ -467,6 +473,7 @@ def ceff_playback(group, case, units, header, found, receivers, nodes, input_ris
         return drive_resistance(loads, transitions, ceff, lower, upper, header.derate, name)
 
     ceff, start, duration, ohms, _ = effective_capacitance(pi, lookup, resistance, thresholds, vdd, rising, name)
+    found_pi = pi
 
     # drive the whole net with the last ramp
     driver = RampDriver(start, duration, ohms, vdd, rising, max(0.0, -start) + LEAD)
@@ -474,13 +481,15 @@ def ceff_playback(group, case, units, header, found, receivers, nodes, input_ris
                     pin_capacitance=group.pin_capacitance)
     step = min(max(duration, ohms * ceff) / STEPS_PER_EDGE, LONGEST_STEP)
     run = solver.run(driver, receivers, initial=0.0 if rising else vdd, step=step)
-    return ceff, {node: played_node(run, driver, index, header, case.slew, input_rising, rising, vdd)
-                  for node, index in nodes.items()}
+    return ceff, found_pi, {node: played_node(run, driver, index, header, case.slew, input_rising, rising, vdd)
+                            for node, index in nodes.items()}
 
 
-def run_rc_case(job, case, group, units, header, net, model, listed=""):
+def run_rc_case(job, case, group, units, header, net, model, listed="", receiver=None):
     """One driving arc into an RC net with a receiver at every far end: a result for the driver
-    pin and for each far end. listed is the pending row that leaves the group's vectors out."""
+    pin and for each far end. listed is the pending row that leaves the group's vectors out, and
+    receiver the receiving end's (cell, pin, side levels, load in library units) for the OpenSTA
+    bench that the driver row carries."""
     from . import nets as net_cases
 
     name = case.name
@@ -527,13 +536,19 @@ def run_rc_case(job, case, group, units, header, net, model, listed=""):
         slews = [item[1] for item in found_states]
         spice[node] = (slowest[0], slowest[1], min(slews), max(slews), slowest[2], slowest[3])
 
-    # play back, iterating the receivers on the far-end slews
+    # the same case for OpenSTA, carried by the driver row
     nodes = {"driver": found.driver, **dict(zip(ends, found.receivers))}
+    bench = None
+    if receiver is not None:
+        bench = Bench(name, case.corner, case.cell, group.pin, group.related, input_rising, rising,
+                      tuple(state.side for state in states), net.source, *receiver, case.slew, tuple(nodes))
+
+    # play back, iterating the receivers on the far-end slews
     if group.vectors is None:
         problem = "" if listed else f"{group.name} {group.edge} holds no output_current_{group.edge} vectors"
         return [Result(f"{name}/{node}", case.corner, case.cell, group.name, group.kind, group.edge, case.slew,
                        index, len(states), *spice[node][:4], None, None, listed=listed, problem=problem,
-                       net=net.name, node=node) for node in nodes]
+                       net=net.name, node=node, bench=bench if node == "driver" else None) for node in nodes]
 
     last = {}
 
@@ -547,18 +562,20 @@ def run_rc_case(job, case, group, units, header, net, model, listed=""):
 
     try:
         played, runs = iterate_receivers(play_once, found.receivers, model, rising, nldm_slew, vdd, case.where)
-        ceff, through = ceff_playback(group, case, units, header, found, last["receivers"], nodes, input_rising)
+        ceff, pi, through = ceff_playback(group, case, units, header, found, last["receivers"], nodes, input_rising)
     except (DriverError, SolverError, CeffError) as error:
         raise PlaybackError(f"{case.where}: {error}") from None
     results = []
     for node in nodes:
         delay, slew, low, high, times, volts = spice[node]
         result = Result(f"{name}/{node}", case.corner, case.cell, group.name, group.kind, group.edge, case.slew,
-                        index, len(states), delay, slew, low, high, None, None, net=net.name, node=node)
+                        index, len(states), delay, slew, low, high, None, None, net=net.name, node=node,
+                        bench=bench if node == "driver" else None)
         mine = played[node]
         result.voltage_difference = voltage_difference(times, volts, mine, vdd, rising)
         result.steps, result.solver_seconds, result.receiver_runs = mine.steps, mine.seconds, runs
         result.ceff, result.ceff_delay, result.ceff_slew = ceff, through[node].delay, through[node].slew
+        result.pi = pi
         if mine.problem:
             result.problem = f"{mine.problem}; largest voltage difference {result.voltage_difference:.1f} % of VDD"
         else:
@@ -633,6 +650,8 @@ def run_rc_cell(corner_name, cell_name, cases, groups, units, folder, listed):
         if key not in groups:
             raise PlaybackError(f"{mine[0].where}: the library has no timing group {receiver.name}/{pin}->{arcs[0].pin}")
         model = ReceiverModel(groups[key], receiver_load, units, header, mine[0].where)
+        bench_receiver = (receiver.name, pin, arcs[0].pin, tuple(sorted(arcs[0].cubes[0].states[0].items())),
+                          receiver_load)
 
         # one testbench of the net
         deck = decks.rc_deck(cell, corner, sorted(discovery.three_state), net, receiver, pin, side,
@@ -651,7 +670,7 @@ def run_rc_cell(corner_name, cell_name, cases, groups, units, folder, listed):
                     raise PlaybackError(f"{case.where}: the library has no such timing group and edge")
                 try:
                     results += run_rc_case(job, case, group, units, header, net, model,
-                                           listed.get(_arc_key(group), ""))
+                                           listed.get(_arc_key(group), ""), bench_receiver)
                 except (CharacteriseError, SpiceError) as error:
                     raise PlaybackError(f"{case.where}: {error}") from None
         finally:
@@ -659,6 +678,21 @@ def run_rc_cell(corner_name, cell_name, cases, groups, units, folder, listed):
         transients += job.session.transients
         cpu += job.session.cpu_seconds
     return results, transients, cpu
+
+
+def attach_sta(results, found):
+    """Put OpenSTA's figures of each bench on its case's rows: delay and slew by calculator at the
+    row's node, and dmp_ceff_two_pole's Ceff and pi model."""
+    for result in results:
+        if not result.net:
+            continue
+        case = result.case[:-len(result.node) - 1]
+        if case not in found:
+            raise PlaybackError(f"{result.case}: OpenSTA timed no bench of this case")
+        figures = found[case]
+        result.sta = {calculator: figures.timing[(calculator, result.node)]
+                      for calculator in sta_playback.CALCULATORS}
+        result.sta_ceff, result.sta_pi = figures.ceff, figures.pi
 
 
 def _pin_capacitances(groups, cell_name):
@@ -697,11 +731,27 @@ COLUMNS = ("case", "corner", "cell", "group", "kind", "edge", "net", "node", "sl
            "ccs_spice_delay_ratio", "ccs_spice_slew_ratio", "ccs_nldm_delay_ratio", "ccs_nldm_slew_ratio",
            "nldm_spice_delay_ratio", "nldm_spice_slew_ratio", "voltage_difference_pct", "solver_steps",
            "receiver_runs", "ceff_ff", "ceff_delay_ps", "ceff_slew_ps", "ceff_spice_delay_pct", "ceff_spice_slew_pct",
+           "pi_near_ff", "pi_ohm", "pi_far_ff", "sta_ceff_ff", "sta_pi_near_ff", "sta_pi_ohm", "sta_pi_far_ff",
+           "ccs_spice_delay_pct", "ccs_spice_slew_pct",
+           "dmp_delay_ps", "dmp_slew_ps", "dmp_spice_delay_pct", "dmp_spice_slew_pct",
+           "ccs_ceff_delay_ps", "ccs_ceff_slew_ps", "ccs_ceff_spice_delay_pct", "ccs_ceff_spice_slew_pct",
            "outcome")
 
 
 def _ps(value):
     return "" if value is None else f"{value * 1e12:.3f}"
+
+
+def _percent(figure, reference):
+    return "" if figure is None else f"{100 * (figure - reference) / reference:+.3f}"
+
+
+def _pi_cells(pi):
+    """A pi model's near capacitance (fF), resistance (ohm) and far capacitance (fF)."""
+    if pi is None:
+        return ["", "", ""]
+    near, ohms, far = pi
+    return [f"{near * 1e15:.4f}", f"{ohms:.3f}", f"{far * 1e15:.4f}"]
 
 
 def csv_row(result):
@@ -717,8 +767,17 @@ def csv_row(result):
     values += ["" if result.voltage_difference is None else f"{result.voltage_difference:.3f}", result.steps,
                result.receiver_runs or ""]
     values += ["" if result.ceff is None else f"{result.ceff * 1e15:.4f}", _ps(result.ceff_delay), _ps(result.ceff_slew)]
-    values += ["" if figure is None else f"{100 * (figure - reference) / reference:+.3f}" for figure, reference in
+    values += [_percent(figure, reference) for figure, reference in
                ((result.ceff_delay, result.spice_delay), (result.ceff_slew, result.spice_slew))]
+    ours = None if result.pi is None else (result.pi.near, result.pi.ohms, result.pi.far)
+    values += _pi_cells(ours)
+    values.append("" if result.sta_ceff is None else f"{result.sta_ceff * 1e15:.4f}")
+    values += _pi_cells(result.sta_pi)
+    values += [_percent(figure, reference) for figure, reference in
+               ((result.ccs_delay, result.spice_delay), (result.ccs_slew, result.spice_slew))]
+    for calculator in sta_playback.CALCULATORS:
+        delay, slew = result.sta.get(calculator, (None, None))
+        values += [_ps(delay), _ps(slew), _percent(delay, result.spice_delay), _percent(slew, result.spice_slew)]
     values.append(outcome)
     return values
 
@@ -771,15 +830,20 @@ def report(results, budget, listed_rows):
         lines.append(f"| {corner} | {kind} | {len(mine)} | {misses} | {figures['transients']} | {figures['cpu']:.1f} | "
                      f"{sum(r.steps for r in mine)} | {sum(r.solver_seconds for r in mine):.1f} | "
                      f"{worst('ccs_spice')} | {worst('ccs_nldm')} | {worst('nldm_spice', ('three_state_disable',))} |")
-    # NLDM through Ceff beside CCS on the RC nets, reported and not bounded
+    # NLDM through Ceff and OpenSTA beside CCS on the RC nets, reported and not bounded
     rc = [r for r in results if r.net and r.ceff_delay is not None and r.ccs_delay is not None]
     if rc:
-        lines += ["", "On the RC nets, NLDM through the effective capacitance is reported beside CCS and not "
-                      "bounded. Errors against ngspice in %, median and worst of their size:", "",
-                  "| Corner | Node | Rows | CCS delay | CCS slew | NLDM through Ceff delay | NLDM through Ceff slew |",
-                  "|---|---|---|---|---|---|---|"]
+        lines += ["", "On the RC nets, NLDM through the effective capacitance and OpenSTA's two calculators, "
+                      "each timing the same arc on the same net from SPEF with the same receivers, are "
+                      "reported beside CCS and not bounded. Errors against ngspice in %, median and worst "
+                      "of their size:", "",
+                  "| Corner | Node | Rows | Figure | CCS playback | NLDM through Ceff | OpenSTA dmp_ceff_two_pole | "
+                  "OpenSTA ccs_ceff |",
+                  "|---|---|---|---|---|---|---|---|"]
 
         def spread(values):
+            if not values:
+                return "none"
             sizes = sorted(abs(value) for value in values)
             return f"{numpy.median(sizes):.2f} and {sizes[-1]:.2f}"
         for corner in dict.fromkeys(r.corner for r in rc):
@@ -787,12 +851,22 @@ def report(results, budget, listed_rows):
                 mine = [r for r in rc if r.corner == corner and pick(r)]
                 if not mine:
                     continue
-                error = {key: [100 * (getattr(r, key) - reference(r)) / reference(r) for r in mine]
-                         for key, reference in (("ccs_delay", lambda r: r.spice_delay), ("ccs_slew", lambda r: r.spice_slew),
-                                                ("ceff_delay", lambda r: r.spice_delay),
-                                                ("ceff_slew", lambda r: r.spice_slew))}
-                lines.append(f"| {corner} | {node} | {len(mine)} | {spread(error['ccs_delay'])} | "
-                             f"{spread(error['ccs_slew'])} | {spread(error['ceff_delay'])} | {spread(error['ceff_slew'])} |")
+                for figure, index in (("delay", 0), ("slew", 1)):
+                    reference = (lambda r: r.spice_delay) if index == 0 else (lambda r: r.spice_slew)
+                    columns = [[100 * (getattr(r, f"{method}_{figure}") - reference(r)) / reference(r) for r in mine]
+                               for method in ("ccs", "ceff")]
+                    columns += [[100 * (r.sta[calculator][index] - reference(r)) / reference(r)
+                                 for r in mine if calculator in r.sta] for calculator in sta_playback.CALCULATORS]
+                    lines.append(f"| {corner} | {node} | {len(mine)} | {figure} | "
+                                 + " | ".join(spread(column) for column in columns) + " |")
+        paired = [r for r in rc if r.node == "driver" and r.sta_ceff is not None]
+        if paired:
+            gaps = [100 * (r.ceff - r.sta_ceff) / r.sta_ceff for r in paired]
+            worst = max(range(len(paired)), key=lambda k: abs(gaps[k]))
+            lines += ["", f"Ceff against dmp_ceff_two_pole's in report_dcalc, on the {len(paired)} cases whose arc "
+                          f"has one timing group between its pins: median {numpy.median(gaps):+.2f} %, worst "
+                          f"{gaps[worst]:+.2f} % ({paired[worst].case.rsplit('/', 1)[0]}, "
+                          f"{paired[worst].ceff * 1e15:.2f} fF against {paired[worst].sta_ceff * 1e15:.2f} fF)."]
     failures = [r for r in results if not r.passed]
     lines += ["", f"Misses: {len(failures)} of {len(results)}.", ""]
     lines += [f"- {case_text(r)}" for r in failures]
@@ -873,6 +947,16 @@ def playback_command(libraries, build, jobs, cases_path=None, pending_path=None,
             figures["cpu"] += cpu
             misses = sum(not r.passed for r in found)
             log(f"  {cell_name} {corner_name}: {len(found)} cases, {transients} transients, {misses} misses")
+
+    # OpenSTA on the same RC cases, one run a corner
+    try:
+        for corner_name, path in libraries.items():
+            benches = [r.bench for r in results if r.corner == corner_name and r.bench is not None]
+            if benches:
+                attach_sta([r for r in results if r.corner == corner_name],
+                           sta_playback.run(benches, path, work / corner_name / "sta"))
+    except StaPlaybackError as error:
+        raise PlaybackError(str(error)) from None
 
     # write the report and the table
     reports = build / "reports"

@@ -56,7 +56,7 @@ that `make lib` installed. After you change the source, install it again with
 | `worstarc check ccs` | reads every written library back and checks each current vector's sign, start, end, grid coverage, charge against `index_2` times the swing, and the delay and transition that it gives rebuilt into `index_2` against the group's tables; prints every vector that fails |
 | `worstarc check solver [--list]` | drives every net case in `tests/cases/nets/` at both corners with a PWL current in the transient solver and in ngspice, and holds every ngspice sample at every node within 1 % of VDD; `build/reports/solver.md`, and the time a step on `ladder_2mm` (`--list` prints the net cases and runs none) |
 | `worstarc check receiver [-j N] [--seed S]` | runs two off-grid points of every receiver table pair afresh in ngspice (seed 20261222 unless `--seed` draws others) against the interpolated tables, within 0.2 fF or 5 %; `build/reports/receiver.md`, or `receiver_S.md` for another seed |
-| `worstarc playback [-j N] [--cases FILE]` | plays each timing group's current vectors back in the transient solver at the off-grid points of `tests/cases/playback.toml` and `tests/cases/playback_probes.toml`, into a capacitor and into the RC net cases with an inv_1 at every far end, and holds delay and slew within 5 % or 2 ps (the larger) of a fresh ngspice run of the kit netlists (`worstarc/decks/net.sp`) at the driver pin and every far end, and on a capacitor of the NLDM lookup too; `build/reports/playback.md` and `playback.csv` |
+| `worstarc playback [-j N] [--cases FILE]` | plays each timing group's current vectors back in the transient solver at the off-grid points of `tests/cases/playback.toml` and `tests/cases/playback_probes.toml`, into a capacitor and into the RC net cases with an inv_1 at every far end, and holds delay and slew within 5 % or 2 ps (the larger) of a fresh ngspice run of the kit netlists (`worstarc/decks/net.sp`) at the driver pin and every far end, and on a capacitor of the NLDM lookup too; it reports NLDM through an effective capacitance and OpenSTA's `dmp_ceff_two_pole` and `ccs_ceff` (one run a corner, `sta/playback.tcl`) on the same RC cases beside them; `build/reports/playback.md` and `playback.csv` |
 | `worstarc playback --draw [--seed S]` | draws the lumped and RC case lists afresh from the written grids (seed 20261222 unless `--seed` draws others) into `tests/cases/playback.toml`, or into `--cases FILE`, and runs none |
 | `python -m worstarc.pending signoff/pending --build-report build/reports/build.json` | prints the pending list, and fails on an accuracy gate in it or on an arc that the build left out and the list does not name |
 
@@ -99,8 +99,8 @@ such a group as one edge of the enable or disable arc. An arc whose current vect
 bounds keeps its NLDM and receiver tables, loses its vectors, and stands in `signoff/pending` as
 `own:ccs:CELL/CORNER/ARC` with its measured error. The same holds for an arc whose vectors miss in
 playback: the build leaves out the vectors of every arc that such a row names, and `worstarc
-playback` judges every vector that is written. Every part not built yet (NLDM through an
-effective capacitance, and the report) stands in `signoff/pending` with its reason.
+playback` judges every vector that is written. Every part not built yet (the report) stands in
+`signoff/pending` with its reason.
 
 `signoff run` ends in `SIGNOFF OPEN`, not `SIGNOFF PASS`: its `arcs` check places the whole load
 index of a three-state `Z` as an outside capacitor, while OpenSTA and the kit count the pin's own

@@ -374,6 +374,20 @@ table's delay and slew; that ramp drives the pi model, and the new `Ceff` is the
 to the delay threshold over the voltage step to it. The iteration stops when `Ceff` moves by less
 than 0.1 %, after at most 20 rounds, and the last ramp and `R_d` then drive the whole net.
 
+OpenSTA times the same RC cases with `dmp_ceff_two_pole` and with `ccs_ceff`, in one run a corner
+(`sta/playback.tcl`). Every state of a case is its own bench in one netlist: the driver with its
+side inputs held by `set_case_analysis`, the net from SPEF and an inv_1 at every far end with its
+output loaded as in ngspice. As in the path runs, every pin that case analysis holds constant is
+disabled, because OpenSTA 3.1.0 otherwise merges the slews of those arcs. The run reads the arrival
+and slew at the driver pin and at every receiver pin for the output edge, and takes the slowest
+state's, as for ngspice. `report_dcalc` under `dmp_ceff_two_pole` gives OpenSTA's pi model and
+`Ceff`. These are read only where one timing group joins the two pins, because the report lists
+every group and does not say which one case analysis takes. `report_dcalc` is not run under
+`ccs_ceff`, since OpenSTA 3.1.0 crashes there on an RC net. Note that `sta_cond_default_arcs_enabled`
+stays at its default of 1, because at 0 OpenSTA 3.1.0 also drops the arcs of cells that have no
+`when` groups at all (a21oi_1 `A1->Y` read no arrival). A `when` group's delay is then the group's
+own, but its slew can be that of the group without `when` beside it (see the results).
+
 `tests/cases/playback.toml` holds four cases for every timing group and output edge of both written
 libraries (976), drawn by `worstarc playback --draw` with seed 20261222, and 70 RC cases a corner.
 An RC case takes one group of the cell, a `when` group or the group of an arc without `when`
