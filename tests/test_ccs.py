@@ -641,3 +641,16 @@ def test_a_slow_edge_meets_its_delay_and_slew_with_a_target():
     print(f"  {plain.samples} samples: {errors[0]:.2f} of the edge bound; {timed.samples} samples: {errors[1]:.2f}")
     assert errors[1] <= 1.0 and timed.samples >= plain.samples
     assert timed.voltage_error <= 0.005
+
+
+def test_receiver_csv_rows():
+    from worstarc.checks import ReceiverCase, receiver_csv
+
+    cases = [("typ_1p20V_25C", ReceiverCase("sg13g2_inv_1/A->Y, A rising", 2, 0.1, 0.01, 4.2e-15, 4e-15)),
+             ("slow_1p08V_125C", ReceiverCase("sg13g2_inv_1/A receiver_capacitance, A falling", 1, 0.2, None,
+                                              3e-15, 3.1e-15))]
+    lines = receiver_csv(cases).splitlines()
+    print("\n".join(lines))
+    assert lines[0] == "corner,case,segment,slew_ns,load_pf,table_ff,ngspice_ff"
+    assert lines[1] == 'typ_1p20V_25C,"sg13g2_inv_1/A->Y, A rising",2,0.1,0.01,4.20000,4.00000'
+    assert lines[2].endswith(",1,0.2,,3.00000,3.10000")

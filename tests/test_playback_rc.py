@@ -161,3 +161,27 @@ def test_rc_deck_places_the_net_and_a_receiver_at_every_far_end():
     assert "vside_B side_B 0 dc 1.2" in deck and deck.count(".subckt sg13g2_nand2_1") == 1
     assert "cload_Y Y load_Y 1f" in deck and deck.rstrip().endswith(".end")
     assert not math.isnan(len(deck))
+
+
+# the lumped counterpart of an RC case
+
+def test_net_total_adds_the_receivers_and_the_own_capacitance():
+    from worstarc.playback import net_totals
+    from worstarc.playback_cases import RcCase
+
+    def group(cell, pin, related, own=0.0, related_capacitance=0.0):
+        return Group(f"{cell}/{related}->{pin}", cell, pin, related, "combinational", "", "rise", [0.1, 1.0],
+                     [0.001, 0.1], numpy.zeros((2, 2)), numpy.zeros((2, 2)), pin_capacitance=own,
+                     related_capacitance=related_capacitance)
+    groups = {("drv", "Z", "A", "combinational", "", "rise"): group("drv", "Z", "A", own=5 * FF),
+              ("sg13g2_inv_1", "Y", "A", "combinational", "", "rise"): group("sg13g2_inv_1", "Y", "A",
+                                                                             related_capacitance=3 * FF)}
+    case = RcCase("typ/drv/A->Z/rise/fanout_200um", "typ_1p20V_25C", "drv", "Z", "A", "combinational", "", "rise",
+                  0.2, "fanout_200um", "sg13g2_inv_1", "A")
+    found = net_totals([case], groups, UNITS)[0]
+    print(f"{found.name}: load {found.load:g} pF, {found.outside:g} pF outside")
+    assert found.name == "typ/drv/A->Z/rise/fanout_200um/net_total" and found.rc_case == case.name
+    assert found.outside == pytest.approx(0.0186 + 3 * 0.003)      # 200 um of wire and three receivers
+    assert found.load == pytest.approx(found.outside + 0.005)
+    with pytest.raises(PlaybackError, match="no such timing group or receiver"):
+        net_totals([case], {key: value for key, value in groups.items() if key[0] == "drv"}, UNITS)

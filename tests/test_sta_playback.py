@@ -134,7 +134,7 @@ def test_dcalc_refuses_a_bad_report(lines, message):
 def rc_result(node):
     return Result(f"{bench().name}/{node}", "typ_1p20V_25C", "sg13g2_mux2_1", "sg13g2_mux2_1/A0->X", "combinational",
                   "rise", 0.2, 0.03, 2, 300e-12, 100e-12, 90e-12, 110e-12, 290e-12, 95e-12, net="fanout_200um",
-                  node=node)
+                  node=node, rc_case=bench().name)
 
 
 def test_rows_take_their_own_nodes_figures():
@@ -150,6 +150,28 @@ def test_rows_take_their_own_nodes_figures():
     assert values["dmp_delay_ps"] == "302.000"
     assert values["ccs_ceff_spice_slew_pct"] == "+2.000"
     assert values["sta_ceff_ff"] == "20.0000" and values["sta_pi_ohm"] == "75.000"
+
+
+def test_a_lumped_row_takes_its_benchs_driver_figures():
+    row = rc_result("driver")
+    row.case, row.net, row.node = f"{bench().name}/net_total", "", ""
+    found = StaFigures({("dmp_ceff_two_pole", "driver"): (310e-12, 105e-12), ("ccs_ceff", "driver"): (320e-12, 99e-12)})
+    attach_sta([row], {row.case: found})
+    assert row.sta == {"dmp_ceff_two_pole": (310e-12, 105e-12), "ccs_ceff": (320e-12, 99e-12)}
+    values = dict(zip(COLUMNS, csv_row(row)))
+    assert values["rc_case"] == bench().name and values["ccs_ceff_delay_ps"] == "320.000"
+
+
+def test_lumped_bench_drives_a_loaded_port():
+    lumped = bench(name="lumped", net="", nodes=("driver",), load=0.0412)
+    verilog, spef, settings = design([lumped])
+    print(verilog)
+    assert "output b0s1_n;" in verilog and "sg13g2_inv_1" not in verilog
+    assert ("b0s0_n", 0.0412) in settings["loads"]
+    assert settings["pins"] == [("b0s0:driver", "b0s0_d/X", "rise"), ("b0s1:driver", "b0s1_d/X", "rise")]
+    assert settings["dcalc"] == [] and "*D_NET" not in spef
+    with pytest.raises(StaPlaybackError, match="driver pin alone"):
+        design([bench(net="", nodes=("driver", "far"))])
 
 
 def test_rows_without_a_bench_fail():
@@ -173,9 +195,45 @@ def test_opensta_delay_at_its_own_ceff_is_the_table_value(tmp_path):
     # the fall table at OpenSTA's Ceff
     groups, units = library_groups(SAMPLE)
     group = groups[("sg13g2_inv_1", "Y", "A", "combinational", "", "fall")]
+    assert group.related_capacitance == pytest.approx(3.74868e-15)
     table = bilinear(group.slews, group.loads, group.delay, 0.3, found.ceff / units.capacitance) * units.time
     print(f"  table at Ceff: {table * 1e12:.2f} ps")
     assert delay == pytest.approx(table, rel=1e-3)
     assert far_delay > delay and far_slew >= slew * 0.999
     near, _, far = found.pi
     assert near < found.ceff < near + far
+
+
+def without_groups(text, name):
+    """The library text without every group of that name."""
+    kept, depth = [], 0
+    for line in text.splitlines(True):
+        if depth:
+            depth += line.count("{") - line.count("}")
+            continue
+        if line.strip().startswith(f"{name} (") and line.rstrip().endswith("{"):
+            depth = 1
+            continue
+        kept.append(line)
+    return "".join(kept)
+
+
+def test_opensta_reads_no_receiver_tables_and_falls_back_without_vectors(tmp_path):
+    # OpenSTA 3.1.0 facts that the results on ccs_ceff rest on
+    sample = bench(name="typ_1p20V_25C/sg13g2_inv_1/A->Y/rise/ladder_1mm", cell="sg13g2_inv_1", pin="Y",
+                   related="A", input_rising=False, output_rising=True, states=((),),
+                   net=str(NETS / "ladder_1mm.toml"), receiver_load=0.005, slew=0.1, nodes=("driver", "far"))
+    text = SAMPLE.read_text()
+    variants = {"written": text, "no receiver tables": without_groups(text, "receiver_capacitance"),
+                "no vectors": without_groups(without_groups(text, "output_current_rise"), "output_current_fall")}
+    found = {}
+    for name, variant in variants.items():
+        assert name == "written" or variant != text
+        path = tmp_path / f"{name.replace(' ', '_')}.lib"
+        path.write_text(variant)
+        found[name] = sta_playback.run([sample], path, tmp_path / path.stem)[sample.name].timing
+        print(f"{name}: " + ", ".join(f"{calculator} {node} {delay * 1e12:.2f}/{slew * 1e12:.2f} ps"
+                                      for (calculator, node), (delay, slew) in found[name].items()))
+    assert found["no receiver tables"] == found["written"]
+    assert found["no vectors"][("ccs_ceff", "driver")] == found["no vectors"][("dmp_ceff_two_pole", "driver")]
+    assert found["written"][("ccs_ceff", "driver")] != found["written"][("dmp_ceff_two_pole", "driver")]

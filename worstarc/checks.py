@@ -1,5 +1,7 @@
 # Checks of the written current-source data
 
+import csv
+import io
 import random
 from dataclasses import dataclass
 from pathlib import Path
@@ -323,6 +325,17 @@ class ReceiverCase:
                 f"ngspice {self.simulated * 1e15:.4f} fF ({self.ratio:.2f} of the bound)")
 
 
+def receiver_csv(cases):
+    """Every receiver case by corner, with the table and ngspice capacitance in fF."""
+    table = io.StringIO()
+    writer = csv.writer(table, lineterminator="\n")
+    writer.writerow(("corner", "case", "segment", "slew_ns", "load_pf", "table_ff", "ngspice_ff"))
+    for corner, case in cases:
+        writer.writerow((corner, case.name, case.segment, f"{case.slew:g}", "" if case.load is None else f"{case.load:g}",
+                         f"{case.table * 1e15:.5f}", f"{case.simulated * 1e15:.5f}"))
+    return table.getvalue()
+
+
 def worst_case(cases):
     # the largest error over its bound; the first wins a tie
     return max(cases, key=lambda case: case.ratio)
@@ -461,6 +474,8 @@ def receiver_command(libraries, build, jobs, count=POINTS_PER_TABLE, seed=SEED, 
     report = Path(build) / "reports" / ("receiver.md" if seed == SEED else f"receiver_{seed}.md")
     report.parent.mkdir(parents=True, exist_ok=True)
     report.write_text("\n".join(lines) + "\n")
+    report.with_suffix(".csv").write_text(receiver_csv(
+        [(corner, case) for corner, (found, _, _) in results for case in found]))
     for line in lines[6:6 + len(libraries)]:
         log("check receiver: " + line)
     for corner, case in failures:

@@ -53,6 +53,7 @@ class Group:
     vectors: list = None     # Vectors in SI units, None where the group has none
     pin_capacitance: float = 0.0   # F of a three-state output on this edge
     receivers: dict = None   # input rising: slews, loads and capacitance 1 and 2 in library units
+    related_capacitance: float = 0.0   # F, the related pin's capacitance
 
 
 def _receivers(timing, where):
@@ -103,9 +104,12 @@ def library_groups(path):
         units = library_units(library, path)
         groups = {}
         # the own capacitance of each three-state output, by edge
-        capacitance = {}
+        capacitance, inputs = {}, {}
         for cell in library.get_groups("cell"):
             for pin in cell.get_groups("pin"):
+                if pin["capacitance"] is not None and kitlib._unquote(pin["direction"]) == "input":
+                    inputs[(kitlib._unquote(cell.args[0]), kitlib._unquote(pin.args[0]))] = (
+                        float(pin["capacitance"]) * units.capacitance)
                 for edge in ("rise", "fall"):
                     value = pin[f"{edge}_capacitance"]
                     if value is not None and pin["three_state"] is not None:
@@ -132,7 +136,8 @@ def library_groups(path):
                 key = (cell, pin, related, kind, when, edge)
                 groups[key] = Group(name, cell, pin, related, kind, when, edge, slews, loads, delay, slew_out,
                                     _vectors(timing, edge, units, where),
-                                    capacitance.get((cell, pin, edge), 0.0), _receivers(timing, where))
+                                    capacitance.get((cell, pin, edge), 0.0), _receivers(timing, where),
+                                    inputs.get((cell, related), 0.0))
         return groups, units
     except CheckError as error:
         raise PlaybackError(str(error)) from None
@@ -295,6 +300,7 @@ class Result:
     sta: dict = field(default_factory=dict)   # OpenSTA by calculator: (delay, slew) in s at this node
     sta_ceff: float = None       # F; dmp_ceff_two_pole's Ceff from report_dcalc, on the driver row
     sta_pi: object = None        # and its pi model
+    rc_case: str = ""            # the RC case of this row, or whose net's total this lumped load is
 
     @property
     def ratios(self):
@@ -369,7 +375,12 @@ def run_case(job, case, group, units, header, listed):
     slowest = max(measured, key=lambda item: item[0])
     slews = [item[1] for item in measured]
     result = Result(name, case.corner, case.cell, group.name, group.kind, group.edge, case.slew, case.load,
-                    len(states), slowest[0], slowest[1], min(slews), max(slews), nldm_delay, nldm_slew)
+                    len(states), slowest[0], slowest[1], min(slews), max(slews), nldm_delay, nldm_slew,
+                    rc_case=case.rc_case)
+    if case.rc_case:
+        result.bench = Bench(name, case.corner, case.cell, group.pin, group.related, states[0].input_rising,
+                             group.edge == "rise", tuple(state.side for state in states), "", "", "", "", (),
+                             0.0, case.slew, ("driver",), case.outside)
 
     # play the vectors back where the library holds them
     if group.kind == "three_state_disable":
@@ -548,7 +559,8 @@ def run_rc_case(job, case, group, units, header, net, model, listed="", receiver
         problem = "" if listed else f"{group.name} {group.edge} holds no output_current_{group.edge} vectors"
         return [Result(f"{name}/{node}", case.corner, case.cell, group.name, group.kind, group.edge, case.slew,
                        index, len(states), *spice[node][:4], None, None, listed=listed, problem=problem,
-                       net=net.name, node=node, bench=bench if node == "driver" else None) for node in nodes]
+                       net=net.name, node=node, bench=bench if node == "driver" else None, rc_case=name)
+                for node in nodes]
 
     last = {}
 
@@ -570,7 +582,7 @@ def run_rc_case(job, case, group, units, header, net, model, listed="", receiver
         delay, slew, low, high, times, volts = spice[node]
         result = Result(f"{name}/{node}", case.corner, case.cell, group.name, group.kind, group.edge, case.slew,
                         index, len(states), delay, slew, low, high, None, None, net=net.name, node=node,
-                        bench=bench if node == "driver" else None)
+                        bench=bench if node == "driver" else None, rc_case=name)
         mine = played[node]
         result.voltage_difference = voltage_difference(times, volts, mine, vdd, rising)
         result.steps, result.solver_seconds, result.receiver_runs = mine.steps, mine.seconds, runs
@@ -680,17 +692,38 @@ def run_rc_cell(corner_name, cell_name, cases, groups, units, folder, listed):
     return results, transients, cpu
 
 
+def net_totals(rc_cases, groups, units):
+    """A lumped case for every RC case: the same driver, slew and edges into a capacitor of the
+    net's whole capacitance with the receivers' pin capacitance."""
+    from .nets import read_net
+    from .playback_cases import Case
+
+    found = []
+    for case in rc_cases:
+        group = groups.get(case.group + (case.edge,))
+        receiver = [g for g in groups.values() if g.cell == case.receiver and g.related == case.receiver_pin]
+        if group is None or not receiver:
+            raise PlaybackError(f"{case.where}: the library has no such timing group or receiver")
+        net = read_net(Path(NET_CASES) / f"{case.net}.toml")
+        outside = net.total_ff * 1e-15 + net.receivers * receiver[0].related_capacitance
+        found.append(Case(f"{case.name}/net_total", case.corner, case.cell, case.pin, case.related,
+                          case.timing_type, case.when, case.edge, case.slew,
+                          (outside + group.pin_capacitance) / units.capacitance, case.line, case.source,
+                          rc_case=case.name, outside=outside / units.capacitance))
+    return found
+
+
 def attach_sta(results, found):
     """Put OpenSTA's figures of each bench on its case's rows: delay and slew by calculator at the
     row's node, and dmp_ceff_two_pole's Ceff and pi model."""
     for result in results:
-        if not result.net:
+        if not result.rc_case:
             continue
-        case = result.case[:-len(result.node) - 1]
+        case = result.case[:-len(result.node) - 1] if result.net else result.case
         if case not in found:
             raise PlaybackError(f"{result.case}: OpenSTA timed no bench of this case")
         figures = found[case]
-        result.sta = {calculator: figures.timing[(calculator, result.node)]
+        result.sta = {calculator: figures.timing[(calculator, result.node or "driver")]
                       for calculator in sta_playback.CALCULATORS}
         result.sta_ceff, result.sta_pi = figures.ceff, figures.pi
 
@@ -735,7 +768,7 @@ COLUMNS = ("case", "corner", "cell", "group", "kind", "edge", "net", "node", "sl
            "ccs_spice_delay_pct", "ccs_spice_slew_pct",
            "dmp_delay_ps", "dmp_slew_ps", "dmp_spice_delay_pct", "dmp_spice_slew_pct",
            "ccs_ceff_delay_ps", "ccs_ceff_slew_ps", "ccs_ceff_spice_delay_pct", "ccs_ceff_spice_slew_pct",
-           "outcome")
+           "rc_case", "outcome")
 
 
 def _ps(value):
@@ -778,7 +811,7 @@ def csv_row(result):
     for calculator in sta_playback.CALCULATORS:
         delay, slew = result.sta.get(calculator, (None, None))
         values += [_ps(delay), _ps(slew), _percent(delay, result.spice_delay), _percent(slew, result.spice_slew)]
-    values.append(outcome)
+    values += [result.rc_case, outcome]
     return values
 
 
@@ -916,6 +949,7 @@ def playback_command(libraries, build, jobs, cases_path=None, pending_path=None,
         for corner_name, path in libraries.items():
             groups, units = library_groups(path)
             mine = [c for c in cases if c.corner == corner_name]
+            mine += net_totals([c for c in rc_cases if c.corner == corner_name], groups, units)
             for cell_name, arcs in listed.get(corner_name, {}).items():
                 for arc in arcs:
                     if any(g.cell == cell_name and _arc_key(g) == arc and g.vectors for g in groups.values()):

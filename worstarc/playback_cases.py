@@ -51,6 +51,8 @@ class Case:
     load: float               # pF
     line: int = field(default=0, compare=False)
     source: str = field(default="", compare=False)
+    rc_case: str = field(default="", compare=False)   # the RC case whose net's total this load is
+    outside: float = field(default=0.0, compare=False)   # pF of that load outside the driver
 
     @property
     def group(self):

@@ -44,6 +44,7 @@ class Bench:
     receiver_load: float     # library capacitance unit, on each receiver's output
     slew: float              # library time unit
     nodes: tuple             # "driver", then the far ends by name
+    load: float = 0.0        # library capacitance unit on the driver pin of a bench with no net
 
 
 @dataclass
@@ -64,12 +65,33 @@ def _label(index, state):
     return f"b{index}s{state}"
 
 
+def lumped_bench(index, bench, ports, instances, case_values, slews, loads, pins):
+    """Each state of a bench with no net: the driver into an output port that carries the load."""
+    if bench.nodes != ("driver",):
+        raise StaPlaybackError(f"{bench.name}: a lumped load has the driver pin alone, not {', '.join(bench.nodes)}")
+    for state, side in enumerate(bench.states):
+        label = _label(index, state)
+        ports += [("input", f"{label}_in"), ("output", f"{label}_n")]
+        slews.append((f"{label}_in", bench.slew))
+        loads.append((f"{label}_n", bench.load))
+        connected = [(bench.related, f"{label}_in"), (bench.pin, f"{label}_n")]
+        for pin, level in side:
+            ports.append(("input", f"{label}_{pin}"))
+            case_values.append((f"{label}_{pin}", level))
+            connected.append((pin, f"{label}_{pin}"))
+        instances.append((bench.cell, f"{label}_d", connected))
+        pins.append((f"{label}:driver", f"{label}_d/{bench.pin}", _edge(bench.output_rising)))
+
+
 def design(benches):
     """Verilog, SPEF and the settings' lists for benches of one corner: each state of each bench
     is its own driver, net and receivers, with its own ports."""
     ports, wires, instances, sections = [], [], [], []
     case_values, slews, loads, pins, dcalc = [], [], [], [], []
     for index, bench in enumerate(benches):
+        if not bench.net:
+            lumped_bench(index, bench, ports, instances, case_values, slews, loads, pins)
+            continue
         net = nets.read_net(bench.net)
         far_names = nets.receiver_names(net)
         if tuple(["driver"] + far_names) != tuple(bench.nodes):
@@ -231,7 +253,9 @@ def figures(benches, timing, blocks, units, log_path):
             for node in bench.nodes:
                 states = [timing[(calculator, f"{_label(index, state)}:{node}")] for state in range(len(bench.states))]
                 result.timing[(calculator, node)] = max(states, key=lambda item: item[0])
-        pi = dcalc_pi(blocks[_label(index, 0)], bench, units, f"OpenSTA playback: {log_path}, {bench.name}")
+        pi = None
+        if bench.net:
+            pi = dcalc_pi(blocks[_label(index, 0)], bench, units, f"OpenSTA playback: {log_path}, {bench.name}")
         if pi is not None:
             result.pi, result.ceff = pi[:3], pi[3]
         found[bench.name] = result
