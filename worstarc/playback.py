@@ -596,26 +596,34 @@ def run_rc_case(job, case, group, units, header, net, model, listed="", receiver
     return results
 
 
+def playback_job(cell, discovery, corner, header, folder, deck, groups):
+    """A characterisation job on a playback testbench that keeps its waves and writes no vectors."""
+    from .characterise import CellJob
+    from .spice import Cache
+
+    folder = Path(folder)
+    job = CellJob(cell, discovery, corner, header, folder, Cache(folder / "cache"), log=lambda line: None, deck=deck)
+    job.waves = {}
+    job.with_vectors = False
+
+    # three-state outputs are indexed by their written capacitance
+    for (_, pin, edge), value in _pin_capacitances(groups, cell.name).items():
+        job.offsets[(pin, edge == "rise")] = value / header.capacitance_scale
+    return job
+
+
 def run_cell(corner_name, cell_name, cases, groups, units, folder, listed):
     """Every case of one cell at one corner: the results, transients and ngspice CPU seconds.
     groups are the library's timing groups of the cell, listed the arcs whose vectors a pending
     row leaves out, with the row."""
-    from .characterise import CellJob
     from .discovery import load
-    from .spice import Cache
 
     header = kitlib.header(corner_name)
     cell, discovery = load(cell_name)
     corner = kitlib.corner(corner_name)
     folder = Path(folder)
     deck = decks.lumped_deck(cell, corner, sorted(discovery.three_state))
-    job = CellJob(cell, discovery, corner, header, folder, Cache(folder / "cache"), log=lambda line: None, deck=deck)
-    job.waves = {}
-    job.with_vectors = False
-
-    # three-state outputs are indexed by their written capacitance
-    for (_, pin, edge), value in _pin_capacitances(groups, cell_name).items():
-        job.offsets[(pin, edge == "rise")] = value / header.capacitance_scale
+    job = playback_job(cell, discovery, corner, header, folder, deck, groups)
     results = []
     try:
         for case in cases:
@@ -635,10 +643,9 @@ def run_rc_cell(corner_name, cell_name, cases, groups, units, folder, listed):
     """Every RC case of one cell at one corner, one testbench a net: the results (a row for the
     driver pin and each far end), transients and ngspice CPU seconds. groups hold the cell's own
     timing groups and the receivers'."""
-    from .characterise import CellJob, drive_strength, load_axis
+    from .characterise import drive_strength, load_axis
     from .discovery import load
     from .nets import read_net
-    from .spice import Cache
 
     header = kitlib.header(corner_name)
     corner = kitlib.corner(corner_name)
@@ -669,12 +676,7 @@ def run_rc_cell(corner_name, cell_name, cases, groups, units, folder, listed):
         deck = decks.rc_deck(cell, corner, sorted(discovery.three_state), net, receiver, pin, side,
                              receiver_load * header.capacitance_scale)
         where = Path(folder) / net_name
-        job = CellJob(cell, discovery, corner, header, where, Cache(where / "cache"), log=lambda line: None,
-                      deck=deck)
-        job.waves = {}
-        job.with_vectors = False
-        for (_, own_pin, edge), value in _pin_capacitances(groups, cell_name).items():
-            job.offsets[(own_pin, edge == "rise")] = value / header.capacitance_scale
+        job = playback_job(cell, discovery, corner, header, where, deck, groups)
         try:
             for case in mine:
                 group = groups.get(case.group + (case.edge,))

@@ -388,6 +388,12 @@ stays at its default of 1, because at 0 OpenSTA 3.1.0 also drops the arcs of cel
 `when` groups at all (a21oi_1 `A1->Y` read no arrival). A `when` group's delay is then the group's
 own, but its slew can be that of the group without `when` beside it (see the results).
 
+Every RC case also has a lumped counterpart, named after it with `/net_total`: the same driver,
+slew and edge into one capacitor of the net's whole capacitance, which is the wire and the pin
+capacitance of every receiver. It runs as a lumped case in ngspice, in CCS playback and against
+the NLDM lookup, and is held to the same bound. OpenSTA times it too, with the load on an output
+port and no SPEF. The pair shows how far each method moves once the wire has resistance.
+
 `tests/cases/playback.toml` holds four cases for every timing group and output edge of both written
 libraries (976), drawn by `worstarc playback --draw` with seed 20261222, and 70 RC cases a corner.
 An RC case takes one group of the cell, a `when` group or the group of an arc without `when`
