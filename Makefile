@@ -12,16 +12,16 @@ export PYTHONPATH := $(CURDIR)
 # Yosys's abc hangs when TMPDIR is long
 export TMPDIR := /tmp
 
-.PHONY: lib check test solver discover doc/discovery.md read map paths ccs receiver playback signoff pending clean
+.PHONY: lib check test solver discover doc/discovery.md read map paths ccs receiver playback signoff report doc/report.md pending clean
 
 lib: $(VENV)/installed
 	$(WORSTARC) build --jobs $(JOBS)
 
-check: test solver lib discover read map paths ccs receiver playback signoff pending
+check: test solver lib discover read map paths ccs receiver playback signoff report pending
 
 $(VENV)/installed: pyproject.toml
 	$(PYTHON3) -m venv $(VENV)
-	$(PYTHON) -m pip install --quiet --no-cache-dir '.[test]'
+	$(PYTHON) -m pip install --quiet --no-cache-dir '.[test,report]'
 	touch $@
 
 test: $(VENV)/installed
@@ -63,6 +63,14 @@ playback: $(VENV)/installed
 
 signoff:
 	signoff run signoff/worstarc.toml
+
+# error histograms by arc class, the gap between RC nets and lumped loads, and the whole paths
+report: $(VENV)/installed
+	$(WORSTARC) report
+
+# the committed page names the run that made the build, as in make doc/report.md RUN="clean-clone run of e02273e"
+doc/report.md: $(VENV)/installed
+	$(WORSTARC) report --doc --run "$(RUN)"
 
 pending: $(VENV)/installed
 	$(PYTHON) -m worstarc.pending signoff/pending --build-report build/reports/build.json

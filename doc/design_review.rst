@@ -792,10 +792,12 @@ the reason for none), and the test or run that covers it. A row whose part is no
      - medium
      - ``R_d`` is the table's slew-against-load slope over ln 4, the ramp's start and duration meet
        the table delay and slew on ``Ceff``, and the ``Z`` capacitance joins the near end of the
-       pi model. The OpenSTA columns of the same cases are not built (``signoff/pending``).
+       pi model. OpenSTA's ``dmp_ceff_two_pole`` and ``ccs_ceff`` time the same cases on the same
+       SPEF nets, and ``report_dcalc`` gives OpenSTA's ``Ceff`` beside ours.
      - ``tests/test_ceff.py`` (the one-section pi model against the closed form, the fitted ramp in
        the solver within 0.5 %, zero wire resistance giving the total capacitance, ``Ceff`` of
-       ``ladder_2mm`` below the total, the iteration limit just reached and just passed)
+       ``ladder_2mm`` below the total, the iteration limit just reached and just passed),
+       ``tests/test_sta_playback.py`` (OpenSTA's delay at its own ``Ceff`` against the table)
    * - 73
      - Found while adding the NLDM driver: ebufn_2 ``A->Z`` rising at typ into ``ladder_200um`` has
        a transition that bends upward with load, so the slope gave ``R_d`` = 2805 Ω, and a step
@@ -805,3 +807,46 @@ the reason for none), and the test or run that covers it. A row whose part is no
      - ``R_d`` is held below 0.95 of the resistance at which a step alone gives the table's time
        at that load. The figure is reported and not bounded.
      - The ebufn_2 RC cases of ``worstarc playback``
+   * - 74
+     - Issue of the path runs: ``ccs_ceff`` reads every path 0.4 to 1.9 points slower against
+       ngspice than ``dmp_ceff_two_pole``, and 3 to 9 points on a path with 2 mm of wire after
+       buf_8. On the RC cases its far-end slew is larger on 84 of 85 rows at typ (median 6.8
+       points) with the same far-end delay, and buf_8 rising into ``ladder_2mm_400ff`` reads
+       182.0 ps at the driver pin against ngspice's 121.1 ps.
+     - medium
+     - None in the library. CCS playback of the same vectors and receiver tables into the same
+       nets lies within a median of 0.55 % of ngspice at the far ends, OpenSTA 3.1.0 reads no
+       ``receiver_capacitance`` group, and without vectors ``ccs_ceff`` still gives the larger
+       far-end slew, so the cause is OpenSTA's calculator. The results say so with the rows.
+     - OpenSTA columns of ``worstarc playback`` (run of e02273e),
+       ``tests/test_sta_playback.py::test_opensta_reads_no_receiver_tables_and_falls_back_without_vectors``
+   * - 75
+     - Found with the OpenSTA columns: under case analysis OpenSTA 3.1.0 times a ``when`` group's
+       delay but merges into its pin the slew of the group without ``when`` beside it. xor2
+       ``A->X`` with ``!B`` falling into ``fanout_200um`` at slow reads 481.5 ps of slew against
+       the group's own 187.0 ps and ngspice's 179.6 ps.
+     - medium
+     - None in the library, which keeps the default groups for tools that do not evaluate
+       ``when``. ``sta_cond_default_arcs_enabled`` 0 is no way round it, because OpenSTA then
+       drops the arcs of cells without ``when`` groups as well (a21oi_1 ``A1->Y`` read no
+       arrival). The rows stand in ``playback.csv`` and the results.
+     - OpenSTA columns of ``worstarc playback`` (run of e02273e)
+   * - 76
+     - Found while adding the OpenSTA run: OpenSTA 3.1.0 crashes on ``report_dcalc`` under
+       ``ccs_ceff`` on an RC net, and on ``get_property`` of a pin's arrival before a timing
+       update.
+     - low
+     - ``report_dcalc`` runs under ``dmp_ceff_two_pole`` only, and ``find_timing_paths`` updates
+       the timing before the pins are read. A crash fails the playback with the log's name.
+     - ``tests/test_sta_playback.py::test_opensta_delay_at_its_own_ceff_is_the_table_value``
+   * - 77
+     - Finding 18 of the third round: the report drew its direct-run errors from ``signoff``'s
+       ``arcs`` items, which for ``Z`` of ebufn_2 carry 20 to 30 % from ``signoff``'s placement of
+       the whole index outside the cell and hold no disable entry, and the kit has no current or
+       receiver data for a kit histogram.
+     - medium
+     - ``Z`` and disable points come from the lumped playback cases, every ``Z`` item of
+       ``signoff`` is named in the report as left out with the reason, and the current and
+       receiver classes carry only the ngspice histogram. The kit's disable tables follow another
+       definition, which the report says beside that histogram.
+     - ``tests/test_report.py``, ``doc/report.md``

@@ -323,6 +323,30 @@ def playback_command(arguments):
     return 1 if failed else 0
 
 
+def report_command(arguments):
+    from .figures import ReportError
+    from .report import accuracy_report
+
+    run = (arguments.run or "").strip()
+    if arguments.doc and not run:
+        print("report: --doc needs --run TEXT, the run that made the build", file=sys.stderr)
+        return 2
+    command = "worstarc" + ("" if arguments.build == "build" else f" --build {arguments.build}") + " report"
+    if sorted(arguments.corner) != sorted(kitlib.CORNERS):
+        command += "".join(f" --corner {name}" for name in arguments.corner)
+    if arguments.doc:
+        page = Path("doc") / "report.md"
+        command += f' --doc --run "{run}"'
+    else:
+        page = Path(arguments.build) / "reports" / "report.md"
+    try:
+        accuracy_report(arguments.build, page, arguments.corner, command, run)
+    except ReportError as error:
+        print(f"report: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="worstarc")
     parser.add_argument("--build", default="build", help="build folder (default: build)")
@@ -363,6 +387,13 @@ def main(argv=None):
     playback.add_argument("--seed", type=int, default=SEED,
                           help=f"seed of a drawn case list (default: {SEED}, the one that CI uses)")
 
+    report = commands.add_parser("report", help="error histograms by arc class, the gap between RC nets and "
+                                                 "lumped loads, and the whole paths")
+    report.add_argument("--corner", action="append")
+    report.add_argument("--doc", action="store_true",
+                        help="write doc/report.md and its figures in doc/report/ instead of build/reports/")
+    report.add_argument("--run", help="the run that made the build, named on the page; needed with --doc")
+
     arguments = parser.parse_args(argv)
     if arguments.command != "discover":
         arguments.cell = getattr(arguments, "cell", None) or list(CELLS)
@@ -371,7 +402,8 @@ def main(argv=None):
         for name in arguments.corner:
             kitlib.corner(name)
         return {"discover": discover_command, "build": build_command, "read": read_command,
-                "map": map_command, "check": check_command, "playback": playback_command}[arguments.command](arguments)
+                "map": map_command, "check": check_command, "playback": playback_command,
+                "report": report_command}[arguments.command](arguments)
     except (NetlistError, kitlib.KitError, SpiceError, CharacteriseError, ToolError, CheckError) as error:
         print(f"worstarc: {error}", file=sys.stderr)
         return 2

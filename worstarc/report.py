@@ -97,3 +97,10 @@ def discovery_report(cells, corners, load):
     summary += ["", f"Misses: {len(misses)} over {len(found)} cells and {len(corners)} corners, "
                 f"{len(named_misses)} of them on the {len(named)} cells that the specification names.", ""]
     return "\n".join(full), "\n".join(summary), misses
+
+
+def accuracy_report(build, page, corners, command, run="", log=print):
+    """The error histograms by arc class, the gap between RC nets and lumped loads, and the paths."""
+    from .figures import write_report
+
+    return write_report(build, page, corners, command, run, log=log)

@@ -16,7 +16,7 @@ ihp-sg13g2 kit under `$PDK_ROOT` (default `/opt/pdk`). Two commands set up a fre
 | Command | What it does |
 |---|---|
 | `make lib` | creates the virtual environment `.venv`, installs the package and builds both corners' Liberty into `build/lib/<corner>/` |
-| `make check` | runs the tests, builds the libraries, compares discovery with the kit, reads every library in OpenSTA, maps a small design with Yosys, times whole paths against ngspice, checks the transient solver against ngspice on the RC nets, checks the current vectors and the receiver capacitance, plays the current vectors back into lumped loads and RC nets against ngspice and the NLDM tables, runs `signoff run signoff/worstarc.toml` and checks `signoff/pending` |
+| `make check` | runs the tests, builds the libraries, compares discovery with the kit, reads every library in OpenSTA, maps a small design with Yosys, times whole paths against ngspice, checks the transient solver against ngspice on the RC nets, checks the current vectors and the receiver capacitance, plays the current vectors back into lumped loads and RC nets against ngspice and the NLDM tables, runs `signoff run signoff/worstarc.toml`, writes the report and checks `signoff/pending` |
 
 `signoff` is a tool that the project needs. It simulates the written tables again, compares them
 with the kit's tables and reads the libraries in OpenSTA and Yosys. Only a run whose last line is
@@ -58,6 +58,8 @@ that `make lib` installed. After you change the source, install it again with
 | `worstarc check receiver [-j N] [--seed S]` | runs two off-grid points of every receiver table pair afresh in ngspice (seed 20261222 unless `--seed` draws others) against the interpolated tables, within 0.2 fF or 5 %; `build/reports/receiver.md`, or `receiver_S.md` for another seed |
 | `worstarc playback [-j N] [--cases FILE]` | plays each timing group's current vectors back in the transient solver at the off-grid points of `tests/cases/playback.toml` and `tests/cases/playback_probes.toml`, into a capacitor and into the RC net cases with an inv_1 at every far end, and holds delay and slew within 5 % or 2 ps (the larger) of a fresh ngspice run of the kit netlists (`worstarc/decks/net.sp`) at the driver pin and every far end, and on a capacitor of the NLDM lookup too; it reports NLDM through an effective capacitance and OpenSTA's `dmp_ceff_two_pole` and `ccs_ceff` (one run a corner, `sta/playback.tcl`) on the same RC cases beside them; `build/reports/playback.md` and `playback.csv` |
 | `worstarc playback --draw [--seed S]` | draws the lumped and RC case lists afresh from the written grids (seed 20261222 unless `--seed` draws others) into `tests/cases/playback.toml`, or into `--cases FILE`, and runs none |
+| `worstarc report` | error histograms by arc class and corner against the kit tables and direct ngspice runs, the gap between each RC net and a capacitor of its whole capacitance for CCS, NLDM through Ceff and both OpenSTA calculators, and the whole paths; fails on a missing, empty or unreadable input or an empty class; `build/reports/report.md` with its PNGs and `gap.csv` |
+| `make doc/report.md RUN="..."` | writes that page for one named run into `doc/report.md` and `doc/report/` |
 | `python -m worstarc.pending signoff/pending --build-report build/reports/build.json` | prints the pending list, and fails on an accuracy gate in it or on an arc that the build left out and the list does not name |
 
 The build runs one ngspice process for each cell and corner, with one worker process a core. Raw
@@ -99,15 +101,16 @@ such a group as one edge of the enable or disable arc. An arc whose current vect
 bounds keeps its NLDM and receiver tables, loses its vectors, and stands in `signoff/pending` as
 `own:ccs:CELL/CORNER/ARC` with its measured error. The same holds for an arc whose vectors miss in
 playback: the build leaves out the vectors of every arc that such a row names, and `worstarc
-playback` judges every vector that is written. Every part not built yet (the report) stands in
-`signoff/pending` with its reason.
+playback` judges every vector that is written. Every part of the specification not built
+yet stands in `signoff/pending` with its reason.
 
 `signoff run` ends in `SIGNOFF OPEN`, not `SIGNOFF PASS`: its `arcs` check places the whole load
 index of a three-state `Z` as an outside capacitor, while OpenSTA and the kit count the pin's own
 capacitance in that index, so ebufn_2 and einvn_2 items stand open under two `tool:` rows. A
 whole-path check through ebufn_2 stands in; the path through einvn_2 is a listed miss (design
 review row 46). The design and its rules are in `doc/design.md`, the design
-review in `doc/design_review.rst` and measured figures in `doc/results.md`.
+review in `doc/design_review.rst`, measured figures in `doc/results.md` and the error histograms
+and the RC-against-lumped gap of one run in [`doc/report.md`](doc/report.md).
 
 ## Notes
 

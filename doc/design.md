@@ -467,3 +467,21 @@ on a `signoff` check whose reason starts with `tool:` and whose item names one c
 the command itself judges wrongly (the ebufn_2 `Z` load, above); the gate prints it as open and
 names the own check that stands in. A `tool:` reason on a whole check, on every item (`*`) or on
 an own gate still fails.
+
+## Report
+
+`worstarc report` (`worstarc/figures.py`) runs last in `make check`. It reads the build summary,
+`playback.csv`, `receiver.csv`, both path reports, and `signoff`'s `report.json` and reference
+tables, and writes `build/reports/report.md` with one PNG a class, and `gap.csv`. Errors are taken
+as `signoff` takes them: a delay against the slowest side state, a slew against the range of the
+side states. The classes are combinational arcs without `when`, `when` states, default arcs,
+three-state enable and disable, receiver capacitance, and CCS playback on lumped loads and on RC
+nets. Each has a histogram against the kit's tables and one against direct ngspice runs, except
+the receiver and CCS classes, for which the kit has no data. Disable arcs are compared with the
+kit by reading the written tables at the kit's index points, because `signoff`'s reference tables
+hold none. The direct runs of `Z` of ebufn_2 and einvn_2 and of every disable arc are the lumped
+playback cases, and the `Z` items of `signoff` are listed as left out (design review row 77).
+The gap table gives, for every net case and corner, the median far-end error of CCS playback,
+NLDM through Ceff and both OpenSTA calculators on the net and on the lumped counterpart. A
+missing, empty or unreadable input, or a class without points, fails the report.
+`make doc/report.md RUN="..."` writes the same page into `doc/` for one named run.
