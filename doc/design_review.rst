@@ -829,7 +829,8 @@ the reason for none), and the test or run that covers it. A row whose part is no
      - None in the library, which keeps the default groups for tools that do not evaluate
        ``when``. ``sta_cond_default_arcs_enabled`` 0 is no way round it, because OpenSTA then
        drops the arcs of cells without ``when`` groups as well (a21oi_1 ``A1->Y`` read no
-       arrival). The rows stand in ``playback.csv`` and the results.
+       arrival). The rows stand in ``playback.csv`` and the results. The listed miss of the path
+       ``three_state`` (row 46) comes from the same merge at xnor2's output.
      - OpenSTA columns of ``worstarc playback`` (run of e02273e)
    * - 76
      - Found while adding the OpenSTA run: OpenSTA 3.1.0 crashes on ``report_dcalc`` under
