@@ -204,6 +204,66 @@ and 74.9 ps, where the driver pin's CCS slew of 58.3 ps lies 5.0 % below ngspice
 of the bound). That is the nearest any RC row came to the bound, and it suggests that the falling
 output capacitance of buf_8 is estimated a little high.
 
+### OpenSTA on the same nets
+
+OpenSTA times every RC row with `dmp_ceff_two_pole` and with `ccs_ceff` on the same net from SPEF,
+with the same receivers (run of e02273e). Errors against ngspice in %, median and worst of their
+size, with CCS playback and NLDM through Ceff of the same rows:
+
+| Corner | Node | Rows | Figure | CCS playback | NLDM through Ceff | OpenSTA dmp_ceff_two_pole | OpenSTA ccs_ceff |
+|---|---|---|---|---|---|---|---|
+| typ_1p20V_25C | driver pin | 69 | delay | 0.44 and 2.45 | 0.49 and 5.57 | 0.94 and 7.79 | 1.00 and 64.49 |
+| typ_1p20V_25C | driver pin | 69 | slew | 0.85 and 4.65 | 1.70 and 89.67 | 2.25 and 132.90 | 5.43 and 153.63 |
+| typ_1p20V_25C | far ends | 85 | delay | 0.40 and 2.45 | 0.71 and 5.78 | 1.25 and 15.35 | 1.54 and 11.15 |
+| typ_1p20V_25C | far ends | 85 | slew | 0.55 and 2.89 | 1.62 and 13.95 | 3.65 and 132.60 | 6.39 and 154.48 |
+| slow_1p08V_125C | driver pin | 70 | delay | 0.34 and 2.54 | 0.31 and 2.55 | 0.83 and 8.93 | 1.18 and 15.99 |
+| slow_1p08V_125C | driver pin | 70 | slew | 0.82 and 3.22 | 1.29 and 16.24 | 1.84 and 168.02 | 4.94 and 185.69 |
+| slow_1p08V_125C | far ends | 86 | delay | 0.33 and 2.54 | 0.39 and 2.55 | 1.20 and 9.98 | 1.67 and 9.41 |
+| slow_1p08V_125C | far ends | 86 | slew | 0.69 and 2.32 | 1.15 and 12.41 | 3.65 and 167.80 | 7.13 and 186.19 |
+
+The worst slews of both calculators are rows of a `when` group, and they do not come from the
+calculators. In xor2 `A->X` with `!B`, falling into `fanout_200um` at slow, OpenSTA takes the delay
+of the `!B` group (554.6 ps against ngspice's 548.3 ps), but the pin's slew of 481.5 ps is that of
+the group without `when` beside it, whose `A` rising to `X` falling edge cannot occur with `B` low.
+The `!B` group's own slew at that point is 187.0 ps in `report_dcalc`, and ngspice gives 179.6 ps.
+A path through such a pin takes the larger slew into the next stage.
+
+**Why `ccs_ceff` reads paths slower.** At the far ends, the pins that set the next stage's delay,
+`ccs_ceff`'s slew is larger than `dmp_ceff_two_pole`'s on 84 of 85 rows at typ (median 6.8 points)
+and on 84 of 86 at slow (4.9 points), while the two far-end delays differ by a median of 0.1
+points. The next stage then sees a slower input, so every path reads slower. CCS playback, which
+plays the same vectors with the same receiver tables into the same nets, gives far-end slews
+within a median of 0.55 % (typ) and 0.69 % (slow) of ngspice, so the written data describe the
+cells as ngspice does, and the cause is OpenSTA's calculator. Two more facts of OpenSTA 3.1.0 hold
+this, both kept as `tests/test_sta_playback.py::test_opensta_reads_no_receiver_tables_and_falls_back_without_vectors`.
+Removing every `receiver_capacitance` group from the library changes no figure of either
+calculator, so OpenSTA loads a pin with its `capacitance` and the receiver tables cannot be the
+cause. Removing the vectors makes `ccs_ceff` give `dmp_ceff_two_pole`'s driver pin, but its far-end
+slew stays larger, so part of the difference lies in how `ccs_ceff` carries the driver waveform
+through the wire. The 2 mm nets show both parts. buf_8 rising at 135 ps into `ladder_2mm` (typ):
+
+| Figure | ngspice | CCS playback | NLDM through Ceff | dmp_ceff_two_pole | ccs_ceff | ccs_ceff, library without vectors |
+|---|---|---|---|---|---|---|
+| driver pin delay, slew (ps) | 121.11, 94.91 | 120.28, 95.25 | 121.84, 111.77 | 123.65, 79.64 | 131.31, 80.67 | 123.65, 79.64 |
+| far end delay, slew (ps) | 220.10, 174.91 | 219.49, 174.53 | 221.34, 190.94 | 207.19, 122.69 | 207.84, 251.06 | 212.03, 193.42 |
+
+The last column is a one-off run of the run's benches on a copy of the typ library without
+`output_current_rise` and `output_current_fall` groups. Into `ladder_2mm_400ff` the same case reads
+182.0 ps at the driver pin under `ccs_ceff` against ngspice's 121.1 ps, and 1,182 ps of far-end slew
+against 847 ps.
+
+**Ceff against OpenSTA.** `report_dcalc` under `dmp_ceff_two_pole` gives OpenSTA's pi model and
+`Ceff` for 95 cases (those whose arc has one timing group between its pins). Ours is below
+OpenSTA's by a median of 4.7 % and at most 15.6 %. For buf_8 rising at 135 ps into `ladder_2mm`
+(typ) the two pi models agree within 0.5 % (31.52 fF, 502.1 Ω and 157.30 fF against 31.67 fF,
+504.6 Ω and 158.08 fF), so the gap of `Ceff`, 68.5 fF against OpenSTA's 79.4 fF (−13.7 %), lies in
+the two iterations. Their far capacitances differ by about one receiver, because our reduction
+takes the receiver's capacitance 1 (2.8 fF for inv_1 `A`) and OpenSTA the pin's `capacitance`
+(3.75 fF). That accounts for the largest gaps, on the net `short`, where the receiver is most of
+the load (buf_8 falling at slow, 5.53 fF against 6.56 fF). With its
+larger `Ceff` `dmp_ceff_two_pole` reads that buf_8 case at +2.1 % and −16.1 % of ngspice (delay
+and slew at the driver pin), and NLDM through our `Ceff` at +0.6 % and +17.8 %.
+
 ## Build
 
 Both corners of all eleven cells were built from an empty cache in the two-core run of e814fb9.
