@@ -247,6 +247,16 @@ through the wire. The 2 mm nets show both parts. buf_8 rising at 135 ps into `la
 | driver pin delay, slew (ps) | 121.11, 94.91 | 120.28, 95.25 | 121.84, 111.77 | 123.65, 79.64 | 131.31, 80.67 | 123.65, 79.64 |
 | far end delay, slew (ps) | 220.10, 174.91 | 219.49, 174.53 | 221.34, 190.94 | 207.19, 122.69 | 207.84, 251.06 | 212.03, 193.42 |
 
+Each RC case also has a lumped counterpart, the same driver into one capacitor of the net's wire
+and receiver pin capacitance (clean-clone run of 4b1d43a, gap tables in `doc/report.md`). There
+the two calculators give the same figure on every net, within a median of 1.2 % of ngspice in
+delay and 3.0 % in slew, so `ccs_ceff` parts from `dmp_ceff_two_pole` only once the wire has
+resistance. The same pair shows a second, smaller cause that both calculators share. On the net
+`short` (15 Ω), where one receiver is most of the load, both read the far-end delay 4.6 to 4.9 %
+slow at both corners, against −1.2 % and −0.8 % on the lumped counterpart. OpenSTA loads the net
+with the receiver's `capacitance` (3.75 fF for inv_1 `A`), while the receiver draws about its
+capacitance 1 (2.8 fF) while the net swings, as CCS playback assumes (−1.6 % and −1.4 %).
+
 The last column is a one-off run of the run's benches on a copy of the typ library without
 `output_current_rise` and `output_current_fall` groups. Into `ladder_2mm_400ff` the same case reads
 182.0 ps at the driver pin under `ccs_ceff` against ngspice's 121.1 ps, and 1,182 ps of far-end slew
