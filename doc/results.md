@@ -324,13 +324,15 @@ review rows 40 and 47). The two new cells were not classified one by one.
 
 ### Time on two cores
 
-The two-core run of d4085cb took 36 min 35 s (2,195 s), of which the tests took 112 s, the build
-1,628 s (2,872 s of ngspice CPU, 53.2 ms a transient) and the faults 170 s; the other steps were
-not timed one by one. That is inside the 60 minutes of the specification; the architecture
-budgets 35 minutes for CI on two cores. The same build took 1,504 s and 2,653 s of CPU in the run
-of e814fb9 (34 min 2 s in all), with the same transients, so the difference is the machine's and
-not the work's. The architecture's build budget of 36 CPU minutes is exceeded: about 44 to
-48 minutes of ngspice CPU.
+The clean-clone run of 4b1d43a, pinned to two cores, took 40 min 19 s. Its tests took 140 s, the
+build 1,539 s (2,721 s of ngspice CPU, 50.0 ms a transient), playback 270 s with 1,669 uncached
+transients, and the faults 174 s; the other steps were not timed one by one. For its first nine
+minutes another clean-clone run (of e02273e, 41 min 10 s) shared the machine on two other cores.
+That is inside the 60 minutes of the specification and the architecture's 45 minutes for CI with
+playback on two cores. The build's 45 minutes of ngspice CPU are inside the architecture's 48, and
+playback's 93 s of ngspice and 322 s of solver CPU are inside its 6 CPU minutes a corner. The
+build's 54,383 transients are 370 above the architecture's 54,013, for the disable runs of the
+driver's own turn-off.
 
 ## Solver
 
