@@ -484,7 +484,6 @@ def ceff_playback(group, case, units, header, found, receivers, nodes, input_ris
         return drive_resistance(loads, transitions, ceff, lower, upper, header.derate, name)
 
     ceff, start, duration, ohms, _ = effective_capacitance(pi, lookup, resistance, thresholds, vdd, rising, name)
-    found_pi = pi
 
     # drive the whole net with the last ramp
     driver = RampDriver(start, duration, ohms, vdd, rising, max(0.0, -start) + LEAD)
@@ -492,8 +491,8 @@ def ceff_playback(group, case, units, header, found, receivers, nodes, input_ris
                     pin_capacitance=group.pin_capacitance)
     step = min(max(duration, ohms * ceff) / STEPS_PER_EDGE, LONGEST_STEP)
     run = solver.run(driver, receivers, initial=0.0 if rising else vdd, step=step)
-    return ceff, found_pi, {node: played_node(run, driver, index, header, case.slew, input_rising, rising, vdd)
-                            for node, index in nodes.items()}
+    return ceff, pi, {node: played_node(run, driver, index, header, case.slew, input_rising, rising, vdd)
+                      for node, index in nodes.items()}
 
 
 def run_rc_case(job, case, group, units, header, net, model, listed="", receiver=None):

@@ -37,8 +37,22 @@ class CaseError(Exception):
     pass
 
 
+class CaseKey:
+    """The timing group and the source line of a lumped or RC case."""
+
+    @property
+    def group(self):
+        return (self.cell, self.pin, self.related, self.timing_type, self.when)
+
+    @property
+    def where(self):
+        if self.source:
+            return f"{self.source}:{self.line}: {self.kind} {self.name}"
+        return f"{self.kind} {self.name}"
+
+
 @dataclass(frozen=True)
-class Case:
+class Case(CaseKey):
     name: str
     corner: str
     cell: str
@@ -54,19 +68,11 @@ class Case:
     rc_case: str = field(default="", compare=False)   # the RC case whose net's total this load is
     outside: float = field(default=0.0, compare=False)   # pF of that load outside the driver
 
-    @property
-    def group(self):
-        return (self.cell, self.pin, self.related, self.timing_type, self.when)
-
-    @property
-    def where(self):
-        if self.source:
-            return f"{self.source}:{self.line}: case {self.name}"
-        return f"case {self.name}"
+    kind = "case"
 
 
 @dataclass(frozen=True)
-class RcCase:
+class RcCase(CaseKey):
     name: str
     corner: str
     cell: str
@@ -82,15 +88,7 @@ class RcCase:
     line: int = field(default=0, compare=False)
     source: str = field(default="", compare=False)
 
-    @property
-    def group(self):
-        return (self.cell, self.pin, self.related, self.timing_type, self.when)
-
-    @property
-    def where(self):
-        if self.source:
-            return f"{self.source}:{self.line}: RC case {self.name}"
-        return f"RC case {self.name}"
+    kind = "RC case"
 
 
 def group_label(group):
