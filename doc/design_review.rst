@@ -111,7 +111,7 @@ the reason for none), and the test or run that covers it. A row whose part is no
      - With the whole-path check not built, ``signoff/pending`` lists the 10 % path gate, every
        built check passes and CI is green with an accuracy gate on the list.
      - high
-     - ``make check`` runs ``python -m worstarc.pending``, which fails on a row for ``arcs``,
+     - ``make check`` runs ``python -m worstarc.kit.pending``, which fails on a row for ``arcs``,
        ``reference``, median, unseen points, paths, playback, solver or receiver accuracy, on a
        missing file and on a line it cannot read. The path check is built.
      - ``tests/test_pending.py``; ``make check``
@@ -452,7 +452,7 @@ the reason for none), and the test or run that covers it. A row whose part is no
        capacitance (one-off scripts, not committed) and the named path through ebufn_2, which
        shares the placement, stand in. The path ``three_state`` written for einvn_2 is a listed
        miss (row 46).
-     - the row in ``signoff/pending``; ``python -m worstarc.paths`` (``named``)
+     - the row in ``signoff/pending``; ``python -m worstarc.checks.paths`` (``named``)
    * - 46
      - The path ``three_state`` (xnor2_1 with ``B`` high, einvn_2 on a short net into inv_1),
        written as the stand-in of row 45, misses the path bound: with ``dmp_ceff_two_pole`` the
@@ -469,7 +469,7 @@ the reason for none), and the test or run that covers it. A row whose part is no
        at slow: it runs in ``make paths`` and is printed, and it fails the check once it passes,
        so that the listing comes out with the mend. Setting ``sta_cond_default_arcs_enabled`` to
        0 changed no figure.
-     - ``python -m worstarc.paths`` (``three_state``, listed); ``test_a_listed_miss_is_noted_and_an_unlisted_one_fails``;
+     - ``python -m worstarc.checks.paths`` (``three_state``, listed); ``test_a_listed_miss_is_noted_and_an_unlisted_one_fails``;
        ``test_a_listed_miss_that_passes_fails``
    * - 47
      - Issue 15's budget of 42,000 transients for the eleven cells at both corners is not met.
@@ -543,7 +543,7 @@ the reason for none), and the test or run that covers it. A row whose part is no
        package, which holds none of them. Only the Makefile's ``PYTHONPATH`` hid it.
      - medium
      - Project files are found from the current folder, which must be the project root
-       (``worstarc/project.py``), and a command run anywhere else stops with an error that names
+       (``worstarc/kit/project.py``), and a command run anywhere else stops with an error that names
        the folder it looked in. The README says how to call the commands.
      - ``tests/test_project.py`` (the installed console script without ``PYTHONPATH``, from the
        project root and from a folder without ``tests/cases``; the read, map, solver and path
@@ -555,7 +555,7 @@ the reason for none), and the test or run that covers it. A row whose part is no
        breakpoint of the falling input ramp). Characterisation runs such a point again at
        ``tmax`` times 0.97, the path check did not, so it could not run on this path.
      - medium
-     - The rule is one function (``nudged_step`` in ``worstarc/spice.py``) that characterisation
+     - The rule is one function (``nudged_step`` in ``worstarc/kit/ngspice.py``) that characterisation
        and the path check both call. A path deck that ngspice stops on its step control runs again
        at ``tmax`` times 0.97, at most six times, and the stopped run's log is kept as
        ``ngspice.N.log``. The path joins the cases as ``metal1_select`` with the net
@@ -563,7 +563,7 @@ the reason for none), and the test or run that covers it. A row whose part is no
      - ``tests/test_paths.py::test_step_control_stop_runs_again_at_a_smaller_tmax`` (one stop and
        six), ``test_step_control_stop_past_the_retries_fails``,
        ``test_other_ngspice_stop_is_not_run_again``, ``test_nudged_step``; the path
-       ``metal1_select`` in ``python -m worstarc.paths``
+       ``metal1_select`` in ``python -m worstarc.checks.paths``
    * - 54
      - Found in a read of e43ba12: a solver step in which several receivers cross is split at the
        first crossing, and a receiver whose node is already at or past its threshold there is
@@ -618,7 +618,7 @@ the reason for none), and the test or run that covers it. A row whose part is no
        -0.8 % and +3.3 % at typ, because ebufn_2's ``TE_B`` is held there too.
      - ``tests/test_paths.py::test_arcs_from_constant_pins_set_no_slew`` (nand2's ``A``
        transitions, from a pin held high, made 9 ns leave every delay of ``fanout`` unchanged; it
-       fails without the Tcl lines); ``python -m worstarc.paths``
+       fails without the Tcl lines); ``python -m worstarc.checks.paths``
    * - 58
      - Found in a review of e43ba12: the disable arc's transition held the RC edge of the
        testbench's 10 kΩ pull, which no design has. On a bus, where one driver turns off as the
@@ -637,7 +637,7 @@ the reason for none), and the test or run that covers it. A row whose part is no
        ``test_driver_current_of_the_wrong_sign_fails``,
        ``test_disable_point_against_a_second_pull_and_the_rc_discharge`` (the turn-off at 10 and
        20 kΩ within a factor of 3/2, where the RC edge would double); the path ``bus`` in
-       ``python -m worstarc.paths``
+       ``python -m worstarc.checks.paths``
    * - 59
      - Finding 16 of the third round: a default group's vector at each grid point is the slowest
        state's, so between points where that state changes, playback mixes two states. In the

@@ -8,7 +8,7 @@ import pytest
 import sympy
 from liberty.boolean_functions import parse_boolean_function
 
-from worstarc.boolean import ExpressionError, cube_of, cube_text, parse, truth_table, variables
+from worstarc.kit.boolean import ExpressionError, cube_of, cube_text, parse, truth_table, variables
 
 KIT_LIBERTY = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "ihp-sg13g2", "libs.ref",
                            "sg13g2_stdcell", "lib", "sg13g2_stdcell_typ_1p20V_25C.lib")

@@ -6,9 +6,14 @@ import numpy
 import pytest
 from scipy.special import expit
 
-from worstarc import ccs, decks, kitlib, spice
-from worstarc.characterise import CharacteriseError, Measured
-from worstarc.checks import CheckError, check_ccs, ccs_command, off_grid, within
+from worstarc.characterise import ccs
+from worstarc.characterise import decks
+from worstarc.kit import kitlib
+from worstarc.kit import ngspice as spice
+from worstarc.characterise.cell import CharacteriseError, Measured
+from worstarc.characterise.liberty_reader import LibraryError
+from worstarc.checks.receivers import off_grid, within
+from worstarc.checks.vectors import CheckError, check_ccs, ccs_command
 
 from .test_characterise import make_job
 
@@ -198,8 +203,8 @@ def test_a_waveform_that_needs_more_than_forty_samples_fails():
 def test_a_vector_that_needs_more_than_forty_samples_leaves_out_one_arc(tmp_path):
     print("nand2 with every point stubbed: B's falling edge holds a made-up staircase that 40 samples "
           "cannot follow, so B->Y loses its vectors and A->Y keeps them")
-    from worstarc.characterise import VectorMiss
-    from worstarc.liberty import write_library
+    from worstarc.characterise.cell import VectorMiss
+    from worstarc.characterise.liberty_writer import write_library
 
     job = make_job("sg13g2_nand2_1", tmp_path)
     time = numpy.linspace(0, 3.5e-9, 35001)
@@ -359,7 +364,7 @@ def test_rebuilt_crossing_of_a_triangle():
     # 0 to 120 and back over 0.1 ns each: a fifth of the 12 units of charge is reached at
     # 0.1 + sqrt(2.4 / 600), half at the peak, and all of it at the end only
     times, flow = numpy.array([0.1, 0.2, 0.3]), numpy.array([0.0, 120.0, 0.0])
-    from worstarc.ccs import rebuilt_crossing
+    from worstarc.characterise.ccs import rebuilt_crossing
 
     assert rebuilt_crossing(times, flow, 2.4) == pytest.approx(0.1 + (2.4 / 600) ** 0.5)
     assert rebuilt_crossing(times, flow, 6.0) == pytest.approx(0.2)
@@ -372,19 +377,19 @@ def test_read_back_fails_on_a_truncated_file(tmp_path):
     text = GOOD.read_text()
     path = tmp_path / "ccs_truncated.lib"
     path.write_text(text[:text.index("output_current_fall") + 40])
-    with pytest.raises(CheckError, match="ccs_truncated.lib: cannot parse the Liberty: Error on line"):
+    with pytest.raises(LibraryError, match="ccs_truncated.lib: cannot parse the Liberty: Error on line"):
         check_ccs(path)
 
 
 def test_read_back_fails_on_a_garbled_number(tmp_path):
     path = tmp_path / "ccs_garbled.lib"
     path.write_text(GOOD.read_text().replace(FIRST_RISE, 'values ("0, 1x20, 0");'))
-    with pytest.raises(CheckError, match="cannot read the numbers"):
+    with pytest.raises(LibraryError, match="cannot read the numbers"):
         check_ccs(path)
 
 
 def test_read_back_fails_on_a_missing_file(tmp_path):
-    with pytest.raises(CheckError, match="cannot read"):
+    with pytest.raises(LibraryError, match="cannot read"):
         check_ccs(tmp_path / "missing.lib")
 
 
@@ -432,7 +437,7 @@ def test_read_back_fails_vectors_of_an_arc_listed_as_left_out():
     ('{"corners": {"typ_1p20V_25C": {"jobs": {"sg13g2_inv_1": {"omitted": {}}}}}}', "cannot be read as a build summary"),
 ])
 def test_left_out_vectors_from_a_missing_or_garbled_report_fail(tmp_path, text, message):
-    from worstarc.checks import vectors_left_out
+    from worstarc.checks.vectors import vectors_left_out
 
     report = tmp_path / "build.json"
     if text is not None:
@@ -442,7 +447,7 @@ def test_left_out_vectors_from_a_missing_or_garbled_report_fail(tmp_path, text, 
 
 
 def test_left_out_vectors_are_read_by_corner(tmp_path):
-    from worstarc.checks import vectors_left_out
+    from worstarc.checks.vectors import vectors_left_out
 
     report = tmp_path / "build.json"
     report.write_text('{"corners": {"typ_1p20V_25C": {"jobs": {"sg13g2_xnor2_1": {"omitted": {}, "vectors_omitted": {"B->Y": ["x"]}}}}, '
@@ -492,7 +497,7 @@ def test_read_back_reports_the_largest_charge_error(tmp_path, capsys, first, sec
 
 @pytest.mark.parametrize("ratios", [(0.5, 1.5), (1.5, 0.5)])
 def test_worst_receiver_case_in_both_orders(ratios):
-    from worstarc.checks import ReceiverCase, worst_case
+    from worstarc.checks.receivers import ReceiverCase, worst_case
 
     # a 4 fF capacitance has a 0.2 fF bound, so the error sets the ratio
     cases = [ReceiverCase(f"case {r}", 1, 0.1, 0.01, 4e-15 + r * 0.2e-15, 4e-15) for r in ratios]
@@ -501,7 +506,8 @@ def test_worst_receiver_case_in_both_orders(ratios):
 
 
 def test_receiver_tables_must_come_in_pairs(tmp_path):
-    from worstarc.checks import _receiver_groups, read_library
+    from worstarc.characterise.liberty_reader import read_library
+    from worstarc.checks.receivers import _receiver_groups
 
     path = tmp_path / "one_segment.lib"
     path.write_text(GOOD.read_text().replace('''        output_current_rise () {''', '''        receiver_capacitance1_rise (grid_1x2) {
@@ -516,15 +522,16 @@ def test_receiver_tables_must_come_in_pairs(tmp_path):
 
 
 def test_receiver_check_fails_without_a_library(tmp_path):
-    from worstarc.checks import receiver_command
+    from worstarc.checks.receivers import receiver_command
 
-    with pytest.raises(CheckError, match="cannot read"):
+    with pytest.raises(LibraryError, match="cannot read"):
         receiver_command({"typ_1p20V_25C": tmp_path / "absent.lib"}, tmp_path, 1, log=lambda line: None)
 
 
 def test_receiver_check_on_the_committed_sample(tmp_path):
     print("inv_1 sample: one off-grid point per receiver table pair against fresh ngspice runs")
-    from worstarc.checks import SEED, _receiver_job, library_units, read_library
+    from worstarc.characterise.liberty_reader import library_units, read_library
+    from worstarc.checks.receivers import SEED, _receiver_job
 
     path = Path(__file__).parent.parent / "lib" / "sample" / "worstarc_sg13g2_typ_1p20V_25C_sg13g2_inv_1.lib"
     library = read_library(path)
@@ -563,7 +570,7 @@ def test_a_vector_starts_with_three_samples(flow, expected):
 def test_receiver_template_names_do_not_follow_the_job_order():
     from types import SimpleNamespace
 
-    from worstarc.liberty import receiver_templates
+    from worstarc.characterise.liberty_writer import receiver_templates
 
     first = SimpleNamespace(pin_receivers={"A": {True: ([0.1, 0.2, 0.4], [], [])}})
     second = SimpleNamespace(pin_receivers={"B": {True: ([0.1, 0.3, 0.4], [], []), False: ([0.1, 0.4], [], [])}})
@@ -574,8 +581,8 @@ def test_receiver_template_names_do_not_follow_the_job_order():
 
 def test_written_library_does_not_follow_the_job_order(tmp_path):
     print("two cells written in both orders give the same file")
-    from worstarc.characterise import ArcTables, CellResult
-    from worstarc.liberty import write_library
+    from worstarc.characterise.cell import ArcTables, CellResult
+    from worstarc.characterise.liberty_writer import write_library
 
     job = make_job("sg13g2_inv_1", tmp_path)
     header, corner = job.header, job.corner
@@ -597,7 +604,7 @@ def test_another_seed_draws_other_receiver_points(tmp_path, capsys):
     print("the receiver check's seed is an option, and CI's seed stays the default")
     import random
 
-    from worstarc.checks import SEED, off_grid
+    from worstarc.checks.receivers import SEED, off_grid
     from worstarc.cli import main
 
     axis = [0.0186, 0.0966, 0.174, 0.3294]
@@ -611,7 +618,7 @@ def test_another_seed_draws_other_receiver_points(tmp_path, capsys):
 
 def test_edge_error_just_inside_and_past_the_bound():
     print("a constant current into 1 fF rises 1.2 V in 1 ns; its slew against targets 0.99 and 1.01 of the bound off")
-    from worstarc.ccs import EDGE_PERCENT, EdgeTarget, edge_error
+    from worstarc.characterise.ccs import EDGE_PERCENT, EdgeTarget, edge_error
 
     times, values = numpy.array([0.0, 0.5e-9, 1e-9]), numpy.full(3, 1.2e-6)
     exact = EdgeTarget(0.5e-9 - 0.1e-9, 0.6e-9, 0.5, 0.2, 0.8, 1.0)
@@ -628,7 +635,7 @@ def test_a_slow_edge_meets_its_delay_and_slew_with_a_target():
     print("a logistic edge of 416 ps, judged on its rebuilt voltage alone and then on its delay and slew too")
     from scipy.special import expit
 
-    from worstarc.ccs import EdgeTarget, current_vector, edge_error
+    from worstarc.characterise.ccs import EdgeTarget, current_vector, edge_error
 
     vdd, load, width, middle = 1.2, 10e-15, 150e-12, 1.5e-9
     time = numpy.linspace(0.0, 4e-9, 4001)
@@ -644,7 +651,7 @@ def test_a_slow_edge_meets_its_delay_and_slew_with_a_target():
 
 
 def test_receiver_csv_rows():
-    from worstarc.checks import ReceiverCase, receiver_csv
+    from worstarc.checks.receivers import ReceiverCase, receiver_csv
 
     cases = [("typ_1p20V_25C", ReceiverCase("sg13g2_inv_1/A->Y, A rising", 2, 0.1, 0.01, 4.2e-15, 4e-15)),
              ("slow_1p08V_125C", ReceiverCase("sg13g2_inv_1/A receiver_capacitance, A falling", 1, 0.2, None,

@@ -5,8 +5,9 @@ import math
 import numpy
 import pytest
 
-from worstarc import ceff, nets
-from worstarc.ceff import (CeffError, PiModel, drive_resistance, drive_pi, effective_capacitance, fit_ramp, moments,
+from worstarc.playback import ceff
+from worstarc.kit import nets
+from worstarc.playback.ceff import (CeffError, PiModel, drive_resistance, drive_pi, effective_capacitance, fit_ramp, moments,
                            pi_model, response_crossing, swing_time)
 
 FF = 1e-15

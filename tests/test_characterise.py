@@ -6,11 +6,12 @@ import shutil
 import numpy
 import pytest
 
-from worstarc import kitlib, spice
-from worstarc.characterise import CellJob, CharacteriseError, Measured, drive_strength, load_axis
-from worstarc.discovery import Arc, Cube, Discovery, discover
-from worstarc.grid import MAX_POINTS, slowest_table
-from worstarc.netlist import Cell, Device, kit_paths, read_cell
+from worstarc.kit import kitlib
+from worstarc.kit import ngspice as spice
+from worstarc.characterise.cell import CellJob, CharacteriseError, Measured, drive_strength, load_axis
+from worstarc.discovery.discover import Arc, Cube, Discovery, discover
+from worstarc.characterise.grid import MAX_POINTS, slowest_table
+from worstarc.kit.netlist import Cell, Device, kit_paths, read_cell
 
 ELEVEN = ["sg13g2_inv_1", "sg13g2_nand2_1", "sg13g2_nor2_1", "sg13g2_a21oi_1", "sg13g2_xor2_1",
           "sg13g2_a221oi_1", "sg13g2_mux2_1", "sg13g2_ebufn_2", "sg13g2_buf_8", "sg13g2_xnor2_1",
@@ -87,8 +88,8 @@ def test_point_against_a_fine_step_simulation(tmp_path):
 
 
 def _fine(job, state, slew, load):
-    from worstarc import decks
-    from worstarc.measure import measure_edge
+    from worstarc.characterise import decks
+    from worstarc.characterise.measure import measure_edge
 
     full = slew * 1e-9 / 0.6
     commands = decks.point_commands(job.cell, state.related, state.input_rising, state.side_dict,
@@ -131,7 +132,7 @@ def test_threshold_change_moves_the_measurement():
     from dataclasses import replace
 
     from tests.test_measure import rc_waves
-    from worstarc.measure import measure_edge
+    from worstarc.characterise.measure import measure_edge
 
     header = kitlib.header("typ_1p20V_25C")
     other = replace(header, attributes=dict(header.attributes, output_threshold_pct_rise="40"))
@@ -167,7 +168,7 @@ def test_each_plot_is_freed_after_its_waveform_is_written(tmp_path):
 @pytest.mark.parametrize("order", [(1.0, 2.0), (2.0, 1.0)])
 def test_pin_receiver_takes_the_largest_state_on_each_segment(tmp_path, order):
     print(f"a21oi B1 receiver capacitance from three side states, scaled {order} on the two segments")
-    from worstarc.grid import midpoint
+    from worstarc.characterise.grid import midpoint
 
     job = make_job("sg13g2_a21oi_1", tmp_path)
     slews = list(job.header.slews)
@@ -197,7 +198,7 @@ def test_pin_receiver_takes_the_largest_state_on_each_segment(tmp_path, order):
 
 
 def test_coarsest_step_counts_the_steps_that_straddle_the_window():
-    from worstarc.measure import coarsest_step
+    from worstarc.characterise.measure import coarsest_step
 
     time = numpy.array([0.0, 1.0, 2.0, 5.0, 6.0, 6.5, 10.0])
     assert coarsest_step(time, 5.5, 0.4) == 1.0
@@ -310,7 +311,7 @@ def stepped_receiver(job, height, inputs=("A",)):
 @pytest.mark.parametrize("height, kept", [(1.0, False), (0.38, True), (0.42, False)])
 def test_pin_receiver_at_the_limit_is_judged_at_the_whole_bound(tmp_path, height, kept):
     print(f"inv_1 A: capacitance 2 steps from 3 to {3 + height:g} fF at 0.3 ns on the rising edge")
-    from worstarc.grid import intervals, midpoint, splittable
+    from worstarc.characterise.grid import intervals, midpoint, splittable
 
     job = make_job("sg13g2_inv_1", tmp_path)
     lines = []
@@ -344,7 +345,7 @@ def test_pin_receiver_at_the_limit_is_judged_at_the_whole_bound(tmp_path, height
 def test_pin_receiver_group_left_out_of_the_library(tmp_path):
     print("inv_1 with a 1 fF step in A's capacitance 2: the build goes on without A's pin-level group")
     from worstarc.cli import left_out
-    from worstarc.liberty import write_library
+    from worstarc.characterise.liberty_writer import write_library
 
     job = make_job("sg13g2_inv_1", tmp_path)
     stepped_receiver(job, 1.0)
@@ -396,8 +397,8 @@ def made_up_three_state_cell():
 
 def test_three_state_cube_alone_at_its_level_builds(tmp_path):
     print("made_up_ebuf3: the lone A&B cube of EN->Z gets a when group with its one output edge")
-    from worstarc.liberty import write_library
-    from worstarc.tools import read_check
+    from worstarc.characterise.liberty_writer import write_library
+    from worstarc.kit.tools import read_check
 
     made_up, discovery = made_up_three_state_cell()
     enable = next(a for a in discovery.arcs if a.timing_type == "three_state_enable")

@@ -1,6 +1,6 @@
 # Command-line tests
 
-from worstarc import kitlib
+from worstarc.kit import kitlib
 from worstarc.cli import CELLS, is_full_build
 
 
@@ -16,8 +16,8 @@ def test_only_every_cell_at_every_corner_is_a_full_build():
 def test_vector_figures_count_only_written_vectors():
     from types import SimpleNamespace
 
-    from worstarc.ccs import Vector
-    from worstarc.characterise import ArcTables
+    from worstarc.characterise.ccs import Vector
+    from worstarc.characterise.cell import ArcTables
     from worstarc.cli import vector_figures
 
     def vector(samples, voltage, charge):

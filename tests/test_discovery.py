@@ -5,9 +5,10 @@ from pathlib import Path
 
 import pytest
 
-from worstarc import boolean, kitlib
-from worstarc.discovery import discover, liberty_function
-from worstarc.netlist import NetlistError, kit_paths, read_cell
+from worstarc.kit import boolean
+from worstarc.kit import kitlib
+from worstarc.discovery.discover import discover, liberty_function
+from worstarc.kit.netlist import NetlistError, kit_paths, read_cell
 
 CASES = Path(__file__).parent / "cases" / "netlists"
 BUILT = ["sg13g2_inv_1", "sg13g2_nand2_1", "sg13g2_nor2_1", "sg13g2_a21oi_1", "sg13g2_xor2_1"]
@@ -179,7 +180,7 @@ def test_ebufn_three_state_arcs():
 
 
 def test_three_state_arc_with_two_states_at_one_level_is_conditional():
-    from worstarc.discovery import Arc, Cube
+    from worstarc.discovery.discover import Arc, Cube
     cubes = [Cube({"A": 0, "B": 1}, "negative_unate", [{}], 0), Cube({"A": 1, "B": 0}, "negative_unate", [{}], 0),
              Cube({"A": 1, "B": 1}, "negative_unate", [{}], 1)]
     assert Arc("Z", "E", "three_state_enable", "negative_unate", cubes).conditional
@@ -263,5 +264,5 @@ def test_discover_command_names_an_unknown_cell(tmp_path, capsys):
     ((False, True, None, False), "A&!B"),
 ])
 def test_function_with_floating_states(table, text):
-    from worstarc.discovery import _function_with_dont_cares
+    from worstarc.discovery.discover import _function_with_dont_cares
     assert _function_with_dont_cares(["A", "B"], list(table)) == text

@@ -6,9 +6,9 @@ import re
 import numpy
 import pytest
 
-from worstarc.driver import RAIL_SHARE, CcsDriver, DriverError, Trajectory, Vector
-from worstarc.measure import bilinear
-from worstarc.solver import NEWTON_VOLTS, Solver
+from worstarc.playback.driver import RAIL_SHARE, CcsDriver, DriverError, Trajectory, Vector
+from worstarc.characterise.measure import bilinear
+from worstarc.playback.solver import NEWTON_VOLTS, Solver
 
 VDD = 1.2
 PS = 1e-12

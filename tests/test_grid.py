@@ -5,9 +5,9 @@ from dataclasses import dataclass
 import numpy
 import pytest
 
-from worstarc.grid import (HALF_BOUND_FF, HALF_BOUND_PERCENT, MAX_POINTS, RECEIVER_SHARE, ArcGrid, Miss,
+from worstarc.characterise.grid import (HALF_BOUND_FF, HALF_BOUND_PERCENT, MAX_POINTS, RECEIVER_SHARE, ArcGrid, Miss,
                            midpoint, slowest_table, worst_misses)
-from worstarc.measure import bilinear
+from worstarc.characterise.measure import bilinear
 
 SLEWS = [0.01, 0.05, 0.2, 0.8]
 LOADS = [0.001, 0.01, 0.05, 0.3]

@@ -4,8 +4,10 @@ from types import SimpleNamespace
 
 import pytest
 
-from worstarc import boolean, discovery, kitlib
-from worstarc.kitlib import KitArc
+from worstarc.kit import boolean
+from worstarc.discovery import discover as discovery
+from worstarc.kit import kitlib
+from worstarc.kit.kitlib import KitArc
 
 
 def made_up(function, inputs, three_state=None, split=False):

@@ -5,9 +5,10 @@ from pathlib import Path
 import numpy
 import pytest
 
-from worstarc import linear, nets
-from worstarc.linear import LinearCase, LinearError, NodeError
-from worstarc.solver import Run
+from worstarc.playback import linear
+from worstarc.kit import nets
+from worstarc.playback.linear import LinearCase, LinearError, NodeError
+from worstarc.playback.solver import Run
 
 NETS = Path(__file__).parent / "cases" / "nets"
 

@@ -5,8 +5,8 @@ import math
 import numpy
 import pytest
 
-from worstarc import kitlib
-from worstarc.measure import MeasureError, bilinear, crossings, measure_edge, misses
+from worstarc.kit import kitlib
+from worstarc.characterise.measure import MeasureError, bilinear, crossings, measure_edge, misses
 
 VDD = 1.2
 

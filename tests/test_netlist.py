@@ -7,7 +7,7 @@ from pathlib import Path
 
 import pytest
 
-from worstarc.netlist import NetlistError, kit_paths, read_cdl, read_cell, read_spice, subckt_text
+from worstarc.kit.netlist import NetlistError, kit_paths, read_cdl, read_cell, read_spice, subckt_text
 
 CASES = Path(__file__).parent / "cases" / "netlists"
 CDL, SPICE = kit_paths(os.environ.get("PDK_ROOT", "/opt/pdk"))

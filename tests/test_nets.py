@@ -5,7 +5,8 @@ from pathlib import Path
 import numpy
 import pytest
 
-from worstarc import nets, paths
+from worstarc.kit import nets
+from worstarc.checks import paths
 
 NETS = Path(__file__).parent / "cases" / "nets"
 CASES = sorted(NETS.glob("*.toml"))

@@ -6,8 +6,12 @@ from pathlib import Path
 import numpy
 import pytest
 
-from worstarc import kitlib, nets, paths, spice, tools
-from worstarc.paths import PathError, Row
+from worstarc.kit import kitlib
+from worstarc.kit import nets
+from worstarc.checks import paths
+from worstarc.kit import ngspice as spice
+from worstarc.kit import tools
+from worstarc.checks.paths import PathError, Row
 
 CASES = Path(__file__).parent / "cases"
 NETS = CASES / "nets"

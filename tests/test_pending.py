@@ -6,7 +6,7 @@ from pathlib import Path
 
 import pytest
 
-from worstarc.pending import PendingError, check, gate_rows, main, read_pending
+from worstarc.kit.pending import PendingError, check, gate_rows, main, read_pending
 
 CASES = Path(__file__).parent / "cases" / "pending"
 ROOT = Path(__file__).parent.parent
@@ -161,8 +161,8 @@ def test_main_exit_codes(capsys):
 
 def test_module_runs_from_the_command_line():
     for case, code in (("allowed", 0), ("gate_arcs", 1)):
-        print(f"running python -m worstarc.pending on {case}")
-        result = subprocess.run([sys.executable, "-m", "worstarc.pending", str(CASES / case)],
+        print(f"running python -m worstarc.kit.pending on {case}")
+        result = subprocess.run([sys.executable, "-m", "worstarc.kit.pending", str(CASES / case)],
                                 cwd=ROOT, capture_output=True, text=True, timeout=60)
         assert result.returncode == code, result.stdout + result.stderr
         assert "worstarc:liberty:slow_1p08V_125C/present" in result.stdout

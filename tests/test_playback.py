@@ -6,12 +6,12 @@ from dataclasses import replace
 import numpy
 import pytest
 
-from worstarc import kitlib
-from worstarc.checks import Units
-from worstarc.driver import Vector
-from worstarc.playback import (Group, PlaybackError, Result, bound, library_groups, listed_vectors, play, range_ratio,
+from worstarc.kit import kitlib
+from worstarc.characterise.liberty_reader import Units
+from worstarc.playback.driver import Vector
+from worstarc.playback.run import (Group, PlaybackError, Result, bound, library_groups, listed_vectors, play, range_ratio,
                                ratio, voltage_difference)
-from worstarc.solver import PwlCurrent, Solver, SolverError
+from worstarc.playback.solver import PwlCurrent, Solver, SolverError
 
 CORNER = "typ_1p20V_25C"
 VDD = 1.2

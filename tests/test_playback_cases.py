@@ -5,8 +5,8 @@ from dataclasses import replace
 
 import pytest
 
-from worstarc import playback_cases
-from worstarc.playback_cases import (CaseError, check_cases, check_rc_cases, draw_cases, draw_rc_cases,
+from worstarc.playback import cases as playback_cases
+from worstarc.playback.cases import (CaseError, check_cases, check_rc_cases, draw_cases, draw_rc_cases,
                                      read_cases, read_rc_cases, single_state_groups, write_cases)
 
 CORNER = "typ_1p20V_25C"

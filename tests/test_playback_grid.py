@@ -5,9 +5,10 @@ from pathlib import Path
 
 import pytest
 
-from worstarc import kitlib, playback
-from worstarc.driver import Vector
-from worstarc.playback_cases import Case
+from worstarc.kit import kitlib
+from worstarc.playback import run as playback
+from worstarc.playback.driver import Vector
+from worstarc.playback.cases import Case
 
 SAMPLE = Path("lib/sample/worstarc_sg13g2_typ_1p20V_25C_sg13g2_inv_1.lib")
 CORNER = "typ_1p20V_25C"

@@ -5,11 +5,13 @@ import math
 import numpy
 import pytest
 
-from worstarc import decks, kitlib, nets
-from worstarc.checks import Units
-from worstarc.discovery import load
-from worstarc.driver import Vector, output_capacitance, with_output_capacitance
-from worstarc.playback import (Group, PlaybackError, ReceiverModel, Result, iterate_receivers, ratio)
+from worstarc.characterise import decks
+from worstarc.kit import kitlib
+from worstarc.kit import nets
+from worstarc.characterise.liberty_reader import Units
+from worstarc.discovery.discover import load
+from worstarc.playback.driver import Vector, output_capacitance, with_output_capacitance
+from worstarc.playback.run import (Group, PlaybackError, ReceiverModel, Result, iterate_receivers, ratio)
 
 VDD = 1.2
 FF = 1e-15
@@ -166,8 +168,8 @@ def test_rc_deck_places_the_net_and_a_receiver_at_every_far_end():
 # the lumped counterpart of an RC case
 
 def test_net_total_adds_the_receivers_and_the_own_capacitance():
-    from worstarc.playback import net_totals
-    from worstarc.playback_cases import RcCase
+    from worstarc.playback.run import net_totals
+    from worstarc.playback.cases import RcCase
 
     def group(cell, pin, related, own=0.0, related_capacitance=0.0):
         return Group(f"{cell}/{related}->{pin}", cell, pin, related, "combinational", "", "rise", [0.1, 1.0],

@@ -8,9 +8,9 @@ from pathlib import Path
 
 import pytest
 
-from worstarc import project
-from worstarc.project import ProjectError
-from worstarc.tools import ToolError
+from worstarc.kit import project
+from worstarc.kit.project import ProjectError
+from worstarc.kit.tools import ToolError
 
 ROOT = Path(__file__).resolve().parent.parent
 NETS = ROOT / "tests" / "cases" / "nets"
@@ -70,7 +70,9 @@ def test_find_of_a_missing_file_fails_with_the_folder(tmp_path, monkeypatch):
 
 
 def test_checks_outside_the_project_name_the_folder(tmp_path, monkeypatch):
-    from worstarc import linear, paths, tools
+    from worstarc.playback import linear
+    from worstarc.checks import paths
+    from worstarc.kit import tools
 
     print("running the read, map, paths and solver checks from a folder without project files")
     liberty = ROOT / "tests" / "cases" / "liberty" / "cells.lib"

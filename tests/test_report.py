@@ -8,7 +8,7 @@ from pathlib import Path
 import pytest
 
 from worstarc.cli import main
-from worstarc.figures import (METHODS, Point, ReportError, gap_cases, gap_lines, histogram, median, read_playback,
+from worstarc.checks.report import (METHODS, Point, ReportError, gap_cases, gap_lines, histogram, median, read_playback,
                               timing_error, worst, write_report)
 
 CASES = Path(__file__).parent / "cases" / "report"

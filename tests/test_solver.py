@@ -5,8 +5,9 @@ import math
 import numpy
 import pytest
 
-from worstarc import nets, solver
-from worstarc.solver import PwlCurrent, Receiver, Solver, SolverError
+from worstarc.kit import nets
+from worstarc.playback import solver
+from worstarc.playback.solver import PwlCurrent, Receiver, Solver, SolverError
 
 
 class Stuck:

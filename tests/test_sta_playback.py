@@ -5,10 +5,10 @@ from pathlib import Path
 
 import pytest
 
-from worstarc import sta_playback
-from worstarc.measure import bilinear
-from worstarc.playback import PlaybackError, Result, attach_sta, csv_row, COLUMNS, library_groups
-from worstarc.sta_playback import Bench, StaFigures, StaPlaybackError, dcalc_pi, design, figures, parse
+from worstarc.playback import sta_benches as sta_playback
+from worstarc.characterise.measure import bilinear
+from worstarc.playback.run import PlaybackError, Result, attach_sta, csv_row, COLUMNS, library_groups
+from worstarc.playback.sta_benches import Bench, StaFigures, StaPlaybackError, dcalc_pi, design, figures, parse
 
 NETS = Path("tests") / "cases" / "nets"
 SAMPLE = Path("lib") / "sample" / "worstarc_sg13g2_typ_1p20V_25C_sg13g2_inv_1.lib"

@@ -4,7 +4,7 @@ from dataclasses import dataclass
 
 import pytest
 
-from worstarc import store
+from worstarc.characterise import store
 from worstarc.cli import main
 
 

@@ -8,12 +8,15 @@ import subprocess
 import numpy
 import pytest
 
-from worstarc import characterise, decks, kitlib, spice
-from worstarc.characterise import (CellJob, CharacteriseError, Measured, StateEdge, load_axis,
+from worstarc.characterise import cell as characterise
+from worstarc.characterise import decks
+from worstarc.kit import kitlib
+from worstarc.kit import ngspice as spice
+from worstarc.characterise.cell import (CellJob, CharacteriseError, Measured, StateEdge, load_axis,
                                    output_edges)
-from worstarc.discovery import discover
-from worstarc.measure import MeasureError, measure_disable
-from worstarc.netlist import kit_paths, read_cell
+from worstarc.discovery.discover import discover
+from worstarc.characterise.measure import MeasureError, measure_disable
+from worstarc.kit.netlist import kit_paths, read_cell
 
 VDD = 1.2
 START = 10e-12
@@ -309,8 +312,8 @@ def test_disable_point_against_a_second_pull_and_the_rc_discharge(tmp_path, monk
 # the written Z pin
 
 def test_liberty_z_pin_and_disable_group(tmp_path):
-    from worstarc.characterise import ArcTables, CellResult
-    from worstarc.liberty import cell_lines, template_names
+    from worstarc.characterise.cell import ArcTables, CellResult
+    from worstarc.characterise.liberty_writer import cell_lines, template_names
 
     job = ebufn_job(tmp_path)
     axes = ([0.0186, 0.0966], [0.0067, 0.0525])
@@ -361,7 +364,7 @@ def test_z_capacitance_against_a_constant_current(tmp_path):
     # A constant current charges the floating Z from 0 V to VDD with the driver off (TE_B and A
     # high, the state that gives the larger capacitance); the charge over the swing is the current
     # times the time it takes, which must match the ramp-source measurement of the rise edge.
-    from worstarc.netlist import subckt_text
+    from worstarc.kit.netlist import subckt_text
     job = ebufn_job(tmp_path)
     measured = job.off_capacitance("Z")
     job.session.close()

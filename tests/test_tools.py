@@ -7,8 +7,8 @@ from pathlib import Path
 
 import pytest
 
-from worstarc import tools
-from worstarc.tools import ToolError, map_check, read_check
+from worstarc.kit import tools
+from worstarc.kit.tools import ToolError, map_check, read_check
 
 LIBERTY = Path(__file__).parent / "cases" / "liberty"
 GOOD = LIBERTY / "cells.lib"

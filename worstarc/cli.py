@@ -8,14 +8,17 @@ import time
 from concurrent.futures import ProcessPoolExecutor, as_completed
 from pathlib import Path
 
-from . import kitlib, store
-from .characterise import CellJob, CharacteriseError, cell_deck
-from .discovery import load
-from .liberty import library_name, write_library
-from .netlist import NetlistError
-from .spice import Cache, SpiceError
-from .checks import SEED, CheckError
-from .tools import ToolError
+from .characterise import store
+from .characterise.cell import CellJob, CharacteriseError, cell_deck
+from .characterise.liberty_writer import library_name, write_library
+from .characterise.liberty_reader import LibraryError
+from .checks.receivers import SEED
+from .checks.vectors import CheckError
+from .discovery.discover import load
+from .kit import kitlib
+from .kit.netlist import NetlistError
+from .kit.ngspice import Cache, SpiceError
+from .kit.tools import ToolError
 
 # the six cells that the specification names, the three that ABC needs besides them to map, and
 # xnor2_1 and the inverting three-state buffer einvn_2
@@ -29,7 +32,7 @@ PENDING = Path("signoff") / "pending"
 
 
 def discover_command(arguments):
-    from .report import discovery_report
+    from .discovery.report import discovery_report
 
     cells = arguments.cell or list(DISCOVERED)
     text, summary, misses = discovery_report(cells, arguments.corner, load)
@@ -97,7 +100,7 @@ def vector_figures(results):
 def leave_out_listed(results, corner_name, pending_path=PENDING):
     """Leave out the vectors of every arc that an own:ccs row of the pending list names at this
     corner; playback judges every vector that is written."""
-    from .pending import PendingError, is_vector_row, read_pending
+    from .kit.pending import PendingError, is_vector_row, read_pending
 
     if not Path(pending_path).is_file():
         return
@@ -247,7 +250,7 @@ def _libraries(build, corners):
 
 
 def read_command(arguments):
-    from .tools import read_check
+    from .kit.tools import read_check
 
     libraries = list(_libraries(arguments.build, arguments.corner).values())
     libraries += sorted((Path(arguments.build) / "lib" / "sample").glob("*.lib"))
@@ -258,7 +261,7 @@ def read_command(arguments):
 
 
 def map_command(arguments):
-    from .tools import map_check
+    from .kit.tools import map_check
 
     for corner_name, path in _libraries(arguments.build, arguments.corner).items():
         counts = map_check(path, Path(arguments.build) / "map" / corner_name)
@@ -268,8 +271,9 @@ def map_command(arguments):
 
 
 def check_command(arguments):
-    from .checks import ccs_command, receiver_command, vectors_left_out
-    from .linear import LinearError, net_cases, solver_command
+    from .checks.receivers import receiver_command
+    from .checks.vectors import ccs_command, vectors_left_out
+    from .playback.linear import LinearError, net_cases, solver_command
 
     # the solver runs on the net cases alone and needs no library
     if arguments.list and arguments.what != "solver":
@@ -301,9 +305,9 @@ def check_command(arguments):
 
 
 def playback_command(arguments):
-    from .playback import PlaybackError
-    from .playback import playback_command as run_playback
-    from .playback_cases import (CASES, COMMAND, SEED as CASE_SEED, CaseError, draw_cases, draw_rc_cases,
+    from .playback.run import PlaybackError
+    from .playback.run import playback_command as run_playback
+    from .playback.cases import (CASES, COMMAND, SEED as CASE_SEED, CaseError, draw_cases, draw_rc_cases,
                                  single_driver_nets, write_cases)
 
     libraries = _libraries(arguments.build, arguments.corner)
@@ -324,8 +328,7 @@ def playback_command(arguments):
 
 
 def report_command(arguments):
-    from .figures import ReportError
-    from .report import accuracy_report
+    from .checks.report import ReportError, write_report
 
     run = (arguments.run or "").strip()
     if arguments.doc and not run:
@@ -340,7 +343,7 @@ def report_command(arguments):
     else:
         page = Path(arguments.build) / "reports" / "report.md"
     try:
-        accuracy_report(arguments.build, page, arguments.corner, command, run)
+        write_report(arguments.build, page, arguments.corner, command, run)
     except ReportError as error:
         print(f"report: {error}", file=sys.stderr)
         return 1
@@ -404,7 +407,7 @@ def main(argv=None):
         return {"discover": discover_command, "build": build_command, "read": read_command,
                 "map": map_command, "check": check_command, "playback": playback_command,
                 "report": report_command}[arguments.command](arguments)
-    except (NetlistError, kitlib.KitError, SpiceError, CharacteriseError, ToolError, CheckError) as error:
+    except (NetlistError, kitlib.KitError, SpiceError, CharacteriseError, ToolError, LibraryError) as error:
         print(f"worstarc: {error}", file=sys.stderr)
         return 2
 

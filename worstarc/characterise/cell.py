@@ -5,14 +5,14 @@ from dataclasses import dataclass, field
 
 import numpy
 
+from ..kit.boolean import cube_text
+from ..kit.ngspice import Session, SpiceError, nudged_step
 from . import decks
-from .boolean import cube_text
+from .ccs import CcsError, EdgeTarget, WindowShort, current_vector, receiver_capacitance, receiver_levels
 from .grid import (HALF_BOUND_FF, HALF_BOUND_PERCENT, MAX_POINTS, ArcGrid, Miss, intervals, midpoint, slowest,
                    slowest_table, splittable, worst_misses)
-from .ccs import CcsError, EdgeTarget, WindowShort, current_vector, receiver_capacitance, receiver_levels
 from .measure import (MeasureError, coarsest_step, measure_disable, measure_edge, misses, pin_charge,
                       thresholds_for)
-from .spice import Session, SpiceError, nudged_step
 
 START = 10e-12
 RETRIES = 6

@@ -4,13 +4,13 @@ from dataclasses import dataclass
 from importlib import resources
 from string import Template
 
-from .netlist import subckt_text
+from ..kit.netlist import subckt_text
 
 RAMP_SEGMENTS = 40
 
 
 def template(name):
-    return Template(resources.files("worstarc").joinpath("decks", name).read_text())
+    return Template(resources.files(__package__).joinpath("decks", name).read_text())
 
 
 # a three-state output also has a source behind a series resistor and a switch: it holds the pin at
@@ -67,7 +67,7 @@ def rc_deck(cell, corner, floating, net, receiver, receiver_pin, side, receiver_
     inputs at the levels of side (volts) and its outputs loaded by receiver_load (F). The driving
     cell keeps the element names of the cell deck, and its own capacitor stays in place for
     point_commands to set."""
-    from .nets import receiver_names, spice_subckt
+    from ..kit.nets import receiver_names, spice_subckt
 
     inputs = [f"v{pin} {pin} 0 pwl(0 0 1 0)" for pin in cell.inputs]
     inputs += [f"vside_{pin} side_{pin} 0 dc {level:g}" for pin, level in sorted(side.items())]

@@ -1,7 +1,7 @@
 # Liberty writer
 
-from . import kitlib
-from .boolean import cube_text
+from ..kit import kitlib
+from ..kit.boolean import cube_text
 
 
 def _number(value):

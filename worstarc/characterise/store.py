@@ -6,13 +6,14 @@ from functools import lru_cache
 from importlib import resources
 from pathlib import Path
 
-from . import kitlib
-from .spice import environment_hash
+from ..kit import kitlib
+from ..kit.ngspice import environment_hash
 
 # every source that a measured result depends on; the writer, the checks and the command line are
 # left out, so that a change to them reuses the stored results
-MEASURED = ("boolean.py", "ccs.py", "characterise.py", "decks.py", "decks/cell.sp", "discovery.py",
-            "grid.py", "kitlib.py", "measure.py", "spice.py", "store.py")
+MEASURED = ("characterise/ccs.py", "characterise/cell.py", "characterise/decks.py", "characterise/decks/cell.sp",
+            "characterise/grid.py", "characterise/measure.py", "characterise/store.py", "discovery/discover.py",
+            "kit/boolean.py", "kit/kitlib.py", "kit/ngspice.py")
 
 
 class StoreError(Exception):

@@ -14,13 +14,13 @@ from pathlib import Path
 import numpy
 from liberty.parser import parse_liberty
 
-from . import kitlib, nets, project, tools
-from .decks import connections, net_deck, ramp, ramp_time
-from .discovery import discover
-from .liberty import library_name
-from .measure import MeasureError, last_crossing, thresholds_for
-from .netlist import NetlistError, kit_paths, read_cell
-from .spice import ERROR_LINE, PDK, STEP_RETRIES, SpiceError, ngspice_dir, nudged_step, pdk_root
+from ..characterise.decks import connections, net_deck, ramp, ramp_time
+from ..characterise.liberty_writer import library_name
+from ..characterise.measure import MeasureError, last_crossing, thresholds_for
+from ..discovery.discover import discover
+from ..kit import kitlib, nets, project, tools
+from ..kit.netlist import NetlistError, kit_paths, read_cell
+from ..kit.ngspice import ERROR_LINE, PDK, STEP_RETRIES, SpiceError, ngspice_dir, nudged_step, pdk_root
 
 # project files, below the project root
 SCRIPT = Path("sta") / "paths.tcl"
@@ -851,7 +851,7 @@ def _folder(calculator):
 
 
 def run_paths(library_paths_by_corner, build_folder, cases=None, calculator=CALCULATOR,
-              command="python -m worstarc.paths", log=print):
+              command="python -m worstarc.checks.paths", log=print):
     build_folder = Path(build_folder)
     started = time.perf_counter()
     failures, rows, listed = [], [], {}
@@ -930,7 +930,7 @@ def run_paths(library_paths_by_corner, build_folder, cases=None, calculator=CALC
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(prog="python -m worstarc.paths",
+    parser = argparse.ArgumentParser(prog="python -m worstarc.checks.paths",
                                      description="Time whole paths with OpenSTA and ngspice and compare")
     parser.add_argument("--build", default="build", help="build folder (default build)")
     parser.add_argument("--corner", action="append", choices=sorted(kitlib.CORNERS),
@@ -948,7 +948,7 @@ def main(argv=None):
         if not separator or not file:
             parser.error(f"--lib {item}: expected CORNER=FILE")
         libraries[name] = Path(file)
-    command = "python -m worstarc.paths " + " ".join(argv if argv is not None else sys.argv[1:])
+    command = "python -m worstarc.checks.paths " + " ".join(argv if argv is not None else sys.argv[1:])
     failed = 0
     for calculator in arguments.calculator or CALCULATORS:
         failed |= run_paths(libraries, build, calculator=calculator, command=command.strip())

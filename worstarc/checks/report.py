@@ -11,9 +11,9 @@ from pathlib import Path
 
 import numpy
 
-from . import kitlib
-from .checks import CheckError, grid_of, library_units, read_library
-from .measure import bilinear
+from ..characterise.measure import bilinear
+from ..kit import kitlib
+from ..characterise.liberty_reader import LibraryError, grid_of, library_units, read_library
 
 
 class ReportError(Exception):
@@ -364,7 +364,7 @@ def _library(path):
     try:
         library = read_library(path)
         return library, library_units(library, path)
-    except CheckError as error:
+    except LibraryError as error:
         raise ReportError(str(error)) from None
 
 
@@ -393,7 +393,7 @@ def _table(timing, name, where):
     group = groups[0]
     try:
         slews, loads = grid_of(group, where)
-    except CheckError as error:
+    except LibraryError as error:
         raise ReportError(str(error)) from None
     values = group["values"]
     if values is None:
@@ -901,7 +901,7 @@ def _panel_title(reference, found):
 
 def write_report(build, page, corners, command, run="", kit_path=kitlib.kit_library_path, log=print):
     """Read every input, then write the page, its PNGs beside it in a folder of its name, and gap.csv."""
-    from .liberty import library_name
+    from ..characterise.liberty_writer import library_name
 
     build, page = Path(build), Path(page)
     reports = build / "reports"

@@ -6,8 +6,8 @@ from dataclasses import dataclass, field
 import networkx
 import sympy
 
-from .netlist import NetlistError, kit_paths, read_cell
-from .spice import pdk_root
+from ..kit.netlist import NetlistError, kit_paths, read_cell
+from ..kit.ngspice import pdk_root
 
 
 @dataclass

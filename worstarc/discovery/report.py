@@ -1,7 +1,7 @@
 # Reports
 
-from . import kitlib
-from .boolean import cube_text
+from ..kit import kitlib
+from ..kit.boolean import cube_text
 
 NAMED = ["sg13g2_a21oi_1", "sg13g2_a221oi_1", "sg13g2_mux2_1", "sg13g2_xor2_1", "sg13g2_ebufn_2",
          "sg13g2_buf_8"]
@@ -97,10 +97,3 @@ def discovery_report(cells, corners, load):
     summary += ["", f"Misses: {len(misses)} over {len(found)} cells and {len(corners)} corners, "
                 f"{len(named_misses)} of them on the {len(named)} cells that the specification names.", ""]
     return "\n".join(full), "\n".join(summary), misses
-
-
-def accuracy_report(build, page, corners, command, run="", log=print):
-    """The error histograms by arc class, the gap between RC nets and lumped loads, and the paths."""
-    from .figures import write_report
-
-    return write_report(build, page, corners, command, run, log=log)

@@ -8,7 +8,7 @@ from pathlib import Path
 from liberty.parser import parse_liberty
 
 from . import boolean
-from .spice import PDK, pdk_root
+from .ngspice import PDK, pdk_root
 
 HEADER_ATTRIBUTES = (
     "delay_model", "time_unit", "voltage_unit", "current_unit", "pulling_resistance_unit",

@@ -178,7 +178,7 @@ def spef_file(design, sections):
         f'*DESIGN "{design}"',
         '*DATE ""',
         '*VENDOR "worstarc"',
-        '*PROGRAM "worstarc.nets"',
+        '*PROGRAM "worstarc.kit.nets"',
         '*VERSION "1"',
         '*DESIGN_FLOW "PIN_CAP NONE"',
         "*DIVIDER /",

@@ -173,7 +173,7 @@ def check_omitted(rows, build_report):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(prog="python -m worstarc.pending",
+    parser = argparse.ArgumentParser(prog="python -m worstarc.kit.pending",
                                      description="Print the pending list and fail on accuracy gates.")
     parser.add_argument("path", nargs="?", default="signoff/pending")
     parser.add_argument("--build-report", help="build.json whose omitted arcs must stand in the list")

@@ -9,8 +9,9 @@ import tomllib
 from dataclasses import dataclass, field, replace
 from pathlib import Path
 
-from . import kitlib, nets as net_cases
-from .checks import CheckError, _group, grid_of, read_library, timings
+from ..characterise.liberty_reader import LibraryError, grid_of, read_library, subgroup, timings
+from ..kit import kitlib
+from ..kit import nets as net_cases
 
 SEED = 20261222
 PER_EDGE = 4
@@ -137,7 +138,7 @@ def library_groups(path, library=None):
                 raise CaseError(f"{path}: timing group {label} appears twice")
             edges = {}
             for edge in EDGES:
-                table = _group(timing, f"cell_{edge}")
+                table = subgroup(timing, f"cell_{edge}")
                 if table is not None:
                     where = f"{path}: {label} cell_{edge}"
                     slews, loads = grid_of(table, where)
@@ -145,7 +146,7 @@ def library_groups(path, library=None):
                                    _checked_axis(loads, f"{where} index_2"))
             if edges:
                 groups[group] = edges
-    except CheckError as error:
+    except LibraryError as error:
         raise CaseError(str(error)) from None
     return groups
 
@@ -592,7 +593,7 @@ def check_rc_cases(rc_cases, library_path, corner, net_names, pinned=PINNED):
     against the library and the nets."""
     try:
         library = read_library(library_path)
-    except CheckError as error:
+    except LibraryError as error:
         raise CaseError(str(error)) from None
     groups = library_groups(library_path, library)
     eligible = single_state_groups(groups)

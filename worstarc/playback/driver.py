@@ -6,7 +6,7 @@ from dataclasses import dataclass
 
 import numpy
 
-from .ccs import cumulative_charge
+from ..characterise.ccs import cumulative_charge
 
 LEVELS = 400                 # voltage levels of the crossing-time tables
 RAIL_SHARE = 0.002           # of VDD: the node has left its rail once it has moved this far

@@ -6,10 +6,10 @@ from pathlib import Path
 
 import numpy
 
-from . import kitlib, nets, project
-from .decks import template
+from ..characterise.decks import template
+from ..kit import kitlib, nets, project
+from ..kit.ngspice import Cache, Session, SpiceError
 from .solver import PwlCurrent, Solver, SolverError
-from .spice import Cache, Session, SpiceError
 
 BOUND_SHARE = 0.01
 BENCHMARK_NET = "ladder_2mm"

@@ -9,17 +9,19 @@ from pathlib import Path
 
 import numpy
 
-from . import decks, kitlib, sta_playback
-from .boolean import cube_of
-from .checks import (CheckError, _attribute, _group, _numbers, grid_of, library_units, read_library, timing_name,
-                     timings)
-from .driver import CcsDriver, DriverError, Vector, output_capacitance, with_output_capacitance
+from ..characterise import decks
+from ..characterise.cell import START, CharacteriseError
+from ..characterise.measure import MeasureError, bilinear, measure_edge, thresholds_for
+from ..characterise.liberty_reader import (LibraryError, attribute, grid_of, library_units, numbers, read_library,
+                                           subgroup, timing_name, timings)
+from ..kit import kitlib
+from ..kit.boolean import cube_of
+from ..kit.ngspice import SpiceError
+from . import sta_benches
 from .ceff import CeffError, RampDriver, drive_resistance, effective_capacitance, pi_model
-from .characterise import START, CharacteriseError
-from .measure import MeasureError, bilinear, measure_edge, thresholds_for
+from .driver import CcsDriver, DriverError, Vector, output_capacitance, with_output_capacitance
 from .solver import Receiver, Solver, SolverError
-from .spice import SpiceError
-from .sta_playback import Bench, StaPlaybackError
+from .sta_benches import Bench, StaPlaybackError
 
 BOUND_PERCENT = 5.0
 BOUND_FLOOR = 2e-12          # s
@@ -59,11 +61,11 @@ class Group:
 def _receivers(timing, where):
     found = {}
     for input_rising, edge in ((True, "rise"), (False, "fall")):
-        tables = [_group(timing, f"receiver_capacitance{segment}_{edge}") for segment in (1, 2)]
+        tables = [subgroup(timing, f"receiver_capacitance{segment}_{edge}") for segment in (1, 2)]
         if any(table is None for table in tables):
             continue
         slews, loads = grid_of(tables[0], where)
-        values = [numpy.array([_numbers(row, where) for row in _attribute(t, "values", where)]) for t in tables]
+        values = [numpy.array([numbers(row, where) for row in attribute(t, "values", where)]) for t in tables]
         if any(v.shape != (len(slews), len(loads)) for v in values):
             raise PlaybackError(f"{where}: receiver_capacitance tables of the {edge} input do not fill their grid")
         found[input_rising] = (slews, loads, *values)
@@ -81,10 +83,10 @@ def _vectors(timing, edge, units, where):
         reference = vector["reference_time"]
         if reference is None:
             raise PlaybackError(f"{where}: a vector has no reference_time")
-        slew = _numbers(_attribute(vector, "index_1", where)[0], where)
-        load = _numbers(_attribute(vector, "index_2", where)[0], where)
-        times = _numbers(_attribute(vector, "index_3", where)[0], where)
-        values = _numbers(_attribute(vector, "values", where)[0], where)
+        slew = numbers(attribute(vector, "index_1", where)[0], where)
+        load = numbers(attribute(vector, "index_2", where)[0], where)
+        times = numbers(attribute(vector, "index_3", where)[0], where)
+        values = numbers(attribute(vector, "values", where)[0], where)
         if len(slew) != 1 or len(load) != 1 or len(times) != len(values):
             raise PlaybackError(f"{where}: a vector at {slew} and {load} has {len(times)} times and "
                                 f"{len(values)} currents")
@@ -120,15 +122,15 @@ def library_groups(path):
             kind = kitlib._unquote(timing["timing_type"] or "combinational")
             when = kitlib._unquote(timing["when"]) if timing["when"] is not None else ""
             for edge in ("rise", "fall"):
-                table = _group(timing, f"cell_{edge}")
+                table = subgroup(timing, f"cell_{edge}")
                 if table is None:
                     continue
                 where = f"{path}: {name} {edge}"
-                transition = _group(timing, f"{edge}_transition")
+                transition = subgroup(timing, f"{edge}_transition")
                 if transition is None:
                     raise PlaybackError(f"{where}: cell_{edge} without {edge}_transition")
                 slews, loads = grid_of(table, where)
-                delay, slew_out = (numpy.array([_numbers(row, where) for row in _attribute(t, "values", where)])
+                delay, slew_out = (numpy.array([numbers(row, where) for row in attribute(t, "values", where)])
                                    for t in (table, transition))
                 if delay.shape != (len(slews), len(loads)) or slew_out.shape != delay.shape:
                     raise PlaybackError(f"{where}: cell_{edge} or {edge}_transition does not fill its grid")
@@ -139,7 +141,7 @@ def library_groups(path):
                                     capacitance.get((cell, pin, edge), 0.0), _receivers(timing, where),
                                     inputs.get((cell, related), 0.0))
         return groups, units
-    except CheckError as error:
+    except LibraryError as error:
         raise PlaybackError(str(error)) from None
 
 
@@ -296,7 +298,7 @@ class Result:
     ceff_delay: float = None
     ceff_slew: float = None
     pi: object = None            # the net's pi model behind the effective capacitance
-    bench: object = None         # an RC case's OpenSTA bench (sta_playback.Bench), on its driver row
+    bench: object = None         # an RC case's OpenSTA bench (sta_benches.Bench), on its driver row
     sta: dict = field(default_factory=dict)   # OpenSTA by calculator: (delay, slew) in s at this node
     sta_ceff: float = None       # F; dmp_ceff_two_pole's Ceff from report_dcalc, on the driver row
     sta_pi: object = None        # and its pi model
@@ -500,7 +502,7 @@ def run_rc_case(job, case, group, units, header, net, model, listed="", receiver
     pin and for each far end. listed is the pending row that leaves the group's vectors out, and
     receiver the receiving end's (cell, pin, side levels, load in library units) for the OpenSTA
     bench that the driver row carries."""
-    from . import nets as net_cases
+    from ..kit import nets as net_cases
 
     name = case.name
     vdd = units.vdd
@@ -597,8 +599,8 @@ def run_rc_case(job, case, group, units, header, net, model, listed="", receiver
 
 def playback_job(cell, discovery, corner, header, folder, deck, groups):
     """A characterisation job on a playback testbench that keeps its waves and writes no vectors."""
-    from .characterise import CellJob
-    from .spice import Cache
+    from ..characterise.cell import CellJob
+    from ..kit.ngspice import Cache
 
     folder = Path(folder)
     job = CellJob(cell, discovery, corner, header, folder, Cache(folder / "cache"), log=lambda line: None, deck=deck)
@@ -615,7 +617,7 @@ def run_cell(corner_name, cell_name, cases, groups, units, folder, listed):
     """Every case of one cell at one corner: the results, transients and ngspice CPU seconds.
     groups are the library's timing groups of the cell, listed the arcs whose vectors a pending
     row leaves out, with the row."""
-    from .discovery import load
+    from ..discovery.discover import load
 
     header = kitlib.header(corner_name)
     cell, discovery = load(cell_name)
@@ -642,9 +644,9 @@ def run_rc_cell(corner_name, cell_name, cases, groups, units, folder, listed):
     """Every RC case of one cell at one corner, one testbench a net: the results (a row for the
     driver pin and each far end), transients and ngspice CPU seconds. groups hold the cell's own
     timing groups and the receivers'."""
-    from .characterise import drive_strength, load_axis
-    from .discovery import load
-    from .nets import read_net
+    from ..characterise.cell import drive_strength, load_axis
+    from ..discovery.discover import load
+    from ..kit.nets import read_net
 
     header = kitlib.header(corner_name)
     corner = kitlib.corner(corner_name)
@@ -696,8 +698,8 @@ def run_rc_cell(corner_name, cell_name, cases, groups, units, folder, listed):
 def net_totals(rc_cases, groups, units):
     """A lumped case for every RC case: the same driver, slew and edges into a capacitor of the
     net's whole capacitance with the receivers' pin capacitance."""
-    from .nets import read_net
-    from .playback_cases import Case
+    from ..kit.nets import read_net
+    from .cases import Case
 
     found = []
     for case in rc_cases:
@@ -725,7 +727,7 @@ def attach_sta(results, found):
             raise PlaybackError(f"{result.case}: OpenSTA timed no bench of this case")
         figures = found[case]
         result.sta = {calculator: figures.timing[(calculator, result.node or "driver")]
-                      for calculator in sta_playback.CALCULATORS}
+                      for calculator in sta_benches.CALCULATORS}
         result.sta_ceff, result.sta_pi = figures.ceff, figures.pi
 
 
@@ -744,7 +746,7 @@ def _arc_key(group):
 
 def listed_vectors(pending_path):
     """The own:ccs rows of the pending list by corner and cell: {corner: {cell: {arc: row}}}."""
-    from .pending import PendingError, is_vector_row, read_pending
+    from ..kit.pending import PendingError, is_vector_row, read_pending
 
     try:
         rows = read_pending(pending_path)
@@ -809,7 +811,7 @@ def csv_row(result):
     values += _pi_cells(result.sta_pi)
     values += [_percent(figure, reference) for figure, reference in
                ((result.ccs_delay, result.spice_delay), (result.ccs_slew, result.spice_slew))]
-    for calculator in sta_playback.CALCULATORS:
+    for calculator in sta_benches.CALCULATORS:
         delay, slew = result.sta.get(calculator, (None, None))
         values += [_ps(delay), _ps(slew), _percent(delay, result.spice_delay), _percent(slew, result.spice_slew)]
     values += [result.rc_case, outcome]
@@ -890,7 +892,7 @@ def report(results, budget, listed_rows):
                     columns = [[100 * (getattr(r, f"{method}_{figure}") - reference(r)) / reference(r) for r in mine]
                                for method in ("ccs", "ceff")]
                     columns += [[100 * (r.sta[calculator][index] - reference(r)) / reference(r)
-                                 for r in mine if calculator in r.sta] for calculator in sta_playback.CALCULATORS]
+                                 for r in mine if calculator in r.sta] for calculator in sta_benches.CALCULATORS]
                     lines.append(f"| {corner} | {node} | {len(mine)} | {figure} | "
                                  + " | ".join(spread(column) for column in columns) + " |")
         paired = [r for r in rc if r.node == "driver" and r.sta_ceff is not None]
@@ -916,7 +918,7 @@ def report(results, budget, listed_rows):
 def playback_command(libraries, build, jobs, cases_path=None, pending_path=None, log=print):
     """CCS playback of every case against ngspice and the NLDM lookup; returns the count of cases
     that miss or cannot run."""
-    from .playback_cases import CASES, CaseError, check_cases, check_rc_cases, read_playback, single_driver_nets
+    from .cases import CASES, CaseError, check_cases, check_rc_cases, read_playback, single_driver_nets
 
     build = Path(build)
     pending_path = Path(pending_path or Path("signoff") / "pending")
@@ -989,7 +991,7 @@ def playback_command(libraries, build, jobs, cases_path=None, pending_path=None,
             benches = [r.bench for r in results if r.corner == corner_name and r.bench is not None]
             if benches:
                 attach_sta([r for r in results if r.corner == corner_name],
-                           sta_playback.run(benches, path, work / corner_name / "sta"))
+                           sta_benches.run(benches, path, work / corner_name / "sta"))
     except StaPlaybackError as error:
         raise PlaybackError(str(error)) from None
 

@@ -6,7 +6,7 @@ import re
 from dataclasses import dataclass
 from pathlib import Path
 
-from . import nets, project, tools
+from ..kit import nets, project, tools
 
 SCRIPT = Path("sta") / "playback.tcl"
 CALCULATORS = ("dmp_ceff_two_pole", "ccs_ceff")

@@ -37,7 +37,7 @@ condition, so every corner has kit tables to be compared with.
 ## Commands
 
 Run the commands from the project root, either through the virtual environment
-(`.venv/bin/worstarc build`, `.venv/bin/python -m worstarc.paths`) or as written once you have
+(`.venv/bin/worstarc build`, `.venv/bin/python -m worstarc.checks.paths`) or as written once you have
 activated it with `source .venv/bin/activate`. The cases below `tests/cases/` and the scripts in
 `sta/` and `yosys/` are read from the current folder, and a command that is run anywhere else stops
 with an error that names the folder it looked in. The console script runs the copy of the package
@@ -52,15 +52,15 @@ that `make lib` installed. After you change the source, install it again with
 | `worstarc build --merge --cell C --corner K` | characterises C at K, takes every other cell from its stored result in `build/results/` and writes the whole corner library and its entry in `build.json` (the faults build this way) |
 | `worstarc read` | OpenSTA reads every written library; any line with `Warning` or `Error` fails |
 | `worstarc map` | Yosys maps `tests/cases/designs/small.v` with each library, and OpenSTA times the result |
-| `python -m worstarc.paths [--calculator C]` | whole paths timed by OpenSTA against ngspice, with `dmp_ceff_two_pole` (`build/reports/paths.md`) and with `ccs_ceff` (`build/reports/paths_ccs_ceff.md`) |
+| `python -m worstarc.checks.paths [--calculator C]` (formerly `worstarc.paths`) | whole paths timed by OpenSTA against ngspice, with `dmp_ceff_two_pole` (`build/reports/paths.md`) and with `ccs_ceff` (`build/reports/paths_ccs_ceff.md`) |
 | `worstarc check ccs` | reads every written library back and checks each current vector's sign, start, end, grid coverage, charge against `index_2` times the swing, and the delay and transition that it gives rebuilt into `index_2` against the group's tables; prints every vector that fails |
 | `worstarc check solver [--list]` | drives every net case in `tests/cases/nets/` at both corners with a PWL current in the transient solver and in ngspice, and holds every ngspice sample at every node within 1 % of VDD; `build/reports/solver.md`, and the time a step on `ladder_2mm` (`--list` prints the net cases and runs none) |
 | `worstarc check receiver [-j N] [--seed S]` | runs two off-grid points of every receiver table pair afresh in ngspice (seed 20261222 unless `--seed` draws others) against the interpolated tables, within 0.2 fF or 5 %; `build/reports/receiver.md`, or `receiver_S.md` for another seed |
-| `worstarc playback [-j N] [--cases FILE]` | plays each timing group's current vectors back in the transient solver at the off-grid points of `tests/cases/playback.toml` and `tests/cases/playback_probes.toml`, into a capacitor and into the RC net cases with an inv_1 at every far end, and holds delay and slew within 5 % or 2 ps (the larger) of a fresh ngspice run of the kit netlists (`worstarc/decks/net.sp`) at the driver pin and every far end, and on a capacitor of the NLDM lookup too; it reports NLDM through an effective capacitance and OpenSTA's `dmp_ceff_two_pole` and `ccs_ceff` (one run a corner, `sta/playback.tcl`) on the same RC cases beside them; `build/reports/playback.md` and `playback.csv` |
+| `worstarc playback [-j N] [--cases FILE]` | plays each timing group's current vectors back in the transient solver at the off-grid points of `tests/cases/playback.toml` and `tests/cases/playback_probes.toml`, into a capacitor and into the RC net cases with an inv_1 at every far end, and holds delay and slew within 5 % or 2 ps (the larger) of a fresh ngspice run of the kit netlists (`worstarc/characterise/decks/net.sp`) at the driver pin and every far end, and on a capacitor of the NLDM lookup too; it reports NLDM through an effective capacitance and OpenSTA's `dmp_ceff_two_pole` and `ccs_ceff` (one run a corner, `sta/playback.tcl`) on the same RC cases beside them; `build/reports/playback.md` and `playback.csv` |
 | `worstarc playback --draw [--seed S]` | draws the lumped and RC case lists afresh from the written grids (seed 20261222 unless `--seed` draws others) into `tests/cases/playback.toml`, or into `--cases FILE`, and runs none |
 | `worstarc report` | error histograms by arc class and corner against the kit tables and direct ngspice runs, the gap between each RC net and a capacitor of its whole capacitance for CCS, NLDM through Ceff and both OpenSTA calculators, and the whole paths; fails on a missing, empty or unreadable input or an empty class; `build/reports/report.md` with its PNGs and `gap.csv` |
 | `make doc/report.md RUN="..."` | writes that page for one named run into `doc/report.md` and `doc/report/` |
-| `python -m worstarc.pending signoff/pending --build-report build/reports/build.json` | prints the pending list, and fails on an accuracy gate in it or on an arc that the build left out and the list does not name |
+| `python -m worstarc.kit.pending signoff/pending --build-report build/reports/build.json` (formerly `worstarc.pending`) | prints the pending list, and fails on an accuracy gate in it or on an arc that the build left out and the list does not name |
 
 The build runs one ngspice process for each cell and corner, with one worker process a core. Raw
 waveforms are cached in `build/cache/`, keyed by the deck, the `.spiceinit`, every model file that

@@ -192,7 +192,7 @@ once written 22 rejected time points after the last accepted one, so that time w
 3.269 ns to 3.040 ns (a21oi `B1` falling at 952 ps and 39 fF, `tmax` 13.945 ps). A waveform whose
 time goes back is refused, also from the cache. Either point runs again with `tmax` times
 0.97, within the six runs again that a point has. The path check's transistor-level runs follow
-the same rule from the same code (`nudged_step` in `worstarc/spice.py`): a path deck that ngspice
+the same rule from the same code (`nudged_step` in `worstarc/kit/ngspice.py`): a path deck that ngspice
 stops this way is run again at `tmax` times 0.97, at most six times, and the log of each stopped run
 is kept beside the deck as `ngspice.N.log`. The path `metal1_select` (a select line on 1.5 mm of
 Metal1) needs it at the slow corner.
@@ -249,7 +249,7 @@ threshold down to the delay threshold, and capacitance 2 from there to the lower
 
 ## Nets and solver
 
-The RC nets live in `tests/cases/nets/` as small TOML files, and `worstarc/nets.py` expands each
+The RC nets live in `tests/cases/nets/` as small TOML files, and `worstarc/kit/nets.py` expands each
 into one node list, from which it writes the SPEF section for OpenSTA, a SPICE subcircuit for
 ngspice and the conductance and capacitance matrices for the solver. A ladder is split into pi
 sections, so each end node carries half a segment. A net with several receivers joins each of them
@@ -267,7 +267,7 @@ to the far end through `pin_ohm` (one Via1 cut, 20 Ω).
 
 Every wire is minimum-width Metal2, at 0.515 Ω/µm and 0.093 fF/µm from the kit's technology LEF.
 
-`worstarc/solver.py` integrates `C dv/dt + G v = i` with the trapezoidal rule at a fixed step `h`.
+`worstarc/playback/solver.py` integrates `C dv/dt + G v = i` with the trapezoidal rule at a fixed step `h`.
 With `A = 2C/h + G`, one LU factorisation of `A` gives the step matrix `A⁻¹(2C/h − G)` and the
 driver column `y = A⁻¹ e_d`, so a step is `x = A⁻¹(2C/h − G) v(n) + y i(n)` followed by
 `v(n+1) = x + y i(n+1)`. The driver node is the only nonlinear one: `v_d = x_d + y_d i(t, v_d)` is
@@ -294,7 +294,7 @@ linear check at its last point. The case is kept as a listed miss (design review
 `worstarc check solver` drives every net case at both corners' VDD with the same PWL current, whose
 charge moves the net by VDD (up to its peak at 15 ps, down to 60 % of it at 50 ps and to zero at
 90 ps), in the solver and in
-ngspice (`worstarc/decks/linear.sp`, which instantiates the net's subcircuit). ngspice runs to the
+ngspice (`worstarc/characterise/decks/linear.sp`, which instantiates the net's subcircuit). ngspice runs to the
 solver's stop from rest (`uic`, because the net has no DC path to ground) with `reltol` 1e-5. Every
 ngspice sample at every node must lie within 1 % of VDD of the solver, which is read linearly
 between its steps. The check writes `build/reports/solver.md` with the worst error of each case,
@@ -303,7 +303,7 @@ its node and time, and the step count, and prints the time a step on `ladder_2mm
 
 ### CCS playback
 
-The CCS driver (`worstarc/driver.py`) reads one timing group's vectors back from the written
+The CCS driver (`worstarc/playback/driver.py`) reads one timing group's vectors back from the written
 Liberty. At each of the two grid slews around the input slew, each load `c` of `index_2` gives a
 trajectory whose voltage is the vector's charge over `c`, integrated exactly over each linear piece,
 so the voltage is quadratic between samples. Each trajectory is tabulated as the time at which it
@@ -341,7 +341,7 @@ for buf_8 at typ). A three-state output's vectors already hold the current into 
 capacitance, and the estimate gives zero there. On a lumped load the output capacitance cancels
 exactly, so it is left out.
 
-The transistor-level reference is `worstarc/decks/net.sp`, which the path check also fills. For a
+The transistor-level reference is `worstarc/characterise/decks/net.sp`, which the path check also fills. For a
 lumped case it holds the kit subcircuit of the driving cell, its inputs as the cell deck has them
 (the library's straight ramp on the related pin and the side inputs at the group's state), a
 capacitor on each output and the forcing source of a three-state output. The point is run and
@@ -352,7 +352,7 @@ its delay is held to the slowest state and its slew to the range of the states. 
 has no vectors, and its tables are held to the direct run.
 
 An RC case drives a net case with the receiver cell at every far end (sg13g2_inv_1 at `A`), in
-`worstarc/decks/net.sp` with the receiver's kit netlist, its other inputs at a state that
+`worstarc/characterise/decks/net.sp` with the receiver's kit netlist, its other inputs at a state that
 sensitises the pin and its output loaded by its cell's third load. In the solver each receiver is
 a capacitor that holds capacitance 1 until its node crosses the input delay threshold and
 capacitance 2 after, read from the receiver's timing group at its input slew and its output load.
@@ -362,7 +362,7 @@ than 1 %; a case that has not settled after 4 runs fails with its name. Delay an
 compared at the driver pin and at every far end, and the ngspice window runs until the far ends
 have settled as well.
 
-Each RC case is also driven from NLDM through an effective capacitance (`worstarc/ceff.py`),
+Each RC case is also driven from NLDM through an effective capacitance (`worstarc/playback/ceff.py`),
 reported beside CCS and not bounded. The net, with the receivers at capacitance 1 and a
 three-state driver's own capacitance at the near end, is reduced to a pi model (near capacitance,
 resistance, far capacitance) from the first three moments `y1`, `y2`, `y3` of its driving-point
@@ -470,7 +470,7 @@ an own gate still fails.
 
 ## Report
 
-`worstarc report` (`worstarc/figures.py`) runs last in `make check`. It reads the build summary,
+`worstarc report` (`worstarc/checks/report.py`) runs last in `make check`. It reads the build summary,
 `playback.csv`, `receiver.csv`, both path reports, and `signoff`'s `report.json` and reference
 tables, and writes `build/reports/report.md` with one PNG a class, and `gap.csv`. Errors are taken
 as `signoff` takes them: a delay against the slowest side state, a slew against the range of the
