@@ -12,20 +12,25 @@ export PYTHONPATH := $(CURDIR)
 # Yosys's abc hangs when TMPDIR is long
 export TMPDIR := /tmp
 
-.PHONY: lib check test solver discover doc/discovery.md read map paths ccs receiver playback signoff report doc/report.md pending clean
+.PHONY: lib check test imports solver discover doc/discovery.md read map paths ccs receiver playback signoff report doc/report.md pending clean
 
 lib: $(VENV)/installed
 	$(WORSTARC) build --jobs $(JOBS)
 
-check: test solver lib discover read map paths ccs receiver playback signoff report pending
+check: test imports solver lib discover read map paths ccs receiver playback signoff report pending
 
+# an editable install, so the console script runs the source tree and a source change needs no reinstall
 $(VENV)/installed: pyproject.toml
 	$(PYTHON3) -m venv $(VENV)
-	$(PYTHON) -m pip install --quiet --no-cache-dir '.[test,report]'
+	$(PYTHON) -m pip install --quiet --no-cache-dir -e '.[test,report]'
 	touch $@
 
 test: $(VENV)/installed
 	$(PYTHON) -m pytest -q
+
+# the layers contract of pyproject.toml: each stage imports only from the stages before it
+imports: $(VENV)/installed
+	$(VENV)/bin/lint-imports --no-cache --no-logo
 
 # the comparison with the kit fails on any miss, and on a committed summary that is out of date
 discover: $(VENV)/installed

@@ -16,7 +16,7 @@ ihp-sg13g2 kit under `$PDK_ROOT` (default `/opt/pdk`). Two commands set up a fre
 | Command | What it does |
 |---|---|
 | `make lib` | creates the virtual environment `.venv`, installs the package and builds both corners' Liberty into `build/lib/<corner>/` |
-| `make check` | runs the tests, builds the libraries, compares discovery with the kit, reads every library in OpenSTA, maps a small design with Yosys, times whole paths against ngspice, checks the transient solver against ngspice on the RC nets, checks the current vectors and the receiver capacitance, plays the current vectors back into lumped loads and RC nets against ngspice and the NLDM tables, runs `signoff run signoff/worstarc.toml`, writes the report and checks `signoff/pending` |
+| `make check` | runs the tests, checks that each stage of the package imports only from the stages before it (`lint-imports`), builds the libraries, compares discovery with the kit, reads every library in OpenSTA, maps a small design with Yosys, times whole paths against ngspice, checks the transient solver against ngspice on the RC nets, checks the current vectors and the receiver capacitance, plays the current vectors back into lumped loads and RC nets against ngspice and the NLDM tables, runs `signoff run signoff/worstarc.toml`, writes the report and checks `signoff/pending` |
 
 `signoff` is a tool that the project needs. It simulates the written tables again, compares them
 with the kit's tables and reads the libraries in OpenSTA and Yosys. Only a run whose last line is
@@ -40,9 +40,9 @@ Run the commands from the project root, either through the virtual environment
 (`.venv/bin/worstarc build`, `.venv/bin/python -m worstarc.checks.paths`) or as written once you have
 activated it with `source .venv/bin/activate`. The cases below `tests/cases/` and the scripts in
 `sta/` and `yosys/` are read from the current folder, and a command that is run anywhere else stops
-with an error that names the folder it looked in. The console script runs the copy of the package
-that `make lib` installed. After you change the source, install it again with
-`.venv/bin/python -m pip install '.[test]'` (the Makefile targets run the source tree itself).
+with an error that names the folder it looked in. `make lib` installs the package in editable
+mode, so the console script runs the source tree and a change to the source needs no reinstall.
+Only a change to `pyproject.toml` installs it again.
 
 | Command | Output |
 |---|---|
