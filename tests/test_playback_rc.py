@@ -1,6 +1,8 @@
 # Playback on RC nets
 
 import math
+import re
+from pathlib import Path
 
 import numpy
 import pytest
@@ -11,12 +13,16 @@ from worstarc.kit import nets
 from worstarc.characterise.liberty_reader import Units
 from worstarc.discovery.discover import load
 from worstarc.playback.driver import Vector, output_capacitance, with_output_capacitance
-from worstarc.playback.run import (Group, PlaybackError, ReceiverModel, Result, iterate_receivers, ratio)
+from worstarc.playback.cases import read_playback
+from worstarc.playback.run import (Group, PlaybackError, ReceiverModel, Result, iterate_receivers, library_groups,
+                                   ratio, rc_lookup)
 
 VDD = 1.2
 FF = 1e-15
 PS = 1e-12
 UNITS = Units(1e-9, 1e-3, 1e-12, VDD)
+SAMPLE = Path("lib") / "sample" / "worstarc_sg13g2_typ_1p20V_25C_sg13g2_inv_1.lib"
+RC_CASES = Path("tests") / "cases" / "playback.toml"
 
 
 @pytest.fixture(scope="module")
@@ -187,3 +193,129 @@ def test_net_total_adds_the_receivers_and_the_own_capacitance():
     assert found.load == pytest.approx(found.outside + 0.005)
     with pytest.raises(PlaybackError, match="no such timing group or receiver"):
         net_totals([case], {key: value for key, value in groups.items() if key[0] == "drv"}, UNITS)
+
+
+# the NLDM lookup of an RC case
+
+@pytest.fixture(scope="module")
+def sample():
+    print(f"reading {SAMPLE}")
+    return library_groups(SAMPLE)
+
+
+def inv_1_group(groups, edge):
+    return groups[("sg13g2_inv_1", "Y", "A", "combinational", "", edge)]
+
+
+def rc_case(edge, net_name="fanout_200um"):
+    _, found = read_playback(RC_CASES)
+    return next(case for case in found if case.name == f"typ_1p20V_25C/sg13g2_inv_1/A->Y/{edge}/{net_name}")
+
+
+def by_hand(xs, ys, table, x, y):
+    """Bilinear interpolation inside the grid cell that holds (x, y)."""
+    i = next(k for k in range(len(xs) - 1) if xs[k] <= x <= xs[k + 1])
+    j = next(k for k in range(len(ys) - 1) if ys[k] <= y <= ys[k + 1])
+    u = (x - xs[i]) / (xs[i + 1] - xs[i])
+    v = (y - ys[j]) / (ys[j + 1] - ys[j])
+    low = table[i][j] + v * (table[i][j + 1] - table[i][j])
+    high = table[i + 1][j] + v * (table[i + 1][j + 1] - table[i + 1][j])
+    return low + u * (high - low)
+
+
+def written_pin_capacitance(text, pin, edge):
+    found = re.search(rf"pin \({pin}\) {{.*?{edge}_capacitance : ([^;]+);", text, re.S)
+    return float(found.group(1))
+
+
+def load_by_hand(case, group, units):
+    """Wire, driver pin and receivers' pin capacitance of an RC case in library units, from the net
+    file and the library text."""
+    net = nets.read_net(nets.CASES / f"{case.net}.toml")
+    wire = net.total_ff * FF / units.capacitance
+    driver = group.pin_capacitance / units.capacitance
+    receivers = net.receivers * written_pin_capacitance(SAMPLE.read_text(), case.receiver_pin, case.edge)
+    return net, wire, driver, receivers
+
+
+@pytest.mark.parametrize("edge", ["rise", "fall"])
+def test_rc_lookup_by_hand_at_wire_driver_and_receivers(sample, edge):
+    groups, units = sample
+    case = rc_case(edge)
+    group = inv_1_group(groups, edge)
+    net, wire, driver, receivers = load_by_hand(case, group, units)
+    found = nets.matrices(net)
+    outside = float(numpy.sum(found.capacitance))
+
+    # read the tables by hand at the whole load and without the receivers
+    load = wire + driver + receivers
+    delay = by_hand(group.slews, group.loads, group.delay, case.slew, load) * units.time
+    transition = by_hand(group.slews, group.loads, group.transition, case.slew, load) * units.time
+    bare = by_hand(group.slews, group.loads, group.delay, case.slew, wire + driver) * units.time
+    print(f"{case.name} at {case.slew} ns: {wire:.6f} pF wire, {driver:g} pF driver, {receivers:.6f} pF in "
+          f"{net.receivers} receivers; by hand {delay / PS:.3f} ps and {transition / PS:.3f} ps, "
+          f"{bare / PS:.3f} ps without the receivers")
+
+    found_load, found_delay, found_transition = rc_lookup(group, inv_1_group(groups, "rise"), len(found.receivers),
+                                                          outside, case.slew, units, case.where)
+    assert found_load == pytest.approx(load, rel=1e-9)
+    assert found_delay == pytest.approx(delay, rel=1e-3)
+    assert found_transition == pytest.approx(transition, rel=1e-3)
+    assert abs(found_delay - bare) > 1e-2 * bare
+
+
+def test_rc_rows_carry_the_lookup_load(sample, tmp_path):
+    from worstarc.playback.run import run_rc_cell
+
+    groups, units = sample
+    case = rc_case("rise")
+    _, wire, driver, receivers = load_by_hand(case, inv_1_group(groups, "rise"), units)
+    print(f"{case.name} in ngspice and the solver, expecting a load of {wire + driver + receivers:.6f} pF")
+    results, transients, _ = run_rc_cell(case.corner, case.cell, [case], groups, units, tmp_path, {})
+    for result in results:
+        print(f"  {result.node}: load {result.load:.6f} pF, ngspice {result.spice_delay / PS:.2f} ps, "
+              f"CCS {result.ccs_delay / PS:.2f} ps")
+    assert transients >= 1 and [r.node for r in results] == ["driver", "far1", "far2", "far3"]
+    assert all(not r.problem for r in results)
+    assert all(r.load == pytest.approx(wire + driver + receivers, rel=1e-9) for r in results)
+
+    # NLDM on the net is reported through Ceff, never as a lumped lookup
+    assert all(r.nldm_delay is None and r.nldm_slew is None for r in results)
+
+
+@pytest.mark.parametrize("edge, receiving", [("rise", 2.0), ("fall", 4.0)])
+def test_rc_lookup_takes_the_receivers_edge_and_the_own_capacitance(edge, receiving):
+    driver = Group("drv/A->Z", "drv", "Z", "A", "combinational", "", edge, [0.1, 1.0], [0.001, 0.1],
+                   numpy.array([[1.0, 2.0], [3.0, 4.0]]), numpy.array([[5.0, 6.0], [7.0, 8.0]]),
+                   pin_capacitance=5 * FF)
+    receiver = receiver_group()
+    receiver.related_edge_capacitance = {"rise": 0.002, "fall": 0.004}
+    load, delay, transition = rc_lookup(driver, receiver, 3, 20 * FF, 0.1, UNITS, "case drv")
+    print(f"{edge}: 20 fF wire, 5 fF own and three receivers of {receiving:g} fF give {load:g} pF")
+    assert load == pytest.approx((20 + 5 + 3 * receiving) * 1e-3)
+    assert delay == pytest.approx((1.0 + (load - 0.001) / 0.099) * 1e-9)
+    assert transition == pytest.approx((5.0 + (load - 0.001) / 0.099) * 1e-9)
+
+
+@pytest.mark.parametrize("written, message", [
+    (None, "no rise_capacitance"),
+    ("abc", "rise_capacitance abc, not a positive number"),
+    ("0", "rise_capacitance 0, not a positive number"),
+    ("-0.001", "rise_capacitance -0.001, not a positive number"),
+])
+def test_rc_lookup_fails_on_a_missing_or_garbled_receiver_pin(sample, tmp_path, written, message):
+    _, units = sample
+    case = rc_case("rise")
+    text = SAMPLE.read_text()
+    line = re.search(r"pin \(A\) {.*?(\n *rise_capacitance : [^;]+;)", text, re.S).group(1)
+    changed = text.replace(line, "" if written is None else f"\n      rise_capacitance : {written};")
+    path = tmp_path / "madeup.lib"
+    path.write_text(changed)
+    groups, _ = library_groups(path)
+    group = inv_1_group(groups, "rise")
+    print(f"{case.name} with pin A's rise_capacitance {'left out' if written is None else written}")
+    with pytest.raises(PlaybackError, match=re.escape(f"{case.where}: ") + r".*sg13g2_inv_1 pin A .*" + message):
+        rc_lookup(group, group, 3, 18.6 * FF, case.slew, units, case.where)
+
+    # the falling output reads fall_capacitance, which is still there
+    assert rc_lookup(inv_1_group(groups, "fall"), group, 3, 18.6 * FF, case.slew, units, case.where)[0] > 0

@@ -2,6 +2,7 @@
 
 import csv
 import io
+import math
 import time
 from concurrent.futures import ProcessPoolExecutor
 from dataclasses import dataclass, field
@@ -56,6 +57,7 @@ class Group:
     pin_capacitance: float = 0.0   # F of a three-state output on this edge
     receivers: dict = None   # input rising: slews, loads and capacitance 1 and 2 in library units
     related_capacitance: float = 0.0   # F, the related pin's capacitance
+    related_edge_capacitance: dict = None   # the related pin's rise_ and fall_capacitance as written, by edge
 
 
 def _receivers(timing, where):
@@ -105,13 +107,16 @@ def library_groups(path):
         library = read_library(path)
         units = library_units(library, path)
         groups = {}
-        # the own capacitance of each three-state output, by edge
-        capacitance, inputs = {}, {}
+        # the capacitance of each input pin, and the own capacitance of each three-state output, by edge
+        capacitance, inputs, input_edges = {}, {}, {}
         for cell in library.get_groups("cell"):
             for pin in cell.get_groups("pin"):
                 if pin["capacitance"] is not None and kitlib._unquote(pin["direction"]) == "input":
                     inputs[(kitlib._unquote(cell.args[0]), kitlib._unquote(pin.args[0]))] = (
                         float(pin["capacitance"]) * units.capacitance)
+                if kitlib._unquote(pin["direction"] or "") == "input":
+                    input_edges[(kitlib._unquote(cell.args[0]), kitlib._unquote(pin.args[0]))] = {
+                        edge: pin[f"{edge}_capacitance"] for edge in ("rise", "fall")}
                 for edge in ("rise", "fall"):
                     value = pin[f"{edge}_capacitance"]
                     if value is not None and pin["three_state"] is not None:
@@ -139,7 +144,7 @@ def library_groups(path):
                 groups[key] = Group(name, cell, pin, related, kind, when, edge, slews, loads, delay, slew_out,
                                     _vectors(timing, edge, units, where),
                                     capacitance.get((cell, pin, edge), 0.0), _receivers(timing, where),
-                                    inputs.get((cell, related), 0.0))
+                                    inputs.get((cell, related), 0.0), input_edges.get((cell, related), {}))
         return groups, units
     except LibraryError as error:
         raise PlaybackError(str(error)) from None
@@ -497,6 +502,33 @@ def ceff_playback(group, case, units, header, found, receivers, nodes, input_ris
                       for node, index in nodes.items()}
 
 
+def receiving_capacitance(receiver, edge, units, where):
+    """The receiving pin's capacitance in F for an input edge: the rise_capacitance or
+    fall_capacitance of the related pin of the receiver's timing group, as written."""
+    written = (receiver.related_edge_capacitance or {}).get(edge)
+    pin = f"{receiver.cell} pin {receiver.related}"
+    if written is None:
+        raise PlaybackError(f"{where}: the library gives {pin} no {edge}_capacitance")
+    try:
+        value = float(written)
+    except (TypeError, ValueError):
+        value = math.nan
+    if not math.isfinite(value) or value <= 0:
+        raise PlaybackError(f"{where}: {pin} has {edge}_capacitance {written}, not a positive number")
+    return value * units.capacitance
+
+
+def rc_lookup(group, receiver, far_ends, outside, slew, units, where):
+    """The driving arc's NLDM delay and slew (s) on an RC net and the load they are read at
+    (library units): the wire outside the cell, the driver's own three-state capacitance and the
+    receiving pin's capacitance at every far end, for the edge that the receivers see."""
+    receivers = far_ends * receiving_capacitance(receiver, group.edge, units, where)
+    load = (outside + group.pin_capacitance + receivers) / units.capacitance
+    delay, transition = (bilinear(group.slews, group.loads, table, slew, load) * units.time
+                         for table in (group.delay, group.transition))
+    return load, delay, transition
+
+
 def run_rc_case(job, case, group, units, header, net, model, listed="", receiver=None):
     """One driving arc into an RC net with a receiver at every far end: a result for the driver
     pin and for each far end. listed is the pending row that leaves the group's vectors out, and
@@ -513,12 +545,11 @@ def run_rc_case(job, case, group, units, header, net, model, listed="", receiver
         raise PlaybackError(f"{case.where}: the side states of {group.name} switch the input both ways")
     input_rising = states[0].input_rising
 
-    # look the driving arc up at the net's whole capacitance
+    # look the driving arc up at the net's whole capacitance with the receivers
     found = net_cases.matrices(net)
     outside = float(numpy.sum(found.capacitance))
-    index = (outside + group.pin_capacitance) / units.capacitance
-    nldm_delay = bilinear(group.slews, group.loads, group.delay, case.slew, index) * time_unit
-    nldm_slew = bilinear(group.slews, group.loads, group.transition, case.slew, index) * time_unit
+    index, nldm_delay, nldm_slew = rc_lookup(group, model.group, len(found.receivers), outside, case.slew, units,
+                                             case.where)
 
     # run the testbench, with a window long enough for the far ends
     wire = net.total_ohm * outside
@@ -840,7 +871,10 @@ def report(results, budget, listed_rows):
              "back into a capacitor in the transient solver, looks the NLDM tables up at the same point and runs "
              "the kit netlist in ngspice there. Each RC case drives a net case with a receiver cell at every far "
              "end, in the solver with the receivers' capacitance 1 and 2 and in ngspice with their netlists, and "
-             "is compared at the driver pin and at every far end. A case passes when CCS playback lies within "
+             "is compared at the driver pin and at every far end. An RC row leaves the NLDM columns empty and "
+             "gives as its load the wire capacitance with the driver's own capacitance and the pin capacitance of "
+             "every receiver for the output edge, which is where the NLDM tables are read for the ngspice window "
+             "and the receivers' first run. A case passes when CCS playback lies within "
              f"{BOUND_PERCENT:g} % or {BOUND_FLOOR * 1e12:g} ps (the larger) of ngspice, and on a lumped load of the "
              "NLDM lookup too, for delay and slew. A group without `when` over several side states holds its "
              "delay to the slowest state and its slew to the range of the states. A disable arc has no "
