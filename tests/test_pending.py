@@ -241,3 +241,29 @@ def test_left_out_pin_receiver_group_must_be_listed(tmp_path, capsys):
     listed.write_text(f"{key}  capacitance 2 of A rising misses by 12.5 % at slew 0.3 ns\n")
     assert gate_rows(read_pending(listed)) == []
     assert main([str(listed), "--build-report", str(report)]) == 0
+
+
+def test_every_kit_cell_is_built_or_named_by_one_part_row():
+    import re
+
+    from worstarc.cli import CELLS
+    from worstarc.kit.ngspice import pdk_root
+    from worstarc.kit.netlist import kit_paths
+
+    print("holding the kit's cells to the library and the own:part rows of signoff/pending")
+    cdl, _ = kit_paths(pdk_root())
+    kit = set(re.findall(r"^\.subckt\s+(\S+)", cdl.read_text(), re.M | re.I))
+    assert len(kit) > len(CELLS)
+    rows = read_pending(ROOT / "signoff" / "pending")
+    assert {"own:part:sequential", "own:part:ecsm", "own:part:kit-cells"} <= {row.key for row in rows}
+
+    # name each cell on one part row at most
+    named = {}
+    for row in rows:
+        if row.key.startswith("own:part:"):
+            for cell in re.findall(r"\bsg13g2_\w+", row.reason):
+                assert cell not in named, f"{cell} is named by {named[cell]} and {row.key}"
+                named[cell] = row.key
+    assert set(CELLS).isdisjoint(named), "a built cell stands on a part row"
+    assert set(named) <= kit, f"not kit cells: {sorted(set(named) - kit)}"
+    assert kit == set(CELLS) | set(named), f"missing: {sorted(kit - set(CELLS) - set(named))}"
