@@ -851,3 +851,64 @@ the reason for none), and the test or run that covers it. A row whose part is no
        receiver classes carry only the ngspice histogram. The kit's disable tables follow another
        definition, which the report says beside that histogram.
      - ``tests/test_report.py``, ``doc/report.md``
+   * - 78
+     - Finding 38 of the sixth round: with ``checks.py`` moved into ``worstarc/checks/`` as it
+       stood, playback and its case lists would import Liberty reading from a later stage, so a
+       layers contract fails on the imports of the day.
+     - low
+     - Liberty reading (``read_library``, ``timings``, ``grid_of``, ``library_units`` and their
+       helpers, now public as ``numbers``, ``attribute`` and ``subgroup``) moves beside the writer
+       into ``worstarc/characterise/liberty_reader.py``, with its own ``LibraryError``, of which the
+       checks' ``CheckError`` is a kind.
+     - ``lint-imports`` in ``make check``;
+       ``tests/test_layout.py::test_layers_contract_holds_on_the_tree``
+   * - 79
+     - Found while grouping the flat package of 28 modules and 89 imports by stage: the path check
+       and the decks import the RC nets, discovery and the kit header import the ngspice module for
+       the kit root, and the discovery report module also held the accuracy report, so three
+       imports ran against the data flow.
+     - low
+     - One folder a stage (``kit``, ``discovery``, ``characterise``, ``playback``, ``checks``) with
+       ``cli.py`` on top. The nets and the ngspice module sit with the kit inputs, the accuracy
+       report lives in ``worstarc/checks/report.py``, and the receiver check has its own module
+       beside the vector check. The moves are one commit of renames, so ``git log --follow`` keeps
+       each file's history.
+     - ``lint-imports`` in ``make check``; ``tests/test_layout.py``
+   * - 80
+     - Nothing held the order of the stages, so a later upward import (the kit importing the
+       playback) would pass every test.
+     - medium
+     - A ``layers`` contract of import-linter in ``pyproject.toml``, run by ``make check``
+       (``make imports``).
+     - ``tests/test_layout.py::test_upward_import_breaks_the_layers_contract`` with
+       ``tests/cases/imports/kit_imports_playback.patch``, a deliberate test bug applied to a copy
+   * - 81
+     - ``.venv/installed`` depended on ``pyproject.toml`` alone, so after a source change
+       ``make lib`` left the console script on the old installed copy, and ``pip install .`` left
+       setuptools' ``build/lib/worstarc`` beside the built libraries.
+     - medium
+     - ``make lib`` installs the package in editable mode. A source change needs no reinstall,
+       and the wheel is built outside the project.
+     - ``tests/test_layout.py::test_console_script_runs_the_edited_source_without_a_reinstall``
+   * - 82
+     - An RC playback row looked the driving arc's tables up at the wire and the driver's own
+       capacitance and left out the pin capacitance of the receivers at the far ends. The row's
+       load, the ngspice window and the receivers' first run all came from that lookup, and
+       ``fanout_200um`` carries three inv_1 pins beside its wire. The NLDM columns of an RC row
+       stay empty, since NLDM on a net is reported through the effective capacitance.
+     - low
+     - The lookup takes the wire, the driver's own capacitance and the receiving pin's
+       ``rise_capacitance`` or ``fall_capacitance`` at every far end, for the output edge, read
+       from the written library. A missing or garbled pin capacitance fails the case.
+       ``playback.md`` says which load an RC row takes.
+     - ``tests/test_playback_rc.py::test_rc_lookup_by_hand_at_wire_driver_and_receivers`` (within
+       0.1 % of a hand interpolation), ``test_rc_lookup_fails_on_a_missing_or_garbled_receiver_pin``
+   * - 83
+     - ``signoff/pending`` held no row for the parts not built (the flip-flops and latches, ECSM,
+       and the kit cells outside the eleven), so an empty list would not have meant a whole kit.
+     - medium
+     - One row each: ``own:part:sequential`` (the 14 sequential cells), ``own:part:ecsm``,
+       ``own:part:kit-cells`` (the 56 other cells not built) and ``own:part:clock-gates``
+       (lgcp_1, slgcp_1 and sighold).
+     - ``tests/test_pending.py::test_every_kit_cell_is_built_or_named_by_one_part_row``, which
+       reads the kit's cell list from its CDL

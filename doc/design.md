@@ -6,6 +6,24 @@ and the writer puts the tables into one library for each corner. This page gives
 the code follows and that verification needs. Parts that are not built yet are marked so, and
 stand in `signoff/pending`.
 
+## Package
+
+The package has one folder a stage, in the order of the data flow. A module imports only from its
+own folder and from the folders above it in the table, and `worstarc/cli.py` stands over all of
+them. The layers contract of import-linter in `pyproject.toml` holds that order, and `make check`
+runs `lint-imports`.
+
+| Folder | Modules |
+|---|---|
+| `worstarc/kit/` | netlist reader (`netlist.py`), Boolean expressions, the shipped Liberty's header and comparison (`kitlib.py`), the ngspice session and cache (`ngspice.py`), the RC net cases, the OpenSTA and Yosys runners (`tools.py`), the pending list, the project root |
+| `worstarc/discovery/` | stages, functions, arcs and `when` cubes (`discover.py`), the comparison report |
+| `worstarc/characterise/` | decks and their templates, grids, measurement, CCS, the cell job (`cell.py`), stored results, Liberty writing and reading (`liberty_writer.py`, `liberty_reader.py`) |
+| `worstarc/playback/` | solver, linear check, CCS driver, effective capacitance, the playback run (`run.py`), case lists (`cases.py`), OpenSTA benches (`sta_benches.py`) |
+| `worstarc/checks/` | whole paths, the current-vector and receiver checks, figures and the report |
+
+Liberty reading sits beside the writer, because playback and its case lists read libraries. `make
+lib` installs the package in editable mode, so the console script runs the source tree.
+
 ## Netlist and discovery
 
 The reader takes pin directions from the CDL (`*.PININFO`) and device geometry from the SPICE
