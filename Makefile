@@ -48,7 +48,7 @@ map: $(VENV)/installed
 	$(WORSTARC) map
 
 paths: $(VENV)/installed
-	$(PYTHON) -m worstarc.paths
+	$(PYTHON) -m worstarc.checks.paths
 
 # the transient solver against ngspice on every net case with a PWL current
 solver: $(VENV)/installed
@@ -78,7 +78,7 @@ doc/report.md: $(VENV)/installed
 	$(WORSTARC) report --doc --run "$(RUN)"
 
 pending: $(VENV)/installed
-	$(PYTHON) -m worstarc.pending signoff/pending --build-report build/reports/build.json
+	$(PYTHON) -m worstarc.kit.pending signoff/pending --build-report build/reports/build.json
 
 clean:
 	rm -rf build

@@ -85,3 +85,18 @@ def test_console_script_runs_the_edited_source_without_a_reinstall(tmp_path):
 
     # the editable install builds outside the project, so build/ holds only the libraries
     assert not (folder / "build").exists()
+
+
+def test_every_module_that_a_command_runs_exists():
+    import importlib.util
+    import re
+
+    # gather python -m targets from the Makefile and the README
+    named = set()
+    for name in ("Makefile", "README.md"):
+        text = (ROOT / name).read_text()
+        named |= {(name, module) for module in re.findall(r"-m (worstarc[\w.]*)", text)}
+    print(f"finding {len(named)} modules named by python -m in the Makefile and the README")
+    assert {module for _, module in named} >= {"worstarc.cli", "worstarc.checks.paths", "worstarc.kit.pending"}
+    missing = [f"{name}: {module}" for name, module in sorted(named) if importlib.util.find_spec(module) is None]
+    assert not missing, missing
