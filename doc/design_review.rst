@@ -901,8 +901,8 @@ the reason for none), and the test or run that covers it. A row whose part is no
        ``rise_capacitance`` or ``fall_capacitance`` at every far end, for the output edge, read
        from the written library. A missing or garbled pin capacitance fails the case.
        ``playback.md`` says which load an RC row takes.
-     - ``tests/test_playback_rc.py::test_rc_lookup_by_hand_at_wire_driver_and_receivers`` (within
-       0.1 % of a hand interpolation), ``test_rc_lookup_fails_on_a_missing_or_garbled_receiver_pin``
+     - ``tests/test_playback_rc.py::test_rc_lookup_against_a_second_interpolation`` (within
+       0.1 % of a second interpolation in the test), ``test_rc_lookup_fails_on_a_missing_or_garbled_receiver_pin``
    * - 83
      - ``signoff/pending`` held no row for the parts not built (the flip-flops and latches, ECSM,
        and the kit cells outside the eleven), so an empty list would not have meant a whole kit.

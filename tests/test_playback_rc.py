@@ -212,7 +212,7 @@ def rc_case(edge, net_name="fanout_200um"):
     return next(case for case in found if case.name == f"typ_1p20V_25C/sg13g2_inv_1/A->Y/{edge}/{net_name}")
 
 
-def by_hand(xs, ys, table, x, y):
+def reference_bilinear(xs, ys, table, x, y):
     """Bilinear interpolation inside the grid cell that holds (x, y)."""
     i = next(k for k in range(len(xs) - 1) if xs[k] <= x <= xs[k + 1])
     j = next(k for k in range(len(ys) - 1) if ys[k] <= y <= ys[k + 1])
@@ -228,7 +228,7 @@ def written_pin_capacitance(text, pin, edge):
     return float(found.group(1))
 
 
-def load_by_hand(case, group, units):
+def summed_load(case, group, units):
     """Wire, driver pin and receivers' pin capacitance of an RC case in library units, from the net
     file and the library text."""
     net = nets.read_net(nets.CASES / f"{case.net}.toml")
@@ -239,21 +239,21 @@ def load_by_hand(case, group, units):
 
 
 @pytest.mark.parametrize("edge", ["rise", "fall"])
-def test_rc_lookup_by_hand_at_wire_driver_and_receivers(sample, edge):
+def test_rc_lookup_against_a_second_interpolation(sample, edge):
     groups, units = sample
     case = rc_case(edge)
     group = inv_1_group(groups, edge)
-    net, wire, driver, receivers = load_by_hand(case, group, units)
+    net, wire, driver, receivers = summed_load(case, group, units)
     found = nets.matrices(net)
     outside = float(numpy.sum(found.capacitance))
 
-    # read the tables by hand at the whole load and without the receivers
+    # interpolate the tables here at the whole load and without the receivers
     load = wire + driver + receivers
-    delay = by_hand(group.slews, group.loads, group.delay, case.slew, load) * units.time
-    transition = by_hand(group.slews, group.loads, group.transition, case.slew, load) * units.time
-    bare = by_hand(group.slews, group.loads, group.delay, case.slew, wire + driver) * units.time
+    delay = reference_bilinear(group.slews, group.loads, group.delay, case.slew, load) * units.time
+    transition = reference_bilinear(group.slews, group.loads, group.transition, case.slew, load) * units.time
+    bare = reference_bilinear(group.slews, group.loads, group.delay, case.slew, wire + driver) * units.time
     print(f"{case.name} at {case.slew} ns: {wire:.6f} pF wire, {driver:g} pF driver, {receivers:.6f} pF in "
-          f"{net.receivers} receivers; by hand {delay / PS:.3f} ps and {transition / PS:.3f} ps, "
+          f"{net.receivers} receivers; the test interpolates {delay / PS:.3f} ps and {transition / PS:.3f} ps, "
           f"{bare / PS:.3f} ps without the receivers")
 
     found_load, found_delay, found_transition = rc_lookup(group, inv_1_group(groups, "rise"), len(found.receivers),
@@ -269,7 +269,7 @@ def test_rc_rows_carry_the_lookup_load(sample, tmp_path):
 
     groups, units = sample
     case = rc_case("rise")
-    _, wire, driver, receivers = load_by_hand(case, inv_1_group(groups, "rise"), units)
+    _, wire, driver, receivers = summed_load(case, inv_1_group(groups, "rise"), units)
     print(f"{case.name} in ngspice and the solver, expecting a load of {wire + driver + receivers:.6f} pF")
     results, transients, _ = run_rc_cell(case.corner, case.cell, [case], groups, units, tmp_path, {})
     for result in results:
