@@ -10,8 +10,8 @@ from pathlib import Path
 
 from .characterise import store
 from .characterise.cell import CellJob, CharacteriseError, cell_deck
-from .characterise.liberty_writer import library_name, write_library
 from .characterise.liberty_reader import LibraryError
+from .characterise.liberty_writer import library_name, write_library
 from .checks.receivers import SEED
 from .checks.vectors import CheckError
 from .discovery.discover import load

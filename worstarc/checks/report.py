@@ -11,9 +11,9 @@ from pathlib import Path
 
 import numpy
 
+from ..characterise.liberty_reader import LibraryError, grid_of, library_units, read_library
 from ..characterise.measure import bilinear
 from ..kit import kitlib
-from ..characterise.liberty_reader import LibraryError, grid_of, library_units, read_library
 
 
 class ReportError(Exception):

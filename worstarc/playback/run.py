@@ -12,9 +12,9 @@ import numpy
 
 from ..characterise import decks
 from ..characterise.cell import START, CharacteriseError
-from ..characterise.measure import MeasureError, bilinear, measure_edge, thresholds_for
 from ..characterise.liberty_reader import (LibraryError, attribute, grid_of, library_units, numbers, read_library,
                                            subgroup, timing_name, timings)
+from ..characterise.measure import MeasureError, bilinear, measure_edge, thresholds_for
 from ..kit import kitlib
 from ..kit.boolean import cube_of
 from ..kit.ngspice import SpiceError
