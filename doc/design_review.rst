@@ -912,3 +912,53 @@ the reason for none), and the test or run that covers it. A row whose part is no
        (lgcp_1, slgcp_1 and sighold).
      - ``tests/test_pending.py::test_every_kit_cell_is_built_or_named_by_one_part_row``, which
        reads the kit's cell list from its CDL
+   * - 84
+     - The judge simulated the midpoint of every interval of the final grid at every point of the
+       other axis: 257.7 points a state and edge over the eleven cells at both corners, 63 % of
+       them probes, and CI on two cores at 46 min 36 s to 52 min 50 s against the architecture's 45.
+     - medium
+     - The screen of ``doc/design.md`` (the grid): an inner interval is probed only where the
+       estimate D h² / 4 from the second divided difference at either of its nodes passes 0.4 of
+       the refinement bound, and the first and last interval of each axis always. Chosen by the
+       judge study (``python -m worstarc.characterise.judge_study``), which replayed each rule on
+       the 53,610 points of the earlier judge and judged its tables at all of them: 169.7 points a
+       state and edge, none past the whole bound. The screen at 0.5 passed two points past it, the
+       centre rule and the screen with centres needed more points (297.0 and 183.0) and the second
+       passed two points past the whole bound. The architecture's goal of 150 points a state and
+       edge is not reached: the grid points alone are 92.3 and the first and last intervals about
+       38 more.
+     - ``tests/test_grid.py`` (the screen tests: just past and just inside the share, estimates of
+       each sign in both orders, a kink in the first interval); the study's table and the build
+       counts in ``doc/results.md``; ``signoff arcs`` between points and the receiver and playback
+       checks at their seeds in the clean-clone run that ``doc/results.md`` names
+   * - 85
+     - A bump inside an inner interval that leaves every node of the grid on a line (a made-up
+       delay, linear at the template points with 10 % at the midpoint of the second interval) has
+       second differences of zero on both sides, so the screen never probes it and the table
+       misses there.
+     - low
+     - None in the rule: the first and last interval rule catches such a bump only at the ends,
+       and a sign rule (probe where the two estimates differ in sign or by a factor of 4) saw
+       nothing more past the whole bound in the study while costing 11.8 points a state and edge.
+       The between-points items of ``signoff arcs``, the receiver check and playback simulate
+       points that no rule chose.
+     - ``tests/test_grid.py::test_a_kink_in_an_inner_interval_is_probed`` (a listed miss, strict
+       xfail)
+   * - 86
+     - Finding 35 of the sixth round: the CI sample (the eleven cells) saves no CI time, and the
+       build's 48 CPU minutes were passed.
+     - medium
+     - The slowest measured two-core run is the CI figure. Time came back first from the screen
+       of row 84. A cell or case that joins the sample names what leaves CI; none joined here.
+     - the transients and two-core time before and after the screen in ``doc/results.md``
+   * - 87
+     - A merged cube (mux2_1 ``A0`` with ``A1`` free, ``A1`` with ``A0`` free) simulated in the
+       state that is slowest at the template's four corners and centre alone: the states cross
+       inside the grid (another state is slowest at 5 to 27 of the 80 to 90 reference points), so
+       the one-state table reads the delay up to 1.40 of the whole bound fast and the slew up to
+       8.10 of it off.
+     - medium
+     - Not taken: every state of a merged cube is still simulated at every point. No cube of the
+       eleven cells has states that stay apart at the screening points, so no rule that keeps them
+       apart could be measured here; mux4_1 is the case for the whole kit.
+     - the merged-cube table of the judge study in ``doc/results.md``

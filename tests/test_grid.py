@@ -5,8 +5,9 @@ from dataclasses import dataclass
 import numpy
 import pytest
 
-from worstarc.characterise.grid import (HALF_BOUND_FF, HALF_BOUND_PERCENT, MAX_POINTS, RECEIVER_SHARE, ArcGrid, Miss,
-                           midpoint, slowest_table, worst_misses)
+from worstarc.characterise.grid import (HALF_BOUND_FF, HALF_BOUND_PERCENT, MAX_POINTS, RECEIVER_SHARE, SCREEN_SHARE,
+                                        ArcGrid, Miss, midpoint, midpoint_estimates, screened, second_difference,
+                                        slowest_table, worst_misses)
 from worstarc.characterise.measure import bilinear
 
 SLEWS = [0.01, 0.05, 0.2, 0.8]
@@ -260,3 +261,98 @@ def test_a_miss_without_a_load_names_only_its_slew():
     assert miss.text() == "A rising, pin-level: receiver 2 at slew 0.3 ns: table 3.5 fF, ngspice 4 fF (12.5 %)"
     with_load = Miss("A->Y fall", "delay", 0.3, 0.02, 0.11, 0.1)
     assert ", load 0.02 pF: table 0.11, ngspice 0.1 (10.0 %)" in with_load.text()
+
+
+# the screen that picks the intervals to probe
+
+LINE = [0.0, 1.0, 2.0, 3.0, 4.0]
+
+
+def parabola_line(estimate):
+    """Values on LINE whose inner intervals' estimates (D h**2 / 4, with D = c for c x**2) are
+    estimate, on a level of 100 so that the 2.5 % limit is about 2.5."""
+    return [100.0 + 4 * estimate * x * x for x in LINE]
+
+
+@pytest.mark.parametrize("ratio, probed", [(1.01, True), (0.99, False)])
+def test_screen_share_just_past_and_just_inside(ratio, probed):
+    # the limit at the interval (1, 2) is 2.5 % of the mean of its ends, 100 + 10 e for the estimate e,
+    # so e = ratio * share * 0.025 * (100 + 10 e)
+    share = ratio * SCREEN_SHARE * HALF_BOUND_PERCENT / 100
+    fs = parabola_line(100 * share / (1 - 10 * share))
+    chosen = screened(LINE, fs, HALF_BOUND_PERCENT, 0.0)
+    print(f"estimate {ratio} of the share at the interval (1, 2): probed {sorted(chosen)}")
+    assert (1 in chosen) == probed
+    assert {0, 3} <= chosen
+
+
+def test_screen_estimates_of_a_parabola_are_its_midpoint_errors():
+    fs = [2.0 * x * x for x in LINE]
+    estimates = midpoint_estimates(LINE, fs)
+    # the chord of 2 x**2 over a unit interval lies 2 / 4 above the midpoint
+    assert estimates == {1: (0.5, 0.5), 2: (0.5, 0.5)}
+    assert second_difference(LINE, fs, 2) == pytest.approx(2.0)
+
+
+def signed_line(left, right):
+    """Values on LINE, linear but for the second differences left at node 1 and right at node 2, so
+    that the interval (1, 2) has those two estimates (h = 1)."""
+    # build from slopes: the slope changes by 2 D at a node of unit spacing
+    d1, d2 = 4 * left, 4 * right
+    slopes = [1.0, 1.0 + 2 * d1, 1.0 + 2 * d1 + 2 * d2, 1.0 + 2 * d1 + 2 * d2]
+    fs = [100.0]
+    for slope in slopes:
+        fs.append(fs[-1] + slope)
+    return fs
+
+
+@pytest.mark.parametrize("left, right", [(2.0, -0.01), (-0.01, 2.0), (-2.0, 0.01), (0.01, -2.0)])
+def test_screen_takes_the_larger_estimate_of_either_sign_in_both_orders(left, right):
+    fs = signed_line(left, right)
+    estimates = midpoint_estimates(LINE, fs)[1]
+    print(f"estimates at the interval (1, 2): {estimates}")
+    assert estimates == pytest.approx((left, right))
+    assert 1 in screened(LINE, fs, HALF_BOUND_PERCENT, 0.0)
+
+
+def test_screen_of_an_estimate_of_each_sign_below_the_share_probes_only_the_ends():
+    for left, right in ((0.1, -0.1), (-0.1, 0.1)):
+        assert screened(LINE, signed_line(left, right), HALF_BOUND_PERCENT, 0.0) == {0, 3}
+
+
+def test_screen_of_a_line_with_a_missing_value_fails():
+    with pytest.raises(TypeError):
+        screened(LINE, [1.0, 2.0, None, 4.0, 5.0], HALF_BOUND_PERCENT, 0.0)
+
+
+def kinked(at):
+    """Linear in slew and load at every template point, with a 10 % bump at the midpoint of the slew
+    interval that starts at `at`: only a probe there can see it."""
+    def function(s, l):
+        bump = 0.1 * max(0.0, 1 - abs(s - (at + 0.5)) / 0.5)
+        return (1.0 + 0.1 * s + l) * (1 + bump), 0.5
+    return {"kink": function}
+
+
+def test_a_kink_in_the_first_interval_is_probed():
+    grid, measure = run_grid(kinked(0.0), slews=LINE, loads=[0.001, 0.002])
+    print(f"slews {grid.slews}")
+    assert 0.5 in grid.slews
+    assert grid.residual == []
+
+
+@pytest.mark.xfail(strict=True, reason="listed miss of the screen (design review, the row of the cheaper judge): "
+                                       "a kink inside an inner interval that leaves every node on a line "
+                                       "gives second differences of zero, so no probe sees it")
+def test_a_kink_in_an_inner_interval_is_probed():
+    grid, measure = run_grid(kinked(1.0), slews=LINE, loads=[0.001, 0.002])
+    print(f"slews {grid.slews}")
+    assert 1.5 in grid.slews
+
+
+def test_a_screen_passed_interval_is_not_simulated():
+    print("a planar table on a 5 x 2 grid probes only the first and last slew interval on each load")
+    grid, measure = run_grid({"flat": plane(0.02, 0.03)}, slews=LINE, loads=[0.001, 0.002])
+    middles = {s for _, s, _ in measure.asked if s not in LINE}
+    assert middles == {0.5, 3.5}
+    assert grid.axes == (LINE, [0.001, 0.002])

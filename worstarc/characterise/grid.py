@@ -11,6 +11,7 @@ HALF_BOUND_PS = 1.0
 HALF_BOUND_FF = 0.1          # receiver capacitance
 RECEIVER_SHARE = 0.9          # of the whole receiver bound, while the grid grows
 MAX_POINTS = 25              # on each axis
+SCREEN_SHARE = 0.4           # of the refinement bound: an inner interval whose estimate passes it is probed
 AXES = ("slew", "load")
 QUANTITIES = ("delay", "slew", "receiver 1", "receiver 2")
 
@@ -57,6 +58,37 @@ def intervals(axis):
     return list(zip(axis[:-1], axis[1:]))
 
 
+def second_difference(xs, fs, k):
+    """The second divided difference f[x(k-1), x(k), x(k+1)] at an inner node k."""
+    left = (fs[k] - fs[k - 1]) / (xs[k] - xs[k - 1])
+    right = (fs[k + 1] - fs[k]) / (xs[k + 1] - xs[k])
+    return (right - left) / (xs[k + 1] - xs[k - 1])
+
+
+def midpoint_estimates(xs, fs):
+    """The linear-interpolation error at the midpoint of each inner interval k (neither the first
+    nor the last), estimated from the second divided difference D at each of its two nodes as
+    D * h**2 / 4 (f'' = 2 D and the error of a parabola at the midpoint is f'' h**2 / 8), signed.
+    Returns {k: (from the left node, from the right node)}."""
+    found = {}
+    for k in range(1, len(xs) - 2):
+        h = xs[k + 1] - xs[k]
+        found[k] = (second_difference(xs, fs, k) * h * h / 4, second_difference(xs, fs, k + 1) * h * h / 4)
+    return found
+
+
+def screened(xs, fs, percent, floor, share=SCREEN_SHARE):
+    """The intervals of one line that must be probed: the first and the last, and every inner one
+    where the larger of its two estimates, whatever their signs, passes share of the bound at the
+    interval's ends."""
+    chosen = {0, len(xs) - 2}
+    for k, estimates in midpoint_estimates(xs, fs).items():
+        limit = max(percent / 100 * abs(fs[k] + fs[k + 1]) / 2, floor)
+        if max(abs(e) for e in estimates) > share * limit:
+            chosen.add(k)
+    return chosen
+
+
 def worst_misses(found):
     # keep the largest error of each state and quantity
     worst = {}
@@ -79,6 +111,7 @@ class ArcGrid:
     time_scale: float = 1e-9
     log: object = None
     residual: list = field(default_factory=list)
+    share = SCREEN_SHARE
 
     def bound(self, quantity, whole=False):
         """Percent and floor of a miss. While the grid grows, delay and slew are judged at half their
@@ -99,12 +132,30 @@ class ArcGrid:
     def others(self, axis):
         return self.loads if axis == "slew" else self.slews
 
+    def at(self, axis, other):
+        return (lambda value: (value, other)) if axis == "slew" else (lambda value: (other, value))
+
+    def probed(self, axis, other):
+        """Indices of the intervals along axis at one point of the other axis that are simulated at
+        their midpoints: those that the screen of every state and quantity picks."""
+        values = self.slews if axis == "slew" else self.loads
+        at = self.at(axis, other)
+        chosen = set()
+        for state in self.states:
+            points = [self.measure(state, *at(value)) for value in values]
+            for quantity in QUANTITIES:
+                fs = [figure(point, quantity) for point in points]
+                if any(value is None for value in fs):
+                    continue
+                chosen |= screened(values, fs, *self.bound(quantity), self.share)
+        return sorted(chosen | {0, len(values) - 2})
+
     def judge(self, axis, low, high, other, whole=False):
         """Simulate the midpoint of one interval at one point of the other axis, and judge each
         state on its own table."""
         middle = midpoint(low, high)
         share = (middle - low) / (high - low)
-        at = (lambda value: (value, other)) if axis == "slew" else (lambda value: (other, value))
+        at = self.at(axis, other)
         found = []
         for state in self.states:
             first, last = self.measure(state, *at(low)), self.measure(state, *at(high))
@@ -119,26 +170,16 @@ class ArcGrid:
         return found
 
     def refine(self):
-        """Add midpoints in rounds until every interval passes at every point of the other axis.
-        An interval that passed is judged again only at points that a later round adds to the
-        other axis, since its own points stay."""
+        """Add midpoints in rounds until every interval that the screen picks passes at every point
+        of the other axis. The screen is taken afresh each round, since an added point changes the
+        estimates of its neighbours. An interval that passed is judged again only at points that a
+        later round adds to the other axis, since its own points stay."""
         self.fill()
         passed = set()
         round_number = 0
         while True:
             round_number += 1
-            missed = {axis: [] for axis in AXES}
-            for axis in AXES:
-                values = self.slews if axis == "slew" else self.loads
-                for low, high in intervals(values):
-                    for other in self.others(axis):
-                        if (axis, low, high, other) in passed:
-                            continue
-                        # the interval's other probes join the grid with its midpoint
-                        if self.judge(axis, low, high, other):
-                            missed[axis].append((low, high))
-                            break
-                        passed.add((axis, low, high, other))
+            missed = self.probe_round(passed)
             if not any(missed.values()):
                 self.residual = []
                 return self
@@ -152,6 +193,24 @@ class ArcGrid:
                 self.log(f"  {self.name} round {round_number}: +{len(new['slew'])} slews, "
                          f"+{len(new['load'])} loads, grid {len(self.slews)}x{len(self.loads)}")
             self.fill()
+
+    def probe_round(self, passed):
+        """Judge every interval that the screen picks at each point of the other axis, except where it
+        passed before, and return the intervals that missed by axis; passed gains those that pass."""
+        missed = {axis: [] for axis in AXES}
+        for axis in AXES:
+            pairs = intervals(self.slews if axis == "slew" else self.loads)
+            for other in self.others(axis):
+                for k in self.probed(axis, other):
+                    low, high = pairs[k]
+                    # the interval's other probes join the grid with its midpoint
+                    if (axis, low, high, other) in passed or (low, high) in missed[axis]:
+                        continue
+                    if self.judge(axis, low, high, other):
+                        missed[axis].append((low, high))
+                    else:
+                        passed.add((axis, low, high, other))
+        return missed
 
     def stop(self, missed):
         """At the count limit, or where an added point would leave an interval too narrow to split,

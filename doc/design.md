@@ -113,16 +113,38 @@ points of the nine-cell build ran twice; interpolation brought that to 547.
 The slew axis is the kit template's `index_1`. The load axis is its `index_2` scaled by the drive
 (the widest NMOS on the output over the 0.74 µm output NMOS of inv_1), except the first point of
 1 fF. Both axes then gain midpoints, and each arc and output edge has its own grid, shared by
-the arc's side states. For each interval of an axis, its midpoint is simulated for every state at
-every point of the other axis, and each state is judged on the linear interpolation of its own
-table. Where the delay or slew misses by more than half the arc bound (2.5 % or 1 ps), or either
-receiver capacitance misses 0.9 of its bound (4.5 % or 0.18 fF), the midpoint joins the arc's
-axis. Rounds go on until every interval passes at every point of the other axis. An interval that
-passed is judged again at each point that a later round adds to the other axis, and nowhere else,
+the arc's side states. Each state is judged on the linear interpolation of its own table. Where the
+delay or slew misses by more than half the arc bound (2.5 % or 1 ps), or either receiver
+capacitance misses 0.9 of its bound (4.5 % or 0.18 fF), at the midpoint of an interval, the
+midpoint joins the arc's axis. Rounds go on until every probed interval passes at every point of
+the other axis.
+
+Which midpoints are simulated is the screen's choice. On each line of the grid (one point of the
+other axis), for every state and every quantity, the linear-interpolation error at the midpoint of
+an inner interval is estimated from the grid's own values: the second divided difference D at each
+of the interval's two nodes gives D h² / 4 (h the interval's width; a parabola's error at the
+midpoint). The midpoint is simulated where the larger of the two estimates, of either sign, passes
+0.4 of the refinement bound at the interval's ends, and always in the first and last interval of
+each axis, where a node has one neighbour only. The screen is taken afresh each round, since an
+added point changes its neighbours' estimates; it costs no transient. An interval that passed a
+probe is judged again at each point that a later round adds to the other axis, and nowhere else,
 because its own points do not move. A midpoint that joins already holds its row of points, so only
-the probes that pass cost extra transients. The final grid is therefore judged everywhere, and
-its bilinear error at the middle of a cell, which is about the sum of the two axes' midpoint
-errors, stays inside the whole bound for delay and slew.
+the probes that pass cost extra transients.
+
+The share of 0.4 and the end rule were chosen by the judge study of Results (the build section),
+which replayed each rule on the 53,610 points that the earlier judge (every interval at every
+point of the other axis) simulated for the eleven cells at both corners, and judged each rule's
+final tables at every one of those points. The screen at 0.4 needs 169.7 points a state and edge
+against 257.7 and passes no point past the whole bound; at 0.5 it passes two (xor2_1 `B->X`
+receiver capacitance 2, 1.35 of the bound), so 0.4 keeps a step of the share to that. The centre
+of a grid cell as one probe for its two edges, where the second differences agree in sign, was
+tried and not taken: the sign agreed in 0.4 % of the cells with every quantity counted, and even
+with differences below 0.1 of the bound taken as either sign, a centre that misses carries both
+axes' errors, so it split more and needed more points than the earlier judge. The screen does not
+see a bump inside an inner interval that leaves every node on a line, since its second
+differences are zero; that is the rule's listed miss in the design review, and the between-points
+check of `signoff arcs`, the receiver check and playback judge the written tables at points that
+no rule chose.
 
 An axis holds at most 25 points. A round that would pass that count, or would leave an interval too
 narrow to split at six digits, adds nothing, and the intervals that missed in it are judged at the
