@@ -1,7 +1,6 @@
 # Judge study tests: rules replayed on recorded points
 
 import pickle
-from dataclasses import dataclass
 
 import pytest
 
@@ -10,20 +9,10 @@ from worstarc.characterise.grid import ArcGrid
 from worstarc.characterise.judge_study import (EveryInterval, Missing, StudyError, held_out, lookup, read_record,
                                                replay)
 
+from .test_grid import Point, State
+
 SLEWS = [0.0, 1.0, 2.0, 3.0, 4.0]
 LOADS = [0.001, 0.002]
-
-
-@dataclass(frozen=True)
-class State:
-    label: str
-
-
-@dataclass
-class Point:
-    delay: float
-    slew: float
-    receiver: tuple = ()
 
 
 def bowed(s, l):

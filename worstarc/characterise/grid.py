@@ -135,20 +135,37 @@ class ArcGrid:
     def at(self, axis, other):
         return (lambda value: (value, other)) if axis == "slew" else (lambda value: (other, value))
 
-    def probed(self, axis, other):
-        """Indices of the intervals along axis at one point of the other axis that are simulated at
-        their midpoints: those that the screen of every state and quantity picks."""
+    def lines(self, axis, other):
+        """Each state's values of each quantity along axis at one point of the other axis, with the
+        quantity's refinement bound (percent, floor); a quantity that a state lacks is left out."""
         values = self.slews if axis == "slew" else self.loads
         at = self.at(axis, other)
-        chosen = set()
         for state in self.states:
             points = [self.measure(state, *at(value)) for value in values]
             for quantity in QUANTITIES:
                 fs = [figure(point, quantity) for point in points]
-                if any(value is None for value in fs):
-                    continue
-                chosen |= screened(values, fs, *self.bound(quantity), self.share)
-        return sorted(chosen | {0, len(values) - 2})
+                if all(value is not None for value in fs):
+                    yield fs, self.bound(quantity)
+
+    def probed(self, axis, other):
+        """Indices of the intervals along axis at one point of the other axis that are simulated at
+        their midpoints: those that the screen of every state and quantity picks."""
+        values = self.slews if axis == "slew" else self.loads
+        chosen = {0, len(values) - 2}
+        for fs, (percent, floor) in self.lines(axis, other):
+            chosen |= screened(values, fs, percent, floor, self.share)
+        return sorted(chosen)
+
+    def probe(self, axis, low, high, other, passed, missed):
+        """Judge one interval at one point of the other axis, unless it passed there before or has
+        missed in this round; missed or passed gains it."""
+        # the interval's other probes join the grid with its midpoint
+        if (axis, low, high, other) in passed or (low, high) in missed[axis]:
+            return
+        if self.judge(axis, low, high, other):
+            missed[axis].append((low, high))
+        else:
+            passed.add((axis, low, high, other))
 
     def judge(self, axis, low, high, other, whole=False):
         """Simulate the midpoint of one interval at one point of the other axis, and judge each
@@ -202,14 +219,7 @@ class ArcGrid:
             pairs = intervals(self.slews if axis == "slew" else self.loads)
             for other in self.others(axis):
                 for k in self.probed(axis, other):
-                    low, high = pairs[k]
-                    # the interval's other probes join the grid with its midpoint
-                    if (axis, low, high, other) in passed or (low, high) in missed[axis]:
-                        continue
-                    if self.judge(axis, low, high, other):
-                        missed[axis].append((low, high))
-                    else:
-                        passed.add((axis, low, high, other))
+                    self.probe(axis, *pairs[k], other, passed, missed)
         return missed
 
     def stop(self, missed):

@@ -23,7 +23,8 @@ from ..discovery.discover import load
 from ..kit import kitlib
 from ..kit.ngspice import Cache
 from .cell import CellJob
-from .grid import AXES, QUANTITIES, ArcGrid, figure, intervals, midpoint, screened, second_difference
+from .grid import (AXES, QUANTITIES, ArcGrid, figure, intervals, midpoint, midpoint_estimates, screened,
+                   second_difference)
 from .measure import bilinear, misses
 
 
@@ -56,20 +57,12 @@ class ScreenWithSign(ArcGrid):
     def probed(self, axis, other):
         chosen = set(super().probed(axis, other))
         values = self.slews if axis == "slew" else self.loads
-        for state in self.states:
-            points = [self.measure(state, *self.at(axis, other)(value)) for value in values]
-            for quantity in QUANTITIES:
-                fs = [figure(point, quantity) for point in points]
-                if any(value is None for value in fs):
-                    continue
-                percent, floor = self.bound(quantity)
-                for k in range(1, len(values) - 2):
-                    h = values[k + 1] - values[k]
-                    left, right = (second_difference(values, fs, n) * h * h / 4 for n in (k, k + 1))
-                    big, small = max(abs(left), abs(right)), min(abs(left), abs(right))
-                    limit = max(percent / 100 * abs(fs[k] + fs[k + 1]) / 2, floor)
-                    if big > self.floor * limit and (left * right < 0 or big > self.factor * small):
-                        chosen.add(k)
+        for fs, (percent, floor) in self.lines(axis, other):
+            for k, (left, right) in midpoint_estimates(values, fs).items():
+                big, small = max(abs(left), abs(right)), min(abs(left), abs(right))
+                limit = max(percent / 100 * abs(fs[k] + fs[k + 1]) / 2, floor)
+                if big > self.floor * limit and (left * right < 0 or big > self.factor * small):
+                    chosen.add(k)
         return sorted(chosen)
 
 
@@ -81,22 +74,16 @@ class OneSidedEnds(ArcGrid):
         values = self.slews if axis == "slew" else self.loads
         n = len(values)
         chosen = set()
-        for state in self.states:
-            points = [self.measure(state, *self.at(axis, other)(value)) for value in values]
-            for quantity in QUANTITIES:
-                fs = [figure(point, quantity) for point in points]
-                if any(value is None for value in fs):
-                    continue
-                percent, floor = self.bound(quantity)
-                chosen |= screened(values, fs, percent, floor, self.share) - {0, n - 2}
-                if n < 4:
-                    chosen |= {0, n - 2}
-                    continue
-                for k, node in ((0, 1), (n - 2, n - 2)):
-                    h = values[k + 1] - values[k]
-                    estimate = abs(second_difference(values, fs, node)) * h * h / 4
-                    if estimate > self.share * max(percent / 100 * abs(fs[k] + fs[k + 1]) / 2, floor):
-                        chosen.add(k)
+        for fs, (percent, floor) in self.lines(axis, other):
+            chosen |= screened(values, fs, percent, floor, self.share) - {0, n - 2}
+            if n < 4:
+                chosen |= {0, n - 2}
+                continue
+            for k, node in ((0, 1), (n - 2, n - 2)):
+                h = values[k + 1] - values[k]
+                estimate = abs(second_difference(values, fs, node)) * h * h / 4
+                if estimate > self.share * max(percent / 100 * abs(fs[k] + fs[k + 1]) / 2, floor):
+                    chosen.add(k)
         return sorted(chosen)
 
 
@@ -189,13 +176,8 @@ class Centre(ArcGrid):
                     else:
                         self.split(i, j, estimates, missed)
                     continue
-                for axis, low, high, other in edges:
-                    if (axis, low, high, other) in passed or (low, high) in missed[axis]:
-                        continue
-                    if self.judge(axis, low, high, other):
-                        missed[axis].append((low, high))
-                    else:
-                        passed.add((axis, low, high, other))
+                for edge in edges:
+                    self.probe(*edge, passed, missed)
         return missed
 
 
@@ -229,13 +211,7 @@ class ScreenCentre(Centre):
                     m += 1
             for other in others:
                 for k in sorted(picked[other]):
-                    low, high = pairs[k]
-                    if (axis, low, high, other) in passed or (low, high) in missed[axis]:
-                        continue
-                    if self.judge(axis, low, high, other):
-                        missed[axis].append((low, high))
-                    else:
-                        passed.add((axis, low, high, other))
+                    self.probe(axis, *pairs[k], other, passed, missed)
         return missed
 
 
@@ -364,6 +340,8 @@ def replay(record, rule, simulate=None):
         grid = RULES[rule](f"{record['cell']} {arc}", group["states"], list(group["slews"]), list(group["loads"]),
                            measure, record["time_scale"]).refine()
         half, whole, worst = held_out(grid, record["data"])
+        if worst[1]:
+            worst = (worst[0], f"{record['cell']} {record['corner']} {worst[1]}")
         found.append(dict(arc=arc, rising=rising, states=len(group["states"]), used=len(measure.used),
                           grid=(len(grid.slews), len(grid.loads)), half=half, whole=whole, worst=worst,
                           reproduced=(grid.slews, grid.loads) == tuple(map(list, group["final"])),
