@@ -925,8 +925,9 @@ the reason for none), and the test or run that covers it. A row whose part is no
        state and edge, none past the whole bound. The screen at 0.5 passed two points past it, the
        centre rule and the screen with centres needed more points (297.0 and 183.0) and the second
        passed two points past the whole bound. The architecture's goal of 150 points a state and
-       edge is not reached: the grid points alone are 92.3 and the first and last intervals about
-       38 more.
+       edge is not reached: the grid points alone are 92.3 a state and edge, and 49.9 of the 92.9
+       midpoints judged a state and edge lie in the first and last intervals, which the study
+       shows must stay probed.
      - ``tests/test_grid.py`` (the screen tests: just past and just inside the share, estimates of
        each sign in both orders, a kink in the first interval); the study's table and the build
        counts in ``doc/results.md``; ``signoff arcs`` between points and the receiver and playback

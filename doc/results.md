@@ -1,10 +1,11 @@
 # Results
 
 Every figure on this page comes from one run unless its table names another: `.ci/run` on a clean
-clone of commit e8e7e2a, pinned to two cores with `taskset -c 0,1`, started at 18:19:53 UTC on
-2026-12-24. It took 46 min 36 s of wall time and exited 0, and its last sign-off line was
+clone of commit 8aee40b, pinned to two cores with `taskset -c 0,1`, started at 22:51:05 UTC on
+2026-12-24. It took 37 min 33 s of wall time and exited 0, and its last sign-off line was
 `SIGNOFF OPEN worstarc (not signed off): 6 passed; open: arcs; not applicable: spec, goals`, which
-is not a sign-off.
+is not a sign-off. The commits after 8aee40b change the judge study's code and the documents, not
+the build.
 
 ## Discovery
 
@@ -16,32 +17,128 @@ einvn_2's enable and disable arcs, for which the kit writes no `three_state_enab
 
 ## Build
 
-Both corners of the eleven cells were built from an empty cache on two workers in 1,784 s of
-wall time.
+Both corners of the eleven cells were built from an empty cache on two workers in 1,254 s of
+wall time. The grid's judge is the screen of `doc/design.md` (design review row 84). The columns
+*before* are the two-core clean-clone run of 801c538, whose judge probed every interval at every
+point of the other axis.
 
-| Cell | Transients, typ | Transients, slow | ngspice CPU s, both | Mean a transient | Largest grid |
-|---|---|---|---|---|---|
-| a21oi_1 | 2,783 | 2,645 | 217.6 | 40 ms | 13 x 10, 11 x 10 |
-| a221oi_1 | 10,427 | 10,014 | 1,284.0 | 63 ms | 12 x 10, 11 x 10 |
-| buf_8 | 428 | 405 | 29.1 | 35 ms | 8 x 10, 8 x 10 |
-| ebufn_2 | 2,242 | 2,125 | 262.0 | 60 ms | 16 x 16, 16 x 17 |
-| einvn_2 | 2,577 | 2,480 | 241.4 | 48 ms | 16 x 16, 16 x 17 |
-| inv_1 | 568 | 651 | 25.5 | 21 ms | 11 x 10, 12 x 10 |
-| mux2_1 | 2,568 | 2,644 | 444.8 | 85 ms | 8 x 10, 9 x 10 |
-| nand2_1 | 1,058 | 993 | 65.7 | 32 ms | 13 x 10, 11 x 10 |
-| nor2_1 | 1,046 | 1,019 | 59.3 | 29 ms | 11 x 10, 11 x 10 |
-| xnor2_1 | 2,062 | 1,804 | 281.6 | 73 ms | 13 x 10, 11 x 10 |
-| xor2_1 | 2,058 | 1,786 | 234.0 | 61 ms | 11 x 10, 10 x 10 |
-| all eleven | 27,817 | 26,566 | 3,144.9 | 57.8 ms | |
+| Cell | Transients, typ, before | typ, now | slow, before | slow, now | ngspice CPU s, both, now | Mean a transient, now | Largest grid, now |
+|---|---|---|---|---|---|---|---|
+| a21oi_1 | 2,783 | 1,953 | 2,645 | 1,783 | 145.9 | 39 ms | 13 x 10, 11 x 10 |
+| a221oi_1 | 10,427 | 7,340 | 10,014 | 6,762 | 929.5 | 66 ms | 12 x 10, 11 x 10 |
+| buf_8 | 428 | 293 | 405 | 273 | 24.2 | 43 ms | 8 x 10, 8 x 10 |
+| ebufn_2 | 2,242 | 1,386 | 2,125 | 1,336 | 175.6 | 65 ms | 16 x 16, 16 x 17 |
+| einvn_2 | 2,577 | 1,589 | 2,480 | 1,537 | 147.7 | 47 ms | 16 x 16, 16 x 17 |
+| inv_1 | 568 | 422 | 651 | 430 | 16.2 | 19 ms | 11 x 10, 12 x 10 |
+| mux2_1 | 2,568 | 1,726 | 2,644 | 1,698 | 325.6 | 95 ms | 8 x 10, 9 x 10 |
+| nand2_1 | 1,058 | 761 | 993 | 684 | 44.9 | 31 ms | 13 x 10, 11 x 10 |
+| nor2_1 | 1,046 | 769 | 1,019 | 701 | 38.6 | 26 ms | 11 x 10, 11 x 10 |
+| xnor2_1 | 2,062 | 1,376 | 1,804 | 1,192 | 192.2 | 75 ms | 13 x 10, 11 x 10 |
+| xor2_1 | 2,058 | 1,337 | 1,786 | 1,154 | 163.7 | 66 ms | 11 x 10, 10 x 10 |
+| all eleven | 27,817 | 18,952 | 26,566 | 17,550 | 2,204.3 | 60.4 ms | |
 
-The architecture's budget for CI on two cores is 45 minutes and the specification's limit is 60,
-so this run is inside the limit and 1 min 36 s over the budget. Of its wall time, the tests took
-176 s, the build 1,784 s, playback 274 s and the faults 208 s. The other steps were not timed one
-by one. The build's 54,383 transients took 3,144.9 s of ngspice CPU (57.8 ms a transient), which
-is over the architecture's 48 CPU minutes. The transient count has not changed since 579d4bb, so
-the spread of the two-core time from run to run is the machine's CPU speed. A one-off count on the
-nine cells of a9ae381 found 63 % of the transients in probes, each the midpoint of an interval of a
-final grid at a point of the other axis (design review rows 40 and 47).
+The 36,502 transients are 67 % of the 54,383 before, and 175.5 a state and edge (208 states and
+edges over both corners) against 261.5. Of them, the grid points and probes of the timing grids
+are 169.7 a state and edge in the judge study below; the rest are the pin capacitance and
+pin-level receiver points, the `Z` capacitance runs and points that ran again with a longer
+window. The architecture's goal of 150 a state and edge is not reached, and the study says why no
+rule that reaches it was taken. Of the 108 grids, 107 have the shape of the run before; einvn_2's
+disable arc rising at slow has 9 x 9 points against 10 x 9 (the interval of the study's 26 points
+past the refinement bound).
+
+The architecture's budget for CI on two cores is 45 minutes and the specification's limit is 60;
+this run took 37 min 33 s. Of its wall time, the tests took 192 s, the build 1,254 s, playback
+284 s and the faults 154 s. The other steps were not timed one by one. The build's ngspice CPU of
+2,204.3 s (60.4 ms a transient) is inside the architecture's 48 CPU minutes. Before, the slowest
+two-core clean-clone run (801c538) took 52 min 50 s, with a build of 1,938 s over 54,383
+transients at 62.8 ms a transient; CPU seconds a transient move with the machine, so the counts
+are the figure to compare.
+
+### The judge study
+
+The grid's judge was chosen on the points of the earlier judge, which simulated the midpoint of
+every interval at every point of the other axis. `python -m worstarc.characterise.judge_study
+record` rebuilt the eleven cells at both corners with that judge from the waveform cache of the
+two-core clean-clone run of 801c538 (every transient was cached, so the points are that run's),
+and `table` replayed each rule on the 53,610 points that it kept. A rule that needs a point which
+the earlier judge never simulated (the centre of a grid cell) simulated it in the cell's own deck
+with the recorded points as neighbours. Each rule's final tables were then looked up bilinearly at
+every recorded point that the rule's grid does not hold, each state on its own table. A point past
+the refinement bound (half the bound for delay and slew, 0.9 of it for receiver capacitance) is one
+that the earlier judge would have split at; a point past the whole bound (5 % or 2 ps, 5 % or
+0.2 fF) would leave a written table outside the specification between points. The state and edge
+count is 208 (104 at each corner).
+
+| Rule | Points simulated | Per state and edge | Reference points past the refinement bound | past the whole bound | Largest error / whole bound | Grids as the reference |
+|---|---|---|---|---|---|---|
+| reference | 53,610 | 257.7 | 0 | 0 | 0.90 (sg13g2_a221oi_1 typ_1p20V_25C B1->Y fall at !A1&A2&B2&!C1 receiver 2 at slew 1.8852, load 0.0234) | 108 of 108 |
+| screen 0.25 | 40,406 | 194.3 | 0 | 0 | 0.90 (sg13g2_a221oi_1 typ_1p20V_25C B1->Y fall at !A1&A2&B2&!C1 receiver 2 at slew 1.8852, load 0.0234) | 108 of 108 |
+| screen 0.35 | 36,552 | 175.7 | 0 | 0 | 0.90 (sg13g2_a221oi_1 typ_1p20V_25C B1->Y fall at !A1&A2&B2&!C1 receiver 2 at slew 1.8852, load 0.0234) | 108 of 108 |
+| screen 0.4 | 35,290 | 169.7 | 26 | 0 | 0.90 (sg13g2_a221oi_1 typ_1p20V_25C B1->Y fall at !A1&A2&B2&!C1 receiver 2 at slew 1.8852, load 0.0234) | 107 of 108 |
+| screen 0.45 | 34,137 | 164.1 | 46 | 0 | 0.90 (sg13g2_a221oi_1 typ_1p20V_25C B1->Y fall at !A1&A2&B2&!C1 receiver 2 at slew 1.8852, load 0.0234) | 106 of 108 |
+| screen 0.5 | 33,154 | 159.4 | 48 | 2 | 1.35 (sg13g2_xor2_1 typ_1p20V_25C B->X fall at !A receiver 2 at slew 0.40725, load 0.001) | 105 of 108 |
+| screen 0.4 with sign | 37,761 | 181.5 | 26 | 0 | 0.90 (sg13g2_a221oi_1 typ_1p20V_25C B1->Y fall at !A1&A2&B2&!C1 receiver 2 at slew 1.8852, load 0.0234) | 107 of 108 |
+| screen 0.5 with sign | 37,051 | 178.1 | 26 | 0 | 0.90 (sg13g2_a221oi_1 typ_1p20V_25C B1->Y fall at !A1&A2&B2&!C1 receiver 2 at slew 1.8852, load 0.0234) | 107 of 108 |
+| screen 0.25, one-sided ends | 35,992 | 173.0 | 0 | 0 | 0.90 (sg13g2_a221oi_1 typ_1p20V_25C B1->Y fall at !A1&A2&B2&!C1 receiver 2 at slew 1.8852, load 0.0234) | 108 of 108 |
+| screen 0.3, one-sided ends | 33,303 | 160.1 | 40 | 20 | 1.17 (sg13g2_ebufn_2 typ_1p20V_25C TE_B->Z(three_state_disable) rise at !A slew at slew 0.033225, load 0.109524) | 107 of 108 |
+| centre | 61,768 | 297.0 | 12 | 0 | 0.90 (sg13g2_a221oi_1 typ_1p20V_25C B1->Y rise at !A1&!A2&B2&!C1 receiver 2 at slew 0.4851, load 0.001) | 11 of 108 |
+| screen 0.45 with centres | 38,067 | 183.0 | 75 | 2 | 1.09 (sg13g2_a221oi_1 slow_1p08V_125C C1->Y rise at !A1&!A2&!B1&!B2 slew at slew 0.0576, load 0.001) | 12 of 108 |
+
+- *screen S*: an inner interval is probed where the larger of its two estimates D h² / 4, from the
+  second divided differences at its nodes, of either sign, passes S of the refinement bound; the
+  first and last interval of each axis always.
+- *with sign*: also where the two estimates differ in sign or by more than a factor of 4, the
+  larger past 0.25 of the bound (below that, the differences of a nearly straight line change sign
+  with the simulation's noise; with no such floor the sign rule took 57.7 more points a state and
+  edge at S = 0.25, in a one-off count of the study's first scripts).
+- *one-sided ends*: the first and last interval judged by the second difference at their inner
+  node instead of always probed.
+- *centre*: one probe at the centre of a grid cell, against the bilinear lookup of its corners,
+  where the second differences at the cell agree in sign along both axes (those below 0.1 of the
+  bound taken as either sign), and the edge midpoints elsewhere. With every difference counted, the
+  signs agreed in 0.4 % of the 8,363 cells of the earlier grids (delay alone 62 %, slew 28 %,
+  receiver capacitance 21 % and 26 %), so the rule as the issue gives it would be the earlier judge.
+- *screen 0.45 with centres*: the screen, with the picked midpoints of one interval on two
+  neighbouring points of the other axis taken as that cell's centre where the signs agree.
+
+The screen at 0.4 was taken: it is the largest share tried below the first one that passes a
+point past the whole bound (0.5, two receiver capacitance 2 points of xor2_1 `B->X` falling at
+`!A`, 1.35 of the bound), and the sign rule caught nothing past the whole bound at 0.4 that the
+screen alone passes, while costing 11.8 points a state and edge. Its 26 points past the refinement
+bound are the disable slew of einvn_2 at slow (`TE_B->Z` rising at `A`) in one slew interval at
+every load, up to 0.61 of the whole bound. The one-sided ends at 0.3 pass 20 points of the disable
+slew of ebufn_2 at typ (`TE_B->Z` rising at `!A`) in its first slew interval, up to 1.17 of the
+whole bound, which is why the first and last interval stay probed. The centre rules need more
+points than the screen: a centre that misses carries both axes' errors and splits one or both of
+them, so the grids grow, and only 11 and 12 of the 108 grids keep the reference's shape.
+
+No rule at or below 160 points a state and edge passed the study: the screen at 0.5 (159.4) and
+the one-sided ends at 0.3 (160.1) each pass points past the whole bound. Under the screen at 0.4
+the grid points alone are 92.3 a state and edge, and of its 92.9 judged midpoints a state and edge
+(those that miss become grid points) 49.9 lie in the first and last intervals and 43.0 inside, in
+a one-off count on the study's records; so 150 would need the inner probes nearly gone or the end
+rule dropped, and the study shows the end rule is needed.
+
+A merged cube: the two cubes of mux2_1 with a free input (`A0` with `A1` free, `A1` with `A0`
+free), with the state that is slowest in delay at the template's four corners and centre taken
+alone (the most often picked of the five):
+
+| Cell | Corner | Arc | Edge | States | Slowest at the five screening points | Reference points where another state is slowest | Largest delay error / whole bound | Largest slew error / whole bound |
+|---|---|---|---|---|---|---|---|---|
+| sg13g2_mux2_1 | slow_1p08V_125C | A0->X | rise | !A1&!S, A1&!S | [0, 0, 0, 1, 0] | 5 of 80 | 0.06 | 0.92 |
+| sg13g2_mux2_1 | slow_1p08V_125C | A0->X | fall | !A1&!S, A1&!S | [1, 0, 1, 0, 0] | 27 of 90 | 1.30 | 8.10 |
+| sg13g2_mux2_1 | slow_1p08V_125C | A1->X | rise | !A0&S, A0&S | [0, 0, 0, 1, 0] | 5 of 80 | 0.07 | 0.93 |
+| sg13g2_mux2_1 | slow_1p08V_125C | A1->X | fall | !A0&S, A0&S | [1, 0, 1, 0, 0] | 27 of 90 | 1.34 | 8.10 |
+| sg13g2_mux2_1 | typ_1p20V_25C | A0->X | rise | !A1&!S, A1&!S | [0, 0, 0, 1, 0] | 5 of 80 | 0.12 | 1.28 |
+| sg13g2_mux2_1 | typ_1p20V_25C | A0->X | fall | !A1&!S, A1&!S | [1, 0, 1, 0, 0] | 26 of 80 | 1.37 | 7.94 |
+| sg13g2_mux2_1 | typ_1p20V_25C | A1->X | rise | !A0&S, A0&S | [0, 0, 0, 1, 0] | 5 of 80 | 0.12 | 1.28 |
+| sg13g2_mux2_1 | typ_1p20V_25C | A1->X | fall | !A0&S, A0&S | [1, 0, 1, 0, 0] | 26 of 80 | 1.40 | 7.95 |
+
+The two states cross inside the grid, so a table of one state reads the delay up to 1.40 of the
+whole bound fast, and its slew, which the table takes from the slowest state, up to 8.10 of the
+bound off. No rule that simulates one state of a merged cube was taken; every state is simulated
+at every point, as before. None of the eleven cells has a merged cube whose states stay apart at
+the screening points, so the rule that the whole kit needs for mux4_1 could not be measured here.
 
 ## Sign-off
 
@@ -53,7 +150,7 @@ final grid at a point of the other axis (design review rows 40 and 47).
 | reference | 2 of 2 | kit medians below |
 | arcs | 1,053 of 1,090 | the 37 others are ebufn_2 and einvn_2 items under the two `tool:` rows of `signoff/pending` |
 | rebuilt | 1 of 1 | `lib/sample/` equals the inv_1 sample just built |
-| faults | 5 of 5 | 208 s |
+| faults | 5 of 5 | 154 s |
 
 `signoff` notes that it simulates no `receiver_capacitance`, `output_current` or
 `three_state_disable` entry, and that it compares pin capacitance only roughly.
@@ -171,7 +268,7 @@ node was 0.0431 % of VDD, against a bound of 1 %. Both corners gave the same fig
 | ladder_2mm | 41 | 1,280 | 0.0156 | 0.0155 | driver |
 | ladder_2mm_400ff | 41 | 3,392 | 0.0430 | 0.0431 | driver |
 
-The step is 0.15 ps, 1/100 of the pulse's 15 ps rise. A step on `ladder_2mm` took 7.7 µs of
+The step is 0.15 ps, 1/100 of the pulse's 15 ps rise. A step on `ladder_2mm` took 13.4 µs of
 wall time, against the architecture's 20 µs. That figure is a benchmark, not a gate, and moves
 with the load on the machine.
 
