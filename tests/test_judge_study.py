@@ -6,8 +6,8 @@ import pytest
 
 from worstarc.characterise import judge_study
 from worstarc.characterise.grid import ArcGrid
-from worstarc.characterise.judge_study import (EveryInterval, Missing, StudyError, held_out, lookup, read_record,
-                                               replay)
+from worstarc.characterise.judge_study import (EveryInterval, Missing, StudyError, lookup, off_grid_errors,
+                                               read_record, replay)
 
 from .test_grid import Point, State
 
@@ -62,7 +62,7 @@ def test_a_point_past_the_whole_bound_is_counted():
         data = {state: {(s, l): Point(1.0, 0.5) for s in (0.0, 1.0) for l in LOADS}}
         data[state][(0.5, 0.001)] = Point(1.0 / (1 - error), 0.5)
         grid = ArcGrid("made-up", [state], [0.0, 1.0], list(LOADS), lookup(data))
-        counts = held_out(grid, data)
+        counts = off_grid_errors(grid, data)
         print(f"  {error:.0%}: {counts[:2]}")
         assert counts[:2] == (half, whole)
 

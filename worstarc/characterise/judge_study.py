@@ -1,17 +1,4 @@
-# Judge study: refinement rules replayed on the recorded points of a build
-
-"""Rules for judging a grid between points, replayed on the points that the reference judge simulated.
-
-The reference probes every interval of each axis at every point of the other axis. `record` runs the
-cells with it (from the waveform cache where the cache holds the runs) and keeps every point of every
-state. `table` replays each rule on those points: a rule that needs a point the reference never
-simulated (the centre of a grid cell) simulates it in the cell's own deck, with the recorded points as
-neighbours. Each rule's final grid is then judged at every recorded point that it does not hold
-itself, by bilinear lookup of each state's own table, at half the bound and at the whole bound.
-
-    python -m worstarc.characterise.judge_study record --cache build/cache --out build/study --cell sg13g2_inv_1 ...
-    python -m worstarc.characterise.judge_study table --records build/study --out build/study/table.md
-"""
+# Judge study
 
 import argparse
 import pickle
@@ -304,7 +291,7 @@ class Counting:
         return self.measure(state, slew, load)
 
 
-def held_out(grid, data):
+def off_grid_errors(grid, data):
     """Every recorded point of the grid's states that its final grid does not hold, judged on each
     state's own table: the count past half the bound, past the whole bound, and the largest error
     over the whole bound with where it is."""
@@ -333,13 +320,13 @@ def held_out(grid, data):
 
 def replay(record, rule, simulate=None):
     """Replay one rule on every arc and edge of one record; returns per group the points it used,
-    the state count and the held-out figures."""
+    the state count and the errors of its tables at the recorded points off its grid."""
     found = []
     for (arc, rising), group in record["groups"].items():
         measure = Counting(lookup(record["data"], simulate))
         grid = RULES[rule](f"{record['cell']} {arc}", group["states"], list(group["slews"]), list(group["loads"]),
                            measure, record["time_scale"]).refine()
-        half, whole, worst = held_out(grid, record["data"])
+        half, whole, worst = off_grid_errors(grid, record["data"])
         if worst[1]:
             worst = (worst[0], f"{record['cell']} {record['corner']} {worst[1]}")
         found.append(dict(arc=arc, rising=rising, states=len(group["states"]), used=len(measure.used),
