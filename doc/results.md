@@ -52,7 +52,11 @@ this run took 37 min 33 s. Of its wall time, the tests took 192 s, the build 1,2
 2,204.3 s (60.4 ms a transient) is inside the architecture's 48 CPU minutes. Before, the slowest
 two-core clean-clone run (801c538) took 52 min 50 s, with a build of 1,938 s over 54,383
 transients at 62.8 ms a transient; CPU seconds a transient move with the machine, so the counts
-are the figure to compare.
+are the figure to compare. A second two-core clean clone, of 8086568 (the study's later changes
+and these documents on top of 8aee40b), started at 23:34:13 UTC and passed in 41 min 36 s, with a
+build of 1,427 s over the same 36,502 transients at 69.1 ms a transient, tests 175 s, playback
+314 s and faults 184 s. It is the slowest measured run since the screen, so 41 min 36 s is the CI
+figure.
 
 ### The judge study
 
