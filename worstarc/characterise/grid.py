@@ -89,6 +89,20 @@ def screened(xs, fs, percent, floor, share=SCREEN_SHARE):
     return chosen
 
 
+def refinement_bound(quantity, time_scale, whole=False):
+    """Percent and floor (in library time units, or F) of a miss while a grid grows, or of the
+    whole bound."""
+    if quantity.startswith("receiver"):
+        share = 1.0 if whole else RECEIVER_SHARE
+        return 2 * HALF_BOUND_PERCENT * share, 2 * HALF_BOUND_FF * 1e-15 * share
+    scale = 2 if whole else 1
+    return HALF_BOUND_PERCENT * scale, HALF_BOUND_PS * 1e-12 * scale / time_scale
+
+
+def whole_bound(quantity, time_scale):
+    return refinement_bound(quantity, time_scale, whole=True)
+
+
 def worst_misses(found):
     # keep the largest error of each state and quantity
     worst = {}
@@ -117,11 +131,7 @@ class ArcGrid:
         """Percent and floor of a miss. While the grid grows, delay and slew are judged at half their
         bound and receiver capacitance at RECEIVER_SHARE of its bound; at the count limit each is
         judged at its whole bound."""
-        if quantity.startswith("receiver"):
-            share = 1.0 if whole else RECEIVER_SHARE
-            return 2 * HALF_BOUND_PERCENT * share, 2 * HALF_BOUND_FF * 1e-15 * share
-        scale = 2 if whole else 1
-        return HALF_BOUND_PERCENT * scale, HALF_BOUND_PS * 1e-12 * scale / self.time_scale
+        return refinement_bound(quantity, self.time_scale, whole)
 
     def fill(self):
         for state in self.states:

@@ -11,7 +11,7 @@ from ..kit import kitlib
 from ..kit.ngspice import Cache
 from .cell import CellJob
 from .grid import (AXES, QUANTITIES, ArcGrid, figure, intervals, midpoint, midpoint_estimates, screened,
-                   second_difference)
+                   second_difference, whole_bound)
 from .measure import bilinear, misses
 
 
@@ -298,14 +298,18 @@ def off_grid_errors(grid, data):
     half = whole = 0
     worst = (0.0, None)
     for state in grid.states:
+        tables = {}
+        for quantity in QUANTITIES:
+            table = [[figure(data[state][(s, l)], quantity) for l in grid.loads] for s in grid.slews]
+            if all(value is not None for row in table for value in row):
+                tables[quantity] = table
         for (slew, load), point in data[state].items():
             if slew in grid.slews and load in grid.loads:
                 continue
-            for quantity in QUANTITIES:
+            for quantity, table in tables.items():
                 value = figure(point, quantity)
                 if value is None:
                     continue
-                table = [[figure(data[state][(s, l)], quantity) for l in grid.loads] for s in grid.slews]
                 lookup = bilinear(grid.slews, grid.loads, table, slew, load)
                 # the refinement's bound is half the whole one for delay and slew, and RECEIVER_SHARE
                 # of it for receiver capacitance
@@ -364,6 +368,7 @@ def merged_cubes(record):
     state is slower, and the largest error in delay and in slew over the whole bound of a table
     taken from the picked state alone against the slowest of all states."""
     _, discovery = load(record["cell"])
+    percent, floor = whole_bound("delay", record["time_scale"])
     rows = []
     for (arc_name, rising), group in record["groups"].items():
         arc = next(a for a in discovery.arcs if a.name == arc_name)
@@ -386,7 +391,6 @@ def merged_cubes(record):
                     other_slowest += top != chosen
                     for quantity in worst:
                         exact = getattr(points[top], quantity)
-                        percent, floor = 5.0, 2e-12 / record["time_scale"]
                         error = abs(getattr(points[chosen], quantity) - exact) / max(percent / 100 * abs(exact), floor)
                         worst[quantity] = max(worst[quantity], error)
             rows.append(dict(cell=record["cell"], corner=record["corner"], arc=arc_name, rising=rising,
