@@ -22,10 +22,13 @@ link_design $top
 # Annotate the SPEF, and either write SDF from it or read the SDF of an earlier run.
 # The SPEF stays in the SDF run because OpenSTA does not read back the two-value
 # IOPATH that it writes for a three-state arc, so it calculates that arc again.
-read_spef $spef
+# A path without wires has no SPEF, and its nets are loaded by pins alone.
+if {$spef ne ""} {
+  read_spef $spef
+}
 if {$sdf_read ne ""} {
   read_sdf $sdf_read
-} else {
+} elseif {$spef ne ""} {
   report_parasitic_annotation -report_unannotated
 }
 

@@ -170,6 +170,7 @@ class PathCase:
     nets: dict
     listed_miss: str = ""     # why a path that misses the bound stays in as a listed miss
     output_edges: dict = field(default_factory=dict)   # input edge: the output edge to time
+    stage: tuple = ()         # (instance/pin, bound %): the arrival at one pin, judged on its own
 
 
 def read_path(path, net_folder=None):
@@ -180,7 +181,7 @@ def read_path(path, net_folder=None):
     expected = {"verilog": str, "top": str, "input": str, "output": str,
                 "slew_ns": float, "load_pf": float, "case": dict, "nets": dict}
     for key in data:
-        if key not in expected and key not in ("listed_miss", "output_edges"):
+        if key not in expected and key not in ("listed_miss", "output_edges", "stage"):
             raise PathError(f"{path}:{nets.key_line(text, key)}: unknown key '{key}'")
     listed = data.get("listed_miss", "")
     if not isinstance(listed, str) or ("listed_miss" in data and not listed.strip()):
@@ -208,6 +209,21 @@ def read_path(path, net_folder=None):
         raise PathError(f"{path}:{nets.key_line(text, 'output_edges')}: 'output_edges' must give the output "
                         f"edge, rise or fall, of the input's rise and fall, not {edges!r}")
 
+    # one pin whose arrival is judged against a bound of its own
+    stage = ()
+    if "stage" in data:
+        found = data["stage"]
+        where = f"{path}:{nets.key_line(text, 'stage')}"
+        if not isinstance(found, dict) or sorted(found) != ["bound_percent", "pin"]:
+            raise PathError(f"{where}: 'stage' must give pin and bound_percent, not {found!r}")
+        pin, bound = found["pin"], found["bound_percent"]
+        if not isinstance(pin, str) or pin.count("/") != 1:
+            raise PathError(f"{where}: the stage pin must be instance/pin, not {pin!r}")
+        if isinstance(bound, bool) or not isinstance(bound, (int, float)) or not 0 < bound <= BOUND_PERCENT:
+            raise PathError(f"{where}: the stage bound_percent must be above 0 and at most {BOUND_PERCENT:g}, "
+                            f"not {bound!r}")
+        stage = (pin, float(bound))
+
     # read the net cases
     wires = {}
     if data["nets"] and net_folder is None:
@@ -221,7 +237,7 @@ def read_path(path, net_folder=None):
             raise PathError(f"{path}:{nets.key_line(text, net)}: net {net}: {error}") from None
     return PathCase(path.stem, str(path), path.parent / data["verilog"], data["top"], data["input"],
                     data["output"], float(data["slew_ns"]), float(data["load_pf"]),
-                    dict(data["case"]), wires, listed.strip(), dict(edges))
+                    dict(data["case"]), wires, listed.strip(), dict(edges), stage)
 
 
 # connectivity
@@ -307,6 +323,10 @@ def build_design(case):
             raise PathError(f"{case.source}: net {net} is a port; only internal wires take a net case")
         if not receivers.get(net):
             raise PathError(f"{case.source}: net {net} has no receiver")
+    if case.stage:
+        instance, pin = case.stage[0].split("/")
+        if instance not in instance_cells or pin not in cells[instance_cells[instance]].outputs:
+            raise PathError(f"{case.source}: stage pin {case.stage[0]} is not an output pin of {module.name} ({where})")
     design = Design(case, module, cells, drivers, receivers)
 
     # name one SPICE node per pin on a wire with a net case, else one per net
@@ -319,15 +339,16 @@ def build_design(case):
 
     for supply in ("0", "vdd", "vss"):
         claim(supply, "a supply")
+    # a bare net name can be a word of ngspice's expressions (gt, eq, and), which its wrdata misreads
     for port in module.inputs + module.outputs:
-        design.nodes[port] = claim(port.lower(), port)
+        design.nodes[port] = claim(f"n_{port}".lower(), port)
     for instance in module.instances:
         for pin, net in instance.pins.items():
             name = f"{instance.name}/{pin}"
             if net in case.nets:
                 design.nodes[name] = claim(f"{instance.name}_{pin}".lower(), name)
             else:
-                design.nodes[name] = claim(net.lower(), net)
+                design.nodes[name] = claim(f"n_{net}".lower(), net)
     for net, wire in case.nets.items():
         for node in range(0 if len(drivers[net]) > 1 else 1, wire.far + 1):
             claim(f"{net}_{node}".lower(), net)
@@ -548,7 +569,7 @@ def run_sta(design, liberty, folder, calculator, sdf_read=None):
     settings = {
         "liberty": Path(liberty).resolve(), "verilog": case.verilog.resolve(), "top": case.top,
         "input": case.input, "output": case.output, "slew": f"{case.slew:g}", "load": f"{case.load:g}",
-        "case_values": case_values, "calculator": calculator, "spef": "path.spef",
+        "case_values": case_values, "calculator": calculator, "spef": "path.spef" if case.nets else "",
         "sdf_write": "path.sdf", "sdf_read": sdf_read or "",
         "output_edges": " ".join(f"{edge} {case.output_edges[edge]}" for edge in sorted(case.output_edges)),
     }
@@ -571,7 +592,7 @@ def sta_check(design, liberty, folder, calculator):
     text = run_sta(design, liberty, folder, calculator)
     result = parse_sta(text, folder / "sta.log", case.top)
     drivers = {f"{instance}/{pin}" for net in case.nets for instance, pin in design.drivers[net]}
-    missing = [pin for pin in unannotated(text) if pin in drivers]
+    missing = [pin for pin in unannotated(text) if pin in drivers] if case.nets else []
     if missing:
         raise PathError(f"OpenSTA on {case.name}: {folder / 'sta.log'} leaves {', '.join(missing)} "
                         f"without the SPEF parasitics")
@@ -701,6 +722,8 @@ class Row:
     output_edge: str
     sta: float
     spice: float
+    bound: float = BOUND_PERCENT
+    stage: str = ""           # the pin of a stage row; a path row has none
 
     @property
     def error(self):
@@ -708,7 +731,7 @@ class Row:
 
     @property
     def misses(self):
-        return misses_bound(self.sta, self.spice)
+        return misses_bound(self.sta, self.spice, self.bound)
 
 
 def percent_error(sta, spice):
@@ -731,27 +754,42 @@ def worst(rows):
 
 @dataclass
 class Job:
-    rows: list
-    stages: str
+    rows: dict        # timing name: rows
+    stages: dict      # timing name: stage table
     seconds: float
+    stage_rows: dict = field(default_factory=dict)    # timing name: rows of the case's stage pin
 
 
-def run_job(case, corner, liberty, folder, calculator=CALCULATOR):
+def run_job(case, corner, timings, folder):
+    """OpenSTA's path delays under each timing, a name mapped to a Liberty and a delay calculator,
+    against one ngspice run of the path. Each timing's OpenSTA files are in folder/NAME."""
     started = time.perf_counter()
     label = f"{case.name} at {corner.name}"
+    if not timings:
+        raise PathError(f"{label}: no Liberty and calculator to time the path with")
     folder.mkdir(parents=True, exist_ok=True)
-    for name in ("path.spef", "path.sdf", "path.sp", "waves.txt", "sta.log", "sta_sdf.log",
-                 "ngspice.log", "stages.md"):
+    for name in ("path.sp", "waves.txt", "ngspice.log"):
         (folder / name).unlink(missing_ok=True)
     for stopped in folder.glob("ngspice.*.log"):
         stopped.unlink()
-    header = library_header(liberty, corner)
+    headers = {name: library_header(liberty, corner) for name, (liberty, _) in timings.items()}
+    header = next(iter(headers.values()))
+    for name, other in headers.items():
+        if (other.time_scale, other.thresholds) != (header.time_scale, header.thresholds):
+            raise PathError(f"{label}: the Liberty of {name} has other units or thresholds than the first")
     design = build_design(case)
-    (folder / "path.spef").write_text(spef_text(design))
 
-    # time with OpenSTA
-    result = sta_check(design, liberty, folder, calculator)
-    longest = max(delay for _, delay in result.delays.values()) * header.time_scale
+    # time with OpenSTA under each timing
+    results = {}
+    for name, (liberty, calculator) in timings.items():
+        own = folder / name
+        own.mkdir(exist_ok=True)
+        for stale in ("path.spef", "path.sdf", "sta.log", "sta_sdf.log", "stages.md"):
+            (own / stale).unlink(missing_ok=True)
+        if case.nets:
+            (own / "path.spef").write_text(spef_text(design))
+        results[name] = sta_check(design, liberty, own, calculator)
+    longest = max(delay for result in results.values() for _, delay in result.delays.values()) * header.time_scale
 
     # simulate a rising then a falling input in one transient
     rise = ramp_time(header, case.slew, True)
@@ -767,9 +805,9 @@ def run_job(case, corner, liberty, folder, calculator=CALCULATOR):
     time_axis = data[:, 0]
     waves = {probe: data[:, index + 1] for index, probe in enumerate(probes)}
 
-    # compare each edge
-    rows, stage_lines = [], []
+    # measure each edge once
     windows = {"rise": (0.0, half), "fall": (half, stop)}
+    measured = {}
     for edge, window in windows.items():
         what = f"{label}, input {edge}"
         output_rising, delay, input_time = measure_path(
@@ -777,28 +815,54 @@ def run_job(case, corner, liberty, folder, calculator=CALCULATOR):
             header, edge == "rise", window, what)
         if delay <= 0:
             raise PathError(f"{what}: the output crosses {-delay:.3e} s before the input")
-        sta_edge, sta_delay = result.delays[edge]
-        spice_edge = "rise" if output_rising else "fall"
-        if spice_edge != sta_edge:
-            raise PathError(f"{what}: OpenSTA times a {sta_edge} at {case.output}, ngspice sees a {spice_edge}")
-        rows.append(Row(case.name, corner.name, edge, sta_edge, sta_delay, delay / header.time_scale))
+        measured[edge] = (output_rising, delay, input_time)
 
-        # list the stages, for reading a miss
-        stage_lines.append(f"\n## Input {edge}\n\n| Pin | OpenSTA ns | ngspice ns |\n|---|---|---|")
-        for pin, arrival in result.points[edge]:
-            crossing = node_crossing(time_axis, waves[design.nodes[pin]], corner.vdd, header, window, input_time)
-            shown = f"{crossing / header.time_scale:.4f}" if crossing is not None else "no edge"
-            stage_lines.append(f"| {pin} | {arrival:.4f} | {shown} |")
-    if result.three_state:
-        stage_lines.append("\nNot annotated from the SDF: " + ", ".join(f"{a} -> {b}" for a, b in result.three_state)
-                           + " (three-state arcs, which OpenSTA writes as a two-value IOPATH and does not "
-                           "read back onto its Z transitions).")
-    if step != MAX_STEP:
-        stage_lines.append(f"\nngspice stopped on its step control at a tmax of {MAX_STEP * 1e12:g} ps and ran "
-                           f"through at {step * 1e12:.4g} ps; the stopped runs' logs are ngspice.N.log.")
-    stages = f"# {case.name} at {corner.name}\n" + "\n".join(stage_lines) + "\n"
-    (folder / "stages.md").write_text(stages)
-    return Job(rows, stages, time.perf_counter() - started)
+    # compare each timing's edges, and list the stages for reading a miss
+    rows, stages, stage_rows = {}, {}, {}
+    for name, result in results.items():
+        rows[name], stage_lines, stage_rows[name] = [], [], []
+        for edge, window in windows.items():
+            output_rising, delay, input_time = measured[edge]
+            sta_edge, sta_delay = result.delays[edge]
+            spice_edge = "rise" if output_rising else "fall"
+            if spice_edge != sta_edge:
+                raise PathError(f"{label}, input {edge}: OpenSTA ({name}) times a {sta_edge} at {case.output}, "
+                                f"ngspice sees a {spice_edge}")
+            rows[name].append(Row(case.name, corner.name, edge, sta_edge, sta_delay, delay / header.time_scale))
+            if case.stage:
+                stage_rows[name].append(stage_row(case, corner, header, result, edge, time_axis,
+                                                  waves[design.nodes[case.stage[0]]], window, input_time))
+            stage_lines.append(f"\n## Input {edge}\n\n| Pin | OpenSTA ns | ngspice ns |\n|---|---|---|")
+            for pin, arrival in result.points[edge]:
+                crossing = node_crossing(time_axis, waves[design.nodes[pin]], corner.vdd, header, window, input_time)
+                shown = f"{crossing / header.time_scale:.4f}" if crossing is not None else "no edge"
+                stage_lines.append(f"| {pin} | {arrival:.4f} | {shown} |")
+        if result.three_state:
+            stage_lines.append("\nNot annotated from the SDF: " + ", ".join(f"{a} -> {b}" for a, b in result.three_state)
+                               + " (three-state arcs, which OpenSTA writes as a two-value IOPATH and does not "
+                               "read back onto its Z transitions).")
+        if step != MAX_STEP:
+            stage_lines.append(f"\nngspice stopped on its step control at a tmax of {MAX_STEP * 1e12:g} ps and ran "
+                               f"through at {step * 1e12:.4g} ps; the stopped runs' logs are ngspice.N.log.")
+        stages[name] = f"# {case.name} at {corner.name}, OpenSTA {name}\n" + "\n".join(stage_lines) + "\n"
+        (folder / name / "stages.md").write_text(stages[name])
+    return Job(rows, stages, time.perf_counter() - started, stage_rows)
+
+
+def stage_row(case, corner, header, result, edge, time_axis, values, window, input_time):
+    """The arrival at the case's stage pin by OpenSTA and by ngspice, from the input's threshold."""
+    pin, bound = case.stage
+    what = f"{case.name} at {corner.name}, input {edge}, stage {pin}"
+    arrivals = [arrival for point, arrival in result.points[edge] if point == pin]
+    if len(arrivals) != 1:
+        raise PathError(f"{what}: OpenSTA's path passes the pin {len(arrivals)} times, not once")
+    crossing = node_crossing(time_axis, values, corner.vdd, header, window, input_time)
+    if crossing is None or not crossing > 0:
+        raise PathError(f"{what}: ngspice has no edge at the pin after the input")
+    start, end = window
+    inside = (time_axis >= start) & (time_axis <= end)
+    pin_edge = "rise" if values[inside][-1] > values[inside][0] else "fall"
+    return Row(case.name, corner.name, edge, pin_edge, arrivals[0], crossing / header.time_scale, bound, pin)
 
 
 # all paths at all corners
@@ -823,7 +887,12 @@ def listed_outcome(rows, listed):
     return failures, notes
 
 
-def report_text(rows, failures, command, calculator=CALCULATOR, notes=()):
+def stage_failures(rows):
+    return [f"{row.path} at {row.corner}, input {row.input_edge}, stage {row.stage}: OpenSTA {row.sta:.4f} ns, "
+            f"ngspice {row.spice:.4f} ns, {row.error:+.1f} % is outside {row.bound:g} %" for row in rows if row.misses]
+
+
+def report_text(rows, failures, command, calculator=CALCULATOR, notes=(), stage_rows=()):
     lines = ["# Whole path delays", "",
              f"OpenSTA ({calculator}) against ngspice, bound {BOUND_PERCENT:g} % of the ngspice path delay.",
              f"Made by `{command}`.", "",
@@ -833,6 +902,16 @@ def report_text(rows, failures, command, calculator=CALCULATOR, notes=()):
         edge = f"{row.input_edge} to {row.output_edge}"
         lines.append(f"| {row.path} | {row.corner} | {edge} | {row.sta:.4f} | {row.spice:.4f} | "
                      f"{row.error:+.1f} | {'miss' if row.misses else 'pass'} |")
+    if stage_rows:
+        lines += ["", "## Stages", "",
+                  "The arrival at one pin of a path, from the input's threshold, judged against the bound that "
+                  "its case gives.", "",
+                  "| Path | Stage | Corner | Input | Pin edge | OpenSTA ns | ngspice ns | Error % | Bound % | Result |",
+                  "|---|---|---|---|---|---|---|---|---|---|"]
+        for row in stage_rows:
+            lines.append(f"| {row.path} | {row.stage} | {row.corner} | {row.input_edge} | {row.output_edge} | "
+                         f"{row.sta:.4f} | {row.spice:.4f} | {row.error:+.1f} | {row.bound:g} | "
+                         f"{'miss' if row.misses else 'pass'} |")
     if notes:
         lines += ["", "## Listed misses", "", "These paths miss the bound and stay in as listed misses, which do "
                   "not fail the check.", ""] + [f"- {note}" for note in notes]
@@ -850,11 +929,14 @@ def _folder(calculator):
     return "paths" if calculator == CALCULATOR else f"paths_{calculator}"
 
 
-def run_paths(library_paths_by_corner, build_folder, cases=None, calculator=CALCULATOR,
+def run_paths(library_paths_by_corner, build_folder, cases=None, calculators=CALCULATORS,
               command="python -m worstarc.checks.paths", log=print):
+    """Every path case at every corner, one ngspice run each, timed by OpenSTA with each calculator;
+    one report a calculator. Returns 1 when any report holds a failure."""
     build_folder = Path(build_folder)
     started = time.perf_counter()
-    failures, rows, listed = [], [], {}
+    failures, rows, listed = [], {calculator: [] for calculator in calculators}, {}
+    stage_rows = {calculator: [] for calculator in calculators}
 
     # find the script and the cases below the project root
     try:
@@ -885,21 +967,22 @@ def run_paths(library_paths_by_corner, build_folder, cases=None, calculator=CALC
             except PathError as error:
                 failures.append(str(error))
                 continue
-            jobs.append((case, corner, liberty, build_folder / _folder(calculator) / corner_name / case.name))
+            timings = {calculator: (liberty, calculator) for calculator in calculators}
+            jobs.append((case, corner, timings, build_folder / "paths" / corner_name / case.name))
             if case.listed_miss:
                 listed[case.name] = case.listed_miss
     if not library_paths_by_corner:
         failures.append("no Liberty was given")
 
-    # run one ngspice and two OpenSTA processes per job
+    # run one ngspice and two OpenSTA processes a calculator per job
     def attempt(job):
-        case, corner, liberty, folder = job
+        case, corner, timings, folder = job
         try:
-            return run_job(case, corner, liberty, folder, calculator), None
+            return run_job(case, corner, timings, folder), None
         except (PathError, nets.NetError, SpiceError, NetlistError, tools.ToolError, kitlib.KitError) as error:
             return None, f"{case.name} at {corner.name}: {error}"
 
-    log(f"paths: {len(jobs)} path and corner runs")
+    log(f"paths: {len(jobs)} path and corner runs, timed with {', '.join(calculators)}")
     with ThreadPoolExecutor(max_workers=max(1, min(len(jobs), os.cpu_count() or 1))) as pool:
         for job, (done, failure) in zip(jobs, pool.map(attempt, jobs)):
             case, corner = job[0], job[1]
@@ -907,26 +990,34 @@ def run_paths(library_paths_by_corner, build_folder, cases=None, calculator=CALC
                 failures.append(failure)
                 log(f"  FAILED {failure}")
                 continue
-            rows += done.rows
-            for row in done.rows:
-                log(f"  {row.path} {row.corner} {row.input_edge}: OpenSTA {row.sta:.4f} ns, "
-                    f"ngspice {row.spice:.4f} ns, {row.error:+.1f} %")
+            for calculator in calculators:
+                rows[calculator] += done.rows[calculator]
+                stage_rows[calculator] += done.stage_rows.get(calculator, [])
+                for row in done.stage_rows.get(calculator, []):
+                    log(f"  {row.path} {row.corner} {row.input_edge} stage {row.stage} ({calculator}): OpenSTA "
+                        f"{row.sta:.4f} ns, ngspice {row.spice:.4f} ns, {row.error:+.1f} % (bound {row.bound:g} %)")
+                for row in done.rows[calculator]:
+                    log(f"  {row.path} {row.corner} {row.input_edge} ({calculator}): OpenSTA {row.sta:.4f} ns, "
+                        f"ngspice {row.spice:.4f} ns, {row.error:+.1f} %")
             log(f"  {case.name} at {corner.name} took {done.seconds:.1f} s")
-    missed, notes = listed_outcome(rows, listed)
-    failures += missed
 
-    report = build_folder / "reports" / f"{_folder(calculator)}.md"
-    report.parent.mkdir(parents=True, exist_ok=True)
-    report.write_text(report_text(rows, failures, command, calculator, notes))
-    log(f"paths: wrote {report} after {time.perf_counter() - started:.1f} s")
-    for note in notes:
-        log(f"  LISTED MISS {note}")
-    if failures:
-        log(f"paths: {len(failures)} failures")
-        for failure in failures:
-            log(f"  {failure}")
-        return 1
-    return 0
+    failed = 0
+    for calculator in calculators:
+        missed, notes = listed_outcome(rows[calculator], listed)
+        missed += stage_failures(stage_rows[calculator])
+        report = build_folder / "reports" / f"{_folder(calculator)}.md"
+        report.parent.mkdir(parents=True, exist_ok=True)
+        report.write_text(report_text(rows[calculator], failures + missed, command, calculator, notes,
+                                      stage_rows[calculator]))
+        log(f"paths: wrote {report} after {time.perf_counter() - started:.1f} s")
+        for note in notes:
+            log(f"  LISTED MISS ({calculator}) {note}")
+        if failures or missed:
+            log(f"paths ({calculator}): {len(failures) + len(missed)} failures")
+            for failure in failures + missed:
+                log(f"  {failure}")
+            failed = 1
+    return failed
 
 
 def main(argv=None):
@@ -949,10 +1040,8 @@ def main(argv=None):
             parser.error(f"--lib {item}: expected CORNER=FILE")
         libraries[name] = Path(file)
     command = "python -m worstarc.checks.paths " + " ".join(argv if argv is not None else sys.argv[1:])
-    failed = 0
-    for calculator in arguments.calculator or CALCULATORS:
-        failed |= run_paths(libraries, build, calculator=calculator, command=command.strip())
-    return failed
+    calculators = tuple(dict.fromkeys(arguments.calculator or CALCULATORS))
+    return run_paths(libraries, build, calculators=calculators, command=command.strip())
 
 
 if __name__ == "__main__":

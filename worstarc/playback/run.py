@@ -232,7 +232,7 @@ def played_node(run, driver, index, header, slew, input_rising, output_rising, v
     """Delay and slew of one node of a playback, measured as the characterisation measures."""
     volts = run.volts[:, index]
     played = Played(times=run.times - driver.offset, volts=volts, steps=run.steps, seconds=run.seconds)
-    waves = {"time": run.times, "vout": volts, "iin": numpy.zeros_like(volts),
+    waves = {"time": run.times, "vout": volts,
              "vin": input_ramp(run.times, driver.offset, header, slew, input_rising, vdd)}
     try:
         edge = measure_edge(waves, vdd, header, input_rising, output_rising, 0.0)

@@ -10,8 +10,11 @@ load_pf = 0.01
 # from constant pins (TE_B, B), as OpenSTA's later "dcalc: no slew merge for constant disabled arcs"
 # does and the installed 3.1.0 does not, which took the disable arcs' slews out of u2/Z. What is
 # left is u1/Y, whose slew comes from xnor2's default arc for A falling (the !B state), 0.307 ns
-# against the when-B arc's 0.150 ns; sta_cond_default_arcs_enabled 0 leaves it so.
-listed_miss = "the rising input reads +12.4 % at typ and +13.9 % at slow with dmp_ceff_two_pole, and +13.5 % and +14.7 % with ccs_ceff: OpenSTA takes the slew of u1/Y from xnor2's default arc for A falling (the !B state, 0.307 ns) while B is held high, where the when-B arc gives 0.150 ns"
+# against the when-B arc's 0.150 ns; sta_cond_default_arcs_enabled 0 leaves it so. That made the
+# rising input read +12.4 % at typ and +13.9 % at slow, a listed miss. With the pin capacitance
+# taken between the input's slew thresholds it reads +8.7 % and +9.6 % (+9.1 % and +9.8 % with
+# ccs_ceff), inside the bound by a small margin; the slew that OpenSTA takes is still the default
+# arc's.
 
 [case]
 high = 1

@@ -1,0 +1,15 @@
+# The pair with a stage pin that is not instance/pin
+verilog = "../receiver_pair.v"
+top = "receiver_pair"
+input = "in"
+output = "out"
+slew_ns = 1.263
+load_pf = 0.039
+
+[case]
+
+[nets]
+
+[stage]
+pin = "u1"
+bound_percent = 2.0

@@ -1,0 +1,182 @@
+# Pin capacitance against a second simulation: inv_1 driving one receiver inv_1
+
+import argparse
+import sys
+from dataclasses import dataclass
+from pathlib import Path
+
+import numpy
+
+from ..characterise.liberty_reader import LibraryError, attribute, library_units, read_library, subgroup
+from ..characterise.liberty_writer import library_name
+from ..characterise.measure import MeasureError, threshold_capacitance
+from ..kit import kitlib, nets, tools
+from ..kit.netlist import NetlistError
+from ..kit.ngspice import SpiceError
+from . import paths
+
+CASE = paths.PATH_CASES / "receiver_pair.toml"
+RECEIVER = "u2/A"
+CELL, PIN = "sg13g2_inv_1", "A"
+PERCENT = 2.0         # the written capacitance of each edge against the fresh run's
+ORDER_FLOOR = 0.5     # % apart in the fresh run, past which the written edges must be in its order
+SENSE = "vsense"
+
+
+class PinLoadError(Exception):
+    pass
+
+
+@dataclass
+class Edge:
+    corner: str
+    edge: str          # the receiver input's edge, rise or fall
+    written: float     # F
+    simulated: float   # F
+
+    @property
+    def error(self):
+        return 100.0 * (self.written - self.simulated) / self.simulated
+
+    @property
+    def misses(self):
+        return abs(self.error) > PERCENT
+
+
+def written_capacitance(liberty, cell_name=CELL, pin_name=PIN):
+    """The rise and fall capacitance of one input pin of a Liberty, in F."""
+    where = f"{liberty}: {cell_name}/{pin_name}"
+    try:
+        library = read_library(liberty)
+        units = library_units(library, liberty)
+        cells = [c for c in library.get_groups("cell") if kitlib._unquote(c.args[0]) == cell_name]
+        if len(cells) != 1:
+            raise PinLoadError(f"{liberty}: {len(cells)} cells {cell_name}, not one")
+        pins = [p for p in cells[0].get_groups("pin") if kitlib._unquote(p.args[0]) == pin_name]
+        if len(pins) != 1:
+            raise PinLoadError(f"{liberty}: {cell_name} has {len(pins)} pins {pin_name}, not one")
+        return {edge: float(attribute(pins[0], f"{edge}_capacitance", where)) * units.capacitance
+                for edge in ("rise", "fall")}
+    except (LibraryError, kitlib.KitError, ValueError) as error:
+        raise PinLoadError(f"{where}: {error}") from None
+
+
+def simulate(corner, liberty, folder):
+    """The receiver pin's capacitance between its slew thresholds for each of its edges, in F,
+    from a fresh ngspice run of the pair with a 0 V source in series with the receiver's pin."""
+    case = paths.read_path(CASE)
+    design = paths.build_design(case)
+    header = paths.library_header(liberty, corner)
+    if RECEIVER not in design.nodes:
+        raise PinLoadError(f"{case.source}: the pair has no pin {RECEIVER}")
+    net = design.nodes[RECEIVER]
+    sensed = f"{net}_sense"
+    design.nodes[RECEIVER] = sensed
+
+    rise = paths.ramp_time(header, case.slew, True)
+    fall = paths.ramp_time(header, case.slew, False)
+    half = paths.START + max(rise, fall) + 2e-9
+    stop = 2 * half
+    deck = paths.spice_deck(design, corner, header, case.slew, half) + f"{SENSE} {net} {sensed} dc 0\n"
+    columns = [f"v({sensed})", f"i({SENSE})"]
+
+    def deck_for(step):
+        return deck + "\n".join([
+            ".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames",
+            f"tran {step:.4e} {stop:.6e} 0 {step:.4e}", f"wrdata waves.txt {' '.join(columns)}", "quit",
+            ".endc", ".end"]) + "\n"
+
+    folder.mkdir(parents=True, exist_ok=True)
+    data, _ = paths.run_ngspice(deck_for, stop, folder, f"pin load at {corner.name}")
+    if data.shape[1] != len(columns) + 1:
+        raise PinLoadError(f"{folder / 'waves.txt'}: {data.shape[1]} columns, expected {len(columns) + 1}")
+
+    # the pair's input rises in the first half, so the receiver's input falls there
+    found = {}
+    for edge, window in (("fall", (0.0, half)), ("rise", (half, stop))):
+        inside = (data[:, 0] >= window[0]) & (data[:, 0] < window[1])
+        waves = {"time": data[inside, 0], "vin": data[inside, 1], "iin": -data[inside, 2]}
+        try:
+            found[edge] = threshold_capacitance(waves, corner.vdd, header, edge == "rise")
+        except MeasureError as error:
+            raise PinLoadError(f"pin load at {corner.name}, receiver input {edge}: {error}") from None
+    return found
+
+
+def compare(corner_name, written, simulated):
+    """The rows of both edges, and the failures: an edge outside the bound, and written edges in the
+    other order than the fresh run's where those are more than ORDER_FLOOR apart (a swap)."""
+    rows = [Edge(corner_name, edge, written[edge], simulated[edge]) for edge in ("rise", "fall")]
+    failures = [f"{CELL} {PIN} {row.edge}_capacitance at {corner_name}: written {row.written * 1e15:.4f} fF, "
+                f"ngspice {row.simulated * 1e15:.4f} fF, {row.error:+.2f} % is outside {PERCENT:g} %"
+                for row in rows if row.misses]
+    apart = 100.0 * abs(simulated["rise"] - simulated["fall"]) / min(simulated.values())
+    if apart > ORDER_FLOOR and (written["rise"] - written["fall"]) * (simulated["rise"] - simulated["fall"]) <= 0:
+        larger = "rise" if simulated["rise"] > simulated["fall"] else "fall"
+        failures.append(f"{CELL} {PIN} at {corner_name}: ngspice gives {larger} the larger capacitance, "
+                        f"{apart:.2f} % apart, and the library does not; rise and fall are swapped")
+    return rows, failures
+
+
+def report_text(rows, failures):
+    lines = ["# Pin capacitance against a second simulation", "",
+             f"{CELL} {PIN}: rise_capacitance and fall_capacitance of the written library against the same "
+             f"measure (the charge between the input's slew thresholds over their step) on the receiver of "
+             f"tests/cases/paths/receiver_pair.toml, driven by inv_1 in a fresh ngspice run; bound {PERCENT:g} %, "
+             f"and the written edges in the fresh run's order where it has them more than {ORDER_FLOOR:g} % apart.", "",
+             "| Corner | Edge | Written fF | ngspice fF | Error % | Result |", "|---|---|---|---|---|---|"]
+    for row in rows:
+        lines.append(f"| {row.corner} | {row.edge} | {row.written * 1e15:.4f} | {row.simulated * 1e15:.4f} | "
+                     f"{row.error:+.2f} | {'miss' if row.misses else 'pass'} |")
+    if failures:
+        lines += ["", "## Failures", ""] + [f"- {failure}" for failure in failures]
+    return "\n".join(lines) + "\n"
+
+
+def run(libraries, build, log=print):
+    rows, failures = [], []
+    if not libraries:
+        failures.append("no Liberty was given")
+    for corner_name, liberty in sorted(libraries.items()):
+        try:
+            corner = kitlib.corner(corner_name)
+            written = written_capacitance(liberty)
+            simulated = simulate(corner, liberty, Path(build) / "pin_load" / corner_name)
+        except (PinLoadError, paths.PathError, nets.NetError, SpiceError, NetlistError, tools.ToolError,
+                kitlib.KitError) as error:
+            failures.append(str(error))
+            continue
+        found, missed = compare(corner_name, written, simulated)
+        rows += found
+        failures += missed
+        for row in found:
+            log(f"  {corner_name} {row.edge}: written {row.written * 1e15:.4f} fF, ngspice "
+                f"{row.simulated * 1e15:.4f} fF, {row.error:+.2f} %")
+    report = Path(build) / "reports" / "pin_load.md"
+    report.parent.mkdir(parents=True, exist_ok=True)
+    report.write_text(report_text(rows, failures))
+    log(f"pin load: wrote {report}")
+    for failure in failures:
+        log(f"  {failure}")
+    return 1 if failures else 0
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python -m worstarc.checks.pin_load",
+                                     description="Pin capacitance of inv_1 against a fresh run of inv_1 driving inv_1")
+    parser.add_argument("--build", default="build", help="build folder (default build)")
+    parser.add_argument("--lib", action="append", default=[], metavar="CORNER=FILE",
+                        help="Liberty of a corner (default the library under BUILD/lib)")
+    arguments = parser.parse_args(argv)
+    build = Path(arguments.build)
+    libraries = {name: build / "lib" / name / f"{library_name(name)}.lib" for name in sorted(kitlib.CORNERS)}
+    for item in arguments.lib:
+        name, separator, file = item.partition("=")
+        if not separator or not file:
+            parser.error(f"--lib {item}: expected CORNER=FILE")
+        libraries[name] = Path(file)
+    return run(libraries, build)
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,200 @@
+# Pin capacitance study
+
+import argparse
+import json
+import re
+import sys
+from concurrent.futures import ProcessPoolExecutor, ThreadPoolExecutor
+from pathlib import Path
+
+from ..characterise import decks
+from ..characterise.cell import START, CellJob
+from ..characterise.measure import PIN_DEFINITIONS, pin_capacitances
+from ..discovery.discover import load
+from ..kit import kitlib
+from ..kit.ngspice import Cache
+from . import paths
+
+STUDY_PATHS = ("chain", "fanout", "adder_carry", "adder_sum", "compare")
+
+
+class StudyError(Exception):
+    pass
+
+
+# the capacitance of every input pin by each definition
+
+def measure_cell(cell_name, corner_name, cache, folder):
+    """{pin: {edge: {definition: fF}}}, each the largest over the states that switch the pin, at
+    the third slew and the third load of each state's output, as the build takes it."""
+    cell, discovery = load(cell_name)
+    corner, header = kitlib.corner(corner_name), kitlib.header(corner_name)
+    job = CellJob(cell, discovery, corner, header, Path(folder) / corner_name / cell_name, Cache(cache),
+                  log=lambda line: None)
+    job.waves = {}
+    try:
+        for pin in job.floating:
+            for rising, edge in ((True, "rise"), (False, "fall")):
+                job.offsets[(pin, rising)] = round(job.off_capacitance(pin)[edge], 6)
+        slew = header.slews[2]
+        found = {}
+        for state in job.states:
+            load_index = job.loads(state.pin, state.output_rising)[2]
+            job.point(state, slew, load_index)
+            waves, _ = job.waves[(state, slew, load_index)]
+            ramp_end = START + decks.ramp_time(header, slew, state.input_rising)
+            values = pin_capacitances(waves, corner.vdd, header, state.input_rising, START, ramp_end)
+            edge = "rise" if state.input_rising else "fall"
+            own = found.setdefault(state.related, {}).setdefault(edge, {})
+            for name, value in values.items():
+                own[name] = max(own.get(name, 0.0), value * 1e15)
+    finally:
+        job.session.close()
+    return cell_name, corner_name, found, job.session.transients
+
+
+def measure_all(cells, cache, folder, jobs):
+    results, transients = {}, 0
+    work = [(cell, corner) for corner in sorted(kitlib.CORNERS) for cell in cells]
+    with ProcessPoolExecutor(max_workers=jobs) as pool:
+        futures = [pool.submit(measure_cell, cell, corner, cache, folder) for cell, corner in work]
+        for future in futures:
+            cell, corner, found, count = future.result()
+            results.setdefault(corner, {})[cell] = found
+            transients += count
+            print(f"  {cell} {corner}: {count} transients")
+    return results, transients
+
+
+# libraries with the pin capacitance of one definition
+
+CELL_LINE = re.compile(r"^\s*cell \((\S+)\) \{")
+PIN_LINE = re.compile(r"^\s*pin \((\S+)\) \{")
+CAP_LINE = re.compile(r"^(\s*)(capacitance|rise_capacitance|fall_capacitance) : ([^;]+);")
+DIRECTION_LINE = re.compile(r"^\s*direction : (\w+);")
+
+
+def with_definition(text, values, definition, where):
+    """The Liberty text with every input pin's capacitance, rise_capacitance and fall_capacitance
+    taken from values (fF) by one definition; the library's unit is pF."""
+    lines = text.splitlines()
+    cell = pin = None
+    direction, changed = {}, set()
+    for number, line in enumerate(lines):
+        if match := CELL_LINE.match(line):
+            cell, pin = match.group(1), None
+        elif match := PIN_LINE.match(line):
+            pin = match.group(1)
+        elif (match := DIRECTION_LINE.match(line)) and pin is not None:
+            direction[(cell, pin)] = match.group(1)
+        elif (match := CAP_LINE.match(line)) and pin is not None and direction.get((cell, pin)) == "input":
+            if cell not in values or pin not in values[cell]:
+                raise StudyError(f"{where}:{number + 1}: no measured capacitance of {cell}/{pin}")
+            rise = values[cell][pin]["rise"][definition] / 1000
+            fall = values[cell][pin]["fall"][definition] / 1000
+            value = {"capacitance": (rise + fall) / 2, "rise_capacitance": rise, "fall_capacitance": fall}[match.group(2)]
+            lines[number] = f"{match.group(1)}{match.group(2)} : {value:.6g};"
+            changed.add((cell, pin, match.group(2)))
+    expected = {(cell, pin, name) for cell, pins in values.items() for pin in pins
+                for name in ("capacitance", "rise_capacitance", "fall_capacitance")}
+    if changed != expected:
+        missing = sorted(expected - changed)
+        raise StudyError(f"{where}: the library has no input pin capacitance for {missing[:3]}")
+    return "\n".join(lines) + "\n"
+
+
+def write_libraries(build, values, out):
+    libraries = {}
+    for corner_name, cells in values.items():
+        source = Path(build) / "lib" / corner_name / f"worstarc_sg13g2_{corner_name}.lib"
+        text = source.read_text()
+        for definition in PIN_DEFINITIONS:
+            target = Path(out) / "lib" / definition / corner_name / source.name
+            target.parent.mkdir(parents=True, exist_ok=True)
+            target.write_text(with_definition(text, cells, definition, source))
+            libraries.setdefault(corner_name, {})[definition] = target
+    return libraries
+
+
+# whole paths under each definition
+
+def run_study_paths(libraries, out, names, jobs):
+    cases = [paths.read_path(paths.PATH_CASES / f"{name}.toml") for name in names]
+    work = []
+    for corner_name, by_definition in sorted(libraries.items()):
+        corner = kitlib.corner(corner_name)
+        for case in cases:
+            timings = {f"{definition}.{calculator}": (liberty, calculator)
+                       for definition, liberty in by_definition.items() for calculator in paths.CALCULATORS}
+            work.append((case, corner, timings, Path(out) / "paths" / corner_name / case.name))
+    rows = []
+    with ThreadPoolExecutor(max_workers=jobs) as pool:
+        for job in pool.map(lambda item: paths.run_job(*item), work):
+            for name, found in job.rows.items():
+                definition, calculator = name.split(".")
+                rows += [dict(definition=definition, calculator=calculator, path=row.path, corner=row.corner,
+                              edge=row.input_edge, sta=row.sta, spice=row.spice, error=row.error)
+                         for row in found]
+            print(f"  {found[0].path} at {found[0].corner} took {job.seconds:.1f} s")
+    return rows
+
+
+def table(values, rows):
+    lines = ["## Pin capacitance by definition, fF (largest over side states, third slew and load)", "",
+             "| Corner | Pin | " + " | ".join(f"{d} rise | {d} fall" for d in PIN_DEFINITIONS) + " |",
+             "|---|---|" + "---|---|" * len(PIN_DEFINITIONS)]
+    for corner, cells in sorted(values.items()):
+        for cell, pins in sorted(cells.items()):
+            for pin, edges in sorted(pins.items()):
+                figures = " | ".join(f"{edges['rise'][d]:.3f} | {edges['fall'][d]:.3f}" for d in PIN_DEFINITIONS)
+                lines.append(f"| {corner} | {cell.removeprefix('sg13g2_')} {pin} | {figures} |")
+    lines += ["", "## Whole paths, OpenSTA against ngspice, error %", ""]
+    keys = sorted({(r["path"], r["corner"], r["edge"], r["calculator"]) for r in rows},
+                  key=lambda k: (k[3], k[0], k[1], k[2] != "rise"))
+    lines += ["| Calculator | Path | Corner | Input | ngspice ns | " + " | ".join(PIN_DEFINITIONS) + " |",
+              "|---|---|---|---|---|" + "---|" * len(PIN_DEFINITIONS)]
+    by_key = {(r["path"], r["corner"], r["edge"], r["calculator"], r["definition"]): r for r in rows}
+    for key in keys:
+        spice = by_key[key + (PIN_DEFINITIONS[0],)]["spice"]
+        errors = " | ".join(f"{by_key[key + (d,)]['error']:+.1f}" for d in PIN_DEFINITIONS)
+        lines.append(f"| {key[3]} | {key[0]} | {key[1]} | {key[2]} | {spice:.4f} | {errors} |")
+    lines += ["", "| Calculator | Figure | " + " | ".join(PIN_DEFINITIONS) + " |",
+              "|---|---|" + "---|" * len(PIN_DEFINITIONS)]
+    for calculator in paths.CALCULATORS:
+        for label, pick in (("largest error %", lambda e: max(e, key=abs)),
+                            ("mean error %", lambda e: sum(e) / len(e)),
+                            ("rows past 10 %", lambda e: sum(abs(x) > paths.BOUND_PERCENT for x in e))):
+            figures = []
+            for d in PIN_DEFINITIONS:
+                errors = [r["error"] for r in rows if r["definition"] == d and r["calculator"] == calculator]
+                value = pick(errors)
+                figures.append(f"{value:+.1f}" if isinstance(value, float) else str(value))
+            lines.append(f"| {calculator} | {label} | " + " | ".join(figures) + " |")
+    return "\n".join(lines) + "\n"
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python -m worstarc.checks.pin_study",
+                                     description="Input pin capacitance by four definitions, measured on whole paths")
+    parser.add_argument("--cache", required=True, help="waveform cache of a build")
+    parser.add_argument("--build", required=True, help="build folder whose libraries are rewritten")
+    parser.add_argument("--out", required=True, help="study folder")
+    parser.add_argument("--cell", action="append", required=True, help="every cell of the build's libraries")
+    parser.add_argument("--jobs", type=int, default=4)
+    parser.add_argument("--path", action="append", help="path case (default the study's)")
+    arguments = parser.parse_args(argv)
+    out = Path(arguments.out)
+    out.mkdir(parents=True, exist_ok=True)
+    values, transients = measure_all(arguments.cell, arguments.cache, out / "runs", arguments.jobs)
+    (out / "values.json").write_text(json.dumps(values, indent=1))
+    print(f"pin study: {transients} transients simulated for the capacitance points")
+    libraries = write_libraries(arguments.build, values, out)
+    rows = run_study_paths(libraries, out, arguments.path or STUDY_PATHS, arguments.jobs)
+    (out / "rows.json").write_text(json.dumps(rows, indent=1))
+    (out / "table.md").write_text(table(values, rows))
+    print(f"pin study: wrote {out / 'table.md'}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
