@@ -468,8 +468,10 @@ the reason for none), and the test or run that covers it. A row whose part is no
        (``listed_miss`` in the path case) for ``u1/Y``, and now reads +12.4 % at typ and +13.9 %
        at slow: it runs in ``make paths`` and is printed, and it fails the check once it passes,
        so that the listing comes out with the mend. Setting ``sta_cond_default_arcs_enabled`` to
-       0 changed no figure.
-     - ``python -m worstarc.checks.paths`` (``three_state``, listed); ``test_a_listed_miss_is_noted_and_an_unlisted_one_fails``;
+       0 changed no figure. With the pin capacitance of row 88 the case reads +8.7 % at typ and
+       +9.6 % at slow (+9.1 % and +9.8 % with ``ccs_ceff``), inside the bound, so its listing
+       came out; the slew at ``u1/Y`` is still the default arc's, and the margin is small.
+     - ``python -m worstarc.checks.paths`` (``three_state``, listed until row 88); ``test_a_listed_miss_is_noted_and_an_unlisted_one_fails``;
        ``test_a_listed_miss_that_passes_fails``
    * - 47
      - Issue 15's budget of 42,000 transients for the eleven cells at both corners is not met.
@@ -963,3 +965,38 @@ the reason for none), and the test or run that covers it. A row whose part is no
        eleven cells has states that stay apart at the screening points, so no rule that keeps them
        apart could be measured here; mux4_1 is the case for the whole kit.
      - the merged-cube table of the judge study in ``doc/results.md``
+   * - 88
+     - Input pin capacitance taken as the charge from the start of the input ramp to the end of the
+       window holds the Miller charge that the receiver draws after its input has switched (inv_1
+       ``A`` 3.75 fF at typ, 2.95 fF rise and 2.88 fF fall between the slew thresholds). OpenSTA
+       3.1.0 reads no receiver capacitance, so on nets loaded by pins every stage read slow: inv_1
+       into one inv_1 +10.6 % at the driver, the mapped adder's ``adder_sum`` +11.0 % at typ and
+       +10.4 % at slow on the falling input, and a benchmark path outside the project +10.4 %.
+     - high
+     - The pin capacitance is the charge between the input's slew thresholds over their step, each
+       edge apart (``doc/design.md``, characterisation), chosen by the pin capacitance study of
+       ``doc/results.md`` over four definitions on five paths. Every study path lies within
+       -7.2 % and +3.3 % with it; every deep path now reads fast on the rising input (-4.5 % to
+       -7.2 %), which is left as it is.
+     - ``tests/test_measure.py`` (each definition by hand on a linear capacitor and on a late
+       current, a missing crossing); ``tests/test_pin_load.py`` (an edge just past 2 % in both
+       signs, swapped edges in both orders, the committed sample against a fresh run and swapped);
+       ``make paths`` (``adder_carry``, ``adder_sum``, ``compare`` and the ``receiver_pair`` stage
+       within 2 %) and ``make pinload`` in the clean-clone run that ``doc/results.md`` names
+   * - 89
+     - A path whose port is named ``gt`` (the comparator's output) stopped ngspice's ``wrdata``
+       with "syntax error in line segment": a bare node name that is a word of ngspice's
+       expressions (``gt``, ``eq``, ``and``) is read as an operator.
+     - medium
+     - Every SPICE node of a net in the path deck is named ``n_`` and the net.
+     - ``tests/test_paths.py::test_ngspice_words_are_not_bare_nodes``; the ``compare`` path in
+       ``make paths``
+   * - 90
+     - A path case without wires wrote an empty SPEF, which OpenSTA refused ("path.spef line 16,
+       syntax error"), so no path loaded by pins alone could be timed.
+     - medium
+     - A case without nets writes and reads no SPEF and skips the annotation report; the SDF run
+       is kept.
+     - ``tests/test_paths.py::test_pair_without_wires_runs_its_stage``; ``adder_carry``,
+       ``adder_sum``, ``compare`` and ``receiver_pair`` in ``make paths``
+

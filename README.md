@@ -111,8 +111,8 @@ yet stands in `signoff/pending` with its reason.
 `signoff run` ends in `SIGNOFF OPEN`, not `SIGNOFF PASS`: its `arcs` check places the whole load
 index of a three-state `Z` as an outside capacitor, while OpenSTA and the kit count the pin's own
 capacitance in that index, so ebufn_2 and einvn_2 items stand open under two `tool:` rows. A
-whole-path check through ebufn_2 stands in; the path through einvn_2 is a listed miss (design
-review row 46). The design and its rules are in `doc/design.md`, the design
+whole-path check through ebufn_2 stands in, and the path through einvn_2 reads within the bound
+by a small margin (+9.8 % at most; design review row 46). The design and its rules are in `doc/design.md`, the design
 review in `doc/design_review.rst`, measured figures in `doc/results.md` and the error histograms
 and the RC-against-lumped gap of one run in [`doc/report.md`](doc/report.md).
 

@@ -88,8 +88,25 @@ from a221oi fails with `Y floats in 3 of 32 states where the kit drives 1`.
 |---|---|
 | Delay | output crossing of `output_threshold_pct` minus input crossing of `input_threshold_pct`, linearly interpolated, taken at the last crossing so that a Miller excursion is passed over |
 | Slew | time between the slew thresholds divided by `slew_derate_from_library` |
-| Pin capacitance | charge into the pin from the start of its ramp to the end of the window, over VDD, at the template's third slew and the cell's third load, the largest over the pin's side states; `capacitance` is the mean of rise and fall |
+| Pin capacitance | charge into the pin between the input's two slew thresholds (20 and 80 %), over their voltage step, at the template's third slew and the cell's third load, the largest over the pin's side states, for each input edge apart: `rise_capacitance` from a rising input, `fall_capacitance` from a falling one, and `capacitance` their mean. The same figure is the mean of receiver capacitance 1 and 2 at that point |
 | Default arc | at every table point, the delay and slew of the side state with the largest delay |
+
+OpenSTA 3.1.0 reads no receiver capacitance, so on a net loaded by pins the pin capacitance alone
+sets each driver's load, and the NLDM table it is read in was built on a linear capacitor. The
+charge between the slew thresholds is the part of the pin's charge that a driver delivers while
+its own output passes between the thresholds that time its delay and slew, and it leaves out the
+Miller charge that the receiver draws once its own output moves after the ramp. The earlier figure,
+the charge to the end of the window, held that late charge (inv_1 `A` 3.75 fF against 2.95 fF rise
+and 2.88 fF fall between the thresholds at typ) and read deep pin-loaded paths up to +11.0 % slow.
+The pin capacitance study of `doc/results.md` measured four definitions on whole paths: to the end
+of the window, over the input ramp, between the slew thresholds, and to the delay threshold. The
+ramp and the thresholds give the same paths within 0.5 points (largest error -7.2 %); the
+thresholds are taken because they are the library's own and do not depend on how the ramp runs on
+outside them. The charge to the delay threshold alone reads the adder's paths up to -10.7 % fast.
+The figure is checked against a second simulation: inv_1 driving one receiver inv_1 in a fresh
+deck (`tests/cases/paths/receiver_pair.toml`), where the driver's delay must match OpenSTA within
+2 % (`make paths`) and the receiver's capacitance between its thresholds must match each written
+edge within 2 % and in the same order (`make pinload`).
 
 The input is a straight full-swing ramp of 40 equal PWL segments whose 20 to 80 % time equals the
 index slew times the derate. Side inputs are held at their levels. The load is a capacitor in
@@ -482,7 +499,16 @@ each internal wire that carries one. OpenSTA times it from the SPEF that the net
 writes SDF, a second OpenSTA run reads that SDF back and must give the same delays, and ngspice
 simulates the kit subcircuits with the same nets, a rising and then a falling input in one
 transient. OpenSTA's path delay must lie within 10 % of ngspice's, unless the case is a listed
-miss, which names its figures and cause and is printed without failing the check.
+miss, which names its figures and cause and is printed without failing the check. One ngspice run
+of each path and corner serves both calculators. A case without wires has no SPEF, and its nets are
+loaded by the receivers' pins alone: `adder_carry` and `adder_sum` run the carry through all eight
+bits of an adder, and `compare` a comparator, each written in `tests/cases/designs/` and mapped by
+Yosys onto the typical library (`make path-designs`, committed with the generator's name), with
+every other input held at a sensitising value and every other cell on the path's nets kept as a
+load. A case's `[stage]` names one output pin whose arrival is judged on its own, tighter bound:
+`receiver_pair` holds inv_1's delay into one receiver inv_1 within 2 %. Every SPICE node of a net
+is named `n_` and the net, since a bare name such as `gt` or `eq` is a word of ngspice's
+expressions and its `wrdata` misreads it.
 
 Case analysis holds the side inputs. OpenSTA 3.1.0, the version on this machine, still merges
 into a pin's slew the slews of arcs whose source pin case analysis holds constant, so in

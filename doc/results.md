@@ -276,6 +276,108 @@ The step is 0.15 ps, 1/100 of the pulse's 15 ps rise. A step on `ladder_2mm` too
 wall time, against the architecture's 20 µs. That figure is a benchmark, not a gate, and moves
 with the load on the machine.
 
+## Pin capacitance
+
+The study of the pin capacitance definition (`python -m worstarc.checks.pin_study --cache
+/work/run8/build/cache --build /work/run8/build --out /work/study/pin1 --jobs 6` with the eleven
+cells, run on cores 2 to 7 on 2026-12-25) measured every input pin afresh at the point that the
+build takes (the third slew, each state's third load, the largest over side states), 369
+transients, and rewrote the libraries of the clean-clone build of b8ed3fa with each of four
+definitions, each edge on its own:
+
+- settled: the charge from the start of the input ramp to the end of the window, over VDD (the
+  library before this study);
+- ramp: the charge over the input ramp alone, over VDD;
+- slew: the charge between the input's slew thresholds (20 and 80 %), over their step;
+- delay: the charge from the start of the ramp to the input's delay threshold (50 %), over its
+  step, proposed here as the charge that a driver has delivered when its output crosses its own
+  delay threshold.
+
+Every path was then simulated once in ngspice and timed by OpenSTA with each library and both
+calculators. The paths are `chain` and `fanout` as the project has them, and three paths without
+wires, whose nets are loaded by pins alone: `adder_carry` (`a0` to `co`) and `adder_sum` (`ci` to
+`s7`) through the eight-bit adder of `tests/cases/designs/adder.v`, 12 and 13 stages of inv_1,
+nor2_1, a21oi_1 and a221oi_1 with the other 44 and 43 of the mapped adder's 56 cells as loads, and
+`compare` (`a0` to `gt`, 4 stages of nor2_1, nand2_1 and a221oi_1, with 25 other cells) through the
+six-bit comparator of `compare.v`. The benchmark
+path of the issue that asked for this study is not held by the project and was not run.
+
+Pin capacitance by definition at typ_1p20V_25C, fF:
+
+| Pin | settled rise | fall | ramp rise | fall | slew rise | fall | delay rise | fall |
+|---|---|---|---|---|---|---|---|---|
+| inv_1 `A` | 3.75 | 3.75 | 3.06 | 2.96 | 2.95 | 2.88 | 2.78 | 2.67 |
+| nand2_1 `A` | 3.75 | 3.75 | 2.78 | 2.95 | 2.77 | 2.87 | 2.75 | 2.66 |
+| nand2_1 `B` | 3.69 | 3.61 | 3.20 | 2.93 | 3.37 | 2.86 | 2.80 | 2.67 |
+| nor2_1 `A` | 3.59 | 3.68 | 3.02 | 3.16 | 2.93 | 3.36 | 2.77 | 2.70 |
+| nor2_1 `B` | 3.75 | 3.75 | 3.05 | 2.62 | 2.95 | 2.62 | 2.76 | 2.62 |
+| a21oi_1 `A1` | 3.60 | 3.67 | 2.76 | 3.15 | 2.76 | 3.33 | 2.75 | 2.69 |
+| a21oi_1 `A2` | 3.54 | 3.55 | 3.18 | 3.14 | 3.36 | 3.32 | 2.80 | 2.69 |
+| a21oi_1 `B1` | 3.75 | 3.75 | 3.05 | 2.74 | 2.95 | 2.72 | 2.77 | 2.64 |
+| xor2_1 `A` | 5.84 | 5.92 | 5.84 | 5.74 | 5.86 | 5.87 | 5.18 | 4.99 |
+| xor2_1 `B` | 5.37 | 5.31 | 5.87 | 5.26 | 6.25 | 5.14 | 5.08 | 4.62 |
+| a221oi_1 `A1` | 3.58 | 3.67 | 2.73 | 3.16 | 2.74 | 3.31 | 2.75 | 2.69 |
+| a221oi_1 `A2` | 3.52 | 3.55 | 3.16 | 3.16 | 3.34 | 3.31 | 2.80 | 2.69 |
+| a221oi_1 `B1` | 3.60 | 3.67 | 2.75 | 3.02 | 2.76 | 3.19 | 2.74 | 2.65 |
+| a221oi_1 `B2` | 3.54 | 3.55 | 3.18 | 3.02 | 3.37 | 3.18 | 2.79 | 2.66 |
+| a221oi_1 `C1` | 3.75 | 3.75 | 3.05 | 2.62 | 2.95 | 2.63 | 2.76 | 2.63 |
+| mux2_1 `A0` | 3.52 | 3.52 | 3.41 | 3.09 | 3.31 | 2.98 | 2.56 | 2.51 |
+| mux2_1 `A1` | 3.52 | 3.52 | 3.41 | 3.09 | 3.31 | 2.98 | 2.56 | 2.51 |
+| mux2_1 `S` | 6.13 | 6.13 | 6.03 | 5.94 | 6.39 | 6.19 | 4.70 | 4.59 |
+| ebufn_2 `A` | 3.30 | 3.30 | 3.29 | 3.26 | 3.31 | 3.19 | 2.47 | 2.37 |
+| ebufn_2 `TE_B` | 6.70 | 7.00 | 6.42 | 6.69 | 7.02 | 7.44 | 6.07 | 4.77 |
+| buf_8 `A` | 9.69 | 9.69 | 9.64 | 9.54 | 9.73 | 9.28 | 7.39 | 7.07 |
+| xnor2_1 `A` | 5.83 | 5.78 | 5.70 | 5.72 | 5.85 | 5.72 | 5.05 | 4.95 |
+| xnor2_1 `B` | 5.44 | 5.48 | 5.09 | 5.67 | 5.24 | 5.96 | 4.81 | 4.84 |
+| einvn_2 `A` | 6.72 | 6.72 | 5.03 | 4.70 | 5.04 | 4.73 | 4.98 | 4.72 |
+| einvn_2 `TE_B` | 5.54 | 5.83 | 5.25 | 5.52 | 5.47 | 5.99 | 5.18 | 3.91 |
+
+OpenSTA against ngspice, error of the path delay in %, with `dmp_ceff_two_pole` and, where it
+differs, `ccs_ceff` in brackets:
+
+| Path | Corner | Input | ngspice ns | settled | ramp | slew | delay |
+|---|---|---|---|---|---|---|---|
+| adder_carry | typ_1p20V_25C | rise | 0.8001 | +6.7 | -4.9 | -4.8 | -9.8 |
+| adder_carry | typ_1p20V_25C | fall | 0.9988 | +9.8 | -2.1 | -2.4 | -6.0 |
+| adder_carry | slow_1p08V_125C | rise | 1.2501 | +6.1 | -7.2 | -7.0 | -10.7 |
+| adder_carry | slow_1p08V_125C | fall | 1.5523 | +9.1 | -4.6 | -4.7 | -6.7 |
+| adder_sum | typ_1p20V_25C | rise | 0.9060 | +6.9 | -4.6 | -4.5 | -9.8 |
+| adder_sum | typ_1p20V_25C | fall | 1.0804 | +11.0 | -1.1 | -1.3 | -4.7 |
+| adder_sum | slow_1p08V_125C | rise | 1.4064 | +6.0 | -7.2 | -7.1 | -10.7 |
+| adder_sum | slow_1p08V_125C | fall | 1.6632 | +10.4 | -3.3 | -3.4 | -5.2 |
+| chain | typ_1p20V_25C | rise | 1.0684 | +2.9 (+4.1) | +1.9 (+3.2) | +2.0 (+3.3) | +1.3 (+2.5) |
+| chain | typ_1p20V_25C | fall | 1.4314 | +1.1 (+2.2) | +0.3 (+1.3) | +0.3 (+1.4) | -0.4 (+0.7) |
+| chain | slow_1p08V_125C | rise | 1.7319 | +3.0 (+4.2) | +1.9 (+3.2) | +2.0 (+3.2) | +1.4 (+2.6) |
+| chain | slow_1p08V_125C | fall | 2.2838 | +1.0 (+2.0) | +0.0 (+1.1) | +0.0 (+1.0) | -0.5 (+0.5) |
+| compare | typ_1p20V_25C | rise | 0.2706 | -1.7 | -5.3 | -5.4 | -7.0 |
+| compare | typ_1p20V_25C | fall | 0.3733 | +3.9 | -1.1 | -0.7 | -3.1 |
+| compare | slow_1p08V_125C | rise | 0.4146 | -2.8 | -7.2 | -7.2 | -8.5 |
+| compare | slow_1p08V_125C | fall | 0.5826 | +2.5 | -3.2 | -2.8 | -4.7 |
+| fanout | typ_1p20V_25C | rise | 0.3104 | +1.5 (+3.0) | -2.6 (-1.2) | -2.6 (-1.2) | -4.7 (-3.3) |
+| fanout | typ_1p20V_25C | fall | 0.2951 | +1.0 (+2.2) | -2.7 (-1.6) | -2.9 (-1.8) | -3.3 (-2.2) |
+| fanout | slow_1p08V_125C | rise | 0.5001 | +1.8 (+2.9) | -3.0 (-1.9) | -3.0 (-2.0) | -4.5 (-3.5) |
+| fanout | slow_1p08V_125C | fall | 0.4559 | +1.0 (+1.8) | -3.4 (-2.6) | -3.5 (-2.8) | -3.5 (-2.7) |
+
+| Calculator | Figure | settled | ramp | slew | delay |
+|---|---|---|---|---|---|
+| `dmp_ceff_two_pole` | largest error % | +11.0 | -7.2 | -7.2 | -10.7 |
+| `dmp_ceff_two_pole` | mean error % | +4.1 | -3.0 | -2.9 | -5.0 |
+| `dmp_ceff_two_pole` | mean of the size of the error % | 4.5 | 3.4 | 3.4 | 5.3 |
+| `dmp_ceff_two_pole` | rows past 10 % | 2 | 0 | 0 | 2 |
+| `ccs_ceff` | largest error % | +11.0 | -7.2 | -7.2 | -10.7 |
+| `ccs_ceff` | mean error % | +4.5 | -2.5 | -2.5 | -4.6 |
+| `ccs_ceff` | mean of the size of the error % | 5.0 | 3.4 | 3.4 | 5.2 |
+| `ccs_ceff` | rows past 10 % | 2 | 0 | 0 | 2 |
+
+
+The charge to settling reads every deep path slow, up to +11.0 %, and the charge to the delay
+threshold reads them fast, up to -10.7 %. The ramp and the slew thresholds lie within 0.5 points of
+each other on every row; the slew thresholds are taken (`doc/design.md`, characterisation), and the
+build writes them: its values equal the study's slew column within 2 in the sixth digit, from the
+windows that the build's neighbours give the run. Every deep path still reads fast on the rising
+input (-4.5 % to -7.2 %). The `[stage]` row of `receiver_pair` and the second simulation of the
+pin capacitance are in the Whole paths section.
+
 ## Whole paths
 
 `python -m worstarc.checks.paths` times seven paths with OpenSTA on the written libraries and the
