@@ -1,8 +1,8 @@
 # Accuracy of the written libraries
 
-Generated file: `worstarc report --doc --run "clean-clone run of 4b1d43a on two cores"` writes it from the build of the clean-clone run of 4b1d43a on two cores. Do not edit it by hand; run the command again.
+Generated file: `worstarc report --doc --run "clean-clone run of a1d77bd"` writes it from the build of the clean-clone run of a1d77bd. Do not edit it by hand; run the command again.
 
-The build (`worstarc build`) characterised 11 cells with 54,383 ngspice transients (27,817 at typ_1p20V_25C, 26,566 at slow_1p08V_125C) in 2,721.1 s of ngspice CPU.
+The build (`worstarc build`) characterised 11 cells with 36,502 ngspice transients (18,952 at typ_1p20V_25C, 17,550 at slow_1p08V_125C) in 2,111.8 s of ngspice CPU.
 
 ## Errors by arc class
 
@@ -48,7 +48,7 @@ The kit holds no current vectors and no receiver capacitance tables, so the CCS 
 | CCS playback on lumped loads | typ_1p20V_25C | ngspice | 896 | +0.26 | +5.51 | typ_1p20V_25C/sg13g2_inv_1/A->Y/fall/4 (slew) |
 | CCS playback on lumped loads | slow_1p08V_125C | ngspice | 944 | +0.27 | -3.77 | slow_1p08V_125C/sg13g2_nor2_1/A->Y/fall/2 (delay) |
 | CCS playback on RC nets | typ_1p20V_25C | ngspice | 308 | +0.06 | -4.65 | typ_1p20V_25C/sg13g2_buf_8/A->X/fall/ladder_2mm_400ff/driver (slew) |
-| CCS playback on RC nets | slow_1p08V_125C | ngspice | 312 | +0.19 | +3.22 | slow_1p08V_125C/sg13g2_buf_8/A->X/rise/ladder_2mm_400ff/driver (slew) |
+| CCS playback on RC nets | slow_1p08V_125C | ngspice | 312 | +0.17 | +3.22 | slow_1p08V_125C/sg13g2_buf_8/A->X/rise/ladder_2mm_400ff/driver (slew) |
 
 ### Combinational arcs without when
 
@@ -171,27 +171,27 @@ Far-end delay error % at typ_1p20V_25C, on the net / on the lumped load:
 
 | Net | Cases | Far ends | ngspice delay ps | CCS playback | NLDM through Ceff | OpenSTA dmp_ceff_two_pole | OpenSTA ccs_ceff |
 |---|---|---|---|---|---|---|---|
-| fanout_200um | 8 | 24 | 170.5 to 580.8 | -0.84 / -0.90 | -0.63 / -0.94 | +3.75 / -0.94 | +3.61 / -0.94 |
-| ladder_1mm | 9 | 9 | 145.0 to 1011.4 | -0.02 / -0.16 | -0.03 / -0.02 | +0.87 / -0.02 | +0.54 / -0.02 |
-| ladder_200um | 8 | 8 | 114.7 to 465.7 | -0.79 / -0.61 | -0.70 / -0.67 | +0.72 / -0.67 | +0.92 / -0.67 |
-| ladder_2mm | 11 | 11 | 209.5 to 1821.6 | -0.08 / +0.11 | +0.73 / -0.16 | +0.28 / -0.16 | +0.75 / -0.16 |
-| ladder_2mm_400ff | 7 | 7 | 555.0 to 2204.7 | +0.13 / +0.09 | +2.57 / -0.17 | -2.21 / -0.17 | -0.72 / -0.17 |
-| metal1_1500um | 10 | 10 | 301.2 to 1278.6 | -0.44 / -0.28 | +0.50 / -0.07 | +0.55 / -0.07 | +0.65 / -0.07 |
-| pi_300um | 12 | 12 | 93.3 to 449.1 | -0.36 / -0.35 | -0.22 / -0.28 | +0.77 / -0.28 | +0.84 / -0.28 |
-| short | 8 | 8 | 42.1 to 174.6 | -1.58 / -1.27 | -1.26 / -1.18 | +4.85 / -1.18 | +4.63 / -1.18 |
+| fanout_200um | 8 | 24 | 170.5 to 580.8 | -0.84 / -0.98 | -0.63 / -0.99 | -0.04 / -0.99 | -0.22 / -0.99 |
+| ladder_1mm | 9 | 9 | 145.0 to 1011.4 | -0.02 / -0.16 | -0.03 / -0.02 | +0.28 / -0.02 | +0.01 / -0.02 |
+| ladder_200um | 8 | 8 | 114.7 to 465.7 | -0.79 / -0.75 | -0.70 / -0.78 | -0.48 / -0.78 | -0.61 / -0.78 |
+| ladder_2mm | 11 | 11 | 209.5 to 1821.5 | -0.09 / +0.11 | +0.73 / -0.16 | -0.06 / -0.16 | +0.35 / -0.16 |
+| ladder_2mm_400ff | 7 | 7 | 555.0 to 2204.7 | +0.13 / +0.09 | +2.56 / -0.17 | -2.32 / -0.17 | -0.83 / -0.17 |
+| metal1_1500um | 10 | 10 | 301.2 to 1278.6 | -0.31 / -0.28 | +0.50 / -0.07 | -0.04 / -0.07 | +0.14 / -0.07 |
+| pi_300um | 12 | 12 | 93.3 to 449.1 | -0.39 / -0.34 | -0.22 / -0.30 | -0.05 / -0.30 | +0.06 / -0.30 |
+| short | 8 | 8 | 42.1 to 174.6 | -1.57 / -1.48 | -1.26 / -1.20 | -0.35 / -1.20 | -0.66 / -1.20 |
 
 Far-end slew error % at typ_1p20V_25C, on the net / on the lumped load:
 
 | Net | Cases | Far ends | ngspice slew ps | CCS playback | NLDM through Ceff | OpenSTA dmp_ceff_two_pole | OpenSTA ccs_ceff |
 |---|---|---|---|---|---|---|---|
-| fanout_200um | 8 | 24 | 96.5 to 462.6 | -0.41 / +0.80 | -0.64 / +0.02 | +2.45 / +0.27 | +6.61 / +0.27 |
-| ladder_1mm | 9 | 9 | 70.8 to 820.5 | +0.55 / +1.04 | +1.71 / +0.23 | -1.38 / +0.23 | +4.19 / +0.23 |
-| ladder_200um | 8 | 8 | 74.1 to 340.5 | +0.71 / +0.83 | +0.21 / +0.15 | +3.54 / +0.18 | +6.17 / +0.18 |
-| ladder_2mm | 11 | 11 | 148.3 to 2377.1 | +0.36 / +0.80 | +3.62 / +0.01 | -3.60 / +0.21 | +3.37 / +0.21 |
-| ladder_2mm_400ff | 7 | 7 | 766.4 to 2703.4 | +0.49 / +0.88 | +8.97 / -0.00 | -9.87 / -0.00 | +6.43 / -0.00 |
-| metal1_1500um | 10 | 10 | 324.1 to 1390.6 | +0.60 / +1.13 | +3.02 / +0.08 | -3.35 / +0.08 | +5.60 / +0.08 |
-| pi_300um | 12 | 12 | 24.6 to 371.7 | +1.03 / +1.32 | +0.34 / +0.28 | +2.61 / +2.96 | +8.98 / +2.96 |
-| short | 8 | 8 | 14.7 to 153.5 | -0.25 / +0.21 | -1.40 / -0.14 | +1.88 / -0.14 | +5.90 / -0.14 |
+| fanout_200um | 8 | 24 | 96.6 to 462.7 | -0.41 / +0.79 | -0.64 / +0.03 | -4.24 / +0.20 | +3.10 / +0.20 |
+| ladder_1mm | 9 | 9 | 70.8 to 820.2 | +0.58 / +1.03 | +1.70 / +0.22 | -2.15 / +0.22 | +3.34 / +0.22 |
+| ladder_200um | 8 | 8 | 74.1 to 340.5 | +0.71 / +0.91 | +0.21 / +0.20 | +0.38 / +0.24 | +3.45 / +0.24 |
+| ladder_2mm | 11 | 11 | 148.3 to 2377.3 | +0.36 / +0.81 | +3.63 / +0.00 | -4.03 / +0.20 | +2.87 / +0.20 |
+| ladder_2mm_400ff | 7 | 7 | 766.4 to 2703.5 | +0.48 / +0.88 | +8.97 / -0.00 | -10.01 / -0.00 | +6.26 / -0.00 |
+| metal1_1500um | 10 | 10 | 324.2 to 1390.9 | +0.56 / +1.12 | +3.04 / +0.08 | -4.11 / +0.08 | +4.72 / +0.08 |
+| pi_300um | 12 | 12 | 24.6 to 371.7 | +1.03 / +1.36 | +0.34 / +0.29 | +0.41 / +3.03 | +6.90 / +3.03 |
+| short | 8 | 8 | 14.7 to 153.5 | -0.26 / -0.13 | -1.41 / -0.41 | -2.80 / -0.41 | +1.13 / -0.41 |
 
 ![Gap at typ_1p20V_25C](report/gap_typ_1p20V_25C.png)
 
@@ -199,27 +199,27 @@ Far-end delay error % at slow_1p08V_125C, on the net / on the lumped load:
 
 | Net | Cases | Far ends | ngspice delay ps | CCS playback | NLDM through Ceff | OpenSTA dmp_ceff_two_pole | OpenSTA ccs_ceff |
 |---|---|---|---|---|---|---|---|
-| fanout_200um | 8 | 24 | 183.4 to 759.9 | -0.52 / -0.49 | -0.28 / -0.36 | +5.12 / -0.36 | +4.91 / -0.36 |
-| ladder_1mm | 8 | 8 | 486.5 to 1263.6 | +0.07 / -0.06 | +0.25 / -0.02 | +0.82 / -0.02 | +1.09 / -0.02 |
-| ladder_200um | 8 | 8 | 120.4 to 750.5 | -0.33 / -0.29 | -0.42 / -0.41 | +0.84 / -0.41 | +1.07 / -0.41 |
-| ladder_2mm | 10 | 10 | 338.9 to 2958.7 | +0.03 / +0.04 | +0.33 / -0.14 | +0.34 / -0.14 | +0.67 / -0.14 |
-| ladder_2mm_400ff | 6 | 6 | 909.3 to 3771.8 | +0.14 / -0.10 | +1.57 / -0.10 | -0.66 / -0.10 | +0.15 / -0.10 |
-| metal1_1500um | 10 | 10 | 471.0 to 1751.7 | -0.22 / -0.25 | +0.04 / -0.02 | +0.77 / -0.02 | +0.79 / -0.02 |
-| pi_300um | 12 | 12 | 107.4 to 635.8 | -0.10 / -0.16 | -0.10 / -0.11 | +1.32 / -0.11 | +1.64 / -0.11 |
-| short | 8 | 8 | 82.4 to 459.8 | -1.43 / -1.06 | -1.13 / -0.83 | +4.78 / -0.83 | +4.73 / -0.83 |
+| fanout_200um | 8 | 24 | 183.4 to 759.9 | -0.52 / -0.55 | -0.28 / -0.42 | -0.13 / -0.42 | -0.08 / -0.42 |
+| ladder_1mm | 8 | 8 | 486.5 to 1263.6 | +0.06 / -0.06 | +0.25 / -0.02 | +0.12 / -0.02 | +0.34 / -0.02 |
+| ladder_200um | 8 | 8 | 120.4 to 750.5 | -0.33 / -0.29 | -0.42 / -0.43 | -0.36 / -0.43 | -0.15 / -0.43 |
+| ladder_2mm | 10 | 10 | 338.9 to 2958.5 | +0.03 / +0.04 | +0.34 / -0.14 | -0.04 / -0.14 | +0.28 / -0.14 |
+| ladder_2mm_400ff | 6 | 6 | 909.3 to 3771.9 | +0.14 / -0.10 | +1.57 / -0.10 | -0.80 / -0.10 | +0.02 / -0.10 |
+| metal1_1500um | 10 | 10 | 471.0 to 1751.8 | -0.21 / -0.26 | +0.04 / -0.02 | +0.20 / -0.02 | +0.20 / -0.02 |
+| pi_300um | 12 | 12 | 107.4 to 635.8 | -0.10 / -0.15 | -0.10 / -0.11 | -0.03 / -0.11 | +0.19 / -0.11 |
+| short | 8 | 8 | 82.4 to 459.8 | -1.44 / -1.47 | -1.13 / -1.16 | -0.94 / -1.16 | -1.25 / -1.16 |
 
 Far-end slew error % at slow_1p08V_125C, on the net / on the lumped load:
 
 | Net | Cases | Far ends | ngspice slew ps | CCS playback | NLDM through Ceff | OpenSTA dmp_ceff_two_pole | OpenSTA ccs_ceff |
 |---|---|---|---|---|---|---|---|
-| fanout_200um | 8 | 24 | 140.2 to 382.2 | +0.76 / +1.34 | +0.15 / +0.31 | +5.85 / +0.97 | +11.61 / +0.97 |
-| ladder_1mm | 8 | 8 | 453.7 to 1259.9 | +0.92 / +1.09 | +1.07 / +0.01 | +0.32 / +0.01 | +4.55 / +0.01 |
-| ladder_200um | 8 | 8 | 114.8 to 563.6 | +0.81 / +0.98 | +0.18 / +0.01 | +4.30 / +0.12 | +6.18 / +0.12 |
-| ladder_2mm | 10 | 10 | 184.2 to 3658.7 | +0.54 / +0.72 | +2.29 / +0.01 | -0.69 / +0.26 | +3.92 / +0.26 |
-| ladder_2mm_400ff | 6 | 6 | 835.8 to 3970.7 | +0.71 / +0.93 | +7.68 / +0.01 | -4.45 / +0.01 | +4.46 / +0.01 |
-| metal1_1500um | 10 | 10 | 510.6 to 2130.8 | +0.76 / +1.06 | +2.09 / +0.09 | -1.15 / +0.09 | +4.30 / +0.09 |
-| pi_300um | 12 | 12 | 39.1 to 557.6 | +0.63 / +0.81 | +0.17 / +0.00 | +2.79 / +0.89 | +7.79 / +0.89 |
-| short | 8 | 8 | 37.7 to 343.5 | -0.44 / -0.17 | -1.39 / -0.70 | +0.33 / -0.70 | +6.15 / -0.70 |
+| fanout_200um | 8 | 24 | 140.2 to 382.3 | +0.74 / +1.35 | +0.13 / +0.29 | -2.34 / +0.89 | +3.80 / +0.89 |
+| ladder_1mm | 8 | 8 | 453.6 to 1260.4 | +0.93 / +1.08 | +1.06 / +0.01 | -0.64 / +0.01 | +3.84 / +0.01 |
+| ladder_200um | 8 | 8 | 114.8 to 563.7 | +0.80 / +0.99 | +0.17 / +0.02 | +0.64 / +0.17 | +2.73 / +0.17 |
+| ladder_2mm | 10 | 10 | 184.2 to 3658.3 | +0.54 / +0.73 | +2.28 / +0.01 | -1.16 / +0.26 | +3.41 / +0.26 |
+| ladder_2mm_400ff | 6 | 6 | 835.8 to 3970.4 | +0.71 / +0.92 | +7.68 / +0.01 | -4.59 / +0.01 | +4.30 / +0.01 |
+| metal1_1500um | 10 | 10 | 510.3 to 2130.8 | +0.79 / +1.06 | +2.09 / +0.10 | -1.93 / +0.10 | +3.39 / +0.10 |
+| pi_300um | 12 | 12 | 39.1 to 557.6 | +0.62 / +0.82 | +0.16 / +0.02 | +0.32 / +0.94 | +5.20 / +0.94 |
+| short | 8 | 8 | 37.7 to 343.6 | -0.44 / -0.60 | -1.40 / -1.23 | -3.67 / -1.23 | +1.29 / -1.23 |
 
 ![Gap at slow_1p08V_125C](report/gap_slow_1p08V_125C.png)
 
@@ -229,22 +229,30 @@ Whole paths timed by OpenSTA against ngspice, error of the path delay in % by ca
 
 | Path | Edge | typ_1p20V_25C dmp_ceff_two_pole | typ_1p20V_25C ccs_ceff | slow_1p08V_125C dmp_ceff_two_pole | slow_1p08V_125C ccs_ceff |
 |---|---|---|---|---|---|
-| bus | rise to rise | +0.3 | +0.2 | -0.9 | -1.1 |
-| bus | fall to fall | -0.9 | -1.0 | -7.5 | -7.7 |
-| chain | rise to rise | +2.9 | +4.1 | +2.9 | +4.2 |
-| chain | fall to fall | +1.1 | +2.2 | +1.0 | +2.0 |
-| fanout | rise to fall | +1.5 | +3.0 | +1.8 | +2.9 |
-| fanout | fall to rise | +1.0 | +2.2 | +1.0 | +1.8 |
-| long_wire | rise to fall | -1.5 | -1.1 | -1.3 | -0.5 |
-| long_wire | fall to rise | -5.1 | -4.1 | -4.8 | -2.6 |
-| metal1_select | rise to fall | +0.6 | +1.0 | +0.4 | +0.9 |
-| metal1_select | fall to rise | -0.4 | +1.2 | -0.0 | +1.3 |
-| named | rise to rise | -0.8 | -0.4 | -0.6 | -0.1 |
-| named | fall to fall | +3.3 | +4.1 | +3.3 | +4.1 |
-| three_state | rise to rise | +12.4 (miss) | +13.5 (miss) | +13.9 (miss) | +14.7 (miss) |
-| three_state | fall to fall | +3.3 | +4.0 | +3.6 | +3.9 |
+| adder_carry | rise to rise | -4.8 | -4.8 | -7.0 | -7.0 |
+| adder_carry | fall to fall | -2.4 | -2.4 | -4.7 | -4.7 |
+| adder_sum | rise to fall | -4.5 | -4.5 | -7.1 | -7.1 |
+| adder_sum | fall to rise | -1.3 | -1.3 | -3.4 | -3.4 |
+| bus | rise to rise | -0.7 | -0.7 | -2.6 | -2.8 |
+| bus | fall to fall | -2.1 | -2.2 | -9.4 | -9.6 |
+| chain | rise to rise | +2.0 | +3.3 | +2.0 | +3.2 |
+| chain | fall to fall | +0.3 | +1.4 | +0.0 | +1.0 |
+| compare | rise to rise | -5.4 | -5.4 | -7.2 | -7.2 |
+| compare | fall to fall | -0.7 | -0.7 | -2.8 | -2.8 |
+| fanout | rise to fall | -2.6 | -1.2 | -3.0 | -2.0 |
+| fanout | fall to rise | -2.9 | -1.8 | -3.5 | -2.8 |
+| long_wire | rise to fall | -1.9 | -1.6 | -1.8 | -1.1 |
+| long_wire | fall to rise | -5.2 | -4.2 | -5.2 | -3.0 |
+| metal1_select | rise to fall | -0.2 | +0.2 | -0.8 | -0.3 |
+| metal1_select | fall to rise | -1.2 | +0.4 | -1.2 | +0.1 |
+| named | rise to rise | -2.2 | -1.8 | -2.5 | -2.0 |
+| named | fall to fall | +2.6 | +3.3 | +2.1 | +2.6 |
+| receiver_pair | rise to rise | +1.5 | +1.5 | +0.5 | +0.5 |
+| receiver_pair | fall to fall | +0.6 | +0.6 | -0.3 | -0.3 |
+| three_state | rise to rise | +8.7 | +9.1 | +9.6 | +9.8 |
+| three_state | fall to fall | -0.5 | -0.4 | -0.5 | -0.7 |
 
-- dmp_ceff_two_pole at typ_1p20V_25C: 14 paths, median +0.8 %, worst +12.4 % (three_state, rise to rise).
-- dmp_ceff_two_pole at slow_1p08V_125C: 14 paths, median +0.7 %, worst +13.9 % (three_state, rise to rise).
-- ccs_ceff at typ_1p20V_25C: 14 paths, median +1.7 %, worst +13.5 % (three_state, rise to rise).
-- ccs_ceff at slow_1p08V_125C: 14 paths, median +1.6 %, worst +14.7 % (three_state, rise to rise).
+- dmp_ceff_two_pole at typ_1p20V_25C: 22 paths, median -1.2 %, worst +8.7 % (three_state, rise to rise).
+- dmp_ceff_two_pole at slow_1p08V_125C: 22 paths, median -2.5 %, worst +9.6 % (three_state, rise to rise).
+- ccs_ceff at typ_1p20V_25C: 22 paths, median -0.9 %, worst +9.1 % (three_state, rise to rise).
+- ccs_ceff at slow_1p08V_125C: 22 paths, median -2.0 %, worst +9.8 % (three_state, rise to rise).

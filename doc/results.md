@@ -4,8 +4,14 @@ Every figure on this page comes from one run unless its table names another: `.c
 clone of commit 8aee40b, pinned to two cores with `taskset -c 0,1`, started at 22:51:05 UTC on
 2026-12-24. It took 37 min 33 s of wall time and exited 0, and its last sign-off line was
 `SIGNOFF OPEN worstarc (not signed off): 6 passed; open: arcs; not applicable: spec, goals`, which
-is not a sign-off. The commits after 8aee40b change the judge study's code and the documents, not
-the build.
+is not a sign-off. The commits after 8aee40b up to b8ed3fa change the judge study's code and the
+documents, not the build. The pin capacitance (the section of that name) changed the written
+`capacitance`, `rise_capacitance` and `fall_capacitance` of every input pin and nothing else in the
+libraries, so the figures that read them, the sign-off table, OpenSTA's columns of CCS playback and
+the whole paths, come from `.ci/run` on a clean clone of a1d77bd, pinned to two cores with
+`taskset -c 2,3`, started at 02:52:29 UTC on 2026-12-25, which took 38 min 0 s and exited 0 with the
+same sign-off line. Its build ran the same 36,502 transients, and the receiver check and every CCS
+playback figure against ngspice and NLDM equal this run's.
 
 ## Discovery
 
@@ -57,6 +63,12 @@ and these documents on top of 8aee40b), started at 23:34:13 UTC and passed in 41
 build of 1,427 s over the same 36,502 transients at 69.1 ms a transient, tests 175 s, playback
 314 s and faults 184 s. It is the slowest measured run since the screen, so 41 min 36 s is the CI
 figure.
+
+The pin capacitance added four paths without wires and `make pinload`, and each path and corner now
+runs ngspice once for both calculators: 22 path and corner runs with 22 ngspice runs, against 14
+runs with 28 before. The clean clone of a1d77bd, pinned to cores 2 and 3, took 38 min 0 s: tests
+175 s, the build 1,198 s over the same 36,502 transients (57.9 ms a transient), the paths 214 s
+against 140 s for both calculators in the run of b8ed3fa, playback 315 s and faults 147 s.
 
 ### The judge study
 
@@ -152,7 +164,7 @@ the screening points, so the rule that the whole kit needs for mux4_1 could not 
 | liberty | 74 of 74 | OpenSTA and Yosys read both libraries |
 | logic | 22 of 22 | |
 | reference | 2 of 2 | kit medians below |
-| arcs | 1,053 of 1,090 | the 37 others are ebufn_2 and einvn_2 items under the two `tool:` rows of `signoff/pending` |
+| arcs | 1,052 of 1,090 | the 38 others are the 37 ebufn_2 and einvn_2 items under their two `tool:` rows of `signoff/pending`, and inv_1 `A`'s capacitance at slow under a third (below) |
 | rebuilt | 1 of 1 | `lib/sample/` equals the inv_1 sample just built |
 | faults | 5 of 5 | 154 s |
 
@@ -162,11 +174,18 @@ the screening points, so the rule that the whole kit needs for mux4_1 could not 
 | Corner | Kit median error of delays and slews | `arcs` items passed |
 |---|---|---|
 | typ_1p20V_25C | 3.51 % | 529 of 545 (7 ebufn_2 and 9 einvn_2 items open under the `tool:` rows) |
-| slow_1p08V_125C | 3.12 % | 524 of 545 (8 ebufn_2 and 13 einvn_2 items open under the `tool:` rows) |
+| slow_1p08V_125C | 3.12 % | 523 of 545 (8 ebufn_2 and 13 einvn_2 items and inv_1 `A`'s capacitance open under the `tool:` rows) |
 
 The `tool:` items fail because `signoff` places the whole `index_2` of `Z` as an outside capacitor,
 while OpenSTA and the kit take it as the outside load plus the `Z` capacitance (design review
 findings 9 and 45). The whole path `named` through ebufn_2 stands in for them (below).
+
+`signoff` compares each pin capacitance with the charge over the whole swing within a factor of
+1.35. The library's is the charge between the input's slew thresholds (the section Pin capacitance),
+and at slow inv_1 `A` falls just past: "fall_capacitance is 2.615 fF; charge over swing in ngspice
+is 3.555 to 3.556 fF", a factor of 1.360 (the clean-clone run of a1d77bd). The item stands open under its own `tool:` row,
+and `make pinload` and the `receiver_pair` stage of the whole paths stand in; every other
+capacitance item passes.
 
 ## Current vectors and receiver capacitance
 
@@ -223,30 +242,39 @@ against ngspice in %, median and worst of their size:
 
 | Corner | Node | Rows | Figure | CCS playback | NLDM through Ceff | `dmp_ceff_two_pole` | `ccs_ceff` |
 |---|---|---|---|---|---|---|---|
-| typ_1p20V_25C | driver pin | 69 | delay | 0.41, 2.45 | 0.49, 5.57 | 0.94, 7.78 | 1.00, 64.49 |
-| typ_1p20V_25C | driver pin | 69 | slew | 0.83, 4.65 | 1.72, 89.67 | 2.25, 132.84 | 5.41, 153.56 |
-| typ_1p20V_25C | far ends | 85 | delay | 0.36, 2.45 | 0.71, 5.78 | 1.25, 15.35 | 1.54, 11.15 |
-| typ_1p20V_25C | far ends | 85 | slew | 0.55, 2.87 | 1.61, 13.95 | 3.65, 132.58 | 6.37, 154.47 |
-| slow_1p08V_125C | driver pin | 70 | delay | 0.34, 2.54 | 0.31, 2.55 | 0.83, 8.92 | 1.17, 15.99 |
-| slow_1p08V_125C | driver pin | 70 | slew | 0.83, 3.22 | 1.29, 16.24 | 1.84, 167.95 | 4.92, 185.62 |
-| slow_1p08V_125C | far ends | 86 | delay | 0.33, 2.54 | 0.38, 2.55 | 1.20, 9.98 | 1.67, 9.41 |
-| slow_1p08V_125C | far ends | 86 | slew | 0.70, 2.30 | 1.14, 12.41 | 3.66, 167.68 | 7.12, 186.06 |
+| typ_1p20V_25C | driver pin | 69 | delay | 0.41, 2.45 | 0.49, 5.57 | 0.51, 7.60 | 0.79, 64.39 |
+| typ_1p20V_25C | driver pin | 69 | slew | 0.82, 4.65 | 1.69, 89.67 | 3.01, 129.17 | 2.57, 149.72 |
+| typ_1p20V_25C | far ends | 85 | delay | 0.36, 2.45 | 0.71, 5.78 | 0.50, 15.46 | 0.82, 11.27 |
+| typ_1p20V_25C | far ends | 85 | slew | 0.57, 2.88 | 1.61, 13.95 | 4.38, 128.90 | 3.72, 150.55 |
+| slow_1p08V_125C | driver pin | 70 | delay | 0.34, 2.54 | 0.31, 2.55 | 0.31, 2.52 | 0.59, 15.95 |
+| slow_1p08V_125C | driver pin | 70 | slew | 0.82, 3.22 | 1.29, 16.24 | 2.27, 155.14 | 2.67, 173.70 |
+| slow_1p08V_125C | far ends | 86 | delay | 0.33, 2.54 | 0.38, 2.55 | 0.32, 10.05 | 0.68, 6.67 |
+| slow_1p08V_125C | far ends | 86 | slew | 0.68, 2.29 | 1.14, 12.41 | 2.76, 154.88 | 3.41, 174.04 |
+
+This table is the clean-clone run of a1d77bd. The receivers at the far ends are inv_1, so its two OpenSTA columns read the
+new pin capacitance: before it (the run of 8aee40b) `dmp_ceff_two_pole`'s median delay errors were
+0.94 %, 1.25 %, 0.83 % and 1.20 % in the order of the table's delay rows, and `ccs_ceff`'s 1.00 %,
+1.54 %, 1.17 % and 1.67 %. CCS playback and NLDM through Ceff use the receiver tables, which did
+not change; their medians move in the last digit because the slews of the two runs' ngspice
+references differ there.
 
 Where the wire shields the driver, the ramp behind `R_d` cannot give the driver pin's fast start
 and long tail, so the NLDM slews part from ngspice's while CCS follows them. The worst slews of
 both OpenSTA calculators are rows of a `when` group: OpenSTA 3.1.0 takes the group's delay but
 merges into the pin the slew of the group without `when` beside it (design review row 75). At the
 far ends `ccs_ceff` gives a larger slew than `dmp_ceff_two_pole` on 86 of 89 rows at typ and
-84 of 86 at slow, while the two delays differ by a median of 0.36 % and 0.33 % of ngspice's, so
+84 of 86 at slow, while the two delays differ by a median of 0.38 % and 0.33 % of ngspice's, so
 paths read slower with it. CCS playback of the same vectors and receiver tables
 follows ngspice there, and a library without receiver tables gives OpenSTA the same figures
 (`tests/test_sta_playback.py::test_opensta_reads_no_receiver_tables_and_falls_back_without_vectors`), so the difference lies in OpenSTA's calculator. Our `Ceff` lies
-below `report_dcalc`'s by a median of 4.7 % and at most 15.6 % (buf_8 falling into `short` at slow,
-5.53 fF against 6.56 fF), because our reduction takes the receiver's capacitance 1 (2.8 fF for
-inv_1 `A`) where OpenSTA takes the pin's `capacitance` (3.75 fF).
+below `report_dcalc`'s by a median of 1.56 % and at most 13.82 % (buf_8 falling into
+`ladder_2mm_400ff` at slow, 122.31 fF against 141.92 fF). Our reduction takes the receiver's
+capacitance 1 where OpenSTA takes the pin capacitance; before the pin capacitance was taken between
+the slew thresholds (3.75 fF for inv_1 `A` then), the median was 4.7 % and the worst 15.6 %, on
+`short`.
 
 `doc/report.md` gives each RC case beside a capacitor of the net's whole capacitance (the
-clean-clone run of 4b1d43a). There the two OpenSTA calculators agree on every net, so `ccs_ceff`
+clean-clone run of a1d77bd). There the two OpenSTA calculators agree on every net, so `ccs_ceff`
 parts from `dmp_ceff_two_pole` only once the wire has resistance.
 
 The second simulation of `tests/test_playback_grid.py` plays the inv_1 sample's `A->Y` fall group
@@ -380,30 +408,75 @@ pin capacitance are in the Whole paths section.
 
 ## Whole paths
 
-`python -m worstarc.checks.paths` times seven paths with OpenSTA on the written libraries and the
-same paths in ngspice on the kit netlists, with `dmp_ceff_two_pole` and with `ccs_ceff`. The bound
-is 10 %. `named` runs buf_8, mux2, a221oi and ebufn_2 into inv_1 over a short net, `bus` hands one
-net between two einvn_2, and `metal1_select` is a slow select line over 1.5 mm of Metal1.
-`three_state` (xnor2_1 over `pi_300um`, then einvn_2 into inv_1) misses through the slew that
-OpenSTA merges from xnor2's default arc at `u1/Y`, and stays in as a listed miss (design review
-row 46).
+`python -m worstarc.checks.paths` times eleven paths with OpenSTA on the written libraries and the
+same paths in ngspice on the kit netlists, one ngspice run of each path and corner timed with
+`dmp_ceff_two_pole` and with `ccs_ceff`. The bound is 10 %. `named` runs buf_8, mux2, a221oi and
+ebufn_2 into inv_1 over a short net, `bus` hands one net between two einvn_2, `metal1_select` is a
+slow select line over 1.5 mm of Metal1, and `three_state` runs xnor2_1 over `pi_300um`, then
+einvn_2 into inv_1. `adder_carry`, `adder_sum`, `compare` and `receiver_pair` have no wires (the
+section Pin capacitance). This is the clean-clone run of a1d77bd; every row passes.
 
 | Path | Corner | `dmp_ceff_two_pole` rise | fall | `ccs_ceff` rise | fall |
 |---|---|---|---|---|---|
-| bus | typ_1p20V_25C | +0.3 % | -0.9 % | +0.2 % | -1.0 % |
-| chain | typ_1p20V_25C | +2.9 % | +1.1 % | +4.1 % | +2.2 % |
-| fanout | typ_1p20V_25C | +1.5 % | +1.0 % | +3.0 % | +2.2 % |
-| long_wire | typ_1p20V_25C | -1.5 % | -5.1 % | -1.1 % | -4.1 % |
-| metal1_select | typ_1p20V_25C | +0.6 % | -0.4 % | +1.0 % | +1.2 % |
-| named | typ_1p20V_25C | -0.8 % | +3.3 % | -0.4 % | +4.1 % |
-| bus | slow_1p08V_125C | -0.9 % | -7.5 % | -1.1 % | -7.7 % |
-| chain | slow_1p08V_125C | +2.9 % | +1.0 % | +4.2 % | +2.0 % |
-| fanout | slow_1p08V_125C | +1.8 % | +1.0 % | +2.9 % | +1.8 % |
-| long_wire | slow_1p08V_125C | -1.3 % | -4.8 % | -0.5 % | -2.6 % |
-| metal1_select | slow_1p08V_125C | +0.4 % | -0.0 % | +0.9 % | +1.3 % |
-| named | slow_1p08V_125C | -0.6 % | +3.3 % | -0.1 % | +4.1 % |
-| three_state (listed miss) | typ_1p20V_25C | +12.4 % | +3.3 % | +13.5 % | +4.0 % |
-| three_state (listed miss) | slow_1p08V_125C | +13.9 % | +3.6 % | +14.7 % | +3.9 % |
+| adder_carry | typ_1p20V_25C | -4.8 % | -2.4 % | -4.8 % | -2.4 % |
+| adder_sum | typ_1p20V_25C | -4.5 % | -1.3 % | -4.5 % | -1.3 % |
+| bus | typ_1p20V_25C | -0.7 % | -2.1 % | -0.7 % | -2.2 % |
+| chain | typ_1p20V_25C | +2.0 % | +0.3 % | +3.3 % | +1.4 % |
+| compare | typ_1p20V_25C | -5.4 % | -0.7 % | -5.4 % | -0.7 % |
+| fanout | typ_1p20V_25C | -2.6 % | -2.9 % | -1.2 % | -1.8 % |
+| long_wire | typ_1p20V_25C | -1.9 % | -5.2 % | -1.6 % | -4.2 % |
+| metal1_select | typ_1p20V_25C | -0.2 % | -1.2 % | +0.2 % | +0.4 % |
+| named | typ_1p20V_25C | -2.2 % | +2.6 % | -1.8 % | +3.3 % |
+| receiver_pair | typ_1p20V_25C | +1.5 % | +0.6 % | +1.5 % | +0.6 % |
+| three_state | typ_1p20V_25C | +8.7 % | -0.5 % | +9.1 % | -0.4 % |
+| adder_carry | slow_1p08V_125C | -7.0 % | -4.7 % | -7.0 % | -4.7 % |
+| adder_sum | slow_1p08V_125C | -7.1 % | -3.4 % | -7.1 % | -3.4 % |
+| bus | slow_1p08V_125C | -2.6 % | -9.4 % | -2.8 % | -9.6 % |
+| chain | slow_1p08V_125C | +2.0 % | +0.0 % | +3.2 % | +1.0 % |
+| compare | slow_1p08V_125C | -7.2 % | -2.8 % | -7.2 % | -2.8 % |
+| fanout | slow_1p08V_125C | -3.0 % | -3.5 % | -2.0 % | -2.8 % |
+| long_wire | slow_1p08V_125C | -1.8 % | -5.2 % | -1.1 % | -3.0 % |
+| metal1_select | slow_1p08V_125C | -0.8 % | -1.2 % | -0.3 % | +0.1 % |
+| named | slow_1p08V_125C | -2.5 % | +2.1 % | -2.0 % | +2.6 % |
+| receiver_pair | slow_1p08V_125C | +0.5 % | -0.3 % | +0.5 % | -0.3 % |
+| three_state | slow_1p08V_125C | +9.6 % | -0.5 % | +9.8 % | -0.7 % |
+
+`three_state` was a listed miss through the slew that OpenSTA merges from xnor2's default arc at
+`u1/Y` (+12.4 % at typ and +13.9 % at slow with `dmp_ceff_two_pole`, +13.5 % and +14.7 % with
+`ccs_ceff`, in the run of 8aee40b). With the pin capacitance between the slew thresholds it reads
+within the bound by a small margin, the slew at `u1/Y` is still the default arc's, and its listing
+came out (design review row 46). `bus` falling at slow moved from -7.5 % to -9.4 % (-9.6 % with
+`ccs_ceff`), 0.4 points inside the bound. Every path without wires reads fast on its rising input.
+
+The `[stage]` of `receiver_pair` times inv_1's delay into one receiver inv_1, with the pair's input
+at 1.263 ns and the receiver loaded by 39 fF, near the point at which the library measures the pin
+capacitance; the bound is 2 %, and both calculators give the same figures:
+
+| Corner | Input | OpenSTA ns | ngspice ns | Error |
+|---|---|---|---|---|
+| typ_1p20V_25C | rise | 0.1497 | 0.1484 | +0.8 % |
+| typ_1p20V_25C | fall | 0.1331 | 0.1320 | +0.9 % |
+| slow_1p08V_125C | rise | 0.2094 | 0.2104 | -0.5 % |
+| slow_1p08V_125C | fall | 0.1954 | 0.1977 | -1.2 % |
+
+Before the change the same pair read +10.6 % at typ and +9.3 % and +8.8 % at slow (a one-off run on
+the libraries of b8ed3fa, with the pair's input at 0.1 ns and 5 fF on the receiver, not committed).
+A swap of rise and fall capacitance moves this stage to +1.8 % and -0.3 % at typ, inside the
+bound, and to +0.3 % and -2.0 % at slow, where the falling input misses it by a hair (a one-off
+run with `dmp_ceff_two_pole` on a swapped copy of this run's libraries, not committed). The delay
+alone does not catch a swap, so `make pinload` does: it measures the receiver's capacitance between its
+thresholds in a fresh run of the pair and holds each written edge within 2 % of it, and the written
+edges in its order where its edges lie more than 0.5 % apart.
+
+| Corner | Edge | Written fF | ngspice fF | Error |
+|---|---|---|---|---|
+| typ_1p20V_25C | rise | 2.9499 | 2.9177 | +1.10 % |
+| typ_1p20V_25C | fall | 2.8755 | 2.8321 | +1.53 % |
+| slow_1p08V_125C | rise | 2.6726 | 2.6746 | -0.08 % |
+| slow_1p08V_125C | fall | 2.6150 | 2.6102 | +0.18 % |
+
+The fresh run's edges lie 3.0 % apart at typ and 2.5 % at slow, and the swapped copy of the
+committed sample fails the check (`tests/test_pin_load.py`).
 
 ### Three-state disable transitions
 
