@@ -978,8 +978,9 @@ the reason for none), and the test or run that covers it. A row whose part is no
        ``doc/results.md`` over four definitions on five paths. Every study path lies within
        -7.2 % and +3.3 % with it; every deep path now reads fast on the rising input (-4.5 % to
        -7.2 %), which is left as it is.
-     - ``tests/test_measure.py`` (each definition by hand on a linear capacitor and on a late
-       current, a missing crossing); ``tests/test_pin_load.py`` (an edge just past 2 % in both
+     - ``tests/test_pin_study.py`` (each definition against its closed form on a linear capacitor
+       and on a late current, a missing crossing); ``tests/test_ccs.py`` (the pin capacitance from
+       the receiver segments, equal and unequal steps in both orders); ``tests/test_pin_load.py`` (an edge just past 2 % in both
        signs, swapped edges in both orders, the committed sample against a fresh run and swapped);
        ``make paths`` (``adder_carry``, ``adder_sum``, ``compare`` and the ``receiver_pair`` stage
        within 2 %) and ``make pinload`` in the clean-clone run that ``doc/results.md`` names

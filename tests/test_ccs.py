@@ -90,6 +90,29 @@ def test_receiver_segments_follow_time_order(tmp_path, rising, expected):
     assert found[1] == pytest.approx(expected[1], rel=0.02)
 
 
+@pytest.mark.parametrize("levels", [(0.2, 0.5, 0.8), (0.8, 0.5, 0.2)])
+def test_pin_capacitance_is_the_mean_of_equal_steps(levels):
+    print(f"segments of 4 and 2 fF over steps of 0.3 each ({levels}): 3 fF between the thresholds")
+    assert ccs.pin_capacitance((4e-15, 2e-15), levels) == pytest.approx(3e-15)
+    assert ccs.pin_capacitance((2e-15, 4e-15), levels) == pytest.approx(3e-15)
+
+
+@pytest.mark.parametrize("levels, expected", [((0.2, 0.4, 0.8), 2.6667e-15), ((0.8, 0.6, 0.2), 2.6667e-15),
+                                              ((0.2, 0.6, 0.8), 3.3333e-15)])
+def test_pin_capacitance_weighs_each_step(levels, expected):
+    print(f"segments of 4 and 2 fF over the steps of {levels}: the charge over the whole step")
+    assert ccs.pin_capacitance((4e-15, 2e-15), levels) == pytest.approx(expected, rel=1e-4)
+
+
+def test_pin_capacitance_of_a_variable_capacitor(tmp_path):
+    print("4 fF below the delay threshold and 2 fF above, in ngspice: 3 fF between the thresholds")
+    header = kitlib.header("typ_1p20V_25C")
+    levels = ccs.receiver_levels(header, True)
+    waves = varcap_waves(tmp_path, True)
+    found = ccs.receiver_capacitance(waves["time"], waves["vin"], waves["iin"], VDD, levels)
+    assert ccs.pin_capacitance(found, levels) == pytest.approx(3e-15, rel=0.02)
+
+
 def test_receiver_needs_the_input_to_cross_every_level():
     time = numpy.linspace(0, 1e-10, 50)
     vin = numpy.linspace(0, 0.7, 50)
@@ -217,7 +240,7 @@ def test_a_vector_that_needs_more_than_forty_samples_leaves_out_one_arc(tmp_path
     def point(state, slew, load):
         # delay and slew straight in slew and load, so that every grid keeps its template points
         vector = miss if state.related == "B" and not state.output_rising else good
-        return Measured(0.01 + 0.2 * slew + 3 * load, 0.01 + 0.3 * slew + 5 * load, 2e-15, (2e-15, 2e-15), vector)
+        return Measured(0.01 + 0.2 * slew + 3 * load, 0.01 + 0.3 * slew + 5 * load, (2e-15, 2e-15), vector)
 
     job.point = point
     result = job.run()

@@ -51,7 +51,7 @@ def test_default_table_takes_the_slowest_state(tmp_path, order):
     for state, delay in zip(states, order):
         for slew in axes[0]:
             for load in axes[1]:
-                job.data[state][(slew, load)] = Measured(delay, delay * 2, 0.0)
+                job.data[state][(slew, load)] = Measured(delay, delay * 2)
     delay, slew, chosen = slowest_table(states, axes, job.point)
     assert numpy.all(delay == 0.3) and numpy.all(slew == 0.6)
     assert chosen[(0.1, 0.01)] == states[order.index(0.3)]
@@ -61,9 +61,10 @@ def test_pin_capacitance_takes_the_largest_state(tmp_path):
     print("capacitance of a21oi B1 over three side states, largest in the middle")
     job = make_job("sg13g2_a21oi_1", tmp_path)
     slew, load = job.header.slews[2], load_axis(job.header.loads, job.drive)[2]
-    charges = iter([1e-15, 3e-15, 2e-15] * 20)
+    values = iter([1e-15, 3e-15, 2e-15] * 20)
     for state in job.states:
-        job.data[state][(slew, load)] = Measured(0.1, 0.1, next(charges) * job.corner.vdd)
+        value = next(values)
+        job.data[state][(slew, load)] = Measured(0.1, 0.1, (value, value))
     capacitance = job.capacitance()
     assert capacitance["B1"]["rise"] == pytest.approx(0.003)
     assert capacitance["B1"]["fall"] == pytest.approx(0.003)
@@ -181,11 +182,11 @@ def test_pin_receiver_takes_the_largest_state_on_each_segment(tmp_path, order):
             first = (1 + (index == 0)) * order[0] * 1e-15
             second = (1 + (index == 1)) * order[1] * 1e-15
             for slew in slews:
-                job.data[state][(slew, load)] = Measured(0.1, 0.1, 0.0, (first + slew * 1e-16, second))
+                job.data[state][(slew, load)] = Measured(0.1, 0.1, (first + slew * 1e-16, second))
     for state in job.states:
         if state.related != "B1":
             for slew in slews:
-                job.data[state][(slew, job.loads(state.pin, state.output_rising)[2])] = Measured(0.1, 0.1, 0.0, (1e-15, 1e-15))
+                job.data[state][(slew, job.loads(state.pin, state.output_rising)[2])] = Measured(0.1, 0.1, (1e-15, 1e-15))
     found, left_out = job.pin_receivers()
     assert left_out == {}
     found = found["B1"]
@@ -244,7 +245,7 @@ def test_estimate_between_two_neighbours_is_interpolated(tmp_path, known, asked)
     job = make_job("sg13g2_inv_1", tmp_path)
     state = job.states[0]
     for point, value in zip(known, ((0.050, 0.040), (0.130, 0.200), (0.900, 0.900))):
-        job.data[state][point] = Measured(*value, 0.0)
+        job.data[state][point] = Measured(*value)
     delay, slew = job._estimate(state, *asked)
     print(f"  delay {delay:.4f} ns, slew {slew:.4f} ns")
     assert delay == pytest.approx(0.090 if asked[0] == 0.1 else 0.070)
@@ -257,7 +258,7 @@ def test_estimate_beyond_two_loads_is_no_faster_than_the_nearer(tmp_path, values
     job = make_job("sg13g2_inv_1", tmp_path)
     state = job.states[0]
     for load, value in zip((0.01, 0.02), values):
-        job.data[state][(0.1, load)] = Measured(value, value, 0.0)
+        job.data[state][(0.1, load)] = Measured(value, value)
     delay, slew = job._estimate(state, 0.1, 0.03)
     assert (delay, slew) == pytest.approx(expected)
 
@@ -304,7 +305,7 @@ def stepped_receiver(job, height, inputs=("A",)):
     whose delay and slew are straight in slew and load."""
     def point(state, slew, load):
         second = 3e-15 + (height * 1e-15 if state.related in inputs and state.input_rising and slew >= 0.3 else 0.0)
-        return Measured(0.01 + 0.2 * slew + 3 * load, 0.01 + 0.3 * slew + 5 * load, 2e-15, (2e-15, second))
+        return Measured(0.01 + 0.2 * slew + 3 * load, 0.01 + 0.3 * slew + 5 * load, (2e-15, second))
     job.point = point
 
 
@@ -408,7 +409,7 @@ def test_three_state_cube_alone_at_its_level_builds(tmp_path):
     assert not job.arc_states(enable, False, {"A": 1, "B": 1})
 
     def point(state, slew, load):
-        return Measured(0.01 + 0.2 * slew + 3 * load, 0.01 + 0.3 * slew + 5 * load, 2e-15, (2e-15, 2e-15))
+        return Measured(0.01 + 0.2 * slew + 3 * load, 0.01 + 0.3 * slew + 5 * load, (2e-15, 2e-15))
     job.point = point
     job.off_capacitance = lambda pin: {"rise": 0.005, "fall": 0.005}
     result = job.run()

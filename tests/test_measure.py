@@ -6,8 +6,7 @@ import numpy
 import pytest
 
 from worstarc.kit import kitlib
-from worstarc.characterise.measure import (PIN_DEFINITIONS, MeasureError, bilinear, crossings, measure_edge, misses,
-                                          pin_capacitances, threshold_capacitance)
+from worstarc.characterise.measure import MeasureError, bilinear, crossings, measure_edge, misses
 
 VDD = 1.2
 
@@ -66,64 +65,6 @@ def test_miller_excursion_is_passed_over(header):
     waves["vout"] = waves["vout"] + dip
     edge = measure_edge(waves, VDD, header, True, True, 10e-12)
     assert edge.delay == pytest.approx(50e-12 * math.log(2), abs=0.3e-12)
-
-
-def test_charge_into_the_pin(header):
-    print("constant 1 uA into the pin: the input crosses 20 % at 14 ps and 80 % at 26 ps, so the pin "
-          "takes 12 aC over 0.72 V, 16.67 aF, and the charge over the swing is 20 aC")
-    waves = rc_waves(50e-12, True)
-    waves["iin"] = numpy.full_like(waves["time"], -1e-6)
-    edge = measure_edge(waves, VDD, header, True, True, 10e-12)
-    assert edge.input_charge == pytest.approx(1e-6 * 12e-12 / 0.72 * VDD, rel=1e-3)
-
-
-def capacitor_waves(capacitance, rising, extra=0.0):
-    """A linear capacitor on the ramp of rc_waves, plus extra A drawn over the second half of the
-    ramp and 100 ps after it, as a Miller current would be."""
-    waves = rc_waves(50e-12, rising)
-    time, vin = waves["time"], waves["vin"]
-    current = capacitance * numpy.gradient(vin, time)
-    late = (time >= 20e-12) & (time < 130e-12)
-    current = current + numpy.where(late, extra if rising else -extra, 0.0)
-    waves["iin"] = -current
-    return waves
-
-
-@pytest.mark.parametrize("rising", [True, False])
-def test_definitions_of_a_linear_capacitor_agree(header, rising):
-    print(f"2 fF on a {'rising' if rising else 'falling'} ramp: every definition gives 2 fF")
-    found = pin_capacitances(capacitor_waves(2e-15, rising), VDD, header, rising, 10e-12, 30e-12)
-    for name in PIN_DEFINITIONS:
-        assert found[name] == pytest.approx(2e-15, rel=2e-3), name
-    assert threshold_capacitance(capacitor_waves(2e-15, rising), VDD, header, rising) == \
-        pytest.approx(2e-15, rel=2e-3)
-
-
-@pytest.mark.parametrize("rising", [True, False])
-def test_definitions_of_a_late_current_by_hand(header, rising):
-    print("2 fF and 1 uA from mid-ramp (20 ps) to 130 ps: to settling 2 fF + 110 aC / 1.2 V; over the "
-          "ramp 2 fF + 10 aC / 1.2 V; between 20 % (14 ps) and 80 % (26 ps) 2 fF + 6 aC / 0.72 V; to the "
-          "delay threshold at 20 ps 2 fF")
-    waves = capacitor_waves(2e-15, rising, extra=1e-6)
-    found = pin_capacitances(waves, VDD, header, rising, 10e-12, 30e-12)
-    assert found["settled"] == pytest.approx(2e-15 + 110e-18 / VDD, rel=3e-3)
-    assert found["ramp"] == pytest.approx(2e-15 + 10e-18 / VDD, rel=3e-3)
-    assert found["slew"] == pytest.approx(2e-15 + 6e-18 / (0.6 * VDD), rel=3e-3)
-    assert found["delay"] == pytest.approx(2e-15, rel=3e-3)
-
-
-def test_definitions_need_the_ramp_inside_the_run(header):
-    print("a ramp end past the run is an error")
-    with pytest.raises(MeasureError, match="not inside the run"):
-        pin_capacitances(capacitor_waves(2e-15, True), VDD, header, True, 10e-12, 3e-9)
-
-
-def test_threshold_capacitance_without_an_input_crossing_fails(header):
-    print("an input that stops at 70 % has no upper slew threshold")
-    waves = capacitor_waves(2e-15, True)
-    waves["vin"] = numpy.minimum(waves["vin"], 0.7 * VDD)
-    with pytest.raises(MeasureError, match="never crosses 0.96 V rising"):
-        threshold_capacitance(waves, VDD, header, True)
 
 
 def test_crossings_in_both_directions():

@@ -1,8 +1,10 @@
 # Pin capacitance study tests
 
+import numpy
 import pytest
 
 from worstarc.checks import pin_study
+from worstarc.kit import kitlib
 from worstarc.checks.pin_study import StudyError
 
 LIBRARY = """library (l) {
@@ -48,3 +50,60 @@ def test_rewrite_of_a_library_without_the_pin_fails():
     measured["sg13g2_inv_1"]["B"] = measured["sg13g2_inv_1"]["A"]
     with pytest.raises(StudyError, match="no input pin capacitance"):
         pin_study.with_definition(LIBRARY, measured, "slew", "case")
+
+
+# the four definitions
+
+VDD = 1.2
+
+
+@pytest.fixture(scope="module")
+def header():
+    return kitlib.header("typ_1p20V_25C")
+
+
+def capacitor_waves(capacitance, rising, extra=0.0, start=10e-12, ramp=20e-12):
+    """A 20 ps ramp from 10 ps into a linear capacitor, plus extra A drawn from mid-ramp (20 ps) to
+    130 ps, as a Miller current would be; ngspice's sign, into the source."""
+    time = numpy.linspace(0, 2e-9, 20001)
+    fraction = numpy.clip((time - start) / ramp, 0, 1)
+    vin = VDD * (fraction if rising else 1 - fraction)
+    current = capacitance * numpy.gradient(vin, time)
+    late = (time >= 20e-12) & (time < 130e-12)
+    current = current + numpy.where(late, extra if rising else -extra, 0.0)
+    return {"time": time, "vin": vin, "iin": -current}
+
+
+@pytest.mark.parametrize("rising", [True, False])
+def test_definitions_of_a_linear_capacitor_agree(header, rising):
+    print(f"2 fF on a {'rising' if rising else 'falling'} ramp: every definition gives 2 fF")
+    found = pin_study.pin_capacitances(capacitor_waves(2e-15, rising), VDD, header, rising, 10e-12, 30e-12)
+    for name in pin_study.PIN_DEFINITIONS:
+        assert found[name] == pytest.approx(2e-15, rel=2e-3), name
+
+
+@pytest.mark.parametrize("rising", [True, False])
+def test_definitions_of_a_late_current_against_their_closed_forms(header, rising):
+    print("2 fF and 1 uA from mid-ramp (20 ps) to 130 ps: to settling 2 fF + 110 aC / 1.2 V; over the "
+          "ramp 2 fF + 10 aC / 1.2 V; between 20 % (14 ps) and 80 % (26 ps) 2 fF + 6 aC / 0.72 V; to the "
+          "delay threshold at 20 ps 2 fF")
+    found = pin_study.pin_capacitances(capacitor_waves(2e-15, rising, extra=1e-6), VDD, header, rising,
+                                       10e-12, 30e-12)
+    assert found["settled"] == pytest.approx(2e-15 + 110e-18 / VDD, rel=3e-3)
+    assert found["ramp"] == pytest.approx(2e-15 + 10e-18 / VDD, rel=3e-3)
+    assert found["slew"] == pytest.approx(2e-15 + 6e-18 / (0.6 * VDD), rel=3e-3)
+    assert found["delay"] == pytest.approx(2e-15, rel=3e-3)
+
+
+def test_definitions_need_the_ramp_inside_the_run(header):
+    print("a ramp end past the run is an error")
+    with pytest.raises(StudyError, match="not inside the run"):
+        pin_study.pin_capacitances(capacitor_waves(2e-15, True), VDD, header, True, 10e-12, 3e-9)
+
+
+def test_definitions_need_every_input_crossing(header):
+    print("an input that stops at 70 % has no upper slew threshold")
+    waves = capacitor_waves(2e-15, True)
+    waves["vin"] = numpy.minimum(waves["vin"], 0.7 * VDD)
+    with pytest.raises(StudyError, match="never crosses 0.96 V rising"):
+        pin_study.pin_capacitances(waves, VDD, header, True, 10e-12, 30e-12)

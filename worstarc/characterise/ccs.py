@@ -310,6 +310,14 @@ def receiver_capacitance(time, vin, iin, vdd, levels):
     return tuple(float((held[k + 1] - held[k]) / ((levels[k + 1] - levels[k]) * vdd)) for k in range(2))
 
 
+def pin_capacitance(receiver, levels):
+    """An input pin's capacitance from its receiver capacitance 1 and 2 of one run: the charge
+    between the input's two slew thresholds over their step, which weighs each segment by its own
+    voltage step. levels are those of receiver_capacitance."""
+    steps = [abs(levels[k + 1] - levels[k]) for k in range(2)]
+    return (receiver[0] * steps[0] + receiver[1] * steps[1]) / (steps[0] + steps[1])
+
+
 def receiver_levels(header, input_rising):
     edge = "rise" if input_rising else "fall"
     thresholds = header.thresholds

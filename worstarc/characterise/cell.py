@@ -8,7 +8,8 @@ import numpy
 from ..kit.boolean import cube_text
 from ..kit.ngspice import Session, SpiceError, nudged_step
 from . import decks
-from .ccs import CcsError, EdgeTarget, WindowShort, current_vector, receiver_capacitance, receiver_levels
+from .ccs import (CcsError, EdgeTarget, WindowShort, current_vector, pin_capacitance, receiver_capacitance,
+                  receiver_levels)
 from .grid import (HALF_BOUND_FF, HALF_BOUND_PERCENT, MAX_POINTS, ArcGrid, Miss, intervals, midpoint, slowest,
                    slowest_table, splittable, worst_misses)
 from .measure import (MeasureError, coarsest_step, measure_disable, measure_edge, misses, pin_charge,
@@ -255,8 +256,7 @@ class CellJob:
         else:
             raise CharacteriseError(f"{self.cell.name} at {self.corner.name}: {what}: the output has not "
                                     f"settled at the tmax rule after {RETRIES + 1} runs")
-        result = Measured(edge.delay / self.time_scale, edge.slew / self.time_scale, edge.input_charge,
-                          *source)
+        result = Measured(edge.delay / self.time_scale, edge.slew / self.time_scale, *source)
         known[(slew, load)] = result
         if self.waves is not None:
             self.waves[(state, slew, load)] = (waves, edge)
@@ -469,12 +469,16 @@ class CellJob:
         return found, left_out
 
     def capacitance(self):
+        """Each input pin's capacitance by its edge: the charge between the input's slew thresholds
+        over their step, from the receiver capacitance of the point at the template's third slew and
+        the state's third load, the largest over the states that switch the pin."""
         slew = self.header.slews[2]
         found = {}
         for state in self.states:
             measured = self.point(state, slew, self.loads(state.pin, state.output_rising)[2])
             edge = "rise" if state.input_rising else "fall"
-            value = abs(measured.charge) / self.corner.vdd / self.load_scale
+            levels = receiver_levels(self.header, state.input_rising)
+            value = pin_capacitance(measured.receiver, levels) / self.load_scale
             pin = found.setdefault(state.related, {})
             pin[edge] = max(pin.get(edge, 0.0), value)
         for pin in self.cell.inputs:
@@ -567,6 +571,5 @@ class ArcTables:
 class Measured:
     delay: float
     slew: float
-    charge: float
     receiver: tuple = ()
     vector: object = None     # a Vector, or the reason that the point has none

@@ -15,8 +15,6 @@ class Edge:
     slew: float
     input_time: float
     output_time: float
-    input_charge: float      # C; the swing at the pin's capacitance between the input's slew thresholds,
-                             # None where the run has no input current
     settled: bool
     complete_after: float
 
@@ -71,12 +69,9 @@ def measure_edge(waves, vdd, header, input_rising, output_rising, start):
     output_time = last_crossing(time, vout, output_pct * vdd, output_rising, before=far_time, what="output")
     slew = (far_time - near_time) / header.derate
 
-    # the pin's charge over the swing at its capacitance between the input's slew thresholds; a
-    # playback has no input current, and its input ramp may start before its first sample
-    charge = threshold_capacitance(waves, vdd, header, input_rising) * vdd if "iin" in waves else None
     complete_after = output_time + 4 * slew
-    return Edge(output_time - input_time, slew, input_time, output_time, charge,
-                time[-1] >= complete_after, complete_after)
+    return Edge(output_time - input_time, slew, input_time, output_time, time[-1] >= complete_after,
+                complete_after)
 
 
 DISABLE_SHARE = 0.10
@@ -116,9 +111,8 @@ def measure_disable(waves, vdd, header, input_rising, output_rising, start, own,
     if first.size and first[0] < start:
         raise MeasureError(f"output passes {target:.4g} V before the input starts to move")
     output_time = last_crossing(time, vout, target, output_rising, what="output")
-    charge = threshold_capacitance(waves, vdd, header, input_rising) * vdd
     if turn_off is not None:
-        return Edge(output_time - input_time, turn_off, input_time, output_time, charge, True, output_time)
+        return Edge(output_time - input_time, turn_off, input_time, output_time, True, output_time)
 
     # The load capacitor's current comes from ngspice, so only the pin's own few fF take a slope
     # of the waveform, which is noisy on a coarse step. A time that ngspice writes twice is dropped.
@@ -137,7 +131,7 @@ def measure_disable(waves, vdd, header, input_rising, output_rising, start, own,
     off_time = last_crossing(moments, share, middle, False, what="driver current share")
     on_time = last_crossing(moments, share, upper, False, before=off_time, what="driver current share")
     slew = 2 * (off_time - on_time) / header.derate
-    return Edge(output_time - input_time, slew, input_time, output_time, charge, True,
+    return Edge(output_time - input_time, slew, input_time, output_time, True,
                 max(output_time, off_time))
 
 
@@ -157,61 +151,6 @@ def pin_charge(waves, start, column):
     time = waves["time"]
     mask = time >= start
     return -float(numpy.trapezoid(waves[column][mask], time[mask]))
-
-
-PIN_DEFINITIONS = ("settled", "ramp", "slew", "delay")
-
-
-def _input_charge(waves):
-    """Charge into the pin at every time point from time zero; ngspice counts a source's current
-    positive into the source."""
-    time, current = waves["time"], -waves["iin"]
-    return numpy.concatenate(([0.0], numpy.cumsum(numpy.diff(time) * (current[1:] + current[:-1]) / 2)))
-
-
-def _first_input_crossing(waves, vdd, share, rising):
-    found = crossings(waves["time"], waves["vin"], share * vdd, rising)
-    if found.size == 0:
-        raise MeasureError(f"input never crosses {share * vdd:.4g} V {'rising' if rising else 'falling'}")
-    return float(found[0])
-
-
-def threshold_capacitance(waves, vdd, header, input_rising):
-    """An input pin's capacitance in one run, in F: the charge that the source delivers between
-    the input's two slew thresholds over their voltage step. This is the library's pin capacitance."""
-    _, _, lower, upper = thresholds_for(header, input_rising, input_rising)
-    first, second = (lower, upper) if input_rising else (upper, lower)
-    charge = _input_charge(waves)
-    times = [_first_input_crossing(waves, vdd, share, input_rising) for share in (first, second)]
-    held = numpy.interp(times, waves["time"], charge)
-    return abs(float(held[1] - held[0])) / ((upper - lower) * vdd)
-
-
-def pin_capacitances(waves, vdd, header, input_rising, start, ramp_end):
-    """An input pin's capacitance in one run by each definition of the pin capacitance study, in F,
-    as the charge that the source delivers over a voltage step: settled, from the start of the ramp
-    to the end of the run, over the swing; ramp, over the ramp alone (start to ramp_end); slew,
-    between the input's slew thresholds, over their step (threshold_capacitance); delay, from the
-    start of the ramp to the input's delay threshold, over its step."""
-    time = waves["time"]
-    if not start < ramp_end <= time[-1]:
-        raise MeasureError(f"the ramp from {start:.4g} s to {ramp_end:.4g} s is not inside the run "
-                           f"of {time[-1]:.4g} s")
-    charge = _input_charge(waves)
-
-    def held(at):
-        return float(numpy.interp(at, time, charge))
-
-    input_pct = thresholds_for(header, input_rising, input_rising)[0]
-    swung = input_pct if input_rising else 1 - input_pct
-    middle = _first_input_crossing(waves, vdd, input_pct, input_rising)
-    found = {
-        "settled": (held(time[-1]) - held(start)) / vdd,
-        "ramp": (held(ramp_end) - held(start)) / vdd,
-        "slew": threshold_capacitance(waves, vdd, header, input_rising),
-        "delay": (held(middle) - held(start)) / (swung * vdd),
-    }
-    return {name: abs(value) for name, value in found.items()}
 
 
 def bilinear(xs, ys, table, x, y):

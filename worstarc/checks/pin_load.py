@@ -9,7 +9,7 @@ import numpy
 
 from ..characterise.liberty_reader import LibraryError, attribute, library_units, read_library, subgroup
 from ..characterise.liberty_writer import library_name
-from ..characterise.measure import MeasureError, threshold_capacitance
+from ..characterise.ccs import CcsError, pin_capacitance, receiver_capacitance, receiver_levels
 from ..kit import kitlib, nets, tools
 from ..kit.netlist import NetlistError
 from ..kit.ngspice import SpiceError
@@ -95,10 +95,12 @@ def simulate(corner, liberty, folder):
     found = {}
     for edge, window in (("fall", (0.0, half)), ("rise", (half, stop))):
         inside = (data[:, 0] >= window[0]) & (data[:, 0] < window[1])
-        waves = {"time": data[inside, 0], "vin": data[inside, 1], "iin": -data[inside, 2]}
+        levels = receiver_levels(header, edge == "rise")
         try:
-            found[edge] = threshold_capacitance(waves, corner.vdd, header, edge == "rise")
-        except MeasureError as error:
+            # the sense source's current flows into the pin, the opposite sense of an input source's
+            receiver = receiver_capacitance(data[inside, 0], data[inside, 1], -data[inside, 2], corner.vdd, levels)
+            found[edge] = pin_capacitance(receiver, levels)
+        except CcsError as error:
             raise PinLoadError(f"pin load at {corner.name}, receiver input {edge}: {error}") from None
     return found
 

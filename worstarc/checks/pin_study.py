@@ -7,9 +7,12 @@ import sys
 from concurrent.futures import ProcessPoolExecutor, ThreadPoolExecutor
 from pathlib import Path
 
+import numpy
+
 from ..characterise import decks
+from ..characterise.ccs import CcsError, cumulative_charge, pin_capacitance, receiver_capacitance, receiver_levels
 from ..characterise.cell import START, CellJob
-from ..characterise.measure import PIN_DEFINITIONS, pin_capacitances
+from ..characterise.measure import crossings, thresholds_for
 from ..discovery.discover import load
 from ..kit import kitlib
 from ..kit.ngspice import Cache
@@ -18,8 +21,46 @@ from . import paths
 STUDY_PATHS = ("chain", "fanout", "adder_carry", "adder_sum", "compare")
 
 
+PIN_DEFINITIONS = ("settled", "ramp", "slew", "delay")
+
+
 class StudyError(Exception):
     pass
+
+
+def pin_capacitances(waves, vdd, header, input_rising, start, ramp_end):
+    """An input pin's capacitance in one run by each definition, in F, as the charge that the
+    source delivers over a voltage step: settled, from the start of the ramp to the end of the run,
+    over the swing; ramp, over the ramp alone (start to ramp_end); slew, between the input's slew
+    thresholds, over their step (the library's, from the receiver capacitance); delay, from the
+    start of the ramp to the input's delay threshold, over its step."""
+    time = waves["time"]
+    if not start < ramp_end <= time[-1]:
+        raise StudyError(f"the ramp from {start:.4g} s to {ramp_end:.4g} s is not inside the run "
+                         f"of {time[-1]:.4g} s")
+    # ngspice counts a source's current positive into the source
+    charge = cumulative_charge(time, -waves["iin"])
+
+    def held(at):
+        return float(numpy.interp(at, time, charge))
+
+    input_pct = thresholds_for(header, input_rising, input_rising)[0]
+    middle = crossings(time, waves["vin"], input_pct * vdd, input_rising)
+    levels = receiver_levels(header, input_rising)
+    try:
+        if middle.size == 0:
+            raise CcsError(f"the input never crosses {input_pct * vdd:.4g} V")
+        receiver = receiver_capacitance(time, waves["vin"], waves["iin"], vdd, levels)
+    except CcsError as error:
+        raise StudyError(str(error)) from None
+    swung = input_pct if input_rising else 1 - input_pct
+    found = {
+        "settled": (held(time[-1]) - held(start)) / vdd,
+        "ramp": (held(ramp_end) - held(start)) / vdd,
+        "slew": pin_capacitance(receiver, levels),
+        "delay": (held(middle[0]) - held(start)) / (swung * vdd),
+    }
+    return {name: abs(value) for name, value in found.items()}
 
 
 # the capacitance of every input pin by each definition

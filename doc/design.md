@@ -88,7 +88,7 @@ from a221oi fails with `Y floats in 3 of 32 states where the kit drives 1`.
 |---|---|
 | Delay | output crossing of `output_threshold_pct` minus input crossing of `input_threshold_pct`, linearly interpolated, taken at the last crossing so that a Miller excursion is passed over |
 | Slew | time between the slew thresholds divided by `slew_derate_from_library` |
-| Pin capacitance | charge into the pin between the input's two slew thresholds (20 and 80 %), over their voltage step, at the template's third slew and the cell's third load, the largest over the pin's side states, for each input edge apart: `rise_capacitance` from a rising input, `fall_capacitance` from a falling one, and `capacitance` their mean. The same figure is the mean of receiver capacitance 1 and 2 at that point |
+| Pin capacitance | charge into the pin between the input's two slew thresholds (20 and 80 %), over their voltage step, at the template's third slew and the cell's third load, the largest over the pin's side states, for each input edge apart: `rise_capacitance` from a rising input, `fall_capacitance` from a falling one, and `capacitance` their mean. It is read from receiver capacitance 1 and 2 of that point, each weighed by its voltage step, so the pin and receiver figures come from one measurement |
 | Default arc | at every table point, the delay and slew of the side state with the largest delay |
 
 OpenSTA 3.1.0 reads no receiver capacitance, so on a net loaded by pins the pin capacitance alone

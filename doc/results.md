@@ -307,8 +307,8 @@ with the load on the machine.
 ## Pin capacitance
 
 The study of the pin capacitance definition (`python -m worstarc.checks.pin_study --cache
-/work/run8/build/cache --build /work/run8/build --out /work/study/pin1 --jobs 6` with the eleven
-cells, run on cores 2 to 7 on 2026-12-25) measured every input pin afresh at the point that the
+BUILD/cache --build BUILD --out STUDY --jobs 6` with the eleven cells, where BUILD is the build
+folder of the two-core clean-clone run of b8ed3fa, run on cores 2 to 7 on 2026-12-25) measured every input pin afresh at the point that the
 build takes (the third slew, each state's third load, the largest over side states), 369
 transients, and rewrote the libraries of the clean-clone build of b8ed3fa with each of four
 definitions, each edge on its own:
