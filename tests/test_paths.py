@@ -246,6 +246,16 @@ def test_pair_without_wires_runs_its_stage(tmp_path):
     assert not (tmp_path / paths.CALCULATOR / "path.spef").exists()
 
 
+def test_stage_pin_off_the_path_fails(tmp_path):
+    print("fanout's off-path receiver u3 drives tap, so a stage at u3/Y is not on the timed path")
+    case = tmp_path / "fanout_stage.toml"
+    text = (PATHS / "fanout.toml").read_text().replace('verilog = "fanout.v"', f'verilog = "{PATHS / "fanout.v"}"')
+    case.write_text(text + '\n[stage]\npin = "u3/Y"\nbound_percent = 2.0\n')
+    timings = {paths.CALCULATOR: (LIBERTY, paths.CALCULATOR)}
+    with pytest.raises(PathError, match=r"stage u3/Y: OpenSTA's path passes the pin 0 times, not once"):
+        paths.run_job(paths.read_path(case, NETS), TYPICAL, timings, tmp_path / "run")
+
+
 # SPEF and wire figures
 
 @pytest.mark.parametrize("layer, lengths", [
