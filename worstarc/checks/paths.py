@@ -396,7 +396,10 @@ def spice_deck(design, corner, header, slew, half_period):
     return net_deck(f"path {case.name}", corner, list(design.cells.values()), inputs, instances, loads)
 
 
-def control_block(probes, stop, step=MAX_STEP):
+def control_block(probes, stop, step=MAX_STEP, currents=()):
+    """The control block that writes the voltage of each probe node, then the current of each
+    source in currents."""
+    vectors = [f"v({p})" for p in probes] + [f"i({c})" for c in currents]
     return "\n".join([
         ".control",
         "set num_threads=1",
@@ -404,7 +407,7 @@ def control_block(probes, stop, step=MAX_STEP):
         "set wr_singlescale",
         "set wr_vecnames",
         f"tran {step:.4e} {stop:.6e} 0 {step:.4e}",
-        f"wrdata waves.txt {' '.join(f'v({p})' for p in probes)}",
+        f"wrdata waves.txt {' '.join(vectors)}",
         "quit",
         ".endc",
         ".end",

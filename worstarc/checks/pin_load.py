@@ -5,9 +5,7 @@ import sys
 from dataclasses import dataclass
 from pathlib import Path
 
-import numpy
-
-from ..characterise.liberty_reader import LibraryError, attribute, library_units, read_library, subgroup
+from ..characterise.liberty_reader import LibraryError, attribute, library_units, read_library
 from ..characterise.liberty_writer import library_name
 from ..characterise.ccs import CcsError, pin_capacitance, receiver_capacitance, receiver_levels
 from ..kit import kitlib, nets, tools
@@ -78,18 +76,11 @@ def simulate(corner, liberty, folder):
     half = paths.START + max(rise, fall) + 2e-9
     stop = 2 * half
     deck = paths.spice_deck(design, corner, header, case.slew, half) + f"{SENSE} {net} {sensed} dc 0\n"
-    columns = [f"v({sensed})", f"i({SENSE})"]
-
-    def deck_for(step):
-        return deck + "\n".join([
-            ".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames",
-            f"tran {step:.4e} {stop:.6e} 0 {step:.4e}", f"wrdata waves.txt {' '.join(columns)}", "quit",
-            ".endc", ".end"]) + "\n"
-
     folder.mkdir(parents=True, exist_ok=True)
-    data, _ = paths.run_ngspice(deck_for, stop, folder, f"pin load at {corner.name}")
-    if data.shape[1] != len(columns) + 1:
-        raise PinLoadError(f"{folder / 'waves.txt'}: {data.shape[1]} columns, expected {len(columns) + 1}")
+    data, _ = paths.run_ngspice(lambda step: deck + paths.control_block([sensed], stop, step, [SENSE]), stop,
+                                folder, f"pin load at {corner.name}")
+    if data.shape[1] != 3:
+        raise PinLoadError(f"{folder / 'waves.txt'}: {data.shape[1]} columns, expected 3")
 
     # the pair's input rises in the first half, so the receiver's input falls there
     found = {}
