@@ -1001,3 +1001,48 @@ the reason for none), and the test or run that covers it. A row whose part is no
      - ``tests/test_paths.py::test_pair_without_wires_runs_its_stage``; ``adder_carry``,
        ``adder_sum``, ``compare`` and ``receiver_pair`` in ``make paths``
 
+   * - 91
+     - Design review finding 47: einvn_2 ``A->Z`` falling at typ (slew 1.0651126 ns) into 3 mm of
+       minimum-width Metal2 to two receivers. The Ceff iteration cycled between about 219 and
+       223 fF and raised, which ended the whole playback run. ``R_d``, the slope of one load
+       interval of the transition table, jumps at every grid load, and the map jumped across its
+       diagonal at 221.03 fF (1,443 Ω below it, 1,695 Ω above).
+     - high
+     - ``R_d`` interpolates the interval slopes between interval middles, so the map is
+       continuous; Ceff is found by Illinois false position in the bracket of the pi model's near
+       and total capacitance, to 0.1 %. A map that jumps across its diagonal, or stays on one
+       side, fails the case with the bracket and its ends' values (``doc/design.md``, playback).
+     - ``tests/test_ceff.py`` (a made-up map that jumps across its diagonal, maps that cross it at
+       slopes of -3, -30 and 0.5, maps on either side, ``R_d`` continuous across a grid load and
+       in the last interval, the trial limit just met and just passed); the net
+       ``metal2_narrow_3mm`` and its case in ``tests/cases/playback_probes.toml``, in ``make
+       playback``
+   * - 92
+     - One playback case that cannot run (a Ceff, driver, solver, ngspice or measurement error)
+       raised out of its worker and ended the run, losing that case's finished CCS result and
+       every case after it.
+     - high
+     - Such a case is a miss with its reason in ``playback.md`` and ``playback.csv`` (a row for
+       each node of an RC case), the other cases run, every report is written and the command
+       exits non-zero. Where only the Ceff step fails, the CCS figures are kept and judged.
+     - ``tests/test_playback.py::test_a_case_that_cannot_run_is_a_miss_and_the_run_goes_on``;
+       ``tests/test_playback_rc.py::test_a_ceff_that_cannot_be_found_keeps_the_ccs_result``
+   * - 93
+     - A draw with seed 20261229: xnor2_1 ``A->Y`` rising at typ, default group, slew 1.9631 ns into
+       7.4707 fF. CCS gives a slew of 119.8 ps against the NLDM lookup's 128.5 ps (1.34 of the
+       bound), while ngspice's two states span 88.6 to 317.6 ps. The grid points around the case
+       take both states, as for the listed xor2_1 ``B->X``.
+     - medium
+     - None yet. The arc's vectors are left out and it stands in ``signoff/pending`` with its
+       error, until the form of the default group is decided by measurement.
+     - The case in ``tests/cases/playback_probes.toml``; the pending gate of ``make check``
+   * - 94
+     - A draw with seed 20261229: buf_8 ``A->X`` falling at typ, slew 29.2 ps, into 1 mm of
+       Metal1 to five receivers (``fanout_m1_1mm``). The driver-pin slew is 35.66 ps in CCS
+       playback against ngspice's 38.11 ps (1.23 of the bound); the far ends pass. The falling
+       output capacitance estimate of buf_8 (26 fF against 16 fF rising) is suspected.
+     - medium
+     - None yet. The arc's vectors at typ are left out and it stands in ``signoff/pending`` with
+       its error, until the output capacitance is measured a second way.
+     - The net ``fanout_m1_1mm`` and its case in ``tests/cases/playback_probes.toml``; the pending
+       gate of ``make check``

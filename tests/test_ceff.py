@@ -1,6 +1,7 @@
 # NLDM effective capacitance
 
 import math
+import re
 
 import numpy
 import pytest
@@ -89,15 +90,82 @@ def test_ladder_2mm_is_shielded():
     assert pi.near < value < pi.total
 
 
-def test_iteration_limit_just_reached_and_just_passed():
+def test_trial_limit_just_reached_and_just_passed():
     found = nets.matrices(nets.read_net(nets.CASES / "ladder_2mm.toml"))
     pi = pi_model(found.conductance, found.capacitance, found.driver)
     lookup, resistance = table()
-    _, _, _, _, rounds = effective_capacitance(pi, lookup, resistance, THRESHOLDS, VDD, True, "ladder_2mm")
-    assert rounds > 1
-    effective_capacitance(pi, lookup, resistance, THRESHOLDS, VDD, True, "ladder_2mm", rounds=rounds)
-    with pytest.raises(CeffError, match=rf"^ladder_2mm: Ceff still moves by more than 0.1% after {rounds - 1} rounds"):
-        effective_capacitance(pi, lookup, resistance, THRESHOLDS, VDD, True, "ladder_2mm", rounds=rounds - 1)
+    _, _, _, _, trials = effective_capacitance(pi, lookup, resistance, THRESHOLDS, VDD, True, "ladder_2mm")
+    print(f"ladder_2mm rising: Ceff after {trials} trials")
+    assert trials > 2
+    effective_capacitance(pi, lookup, resistance, THRESHOLDS, VDD, True, "ladder_2mm", rounds=trials - 2)
+    with pytest.raises(CeffError, match=rf"^ladder_2mm: no crossing of the Ceff map with its diagonal within 0.1% "
+                                        rf"after {trials - 1} trials, in the bracket"):
+        effective_capacitance(pi, lookup, resistance, THRESHOLDS, VDD, True, "ladder_2mm", rounds=trials - 3)
+
+
+PI = PiModel(50 * FF, 750.0, 240 * FF)
+
+
+def made_up(returned):
+    """A trial of a made-up Ceff map: the returned capacitance of each trial, and a ramp."""
+    return lambda ceff: (returned(ceff), 10 * PS, 100 * PS, 1500.0)
+
+
+@pytest.mark.parametrize("slope", [-3.0, -30.0, 0.5])
+def test_a_map_that_crosses_its_diagonal_steeply(slope):
+    crossing = 221.5 * FF
+    found, start, duration, ohms, trials = effective_capacitance(
+        PI, None, None, THRESHOLDS, VDD, False, "steep", trial=made_up(lambda c: crossing + slope * (c - crossing)))
+    print(f"slope {slope:g}: Ceff {found / FF:.4f} fF after {trials} trials")
+    assert found == pytest.approx(crossing, rel=0.001 / (1 + abs(slope)) * 1.01)
+    assert (start, duration, ohms) == (10 * PS, 100 * PS, 1500.0)
+    assert trials <= 2 + ceff.CEFF_ROUNDS
+
+
+def test_a_map_that_jumps_across_its_diagonal_reports_the_bracket():
+    # the map of finding 47 before R_d was made continuous: 222.6 fF below a grid load, 219.3 fF above it
+    step = 221.033 * FF
+
+    def returned(c):
+        return 222.567 * FF + 0.1 * (c - 218.5 * FF) if c < step else 219.283 * FF + 0.1 * (c - 224.5 * FF)
+    with pytest.raises(CeffError) as raised:
+        effective_capacitance(PI, None, None, THRESHOLDS, VDD, False, "jump", trial=made_up(returned))
+    message = str(raised.value)
+    print(message)
+    found = re.search(r"^jump: the Ceff map jumps across its diagonal with no crossing, after \d+ trials in the "
+                      r"bracket ([\d.]+) to ([\d.]+) fF \(([\d.e+-]+) fF wide\), which returns ([\d.]+) and "
+                      r"([\d.]+) fF$", message)
+    assert found, message
+    low, high, width, left, right = (float(value) for value in found.groups())
+    assert low <= 221.033 <= high and width < 1e-3
+    assert left == pytest.approx(222.8, abs=0.1) and right == pytest.approx(219.0, abs=0.1)
+
+
+@pytest.mark.parametrize("near, total", [(230 * FF, 300 * FF), (100 * FF, 200 * FF)])
+def test_a_map_on_one_side_of_its_diagonal_fails(near, total):
+    pi = PiModel(near, 750.0, total - near)
+    with pytest.raises(CeffError, match=r"^side: the map does not cross its diagonal between the near"):
+        effective_capacitance(pi, None, None, THRESHOLDS, VDD, False, "side", trial=made_up(lambda c: 221.5 * FF))
+
+
+def test_drive_resistance_is_continuous_across_a_grid_load():
+    # slopes of 1000, 3000 and 2000 ohm times ln 4 in the three intervals
+    loads = numpy.array([1.0, 11.0, 31.0, 71.0]) * FF
+    slopes = numpy.array([1000.0, 3000.0, 2000.0]) * math.log(4)
+    transitions = numpy.concatenate([[200 * PS], 200 * PS + numpy.cumsum(slopes * numpy.diff(loads))])
+
+    def found(load):
+        return drive_resistance(loads, transitions, load * FF, 0.2, 0.8, 1.0)
+    values = {load: found(load) for load in (6.0, 21.0, 11.0 - 1e-6, 11.0 + 1e-6, 16.0, 41.0, 51.0, 66.0)}
+    for load, value in values.items():
+        print(f"R_d at {load:g} fF: {value:.2f} ohm")
+
+    # each interval's slope at its middle, linear between middles, held past the last middle
+    assert values[6.0] == pytest.approx(1000.0) and values[21.0] == pytest.approx(3000.0)
+    assert values[51.0] == pytest.approx(2000.0) and values[66.0] == pytest.approx(2000.0)
+    assert values[16.0] == pytest.approx(1000.0 + 2000.0 * (16 - 6) / (21 - 6))
+    assert values[41.0] == pytest.approx(3000.0 - 1000.0 * (41 - 21) / (51 - 21))
+    assert values[11.0 + 1e-6] - values[11.0 - 1e-6] == pytest.approx(0.0, abs=0.01)
 
 
 def test_bad_inputs_fail_with_their_names():

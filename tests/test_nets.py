@@ -56,9 +56,9 @@ def matrix_figures(found):
 
 def test_net_cases_include_the_2mm_ladder():
     print("listing the net cases")
-    assert [case.stem for case in CASES] == ["bus_100um", "fanout_200um", "ladder_1mm", "ladder_200um",
-                                             "ladder_2mm", "ladder_2mm_400ff", "metal1_1500um", "pi_300um",
-                                             "short"]
+    assert [case.stem for case in CASES] == ["bus_100um", "fanout_200um", "fanout_m1_1mm", "ladder_1mm",
+                                             "ladder_200um", "ladder_2mm", "ladder_2mm_400ff", "metal1_1500um",
+                                             "metal2_narrow_3mm", "pi_300um", "short"]
 
 
 def test_far_load_of_a_ladder():

@@ -312,3 +312,58 @@ def test_pin_capacitance_charges_with_the_external_capacitor():
 def test_negative_pin_capacitance_fails():
     with pytest.raises(SolverError, match="^case pin: the driver pin's capacitance must be zero or positive"):
         Solver([[0.0]], [[10 * FF]], VDD, "case pin", pin_capacitance=-1 * FF)
+
+
+# a case that cannot run among cases that do
+
+SAMPLE = "lib/sample/worstarc_sg13g2_typ_1p20V_25C_sg13g2_inv_1.lib"
+
+
+def middle_case(name, edge, slews, loads, slew_interval, load_interval):
+    slew = (slews[slew_interval] + slews[slew_interval + 1]) / 2
+    load = (loads[load_interval] + loads[load_interval + 1]) / 2
+    return "\n".join(["[[case]]", f'name = "{CORNER}/sg13g2_inv_1/A->Y/{edge}/{name}"', f'corner = "{CORNER}"',
+                      'cell = "sg13g2_inv_1"', 'pin = "Y"', 'related = "A"', 'timing_type = "combinational"',
+                      'when = ""', f'edge = "{edge}"', f"slew = {slew!r}", f"load = {load!r}", ""])
+
+
+def test_a_case_that_cannot_run_is_a_miss_and_the_run_goes_on(tmp_path, monkeypatch):
+    import shutil
+    from worstarc import cli
+    from worstarc.kit.ngspice import SpiceError
+    from worstarc.playback import run
+
+    # the sample library as the build's, and one case of each edge that together reach both last intervals
+    folder = tmp_path / "build" / "lib" / CORNER
+    folder.mkdir(parents=True)
+    shutil.copy(SAMPLE, folder / f"worstarc_sg13g2_{CORNER}.lib")
+    groups, _ = library_groups(SAMPLE)
+    rise = groups[("sg13g2_inv_1", "Y", "A", "combinational", "", "rise")]
+    fall = groups[("sg13g2_inv_1", "Y", "A", "combinational", "", "fall")]
+    cases = tmp_path / "cases.toml"
+    cases.write_text("seed = 1\n\n" + middle_case("passes", "rise", rise.slews, rise.loads, len(rise.slews) - 2, 1)
+                     + "\n" + middle_case("fails", "fall", fall.slews, fall.loads, 1, len(fall.loads) - 2))
+
+    # ngspice stops on the fall case alone
+    states = run.member_states
+
+    def failing(job, group):
+        if group.edge == "fall":
+            raise SpiceError("sg13g2_inv_1 at typ_1p20V_25C: ngspice exited (a deliberate failure of this test)")
+        return states(job, group)
+    monkeypatch.setattr(run, "member_states", failing)
+    print(f"playing back {cases} with the fall case made to fail")
+    status = cli.main(["--build", str(tmp_path / "build"), "playback", "--corner", CORNER, "--cases", str(cases),
+                       "--jobs", "1"])
+
+    # both cases are reported, the failure with its reason, and the run fails
+    reports = tmp_path / "build" / "reports"
+    rows = {row.split(",")[0]: row for row in (reports / "playback.csv").read_text().splitlines()[1:]}
+    for name, row in rows.items():
+        print(f"  {name}: {row.rsplit(',', 1)[1]}")
+    assert status == 1
+    assert rows[f"{CORNER}/sg13g2_inv_1/A->Y/rise/passes"].endswith(",pass")
+    assert rows[f"{CORNER}/sg13g2_inv_1/A->Y/fall/fails"].endswith(",miss")
+    page = (reports / "playback.md").read_text()
+    assert "Misses: 1 of 2." in page
+    assert "fall/fails" in page and "cannot run: sg13g2_inv_1 at typ_1p20V_25C: ngspice exited" in page

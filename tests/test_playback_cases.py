@@ -538,7 +538,8 @@ def test_rc_read_fails_on_missing_key_and_duplicate(cases, rc_cases, tmp_path):
 
 def test_written_rc_cases_cover_the_nets():
     rc_cases = read_rc_cases(playback_cases.CASES)
-    names = playback_cases.single_driver_nets()
+    names = playback_cases.rotation_nets(playback_cases.single_driver_nets())
+    assert not set(names) & set(playback_cases.PROBE_NETS)
     for corner in ("typ_1p20V_25C", "slow_1p08V_125C"):
         on_nets = nets_of([case for case in rc_cases if case.corner == corner])
         assert on_nets, corner
@@ -552,3 +553,11 @@ def test_written_rc_cases_cover_the_nets():
         assert min(under.values()) >= 3, f"{corner}: renew {playback_cases.CASES} ({under})"
         assert sum(count >= 4 for count in under.values()) == len(names) - 1, under
         print(f"{corner}: {sum(len(chosen) for chosen in on_nets.values())} cell and net pairs")
+
+
+def test_probe_nets_stay_out_of_the_rotation():
+    names = ["net_a", "net_b", "net_c", "net_d", *playback_cases.PROBE_NETS]
+    rotation = playback_cases.rc_rotation(["cell_a", "cell_b", "cell_c"], names, pinned={})
+    print(f"rotation over {', '.join(names)}: {rotation}")
+    assert all(len(chosen) >= 3 and not set(chosen) & set(playback_cases.PROBE_NETS) for chosen in rotation.values())
+    assert playback_cases.rotation_nets(names) == ["net_a", "net_b", "net_c", "net_d"]

@@ -319,3 +319,45 @@ def test_rc_lookup_fails_on_a_missing_or_garbled_receiver_pin(sample, tmp_path, 
 
     # the falling output reads fall_capacitance, which is still there
     assert rc_lookup(inv_1_group(groups, "fall"), group, 3, 18.6 * FF, case.slew, units, case.where)[0] > 0
+
+
+def test_a_ceff_that_cannot_be_found_keeps_the_ccs_result(sample, tmp_path, monkeypatch):
+    from worstarc.playback import run
+    from worstarc.playback.ceff import CeffError
+
+    def no_crossing(*arguments):
+        raise CeffError("case: the Ceff map jumps across its diagonal with no crossing (a deliberate failure "
+                        "of this test)")
+    monkeypatch.setattr(run, "ceff_playback", no_crossing)
+    groups, units = sample
+    case = rc_case("fall")
+    print(f"{case.name} with the Ceff step made to fail")
+    results, _, _ = run.run_rc_cell(case.corner, case.cell, [case], groups, units, tmp_path, {})
+    for result in results:
+        print(f"  {result.node}: CCS {result.ccs_delay / PS:.2f} ps against ngspice {result.spice_delay / PS:.2f} ps; "
+              f"{result.problem}")
+
+    # every node is a miss with the reason, and its CCS figures are still judged
+    assert [r.node for r in results] == ["driver", "far1", "far2", "far3"]
+    for result in results:
+        assert not result.passed and result.ceff is None
+        assert result.problem.startswith("NLDM through Ceff cannot run: case: the Ceff map jumps")
+        assert result.ccs_delay is not None and result.worst[1] <= 1.0
+        assert run.csv_row(result)[-1] == "miss"
+
+
+def test_a_listed_arc_on_a_net_still_has_nldm_through_ceff(sample, tmp_path):
+    from dataclasses import replace
+    from worstarc.playback import run
+
+    groups, units = sample
+    case = rc_case("rise")
+    key = ("sg13g2_inv_1", "Y", "A", "combinational", "", "rise")
+    bare = {**groups, key: replace(groups[key], vectors=None)}
+    print(f"{case.name} with the driving group's vectors left out by a pending row")
+    results, _, _ = run.run_rc_cell(case.corner, case.cell, [case], bare, units, tmp_path, {"A->Y": "own:ccs:row"})
+    for result in results:
+        print(f"  {result.node}: NLDM through Ceff {result.ceff_delay / PS:.2f} ps against ngspice "
+              f"{result.spice_delay / PS:.2f} ps, Ceff {result.ceff / FF:.2f} fF after {result.receiver_runs} runs")
+    assert all(r.passed and r.listed == "own:ccs:row" and r.ccs_delay is None for r in results)
+    assert all(r.ceff_delay is not None and abs(r.ceff_delay - r.spice_delay) < 0.1 * r.spice_delay for r in results)

@@ -170,3 +170,27 @@ def test_doc_needs_a_run_name(capsys):
     message = capsys.readouterr().err
     print(message)
     assert "--run" in message
+
+
+@pytest.mark.parametrize("outcome", ["listed", "pass"])
+def test_net_whose_vectors_are_all_left_out(tmp_path, outcome):
+    # drop CCS from every row of the net short, as a pending row that leaves its vectors out does
+    source = CASES / "run" / "reports" / "playback.csv"
+    rows = list(csv.DictReader(source.open()))
+    for row in rows:
+        if row["case"].startswith(tuple(r["rc_case"] for r in rows if r["net"] == "short")):
+            row.update(ccs_delay_ps="", ccs_slew_ps="", outcome=outcome)
+    path = tmp_path / "playback.csv"
+    with path.open("w", newline="") as handle:
+        writer = csv.DictWriter(handle, fieldnames=list(rows[0]), lineterminator="\n")
+        writer.writeheader()
+        writer.writerows(rows)
+    cases = gap_cases(read_playback(path, [CORNER]), path)
+    print(f"short without CCS, rows {outcome}")
+    if outcome == "pass":
+        with pytest.raises(ReportError, match=f"^CCS playback has no delay on the net on short at {CORNER}$"):
+            gap_lines(cases, [CORNER])
+        return
+    short = next(line for line in gap_lines(cases, [CORNER]) if line.net == "short")
+    assert short.medians["CCS playback"] == (None, None, None, None)
+    assert all(value is not None for value in short.medians["NLDM through Ceff"])

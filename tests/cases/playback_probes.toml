@@ -1,7 +1,8 @@
-# Playback cases besides the draw of tests/cases/playback.toml: the lumped cases that the draw with
-# seed 20261223 (`worstarc playback --draw --seed 20261223`) found to miss, and the RC cases that a
-# design review finding names. They lie off the grids of the libraries of 97f1223, and the playback
-# fails on them once a grid comes near.
+# Playback cases besides the draw of tests/cases/playback.toml: the cases that draws with other seeds
+# (`worstarc playback --draw --seed S`, with 20261223, 20261229 and 20261231) found to miss or to stop
+# the run, and the RC cases that a design review finding names. The seed below is that of the first
+# draw. The cases lie off the grids of the libraries that they were drawn on, and the playback fails on
+# them once a grid comes near.
 seed = 20261223
 
 [[case]]
@@ -71,5 +72,53 @@ when = ""
 edge = "rise"
 slew = 0.135
 net = "ladder_2mm_400ff"
+receiver = "sg13g2_inv_1"
+receiver_pin = "A"
+
+# The case of design review finding 47, drawn with seed 20261231 on a net that the project did not
+# hold then: the Ceff iteration cycled between about 219 and 223 fF and ended the whole run
+
+[[rc]]
+name = "typ_1p20V_25C/sg13g2_einvn_2/A->Z/fall/metal2_narrow_3mm"
+corner = "typ_1p20V_25C"
+cell = "sg13g2_einvn_2"
+pin = "Z"
+related = "A"
+timing_type = "combinational"
+when = ""
+edge = "fall"
+slew = 1.0651126
+net = "metal2_narrow_3mm"
+receiver = "sg13g2_inv_1"
+receiver_pin = "A"
+
+# Two cases of the draw with seed 20261229 on the libraries of 433a996 that read past the bound:
+# xnor2_1 A->Y rising, CCS slew 119.8 ps against the NLDM lookup's 128.5 ps (1.34), and buf_8 A->X
+# falling into 1 mm of Metal1 to five receivers, driver-pin slew 35.66 ps against ngspice's
+# 38.11 ps (1.23)
+
+[[case]]
+name = "typ_1p20V_25C/sg13g2_xnor2_1/A->Y/rise/seed20261229"
+corner = "typ_1p20V_25C"
+cell = "sg13g2_xnor2_1"
+pin = "Y"
+related = "A"
+timing_type = "combinational"
+when = ""
+edge = "rise"
+slew = 1.9631
+load = 0.0074707
+
+[[rc]]
+name = "typ_1p20V_25C/sg13g2_buf_8/A->X/fall/fanout_m1_1mm"
+corner = "typ_1p20V_25C"
+cell = "sg13g2_buf_8"
+pin = "X"
+related = "A"
+timing_type = "combinational"
+when = ""
+edge = "fall"
+slew = 0.0292199
+net = "fanout_m1_1mm"
 receiver = "sg13g2_inv_1"
 receiver_pin = "A"

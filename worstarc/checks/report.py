@@ -44,6 +44,7 @@ METHODS = (
     ("OpenSTA ccs_ceff", ("ccs_ceff_delay_ps", "ccs_ceff_slew_ps"), ("ccs_ceff_delay_ps", "ccs_ceff_slew_ps")),
 )
 GAP_SUFFIX = "/net_total"
+LISTED_METHOD = METHODS[0][0]          # the method that a pending row can leave without vectors
 
 PLAYBACK_COLUMNS = ("case", "corner", "cell", "group", "kind", "edge", "net", "node", "rc_case", "load_pf",
                     "spice_delay_ps", "spice_slew_ps", "spice_slew_low_ps", "spice_slew_high_ps",
@@ -640,6 +641,11 @@ def gap_lines(cases, corners):
                 for label, column in zip(("delay on the net", "slew on the net", "lumped delay", "lumped slew"),
                                          columns):
                     column = [value for value in column if value is not None]
+                    if not column and method[0] == LISTED_METHOD and all(
+                            row["outcome"] == "listed" for case in mine for row in (case.far, case.lumped)):
+                        # every case of the net falls on arcs whose vectors the pending list leaves out
+                        values.append(None)
+                        continue
                     if not column:
                         raise ReportError(f"{method[0]} has no {label} on {net} at {corner}")
                     values.append(median(column))
@@ -718,8 +724,8 @@ def plot_gap(path, title, lines):
     for axis, index, label in ((axes[0], 0, "delay"), (axes[1], 1, "slew")):
         for number, (name, _, _) in enumerate(METHODS):
             where = places - 0.4 + width * (number + 0.5)
-            bars = axis.bar(where, [line.medians[name][index] for line in lines], width, label=name)
-            axis.plot(where, [line.medians[name][index + 2] for line in lines], "o", markersize=3,
+            bars = axis.bar(where, [_plotted(line.medians[name][index]) for line in lines], width, label=name)
+            axis.plot(where, [_plotted(line.medians[name][index + 2]) for line in lines], "o", markersize=3,
                       color=bars.patches[0].get_facecolor(), markeredgecolor="black", markeredgewidth=0.5)
         axis.axhline(0, color="black", linewidth=0.6)
         axis.set_xticks(places, [line.net for line in lines], rotation=45, ha="right", fontsize=7)
@@ -733,7 +739,11 @@ def plot_gap(path, title, lines):
 # page
 
 def _signed(value):
-    return f"{value:+.2f}"
+    return "listed" if value is None else f"{value:+.2f}"
+
+
+def _plotted(value):
+    return math.nan if value is None else value
 
 
 def _range(values):

@@ -30,6 +30,9 @@ NETS_A_CELL = 3
 FEWEST_NETS = 2               # nets under every cell
 FEWEST_CELLS = 4              # cells on every net
 SHARED_NETS = ("bus_100um",)  # nets meant for several three-state drivers
+# Nets that fresh draws with other seeds brought in. Only their cases in the probes use them, and
+# they are kept out of the rotation so that the committed draw stays as it was drawn.
+PROBE_NETS = ("fanout_m1_1mm", "metal2_narrow_3mm")
 PINNED = {"sg13g2_buf_8": "ladder_2mm", "sg13g2_ebufn_2": "ladder_2mm"}
 RECEIVER = ("sg13g2_inv_1", "A")
 
@@ -195,12 +198,17 @@ def _net_names(nets):
     return sorted({getattr(net, "name", net) for net in nets} - set(SHARED_NETS))
 
 
+def rotation_nets(nets):
+    """The single-driver nets that the draw rotates over: all but the probes' own."""
+    return [name for name in _net_names(nets) if name not in PROBE_NETS]
+
+
 def rc_rotation(cells, nets, pinned=PINNED, drivable=None):
     """Nets of every cell, {cell: [net, ...]}. Cell number i takes the nets 3i to 3i + 2,
     counted round the sorted names and passing over a net that the cell cannot drive (drivable
     gives the nets of each cell whose capacitance lies within its largest load), and a pinned
     cell that lacks its own net gives up its last."""
-    names = _net_names(nets)
+    names = rotation_nets(nets)
     if len(names) < NETS_A_CELL:
         raise CaseError(f"the RC draw needs at least {NETS_A_CELL} single-driver nets, "
                         f"not {len(names)} ({', '.join(names) or 'none'})")
@@ -353,7 +361,7 @@ def draw_cases(libraries, seed=SEED, per_edge=PER_EDGE):
 
 
 def draw_rc_cases(libraries, nets, seed=SEED, pinned=PINNED):
-    names = _net_names(nets)
+    names = rotation_nets(nets)
     drawn = []
     for corner, path in libraries.items():
         if corner not in kitlib.CORNERS:
@@ -636,5 +644,5 @@ def check_rc_cases(rc_cases, library_path, corner, net_names, pinned=PINNED):
             if case.net not in drivable[case.cell]:
                 raise CaseError(f"{case.where}: {case.cell} cannot drive net {case.net}, whose capacitance "
                                 f"is beyond its largest load")
-        _check_rotation(library_path, corner, eligible, on_nets, names, pinned, drivable)
+        _check_rotation(library_path, corner, eligible, on_nets, rotation_nets(names), pinned, drivable)
     return grids

@@ -8,8 +8,9 @@ from scipy.optimize import brentq
 
 from .solver import Solver, SolverError
 
-CEFF_SHARE = 0.001           # the iteration stops once Ceff moves by less than this share
-CEFF_ROUNDS = 20
+CEFF_SHARE = 0.001           # of a trial by which the map may miss the diagonal at Ceff
+CEFF_ROUNDS = 40             # trials of the bracketing solve after its two ends
+NARROWEST = 1e-9             # share of the total below which a bracket is closed
 LONGEST_STEP = 1e-12
 STEPS_PER_EDGE = 100
 LEAD = 1e-12                 # s of run before the ramp starts
@@ -75,12 +76,17 @@ def swing_time(lower, upper):
 
 
 def drive_resistance(loads, transitions, load, lower, upper, derate, where="driver"):
-    """R_d at a load: the slope of the table's lower-to-upper time (slew times derate) against load
-    in the load interval that holds it, over the same time of a step into R and C. loads in F and
-    transitions in s, both along one slew."""
+    """R_d at a load: the slope of the table's lower-to-upper time (slew times derate) against load,
+    over the same time of a step into R and C. loads in F and transitions in s, both along one
+    slew."""
     loads, transitions = numpy.asarray(loads, float), numpy.asarray(transitions, float)
-    index = int(numpy.clip(numpy.searchsorted(loads, load) - 1, 0, len(loads) - 2))
-    slope = (transitions[index + 1] - transitions[index]) * derate / (loads[index + 1] - loads[index])
+
+    # Place each interval's slope at its middle and interpolate between the middles. A slope taken
+    # per interval jumps at every grid load, and so does the Ceff map, which then can step across
+    # its diagonal without crossing it (einvn_2 into 3 mm of Metal2, design review finding 47).
+    slopes = numpy.diff(transitions) * derate / numpy.diff(loads)
+    middles = (loads[1:] + loads[:-1]) / 2
+    slope = float(numpy.interp(load, middles, slopes))
     if not slope > 0:
         raise CeffError(f"{where}: the transition does not grow with the load near {load * 1e15:.4g} fF, "
                         f"so it gives no drive resistance")
@@ -164,33 +170,93 @@ def drive_pi(pi, start, duration, ohms, vdd, rising, name):
     return solver.run(driver, initial=0.0 if rising else vdd, step=step), driver
 
 
-def effective_capacitance(pi, lookup, resistance, thresholds, vdd, rising, name, rounds=CEFF_ROUNDS):
-    """Ceff of a pi model for one arc: lookup(ceff) gives the table delay and slew at the case's slew,
-    resistance(ceff) gives R_d. Returns Ceff, the ramp's start and duration, R_d and the rounds."""
+def delivered_capacitance(pi, ceff, lookup, resistance, thresholds, vdd, rising, name):
+    """One trial of the Ceff map: the ramp fitted to the tables at ceff, run behind R_d into the pi
+    model. Returns the charge delivered up to the delay threshold over that voltage step, and the
+    ramp's start and duration and R_d."""
     output = thresholds[0]
-    ceff = pi.total
-    for number in range(1, rounds + 1):
-        delay, slew = lookup(ceff)
-        ohms = resistance(ceff)
-        start, duration = fit_ramp(delay, slew, ohms, ceff, thresholds, name)
-        try:
-            run, driver = drive_pi(pi, start, duration, ohms, vdd, rising, name)
-        except SolverError as error:
-            raise CeffError(f"{name}: {error}") from None
+    delay, slew = lookup(ceff)
+    ohms = resistance(ceff)
+    start, duration = fit_ramp(delay, slew, ohms, ceff, thresholds, name)
+    try:
+        run, _ = drive_pi(pi, start, duration, ohms, vdd, rising, name)
+    except SolverError as error:
+        raise CeffError(f"{name}: {error}") from None
 
-        # the charge delivered up to the delay threshold at the driver node, over that voltage step
-        moved = run.volts if rising else vdd - run.volts
-        reached = numpy.nonzero(moved[:, 0] >= output * vdd)[0]
-        if reached.size == 0:
-            raise CeffError(f"{name}: the ramp driver never brings the pi model to {output:.0%} of the swing")
-        index = int(reached[0])
-        before = index - 1
-        share = (output * vdd - moved[before, 0]) / (moved[index, 0] - moved[before, 0])
-        at = moved[before] + share * (moved[index] - moved[before])
-        charge = pi.near * at[0] + pi.far * at[1] if len(at) > 1 else pi.total * at[0]
-        following = charge / (output * vdd)
-        if abs(following - ceff) <= CEFF_SHARE * ceff:
-            return following, start, duration, resistance(following), number
-        ceff = following
-    raise CeffError(f"{name}: Ceff still moves by more than {CEFF_SHARE:.1%} after {rounds} rounds "
-                    f"({ceff * 1e15:.4g} fF)")
+    # interpolate the node voltages at the driver's delay-threshold crossing
+    moved = run.volts if rising else vdd - run.volts
+    reached = numpy.nonzero(moved[:, 0] >= output * vdd)[0]
+    if reached.size == 0:
+        raise CeffError(f"{name}: the ramp driver never brings the pi model to {output:.0%} of the swing")
+    index = int(reached[0])
+    before = index - 1
+    share = (output * vdd - moved[before, 0]) / (moved[index, 0] - moved[before, 0])
+    at = moved[before] + share * (moved[index] - moved[before])
+    charge = pi.near * at[0] + pi.far * at[1] if len(at) > 1 else pi.total * at[0]
+    return charge / (output * vdd), start, duration, ohms
+
+
+def effective_capacitance(pi, lookup, resistance, thresholds, vdd, rising, name, rounds=CEFF_ROUNDS, trial=None):
+    """Ceff of a pi model for one arc: the trial capacitance whose ramp delivers that same
+    capacitance's charge, found where the map crosses its diagonal between the near and the total
+    capacitance. lookup(ceff) gives the table delay and slew at the case's slew, resistance(ceff)
+    gives R_d, and trial replaces delivered_capacitance (for tests). Returns Ceff, the ramp's
+    start and duration, R_d and the trials."""
+    trial = trial or (lambda ceff: delivered_capacitance(pi, ceff, lookup, resistance, thresholds, vdd, rising,
+                                                           name))
+    tried = []
+
+    def gap(ceff):
+        found = trial(ceff)
+        tried.append((ceff, found[0]))
+        return found[0] - ceff, found
+
+    def fits(ceff, difference):
+        return abs(difference) <= CEFF_SHARE * ceff
+
+    # the whole capacitance first, which a net without resistance gives back
+    high = pi.total
+    gap_high, found = gap(high)
+    if fits(high, gap_high):
+        return (high, *found[1:], len(tried))
+    low = pi.near
+    if not (pi.far > 0 and low > 0):
+        raise CeffError(f"{name}: the total {high * 1e15:.4g} fF returns {found[0] * 1e15:.4g} fF, and a net "
+                        f"without a near capacitance gives no bracket")
+    gap_low, found = gap(low)
+    if fits(low, gap_low):
+        return (low, *found[1:], len(tried))
+    if gap_low < 0 or gap_high > 0:
+        raise CeffError(f"{name}: the map does not cross its diagonal between the near {low * 1e15:.4g} fF "
+                        f"(returns {(low + gap_low) * 1e15:.4g} fF) and the total {high * 1e15:.4g} fF "
+                        f"(returns {(high + gap_high) * 1e15:.4g} fF)")
+
+    # close the bracket by Illinois false position
+    side = 0
+    for _ in range(rounds):
+        if high - low <= NARROWEST * high:
+            break
+        ceff = (low * gap_high - high * gap_low) / (gap_high - gap_low)
+        if not low < ceff < high:
+            ceff = (low + high) / 2
+        difference, found = gap(ceff)
+        if fits(ceff, difference):
+            return (ceff, *found[1:], len(tried))
+        if difference > 0:
+            low, gap_low = ceff, difference
+            if side > 0:
+                gap_high /= 2
+            side = 1
+        else:
+            high, gap_high = ceff, difference
+            if side < 0:
+                gap_low /= 2
+            side = -1
+    returns = dict(tried)
+    bracket = (f"the bracket {low * 1e15:.6g} to {high * 1e15:.6g} fF ({(high - low) * 1e15:.3g} fF wide), which "
+               f"returns {returns[low] * 1e15:.6g} and {returns[high] * 1e15:.6g} fF")
+    if high - low <= NARROWEST * high:
+        raise CeffError(f"{name}: the Ceff map jumps across its diagonal with no crossing, after {len(tried)} "
+                        f"trials in {bracket}")
+    raise CeffError(f"{name}: no crossing of the Ceff map with its diagonal within 0.1% after {len(tried)} "
+                    f"trials, in {bracket}")

@@ -38,6 +38,10 @@ class PlaybackError(Exception):
     pass
 
 
+# the errors of one case that cannot run; the run reports them and goes on with the other cases
+CASE_ERRORS = (PlaybackError, CharacteriseError, SpiceError, MeasureError, DriverError, SolverError, CeffError)
+
+
 # timing groups of a written library
 
 @dataclass
@@ -364,6 +368,16 @@ def member_states(job, group):
     return states
 
 
+def failed_case(case, group, error, node=""):
+    """The row of a case, or of one node of an RC case, that could not run, with the reason."""
+    net = getattr(case, "net", "")
+    load = getattr(case, "load", 0.0)
+    return Result(f"{case.name}/{node}" if node else case.name, case.corner, case.cell,
+                  group.name if group else case.name.split("/")[1], group.kind if group else case.timing_type,
+                  case.edge, case.slew, load, 0, None, None, None, None, None, None,
+                  problem=f"cannot run: {error}", net=net, node=node, rc_case=case.rc_case if not net else case.name)
+
+
 def run_case(job, case, group, units, header, listed):
     name = case.name
     vdd = units.vdd
@@ -586,13 +600,31 @@ def run_rc_case(job, case, group, units, header, net, model, listed="", receiver
         bench = Bench(name, case.corner, case.cell, group.pin, group.related, input_rising, rising,
                       tuple(state.side for state in states), net.source, *receiver, case.slew, tuple(nodes))
 
-    # play back, iterating the receivers on the far-end slews
+    # without vectors, NLDM through Ceff iterates the receivers on its own far-end slews
     if group.vectors is None:
         problem = "" if listed else f"{group.name} {group.edge} holds no output_current_{group.edge} vectors"
-        return [Result(f"{name}/{node}", case.corner, case.cell, group.name, group.kind, group.edge, case.slew,
+        rows = [Result(f"{name}/{node}", case.corner, case.cell, group.name, group.kind, group.edge, case.slew,
                        index, len(states), *spice[node][:4], None, None, listed=listed, problem=problem,
                        net=net.name, node=node, bench=bench if node == "driver" else None, rc_case=name)
                 for node in nodes]
+        found_ceff = {}
+
+        def play_nldm(receivers):
+            found_ceff["figures"] = ceff_playback(group, case, units, header, found, receivers, nodes, input_rising)
+            return None, [found_ceff["figures"][2][end].slew for end in ends]
+        try:
+            _, runs = iterate_receivers(play_nldm, found.receivers, model, rising, nldm_slew, vdd, case.where)
+        except (DriverError, SolverError, CeffError) as error:
+            for row in rows:
+                row.problem = "; ".join(filter(None, [row.problem, f"NLDM through Ceff cannot run: {error}"]))
+            return rows
+        ceff, pi, through = found_ceff["figures"]
+        for row in rows:
+            row.ceff, row.ceff_delay, row.ceff_slew, row.pi = ceff, through[row.node].delay, through[row.node].slew, pi
+            row.receiver_runs = runs
+        return rows
+
+    # play back, iterating the receivers on the far-end slews
 
     last = {}
 
@@ -604,11 +636,15 @@ def run_rc_case(job, case, group, units, header, net, model, listed="", receiver
                   for node, index in nodes.items()}
         return played, [played[end].slew for end in ends]
 
+    played, runs = iterate_receivers(play_once, found.receivers, model, rising, nldm_slew, vdd, case.where)
+
+    # a Ceff that cannot be found fails the case, and its CCS figures are still judged
+    ceff = pi = None
+    through, ceff_problem = {}, ""
     try:
-        played, runs = iterate_receivers(play_once, found.receivers, model, rising, nldm_slew, vdd, case.where)
         ceff, pi, through = ceff_playback(group, case, units, header, found, last["receivers"], nodes, input_rising)
     except (DriverError, SolverError, CeffError) as error:
-        raise PlaybackError(f"{case.where}: {error}") from None
+        ceff_problem = f"NLDM through Ceff cannot run: {error}"
     results = []
     for node in nodes:
         delay, slew, low, high, times, volts = spice[node]
@@ -618,12 +654,15 @@ def run_rc_case(job, case, group, units, header, net, model, listed="", receiver
         mine = played[node]
         result.voltage_difference = voltage_difference(times, volts, mine, vdd, rising)
         result.steps, result.solver_seconds, result.receiver_runs = mine.steps, mine.seconds, runs
-        result.ceff, result.ceff_delay, result.ceff_slew = ceff, through[node].delay, through[node].slew
+        if node in through:
+            result.ceff, result.ceff_delay, result.ceff_slew = ceff, through[node].delay, through[node].slew
         result.pi = pi
+        problems = [ceff_problem] if ceff_problem else []
         if mine.problem:
-            result.problem = f"{mine.problem}; largest voltage difference {result.voltage_difference:.1f} % of VDD"
+            problems.insert(0, f"{mine.problem}; largest voltage difference {result.voltage_difference:.1f} % of VDD")
         else:
             result.ccs_delay, result.ccs_slew = mine.delay, mine.slew
+        result.problem = "; ".join(problems)
         results.append(result)
     return results
 
@@ -660,12 +699,12 @@ def run_cell(corner_name, cell_name, cases, groups, units, folder, listed):
     try:
         for case in cases:
             group = groups.get(case.group + (case.edge,))
-            if group is None:
-                raise PlaybackError(f"{case.where}: the library has no such timing group and edge")
             try:
+                if group is None:
+                    raise PlaybackError("the library has no such timing group and edge")
                 results.append(run_case(job, case, group, units, header, listed.get(_arc_key(group), "")))
-            except (CharacteriseError, SpiceError) as error:
-                raise PlaybackError(f"{case.where}: {error}") from None
+            except CASE_ERRORS as error:
+                results.append(failed_case(case, group, error))
     finally:
         job.session.close()
     return results, job.session.transients, job.session.cpu_seconds
@@ -677,6 +716,7 @@ def run_rc_cell(corner_name, cell_name, cases, groups, units, folder, listed):
     timing groups and the receivers'."""
     from ..characterise.cell import drive_strength, load_axis
     from ..discovery.discover import load
+    from ..kit import nets as net_cases
     from ..kit.nets import read_net
 
     header = kitlib.header(corner_name)
@@ -705,6 +745,7 @@ def run_rc_cell(corner_name, cell_name, cases, groups, units, folder, listed):
                           receiver_load)
 
         # one testbench of the net
+        ends = net_cases.receiver_names(net)
         deck = decks.rc_deck(cell, corner, sorted(discovery.three_state), net, receiver, pin, side,
                              receiver_load * header.capacitance_scale)
         where = Path(folder) / net_name
@@ -712,13 +753,13 @@ def run_rc_cell(corner_name, cell_name, cases, groups, units, folder, listed):
         try:
             for case in mine:
                 group = groups.get(case.group + (case.edge,))
-                if group is None:
-                    raise PlaybackError(f"{case.where}: the library has no such timing group and edge")
                 try:
+                    if group is None:
+                        raise PlaybackError("the library has no such timing group and edge")
                     results += run_rc_case(job, case, group, units, header, net, model,
                                            listed.get(_arc_key(group), ""), bench_receiver)
-                except (CharacteriseError, SpiceError) as error:
-                    raise PlaybackError(f"{case.where}: {error}") from None
+                except CASE_ERRORS as error:
+                    results += [failed_case(case, group, error, node) for node in ["driver"] + ends]
         finally:
             job.session.close()
         transients += job.session.transients
@@ -755,6 +796,8 @@ def attach_sta(results, found):
             continue
         case = result.case[:-len(result.node) - 1] if result.net else result.case
         if case not in found:
+            if result.problem.startswith("cannot run"):
+                continue
             raise PlaybackError(f"{result.case}: OpenSTA timed no bench of this case")
         figures = found[case]
         result.sta = {calculator: figures.timing[(calculator, result.node or "driver")]
@@ -851,13 +894,13 @@ def csv_row(result):
 
 def case_text(result):
     name, value = result.worst
-    figures = [f"ngspice {_ps(result.spice_delay)} ps and {_ps(result.spice_slew)} ps"]
+    figures = [] if result.spice_delay is None else [f"ngspice {_ps(result.spice_delay)} ps and {_ps(result.spice_slew)} ps"]
     if result.ccs_delay is not None:
         figures.append(f"CCS {_ps(result.ccs_delay)} ps and {_ps(result.ccs_slew)} ps")
     if result.nldm_delay is not None:
         figures.append(f"NLDM {_ps(result.nldm_delay)} ps and {_ps(result.nldm_slew)} ps")
     where = f"net {result.net}" if result.net else f"load {result.load:g} pF"
-    text = f"{result.case} (slew {result.slew:g} ns, {where}): " + ", ".join(figures)
+    text = f"{result.case} (slew {result.slew:g} ns, {where})" + (": " + ", ".join(figures) if figures else "")
     if name:
         text += f"; {name.replace('_', ' ')} at {value:.2f} of the bound"
     if result.problem:

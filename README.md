@@ -59,7 +59,7 @@ Only a change to `pyproject.toml` installs it again.
 | `worstarc check ccs` | reads every written library back and checks each current vector's sign, start, end, grid coverage, charge against `index_2` times the swing, and the delay and transition that it gives rebuilt into `index_2` against the group's tables; prints every vector that fails |
 | `worstarc check solver [--list]` | drives every net case in `tests/cases/nets/` at both corners with a PWL current in the transient solver and in ngspice, and holds every ngspice sample at every node within 1 % of VDD; `build/reports/solver.md`, and the time a step on `ladder_2mm` (`--list` prints the net cases and runs none) |
 | `worstarc check receiver [-j N] [--seed S]` | runs two off-grid points of every receiver table pair afresh in ngspice (seed 20261222 unless `--seed` draws others) against the interpolated tables, within 0.2 fF or 5 %; `build/reports/receiver.md`, or `receiver_S.md` for another seed |
-| `worstarc playback [-j N] [--cases FILE]` | plays each timing group's current vectors back in the transient solver at the off-grid points of `tests/cases/playback.toml` and `tests/cases/playback_probes.toml`, into a capacitor and into the RC net cases with an inv_1 at every far end, and holds delay and slew within 5 % or 2 ps (the larger) of a fresh ngspice run of the kit netlists (`worstarc/characterise/decks/net.sp`) at the driver pin and every far end, and on a capacitor of the NLDM lookup too; it reports NLDM through an effective capacitance and OpenSTA's `dmp_ceff_two_pole` and `ccs_ceff` (one run a corner, `sta/playback.tcl`) on the same RC cases beside them; `build/reports/playback.md` and `playback.csv` |
+| `worstarc playback [-j N] [--cases FILE]` | plays each timing group's current vectors back in the transient solver at the off-grid points of `tests/cases/playback.toml` and `tests/cases/playback_probes.toml`, into a capacitor and into the RC net cases with an inv_1 at every far end, and holds delay and slew within 5 % or 2 ps (the larger) of a fresh ngspice run of the kit netlists (`worstarc/characterise/decks/net.sp`) at the driver pin and every far end, and on a capacitor of the NLDM lookup too; it reports NLDM through an effective capacitance and OpenSTA's `dmp_ceff_two_pole` and `ccs_ceff` (one run a corner, `sta/playback.tcl`) on the same RC cases beside them; a case that cannot run is a miss with its reason, and the run goes on with the other cases, writes every report and exits non-zero; `build/reports/playback.md` and `playback.csv` |
 | `worstarc playback --draw [--seed S]` | draws the lumped and RC case lists afresh from the written grids (seed 20261222 unless `--seed` draws others) into `tests/cases/playback.toml`, or into `--cases FILE`, and runs none |
 | `worstarc report` | error histograms by arc class and corner against the kit tables and direct ngspice runs, the gap between each RC net and a capacitor of its whole capacitance for CCS, NLDM through Ceff and both OpenSTA calculators, and the whole paths; fails on a missing, empty or unreadable input or an empty class; `build/reports/report.md` with its PNGs and `gap.csv` |
 | `make doc/report.md RUN="..."` | writes that page for one named run into `doc/report.md` and `doc/report/` |

@@ -425,11 +425,28 @@ three-state driver's own capacitance at the near end, is reduced to a pi model (
 resistance, far capacitance) from the first three moments `y1`, `y2`, `y3` of its driving-point
 admittance: far `y2²/y3`, resistance `−y3²/y2³`, near `y1` less far. The driver is a saturated ramp
 behind `R_d`, the slope of the table's 20 to 80 % time (slew times derate) against load over ln 4,
-held below 0.95 of the value at which a step alone gives the table's time at that load. For a
-given `Ceff` the ramp's start and duration are solved so that the voltage on `Ceff` meets the
-table's delay and slew; that ramp drives the pi model, and the new `Ceff` is the charge delivered up
-to the delay threshold over the voltage step to it. The iteration stops when `Ceff` moves by less
-than 0.1 %, after at most 20 rounds, and the last ramp and `R_d` then drive the whole net.
+held below 0.95 of the value at which a step alone gives the table's time at that load. The slope
+of each load interval is placed at the interval's middle and interpolated linearly between the
+middles (held at the end values beyond them), so `R_d` is continuous in load. For a trial `Ceff`
+the ramp's start and duration are solved so that the voltage on `Ceff` meets the table's delay and
+slew; that ramp drives the pi model, and the trial returns the charge delivered up to the delay
+threshold over the voltage step to it. `Ceff` is the trial whose returned value lies within 0.1 %
+of itself. The search starts at the total capacitance, which a net without resistance returns,
+then takes the near capacitance, and closes that bracket by Illinois false position in at most 40
+more trials. The ramp and `R_d` of that trial then drive the whole net. A map that stays on one
+side of its diagonal over the bracket fails with both ends' values, and one that jumps across it
+fails with the bracket, its width and the values at its ends.
+
+The interval slope itself was first taken for `R_d`. It jumps at every grid load, and so does the
+map: einvn_2 `A->Z` falling at typ into 3 mm of minimum-width Metal2 (design review row 91) returned
+222.6 fF for 218.5 fF and 219.3 fF for 224.5 fF across a grid load at 221.0 fF, so plain iteration
+cycled and no trial could meet its diagonal. With the interpolated slope the same map rises
+smoothly through its diagonal at 222.0 fF (`doc/results.md`, NLDM through Ceff).
+
+A playback case that cannot run (an ngspice, measurement, driver, solver or Ceff error) becomes a
+miss with its reason in the report and the CSV, a row for each node of an RC case, and the run goes
+on with the other cases, writes every report and exits non-zero. Where only the Ceff step fails,
+the case's CCS figures are kept and judged beside the reason.
 
 OpenSTA times the same RC cases with `dmp_ceff_two_pole` and with `ccs_ceff`, in one run a corner
 (`sta/playback.tcl`). Every state of a case is its own bench in one netlist: the driver with its
@@ -463,7 +480,9 @@ random interval of that group's own grid, at least 10 % of the interval from bot
 is a point that the build simulated, since every build point lies on a grid value in one axis at
 least. Every cell has a case in the last interval of each axis. `tests/cases/playback_probes.toml`
 keeps cases that other draws found to miss, and the RC cases of design review finding 20 (buf_8
-rising at 135 ps into both ladders and into `ladder_2mm_400ff`). `worstarc playback` checks the case list against the
+rising at 135 ps into both ladders and into `ladder_2mm_400ff`). The nets that only probes use
+(`metal2_narrow_3mm` and `fanout_m1_1mm`, from draws with seeds 20261231 and 20261229) are kept out
+of the rotation, so the committed draw stays as it was drawn. `worstarc playback` checks the case list against the
 libraries and fails on a case near a grid value or a group without a case. It runs one worker a
 cell and corner and writes `build/reports/playback.md` and `playback.csv` with, for every case, the
 ngspice, CCS and NLDM figures, each error over its bound, the largest voltage difference from
@@ -548,6 +567,8 @@ kit by reading the written tables at the kit's index points, because `signoff`'s
 hold none. The direct runs of `Z` of ebufn_2 and einvn_2 and of every disable arc are the lumped
 playback cases, and the `Z` items of `signoff` are listed as left out (design review row 77).
 The gap table gives, for every net case and corner, the median far-end error of CCS playback,
-NLDM through Ceff and both OpenSTA calculators on the net and on the lumped counterpart. A
-missing, empty or unreadable input, or a class without points, fails the report.
+NLDM through Ceff and both OpenSTA calculators on the net and on the lumped counterpart. Where
+every case of a net falls on arcs whose vectors the pending list leaves out, its CCS cells read
+"listed"; such a case still runs NLDM through Ceff, iterating the receivers on that method's own
+far-end slews. A missing, empty or unreadable input, or a class without points, fails the report.
 `make doc/report.md RUN="..."` writes the same page into `doc/` for one named run.

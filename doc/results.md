@@ -277,6 +277,42 @@ the slew thresholds (3.75 fF for inv_1 `A` then), the median was 4.7 % and the w
 clean-clone run of a1d77bd). There the two OpenSTA calculators agree on every net, so `ccs_ceff`
 parts from `dmp_ceff_two_pole` only once the wire has resistance.
 
+### NLDM through Ceff on a long resistive net
+
+einvn_2 `A->Z` falling at typ (slew 1.0651126 ns) into `metal2_narrow_3mm`, 3 mm of minimum-width
+Metal2 in 60 segments to two inv_1 receivers through 20 Ω each, reduces to a pi model of 52.51 fF,
+756.8 Ω and 237.19 fF. The table gives the Ceff map, the capacitance that each trial returns,
+over that bracket. It was taken with a one-off script (not committed) that calls
+`delivered_capacitance` on the libraries built from 433a996 in the working tree of this change,
+before and after `R_d` was made continuous.
+
+| Trial Ceff (fF) | `R_d`, interval slope (Ω) | Returns (fF) | `R_d`, interpolated slope (Ω) | Returns (fF) |
+|---|---|---|---|---|
+| 52.51 | 1,727.7 | 202.36 | 2,038.0 | 214.45 |
+| 82.16 | 1,727.7 | 206.90 | 1,610.4 | 206.15 |
+| 88.09 | 1,397.9 | 205.61 | 1,563.1 | 206.91 |
+| 129.60 | 1,397.9 | 212.55 | 1,411.5 | 212.59 |
+| 135.53 | 1,443.0 | 213.47 | 1,415.3 | 213.42 |
+| 218.55 | 1,443.0 | 222.57 | 1,532.2 | 221.59 |
+| 224.48 | 1,695.3 | 219.28 | 1,545.2 | 222.00 |
+| 289.70 | 1,695.3 | 224.75 | 1,688.0 | 224.98 |
+
+`R_d` taken from the slope of each load interval of the transition table is constant inside the
+interval and jumps at every grid load, and the returned Ceff jumps with it, by up to 3.3 fF at the
+grid load of 221.03 fF. There the map steps from above its diagonal to below it without crossing
+it, so plain iteration cycled between 219.0 and 222.7 fF, and a bracketing solve on the old
+`R_d` closes on 221.033 fF with returns of 222.79 and 218.95 fF at its ends. That is a fault of the
+driver model rather than of the iteration alone. With each slope interpolated between interval
+middles, the map is continuous and crosses its diagonal once, at 221.97 fF.
+
+In `worstarc playback` on the same libraries (cores 2 to 7 of the working tree, not a clean clone),
+the case now runs: ngspice gives 888.8 ps and 853.3 ps at the driver pin, CCS playback 885.8 ps and
+864.0 ps, and NLDM through Ceff 903.4 ps and 884.0 ps; at the far ends ngspice gives 1,114.3 ps and
+923.5 ps and CCS 1,110.0 ps and 925.5 ps. The run played 1,451 rows, and every row passed but two
+cases of the draw with seed 20261229, which stand in `signoff/pending` (xnor2_1 `A->Y` rising at
+typ, CCS slew 1.34 of the bound against the NLDM lookup, and buf_8 `A->X` falling into
+`fanout_m1_1mm`, driver-pin slew 35.66 ps against ngspice's 38.11 ps, 1.23 of the bound).
+
 The second simulation of `tests/test_playback_grid.py` plays the inv_1 sample's `A->Y` fall group
 at its own grid point (96.6 ps, 23.4 fF): ngspice gives 103.57 ps and 76.04 ps, and CCS 103.38 ps
 and 76.25 ps.
