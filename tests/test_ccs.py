@@ -56,12 +56,12 @@ def test_inv_1_vector_rebuilds_its_waveform(tmp_path):
     print(f"  {vector.samples} samples, largest rebuilt error {error:.3%} of VDD over {judged.sum()} points")
     assert error <= ccs.VOLTAGE_BOUND
     assert numpy.all(currents <= 0)
-    assert vector.reference_time == pytest.approx(kept["measured"].input_time)
+    assert vector.reference_time == pytest.approx(kept["measured"].input_time, rel=1e-6, abs=0)
 
     # charge: C V = 12.2 fF x 1.2 V = 14.64 fC, negative on a fall
     charge = float(numpy.sum(numpy.diff(times) * (currents[:-1] + currents[1:]) / 2))
     print(f"  charge {charge * 1e15:.3f} fC against -14.64 fC")
-    assert charge == pytest.approx(-14.64e-15, rel=0.01)
+    assert charge == pytest.approx(-14.64e-15, rel=0.01, abs=0)
 
 
 # receiver capacitance in time order
@@ -86,22 +86,22 @@ def test_receiver_segments_follow_time_order(tmp_path, rising, expected):
     found = ccs.receiver_capacitance(waves["time"], waves["vin"], waves["iin"], VDD,
                                      ccs.receiver_levels(header, rising))
     print(f"  capacitance 1 {found[0] * 1e15:.4f} fF, 2 {found[1] * 1e15:.4f} fF")
-    assert found[0] == pytest.approx(expected[0], rel=0.02)
-    assert found[1] == pytest.approx(expected[1], rel=0.02)
+    assert found[0] == pytest.approx(expected[0], rel=0.02, abs=0)
+    assert found[1] == pytest.approx(expected[1], rel=0.02, abs=0)
 
 
 @pytest.mark.parametrize("levels", [(0.2, 0.5, 0.8), (0.8, 0.5, 0.2)])
 def test_pin_capacitance_is_the_mean_of_equal_steps(levels):
     print(f"segments of 4 and 2 fF over steps of 0.3 each ({levels}): 3 fF between the thresholds")
-    assert ccs.pin_capacitance((4e-15, 2e-15), levels) == pytest.approx(3e-15)
-    assert ccs.pin_capacitance((2e-15, 4e-15), levels) == pytest.approx(3e-15)
+    assert ccs.pin_capacitance((4e-15, 2e-15), levels) == pytest.approx(3e-15, rel=1e-6, abs=0)
+    assert ccs.pin_capacitance((2e-15, 4e-15), levels) == pytest.approx(3e-15, rel=1e-6, abs=0)
 
 
 @pytest.mark.parametrize("levels, expected", [((0.2, 0.4, 0.8), 2.6667e-15), ((0.8, 0.6, 0.2), 2.6667e-15),
                                               ((0.2, 0.6, 0.8), 3.3333e-15)])
 def test_pin_capacitance_weighs_each_step(levels, expected):
     print(f"segments of 4 and 2 fF over the steps of {levels}: the charge over the whole step")
-    assert ccs.pin_capacitance((4e-15, 2e-15), levels) == pytest.approx(expected, rel=1e-4)
+    assert ccs.pin_capacitance((4e-15, 2e-15), levels) == pytest.approx(expected, rel=1e-4, abs=0)
 
 
 def test_pin_capacitance_of_a_variable_capacitor(tmp_path):
@@ -110,7 +110,7 @@ def test_pin_capacitance_of_a_variable_capacitor(tmp_path):
     levels = ccs.receiver_levels(header, True)
     waves = varcap_waves(tmp_path, True)
     found = ccs.receiver_capacitance(waves["time"], waves["vin"], waves["iin"], VDD, levels)
-    assert ccs.pin_capacitance(found, levels) == pytest.approx(3e-15, rel=0.02)
+    assert ccs.pin_capacitance(found, levels) == pytest.approx(3e-15, rel=0.02, abs=0)
 
 
 def test_receiver_needs_the_input_to_cross_every_level():

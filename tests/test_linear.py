@@ -24,7 +24,7 @@ def test_pulse_moves_the_net_by_vdd():
     times = numpy.array([moment for moment, _ in points])
     amps = numpy.array([value for _, value in points])
     charge = float(((amps[1:] + amps[:-1]) / 2 * numpy.diff(times)).sum())
-    assert charge == pytest.approx(1.08 * 93e-15, rel=1e-12)
+    assert charge == pytest.approx(1.08 * 93e-15, rel=1e-12, abs=0)
     assert numpy.diff(times).min() > 0
 
 

@@ -447,7 +447,7 @@ def test_step_control_stop_runs_again_at_a_smaller_tmax(tmp_path, monkeypatch, s
     data, step = paths.run_ngspice(lambda tmax: deck + paths.control_block(["a"], 1e-10, tmax), 1e-10,
                                    tmp_path, "resistor")
     assert data.shape == (2, 2)
-    assert step == pytest.approx(paths.MAX_STEP * spice.TMAX_NUDGE ** stops)
+    assert step == pytest.approx(paths.MAX_STEP * spice.TMAX_NUDGE ** stops, rel=1e-6, abs=0)
     assert f"tran {step:.4e} 1.000000e-10 0 {step:.4e}" in fake.decks[-1]
     assert f"tran {paths.MAX_STEP:.4e}" in fake.decks[0]
     assert sorted(path.name for path in tmp_path.glob("ngspice.*.log")) == \
@@ -484,7 +484,7 @@ def test_other_ngspice_stop_is_not_run_again(tmp_path, monkeypatch):
 def test_nudged_step(message, attempt, expected):
     print(f"the next tmax after {message or 'an empty message'!r} at attempt {attempt}")
     nudged = spice.nudged_step(message, 1e-12, attempt)
-    assert nudged == (None if expected is None else pytest.approx(expected))
+    assert nudged == (None if expected is None else pytest.approx(expected, rel=1e-6, abs=0))
 
 
 def test_missing_ngspice_fails(tmp_path, monkeypatch):
@@ -525,15 +525,15 @@ def test_ladder_elmore_delay_and_charge_by_hand(tmp_path):
     resistance, capacitance = 1000 * 0.515, 1000 * 0.093e-15
     load = load_ff * 1e-15
     elmore = source_ohm * (capacitance + load) + resistance * capacitance / 2 + resistance * load
-    assert elmore == pytest.approx(132.0975e-12, rel=1e-6)
+    assert elmore == pytest.approx(132.0975e-12, rel=1e-6, abs=0)
     measured = numpy.trapezoid(source - far, time_axis)
     print(f"  Elmore {elmore * 1e12:.2f} ps from the formula, {measured * 1e12:.2f} ps from ngspice")
-    assert measured == pytest.approx(elmore, rel=0.01)
+    assert measured == pytest.approx(elmore, rel=0.01, abs=0)
 
     # compare the charge through the source resistor with the wire and the load
     charge = numpy.trapezoid((source - near) / source_ohm, time_axis)
     print(f"  charge {(capacitance + load) * 1e15:.2f} fC from C times 1 V, {charge * 1e15:.2f} fC from ngspice")
-    assert charge == pytest.approx(capacitance + load, rel=0.01)
+    assert charge == pytest.approx(capacitance + load, rel=0.01, abs=0)
 
 
 def synthetic(output_end, output_rising=False):
@@ -553,7 +553,7 @@ def test_measure_finds_the_path_delay():
     time_axis, vin, vout = synthetic(0.0)
     rising, delay, _ = paths.measure_path(time_axis, vin, vout, 1.2, header, True, (0.0, 10e-9), "case")
     assert not rising
-    assert delay == pytest.approx(3.5e-9 - 1.25e-9, rel=1e-6)
+    assert delay == pytest.approx(3.5e-9 - 1.25e-9, rel=1e-6, abs=0)
 
 
 def test_measure_output_settling_just_past_and_inside():

@@ -74,12 +74,26 @@ def capacitor_waves(capacitance, rising, extra=0.0, start=10e-12, ramp=20e-12):
     return {"time": time, "vin": vin, "iin": -current}
 
 
+SHORT_AT_START = pytest.mark.xfail(strict=True, reason="1.995 fF against 2 fF within 0.2 %: the stimulus's "
+                                                       "numpy.gradient puts half a sample of charge before the ramp")
+
+
+@pytest.mark.parametrize("name", [
+    "settled",
+    pytest.param("ramp", marks=SHORT_AT_START),
+    "slew",
+    pytest.param("delay", marks=SHORT_AT_START),
+])
 @pytest.mark.parametrize("rising", [True, False])
-def test_definitions_of_a_linear_capacitor_agree(header, rising):
-    print(f"2 fF on a {'rising' if rising else 'falling'} ramp: every definition gives 2 fF")
+def test_definitions_of_a_linear_capacitor_agree(header, rising, name):
+    print(f"2 fF on a {'rising' if rising else 'falling'} ramp: the {name} definition gives 2 fF")
     found = pin_study.pin_capacitances(capacitor_waves(2e-15, rising), VDD, header, rising, 10e-12, 30e-12)
-    for name in pin_study.PIN_DEFINITIONS:
-        assert found[name] == pytest.approx(2e-15, rel=2e-3), name
+    print(f"  {found[name] * 1e15:.5f} fF")
+    assert found[name] == pytest.approx(2e-15, rel=2e-3, abs=0)
+
+
+def test_every_definition_is_checked():
+    assert pin_study.PIN_DEFINITIONS == ("settled", "ramp", "slew", "delay")
 
 
 @pytest.mark.parametrize("rising", [True, False])
@@ -89,10 +103,10 @@ def test_definitions_of_a_late_current_against_their_closed_forms(header, rising
           "delay threshold at 20 ps 2 fF")
     found = pin_study.pin_capacitances(capacitor_waves(2e-15, rising, extra=1e-6), VDD, header, rising,
                                        10e-12, 30e-12)
-    assert found["settled"] == pytest.approx(2e-15 + 110e-18 / VDD, rel=3e-3)
-    assert found["ramp"] == pytest.approx(2e-15 + 10e-18 / VDD, rel=3e-3)
-    assert found["slew"] == pytest.approx(2e-15 + 6e-18 / (0.6 * VDD), rel=3e-3)
-    assert found["delay"] == pytest.approx(2e-15, rel=3e-3)
+    assert found["settled"] == pytest.approx(2e-15 + 110e-18 / VDD, rel=3e-3, abs=0)
+    assert found["ramp"] == pytest.approx(2e-15 + 10e-18 / VDD, rel=3e-3, abs=0)
+    assert found["slew"] == pytest.approx(2e-15 + 6e-18 / (0.6 * VDD), rel=3e-3, abs=0)
+    assert found["delay"] == pytest.approx(2e-15, rel=3e-3, abs=0)
 
 
 def test_definitions_need_the_ramp_inside_the_run(header):

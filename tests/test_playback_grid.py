@@ -36,8 +36,8 @@ def test_grid_point_against_its_own_table_and_deck(sample, tmp_path):
     assert transients == 1 and not result.problem
 
     # the lookup at a grid point is the table's own entry
-    assert result.nldm_delay == pytest.approx(group.delay[3][4] * units.time, rel=1e-12)
-    assert result.nldm_slew == pytest.approx(group.transition[3][4] * units.time, rel=1e-12)
+    assert result.nldm_delay == pytest.approx(group.delay[3][4] * units.time, rel=1e-12, abs=0)
+    assert result.nldm_slew == pytest.approx(group.transition[3][4] * units.time, rel=1e-12, abs=0)
     print(f"  ngspice {result.spice_delay * 1e12:.2f} ps and {result.spice_slew * 1e12:.2f} ps, CCS "
           f"{result.ccs_delay * 1e12:.2f} ps and {result.ccs_slew * 1e12:.2f} ps, table "
           f"{result.nldm_delay * 1e12:.2f} ps and {result.nldm_slew * 1e12:.2f} ps")

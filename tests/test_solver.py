@@ -140,7 +140,7 @@ def test_ramp_behind_a_resistor_into_a_capacitor():
     at_end = volts / duration * (duration - tau * (1 - math.exp(-duration / tau)))
     after = volts - (volts - at_end) * numpy.exp(-(times - duration) / tau)
     expected = numpy.where(times <= duration, during, after)
-    assert run.step == pytest.approx(1e-12)
+    assert run.step == pytest.approx(1e-12, rel=1e-6, abs=0)
     assert numpy.abs(run.volts[:, 0] - expected).max() < 1e-4 * volts
     assert run.volts[-1, 0] == pytest.approx(volts, abs=0.002 * volts)
 
@@ -161,7 +161,7 @@ def test_receiver_switches_at_its_crossing(rising):
     times = run.times[run.times <= 60e-12]
     moved = numpy.where(times < crossing, amps * times / before, 0.6 + amps * (times - crossing) / after)
     expected = moved if rising else vdd - moved
-    assert run.switches[0] == pytest.approx(crossing, rel=1e-9)
+    assert run.switches[0] == pytest.approx(crossing, rel=1e-9, abs=0)
     assert numpy.abs(run.volts[:len(times), 0] - expected).max() < 1e-9
 
 
@@ -188,7 +188,7 @@ def test_receivers_that_cross_in_one_step_all_switch(before, after):
     ours = transition(run.times, run.volts[:, far], vdd, True)
     theirs = transition(times, waves[:, far], vdd, True)
     print(f"  far-end 20 to 80 % time {ours * 1e12:.3f} ps, reference {theirs * 1e12:.3f} ps")
-    assert ours == pytest.approx(theirs, rel=0.002)
+    assert ours == pytest.approx(theirs, rel=0.002, abs=0)
 
 
 @pytest.mark.parametrize("rising", [True, False])
@@ -221,7 +221,7 @@ def test_threshold_reached_exactly_at_the_end_of_a_step():
     run = Solver([[0.0]], [[0.0]], 1.2, "exact").run(
         source, [Receiver(0, farads, 2 * farads, 0.5, True, "far")], step=step)
     assert run.volts[4, 0] == 0.5
-    assert run.switches[0] == pytest.approx(4 * step, rel=1e-12)
+    assert run.switches[0] == pytest.approx(4 * step, rel=1e-12, abs=0)
     assert run.volts[5, 0] == pytest.approx(0.5 + 0.0625, rel=1e-12)
 
 
@@ -240,7 +240,7 @@ def test_ladder_settles_at_charge_over_capacitance():
     capacitance = numpy.diag([5e-15, 10e-15, 5e-15])
     source = PwlCurrent([(0.0, 0.0), (10e-12, 1e-3), (30e-12, 0.0)], "ladder")
     run = Solver(conductance, capacitance, 1.2, "ladder").run(source)
-    assert run.step == pytest.approx(10e-12 / 100)
+    assert run.step == pytest.approx(10e-12 / 100, rel=1e-6, abs=0)
     assert run.factorisations == 1
     assert run.volts[-1] == pytest.approx([1e-3 * 15e-12 / 20e-15] * 3, abs=0.001 * 1.2)
 

@@ -182,7 +182,7 @@ def test_turn_off_time_against_hand_calculation(header, rising, driven, fall):
 
     # from 80 % to 50 % of a linear fall is 0.3 of it, doubled, and the derate is 1
     print(f"  turn-off {measured.slew * 1e12:.3f} ps, hand {0.6 * fall * 1e12:.3f} ps")
-    assert measured.slew == pytest.approx(0.6 * fall, rel=0.01)
+    assert measured.slew == pytest.approx(0.6 * fall, rel=0.01, abs=0)
 
 
 def test_shoulder_below_half_leaves_the_turn_off_alone(header):
@@ -195,7 +195,7 @@ def test_shoulder_below_half_leaves_the_turn_off_alone(header):
     # the 80 to 20 % time would take in the whole shoulder
     print(f"  turn-off {plain.slew * 1e12:.3f} ps, with the shoulder {held.slew * 1e12:.3f} ps")
     assert held.slew == pytest.approx(plain.slew, abs=0.05e-12)
-    assert plain.slew == pytest.approx(18e-12, rel=0.01)
+    assert plain.slew == pytest.approx(18e-12, rel=0.01, abs=0)
 
 
 def test_given_turn_off_is_taken_and_the_current_not_read(header):
@@ -298,7 +298,7 @@ def test_disable_point_against_a_second_pull_and_the_rc_discharge(tmp_path, monk
     moved = delays[20e3] - delays[10e3]
     print(f"index {index} pF, driven levels {levels}, delays {delays}, RC terms {rc}, smallest load {smallest}")
     # doubling the pull resistor moves the delay by the difference of the RC terms
-    assert moved == pytest.approx(rc[20e3] - rc[10e3], rel=0.05)
+    assert moved == pytest.approx(rc[20e3] - rc[10e3], rel=0.05, abs=0)
     # the delay is the RC term plus the driver's turn-off, which the smallest load bounds
     assert rc[10e3] < delays[10e3] < rc[10e3] + max(smallest, 0.0) + 5e-12
     # The pin's RC edge doubles with the pull, the driver's own turn-off must not. It is read against
@@ -355,7 +355,7 @@ def test_timestep_too_small_runs_again_with_a_nudged_step(tmp_path, monkeypatch)
         job.point(state, job.header.slews[0], job.loads("Z", state.output_rising)[0])
     first, second = (float(line.split()[1]) for line in sent)
     print(sent)
-    assert second == pytest.approx(first * 0.97, rel=1e-3)
+    assert second == pytest.approx(first * 0.97, rel=1e-3, abs=0)
 
 
 # the Z capacitance against a second simulation
