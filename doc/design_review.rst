@@ -828,12 +828,13 @@ the reason for none), and the test or run that covers it. A row whose part is no
        ``A->X`` with ``!B`` falling into ``fanout_200um`` at slow reads 481.5 ps of slew against
        the group's own 187.0 ps and ngspice's 179.6 ps.
      - medium
-     - None in the library, which keeps the default groups for tools that do not evaluate
-       ``when``. ``sta_cond_default_arcs_enabled`` 0 is no way round it, because OpenSTA then
-       drops the arcs of cells without ``when`` groups as well (a21oi_1 ``A1->Y`` read no
-       arrival). The rows stand in ``playback.csv`` and the results. The listed miss of the path
-       ``three_state`` (row 46) comes from the same merge at xnor2's output.
-     - OpenSTA columns of ``worstarc playback`` (run of e02273e)
+     - None in the library at first, which kept the default groups for tools that do not
+       evaluate ``when``. ``sta_cond_default_arcs_enabled`` 0 is no way round it, because OpenSTA
+       then drops the arcs of cells without ``when`` groups as well (a21oi_1 ``A1->Y`` read no
+       arrival). The default group study later showed that the slew comes from every group of the
+       arc, the other ``when`` groups too, and the library no longer writes the group without
+       ``when`` (row 95). The rows stand in ``playback.csv`` and the results.
+     - OpenSTA columns of ``worstarc playback`` (run of e02273e); the default group study
    * - 76
      - Found while adding the OpenSTA run: OpenSTA 3.1.0 crashes on ``report_dcalc`` under
        ``ccs_ceff`` on an RC net, and on ``get_property`` of a pin's arrival before a timing
@@ -1033,9 +1034,9 @@ the reason for none), and the test or run that covers it. A row whose part is no
        bound), while ngspice's two states span 88.6 to 317.6 ps. The grid points around the case
        take both states, as for the listed xor2_1 ``B->X``.
      - medium
-     - None yet. The arc's vectors are left out and it stands in ``signoff/pending`` with its
-       error, until the form of the default group is decided by measurement.
-     - The case in ``tests/cases/playback_probes.toml``; the pending gate of ``make check``
+     - The library writes no group without ``when`` beside ``when`` groups (row 95). The case runs
+       on the ``when B`` and ``when !B`` groups at its point, and the pending row came out.
+     - The case in ``tests/cases/playback_probes.toml``, in ``make playback``
    * - 94
      - A draw with seed 20261229: buf_8 ``A->X`` falling at typ, slew 29.2 ps, into 1 mm of
        Metal1 to five receivers (``fanout_m1_1mm``). The driver-pin slew is 35.66 ps in CCS
@@ -1046,3 +1047,83 @@ the reason for none), and the test or run that covers it. A row whose part is no
        its error, until the output capacitance is measured a second way.
      - The net ``fanout_m1_1mm`` and its case in ``tests/cases/playback_probes.toml``; the pending
        gate of ``make check``
+   * - 95
+     - Design review finding 40 and row 75, measured again: a draw with seed 20261227 read 42 of 528
+       RC rows of ``when`` states more than 10 % off in slew in OpenSTA with case analysis, up to
+       +110 % (xnor2_1 ``B->Y`` when ``A`` at slow into 500 µm of Metal2, 700 ps against 333 ps).
+       The default group study found the same 34 of 120 rows at typ under every form of the group
+       without ``when``, none included: OpenSTA 3.1.0 merges into the pin the slew of every group
+       of the arc, the other ``when`` groups too.
+     - medium
+     - The library writes no group without ``when`` beside ``when`` groups, which together cover
+       every sensitising state. OpenSTA, ``signoff``, Yosys and every path read it as they read the
+       others, and the groups that could not be played back are gone. The OpenSTA slew merge is
+       left as it is, because no form of the library changes it; the path ``three_state`` passes
+       with it (+8.7 % and +9.6 %).
+     - The default group study of ``doc/results.md``;
+       ``tests/test_default_study.py``;
+       ``tests/test_playback_cases.py::test_a_case_of_a_group_without_when_runs_on_each_when_group``;
+       ``tests/test_report.py::test_a_group_without_when_beside_when_groups_fails``
+   * - 96
+     - A draw with seed 20261227: xnor2_1 ``B->Y`` rising at typ in the group without ``when``,
+       slew 1.486 ns into 2.24 fF. CCS gave a slew of 122.5 ps against the NLDM lookup's 113.0 ps
+       (1.69 of the bound), as for xor2_1 ``B->X``.
+     - medium
+     - The group is no longer written (row 95). The case runs on each ``when`` group of the arc at
+       its point and passes.
+     - The case in ``tests/cases/playback_probes.toml``, in ``make playback``
+   * - 97
+     - A draw with seed 20261227: xnor2_1 ``B->Y`` when ``A`` falling at slow, slew 0.4043 ns into
+       83.56 fF. The played-back output stayed at 1.077 V. The vectors of the heavy loads start
+       250 to 400 ps before the input's delay threshold on a slow creep, so at the lowest levels the
+       heavy trajectories cross before the light ones. Past the heaviest trajectory the driver
+       extrapolated the slope ``dt/dv`` from the two heaviest loads, the line fell to zero, and the
+       current stopped for good.
+     - high
+     - Past the heavier of the two trajectories the slope is held at least at that trajectory's
+       own, so a node that lags every trajectory is always driven. The case now plays back
+       797.9 ps against ngspice's 800.0 ps. A playback whose node never completes its edge stays a
+       miss with the largest voltage difference.
+     - ``tests/test_driver.py`` (a made-up group of one state whose heavy loads creep early); the
+       case in ``tests/cases/playback_probes.toml``, in ``make playback``
+   * - 98
+     - buf_8's falling output capacitance was estimated at 25.9 fF at typ (16.0 fF rising). A second
+       measurement in ngspice, the output's admittance with the input held at its final level,
+       gives 23.9 fF falling and 15.3 fF rising at typ, and 22.7 and 15.7 fF at slow. The light
+       load pairs of the estimate cross its levels while the inner stage still moves and read high
+       (41 fF at 40 % of the swing for the lightest pair), and refinement adds loads at the light
+       end, where the pairs were counted from.
+     - medium
+     - The estimate takes the median over the four pairs of the heaviest five loads (24.5 fF
+       falling and 16.0 fF rising at typ). buf_8 falling into ``ladder_2mm_400ff`` at 108.1 ps
+       (seed 20261227) moved from 1.03 to 0.82 of the bound in a one-off run; into
+       ``fanout_m1_1mm`` it stays past the bound, because the CCS edge's first 20 % runs at
+       24.7 V/ns against ngspice's 20.0 V/ns while the inner stage still rises, which no value of
+       the capacitance mends (row 94).
+     - ``tests/test_playback_rc.py`` (a device current that settles while light loads are already
+       on their edge, a light load added and the vectors reversed, five and six loads); both buf_8
+       cases in ``tests/cases/playback_probes.toml``
+   * - 99
+     - Found with row 98: the CCS driver's hand-over across the rail band before the vectors' early
+       window gives 0.6 to 0.8 mA at the band's edge and none at rest, so the node's rest state is
+       unstable and round-off can start it about 4 ps early. buf_8 into ``fanout_m1_1mm`` reads a
+       delay 2 ps shorter at 24.00 fF of output capacitance than at 23.99 fF.
+     - medium
+     - None yet. Holding the current at zero inside the band before the early window is the fix
+       proposed; a test is a fast driver into a small RC net at two capacitances 0.001 fF apart,
+       whose delays must agree within 0.05 ps. Neither is written.
+     - Not covered; named here and in the closing note of the change
+   * - 100
+     - ``pytest.approx`` keeps an absolute tolerance of 1e-12 unless told otherwise, so every test
+       that compared seconds, farads or amperes with a relative tolerance alone passed anything
+       within 1 ps or 1,000 fF of its expected value.
+     - medium
+     - Every such comparison gives ``abs``. Two checks then failed and stand as listed misses: the
+       ramp and delay definitions of the pin study read 1.995 fF against 2 fF, because the test's
+       stimulus from ``numpy.gradient`` puts half a sample of charge before the ramp, and the
+       sample's pin capacitance was still expected at 3.749 fF, its value before the pin
+       capacitance study. A test that reads the expected value from the sample's pin stands beside
+       the second.
+     - ``tests/test_pin_study.py::test_definitions_of_a_linear_capacitor_agree`` (strict xfail for
+       ``ramp`` and ``delay``); ``tests/test_sta_playback.py::test_sample_related_capacitance``
+       (strict xfail) and ``::test_sample_related_capacitance_is_the_written_pin_capacitance``

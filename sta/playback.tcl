@@ -6,7 +6,7 @@ if {![info exists ::env(WORSTARC_PLAYBACK_SETUP)]} {
   exit 1
 }
 source $::env(WORSTARC_PLAYBACK_SETUP)
-foreach name {liberty verilog top spef case_values slews loads pins dcalc} {
+foreach name {liberty verilog top spef case_values case_analysis slews loads pins dcalc} {
   if {![info exists $name]} {
     puts "Error: the run settings do not set $name"
     exit 1
@@ -21,15 +21,22 @@ read_spef $spef
 report_units
 
 # constrain
-foreach {port value} $case_values {
-  set_case_analysis $value [get_ports $port]
-}
-# OpenSTA 3.1.0 merges into a pin's slew the slews of the arcs whose source pin case analysis
-# holds constant. Its later change "dcalc: no slew merge for constant disabled arcs" stops that,
-# so here those arcs are disabled, as in the path runs.
-foreach pin [get_pins -hierarchical *] {
-  if {[get_property $pin direction] eq "input" && [sta::pin_sim_logic_value $pin] in {0 1}} {
-    set_disable_timing $pin
+if {$case_analysis} {
+  foreach {port value} $case_values {
+    set_case_analysis $value [get_ports $port]
+  }
+  # OpenSTA 3.1.0 merges into a pin's slew the slews of the arcs whose source pin case analysis
+  # holds constant. Its later change "dcalc: no slew merge for constant disabled arcs" stops that,
+  # so here those arcs are disabled, as in the path runs.
+  foreach pin [get_pins -hierarchical *] {
+    if {[get_property $pin direction] eq "input" && [sta::pin_sim_logic_value $pin] in {0 1}} {
+      set_disable_timing $pin
+    }
+  }
+} else {
+  # without case analysis every when group of the arc is live; the side inputs launch nothing
+  foreach {port value} $case_values {
+    set_disable_timing [get_ports $port]
   }
 }
 foreach {port slew} $slews {

@@ -26,14 +26,14 @@ def test_moments_and_pi_of_one_section_against_the_closed_form():
     conductance, capacitance = one_section()
     first, second, third = moments(conductance, capacitance)
     print(f"moments {first:.4g}, {second:.4g}, {third:.4g}")
-    assert first == pytest.approx(10 * FF)
-    assert second == pytest.approx(-100.0 * (8 * FF) ** 2)
-    assert third == pytest.approx(100.0 ** 2 * (8 * FF) ** 3)
+    assert first == pytest.approx(10 * FF, rel=1e-9, abs=0)
+    assert second == pytest.approx(-100.0 * (8 * FF) ** 2, rel=1e-9, abs=0)
+    assert third == pytest.approx(100.0 ** 2 * (8 * FF) ** 3, rel=1e-9, abs=0)
     pi = pi_model(conductance, capacitance)
-    assert (pi.near, pi.ohms, pi.far) == pytest.approx((2 * FF, 100.0, 8 * FF))
+    assert (pi.near, pi.ohms, pi.far) == pytest.approx((2 * FF, 100.0, 8 * FF), rel=1e-9, abs=0)
 
     # a three-state driver's own capacitance joins the near end
-    assert pi_model(conductance, capacitance, pin=5 * FF).near == pytest.approx(7 * FF)
+    assert pi_model(conductance, capacitance, pin=5 * FF).near == pytest.approx(7 * FF, rel=1e-9, abs=0)
 
 
 def test_ramp_fit_meets_the_table():
@@ -43,16 +43,16 @@ def test_ramp_fit_meets_the_table():
     delay = start + response_crossing(0.5, duration, tau)
     slew = response_crossing(0.8, duration, tau) - response_crossing(0.2, duration, tau)
     print(f"ramp from {start / PS:.3f} ps over {duration / PS:.3f} ps: {delay / PS:.4f} ps and {slew / PS:.4f} ps")
-    assert delay == pytest.approx(100 * PS, rel=0.005)
-    assert slew == pytest.approx(80 * PS, rel=0.005)
+    assert delay == pytest.approx(100 * PS, rel=0.005, abs=0)
+    assert slew == pytest.approx(80 * PS, rel=0.005, abs=0)
 
     # check the same ramp in the solver, through R_d into the capacitor
     run, driver = drive_pi(PiModel(load, 0.0, 0.0), start, duration, ohms, VDD, True, "fit")
     times = run.times - driver.offset
     volts = run.volts[:, 0]
     crossings = [float(numpy.interp(share * VDD, volts, times)) for share in (0.2, 0.5, 0.8)]
-    assert crossings[1] == pytest.approx(100 * PS, rel=0.005)
-    assert crossings[2] - crossings[0] == pytest.approx(80 * PS, rel=0.005)
+    assert crossings[1] == pytest.approx(100 * PS, rel=0.005, abs=0)
+    assert crossings[2] - crossings[0] == pytest.approx(80 * PS, rel=0.005, abs=0)
 
 
 def test_drive_resistance_from_the_slope():
@@ -76,7 +76,7 @@ def test_no_wire_resistance_gives_the_total_capacitance():
     pi = pi_model([[0.0]], [[40 * FF]])
     found, _, _, _, rounds = effective_capacitance(pi, lookup, resistance, THRESHOLDS, VDD, True, "lumped")
     print(f"lumped 40 fF: Ceff {found / FF:.4f} fF after {rounds} rounds")
-    assert found == pytest.approx(40 * FF, rel=0.002)
+    assert found == pytest.approx(40 * FF, rel=0.002, abs=0)
 
 
 def test_ladder_2mm_is_shielded():
@@ -86,7 +86,7 @@ def test_ladder_2mm_is_shielded():
     value, _, _, _, rounds = effective_capacitance(pi, lookup, resistance, THRESHOLDS, VDD, False, "ladder_2mm")
     print(f"ladder_2mm: pi {pi.near / FF:.2f} fF, {pi.ohms:.1f} ohm, {pi.far / FF:.2f} fF; Ceff {value / FF:.2f} fF "
           f"of {pi.total / FF:.2f} fF after {rounds} rounds")
-    assert pi.total == pytest.approx(186 * FF, rel=1e-6)
+    assert pi.total == pytest.approx(186 * FF, rel=1e-6, abs=0)
     assert pi.near < value < pi.total
 
 
@@ -117,7 +117,7 @@ def test_a_map_that_crosses_its_diagonal_steeply(slope):
     found, start, duration, ohms, trials = effective_capacitance(
         PI, None, None, THRESHOLDS, VDD, False, "steep", trial=made_up(lambda c: crossing + slope * (c - crossing)))
     print(f"slope {slope:g}: Ceff {found / FF:.4f} fF after {trials} trials")
-    assert found == pytest.approx(crossing, rel=0.001 / (1 + abs(slope)) * 1.01)
+    assert found == pytest.approx(crossing, rel=0.001 / (1 + abs(slope)) * 1.01, abs=0)
     assert (start, duration, ohms) == (10 * PS, 100 * PS, 1500.0)
     assert trials <= 2 + ceff.CEFF_ROUNDS
 

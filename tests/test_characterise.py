@@ -414,13 +414,13 @@ def test_three_state_cube_alone_at_its_level_builds(tmp_path):
     job.off_capacitance = lambda pin: {"rise": 0.005, "fall": 0.005}
     result = job.run()
 
-    # one edge in each when group, both in the default group
+    # one edge in each when group, and no group without when beside them
     for arc in (a for a in discovery.arcs if a.timing_type != "combinational"):
         edges = {when: sorted(rising for name, at, rising in result.tables if name == arc.name and at == when)
                  for when in (None, "!A", "A&!B", "A&B")}
         print(f"  {arc.name}: {edges}")
         level_one = arc.timing_type == "three_state_enable"
-        assert edges == {None: [False, True], "!A": [not level_one], "A&!B": [not level_one], "A&B": [level_one]}
+        assert edges == {None: [], "!A": [not level_one], "A&!B": [not level_one], "A&B": [level_one]}
     assert not result.omitted and not result.receivers_omitted
 
     # OpenSTA reads the written library without a warning

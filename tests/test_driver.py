@@ -6,6 +6,8 @@ import re
 import numpy
 import pytest
 
+from worstarc.kit import kitlib
+from worstarc.playback import run as playback
 from worstarc.playback.driver import RAIL_SHARE, CcsDriver, DriverError, Trajectory, Vector
 from worstarc.characterise.measure import bilinear
 from worstarc.playback.solver import NEWTON_VOLTS, Solver
@@ -250,6 +252,87 @@ def test_node_stops_at_the_rail(shape, rising, load):
     for moment in numpy.linspace(0.0, driver.end, 9):
         assert driver.flow(moment - driver.offset, VDD) == 0.0
         assert driver.current(moment, far)[0] == 0.0
+
+
+# heavy loads that creep early
+
+CREEP_LOADS = (2 * FF, 7 * FF, 20 * FF, 40 * FF, 80 * FF)
+CREEP_MV = (0.0, 0.0, 2.0, 3.5, 2.5)      # the output's early creep at each load, most at 40 fF
+CREEP_LOAD = 55 * FF                      # between the two heaviest loads
+CREEP_SLEW = 0.25                         # ns
+
+
+def creeping(slew, load, creep_mv, rising):
+    """One state's vector, alike at every slew. A light load's edge starts 150 ps after the input's
+    crossing. A heavy load's output first creeps by creep_mv with a small current from 300 ps
+    before it, which falls to zero at 100 ps, and its edge starts at 180 ps."""
+    duration = 12 * PS + 1.5 * PS * load / FF
+    creep = load * creep_mv * 1e-3
+    flat = (load * VDD - creep) / duration
+    start = 180 * PS if creep else 150 * PS
+    times = (start, start + RAMP, start + duration, start + duration + RAMP)
+    currents = (0.0, flat, flat, 0.0)
+    if creep:
+        # half the peak at -300 ps, the peak at 0 and zero at 100 ps carry the peak for 275 ps
+        peak = creep / (275 * PS)
+        times = (-300 * PS, 0.0, 100 * PS) + times
+        currents = (peak / 2, peak, 0.0) + currents
+    sign = 1.0 if rising else -1.0
+    return Vector(slew, load, times, tuple(sign * value for value in currents))
+
+
+def creeping_family(rising):
+    return [creeping(slew, load, mv, rising) for slew in SLEWS for load, mv in zip(CREEP_LOADS, CREEP_MV)]
+
+
+@pytest.mark.parametrize("rising", EDGES)
+def test_node_behind_every_trajectory_gets_a_current(rising):
+    driver = CcsDriver(creeping_family(rising), CREEP_SLEW, rising, VDD, CREEP_LOAD, WHERE)
+    late = driver.end - driver.offset
+    flows = [driver.flow(late, level) for level in driver.level_list]
+    print(f"{'rise' if rising else 'fall'}: {sum(not d for d in driver.ordered)} levels out of load order; "
+          f"at {late / PS:.1f} ps, after every trajectory, the least current over the levels is "
+          f"{min(flows) * 1e6:.3f} uA")
+    assert min(flows) > 0
+
+
+@pytest.mark.parametrize("rising", EDGES)
+def test_heavy_loads_that_creep_early_still_switch(rising):
+    times, volts = played(creeping_family(rising), CREEP_SLEW, CREEP_LOAD, rising)
+    moved = volts[-1] if rising else VDD - volts[-1]
+    print(f"{'rise' if rising else 'fall'} into {CREEP_LOAD / FF:g} fF: the node ends {moved:.4f} V from its rail")
+
+    # hold the edge between the two loads around the case's load
+    around = [creeping(CREEP_SLEW, load, mv, rising) for load, mv in zip(CREEP_LOADS[3:], CREEP_MV[3:])]
+    for share in (0.5, 0.98):
+        found = crossing(times, volts, rising, share)
+        lighter, heavier = (own_crossing(vector, rising, share) for vector in around)
+        print(f"  {share:.0%} at {found / PS:.2f} ps, between {lighter / PS:.2f} and {heavier / PS:.2f} ps")
+        assert lighter < found < heavier
+
+
+def test_node_that_cannot_move_is_a_miss():
+    corner = "typ_1p20V_25C"
+    header = kitlib.header(corner)
+    assert float(header.attributes["nom_voltage"]) == VDD
+
+    # rise vectors on a fall never bring the node down
+    slew, load = SLEWS[1], 12 * FF
+    driver = CcsDriver(family(trapezoid, True), slew, False, VDD, load, WHERE)
+    run = Solver([[0.0]], [[load]], VDD, WHERE).run(driver, initial=VDD, step=min(driver.edge / 100, 1e-12))
+    played = playback.played_node(run, driver, 0, header, slew, True, False, VDD)
+    print(f"rise vectors on a fall: {played.problem}")
+    assert played.delay is None and played.slew is None
+    assert "does not reach 98 % of the swing" in played.problem
+
+    # a case with that problem is a miss, though its figures lie on their references
+    delay, edge = exact_crossing(slew, load), 20 * PS
+    result = playback.Result(WHERE, corner, "sg13g2_inv_1", "sg13g2_inv_1/A->Y", "combinational", "fall", slew,
+                             load / 1e-12, 1, delay, edge, edge, edge, delay, edge, ccs_delay=delay, ccs_slew=edge)
+    assert result.passed
+    result.problem = played.problem
+    print(f"  with the problem, passed: {result.passed}")
+    assert not result.passed
 
 
 # blending between slews

@@ -183,7 +183,7 @@ def test_bound_edges(reference, errors):
             print(f"CCS delay {value / PS:.2f} ps against {reference / PS:g} ps: "
                   f"{found.worst[1]:.4f} of the bound, {'pass' if found.passed else 'miss'}")
             assert found.passed is passes
-    assert bound(reference) == pytest.approx(max(0.05 * reference, 2 * PS))
+    assert bound(reference) == pytest.approx(max(0.05 * reference, 2 * PS), rel=1e-9, abs=0)
 
 
 def test_disable_arc_is_gated_on_its_tables():
@@ -255,10 +255,10 @@ def test_library_groups_reads_vectors_in_si_units(tmp_path):
     print(f"{found.name}: {len(found.vectors)} vectors, first at {first.load / FF:g} fF from "
           f"{first.times[0] / PS:g} ps, pin {found.pin_capacitance / FF:g} fF")
     assert len(found.vectors) == 4
-    assert first.slew == 0.01 and first.load == pytest.approx(2 * FF)
-    assert first.times == pytest.approx((1 * PS, 5 * PS, 15 * PS))
-    assert first.currents == pytest.approx((0.0, 0.3e-3, 0.0))
-    assert found.pin_capacitance == pytest.approx(1.5 * FF)
+    assert first.slew == 0.01 and first.load == pytest.approx(2 * FF, rel=1e-9, abs=0)
+    assert first.times == pytest.approx((1 * PS, 5 * PS, 15 * PS), rel=1e-9, abs=0)
+    assert first.currents == pytest.approx((0.0, 0.3e-3, 0.0), rel=1e-9, abs=0)
+    assert found.pin_capacitance == pytest.approx(1.5 * FF, rel=1e-9, abs=0)
 
 
 def test_library_groups_fail_on_missing_file(tmp_path):
@@ -305,8 +305,8 @@ def test_pin_capacitance_charges_with_the_external_capacitor():
     middle = run.at([10 * PS])[0, 0]
     print(f"50 uA into 10 fF and 5 fF of pin: {middle * 1e3:.4f} mV at 10 ps, {run.volts[-1, 0] * 1e3:.4f} mV "
           f"at the end")
-    assert middle == pytest.approx(amps * 10 * PS / (external + pin), rel=1e-9)
-    assert run.volts[-1, 0] == pytest.approx(amps * 20.5 * PS / (external + pin), rel=1e-9)
+    assert middle == pytest.approx(amps * 10 * PS / (external + pin), rel=1e-9, abs=0)
+    assert run.volts[-1, 0] == pytest.approx(amps * 20.5 * PS / (external + pin), rel=1e-9, abs=0)
 
 
 def test_negative_pin_capacitance_fails():

@@ -561,3 +561,26 @@ def test_probe_nets_stay_out_of_the_rotation():
     print(f"rotation over {', '.join(names)}: {rotation}")
     assert all(len(chosen) >= 3 and not set(chosen) & set(playback_cases.PROBE_NETS) for chosen in rotation.values())
     assert playback_cases.rotation_nets(names) == ["net_a", "net_b", "net_c", "net_d"]
+
+
+def test_a_case_of_a_group_without_when_runs_on_each_when_group():
+    from worstarc.playback.cases import Case, expand_default_cases
+
+    grid = ((0.1, 1.0), (0.001, 0.1))
+    groups = {("cell_a", "Y", "B", "combinational", "A"): {"rise": grid, "fall": grid},
+              ("cell_a", "Y", "B", "combinational", "!A"): {"rise": grid},
+              ("cell_a", "Y", "C", "combinational", ""): {"rise": grid, "fall": grid}}
+    default = Case("typ_1p20V_25C/cell_a/B->Y/fall/1", "typ_1p20V_25C", "cell_a", "Y", "B", "combinational", "",
+                   "fall", 0.5, 0.05)
+    kept = [replace(default, related="C", name="typ_1p20V_25C/cell_a/C->Y/fall/1"),
+            replace(default, when="A", name="typ_1p20V_25C/cell_a/B->Y@A/rise/1", edge="rise"),
+            replace(default, corner="slow_1p08V_125C", name="slow_1p08V_125C/cell_a/B->Y/fall/1")]
+    for order in ([default] + kept, kept + [default]):
+        found = expand_default_cases(order, groups, "typ_1p20V_25C")
+        print(f"expanded: {[case.name for case in found]}")
+        assert set(found) - set(kept) == {replace(default, when="A", name=f"{default.name}@A")}
+        assert len(found) == len(kept) + 1
+
+    # both when groups hold the rise edge
+    rising = replace(default, edge="rise", name="typ_1p20V_25C/cell_a/B->Y/rise/1")
+    assert [case.when for case in expand_default_cases([rising], groups, "typ_1p20V_25C")] == ["A", "!A"]

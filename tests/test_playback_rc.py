@@ -33,14 +33,15 @@ def header():
 
 # the cell's own output capacitance
 
-def lumped_vectors(device, own, loads, step=0.05 * PS, span=400 * PS):
-    """Vectors of the load current when a device current device(v) charges the load plus own."""
+def lumped_vectors(device, own, loads, step=0.05 * PS, span=400 * PS, settle=None):
+    """Vectors of the load current when a device current device(v) charges the load plus own; with
+    settle, the current grows from zero over that time, as while the input still moves."""
     found = []
     for load in loads:
         times = numpy.arange(0.0, span, step)
         volts, currents = 0.0, []
-        for _ in times:
-            current = device(volts)
+        for moment in times:
+            current = device(volts) * (min(1.0, moment / settle) if settle else 1.0)
             currents.append(current * load / (load + own))
             volts = min(volts + current * step / (load + own), VDD)
         currents = numpy.array(currents)
@@ -60,18 +61,58 @@ def test_output_capacitance_against_its_hand_value():
     found = output_capacitance(lumped_vectors(device, own, loads), True, VDD, "made-up")
     print(f"made-up device into {', '.join(f'{l / FF:g}' for l in loads)} fF with 12 fF of its own: "
           f"{found / FF:.3f} fF")
-    assert found == pytest.approx(own, rel=0.03)
+    assert found == pytest.approx(own, rel=0.03, abs=0)
 
     # no own capacitance gives none
     assert output_capacitance(lumped_vectors(device, 0.0, loads), True, VDD, "made-up") == pytest.approx(0.0, abs=0.3 * FF)
+
+
+def saturated(volts):
+    return 2e-3 * max(0.0, 1.0 - volts / VDD) ** 0.5
+
+
+GRID = [1 * FF, 6 * FF, 12 * FF, 24 * FF, 40 * FF, 66 * FF, 110 * FF, 184 * FF, 300 * FF]
+
+
+def test_output_capacitance_leaves_out_loads_that_follow_the_input():
+    # the device current settles over 60 ps, while the lighter loads are already on their edge
+    own = 12 * FF
+    vectors = lumped_vectors(saturated, own, GRID, span=1200 * PS, settle=60 * PS)
+    found = output_capacitance(vectors, True, VDD, "made-up")
+    light = output_capacitance(vectors[:5], True, VDD, "made-up")
+    print(f"settling device with 12 fF of its own: {found / FF:.3f} fF, the five lightest loads alone {light / FF:.3f} fF")
+    assert light > 2 * own
+    assert found == pytest.approx(own, rel=0.03, abs=0)
+
+
+def test_output_capacitance_ignores_an_added_light_load_and_the_order():
+    own = 12 * FF
+    vectors = lumped_vectors(saturated, own, GRID, span=1200 * PS, settle=40 * PS)
+    refined = lumped_vectors(saturated, own, [3.5 * FF], span=1200 * PS, settle=40 * PS) + vectors
+    found = [output_capacitance(group, True, VDD, "made-up") for group in (vectors, refined, vectors[::-1])]
+    print("as drawn, with a 3.5 fF load added and reversed: " + ", ".join(f"{value / FF:.4f} fF" for value in found))
+    assert found[1] == found[0]
+    assert found[2] == found[0]
+    assert found[0] == pytest.approx(own, rel=0.03, abs=0)
+
+
+def test_output_capacitance_at_the_count_of_pairs():
+    # five loads give exactly the four pairs and six the first past them, whose lightest pair follows the input
+    own = 12 * FF
+    vectors = lumped_vectors(saturated, own, GRID, span=1200 * PS, settle=60 * PS)
+    for count in (2, 5, 6):
+        found = output_capacitance(vectors[-count:], True, VDD, "made-up")
+        print(f"the {count} heaviest loads: {found / FF:.3f} fF")
+        assert found == pytest.approx(own, rel=0.03, abs=0)
+    assert output_capacitance(vectors[-6:-4], True, VDD, "made-up") > 1.1 * own
 
 
 def test_output_capacitance_share_on_a_vector():
     vector = Vector(0.0186, 10 * FF, (0.0, 10 * PS, 20 * PS), (0.0, 1e-4, 0.0))
     shifted = with_output_capacitance([vector], 5 * FF)[0]
     print(f"a 10 fF vector with 5 fF of its own: load {shifted.load / FF:g} fF, peak {shifted.currents[1] * 1e3:g} mA")
-    assert shifted.load == pytest.approx(15 * FF)
-    assert shifted.currents[1] == pytest.approx(1.5e-4)
+    assert shifted.load == pytest.approx(15 * FF, rel=1e-9, abs=0)
+    assert shifted.currents[1] == pytest.approx(1.5e-4, rel=1e-9, abs=0)
     assert shifted.times == vector.times
 
 
@@ -97,10 +138,10 @@ def test_receiver_tables_by_input_edge(header):
     print(f"rising {rising[0] / FF:.4f} then {rising[1] / FF:.4f} fF, falling {falling[0] / FF:.4f} then {falling[1] / FF:.4f} fF")
 
     # capacitance 1 holds before the threshold on either edge, read off the grid in both axes
-    assert rising[0] == pytest.approx((2.0 + 2.2 + 2.4 + 2.8) / 4 * FF)
-    assert rising[1] == pytest.approx((4.0 + 4.4 + 4.8 + 5.6) / 4 * FF)
-    assert falling[0] == pytest.approx((3.0 + 3.3 + 3.6 + 4.2) / 4 * FF)
-    assert falling[1] == pytest.approx((1.0 + 1.1 + 1.2 + 1.4) / 4 * FF)
+    assert rising[0] == pytest.approx((2.0 + 2.2 + 2.4 + 2.8) / 4 * FF, rel=1e-9, abs=0)
+    assert rising[1] == pytest.approx((4.0 + 4.4 + 4.8 + 5.6) / 4 * FF, rel=1e-9, abs=0)
+    assert falling[0] == pytest.approx((3.0 + 3.3 + 3.6 + 4.2) / 4 * FF, rel=1e-9, abs=0)
+    assert falling[1] == pytest.approx((1.0 + 1.1 + 1.2 + 1.4) / 4 * FF, rel=1e-9, abs=0)
     assert model.threshold(True, VDD) == pytest.approx(0.6)
 
 
@@ -259,8 +300,8 @@ def test_rc_lookup_against_a_second_interpolation(sample, edge):
     found_load, found_delay, found_transition = rc_lookup(group, inv_1_group(groups, "rise"), len(found.receivers),
                                                           outside, case.slew, units, case.where)
     assert found_load == pytest.approx(load, rel=1e-9)
-    assert found_delay == pytest.approx(delay, rel=1e-3)
-    assert found_transition == pytest.approx(transition, rel=1e-3)
+    assert found_delay == pytest.approx(delay, rel=1e-3, abs=0)
+    assert found_transition == pytest.approx(transition, rel=1e-3, abs=0)
     assert abs(found_delay - bare) > 1e-2 * bare
 
 
@@ -293,8 +334,8 @@ def test_rc_lookup_takes_the_receivers_edge_and_the_own_capacitance(edge, receiv
     load, delay, transition = rc_lookup(driver, receiver, 3, 20 * FF, 0.1, UNITS, "case drv")
     print(f"{edge}: 20 fF wire, 5 fF own and three receivers of {receiving:g} fF give {load:g} pF")
     assert load == pytest.approx((20 + 5 + 3 * receiving) * 1e-3)
-    assert delay == pytest.approx((1.0 + (load - 0.001) / 0.099) * 1e-9)
-    assert transition == pytest.approx((5.0 + (load - 0.001) / 0.099) * 1e-9)
+    assert delay == pytest.approx((1.0 + (load - 0.001) / 0.099) * 1e-9, rel=1e-9, abs=0)
+    assert transition == pytest.approx((5.0 + (load - 0.001) / 0.099) * 1e-9, rel=1e-9, abs=0)
 
 
 @pytest.mark.parametrize("written, message", [

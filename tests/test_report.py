@@ -84,7 +84,7 @@ def test_whole_report_is_written_and_repeats(build):
     assert "| Three-state disable | typ_1p20V_25C | the kit | 16 |" in text
     assert "| Receiver capacitance | typ_1p20V_25C | ngspice | 4 |" in text
     figures = sorted(p.name for p in (page.parent / "report").glob("*.png"))
-    assert len(figures) == 9
+    assert len(figures) == 8
     for name in figures:
         assert f"](report/{name})" in text
     gap = list(csv.DictReader((build / "reports" / "gap.csv").open()))
@@ -194,3 +194,9 @@ def test_net_whose_vectors_are_all_left_out(tmp_path, outcome):
     short = next(line for line in gap_lines(cases, [CORNER]) if line.net == "short")
     assert short.medians["CCS playback"] == (None, None, None, None)
     assert all(value is not None for value in short.medians["NLDM through Ceff"])
+
+
+def test_a_group_without_when_beside_when_groups_fails(build):
+    path = build / "signoff" / "worstarc" / "models" / "reference.typ_1p20V_25C.csv"
+    _rewrite(path, lambda lines: lines + ["sg13g2_xor2_1,A-X,combinational,cell_rise,0 0,30.9,30.0\n"])
+    expect_error(build, "sg13g2_xor2_1 A-X: a group without when beside the arc's when groups")

@@ -122,3 +122,46 @@ slew = 0.0292199
 net = "fanout_m1_1mm"
 receiver = "sg13g2_inv_1"
 receiver_pin = "A"
+
+# Three cases of the draw with seed 20261227 on the libraries of cacd88f: xnor2_1 B->Y rising in the
+# group without when, CCS slew 122.5 ps against the NLDM lookup's 113.0 ps (1.69); buf_8 A->X
+# falling into ladder_2mm_400ff, driver-pin slew 60.8 ps against ngspice's 64.1 ps (1.02); and
+# xnor2_1 B->Y when A falling into the lumped counterpart of a pi net, whose playback never switched
+
+[[case]]
+name = "typ_1p20V_25C/sg13g2_xnor2_1/B->Y/rise/seed20261227"
+corner = "typ_1p20V_25C"
+cell = "sg13g2_xnor2_1"
+pin = "Y"
+related = "B"
+timing_type = "combinational"
+when = ""
+edge = "rise"
+slew = 1.486
+load = 0.00224
+
+[[rc]]
+name = "typ_1p20V_25C/sg13g2_buf_8/A->X/fall/ladder_2mm_400ff/seed20261227"
+corner = "typ_1p20V_25C"
+cell = "sg13g2_buf_8"
+pin = "X"
+related = "A"
+timing_type = "combinational"
+when = ""
+edge = "fall"
+slew = 0.1081
+net = "ladder_2mm_400ff"
+receiver = "sg13g2_inv_1"
+receiver_pin = "A"
+
+[[case]]
+name = "slow_1p08V_125C/sg13g2_xnor2_1/B->Y@A/fall/seed20261227"
+corner = "slow_1p08V_125C"
+cell = "sg13g2_xnor2_1"
+pin = "Y"
+related = "B"
+timing_type = "combinational"
+when = "A"
+edge = "fall"
+slew = 0.4043
+load = 0.08356

@@ -512,10 +512,11 @@ class CellJob:
                         found = receivers_left_out if miss.quantity.startswith("receiver") else omitted
                         found.setdefault(arc.name, []).append(miss.text())
 
-                # default arc over every state, and one table per when cube
-                entries = [(None, None)]
+                # one table per when cube, or one over every state for an arc without when groups
                 if arc.conditional:
-                    entries += [(cube_text(c.when), c.when) for c in arc.cubes]
+                    entries = [(cube_text(c.when), c.when) for c in arc.cubes]
+                else:
+                    entries = [(None, None)]
                 written = arc.name not in omitted
                 for when, cube in entries:
                     for rising, grid in grids.items():

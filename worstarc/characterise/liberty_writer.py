@@ -207,10 +207,12 @@ def cell_lines(result, area, names, header=None, currents=None, receivers=None):
         for arc in discovery.arcs:
             if arc.pin != pin or arc.name in result.omitted:
                 continue
-            entries = []
+            # The when groups of an arc cover all its side states, so no group without when is
+            # written beside them (the default group study of doc/results.md).
             if arc.conditional:
                 entries = [(cube, cube.sense) for cube in arc.cubes]
-            entries.append((None, arc.timing_sense))
+            else:
+                entries = [(None, arc.timing_sense)]
             for cube, sense in entries:
                 when = cube_text(cube.when) if cube is not None else None
                 lines += ["      timing () {", f"        related_pin : \"{arc.related_pin}\";"]

@@ -26,14 +26,13 @@ TABLES = ("cell_rise", "cell_fall", "rise_transition", "fall_transition")
 CLASSES = {
     "combinational": "Combinational arcs without when",
     "when": "when states",
-    "default": "Default arcs",
     "enable": "Three-state enable",
     "disable": "Three-state disable",
     "receiver": "Receiver capacitance",
     "ccs_lumped": "CCS playback on lumped loads",
     "ccs_rc": "CCS playback on RC nets",
 }
-KIT_CLASSES = ("combinational", "when", "default", "enable", "disable")
+KIT_CLASSES = ("combinational", "when", "enable", "disable")
 REFERENCES = {"kit": "the kit", "ngspice": "ngspice"}
 
 # gap methods: name, columns on an RC row, columns on its lumped net_total row
@@ -460,7 +459,7 @@ def group_arc(group, where):
 
 
 def arc_class(cell, arc, kind, arcs):
-    """combinational, when, default or enable, from the arc name and the other arcs of its cell."""
+    """combinational, when or enable, from the arc name and the other arcs of its cell."""
     if kind == "three_state_enable" or "~" in arc:
         return "enable"
     if kind == "three_state_disable":
@@ -468,7 +467,8 @@ def arc_class(cell, arc, kind, arcs):
     if "@" in arc:
         return "when"
     if any(other.startswith(arc + "@") for other in arcs.get(cell, ())):
-        return "default"
+        raise ReportError(f"{cell} {arc}: a group without when beside the arc's when groups, which the "
+                          f"library does not write")
     return "combinational"
 
 

@@ -32,7 +32,7 @@ def _arc_rows(found):
                     rows.append(f"| {cell_name} | {name} | {arc.timing_type} | {cube.sense} | "
                                 f"{cube_text(cube.when)} | {len(cube.states)} | {level} |")
             rows.append(f"| {cell_name} | {name} | {arc.timing_type} | {arc.timing_sense} | "
-                        f"{'(default)' if arc.conditional else ''} | {len(arc.states)} | "
+                        f"{'(every state)' if arc.conditional else ''} | {len(arc.states)} | "
                         f"{_levels(arc)} |")
     return rows
 

@@ -557,6 +557,24 @@ def _check_on_grid(case, axis, value, values, unit):
                         f"{MARGIN * 100:.0f} %")
 
 
+def expand_default_cases(cases, groups, corner):
+    """The cases of one corner with each case of a group without when, on an arc whose library holds
+    when groups alone, replaced by one case of every when group of the arc that has the case's
+    edge, at the same point and named after it; groups as library_groups gives them."""
+    found = []
+    for case in cases:
+        if case.corner != corner or case.when or case.group in groups:
+            found.append(case)
+            continue
+        whens = [group[4] for group, edges in groups.items()
+                 if group[:4] == case.group[:4] and group[4] and case.edge in edges]
+        if not whens:
+            found.append(case)
+            continue
+        found += [replace(case, when=when, name=f"{case.name}@{when}") for when in whens]
+    return found
+
+
 def check_cases(cases, library_path, corner):
     """Grid of every case of the corner, {case: (slews, loads)}, after checking the cases
     against the library."""

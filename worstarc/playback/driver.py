@@ -200,6 +200,12 @@ class CcsDriver:
         slopes = [self.slope[j, i] + share * (self.slope[j + 1, i] - self.slope[j, i]) for i in (k, k + 1)]
         load = self.loads[k] + weight * (self.loads[k + 1] - self.loads[k])
         slope = slopes[0] + weight * (slopes[1] - slopes[0])
+        if weight > 1:
+            # Past the heavier trajectory the node is behind it, and waiting only leaves it further
+            # behind. Where the slope falls with the load, as from a trajectory still on an early
+            # creep to one on its edge, the line would reach zero and stop the node for good, so
+            # the slope is held at the heavier trajectory's own.
+            slope = max(slope, slopes[1])
 
         # an equivalent load at or below zero is ahead of every trajectory, and waits for them
         if not (load > 0 and slope > 0 and math.isfinite(slope)):
@@ -294,7 +300,7 @@ class CcsDriver:
 # the cell's own output capacitance
 
 CAPACITANCE_LEVELS = (0.4, 0.5, 0.6, 0.7)   # shares of the swing at which the loads are compared
-FIRST_PAIR = 2                              # lighter pairs still follow the input and the inner stage
+HEAVIEST_PAIRS = 4                          # lighter pairs still follow the input and the inner stage
 
 
 def output_capacitance(vectors, rising, vdd, where="output capacitance"):
@@ -302,14 +308,16 @@ def output_capacitance(vectors, rising, vdd, where="output capacitance"):
     input has finished before the output moves far, so at one output voltage the device current I
     is the same for every load, and the vector of load c holds its share I c / (c + C). Two loads a
     and b at one level then give C = (I_b - I_a) / (I_a / c_a - I_b / c_b); the median is taken over
-    the levels and the pairs of neighbouring loads from the third load on. None where no pair of
-    loads reaches a level with a current that rises with the load."""
+    the levels and the neighbouring pairs of the heaviest five loads. None where no pair of loads
+    reaches a level with a current that rises with the load."""
     fastest = min(float(v.slew) for v in vectors)
     row = sorted((Trajectory(v, rising, where) for v in vectors if float(v.slew) == fastest),
                  key=lambda t: t.load)
     if len(row) < 2:
         raise DriverError(f"{where}: one load at the fastest slew, too few to find the output capacitance")
-    first = min(FIRST_PAIR, len(row) - 2)
+
+    # count the pairs from the heavy end, since refinement adds loads mostly at the light end
+    first = max(len(row) - 1 - HEAVIEST_PAIRS, 0)
     found = []
     for share in CAPACITANCE_LEVELS:
         level = share * vdd

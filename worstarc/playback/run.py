@@ -995,7 +995,9 @@ def report(results, budget, listed_rows):
 def playback_command(libraries, build, jobs, cases_path=None, pending_path=None, log=print):
     """CCS playback of every case against ngspice and the NLDM lookup; returns the count of cases
     that miss or cannot run."""
-    from .cases import CASES, CaseError, check_cases, check_rc_cases, read_playback, single_driver_nets
+    from .cases import (CASES, CaseError, check_cases, check_rc_cases, expand_default_cases, read_playback,
+                        single_driver_nets)
+    from .cases import library_groups as case_groups
 
     build = Path(build)
     pending_path = Path(pending_path or Path("signoff") / "pending")
@@ -1016,6 +1018,7 @@ def playback_command(libraries, build, jobs, cases_path=None, pending_path=None,
             raise CaseError(f"{CASES}: no [[rc]] case")
         net_names = single_driver_nets()
         for corner_name, path in libraries.items():
+            cases = expand_default_cases(cases, case_groups(path), corner_name)
             check_cases(cases, path, corner_name)
             check_rc_cases(rc_cases, path, corner_name, net_names)
     except CaseError as error:

@@ -148,11 +148,12 @@ def design(benches):
     return netlist.verilog(), nets.spef_file(TOP, netlist.sections), netlist.settings
 
 
-def settings_text(liberty, settings):
+def settings_text(liberty, settings, case_analysis=True):
     def flat(items):
         return " ".join(" ".join(f"{value:g}" if isinstance(value, float) else str(value) for value in item)
                         for item in items)
-    values = {"liberty": Path(liberty).resolve(), "verilog": f"{TOP}.v", "top": TOP, "spef": f"{TOP}.spef"}
+    values = {"liberty": Path(liberty).resolve(), "verilog": f"{TOP}.v", "top": TOP, "spef": f"{TOP}.spef",
+              "case_analysis": int(case_analysis)}
     values.update({name: flat(items) for name, items in settings.items()})
     return "".join(f"set {name} {{{value}}}\n" for name, value in values.items())
 
@@ -269,15 +270,16 @@ def figures(benches, timing, blocks, units, log_path):
     return found
 
 
-def run(benches, liberty, folder):
-    """One OpenSTA run for the benches of one corner; StaFigures by bench name."""
+def run(benches, liberty, folder, case_analysis=True):
+    """One OpenSTA run for the benches of one corner; StaFigures by bench name. Without
+    case_analysis the side inputs are left free, so every when group of an arc is timed."""
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     verilog, spef, settings = design(benches)
     (folder / f"{TOP}.v").write_text(verilog)
     (folder / f"{TOP}.spef").write_text(spef)
     setup = folder / "sta_setup.tcl"
-    setup.write_text(settings_text(liberty, settings))
+    setup.write_text(settings_text(liberty, settings, case_analysis))
     script = project.find(SCRIPT, StaPlaybackError)
     log_path = folder / "sta.log"
     try:

@@ -64,6 +64,7 @@ Only a change to `pyproject.toml` installs it again.
 | `worstarc report` | error histograms by arc class and corner against the kit tables and direct ngspice runs, the gap between each RC net and a capacitor of its whole capacitance for CCS, NLDM through Ceff and both OpenSTA calculators, and the whole paths; fails on a missing, empty or unreadable input or an empty class; `build/reports/report.md` with its PNGs and `gap.csv` |
 | `make doc/report.md RUN="..."` | writes that page for one named run into `doc/report.md` and `doc/report/` |
 | `python -m worstarc.characterise.judge_study record --cache DIR --out DIR --cell C [--cell C ...] [--jobs N]`, then `... table --records DIR --out FILE [--cache DIR] [--rule R ...] [--jobs N]` | the judge study of `doc/results.md`: `record` builds the cells at both corners with the earlier judge (every interval at every point of the other axis; from the waveform cache where it holds the runs) and keeps every point; `table` replays each rule of refinement on those points, simulates the points that the centre rules need (with `--cache`), and writes the table of points used and reference points past the refinement bound and the whole bound, with the merged-cube table |
+| `python -m worstarc.studies.default_group [--build DIR] [--out DIR] [--jobs N]` | the default group study of `doc/results.md`: the built libraries rewritten with three forms of the group without `when` beside `when` groups, each timed by OpenSTA on the RC benches of the `when` groups with and without case analysis against ngspice, read by `signoff` (`liberty` and `arcs`), OpenSTA and Yosys, and used for every path and the lumped playback of those groups (`build/studies/default_group/table.md`) |
 | `python -m worstarc.kit.pending signoff/pending --build-report build/reports/build.json` (formerly `worstarc.pending`) | prints the pending list, and fails on an accuracy gate in it or on an arc that the build left out and the list does not name |
 
 The build runs one ngspice process for each cell and corner, with one worker process a core. Raw

@@ -43,7 +43,13 @@ differs between the two input levels. Two side states are merged into one cube w
 related pin at both levels, the same devices lie on conducting paths from a rail to a stage output.
 Devices in branches that are cut off from every rail therefore do not split a cube (mux2 `A0` and
 `A1` have one cube each), while parallel pull-ups of different strength do (a21oi `B1` keeps three).
-An arc with more than one cube is written as one `when` arc for each cube and a default arc.
+An arc with more than one cube is written as one `when` arc for each cube, and its `when` arcs
+together cover every side state that sensitises it. No arc without `when` is written beside them.
+The default group study of `doc/results.md` compared that form with a default group of the slowest
+state at each point and with a copy of one state's group. OpenSTA 3.1.0 gave the same figures under
+all three, with and without case analysis, and so did `signoff` and Yosys, while the slowest-state
+group cannot be played back between points where the slowest state changes, and a one-state copy
+reads every other state fast in the tools that do not evaluate `when`.
 
 Before the stages are formed, every node inside the cell must reach at least two channel terminals
 or a gate, and every gate node must be an input, a rail or a channel node. A node that one channel
@@ -182,10 +188,8 @@ worst error of each state and keeps it in `build/reports/build.json` (the second
 `ARC(receiver)`), and `make check` fails unless it stands in `signoff/pending` as
 `own:arc:CELL/CORNER/PIN->OUTPUT` with its error.
 
-The default arc is never refined on its own. At each point it takes the delay and slew of the
-slowest state, so its slew jumps where the slowest state changes, and no added point can make it
-interpolate there. `signoff` judges a default arc's slew against the range of its states, and the
-`when` arcs carry each state's values. Every distinct pair of axes of a cell and edge gets its own
+Each `when` arc is refined on the tables of its own states. An arc without `when` groups over
+several states (merged cubes) takes the delay and slew of the slowest state at each point. Every distinct pair of axes of a cell and edge gets its own
 `lu_table_template`, named after the cell, the edge and the shape.
 
 A transient that ngspice finished is cached as a waveform whether its window was long enough or
@@ -258,7 +262,8 @@ Metal1) needs it at the slow corner.
 
 Every timing group that has delay tables carries `output_current_rise` and `output_current_fall`,
 with one `vector` for each point of its grid, taken from the same transients as the delay and
-slew. A default arc takes, at each point, the vector of the slowest state, as it does the delay.
+slew. A group over several states takes, at each point, the vector of the slowest state, as it
+does the delay.
 Disable groups carry none, because once the driver is off `Z` follows the testbench's 10 kΩ pull
 and not the cell.
 
@@ -393,8 +398,12 @@ capacitance `C` at the driver node and takes each vector of load `c` as the devi
 has finished before the output moves far, so at one output voltage the device current is the same
 for every load, and two neighbouring loads `a` and `b` give
 `C = (I_b − I_a) / (I_a / c_a − I_b / c_b)`. The median over 40, 50, 60 and 70 % of the swing and
-over the pairs from the third load on is taken (1.7 fF for inv_1, 16 fF rising and 26 fF falling
-for buf_8 at typ). A three-state output's vectors already hold the current into its own
+over the four pairs of the heaviest five loads is taken (1.6 fF falling and 1.8 fF rising for inv_1,
+16 fF rising and 24 fF falling for buf_8 at typ). A lighter load crosses these levels while the
+input or an inner stage still moves, so its pair reads the capacitance high (buf_8 falling gave
+26 fF from the pairs of the third load on, against 23.9 fF in ngspice with the input held). The
+pairs are counted from the heavy end, because grid refinement adds loads mostly at the light end.
+A three-state output's vectors already hold the current into its own
 capacitance, and the estimate gives zero there. On a lumped load the output capacitance cancels
 exactly, so it is left out.
 
@@ -460,7 +469,8 @@ every group and does not say which one case analysis takes. `report_dcalc` is no
 `ccs_ceff`, since OpenSTA 3.1.0 crashes there on an RC net. Note that `sta_cond_default_arcs_enabled`
 stays at its default of 1, because at 0 OpenSTA 3.1.0 also drops the arcs of cells that have no
 `when` groups at all (a21oi_1 `A1->Y` read no arrival). A `when` group's delay is then the group's
-own, but its slew can be that of the group without `when` beside it (see the results).
+own, but its slew is the largest over every group of the arc, the other `when` groups included
+(the default group study of the results).
 
 Every RC case also has a lumped counterpart, named after it with `/net_total`: the same driver,
 slew and edge into one capacitor of the net's whole capacitance, which is the wire and the pin
@@ -482,7 +492,11 @@ least. Every cell has a case in the last interval of each axis. `tests/cases/pla
 keeps cases that other draws found to miss, and the RC cases of design review finding 20 (buf_8
 rising at 135 ps into both ladders and into `ladder_2mm_400ff`). The nets that only probes use
 (`metal2_narrow_3mm` and `fanout_m1_1mm`, from draws with seeds 20261231 and 20261229) are kept out
-of the rotation, so the committed draw stays as it was drawn. `worstarc playback` checks the case list against the
+of the rotation, so the committed draw stays as it was drawn. The draw was made while the library
+still wrote a group without `when` beside the `when` groups. A case of such a group, in the draw or
+among the probes, now runs as one case of each `when` group of the arc that has its edge, at the same
+point and named after it with `@` and the condition, so each state is held to its own group.
+`worstarc playback` checks the case list against the
 libraries and fails on a case near a grid value or a group without a case. It runs one worker a
 cell and corner and writes `build/reports/playback.md` and `playback.csv` with, for every case, the
 ngspice, CCS and NLDM figures, each error over its bound, the largest voltage difference from
@@ -559,7 +573,7 @@ an own gate still fails.
 `playback.csv`, `receiver.csv`, both path reports, and `signoff`'s `report.json` and reference
 tables, and writes `build/reports/report.md` with one PNG a class, and `gap.csv`. Errors are taken
 as `signoff` takes them: a delay against the slowest side state, a slew against the range of the
-side states. The classes are combinational arcs without `when`, `when` states, default arcs,
+side states. The classes are combinational arcs without `when`, `when` states,
 three-state enable and disable, receiver capacitance, and CCS playback on lumped loads and on RC
 nets. Each has a histogram against the kit's tables and one against direct ngspice runs, except
 the receiver and CCS classes, for which the kit has no data. Disable arcs are compared with the

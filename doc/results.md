@@ -317,6 +317,60 @@ The second simulation of `tests/test_playback_grid.py` plays the inv_1 sample's 
 at its own grid point (96.6 ps, 23.4 fF): ngspice gives 103.57 ps and 76.04 ps, and CCS 103.38 ps
 and 76.25 ps.
 
+## The default group
+
+An arc with several `when` groups had a group without `when` beside them that took the slowest
+state at each point. Under case analysis OpenSTA read the slew of a `when` state wrongly on RC
+nets, and the group could not be played back between points where the slowest state changes.
+`python -m worstarc.studies.default_group` compared three forms of that group on the libraries
+built from 433a996 in the working tree of this change (cores 2 to 7, not a clean clone). The
+forms are the group as built (`slowest`), a copy of the tables and vectors of one state, the state
+that is slowest at the most grid points of the typical corner, taken at both corners (`one_state`,
+as the kit's xor2 `B->X`, whose group without `when` holds the values of its `when A` group), and
+no such group, since the `when` groups cover every sensitising state (`none`). The RC benches are
+the 24 RC cases of `when` groups at each corner with every other `when` group of the arc at the same
+slew and net beside them (56 cases, 120 rows a corner). Without case analysis each arc is one bench
+against the slowest of its states in ngspice (52 rows). A row is past the limit when OpenSTA's slew
+lies more than 10 % from ngspice's.
+
+| Measure | `slowest` | `one_state` | `none` |
+|---|---|---|---|
+| OpenSTA with case analysis, `dmp_ceff_two_pole`, typ: rows past 10 % in slew, worst delay and slew | 34 of 120, +1.5 %, +129.2 % | the same | the same |
+| the same, `ccs_ceff`, typ | 40 of 120, +1.9 %, +150.6 % | the same | the same |
+| the same, `dmp_ceff_two_pole`, slow | 32 of 120, -1.7 %, +161.7 % | the same | the same |
+| the same, `ccs_ceff`, slow | 34 of 120, -2.0 %, +174.0 % | the same | the same |
+| OpenSTA without case analysis against the slowest state, `dmp_ceff_two_pole`, typ: rows past 10 % in slew, fastest delay, slowest delay | 10 of 52, -1.1 %, +7.3 % | the same | the same |
+| the same, slow | 6 of 52, -1.7 %, +67.4 % | the same | the same |
+| `signoff` `liberty` | 74 of 74 | 74 of 74 | 74 of 74 |
+| `signoff` `arcs` (the 38 fails are the three `tool:` rows) | 1,052 of 1,090 | 956 of 994 | 780 of 818 |
+| path `three_state`, rising input, typ and slow, `dmp_ceff_two_pole` (`ccs_ceff`) | +8.7 and +9.6 % (+8.1 and +9.8 %) | the same | the same |
+| every other path | within the bound, unchanged | the same | the same |
+| OpenSTA reads both libraries, Yosys maps `small.v` | yes, 5 cells | yes, 5 cells | yes, 5 cells |
+| lumped playback of the groups without `when` (180 cases, 19 on arcs whose vectors were left out) | 1 miss, 1.67 of the bound | 30 misses, worst 8.61 | no such group |
+
+OpenSTA 3.1.0 gives the same figures under every form. With case analysis it takes the delay of the
+`when` group that holds, but merges into the pin the largest slew over every group of the arc, the
+other `when` groups included, so removing the group without `when` leaves the wrong slews where they
+were. In a one-off run of xnor2_1 with `A` held at 1 by case analysis into 80 fF at a slew of
+0.4 ns, `Y` rose with the `when A` group's delay (0.394 ns) and a slew of 0.678 ns, which is the
+`when !A` group's slew, under `none` as under `slowest`. Design review row 75 said that the merge
+came from the group without `when`; the study shows that it comes from every group of the arc.
+Without case analysis OpenSTA takes the largest delay over the groups of the arc, so every form
+times each arc at least as slow as its slowest state (-1.7 % at worst, inside the bound). The
+largest over-estimate, +67.4 % at slow, is a21oi_1 `B1` falling into `ladder_200um` at the driver
+pin, the same in every form; it was not examined further. A copy of one state fails the lumped
+playback wherever another state is slower (xor2_1 `B->X` falling at slow, 8.61 of the bound on the
+delay), and a copy chosen at each corner on its own made OpenSTA warn that the two corners' groups
+differ (a221oi_1 `A2` and xor2_1 `B` chose other states at slow), so one state is taken at both.
+
+The library now writes no group without `when` beside `when` groups (`none`). It removes the groups
+that could not be played back, the listed xor2_1 `B->X` and xnor2_1 `A->Y` among them, and every
+tool measured here reads the result as it read the others. The lumped cases that the draw and the
+probes hold for a removed group run as one case of each `when` group of the arc at the same point.
+In `worstarc playback` on the libraries so built (working tree, cores 2 to 7), every one of the 1,828
+rows passed, the xor2_1 `B->X`, xnor2_1 `A->Y` and xnor2_1 `B->Y` cases of the draws with seeds
+20261223, 20261227 and 20261229 at 0.60 of the bound at most.
+
 ## Solver
 
 `worstarc check solver` drove each net case at both corners with a PWL current whose charge moves
@@ -477,10 +531,11 @@ section Pin capacitance). This is the clean-clone run of a1d77bd; every row pass
 | receiver_pair | slow_1p08V_125C | +0.5 % | -0.3 % | +0.5 % | -0.3 % |
 | three_state | slow_1p08V_125C | +9.6 % | -0.5 % | +9.8 % | -0.7 % |
 
-`three_state` was a listed miss through the slew that OpenSTA merges from xnor2's default arc at
-`u1/Y` (+12.4 % at typ and +13.9 % at slow with `dmp_ceff_two_pole`, +13.5 % and +14.7 % with
+`three_state` was a listed miss through the slew that OpenSTA merges at `u1/Y` from xnor2's other
+groups of the arc (+12.4 % at typ and +13.9 % at slow with `dmp_ceff_two_pole`, +13.5 % and +14.7 % with
 `ccs_ceff`, in the run of 8aee40b). With the pin capacitance between the slew thresholds it reads
-within the bound by a small margin, the slew at `u1/Y` is still the default arc's, and its listing
+within the bound by a small margin, the slew at `u1/Y` is still the merged one (the default group
+study gives the same figures without the group without `when`), and its listing
 came out (design review row 46). `bus` falling at slow moved from -7.5 % to -9.4 % (-9.6 % with
 `ccs_ceff`), 0.4 points inside the bound. Every path without wires reads fast on its rising input.
 
