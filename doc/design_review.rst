@@ -1109,10 +1109,13 @@ the reason for none), and the test or run that covers it. A row whose part is no
        unstable and round-off can start it about 4 ps early. buf_8 into ``fanout_m1_1mm`` reads a
        delay 2 ps shorter at 24.00 fF of output capacitance than at 23.99 fF.
      - medium
-     - None yet. Holding the current at zero inside the band before the early window is the fix
-       proposed; a test is a fast driver into a small RC net at two capacitances 0.001 fF apart,
-       whose delays must agree within 0.05 ps. Neither is written.
-     - Not covered; named here and in the closing note of the change
+     - Before the early window the current is held at zero inside the band. buf_8 into
+       ``fanout_m1_1mm`` then reads 72.20, 72.20, 72.18 and 72.16 ps at 23.99, 24.00, 24.45 and
+       25.00 fF (70.11, 70.42, 72.18 and 70.61 ps before), in a one-off run on the libraries built
+       from 433a996.
+     - ``tests/test_driver.py::test_node_rests_in_the_rail_band_before_the_vectors_start`` (loads
+       whose edges start later the heavier they are, so the level tables reach back before the
+       early window; 0.64 mA at half the band before the fix)
    * - 100
      - ``pytest.approx`` keeps an absolute tolerance of 1e-12 unless told otherwise, so every test
        that compared seconds, farads or amperes with a relative tolerance alone passed anything

@@ -391,3 +391,29 @@ def test_single_slew_fails():
     vectors = family(triangle, True, slews=SLEWS[:1])
     with pytest.raises(DriverError, match=f"^{re.escape(WHERE)}: the vectors need two slews"):
         CcsDriver(vectors, 0.01, True, VDD, 5 * FF, WHERE)
+
+
+# rest before the vectors start
+
+def staggered(slew, load, rising):
+    """A vector whose edge starts later the heavier the load, 40 ps at 100 fF and 10 ps more for
+    each 100 fF, so that the level tables reach back before the early window of a load between."""
+    start = 40 * PS + 0.1 * PS * (load / FF - 100)
+    duration = 0.5 * PS * load / FF
+    flat = load * VDD / duration
+    sign = 1.0 if rising else -1.0
+    return Vector(slew, load, (start, start + 1 * PS, start + 1 * PS + duration, start + 2 * PS + duration),
+                  (0.0, sign * flat, sign * flat, 0.0))
+
+
+@pytest.mark.parametrize("rising", EDGES)
+def test_node_rests_in_the_rail_band_before_the_vectors_start(rising):
+    vectors = [staggered(slew, load * FF, rising) for slew in SLEWS for load in (100, 200, 300)]
+    driver = CcsDriver(vectors, SLEWS[1], rising, VDD, 150 * FF, WHERE)
+    before = driver.early_list[0] - 0.5 * PS
+    edge = driver.flow(before, driver.low)
+    flows = [driver.flow(before, share * driver.low) for share in (0.0, 0.5, 0.99)]
+    print(f"{'rise' if rising else 'fall'}: {before / PS:.2f} ps, before the early window, the band's edge "
+          f"gives {edge * 1e3:.3f} mA and the band {[f'{flow * 1e3:.3f}' for flow in flows]} mA")
+    assert edge > 0
+    assert flows == [0.0, 0.0, 0.0]

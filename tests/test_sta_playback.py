@@ -257,3 +257,11 @@ def test_opensta_reads_no_receiver_tables_and_falls_back_without_vectors(tmp_pat
     assert found["no receiver tables"] == found["written"]
     assert found["no vectors"][("ccs_ceff", "driver")] == found["no vectors"][("dmp_ceff_two_pole", "driver")]
     assert found["written"][("ccs_ceff", "driver")] != found["written"][("dmp_ceff_two_pole", "driver")]
+
+
+@pytest.mark.parametrize("held", [True, False])
+def test_settings_say_whether_case_analysis_holds_the_side_inputs(held):
+    text = sta_playback.settings_text(SAMPLE, {"case_values": [("b0s0_B", 1)], "slews": [], "loads": [], "pins": [],
+                                               "dcalc": []}, held)
+    print(text)
+    assert f"set case_analysis {{{int(held)}}}\n" in text and "set case_values {b0s0_B 1}\n" in text

@@ -273,6 +273,11 @@ class CcsDriver:
         """Current in the edge's direction at time tau of the vectors with the node moved by moved volts."""
         if self.levels is None:
             flow = self._early_flow(tau)
+        elif moved < self.low and tau < self.early_list[0]:
+            # Hold the node at rest before the vectors start. The level tables, extrapolated back
+            # past every trajectory, give a current at the band's edge and none at rest, so a
+            # round-off could start the node early (design review row 99).
+            flow = 0.0
         elif moved < self.low and tau <= self.early_list[-1]:
             # hand over to the level tables across the rail band, so that the current stays continuous
             share = max(moved, 0.0) / self.low

@@ -339,8 +339,7 @@ def study(build, out, jobs, log=print):
                 f"without {table[form][('without case', corner)]}")
 
     # the tools, sign-off, paths and lumped playback on each form
-    cells = sorted({span for span in re.findall(r"^  cell \((\S+)\)", libraries[next(iter(libraries))].read_text(),
-                                                 re.M)})
+    cells = sorted(set(re.findall(r"^  cell \((\S+)\)", libraries[next(iter(libraries))].read_text(), re.M)))
     for form in FORMS:
         table[form]["map"] = tool_checks(form, forms[form], out)
         table[form]["signoff"] = signoff_items(form, forms[form], out, cells, log)

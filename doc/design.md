@@ -380,7 +380,7 @@ around the case's load.
 
 | Phase | Current |
 |---|---|
-| Before the node has moved 0.2 % of VDD | one trajectory, blended in time between the two slews and the two loads around the case's load, each mapped between its first sample and its crossing of that band; the hand-over to the level tables is linear across the band |
+| Before the node has moved 0.2 % of VDD | one trajectory, blended in time between the two slews and the two loads around the case's load, each mapped between its first sample and its crossing of that band; the hand-over to the level tables is linear across the band, and before the first sample the current is zero, since the level tables extrapolated back that far give a current that would start a node at rest |
 | The edge | the crossing-time interpolation above |
 | Past the lowest final level of the trajectories | the current there, tapered linearly to zero at the far rail; past the rail the same line pulls the node back |
 | Wrong sign at the starting rail | zero, so a vector of the wrong sign leaves the node at its rail |
@@ -479,7 +479,7 @@ the NLDM lookup, and is held to the same bound. OpenSTA times it too, with the l
 port and no SPEF. The pair shows how far each method moves once the wire has resistance.
 
 `tests/cases/playback.toml` holds four cases for every timing group and output edge of both written
-libraries (976), drawn by `worstarc playback --draw` with seed 20261222, and 70 RC cases a corner.
+libraries (800), drawn by `worstarc playback --draw` with seed 20261222, and 70 RC cases a corner.
 An RC case takes one group of the cell, a `when` group or the group of an arc without `when`
 groups, both of its edges, and a slew drawn off its grid in the same way. Cell number `i` takes the
 nets `3i` to `3i + 2` in the sorted list of the single-driver nets, passing over a net whose
@@ -492,10 +492,11 @@ least. Every cell has a case in the last interval of each axis. `tests/cases/pla
 keeps cases that other draws found to miss, and the RC cases of design review finding 20 (buf_8
 rising at 135 ps into both ladders and into `ladder_2mm_400ff`). The nets that only probes use
 (`metal2_narrow_3mm` and `fanout_m1_1mm`, from draws with seeds 20261231 and 20261229) are kept out
-of the rotation, so the committed draw stays as it was drawn. The draw was made while the library
-still wrote a group without `when` beside the `when` groups. A case of such a group, in the draw or
-among the probes, now runs as one case of each `when` group of the arc that has its edge, at the same
-point and named after it with `@` and the condition, so each state is held to its own group.
+of the rotation, so the committed draw stays as it was drawn. Some probes were drawn while the library
+still wrote a group without `when` beside the `when` groups. Such a case now runs as one case of
+each `when` group of the arc that has its edge, at the same point and named after it with `@` and
+the condition, so each state is held to its own group. The draw itself was renewed once that group
+was gone.
 `worstarc playback` checks the case list against the
 libraries and fails on a case near a grid value or a group without a case. It runs one worker a
 cell and corner and writes `build/reports/playback.md` and `playback.csv` with, for every case, the

@@ -365,11 +365,14 @@ differ (a221oi_1 `A2` and xor2_1 `B` chose other states at slow), so one state i
 
 The library now writes no group without `when` beside `when` groups (`none`). It removes the groups
 that could not be played back, the listed xor2_1 `B->X` and xnor2_1 `A->Y` among them, and every
-tool measured here reads the result as it read the others. The lumped cases that the draw and the
-probes hold for a removed group run as one case of each `when` group of the arc at the same point.
-In `worstarc playback` on the libraries so built (working tree, cores 2 to 7), every one of the 1,828
-rows passed, the xor2_1 `B->X`, xnor2_1 `A->Y` and xnor2_1 `B->Y` cases of the draws with seeds
-20261223, 20261227 and 20261229 at 0.60 of the bound at most.
+tool measured here reads the result as it read the others. The probes drawn for a removed group run
+as one case of each `when` group of the arc at the same point, and the draw of
+`tests/cases/playback.toml` was renewed with the project's seed, which leaves 800 lumped cases where
+there were 976 and the RC cases as they were. In `worstarc playback` on the libraries so built
+(working tree of 493eab2 with the rail-band fix of design review row 99, all eight cores), every one
+of the 1,284 rows passed. In an earlier run on the same libraries with the old draw, 1,828 rows, the
+xor2_1 `B->X`, xnor2_1 `A->Y` and xnor2_1 `B->Y` cases of the draws with seeds 20261223, 20261227 and
+20261229 read 0.60 of the bound at most on their `when` groups.
 
 ## Solver
 
