@@ -1056,8 +1056,9 @@ the reason for none), and the test or run that covers it. A row whose part is no
        of the arc, the other ``when`` groups too.
      - medium
      - The library writes no group without ``when`` beside ``when`` groups, which together cover
-       every sensitising state. OpenSTA, ``signoff``, Yosys and every path read it as they read the
-       others, and the groups that could not be played back are gone. The OpenSTA slew merge is
+       every sensitising state. OpenSTA on the RC benches, ``signoff`` and Yosys read it as they read
+       the others, every path stays within its bound (``adder_sum`` falling moves by 1.0 point), and
+       the groups that could not be played back are gone. The OpenSTA slew merge is
        left as it is, because no form of the library changes it; the path ``three_state`` passes
        with it (+8.7 % and +9.6 %).
      - The default group study of ``doc/results.md``;

@@ -46,8 +46,9 @@ Devices in branches that are cut off from every rail therefore do not split a cu
 An arc with more than one cube is written as one `when` arc for each cube, and its `when` arcs
 together cover every side state that sensitises it. No arc without `when` is written beside them.
 The default group study of `doc/results.md` compared that form with a default group of the slowest
-state at each point and with a copy of one state's group. OpenSTA 3.1.0 gave the same figures under
-all three, with and without case analysis, and so did `signoff` and Yosys, while the slowest-state
+state at each point and with a copy of one state's group. OpenSTA 3.1.0 gave the same figures on the
+RC benches under all three, with and without case analysis, `signoff` and Yosys read all three alike,
+and every path stayed within its bound and within 1 point of the others, while the slowest-state
 group cannot be played back between points where the slowest state changes, and a one-state copy
 reads every other state fast in the tools that do not evaluate `when`.
 

@@ -344,11 +344,11 @@ lies more than 10 % from ngspice's.
 | `signoff` `liberty` | 74 of 74 | 74 of 74 | 74 of 74 |
 | `signoff` `arcs` (the 38 fails are the three `tool:` rows) | 1,052 of 1,090 | 956 of 994 | 780 of 818 |
 | path `three_state`, rising input, typ and slow, `dmp_ceff_two_pole` (`ccs_ceff`) | +8.7 and +9.6 % (+8.1 and +9.8 %) | the same | the same |
-| every other path | within the bound, unchanged | the same | the same |
+| every other path | within the bound | within the bound; `chain` falling moves by up to 0.6 points | within the bound; `chain` falling moves by up to 0.6 points and `adder_sum` falling by up to 1.0 (-4.3 % at slow) |
 | OpenSTA reads both libraries, Yosys maps `small.v` | yes, 5 cells | yes, 5 cells | yes, 5 cells |
 | lumped playback of the groups without `when` (180 cases, 19 on arcs whose vectors were left out) | 1 miss, 1.67 of the bound | 30 misses, worst 8.61 | no such group |
 
-OpenSTA 3.1.0 gives the same figures under every form. With case analysis it takes the delay of the
+On the RC benches OpenSTA 3.1.0 gives the same figures under every form. With case analysis it takes the delay of the
 `when` group that holds, but merges into the pin the largest slew over every group of the arc, the
 other `when` groups included, so removing the group without `when` leaves the wrong slews where they
 were. In a one-off run of xnor2_1 with `A` held at 1 by case analysis into 80 fF at a slew of
@@ -365,7 +365,7 @@ differ (a221oi_1 `A2` and xor2_1 `B` chose other states at slow), so one state i
 
 The library now writes no group without `when` beside `when` groups (`none`). It removes the groups
 that could not be played back, the listed xor2_1 `B->X` and xnor2_1 `A->Y` among them, and every
-tool measured here reads the result as it read the others. The probes drawn for a removed group run
+tool measured here reads the result, with every path inside its bound. The probes drawn for a removed group run
 as one case of each `when` group of the arc at the same point, and the draw of
 `tests/cases/playback.toml` was renewed with the project's seed, which leaves 800 lumped cases where
 there were 976 and the RC cases as they were. In `worstarc playback` on the libraries so built
