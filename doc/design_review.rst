@@ -1131,3 +1131,9 @@ the reason for none), and the test or run that covers it. A row whose part is no
      - ``tests/test_pin_study.py::test_definitions_of_a_linear_capacitor_agree`` (strict xfail for
        ``ramp`` and ``delay``); ``tests/test_sta_playback.py::test_sample_related_capacitance``
        (strict xfail) and ``::test_sample_related_capacitance_is_the_written_pin_capacitance``
+   * - 101
+     - A chain at a fanout of four without wires reads 10.6 to 16.1 % fast, missing lightly loaded
+       receivers' Miller charge.
+     - high
+     - None, since every studied definition that holds it takes ``three_state`` past 10 %.
+     - The pin capacitance study's chains

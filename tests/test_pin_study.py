@@ -121,3 +121,95 @@ def test_definitions_need_every_input_crossing(header):
     waves["vin"] = numpy.minimum(waves["vin"], 0.7 * VDD)
     with pytest.raises(StudyError, match="never crosses 0.96 V rising"):
         pin_study.pin_capacitances(waves, VDD, header, True, 10e-12, 30e-12)
+
+
+# the loads of the study
+
+def test_study_loads_by_position_and_by_drive():
+    print("an inv_1 index (1, 23.4, 39 fF) and a buf_8 index of Z-free loads (1, 187.2, 312 fF), and a "
+          "three-state index that holds 5 fF of its own pin: positions are read off, loads in pF scale "
+          "by the drive and carry the pin's own capacitance")
+    template = [0.001, 0.0234, 0.039, 0.0648]
+    inv = template
+    assert pin_study.study_load(inv, template, 1, "first") == 0.001
+    assert pin_study.study_load(inv, template, 1, "third") == 0.039
+    assert pin_study.study_load(inv, template, 1, "12.2d") == pytest.approx(0.0122, abs=1e-9)
+    buf = [0.001, 0.1872, 0.312]
+    assert pin_study.study_load(buf, template, 8, "second") == 0.1872
+    assert pin_study.study_load(buf, template, 8, "6.6d") == pytest.approx(0.0528, abs=1e-9)
+    own = [0.006, 0.0284, 0.044]
+    assert pin_study.study_load(own, template, 1, "6.6d") == pytest.approx(0.0116, abs=1e-9)
+
+
+def test_candidates_name_each_definition_at_each_load():
+    assert pin_study.candidates(("slew", "ramp"), ("first", "third")) == (
+        "slew@first", "ramp@first", "slew@third", "ramp@third")
+    assert len(pin_study.candidates()) == len(pin_study.PIN_DEFINITIONS) * len(pin_study.STUDY_LOADS)
+
+
+def test_rewrite_takes_a_candidate_name():
+    print("a library rewritten with slew@first takes that candidate's figures, not slew@third's")
+    measured = {"sg13g2_inv_1": {"A": {"rise": {"slew@first": 4.47, "slew@third": 2.95},
+                                       "fall": {"slew@first": 4.41, "slew@third": 2.88}}}}
+    text = pin_study.with_definition(LIBRARY, measured, "slew@first", "case")
+    assert "rise_capacitance : 0.00447;" in text and "fall_capacitance : 0.00441;" in text
+
+
+# the study's paths
+
+def test_study_paths_are_found_in_either_folder():
+    print("every study path reads, the chain of fanout four from the study's own folder")
+    for name in pin_study.STUDY_PATHS:
+        case = pin_study.study_case(name)
+        assert case.name == name
+    chain = pin_study.study_case("fo4_chain_20ps")
+    assert chain.source.endswith("tests/cases/pin_study/fo4_chain_20ps.toml")
+    assert chain.slew == pytest.approx(0.02, abs=1e-12) and chain.load == pytest.approx(0.01, abs=1e-12)
+    assert pin_study.study_case("fo4_chain_300ps").slew == pytest.approx(0.3, abs=1e-12)
+
+
+def test_study_path_without_a_case_fails():
+    with pytest.raises(StudyError, match="no path case nokit_chain"):
+        pin_study.study_case("nokit_chain")
+
+
+def test_fanout_chain_loads_every_inner_net_with_four_pins():
+    print("seven inner nets, each with the next stage and three inv_1 that drive one inv_1 each")
+    from worstarc.checks import paths
+    design = paths.build_design(pin_study.study_case("fo4_chain_20ps"))
+    receivers = {}
+    for pin, node in design.nodes.items():
+        if pin.endswith(("/A", "/B")):
+            receivers.setdefault(node, []).append(pin)
+    inner = {node: pins for node, pins in receivers.items() if node.startswith("n_n")}
+    assert sorted(inner) == [f"n_n{k}" for k in range(1, 8)]
+    assert all(len(pins) == 4 for pins in inner.values())
+
+
+def study_row(definition, path, edge, error, bound=10.0):
+    return dict(definition=definition, calculator="dmp_ceff_two_pole", path=path, corner="typ_1p20V_25C",
+                edge=edge, sta=1.0, spice=1.0, error=error, bound=bound)
+
+
+def test_table_keeps_stage_rows_out_of_the_path_figures():
+    print("a stage row at +12 % with a 2 % bound counts as a stage past its bound, not as the largest path error")
+    values = {"typ_1p20V_25C": {"sg13g2_inv_1": {"A": {"rise": {"slew@third": 2.95, "ramp@first": 3.7},
+                                                       "fall": {"slew@third": 2.88, "ramp@first": 3.6}}}}}
+    rows = []
+    for definition, errors in (("slew@third", (-3.0, 4.0, 1.0)), ("ramp@first", (5.0, -2.0, 12.0))):
+        rows += [study_row(definition, "chain", "rise", errors[0]), study_row(definition, "chain", "fall", errors[1]),
+                 study_row(definition, "receiver_pair[stage]", "rise", errors[2], bound=2.0)]
+    text = pin_study.table(values, rows, ("slew@third", "ramp@first"))
+    figures = {line.split(" | ")[1]: line.split(" | ")[2:] for line in text.splitlines()
+               if line.startswith("| dmp_ceff_two_pole | ") and "|" in line}
+    assert [value.strip(" |") for value in figures["largest error %"]] == ["+4.0", "+5.0"]
+    assert [value.strip(" |") for value in figures["stage rows past their bound"]] == ["0", "1"]
+
+
+def test_table_gives_each_path_its_largest_error_in_either_order():
+    print("-6 % then +5 % and +5 % then -6 %: the largest error of the path is -6 % both ways")
+    values = {"typ_1p20V_25C": {}}
+    for first, second in ((-6.0, 5.0), (5.0, -6.0)):
+        rows = [study_row("slew@third", "chain", "rise", first), study_row("slew@third", "chain", "fall", second)]
+        text = pin_study.table(values, rows, ("slew@third",))
+        assert "| chain | -6.0 |" in text

@@ -14,14 +14,39 @@ from ..characterise.ccs import CcsError, cumulative_charge, pin_capacitance, rec
 from ..characterise.cell import START, CellJob
 from ..characterise.measure import crossings, thresholds_for
 from ..discovery.discover import load
-from ..kit import kitlib
+from ..kit import kitlib, project
 from ..kit.ngspice import Cache
 from . import paths
 
-STUDY_PATHS = ("chain", "fanout", "adder_carry", "adder_sum", "compare")
+STUDY_PATHS = ("adder_carry", "adder_sum", "bus", "chain", "compare", "fanout", "long_wire", "metal1_select", "named",
+               "receiver_pair", "three_state", "fo4_chain_20ps", "fo4_chain_300ps")
+
+# the study's own path cases, which the path check does not time: a chain whose inner nets each drive
+# the next stage and three inv_1 that each drive one more inv_1, with a 20 ps and a 300 ps input
+STUDY_CASES = Path("tests") / "cases" / "pin_study"
 
 
 PIN_DEFINITIONS = ("settled", "ramp", "slew", "delay")
+
+# the load on the measured cell's output: a position on its load index (the template's loads times the
+# drive, the first not scaled), or a load in pF times the drive between the first and second
+STUDY_LOADS = {"first": 0, "3.8d": 0.0038, "5.2d": 0.0052, "6.6d": 0.0066, "12.2d": 0.0122, "second": 1, "third": 2}
+
+
+def candidates(definitions=PIN_DEFINITIONS, loads=tuple(STUDY_LOADS)):
+    """Every definition at every load, as 'definition@load'."""
+    return tuple(f"{definition}@{load}" for load in loads for definition in definitions)
+
+
+def study_load(index, template, drive, name):
+    """The load index value of one study load: a position on the index, or a load times the drive
+    plus the pin's own capacitance that the index holds (its first position less the template's first
+    load, which the drive does not scale)."""
+    where = STUDY_LOADS[name]
+    if isinstance(where, int):
+        return index[where]
+    offset = index[0] - template[0]
+    return round(where * drive + offset, 6)
 
 
 class StudyError(Exception):
@@ -65,9 +90,9 @@ def pin_capacitances(waves, vdd, header, input_rising, start, ramp_end):
 
 # the capacitance of every input pin by each definition
 
-def measure_cell(cell_name, corner_name, cache, folder):
-    """{pin: {edge: {definition: fF}}}, each the largest over the states that switch the pin, at
-    the third slew and the third load of each state's output, as the build takes it."""
+def measure_cell(cell_name, corner_name, cache, folder, loads=tuple(STUDY_LOADS)):
+    """{pin: {edge: {definition@load: fF}}}, each the largest over the states that switch the pin, at
+    the third slew and each study load of each state's output (the build takes the third)."""
     cell, discovery = load(cell_name)
     corner, header = kitlib.corner(corner_name), kitlib.header(corner_name)
     job = CellJob(cell, discovery, corner, header, Path(folder) / corner_name / cell_name, Cache(cache),
@@ -80,25 +105,28 @@ def measure_cell(cell_name, corner_name, cache, folder):
         slew = header.slews[2]
         found = {}
         for state in job.states:
-            load_index = job.loads(state.pin, state.output_rising)[2]
-            job.point(state, slew, load_index)
-            waves, _ = job.waves[(state, slew, load_index)]
-            ramp_end = START + decks.ramp_time(header, slew, state.input_rising)
-            values = pin_capacitances(waves, corner.vdd, header, state.input_rising, START, ramp_end)
-            edge = "rise" if state.input_rising else "fall"
-            own = found.setdefault(state.related, {}).setdefault(edge, {})
-            for name, value in values.items():
-                own[name] = max(own.get(name, 0.0), value * 1e15)
+            index = job.loads(state.pin, state.output_rising)
+            for load_name in loads:
+                load_index = study_load(index, header.loads, job.drive, load_name)
+                job.point(state, slew, load_index)
+                waves, _ = job.waves[(state, slew, load_index)]
+                ramp_end = START + decks.ramp_time(header, slew, state.input_rising)
+                values = pin_capacitances(waves, corner.vdd, header, state.input_rising, START, ramp_end)
+                edge = "rise" if state.input_rising else "fall"
+                own = found.setdefault(state.related, {}).setdefault(edge, {})
+                for name, value in values.items():
+                    key = f"{name}@{load_name}"
+                    own[key] = max(own.get(key, 0.0), value * 1e15)
     finally:
         job.session.close()
     return cell_name, corner_name, found, job.session.transients
 
 
-def measure_all(cells, cache, folder, jobs):
+def measure_all(cells, cache, folder, jobs, loads=tuple(STUDY_LOADS)):
     results, transients = {}, 0
     work = [(cell, corner) for corner in sorted(kitlib.CORNERS) for cell in cells]
     with ProcessPoolExecutor(max_workers=jobs) as pool:
-        futures = [pool.submit(measure_cell, cell, corner, cache, folder) for cell, corner in work]
+        futures = [pool.submit(measure_cell, cell, corner, cache, folder, loads) for cell, corner in work]
         for future in futures:
             cell, corner, found, count = future.result()
             results.setdefault(corner, {})[cell] = found
@@ -144,12 +172,12 @@ def with_definition(text, values, definition, where):
     return "\n".join(lines) + "\n"
 
 
-def write_libraries(build, values, out):
+def write_libraries(build, values, out, names):
     libraries = {}
     for corner_name, cells in values.items():
         source = Path(build) / "lib" / corner_name / f"worstarc_sg13g2_{corner_name}.lib"
         text = source.read_text()
-        for definition in PIN_DEFINITIONS:
+        for definition in names:
             target = Path(out) / "lib" / definition / corner_name / source.name
             target.parent.mkdir(parents=True, exist_ok=True)
             target.write_text(with_definition(text, cells, definition, source))
@@ -159,8 +187,17 @@ def write_libraries(build, values, out):
 
 # whole paths under each definition
 
+def study_case(name):
+    """A path case by name, from the path check's cases or else the study's own."""
+    for folder in (paths.PATH_CASES, STUDY_CASES):
+        found = project.find(folder, StudyError) / f"{name}.toml"
+        if found.is_file():
+            return paths.read_path(found)
+    raise StudyError(f"no path case {name} in {paths.PATH_CASES} or {STUDY_CASES}")
+
+
 def run_study_paths(libraries, out, names, jobs):
-    cases = [paths.read_path(paths.PATH_CASES / f"{name}.toml") for name in names]
+    cases = [study_case(name) for name in names]
     work = []
     for corner_name, by_definition in sorted(libraries.items()):
         corner = kitlib.corner(corner_name)
@@ -172,67 +209,95 @@ def run_study_paths(libraries, out, names, jobs):
     with ThreadPoolExecutor(max_workers=jobs) as pool:
         for job in pool.map(lambda item: paths.run_job(*item), work):
             for name, found in job.rows.items():
-                definition, calculator = name.split(".")
-                rows += [dict(definition=definition, calculator=calculator, path=row.path, corner=row.corner,
-                              edge=row.input_edge, sta=row.sta, spice=row.spice, error=row.error)
-                         for row in found]
+                definition, calculator = name.rsplit(".", 1)
+                staged = [(f"{row.path}[stage]", row) for row in job.stage_rows.get(name, [])]
+                rows += [dict(definition=definition, calculator=calculator, path=label, corner=row.corner,
+                              edge=row.input_edge, sta=row.sta, spice=row.spice, error=row.error,
+                              bound=row.bound)
+                         for label, row in [(row.path, row) for row in found] + staged]
             print(f"  {found[0].path} at {found[0].corner} took {job.seconds:.1f} s")
     return rows
 
 
-def table(values, rows):
-    lines = ["## Pin capacitance by definition, fF (largest over side states, third slew and load)", "",
-             "| Corner | Pin | " + " | ".join(f"{d} rise | {d} fall" for d in PIN_DEFINITIONS) + " |",
-             "|---|---|" + "---|---|" * len(PIN_DEFINITIONS)]
+def table(values, rows, names):
+    lines = ["## Pin capacitance by definition and load, fF (largest over side states, third slew)", "",
+             "| Corner | Pin | " + " | ".join(f"{d} rise | {d} fall" for d in names) + " |",
+             "|---|---|" + "---|---|" * len(names)]
     for corner, cells in sorted(values.items()):
         for cell, pins in sorted(cells.items()):
             for pin, edges in sorted(pins.items()):
-                figures = " | ".join(f"{edges['rise'][d]:.3f} | {edges['fall'][d]:.3f}" for d in PIN_DEFINITIONS)
+                figures = " | ".join(f"{edges['rise'][d]:.3f} | {edges['fall'][d]:.3f}" for d in names)
                 lines.append(f"| {corner} | {cell.removeprefix('sg13g2_')} {pin} | {figures} |")
     lines += ["", "## Whole paths, OpenSTA against ngspice, error %", ""]
     keys = sorted({(r["path"], r["corner"], r["edge"], r["calculator"]) for r in rows},
                   key=lambda k: (k[3], k[0], k[1], k[2] != "rise"))
-    lines += ["| Calculator | Path | Corner | Input | ngspice ns | " + " | ".join(PIN_DEFINITIONS) + " |",
-              "|---|---|---|---|---|" + "---|" * len(PIN_DEFINITIONS)]
+    lines += ["| Calculator | Path | Corner | Input | ngspice ns | " + " | ".join(names) + " |",
+              "|---|---|---|---|---|" + "---|" * len(names)]
     by_key = {(r["path"], r["corner"], r["edge"], r["calculator"], r["definition"]): r for r in rows}
     for key in keys:
-        spice = by_key[key + (PIN_DEFINITIONS[0],)]["spice"]
-        errors = " | ".join(f"{by_key[key + (d,)]['error']:+.1f}" for d in PIN_DEFINITIONS)
+        spice = by_key[key + (names[0],)]["spice"]
+        errors = " | ".join(f"{by_key[key + (d,)]['error']:+.1f}" for d in names)
         lines.append(f"| {key[3]} | {key[0]} | {key[1]} | {key[2]} | {spice:.4f} | {errors} |")
-    lines += ["", "| Calculator | Figure | " + " | ".join(PIN_DEFINITIONS) + " |",
-              "|---|---|" + "---|" * len(PIN_DEFINITIONS)]
-    for calculator in paths.CALCULATORS:
-        for label, pick in (("largest error %", lambda e: max(e, key=abs)),
-                            ("mean error %", lambda e: sum(e) / len(e)),
-                            ("rows past 10 %", lambda e: sum(abs(x) > paths.BOUND_PERCENT for x in e))):
-            figures = []
-            for d in PIN_DEFINITIONS:
-                errors = [r["error"] for r in rows if r["definition"] == d and r["calculator"] == calculator]
-                value = pick(errors)
-                figures.append(f"{value:+.1f}" if isinstance(value, float) else str(value))
-            lines.append(f"| {calculator} | {label} | " + " | ".join(figures) + " |")
+    # the largest error of each path over corners, edges and calculators
+    lines += ["", "## Largest error of each path by definition, %", "",
+              "| Path | " + " | ".join(names) + " |", "|---|" + "---|" * len(names)]
+    for path in sorted({r["path"] for r in rows}):
+        figures = []
+        for d in names:
+            errors = [r["error"] for r in rows if r["path"] == path and r["definition"] == d]
+            figures.append(f"{max(errors, key=abs):+.1f}")
+        lines.append(f"| {path} | " + " | ".join(figures) + " |")
+
+    # summary by calculator, stage rows apart on their own bound
+    lines += ["", "Stage rows (`[stage]`) are judged on their own bound and are left out of the path figures.", "",
+              "| Calculator | Figure | " + " | ".join(names) + " |",
+              "|---|---|" + "---|" * len(names)]
+    for calculator in [c for c in paths.CALCULATORS if any(r["calculator"] == c for r in rows)]:
+        own = {d: [r for r in rows if r["definition"] == d and r["calculator"] == calculator] for d in names}
+        whole = {d: [r["error"] for r in own[d] if not r["path"].endswith("[stage]")] for d in names}
+        figures = {
+            "largest error %": [f"{max(whole[d], key=abs):+.1f}" for d in names],
+            "mean error %": [f"{sum(whole[d]) / len(whole[d]):+.1f}" for d in names],
+            "rows past 10 %": [str(sum(abs(x) > paths.BOUND_PERCENT for x in whole[d])) for d in names],
+            "stage rows past their bound": [str(sum(abs(r["error"]) > r["bound"] for r in own[d]
+                                                    if r["path"].endswith("[stage]"))) for d in names],
+        }
+        for label, values in figures.items():
+            lines.append(f"| {calculator} | {label} | " + " | ".join(values) + " |")
     return "\n".join(lines) + "\n"
 
 
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python -m worstarc.checks.pin_study",
-                                     description="Input pin capacitance by four definitions, measured on whole paths")
+                                     description="Input pin capacitance by definition and by the load on the "
+                                                 "measured cell, timed on whole paths")
     parser.add_argument("--cache", required=True, help="waveform cache of a build")
     parser.add_argument("--build", required=True, help="build folder whose libraries are rewritten")
     parser.add_argument("--out", required=True, help="study folder")
     parser.add_argument("--cell", action="append", required=True, help="every cell of the build's libraries")
     parser.add_argument("--jobs", type=int, default=4)
     parser.add_argument("--path", action="append", help="path case (default the study's)")
+    parser.add_argument("--definition", action="append", choices=PIN_DEFINITIONS,
+                        help="definition to write (default each)")
+    parser.add_argument("--load", action="append", choices=tuple(STUDY_LOADS),
+                        help="load on the measured cell's output (default each)")
     arguments = parser.parse_args(argv)
     out = Path(arguments.out)
     out.mkdir(parents=True, exist_ok=True)
-    values, transients = measure_all(arguments.cell, arguments.cache, out / "runs", arguments.jobs)
-    (out / "values.json").write_text(json.dumps(values, indent=1))
-    print(f"pin study: {transients} transients simulated for the capacitance points")
-    libraries = write_libraries(arguments.build, values, out)
+    loads = tuple(arguments.load or STUDY_LOADS)
+    names = candidates(tuple(arguments.definition or PIN_DEFINITIONS), loads)
+    stored = out / "values.json"
+    if stored.is_file():
+        values = json.loads(stored.read_text())
+        print(f"pin study: read the capacitance of every pin from {stored}")
+    else:
+        values, transients = measure_all(arguments.cell, arguments.cache, out / "runs", arguments.jobs, loads)
+        stored.write_text(json.dumps(values, indent=1))
+        print(f"pin study: {transients} transients simulated for the capacitance points")
+    libraries = write_libraries(arguments.build, values, out, names)
     rows = run_study_paths(libraries, out, arguments.path or STUDY_PATHS, arguments.jobs)
     (out / "rows.json").write_text(json.dumps(rows, indent=1))
-    (out / "table.md").write_text(table(values, rows))
+    (out / "table.md").write_text(table(values, rows, names))
     print(f"pin study: wrote {out / 'table.md'}")
     return 0
 

@@ -499,6 +499,73 @@ windows that the build's neighbours give the run. Every deep path still reads fa
 input (-4.5 % to -7.2 %). The `[stage]` row of `receiver_pair` and the second simulation of the
 pin capacitance are in the Whole paths section.
 
+### Pin capacitance by receiver load
+
+The two chains of `tests/cases/pin_study/` put inv_1, nand2_1, nor2_1, inv_1, nand2_1, nor2_1,
+xor2_1 and inv_1 in a row without wires. Each of the seven inner nets drives the next stage and
+three inv_1, each of which drives one more inv_1, which is the fanout of four of a synthesised
+netlist. The output carries 10 fF, and the input ramp's 20 to 80 % time is 20 ps in one chain and
+300 ps in the other. On the written libraries OpenSTA reads both chains fast, with the same figures
+from both calculators, since every net is lumped. These figures come from the path check run on the
+two chains with the libraries of the working tree's build of 62f2afb (cores 2 to 7, 2026-12-25):
+
+| Chain | Corner | Input | OpenSTA ns | ngspice ns | Error |
+|---|---|---|---|---|---|
+| 20 ps | typ_1p20V_25C | rise | 0.7310 | 0.8389 | -12.9 % |
+| 20 ps | typ_1p20V_25C | fall | 0.6795 | 0.7908 | -14.1 % |
+| 300 ps | typ_1p20V_25C | rise | 0.8505 | 0.9518 | -10.6 % |
+| 300 ps | typ_1p20V_25C | fall | 0.7940 | 0.8996 | -11.7 % |
+| 20 ps | slow_1p08V_125C | rise | 1.1098 | 1.3140 | -15.5 % |
+| 20 ps | slow_1p08V_125C | fall | 1.0329 | 1.2316 | -16.1 % |
+| 300 ps | slow_1p08V_125C | rise | 1.2452 | 1.4399 | -13.5 % |
+| 300 ps | slow_1p08V_125C | fall | 1.1644 | 1.3534 | -14.0 % |
+
+The charge that a receiver draws between its input's thresholds grows as the receiver's own load
+falls, because its output then swings while its input is still on its edge and the Miller charge
+arrives inside the window. At typ and the third slew, inv_1 `A` takes 4.47 fF rising with 1 fF on
+its output, 3.65 fF with 6.6 fF and 2.95 fF with the 39 fF of its third load, which is the written
+figure. Most receivers in the chains drive one inv_1.
+
+The pin capacitance study measured the `slew` and `ramp` definitions with the measured cell's output
+at seven loads: the first template load (1 fF), 3.8, 5.2, 6.6 and 12.2 fF times the drive, and the
+second and third loads of the cell's index. It rewrote the libraries of the same build with each of
+the 14 pairs and timed the path check's eleven cases and the two chains with both calculators
+(`python -m worstarc.checks.pin_study --cache build/cache --build build --out STUDY --definition
+slew --definition ramp --jobs 6` with the eleven cells, on cores 2 to 7, 1,380 transients for the
+capacitance points). The table gives the largest error over both corners, both edges and both
+calculators. `slew` at the third load is the written definition, measured again by the study.
+
+| Definition and load | Both chains | three_state | receiver_pair stage (bound 2 %) | Every other path |
+|---|---|---|---|---|
+| slew, 1 fF | +12.4 % | +16.6 % | +22.9 % | +13.8 % |
+| ramp, 1 fF | +1.9 % | +14.6 % | +13.6 % | +8.9 % |
+| slew, 3.8 fF per drive | -6.0 % | +13.5 % | +17.4 % | +10.1 % |
+| ramp, 3.8 fF per drive | +1.6 % | +13.8 % | +13.6 % | +8.2 % |
+| slew, 5.2 fF per drive | -8.2 % | +12.5 % | +14.6 % | -8.5 % |
+| ramp, 5.2 fF per drive | -2.4 % | +13.2 % | +13.6 % | +8.1 % |
+| slew, 6.6 fF per drive | -9.8 % | +11.9 % | +12.1 % | -8.7 % |
+| ramp, 6.6 fF per drive | -4.1 % | +12.9 % | +13.5 % | -8.1 % |
+| slew, 12.2 fF per drive | -12.9 % | +10.6 % | +6.6 % | -9.0 % |
+| ramp, 12.2 fF per drive | -9.1 % | +11.4 % | +11.4 % | -8.5 % |
+| slew, second load | -15.1 % | +10.1 % | +2.8 % | -9.4 % |
+| ramp, second load | -13.0 % | +10.4 % | +5.9 % | -8.9 % |
+| slew, third load (written) | -16.1 % | +9.8 % | -1.2 % | -9.6 % |
+| ramp, third load | -14.9 % | +9.9 % | +2.6 % | -9.2 % |
+
+Every definition that holds the chains within 10 % takes `three_state` past 10 % on its rising
+input, and the `receiver_pair` stage past its 2 %. `three_state` reads +9.8 % on the written
+libraries, most of it from the slew that OpenSTA 3.1.0 merges at `u1/Y` from xnor2's other `when`
+group (section Whole paths), and a larger capacitance at `u2/A` and `u3/A` adds to that stage. The
+stage times inv_1 into one receiver whose own load is the 39 fF at which the written figure is
+measured. The written typ tables of inv_1 give that driver 6.4 ps (4.6 %) more delay at its 1.263 ns
+input for each 0.3 fF more on its output, so the stage holds only near the written figure.
+
+No pin capacitance of the study holds the chains, every path case and the stage together, so the
+written definition is unchanged and the chains stay study cases, which the path check does not
+time. The charge over the input ramp with 12.2 fF per drive on the output gives the smallest
+largest error, +11.4 % on `three_state` with the chains at -9.1 %. With 6.6 fF per drive the chains
+hold within 4.1 % and every other path within 8.1 %, and `three_state` reads +12.9 %.
+
 ## Whole paths
 
 `python -m worstarc.checks.paths` times eleven paths with OpenSTA on the written libraries and the
