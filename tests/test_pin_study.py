@@ -186,9 +186,9 @@ def test_fanout_chain_loads_every_inner_net_with_four_pins():
     assert all(len(pins) == 4 for pins in inner.values())
 
 
-def study_row(definition, path, edge, error, bound=10.0):
-    return dict(definition=definition, calculator="dmp_ceff_two_pole", path=path, corner="typ_1p20V_25C",
-                edge=edge, sta=1.0, spice=1.0, error=error, bound=bound)
+def study_row(definition, path, edge, error, bound=10.0, stage=""):
+    return dict(definition=definition, calculator="dmp_ceff_two_pole", path=path, stage=stage,
+                corner="typ_1p20V_25C", edge=edge, sta=1.0, spice=1.0, error=error, misses=abs(error) > bound)
 
 
 def test_table_keeps_stage_rows_out_of_the_path_figures():
@@ -198,10 +198,10 @@ def test_table_keeps_stage_rows_out_of_the_path_figures():
     rows = []
     for definition, errors in (("slew@third", (-3.0, 4.0, 1.0)), ("ramp@first", (5.0, -2.0, 12.0))):
         rows += [study_row(definition, "chain", "rise", errors[0]), study_row(definition, "chain", "fall", errors[1]),
-                 study_row(definition, "receiver_pair[stage]", "rise", errors[2], bound=2.0)]
+                 study_row(definition, "receiver_pair[stage]", "rise", errors[2], bound=2.0, stage="u1/Y")]
     text = pin_study.table(values, rows, ("slew@third", "ramp@first"))
     figures = {line.split(" | ")[1]: line.split(" | ")[2:] for line in text.splitlines()
-               if line.startswith("| dmp_ceff_two_pole | ") and "|" in line}
+               if line.startswith("| dmp_ceff_two_pole | ")}
     assert [value.strip(" |") for value in figures["largest error %"]] == ["+4.0", "+5.0"]
     assert [value.strip(" |") for value in figures["stage rows past their bound"]] == ["0", "1"]
 
@@ -213,3 +213,15 @@ def test_table_gives_each_path_its_largest_error_in_either_order():
         rows = [study_row("slew@third", "chain", "rise", first), study_row("slew@third", "chain", "fall", second)]
         text = pin_study.table(values, rows, ("slew@third",))
         assert "| chain | -6.0 |" in text
+
+
+def test_study_rows_take_the_path_checks_verdict():
+    print("a stage row at +2.1 % on a 2 % bound misses and a path row at +9.9 % on 10 % does not, as the path "
+          "check judges them; the definition's name keeps its dot")
+    from worstarc.checks import paths
+    stage = paths.Row("receiver_pair", "typ_1p20V_25C", "rise", "fall", 1.021, 1.0, 2.0, "u1/Y")
+    path = paths.Row("receiver_pair", "typ_1p20V_25C", "rise", "rise", 1.099, 1.0)
+    rows = pin_study.study_rows("slew@12.2d.ccs_ceff", [path, stage])
+    assert [(r["path"], r["stage"], r["misses"]) for r in rows] == [
+        ("receiver_pair", "", False), ("receiver_pair[stage]", "u1/Y", True)]
+    assert {(r["definition"], r["calculator"]) for r in rows} == {("slew@12.2d", "ccs_ceff")}

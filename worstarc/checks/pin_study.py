@@ -106,14 +106,14 @@ def measure_cell(cell_name, corner_name, cache, folder, loads=tuple(STUDY_LOADS)
         found = {}
         for state in job.states:
             index = job.loads(state.pin, state.output_rising)
+            ramp_end = START + decks.ramp_time(header, slew, state.input_rising)
+            edge = "rise" if state.input_rising else "fall"
+            own = found.setdefault(state.related, {}).setdefault(edge, {})
             for load_name in loads:
                 load_index = study_load(index, header.loads, job.drive, load_name)
                 job.point(state, slew, load_index)
                 waves, _ = job.waves[(state, slew, load_index)]
-                ramp_end = START + decks.ramp_time(header, slew, state.input_rising)
                 values = pin_capacitances(waves, corner.vdd, header, state.input_rising, START, ramp_end)
-                edge = "rise" if state.input_rising else "fall"
-                own = found.setdefault(state.related, {}).setdefault(edge, {})
                 for name, value in values.items():
                     key = f"{name}@{load_name}"
                     own[key] = max(own.get(key, 0.0), value * 1e15)
@@ -196,6 +196,16 @@ def study_case(name):
     raise StudyError(f"no path case {name} in {paths.PATH_CASES} or {STUDY_CASES}")
 
 
+def study_rows(timing, found):
+    """The path check's rows of one timing ('definition.calculator') as the study's records, each with
+    the path check's own verdict on its bound; a stage row is named PATH[stage]."""
+    definition, calculator = timing.rsplit(".", 1)
+    return [dict(definition=definition, calculator=calculator,
+                 path=f"{row.path}[stage]" if row.stage else row.path, stage=row.stage, corner=row.corner,
+                 edge=row.input_edge, sta=row.sta, spice=row.spice, error=row.error, misses=row.misses)
+            for row in found]
+
+
 def run_study_paths(libraries, out, names, jobs):
     cases = [study_case(name) for name in names]
     work = []
@@ -209,12 +219,7 @@ def run_study_paths(libraries, out, names, jobs):
     with ThreadPoolExecutor(max_workers=jobs) as pool:
         for job in pool.map(lambda item: paths.run_job(*item), work):
             for name, found in job.rows.items():
-                definition, calculator = name.rsplit(".", 1)
-                staged = [(f"{row.path}[stage]", row) for row in job.stage_rows.get(name, [])]
-                rows += [dict(definition=definition, calculator=calculator, path=label, corner=row.corner,
-                              edge=row.input_edge, sta=row.sta, spice=row.spice, error=row.error,
-                              bound=row.bound)
-                         for label, row in [(row.path, row) for row in found] + staged]
+                rows += study_rows(name, found + job.stage_rows.get(name, []))
             print(f"  {found[0].path} at {found[0].corner} took {job.seconds:.1f} s")
     return rows
 
@@ -254,13 +259,13 @@ def table(values, rows, names):
               "|---|---|" + "---|" * len(names)]
     for calculator in [c for c in paths.CALCULATORS if any(r["calculator"] == c for r in rows)]:
         own = {d: [r for r in rows if r["definition"] == d and r["calculator"] == calculator] for d in names}
-        whole = {d: [r["error"] for r in own[d] if not r["path"].endswith("[stage]")] for d in names}
+        whole = {d: [r for r in own[d] if not r["stage"]] for d in names}
+        staged = {d: [r for r in own[d] if r["stage"]] for d in names}
         figures = {
-            "largest error %": [f"{max(whole[d], key=abs):+.1f}" for d in names],
-            "mean error %": [f"{sum(whole[d]) / len(whole[d]):+.1f}" for d in names],
-            "rows past 10 %": [str(sum(abs(x) > paths.BOUND_PERCENT for x in whole[d])) for d in names],
-            "stage rows past their bound": [str(sum(abs(r["error"]) > r["bound"] for r in own[d]
-                                                    if r["path"].endswith("[stage]"))) for d in names],
+            "largest error %": [f"{max((r['error'] for r in whole[d]), key=abs):+.1f}" for d in names],
+            "mean error %": [f"{sum(r['error'] for r in whole[d]) / len(whole[d]):+.1f}" for d in names],
+            f"rows past {paths.BOUND_PERCENT:g} %": [str(sum(r["misses"] for r in whole[d])) for d in names],
+            "stage rows past their bound": [str(sum(r["misses"] for r in staged[d])) for d in names],
         }
         for label, values in figures.items():
             lines.append(f"| {calculator} | {label} | " + " | ".join(values) + " |")
@@ -286,14 +291,9 @@ def main(argv=None):
     out.mkdir(parents=True, exist_ok=True)
     loads = tuple(arguments.load or STUDY_LOADS)
     names = candidates(tuple(arguments.definition or PIN_DEFINITIONS), loads)
-    stored = out / "values.json"
-    if stored.is_file():
-        values = json.loads(stored.read_text())
-        print(f"pin study: read the capacitance of every pin from {stored}")
-    else:
-        values, transients = measure_all(arguments.cell, arguments.cache, out / "runs", arguments.jobs, loads)
-        stored.write_text(json.dumps(values, indent=1))
-        print(f"pin study: {transients} transients simulated for the capacitance points")
+    values, transients = measure_all(arguments.cell, arguments.cache, out / "runs", arguments.jobs, loads)
+    (out / "values.json").write_text(json.dumps(values, indent=1))
+    print(f"pin study: {transients} transients simulated for the capacitance points")
     libraries = write_libraries(arguments.build, values, out, names)
     rows = run_study_paths(libraries, out, arguments.path or STUDY_PATHS, arguments.jobs)
     (out / "rows.json").write_text(json.dumps(rows, indent=1))
