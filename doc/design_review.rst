@@ -1137,3 +1137,11 @@ the reason for none), and the test or run that covers it. A row whose part is no
      - high
      - None, since every studied definition that holds it takes ``three_state`` past 10 %.
      - The pin capacitance study's chains
+   * - 102
+     - OpenSTA 3.1.0 merges into ``three_state``'s ``u1/Y`` the slew of xnor2's ``when !B`` group
+       while ``B`` is held high, and the path read +8.7 to +9.8 % slow on its rising input.
+     - medium
+     - The path check disables every edge whose arcs the constants disable, a ``when`` group whose
+       condition they make false included.
+     - ``tests/test_paths.py::test_when_groups_of_the_other_sense_set_no_slew`` and
+       ``::test_when_groups_that_the_constants_make_false_set_no_slew``

@@ -14,6 +14,36 @@ foreach name {liberty verilog top input output slew load case_values calculator 
   }
 }
 
+# tell constant pins and false when conditions
+proc constant_pin {pin} {
+  return [expr {[sta::pin_sim_logic_value $pin] in {0 1}}]
+}
+
+# 1 where an edge's when condition is false under the constants, 0 where it holds or is unknown
+proc when_false {edge} {
+  set cond [$edge cond]
+  if {$cond eq ""} {
+    return 0
+  }
+  set instance [get_full_name [[[$edge from] pin] instance]]
+  set text ""
+  foreach token [regexp -all -inline {[A-Za-z_][A-Za-z0-9_]*|\S} $cond] {
+    if {[regexp {^[A-Za-z_]} $token]} {
+      set value [sta::pin_sim_logic_value [get_pins $instance/$token]]
+      if {$value ni {0 1}} {
+        return 0
+      }
+      append text $value
+    } elseif {[dict exists {! ! * && + || ^ ^ ( ( ) ) 0 0 1 1} $token]} {
+      append text [dict get {! ! * && + || ^ ^ ( ( ) ) 0 0 1 1} $token]
+    } else {
+      puts "Error: cannot read the when condition $cond of $instance"
+      exit 1
+    }
+  }
+  return [expr "!($text)"]
+}
+
 # read and link
 read_liberty $liberty
 read_verilog $verilog
@@ -36,12 +66,23 @@ if {$sdf_read ne ""} {
 foreach {port value} $case_values {
   set_case_analysis $value [get_ports $port]
 }
-# OpenSTA 3.1.0 merges into a pin's slew the slews of the arcs whose source pin case analysis
-# holds constant. Its later change "dcalc: no slew merge for constant disabled arcs" stops that,
-# so here those arcs are disabled.
-foreach pin [get_pins -hierarchical *] {
-  if {[get_property $pin direction] eq "input" && [sta::pin_sim_logic_value $pin] in {0 1}} {
-    set_disable_timing $pin
+# OpenSTA 3.1.0 merges into a pin's slew the slews of the arcs that case analysis disables: arcs
+# from or to a constant pin, when groups that the constants make false (xnor2's when !B with B high)
+# and arcs whose sense the constants remove. Each such edge is disabled, so that only the arcs that
+# the constants leave enabled set a slew. is_disabled_constant also flags an edge that keeps some of
+# its arcs, a non_unate arc with its side input held, and such an edge stays.
+foreach edge [sta::disabled_edges_sorted] {
+  if {[$edge role] eq "wire" || ![$edge is_disabled_constant]} {
+    continue
+  }
+  set live 0
+  foreach arc [$edge timing_arcs] {
+    if {![sta::timing_arc_disabled $edge $arc]} {
+      incr live
+    }
+  }
+  if {$live == 0 || [when_false $edge] || [constant_pin [[$edge from] pin]] || [constant_pin [[$edge to] pin]]} {
+    sta::disable_edge $edge
   }
 }
 set_input_transition $slew [get_ports $input]

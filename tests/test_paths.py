@@ -376,6 +376,78 @@ def test_arcs_from_constant_pins_set_no_slew(tmp_path):
         assert slow.delays[edge] == kept.delays[edge]
 
 
+def _slowed_group(text, cell_name, when, factor):
+    """A copy of a Liberty text whose one when group of a cell has every transition scaled."""
+    cell = text.index(f"cell ({cell_name})")
+    group = text.index(f'when : "{when}";', cell)
+    start = text.rindex("timing () {", cell, group)
+    end = text.index("\n      }\n", group)
+    body = text[start:end]
+    for name in ("rise_transition", "fall_transition"):
+        table = body.index(name)
+        values = body.index("values (", table) + len("values (")
+        close = body.index(");", values)
+        numbers = re.sub(r"\d+\.\d+", lambda m: f"{float(m.group()) * factor:.4f}", body[values:close])
+        body = body[:values] + numbers + body[close:]
+    return text[:start] + body + text[end:]
+
+
+WHEN_LIBRARY = CASES / "liberty" / "when_groups.lib"
+
+
+def _time_slowed(tmp_path, design, cell_name, when):
+    text = WHEN_LIBRARY.read_text()
+    slowed = tmp_path / "slowed.lib"
+    slowed.write_text(_slowed_group(text, cell_name, when, 10.0))
+    assert slowed.read_text() != text
+    results = []
+    for name, liberty in (("kept", WHEN_LIBRARY), ("slowed", slowed)):
+        folder = tmp_path / name
+        folder.mkdir()
+        if design.case.nets:
+            (folder / "path.spef").write_text(paths.spef_text(design))
+        results.append(paths.sta_check(design, liberty, folder, paths.CALCULATOR))
+    moved = {}
+    for edge in ("rise", "fall"):
+        kept, slow = results[0].delays[edge][1], results[1].delays[edge][1]
+        print(f"  input {edge}: {kept:.4f} ns, slowed {slow:.4f} ns")
+        moved[edge] = abs(slow - kept) > 0.01
+    return moved
+
+
+@pytest.mark.parametrize("when, moves", [("!B", False), ("B", True)])
+def test_when_groups_of_the_other_sense_set_no_slew(tmp_path, when, moves):
+    print(f"timing three_state with xnor2's when {when} transitions made 10 times slower")
+
+    # B is held high, so the when !B group is disabled and must not reach the slew at u1/Y
+    design = paths.build_design(paths.read_path(PATHS / "three_state.toml"))
+    assert _time_slowed(tmp_path, design, "sg13g2_xnor2_1", when) == {"rise": moves, "fall": moves}
+
+
+HELD_A21OI = """// a21oi_1 with A1 low and A2 high, so that B1 switches Y through its when !A1&A2 group
+module held (in, high, low, out);
+  input in, high, low;
+  output out;
+  wire n1;
+
+  sg13g2_a21oi_1 u1 (.A1(low), .A2(high), .B1(in), .Y(n1));
+  sg13g2_inv_1 u2 (.A(n1), .Y(out));
+endmodule
+"""
+
+
+@pytest.mark.parametrize("when, moves", [("!A1&!A2", False), ("A1&!A2", False), ("!A1&A2", True)])
+def test_when_groups_that_the_constants_make_false_set_no_slew(tmp_path, when, moves):
+    print(f"timing a21oi B1 with its when {when} transitions made 10 times slower")
+
+    # every B1 group has the arc's sense, so only the when condition tells the live one
+    (tmp_path / "held.v").write_text(HELD_A21OI)
+    (tmp_path / "held.toml").write_text('verilog = "held.v"\ntop = "held"\ninput = "in"\noutput = "out"\n'
+                                        'slew_ns = 0.1\nload_pf = 0.01\n\n[case]\nhigh = 1\nlow = 0\n\n[nets]\n')
+    design = paths.build_design(paths.read_path(tmp_path / "held.toml"))
+    assert _time_slowed(tmp_path, design, "sg13g2_a21oi_1", when) == {"rise": moves, "fall": moves}
+
+
 def test_sdf_that_loses_edges_fails(tmp_path):
     print("timing the chain with the case library, whose xor2 arcs are non_unate without when")
 

@@ -6,15 +6,9 @@ input = "in"
 output = "out"
 slew_ns = 0.1
 load_pf = 0.01
-# OpenSTA keeps one slew a pin, the largest over the arcs into it. The path check disables the arcs
-# from constant pins (TE_B, B), as OpenSTA's later "dcalc: no slew merge for constant disabled arcs"
-# does and the installed 3.1.0 does not, which took the disable arcs' slews out of u2/Z. What is
-# left is u1/Y, whose slew OpenSTA takes from the largest over every group of xnor2's A arc, the
-# when !B group for A falling, 0.307 ns against the when B group's 0.150 ns. That made the rising
-# input read +12.4 % at typ and +13.9 % at slow, a listed miss. With the pin capacitance taken
-# between the input's slew thresholds it reads +8.7 % and +9.6 % (+9.1 % and +9.8 % with
-# ccs_ceff), inside the bound by a small margin. The library no longer writes a group without when
-# beside the when groups, and the slew is the same, since OpenSTA merges the other when group's.
+# OpenSTA 3.1.0 keeps one slew a pin, the largest over the arcs into it, the arcs that case analysis
+# disables included. The path check disables each of those edges here: einvn_2's enable and disable
+# arcs from TE_B, and xnor2's when !B group of A, whose slew would otherwise set u1/Y's.
 
 [case]
 high = 1

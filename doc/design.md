@@ -546,11 +546,15 @@ is named `n_` and the net, since a bare name such as `gt` or `eq` is a word of n
 expressions and its `wrdata` misreads it.
 
 Case analysis holds the side inputs. OpenSTA 3.1.0, the version on this machine, still merges
-into a pin's slew the slews of arcs whose source pin case analysis holds constant, so in
-`three_state` the slew of `u2/Z` came from einvn_2's disable arcs while `TE_B` was held low
-(`doc/results.md`). OpenSTA's later change "dcalc: no slew merge for constant disabled arcs" skips
-such arcs. The path check's Tcl does the same with `set_disable_timing` on every input pin that case
-analysis makes constant.
+into a pin's slew the slews of the arcs that case analysis disables: the arcs from or to a constant
+pin, the `when` groups that the constants make false, and the arcs whose sense the constants remove
+(in `three_state`, einvn_2's disable arcs with `TE_B` held low, and xnor2's `when !B` group of `A`
+with `B` held high). OpenSTA's later change "dcalc: no slew merge for constant disabled arcs" skips
+such arcs. The path check's Tcl disables each such edge of those that `sta::disabled_edges_sorted`
+gives as disabled by constants, so only the arcs that the constants leave enabled set a slew. It
+reads each `when` condition with the pins' constant values. An edge whose `when` holds and which
+keeps some of its arcs stays, such as a `non_unate` arc with its side input held, which OpenSTA
+also flags.
 
 A net may have several drivers when every one of them is a three-state output, as on a bus. Each
 driver joins the near end of the wire through the net case's `pin_ohm`. Case analysis cannot tell

@@ -574,40 +574,37 @@ same paths in ngspice on the kit netlists, one ngspice run of each path and corn
 ebufn_2 into inv_1 over a short net, `bus` hands one net between two einvn_2, `metal1_select` is a
 slow select line over 1.5 mm of Metal1, and `three_state` runs xnor2_1 over `pi_300um`, then
 einvn_2 into inv_1. `adder_carry`, `adder_sum`, `compare` and `receiver_pair` have no wires (the
-section Pin capacitance). This is the clean-clone run of a1d77bd; every row passes.
+section Pin capacitance). This is a run of the path check on the libraries of a `make lib` build
+of 99f5e3a, timed with the case analysis of `sta/paths.tcl`; every row passes.
 
 | Path | Corner | `dmp_ceff_two_pole` rise | fall | `ccs_ceff` rise | fall |
 |---|---|---|---|---|---|
-| adder_carry | typ_1p20V_25C | -4.8 % | -2.4 % | -4.8 % | -2.4 % |
-| adder_sum | typ_1p20V_25C | -4.5 % | -1.3 % | -4.5 % | -1.3 % |
+| adder_carry | typ_1p20V_25C | -5.4 % | -2.8 % | -5.4 % | -2.8 % |
+| adder_sum | typ_1p20V_25C | -5.3 % | -3.0 % | -5.3 % | -3.0 % |
 | bus | typ_1p20V_25C | -0.7 % | -2.1 % | -0.7 % | -2.2 % |
-| chain | typ_1p20V_25C | +2.0 % | +0.3 % | +3.3 % | +1.4 % |
+| chain | typ_1p20V_25C | -2.1 % | -1.1 % | -1.2 % | -0.1 % |
 | compare | typ_1p20V_25C | -5.4 % | -0.7 % | -5.4 % | -0.7 % |
 | fanout | typ_1p20V_25C | -2.6 % | -2.9 % | -1.2 % | -1.8 % |
-| long_wire | typ_1p20V_25C | -1.9 % | -5.2 % | -1.6 % | -4.2 % |
+| long_wire | typ_1p20V_25C | -2.0 % | -5.2 % | -1.2 % | -4.0 % |
 | metal1_select | typ_1p20V_25C | -0.2 % | -1.2 % | +0.2 % | +0.4 % |
-| named | typ_1p20V_25C | -2.2 % | +2.6 % | -1.8 % | +3.3 % |
+| named | typ_1p20V_25C | -2.5 % | +0.7 % | -2.3 % | +1.2 % |
 | receiver_pair | typ_1p20V_25C | +1.5 % | +0.6 % | +1.5 % | +0.6 % |
-| three_state | typ_1p20V_25C | +8.7 % | -0.5 % | +9.1 % | -0.4 % |
-| adder_carry | slow_1p08V_125C | -7.0 % | -4.7 % | -7.0 % | -4.7 % |
-| adder_sum | slow_1p08V_125C | -7.1 % | -3.4 % | -7.1 % | -3.4 % |
+| three_state | typ_1p20V_25C | -1.5 % | -0.9 % | -1.2 % | -1.0 % |
+| adder_carry | slow_1p08V_125C | -7.6 % | -5.1 % | -7.6 % | -5.1 % |
+| adder_sum | slow_1p08V_125C | -7.9 % | -5.0 % | -7.9 % | -5.0 % |
 | bus | slow_1p08V_125C | -2.6 % | -9.4 % | -2.8 % | -9.6 % |
-| chain | slow_1p08V_125C | +2.0 % | +0.0 % | +3.2 % | +1.0 % |
+| chain | slow_1p08V_125C | -2.4 % | -1.4 % | -1.5 % | -0.6 % |
 | compare | slow_1p08V_125C | -7.2 % | -2.8 % | -7.2 % | -2.8 % |
 | fanout | slow_1p08V_125C | -3.0 % | -3.5 % | -2.0 % | -2.8 % |
-| long_wire | slow_1p08V_125C | -1.8 % | -5.2 % | -1.1 % | -3.0 % |
+| long_wire | slow_1p08V_125C | -1.9 % | -5.2 % | -1.2 % | -3.1 % |
 | metal1_select | slow_1p08V_125C | -0.8 % | -1.2 % | -0.3 % | +0.1 % |
-| named | slow_1p08V_125C | -2.5 % | +2.1 % | -2.0 % | +2.6 % |
+| named | slow_1p08V_125C | -2.8 % | -0.4 % | -2.4 % | +0.0 % |
 | receiver_pair | slow_1p08V_125C | +0.5 % | -0.3 % | +0.5 % | -0.3 % |
-| three_state | slow_1p08V_125C | +9.6 % | -0.5 % | +9.8 % | -0.7 % |
+| three_state | slow_1p08V_125C | -2.0 % | -1.0 % | -1.8 % | -1.1 % |
 
-`three_state` was a listed miss through the slew that OpenSTA merges at `u1/Y` from xnor2's other
-groups of the arc (+12.4 % at typ and +13.9 % at slow with `dmp_ceff_two_pole`, +13.5 % and +14.7 % with
-`ccs_ceff`, in the run of 8aee40b). With the pin capacitance between the slew thresholds it reads
-within the bound by a small margin, the slew at `u1/Y` is still the merged one (the default group
-study gives the same figures without the group without `when`), and its listing
-came out (design review row 46). `bus` falling at slow moved from -7.5 % to -9.4 % (-9.6 % with
-`ccs_ceff`), 0.4 points inside the bound. Every path without wires reads fast on its rising input.
+`three_state` reads -2.0 to -0.9 %, since the path check disables xnor2's `when !B` group at
+`u1/Y` (Design, section Checks). `bus` falling at slow reads -9.4 % (-9.6 % with `ccs_ceff`),
+0.4 points inside the bound.
 
 The `[stage]` of `receiver_pair` times inv_1's delay into one receiver inv_1, with the pair's input
 at 1.263 ns and the receiver loaded by 39 fF, near the point at which the library measures the pin
