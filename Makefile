@@ -50,7 +50,7 @@ map: $(VENV)/installed
 paths: $(VENV)/installed
 	$(PYTHON) -m worstarc.checks.paths
 
-# inv_1's pin capacitance against a fresh run of inv_1 driving inv_1
+# inv_1's pin capacitance against a fresh ngspice run at the point where the build measures it
 pinload: $(VENV)/installed
 	$(PYTHON) -m worstarc.checks.pin_load
 

@@ -1132,11 +1132,11 @@ the reason for none), and the test or run that covers it. A row whose part is no
        ``ramp`` and ``delay``); ``tests/test_sta_playback.py::test_sample_related_capacitance``
        (strict xfail) and ``::test_sample_related_capacitance_is_the_written_pin_capacitance``
    * - 101
-     - A chain at a fanout of four without wires reads 10.6 to 16.1 % fast, missing lightly loaded
-       receivers' Miller charge.
+     - A fanout-of-four chain without wires read 10.6 to 18.3 % fast, missing receivers' Miller
+       charge.
      - high
-     - None, since every studied definition that holds it takes ``three_state`` past 10 %.
-     - The pin capacitance study's chains
+     - Pin capacitance is the charge over the input ramp with 6.6 fF a drive on the output.
+     - Path cases ``fo4_chain_20ps``, ``fo4_chain_300ps``; ``make pinload``
    * - 102
      - OpenSTA 3.1.0 merges into ``three_state``'s ``u1/Y`` the slew of xnor2's ``when !B`` group
        while ``B`` is held high, and the path read +8.7 to +9.8 % slow on its rising input.
@@ -1145,3 +1145,12 @@ the reason for none), and the test or run that covers it. A row whose part is no
        condition they make false included.
      - ``tests/test_paths.py::test_when_groups_of_the_other_sense_set_no_slew`` and
        ``::test_when_groups_that_the_constants_make_false_set_no_slew``
+   * - 103
+     - At the new point the ``receiver_pair`` stage reads inv_1's delay +7.9 to +13.0 % slow, past the
+       10 % that a stage may have, because the figure holds more charge than the driver delivers by
+       its delay threshold.
+     - medium
+     - The stage is dropped. ``make pinload`` checks the figure at the build's point within 2 %, and
+       ``receiver_pair`` stays a path case at that point.
+     - ``tests/test_pin_load.py::test_fresh_run_passes_the_sample_and_fails_it_swapped`` and
+       ``::test_a_case_off_the_build_point_fails``

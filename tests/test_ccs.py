@@ -113,6 +113,79 @@ def test_pin_capacitance_of_a_variable_capacitor(tmp_path):
     assert ccs.pin_capacitance(found, levels) == pytest.approx(3e-15, rel=0.02, abs=0)
 
 
+# capacitance over the input ramp
+
+@pytest.mark.parametrize("rising", [True, False])
+def test_ramp_capacitance_of_a_variable_capacitor(tmp_path, rising):
+    print(f"4 fF below the delay threshold and 2 fF above, in ngspice, input {'rising' if rising else 'falling'}: "
+          f"3 fF over the ramp")
+    header = kitlib.header("typ_1p20V_25C")
+    waves = varcap_waves(tmp_path, rising)
+    found = ccs.ramp_capacitance(waves["time"], waves["vin"], waves["iin"], VDD, ccs.receiver_levels(header, rising))
+    print(f"  {found * 1e15:.4f} fF")
+    assert found == pytest.approx(3e-15, rel=0.01, abs=0)
+
+
+def ramp_waves(rising, capacitance=2e-15, extra=0.0, start=10e-12, full=20e-12, stop=200e-12):
+    """A straight ramp into a linear capacitor plus extra A drawn from mid-ramp to 130 ps, on a
+    1 fs grid; ngspice's sign, into the source."""
+    time = numpy.arange(0.0, stop, 1e-15)
+    fraction = numpy.clip((time - start) / full, 0, 1)
+    vin = VDD * (fraction if rising else 1 - fraction)
+    inside = (time > start) & (time < start + full)
+    current = numpy.where(inside, capacitance * VDD / full, 0.0)
+    current = current + numpy.where((time >= start + full / 2) & (time < 130e-12), extra, 0.0)
+    return time, vin, -(current if rising else -current)
+
+
+@pytest.mark.parametrize("rising", [True, False])
+def test_ramp_capacitance_of_a_late_current(rising):
+    print("2 fF on a 20 ps ramp from 10 ps and 1 uA from mid-ramp (20 ps) to 130 ps: 2 fF + 10 aC / 1.2 V")
+    levels = (0.2, 0.5, 0.8) if rising else (0.8, 0.5, 0.2)
+    time, vin, iin = ramp_waves(rising, extra=1e-6)
+    found = ccs.ramp_capacitance(time, vin, iin, VDD, levels)
+    assert found == pytest.approx(2e-15 + 10e-18 / VDD, rel=1e-4, abs=0)
+
+
+@pytest.mark.parametrize("rising", [True, False])
+def test_ramp_of_a_driven_edge_is_the_line_through_its_slew_thresholds(rising):
+    print("2 fF on a smooth edge: the charge between where the line through its 20 and 80 % points leaves "
+          "and reaches the rails")
+    time = numpy.arange(0.0, 400e-12, 1e-15)
+    vin = edge(time, 150e-12, 15e-12) if rising else VDD - edge(time, 150e-12, 15e-12)
+    iin = -2e-15 * numpy.gradient(vin, time)
+    levels = (0.2, 0.5, 0.8) if rising else (0.8, 0.5, 0.2)
+
+    # a logistic edge crosses 20 and 80 % at +-ln 4 widths from its centre
+    half = 15e-12 * numpy.log(4.0)
+    start, end = 150e-12 - half / 0.6, 150e-12 + half / 0.6
+    moved = abs(numpy.interp(end, time, vin) - numpy.interp(start, time, vin))
+    found = ccs.ramp_capacitance(time, vin, iin, VDD, levels)
+    print(f"  {found * 1e15:.4f} fF against {2 * moved / VDD:.4f} fF")
+    assert found == pytest.approx(2e-15 * moved / VDD, rel=1e-3, abs=0)
+    assert found < 2e-15 * 0.97
+
+
+def test_ramp_capacitance_needs_both_slew_thresholds():
+    time = numpy.linspace(0, 1e-10, 50)
+    vin = numpy.linspace(0, 0.7, 50)
+    with pytest.raises(ccs.CcsError, match="never crosses 0.96 V rising"):
+        ccs.ramp_capacitance(time, vin, numpy.zeros(50), VDD, (0.2, 0.5, 0.8))
+
+
+def test_ramp_capacitance_needs_the_ramp_inside_the_run():
+    time, vin, iin = ramp_waves(True, start=1e-12)
+    with pytest.raises(ccs.CcsError, match="not inside the run"):
+        ccs.ramp_capacitance(time[2000:], vin[2000:], iin[2000:], VDD, (0.2, 0.5, 0.8))
+
+
+@pytest.mark.parametrize("rising", [True, False])
+def test_ramp_capacitance_of_a_reversed_current_fails(rising):
+    time, vin, iin = ramp_waves(rising)
+    with pytest.raises(ccs.CcsError, match="not a positive charge"):
+        ccs.ramp_capacitance(time, vin, -iin, VDD, (0.2, 0.5, 0.8) if rising else (0.8, 0.5, 0.2))
+
+
 def test_receiver_needs_the_input_to_cross_every_level():
     time = numpy.linspace(0, 1e-10, 50)
     vin = numpy.linspace(0, 0.7, 50)

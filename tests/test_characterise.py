@@ -57,17 +57,36 @@ def test_default_table_takes_the_slowest_state(tmp_path, order):
     assert chosen[(0.1, 0.01)] == states[order.index(0.3)]
 
 
-def test_pin_capacitance_takes_the_largest_state(tmp_path):
-    print("capacitance of a21oi B1 over three side states, largest in the middle")
+@pytest.mark.parametrize("order", [(1e-15, 3e-15, 2e-15), (3e-15, 1e-15, 2e-15)])
+def test_pin_capacitance_takes_the_largest_state(tmp_path, order):
+    print(f"capacitance of a21oi B1 over its side states, {order} in turn: the largest is taken")
     job = make_job("sg13g2_a21oi_1", tmp_path)
-    slew, load = job.header.slews[2], load_axis(job.header.loads, job.drive)[2]
-    values = iter([1e-15, 3e-15, 2e-15] * 20)
+    slew = job.header.slews[2]
+    values = iter(order * 20)
     for state in job.states:
         value = next(values)
-        job.data[state][(slew, load)] = Measured(0.1, 0.1, (value, value))
+        job.data[state][(slew, job.capacitance_load(state))] = Measured(0.1, 0.1, (0.0, 0.0), None, value)
     capacitance = job.capacitance()
     assert capacitance["B1"]["rise"] == pytest.approx(0.003)
     assert capacitance["B1"]["fall"] == pytest.approx(0.003)
+
+
+@pytest.mark.parametrize("cell, drive, expected", [("sg13g2_inv_1", 1, 0.0066), ("sg13g2_buf_8", 8, 0.0528)])
+def test_pin_capacitance_load_scales_with_the_drive(tmp_path, cell, drive, expected):
+    print(f"{cell} (drive {drive}) is loaded by 6.6 fF a drive while its input capacitance is measured")
+    job = make_job(cell, tmp_path)
+    assert job.drive == drive
+    assert {job.capacitance_load(state) for state in job.states} == {expected}
+
+
+def test_pin_capacitance_load_of_a_three_state_output_holds_its_own(tmp_path):
+    print("einvn_2 with 5.724 fF of Z rising and 5.040 fF falling: 13.2 fF outside plus Z's own")
+    job = make_job("sg13g2_einvn_2", tmp_path)
+    job.offsets = {("Z", True): 0.005724, ("Z", False): 0.00504}
+    for state in job.states:
+        own = job.offsets[("Z", state.output_rising)]
+        assert job.capacitance_load(state) == pytest.approx(0.0066 * job.drive + own, abs=1e-9)
+    assert job.drive == 2
 
 
 def test_point_against_a_fine_step_simulation(tmp_path):
@@ -226,7 +245,7 @@ def test_a_point_run_too_coarsely_runs_again_at_the_tmax_rule(tmp_path, monkeypa
         vin = numpy.clip((time - 10e-12) / 31e-12, 0, 1) * vdd
         vout = vdd * expit((time - 200e-12) / width)
         return {"time": time, "vin": vdd - vin, "vout": vout, "iload": numpy.zeros_like(time),
-                "iin": numpy.zeros_like(time), "ivdd": numpy.zeros_like(time)}
+                "iin": 2e-15 * numpy.gradient(vin, time), "ivdd": numpy.zeros_like(time)}
 
     monkeypatch.setattr(job.session, "run", run)
     job.point(state, job.header.slews[0], 0.001)
@@ -292,7 +311,8 @@ def test_a_point_whose_time_goes_back_runs_again_with_a_nudged_tmax(tmp_path, mo
         time = numpy.arange(0, 1.2e-9, 0.2e-12)
         vin = numpy.clip((time - 10e-12) / 31e-12, 0, 1) * vdd
         return {"time": time, "vin": vdd - vin, "vout": vdd * expit((time - 200e-12) / 20e-12),
-                "iload": numpy.zeros_like(time), "iin": numpy.zeros_like(time), "ivdd": numpy.zeros_like(time)}
+                "iload": numpy.zeros_like(time), "iin": 2e-15 * numpy.gradient(vin, time),
+                "ivdd": numpy.zeros_like(time)}
 
     monkeypatch.setattr(job.session, "run", run)
     job.point(state, job.header.slews[0], 0.001)

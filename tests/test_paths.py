@@ -202,7 +202,8 @@ def test_every_path_case_builds():
     print("reading every path case and its netlist")
     cases = sorted(PATHS.glob("*.toml"))
     assert [case.stem for case in cases] == ["adder_carry", "adder_sum", "bus", "chain", "compare", "fanout",
-                                             "long_wire", "metal1_select", "named", "receiver_pair", "three_state"]
+                                             "fo4_chain_20ps", "fo4_chain_300ps", "long_wire", "metal1_select",
+                                             "named", "receiver_pair", "three_state"]
     ladders = set()
     for path in cases:
         design = paths.build_design(paths.read_path(path))
@@ -234,16 +235,20 @@ def test_stage_bound_just_past_in_both_signs(error):
 
 
 def test_pair_without_wires_runs_its_stage(tmp_path):
-    print("the receiver pair has no wire and no SPEF; its driver stage is timed on its own")
+    print("the receiver pair with a stage at u1/Y has no wire and no SPEF; its driver stage is timed on its own")
+    case = tmp_path / "pair_stage.toml"
+    text = (PATHS / "receiver_pair.toml").read_text()
+    case.write_text(text.replace('verilog = "receiver_pair.v"', f'verilog = "{PATHS / "receiver_pair.v"}"')
+                    + '\n[stage]\npin = "u1/Y"\nbound_percent = 2.0\n')
     timings = {paths.CALCULATOR: (LIBERTY, paths.CALCULATOR)}
-    job = paths.run_job(paths.read_path(PATHS / "receiver_pair.toml"), TYPICAL, timings, tmp_path)
+    job = paths.run_job(paths.read_path(case, NETS), TYPICAL, timings, tmp_path / "run")
     stage = job.stage_rows[paths.CALCULATOR]
     assert [(r.input_edge, r.output_edge, r.stage, r.bound) for r in stage] == \
         [("rise", "fall", "u1/Y", 2.0), ("fall", "rise", "u1/Y", 2.0)]
     for row in stage:
         print(f"  input {row.input_edge}: OpenSTA {row.sta:.4f} ns, ngspice {row.spice:.4f} ns")
         assert 0 < row.spice < job.rows[paths.CALCULATOR][0].spice
-    assert not (tmp_path / paths.CALCULATOR / "path.spef").exists()
+    assert not (tmp_path / "run" / paths.CALCULATOR / "path.spef").exists()
 
 
 def test_stage_pin_off_the_path_fails(tmp_path):

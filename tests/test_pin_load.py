@@ -72,6 +72,25 @@ def test_fresh_run_passes_the_sample_and_fails_it_swapped(tmp_path):
     other = tmp_path / "swapped.lib"
     other.write_text(swapped(SAMPLE.read_text()))
     assert pin_load.compare(TYPICAL.name, pin_load.written_capacitance(other), simulated)[1]
+    for factor in (2.0, 0.5):
+        scaled = {edge: value * factor for edge, value in written.items()}
+        assert len(pin_load.compare(TYPICAL.name, scaled, simulated)[1]) == 2
+
+
+@pytest.mark.parametrize("line, message", [
+    ("slew_ns = 0.0966", "slew_ns 0.0966 is not the template's third slew, 0.174 ns"),
+    ("load_pf = 0.039", "load_pf 0.039 is not the load at which the build measures sg13g2_inv_1 A, 0.0066 pF"),
+])
+def test_a_case_off_the_build_point_fails(tmp_path, monkeypatch, line, message):
+    print(f"the pin load case with {line} is not at the point where the build measures the capacitance")
+    case = ROOT / pin_load.CASE
+    key = line.split(" =")[0]
+    text = "\n".join(line if row.startswith(key) else row for row in case.read_text().splitlines())
+    moved = tmp_path / "receiver.toml"
+    moved.write_text(text.replace('verilog = "receiver.v"', f'verilog = "{case.parent / "receiver.v"}"') + "\n")
+    monkeypatch.setattr(pin_load, "CASE", moved)
+    with pytest.raises(PinLoadError, match=message):
+        pin_load.simulate(TYPICAL, SAMPLE, tmp_path / "run")
 
 
 def test_missing_library_fails_the_run(tmp_path):

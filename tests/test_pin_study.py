@@ -157,13 +157,13 @@ def test_rewrite_takes_a_candidate_name():
 
 # the study's paths
 
-def test_study_paths_are_found_in_either_folder():
-    print("every study path reads, the chain of fanout four from the study's own folder")
+def test_study_paths_are_path_cases():
+    print("every study path reads from the path check's cases, the chains of fanout four among them")
     for name in pin_study.STUDY_PATHS:
         case = pin_study.study_case(name)
         assert case.name == name
     chain = pin_study.study_case("fo4_chain_20ps")
-    assert chain.source.endswith("tests/cases/pin_study/fo4_chain_20ps.toml")
+    assert chain.source.endswith("tests/cases/paths/fo4_chain_20ps.toml")
     assert chain.slew == pytest.approx(0.02, abs=1e-12) and chain.load == pytest.approx(0.01, abs=1e-12)
     assert pin_study.study_case("fo4_chain_300ps").slew == pytest.approx(0.3, abs=1e-12)
 

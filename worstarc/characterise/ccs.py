@@ -318,6 +318,34 @@ def pin_capacitance(receiver, levels):
     return (receiver[0] * steps[0] + receiver[1] * steps[1]) / (steps[0] + steps[1])
 
 
+def ramp_capacitance(time, vin, iin, vdd, levels):
+    """An input's capacitance over its ramp: the charge that the source delivers over VDD, from where
+    to where the straight line through the input's two slew thresholds leaves and reaches the rails.
+    On the testbench's straight ramp that line is the ramp itself. levels are those of
+    receiver_capacitance."""
+    rising = levels[-1] > levels[0]
+    ends = (levels[0], levels[-1])
+    times = []
+    for level in ends:
+        found = crossings(time, vin, level * vdd, rising)
+        if found.size == 0:
+            raise CcsError(f"the input never crosses {level * vdd:.4g} V {'rising' if rising else 'falling'}")
+        times.append(found[0])
+    travelled = [level if rising else 1 - level for level in ends]
+    span = (times[1] - times[0]) / (travelled[1] - travelled[0])
+    start = times[0] - travelled[0] * span
+    if not (time[0] <= start and start + span <= time[-1]):
+        raise CcsError(f"the input's ramp from {start:.4g} s to {start + span:.4g} s is not inside the run "
+                       f"from {time[0]:.4g} s to {time[-1]:.4g} s")
+
+    # ngspice counts a source's current positive into the source
+    held = pwl_charge(time, -numpy.asarray(iin), numpy.array([start, start + span]))
+    value = (held[1] - held[0]) / vdd * (1 if rising else -1)
+    if not value > 0:
+        raise CcsError(f"the input draws {value:.4g} F over its ramp, not a positive charge")
+    return float(value)
+
+
 def receiver_levels(header, input_rising):
     edge = "rise" if input_rising else "fall"
     thresholds = header.thresholds

@@ -8,7 +8,7 @@ import numpy
 from ..kit.boolean import cube_text
 from ..kit.ngspice import Session, SpiceError, nudged_step
 from . import decks
-from .ccs import (CcsError, EdgeTarget, WindowShort, current_vector, pin_capacitance, receiver_capacitance,
+from .ccs import (CcsError, EdgeTarget, WindowShort, current_vector, ramp_capacitance, receiver_capacitance,
                   receiver_levels)
 from .grid import (HALF_BOUND_FF, HALF_BOUND_PERCENT, MAX_POINTS, ArcGrid, Miss, intervals, midpoint, slowest,
                    slowest_table, splittable, worst_misses)
@@ -23,6 +23,7 @@ FIRST_WINDOW = 1e-9
 REFERENCE_NMOS_WIDTH = 0.74e-6
 DISABLE_PULL = 10e3          # ohm from a disabled output to the other rail
 PIN_LOAD = 1e-18             # F left on an output while its own capacitance is measured
+CAPACITANCE_LOAD = 6.6e-15   # F a drive on the output while an input's capacitance is measured
 
 
 def output_edges(timing_type, level):
@@ -263,18 +264,19 @@ class CellJob:
         return result
 
     def current_source(self, state, waves, load, edge):
-        """Receiver capacitance of the related pin, and the output current vector or why there is
-        none. A disable edge has no vector, since past the driver the pin follows the pull resistor
-        of the testbench."""
+        """Receiver capacitance of the related pin, the output current vector or why there is none,
+        and the related pin's capacitance over the ramp. A disable edge has no vector, since past the
+        driver the pin follows the pull resistor of the testbench."""
         vdd = self.corner.vdd
+        levels = receiver_levels(self.header, state.input_rising)
         try:
-            receiver = receiver_capacitance(waves["time"], waves["vin"], waves["iin"], vdd,
-                                            receiver_levels(self.header, state.input_rising))
+            receiver = receiver_capacitance(waves["time"], waves["vin"], waves["iin"], vdd, levels)
+            ramp = ramp_capacitance(waves["time"], waves["vin"], waves["iin"], vdd, levels)
         except CcsError as error:
             raise CharacteriseError(f"{self.cell.name} at {self.corner.name}: {state.label}: "
-                                    f"receiver capacitance: {error}")
+                                    f"input capacitance: {error}")
         if state.timing_type == "three_state_disable" or not self.with_vectors:
-            return receiver, None
+            return receiver, None, ramp
         _, output, lower, upper = thresholds_for(self.header, state.input_rising, state.output_rising)
         levels = (output, lower, upper) if state.output_rising else (1 - output, 1 - upper, 1 - lower)
         target = EdgeTarget(edge.delay, edge.slew, *levels, self.header.derate)
@@ -285,7 +287,7 @@ class CellJob:
             raise
         except CcsError as error:
             vector = str(error)
-        return receiver, vector
+        return receiver, vector, ramp
 
     def forces(self, state):
         """The source on each three-state output: the other rail held until the enable edge,
@@ -468,19 +470,23 @@ class CellJob:
                 found[pin] = edges
         return found, left_out
 
+    def capacitance_load(self, state):
+        """The load index at which an input's capacitance is measured: CAPACITANCE_LOAD times the
+        drive outside, plus a three-state output's own capacitance."""
+        offset = self.offsets.get((state.pin, state.output_rising), 0.0)
+        return round(CAPACITANCE_LOAD / self.load_scale * self.drive + offset, 6)
+
     def capacitance(self):
-        """Each input pin's capacitance by its edge: the charge between the input's slew thresholds
-        over their step, from the receiver capacitance of the point at the template's third slew and
-        the state's third load, the largest over the states that switch the pin."""
+        """Each input pin's capacitance by its edge: the charge over the input ramp over VDD, at the
+        template's third slew with CAPACITANCE_LOAD times the drive on the output, the largest over
+        the states that switch the pin."""
         slew = self.header.slews[2]
         found = {}
         for state in self.states:
-            measured = self.point(state, slew, self.loads(state.pin, state.output_rising)[2])
+            measured = self.point(state, slew, self.capacitance_load(state))
             edge = "rise" if state.input_rising else "fall"
-            levels = receiver_levels(self.header, state.input_rising)
-            value = pin_capacitance(measured.receiver, levels) / self.load_scale
             pin = found.setdefault(state.related, {})
-            pin[edge] = max(pin.get(edge, 0.0), value)
+            pin[edge] = max(pin.get(edge, 0.0), measured.ramp / self.load_scale)
         for pin in self.cell.inputs:
             if pin not in found or set(found[pin]) != {"rise", "fall"}:
                 raise CharacteriseError(f"{self.cell.name}: no arc gives the capacitance of {pin}")
@@ -574,3 +580,4 @@ class Measured:
     slew: float
     receiver: tuple = ()
     vector: object = None     # a Vector, or the reason that the point has none
+    ramp: float = 0.0         # F, the related pin's capacitance over the input ramp

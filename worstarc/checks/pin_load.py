@@ -1,20 +1,22 @@
-# Pin capacitance against a second simulation: inv_1 driving one receiver inv_1
+# Pin capacitance against a second simulation of inv_1
 
 import argparse
+import math
 import sys
 from dataclasses import dataclass
 from pathlib import Path
 
 from ..characterise.liberty_reader import LibraryError, attribute, library_units, read_library
 from ..characterise.liberty_writer import library_name
-from ..characterise.ccs import CcsError, pin_capacitance, receiver_capacitance, receiver_levels
-from ..kit import kitlib, nets, tools
+from ..characterise.ccs import CcsError, ramp_capacitance, receiver_levels
+from ..characterise.cell import CAPACITANCE_LOAD, drive_strength
+from ..kit import kitlib, nets, project, tools
 from ..kit.netlist import NetlistError
 from ..kit.ngspice import SpiceError
 from . import paths
 
-CASE = paths.PATH_CASES / "receiver_pair.toml"
-RECEIVER = "u2/A"
+CASE = Path("tests") / "cases" / "pin_load" / "receiver.toml"
+RECEIVER = "u1/A"
 CELL, PIN = "sg13g2_inv_1", "A"
 PERCENT = 2.0         # the written capacitance of each edge against the fresh run's
 ORDER_FLOOR = 0.5     # % apart in the fresh run, past which the written edges must be in its order
@@ -60,13 +62,21 @@ def written_capacitance(liberty, cell_name=CELL, pin_name=PIN):
 
 
 def simulate(corner, liberty, folder):
-    """The receiver pin's capacitance between its slew thresholds for each of its edges, in F,
-    from a fresh ngspice run of the pair with a 0 V source in series with the receiver's pin."""
-    case = paths.read_path(CASE)
+    """The receiver pin's capacitance over its input ramp for each of its edges, in F, from a fresh
+    ngspice run of the path check's deck with a 0 V source in series with the pin. The case must
+    give the build's point: the template's third slew and CAPACITANCE_LOAD times the drive."""
+    case = paths.read_path(project.find(CASE, PinLoadError))
     design = paths.build_design(case)
     header = paths.library_header(liberty, corner)
     if RECEIVER not in design.nodes:
-        raise PinLoadError(f"{case.source}: the pair has no pin {RECEIVER}")
+        raise PinLoadError(f"{case.source}: the case has no pin {RECEIVER}")
+    slew = kitlib.header(corner.name).slews[2]
+    load = CAPACITANCE_LOAD * drive_strength(design.cells[CELL]) * 1e12
+    if not math.isclose(case.slew, slew, rel_tol=1e-6):
+        raise PinLoadError(f"{case.source}: slew_ns {case.slew:g} is not the template's third slew, {slew:g} ns")
+    if not math.isclose(case.load, load, rel_tol=1e-6):
+        raise PinLoadError(f"{case.source}: load_pf {case.load:g} is not the load at which the build measures "
+                           f"{CELL} {PIN}, {load:g} pF")
     net = design.nodes[RECEIVER]
     sensed = f"{net}_sense"
     design.nodes[RECEIVER] = sensed
@@ -82,17 +92,16 @@ def simulate(corner, liberty, folder):
     if data.shape[1] != 3:
         raise PinLoadError(f"{folder / 'waves.txt'}: {data.shape[1]} columns, expected 3")
 
-    # the pair's input rises in the first half, so the receiver's input falls there
+    # the input rises in the first half and falls in the second
     found = {}
-    for edge, window in (("fall", (0.0, half)), ("rise", (half, stop))):
+    for edge, window in (("rise", (0.0, half)), ("fall", (half, stop))):
         inside = (data[:, 0] >= window[0]) & (data[:, 0] < window[1])
         levels = receiver_levels(header, edge == "rise")
         try:
             # the sense source's current flows into the pin, the opposite sense of an input source's
-            receiver = receiver_capacitance(data[inside, 0], data[inside, 1], -data[inside, 2], corner.vdd, levels)
-            found[edge] = pin_capacitance(receiver, levels)
+            found[edge] = ramp_capacitance(data[inside, 0], data[inside, 1], -data[inside, 2], corner.vdd, levels)
         except CcsError as error:
-            raise PinLoadError(f"pin load at {corner.name}, receiver input {edge}: {error}") from None
+            raise PinLoadError(f"pin load at {corner.name}, input {edge}: {error}") from None
     return found
 
 
@@ -114,9 +123,10 @@ def compare(corner_name, written, simulated):
 def report_text(rows, failures):
     lines = ["# Pin capacitance against a second simulation", "",
              f"{CELL} {PIN}: rise_capacitance and fall_capacitance of the written library against the same "
-             f"measure (the charge between the input's slew thresholds over their step) on the receiver of "
-             f"tests/cases/paths/receiver_pair.toml, driven by inv_1 in a fresh ngspice run; bound {PERCENT:g} %, "
-             f"and the written edges in the fresh run's order where it has them more than {ORDER_FLOOR:g} % apart.", "",
+             f"measure (the charge over the input ramp over VDD, at the template's third slew with "
+             f"{CAPACITANCE_LOAD * 1e15:g} fF a drive on the output) in a fresh ngspice run of {CASE}; bound "
+             f"{PERCENT:g} %, and the written edges in the fresh run's order where it has them more than "
+             f"{ORDER_FLOOR:g} % apart.", "",
              "| Corner | Edge | Written fF | ngspice fF | Error % | Result |", "|---|---|---|---|---|---|"]
     for row in rows:
         lines.append(f"| {row.corner} | {row.edge} | {row.written * 1e15:.4f} | {row.simulated * 1e15:.4f} | "
@@ -156,7 +166,7 @@ def run(libraries, build, log=print):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python -m worstarc.checks.pin_load",
-                                     description="Pin capacitance of inv_1 against a fresh run of inv_1 driving inv_1")
+                                     description="Pin capacitance of inv_1 against a fresh ngspice run at the build's point")
     parser.add_argument("--build", default="build", help="build folder (default build)")
     parser.add_argument("--lib", action="append", default=[], metavar="CORNER=FILE",
                         help="Liberty of a corner (default the library under BUILD/lib)")

@@ -21,10 +21,6 @@ from . import paths
 STUDY_PATHS = ("adder_carry", "adder_sum", "bus", "chain", "compare", "fanout", "long_wire", "metal1_select", "named",
                "receiver_pair", "three_state", "fo4_chain_20ps", "fo4_chain_300ps")
 
-# the study's own path cases, which the path check does not time: a chain whose inner nets each drive
-# the next stage and three inv_1 that each drive one more inv_1, with a 20 ps and a 300 ps input
-STUDY_CASES = Path("tests") / "cases" / "pin_study"
-
 
 PIN_DEFINITIONS = ("settled", "ramp", "slew", "delay")
 
@@ -92,7 +88,7 @@ def pin_capacitances(waves, vdd, header, input_rising, start, ramp_end):
 
 def measure_cell(cell_name, corner_name, cache, folder, loads=tuple(STUDY_LOADS)):
     """{pin: {edge: {definition@load: fF}}}, each the largest over the states that switch the pin, at
-    the third slew and each study load of each state's output (the build takes the third)."""
+    the third slew and each study load of each state's output (the build takes 6.6d with ramp)."""
     cell, discovery = load(cell_name)
     corner, header = kitlib.corner(corner_name), kitlib.header(corner_name)
     job = CellJob(cell, discovery, corner, header, Path(folder) / corner_name / cell_name, Cache(cache),
@@ -188,12 +184,11 @@ def write_libraries(build, values, out, names):
 # whole paths under each definition
 
 def study_case(name):
-    """A path case by name, from the path check's cases or else the study's own."""
-    for folder in (paths.PATH_CASES, STUDY_CASES):
-        found = project.find(folder, StudyError) / f"{name}.toml"
-        if found.is_file():
-            return paths.read_path(found)
-    raise StudyError(f"no path case {name} in {paths.PATH_CASES} or {STUDY_CASES}")
+    """A path case of the path check by name."""
+    found = project.find(paths.PATH_CASES, StudyError) / f"{name}.toml"
+    if not found.is_file():
+        raise StudyError(f"no path case {name} in {paths.PATH_CASES}")
+    return paths.read_path(found)
 
 
 def study_rows(timing, found):

@@ -95,25 +95,23 @@ from a221oi fails with `Y floats in 3 of 32 states where the kit drives 1`.
 |---|---|
 | Delay | output crossing of `output_threshold_pct` minus input crossing of `input_threshold_pct`, linearly interpolated, taken at the last crossing so that a Miller excursion is passed over |
 | Slew | time between the slew thresholds divided by `slew_derate_from_library` |
-| Pin capacitance | charge into the pin between the input's two slew thresholds (20 and 80 %), over their voltage step, at the template's third slew and the cell's third load, the largest over the pin's side states, for each input edge apart: `rise_capacitance` from a rising input, `fall_capacitance` from a falling one, and `capacitance` their mean. It is read from receiver capacitance 1 and 2 of that point, each weighed by its voltage step, so the pin and receiver figures come from one measurement |
+| Pin capacitance | charge into the pin over the input ramp, over VDD, at the template's third slew with 6.6 fF times the drive on the output (plus a three-state output's own capacitance), the largest over the pin's side states, for each input edge apart: `rise_capacitance` from a rising input, `fall_capacitance` from a falling one, and `capacitance` their mean. The ramp runs where the straight line through the input's slew thresholds leaves and reaches the rails, which on the testbench's ramp is the ramp itself |
 | Default arc | at every table point, the delay and slew of the side state with the largest delay |
 
 OpenSTA 3.1.0 reads no receiver capacitance, so on a net loaded by pins the pin capacitance alone
-sets each driver's load, and the NLDM table it is read in was built on a linear capacitor. The
-charge between the slew thresholds is the part of the pin's charge that a driver delivers while
-its own output passes between the thresholds that time its delay and slew, and it leaves out the
-Miller charge that the receiver draws once its own output moves after the ramp. The earlier figure,
-the charge to the end of the window, held that late charge (inv_1 `A` 3.75 fF against 2.95 fF rise
-and 2.88 fF fall between the thresholds at typ) and read deep pin-loaded paths up to +11.0 % slow.
-The pin capacitance study of `doc/results.md` measured four definitions on whole paths: to the end
-of the window, over the input ramp, between the slew thresholds, and to the delay threshold. The
-ramp and the thresholds give the same paths within 0.5 points (largest error -7.2 %); the
-thresholds are taken because they are the library's own and do not depend on how the ramp runs on
-outside them. The charge to the delay threshold alone reads the adder's paths up to -10.7 % fast.
-The figure is checked against a second simulation: inv_1 driving one receiver inv_1 in a fresh
-deck (`tests/cases/paths/receiver_pair.toml`), where the driver's delay must match OpenSTA within
-2 % (`make paths`) and the receiver's capacitance between its thresholds must match each written
-edge within 2 % and in the same order (`make pinload`).
+sets each driver's load, and the NLDM table it is read in was built on a linear capacitor. A
+receiver that drives a light load switches while its input is still on its edge, so its Miller
+charge arrives inside the driver's transition. In a synthesised netlist most receivers drive one or
+two small cells. The load of 6.6 fF a drive is about two inv_1 inputs, and the charge over the whole
+ramp holds the Miller charge that the receiver draws there. With this figure every path case holds
+its bound, the fanout-of-four chains among them (Results, sections Pin capacitance and Whole paths).
+It reads a driver's own delay into a single receiver slow, because it holds more charge than the
+driver has delivered when its output crosses its delay threshold.
+
+The figure is checked against a second simulation (`make pinload`): inv_1 driven by a ramp at the
+same point in a fresh deck of the path check (`tests/cases/pin_load/receiver.toml`), whose charge
+over the ramp must match each written edge within 2 % and in the same order. The check fails when
+the case's slew or load differs from the build's point.
 
 The input is a straight full-swing ramp of 40 equal PWL segments whose 20 to 80 % time equals the
 index slew times the derate. Side inputs are held at their levels. The load is a capacitor in
@@ -540,8 +538,10 @@ loaded by the receivers' pins alone: `adder_carry` and `adder_sum` run the carry
 bits of an adder, and `compare` a comparator, each written in `tests/cases/designs/` and mapped by
 Yosys onto the typical library (`make path-designs`, committed with the generator's name), with
 every other input held at a sensitising value and every other cell on the path's nets kept as a
-load. A case's `[stage]` names one output pin whose arrival is judged on its own, tighter bound:
-`receiver_pair` holds inv_1's delay into one receiver inv_1 within 2 %. Every SPICE node of a net
+load. The two fanout-of-four chains (`fo4_chain_20ps` and `fo4_chain_300ps`) run inv_1, nand2_1,
+nor2_1 and xor2_1 with every inner net driving the next stage and three inv_1 that each drive one
+more inv_1. A case may name a `[stage]`, one output pin whose arrival is judged on its own, tighter
+bound; no committed case has one now. Every SPICE node of a net
 is named `n_` and the net, since a bare name such as `gt` or `eq` is a word of ngspice's
 expressions and its `wrdata` misreads it.
 
