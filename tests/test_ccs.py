@@ -166,13 +166,6 @@ def test_ramp_of_a_driven_edge_is_the_line_through_its_slew_thresholds(rising):
     assert found < 2e-15 * 0.97
 
 
-def test_ramp_capacitance_needs_both_slew_thresholds():
-    time = numpy.linspace(0, 1e-10, 50)
-    vin = numpy.linspace(0, 0.7, 50)
-    with pytest.raises(ccs.CcsError, match="never crosses 0.96 V rising"):
-        ccs.ramp_capacitance(time, vin, numpy.zeros(50), VDD, (0.2, 0.5, 0.8))
-
-
 def test_ramp_capacitance_needs_the_ramp_inside_the_run():
     time, vin, iin = ramp_waves(True, start=1e-12)
     with pytest.raises(ccs.CcsError, match="not inside the run"):
@@ -186,11 +179,13 @@ def test_ramp_capacitance_of_a_reversed_current_fails(rising):
         ccs.ramp_capacitance(time, vin, -iin, VDD, (0.2, 0.5, 0.8) if rising else (0.8, 0.5, 0.2))
 
 
-def test_receiver_needs_the_input_to_cross_every_level():
+@pytest.mark.parametrize("measure", [ccs.receiver_capacitance, ccs.ramp_capacitance])
+def test_input_capacitance_needs_the_input_to_cross_every_level(measure):
+    print(f"{measure.__name__} of an input that stops at 0.7 V")
     time = numpy.linspace(0, 1e-10, 50)
     vin = numpy.linspace(0, 0.7, 50)
     with pytest.raises(ccs.CcsError, match="never crosses 0.96 V rising"):
-        ccs.receiver_capacitance(time, vin, numpy.zeros(50), VDD, (0.2, 0.5, 0.8))
+        measure(time, vin, numpy.zeros(50), VDD, (0.2, 0.5, 0.8))
 
 
 # the start after a Miller excursion

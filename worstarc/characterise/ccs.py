@@ -294,11 +294,9 @@ def load_current(time, vout, load):
     return load * CubicSpline(time, vout)(time, 1)
 
 
-def receiver_capacitance(time, vin, iin, vdd, levels):
-    """Capacitance 1 and 2 of an input, in time order: the charge that the source delivers between
-    the first slew threshold that the input crosses and the delay threshold, and between that and
-    the second, each over its voltage step. levels holds the three shares of VDD in time order."""
-    charge = -cumulative_charge(time, iin)
+def first_crossings(time, vin, vdd, levels):
+    """The time at which the input first crosses each share of VDD, in the direction from the first
+    level to the last."""
     rising = levels[-1] > levels[0]
     times = []
     for level in levels:
@@ -306,6 +304,15 @@ def receiver_capacitance(time, vin, iin, vdd, levels):
         if found.size == 0:
             raise CcsError(f"the input never crosses {level * vdd:.4g} V {'rising' if rising else 'falling'}")
         times.append(found[0])
+    return times
+
+
+def receiver_capacitance(time, vin, iin, vdd, levels):
+    """Capacitance 1 and 2 of an input, in time order: the charge that the source delivers between
+    the first slew threshold that the input crosses and the delay threshold, and between that and
+    the second, each over its voltage step. levels holds the three shares of VDD in time order."""
+    charge = -cumulative_charge(time, iin)
+    times = first_crossings(time, vin, vdd, levels)
     held = numpy.interp(times, time, charge)
     return tuple(float((held[k + 1] - held[k]) / ((levels[k + 1] - levels[k]) * vdd)) for k in range(2))
 
@@ -325,12 +332,7 @@ def ramp_capacitance(time, vin, iin, vdd, levels):
     receiver_capacitance."""
     rising = levels[-1] > levels[0]
     ends = (levels[0], levels[-1])
-    times = []
-    for level in ends:
-        found = crossings(time, vin, level * vdd, rising)
-        if found.size == 0:
-            raise CcsError(f"the input never crosses {level * vdd:.4g} V {'rising' if rising else 'falling'}")
-        times.append(found[0])
+    times = first_crossings(time, vin, vdd, ends)
     travelled = [level if rising else 1 - level for level in ends]
     span = (times[1] - times[0]) / (travelled[1] - travelled[0])
     start = times[0] - travelled[0] * span
