@@ -70,6 +70,12 @@ runs with 28 before. The clean clone of a1d77bd, pinned to cores 2 and 3, took 3
 175 s, the build 1,198 s over the same 36,502 transients (57.9 ms a transient), the paths 214 s
 against 140 s for both calculators in the run of b8ed3fa, playback 315 s and faults 147 s.
 
+The pin capacitance over the input ramp adds 28 transients, the points at 6.6 fF a drive that no
+grid holds, and the two fanout-of-four chains add four path and corner runs. The clean clone of
+dcd4163, pinned to cores 0 and 1, passed in 33 min 29 s: tests 182 s, the build 1,029 s over 36,530
+transients (49.7 ms a transient), the paths 235 s for 26 path and corner runs, playback 231 s and
+faults 141 s.
+
 ### The judge study
 
 The grid's judge was chosen on the points of the earlier judge, which simulated the midpoint of
@@ -158,8 +164,7 @@ the screening points, so the rule that the whole kit needs for mux4_1 could not 
 
 ## Sign-off
 
-These are the figures of `signoff run` in the `make check` run, on cores 2 to 7, of the working
-tree that holds the pin capacitance over the input ramp (2026-12-26).
+These are the figures of `signoff run` in the two-core clean-clone run of dcd4163 (section Build).
 
 | Check | Items passed | Note |
 |---|---|---|
@@ -402,8 +407,8 @@ with the load on the machine.
 
 Each input pin's `rise_capacitance` and `fall_capacitance` is the charge over the input ramp, over
 VDD, at the third slew with 6.6 fF times the drive on the output, the largest over the pin's side
-states (Design, section Characterisation). The figures, in fF, are those of the `make check` run on
-cores 2 to 7 of the working tree that holds this definition (2026-12-26):
+states (Design, section Characterisation). The figures, in fF, are those of the
+two-core clean-clone run of dcd4163:
 
 | Pin | typ rise | typ fall | slow rise | slow fall |
 |---|---|---|---|---|
@@ -437,7 +442,7 @@ The definition was chosen by the pin capacitance study (`python -m worstarc.chec
 --cache build/cache --build build --out STUDY --definition slew --definition ramp --load third
 --load 6.6d --load 12.2d --jobs 6` with the eleven cells, on cores 2 to 7 on 2026-12-26, 960
 transients for the capacitance points). It measured two definitions with the measured cell's output
-at three loads, rewrote the libraries of that run with each of the six pairs, and timed every path
+at three loads, rewrote the libraries of a `make lib` build of the same tree with each of the six pairs, and timed every path
 case with both calculators and the case analysis of the path check. `slew` is the charge between
 the input's slew thresholds over their step, and `ramp` the charge over the whole input ramp over
 VDD. The third load is 39 fF for inv_1. The table gives the largest error over both corners, both
@@ -470,8 +475,7 @@ ebufn_2 into inv_1 over a short net, `bus` hands one net between two einvn_2, `m
 slow select line over 1.5 mm of Metal1, and `three_state` runs xnor2_1 over `pi_300um`, then
 einvn_2 into inv_1. `adder_carry`, `adder_sum`, `compare`, `receiver_pair` and the two
 fanout-of-four chains have no wires, so their nets are loaded by pins alone (the section Pin
-capacitance). These are the figures of the `make check` run, on cores 2 to 7, of the working tree
-that holds the pin capacitance over the input ramp (2026-12-26); every row passes.
+capacitance). These are the figures of the two-core clean-clone run of dcd4163; every row passes.
 
 | Path | Corner | `dmp_ceff_two_pole` rise | fall | `ccs_ceff` rise | fall |
 |---|---|---|---|---|---|
