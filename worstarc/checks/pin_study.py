@@ -10,7 +10,8 @@ from pathlib import Path
 import numpy
 
 from ..characterise import decks
-from ..characterise.ccs import CcsError, cumulative_charge, pin_capacitance, receiver_capacitance, receiver_levels
+from ..characterise.ccs import (CcsError, cumulative_charge, pin_capacitance, ramp_capacitance, receiver_capacitance,
+                                receiver_levels)
 from ..characterise.cell import START, CellJob
 from ..characterise.measure import crossings, thresholds_for
 from ..discovery.discover import load
@@ -52,8 +53,8 @@ class StudyError(Exception):
 def pin_capacitances(waves, vdd, header, input_rising, start, ramp_end):
     """An input pin's capacitance in one run by each definition, in F, as the charge that the
     source delivers over a voltage step: settled, from the start of the ramp to the end of the run,
-    over the swing; ramp, over the ramp alone (start to ramp_end); slew, between the input's slew
-    thresholds, over their step (the library's, from the receiver capacitance); delay, from the
+    over the swing; ramp, over the ramp alone (the library's, as the build measures it); slew, between
+    the input's slew thresholds, over their step (from the receiver capacitance); delay, from the
     start of the ramp to the input's delay threshold, over its step."""
     time = waves["time"]
     if not start < ramp_end <= time[-1]:
@@ -72,12 +73,13 @@ def pin_capacitances(waves, vdd, header, input_rising, start, ramp_end):
         if middle.size == 0:
             raise CcsError(f"the input never crosses {input_pct * vdd:.4g} V")
         receiver = receiver_capacitance(time, waves["vin"], waves["iin"], vdd, levels)
+        ramp = ramp_capacitance(time, waves["vin"], waves["iin"], vdd, levels)
     except CcsError as error:
         raise StudyError(str(error)) from None
     swung = input_pct if input_rising else 1 - input_pct
     found = {
         "settled": (held(time[-1]) - held(start)) / vdd,
-        "ramp": (held(ramp_end) - held(start)) / vdd,
+        "ramp": ramp,
         "slew": pin_capacitance(receiver, levels),
         "delay": (held(middle[0]) - held(start)) / (swung * vdd),
     }
