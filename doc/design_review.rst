@@ -1132,11 +1132,11 @@ the reason for none), and the test or run that covers it. A row whose part is no
        ``ramp`` and ``delay``); ``tests/test_sta_playback.py::test_sample_related_capacitance``
        (strict xfail) and ``::test_sample_related_capacitance_is_the_written_pin_capacitance``
    * - 101
-     - A fanout-of-four chain without wires read 10.6 to 18.3 % fast, missing receivers' Miller
-       charge.
+     - Chains without wires read -18.3 % with lightly loaded side receivers and +10.9 % with
+       heavily loaded ones.
      - high
-     - Pin capacitance is the charge over the input ramp with 6.6 fF a drive on the output.
-     - Path cases ``fo4_chain_20ps``, ``fo4_chain_300ps``; ``make pinload``
+     - Pin capacitance is the ramp charge with 9.6 fF a drive on the output.
+     - Path cases ``fo4_chain_*`` and ``heavy_chain_*``; ``make pinload``
    * - 102
      - OpenSTA 3.1.0 merges into ``three_state``'s ``u1/Y`` the slew of xnor2's ``when !B`` group
        while ``B`` is held high, and the path read +8.7 to +9.8 % slow on its rising input.
@@ -1146,7 +1146,7 @@ the reason for none), and the test or run that covers it. A row whose part is no
      - ``tests/test_paths.py::test_when_groups_of_the_other_sense_set_no_slew`` and
        ``::test_when_groups_that_the_constants_make_false_set_no_slew``
    * - 103
-     - At the new point the ``receiver_pair`` stage reads inv_1's delay +7.9 to +13.0 % slow, past the
+     - At 6.6 fF a drive the ``receiver_pair`` stage read inv_1's delay +7.9 to +13.0 % slow, past the
        10 % that a stage may have, because the figure holds more charge than the driver delivers by
        its delay threshold.
      - medium

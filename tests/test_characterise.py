@@ -71,21 +71,21 @@ def test_pin_capacitance_takes_the_largest_state(tmp_path, order):
     assert capacitance["B1"]["fall"] == pytest.approx(0.003)
 
 
-@pytest.mark.parametrize("cell, drive, expected", [("sg13g2_inv_1", 1, 0.0066), ("sg13g2_buf_8", 8, 0.0528)])
+@pytest.mark.parametrize("cell, drive, expected", [("sg13g2_inv_1", 1, 0.0096), ("sg13g2_buf_8", 8, 0.0768)])
 def test_pin_capacitance_load_scales_with_the_drive(tmp_path, cell, drive, expected):
-    print(f"{cell} (drive {drive}) is loaded by 6.6 fF a drive while its input capacitance is measured")
+    print(f"{cell} (drive {drive}) is loaded by 9.6 fF a drive while its input capacitance is measured")
     job = make_job(cell, tmp_path)
     assert job.drive == drive
     assert {job.capacitance_load(state) for state in job.states} == {expected}
 
 
 def test_pin_capacitance_load_of_a_three_state_output_holds_its_own(tmp_path):
-    print("einvn_2 with 5.724 fF of Z rising and 5.040 fF falling: 13.2 fF outside plus Z's own")
+    print("einvn_2 with 5.724 fF of Z rising and 5.040 fF falling: 19.2 fF outside plus Z's own")
     job = make_job("sg13g2_einvn_2", tmp_path)
     job.offsets = {("Z", True): 0.005724, ("Z", False): 0.00504}
     for state in job.states:
         own = job.offsets[("Z", state.output_rising)]
-        assert job.capacitance_load(state) == pytest.approx(0.0066 * job.drive + own, abs=1e-9)
+        assert job.capacitance_load(state) == pytest.approx(0.0096 * job.drive + own, abs=1e-9)
     assert job.drive == 2
 
 

@@ -143,13 +143,13 @@ def test_study_loads_by_position_and_by_drive():
 
 @pytest.mark.parametrize("cell", ["sg13g2_inv_1", "sg13g2_buf_8", "sg13g2_einvn_2"])
 def test_study_load_of_the_written_point_is_the_builds(tmp_path, cell):
-    print(f"{cell}: the study's 6.6d is the load at which the build measures the pin capacitance")
+    print(f"{cell}: the study's 9.6d is the load at which the build measures the pin capacitance")
     from .test_characterise import make_job
     job = make_job(cell, tmp_path)
     job.offsets = {(pin, rising): 0.005724 if rising else 0.00504 for pin in job.floating for rising in (True, False)}
     for state in job.states:
         index = job.loads(state.pin, state.output_rising)
-        assert pin_study.study_load(index, job.header.loads, job.drive, "6.6d") == job.capacitance_load(state)
+        assert pin_study.study_load(index, job.header.loads, job.drive, "9.6d") == job.capacitance_load(state)
 
 
 def test_candidates_name_each_definition_at_each_load():

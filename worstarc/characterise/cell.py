@@ -23,7 +23,7 @@ FIRST_WINDOW = 1e-9
 REFERENCE_NMOS_WIDTH = 0.74e-6
 DISABLE_PULL = 10e3          # ohm from a disabled output to the other rail
 PIN_LOAD = 1e-18             # F left on an output while its own capacitance is measured
-CAPACITANCE_LOAD = 6.6e-15   # F a drive on the output while an input's capacitance is measured
+CAPACITANCE_LOAD = 9.6e-15   # F a drive on the output while an input's capacitance is measured
 
 
 def output_edges(timing_type, level):

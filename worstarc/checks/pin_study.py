@@ -20,14 +20,15 @@ from ..kit.ngspice import Cache
 from . import paths
 
 STUDY_PATHS = ("adder_carry", "adder_sum", "bus", "chain", "compare", "fanout", "long_wire", "metal1_select", "named",
-               "receiver_pair", "three_state", "fo4_chain_20ps", "fo4_chain_300ps")
+               "receiver_pair", "three_state", "fo4_chain_20ps", "fo4_chain_300ps", "heavy_chain_20ps", "heavy_chain_300ps")
 
 
 PIN_DEFINITIONS = ("settled", "ramp", "slew", "delay")
 
 # the load on the measured cell's output: a position on its load index (the template's loads times the
 # drive, the first not scaled), or a load in pF times the drive between the first and second
-STUDY_LOADS = {"first": 0, "3.8d": 0.0038, "5.2d": 0.0052, "6.6d": 0.0066, "12.2d": 0.0122, "second": 1, "third": 2}
+STUDY_LOADS = {"first": 0, "3.8d": 0.0038, "5.2d": 0.0052, "6.6d": 0.0066, "8d": 0.008, "9d": 0.009,
+               "9.6d": 0.0096, "10d": 0.010, "12.2d": 0.0122, "second": 1, "third": 2}
 
 
 def candidates(definitions=PIN_DEFINITIONS, loads=tuple(STUDY_LOADS)):
@@ -90,7 +91,7 @@ def pin_capacitances(waves, vdd, header, input_rising, start, ramp_end):
 
 def measure_cell(cell_name, corner_name, cache, folder, loads=tuple(STUDY_LOADS)):
     """{pin: {edge: {definition@load: fF}}}, each the largest over the states that switch the pin, at
-    the third slew and each study load of each state's output (the build takes 6.6d with ramp)."""
+    the third slew and each study load of each state's output (the build takes 9.6d with ramp)."""
     cell, discovery = load(cell_name)
     corner, header = kitlib.corner(corner_name), kitlib.header(corner_name)
     job = CellJob(cell, discovery, corner, header, Path(folder) / corner_name / cell_name, Cache(cache),
