@@ -70,11 +70,15 @@ runs with 28 before. The clean clone of a1d77bd, pinned to cores 2 and 3, took 3
 175 s, the build 1,198 s over the same 36,502 transients (57.9 ms a transient), the paths 214 s
 against 140 s for both calculators in the run of b8ed3fa, playback 315 s and faults 147 s.
 
-The pin capacitance over the input ramp adds 28 transients, the points at 6.6 fF a drive that no
-grid holds, and the two fanout-of-four chains add four path and corner runs. The clean clone of
-dcd4163, pinned to cores 0 and 1, passed in 33 min 29 s: tests 182 s, the build 1,029 s over 36,530
+The pin capacitance over the input ramp adds the points at 9.6 fF a drive that no grid holds, and
+the four chains add eight path and corner runs. The clean clone of dcd4163 (6.6 fF a drive, 28 such
+points), pinned to cores 0 and 1, passed in 33 min 29 s: tests 182 s, the build 1,029 s over 36,530
 transients (49.7 ms a transient), the paths 235 s for 26 path and corner runs, playback 231 s and
-faults 141 s.
+faults 141 s. The clean clone of 1e38b55, pinned to cores 0 and 1 while the pin capacitance study
+ran on cores 2 to 7 for its first 30 minutes, passed in 55 min 11 s: tests 264 s, the build 1,553 s
+over 36,710 transients (74.6 ms a transient), the paths 708 s for 30 path and corner runs, playback
+301 s and faults 214 s. A heavy chain's ngspice run at typ took 121 and 155 s of CPU in two timed
+runs on one core, against about 17 s of wall time for a fanout-of-four chain in the study.
 
 ### The judge study
 
@@ -189,9 +193,10 @@ while OpenSTA and the kit take it as the outside load plus the `Z` capacitance (
 findings 9 and 45). The whole path `named` through ebufn_2 stands in for them (below).
 
 `signoff` compares each pin capacitance with the charge over the whole swing within a factor of
-1.35, and every capacitance item passes. At slow inv_1 `A` gives "capacitance is 3.32 fF; charge
-over swing in ngspice is 3.555 to 3.556 fF", and at typ "capacitance is 3.712 fF; charge over swing
-in ngspice is 3.749 fF".
+1.35, and every capacitance item passes. In the two-core clean-clone run of 1e38b55, inv_1 `A`
+gives "capacitance is 3.142 fF; charge over swing in ngspice is 3.555 to 3.556 fF" at slow, and
+"capacitance is 3.631 fF; charge over swing in ngspice is 3.749 fF" at typ. Every other figure of
+this section is the same in that run.
 
 ## Current vectors and receiver capacitance
 
@@ -406,130 +411,150 @@ with the load on the machine.
 ## Pin capacitance
 
 Each input pin's `rise_capacitance` and `fall_capacitance` is the charge over the input ramp, over
-VDD, at the third slew with 6.6 fF times the drive on the output, the largest over the pin's side
-states (Design, section Characterisation). The figures, in fF, are those of the
-two-core clean-clone run of dcd4163:
+VDD, at the third slew with 9.6 fF times the drive on the output, the largest over the pin's side
+states (Design, section Characterisation). The figures, in fF, are those of the two-core
+clean-clone run of 1e38b55:
 
 | Pin | typ rise | typ fall | slow rise | slow fall |
 |---|---|---|---|---|
-| inv_1 `A` | 3.74 | 3.69 | 3.38 | 3.26 |
-| nand2_1 `A` | 3.49 | 3.66 | 2.93 | 3.20 |
-| nand2_1 `B` | 3.55 | 3.47 | 3.14 | 3.04 |
-| nor2_1 `A` | 3.51 | 3.41 | 3.10 | 3.06 |
-| nor2_1 `B` | 3.73 | 3.20 | 3.32 | 2.73 |
-| a21oi_1 `A1` | 3.21 | 3.37 | 2.78 | 3.03 |
-| a21oi_1 `A2` | 3.35 | 3.29 | 3.05 | 3.00 |
-| a21oi_1 `B1` | 3.73 | 3.44 | 3.33 | 2.92 |
+| inv_1 `A` | 3.69 | 3.57 | 3.20 | 3.09 |
+| nand2_1 `A` | 3.28 | 3.53 | 2.81 | 3.04 |
+| nand2_1 `B` | 3.45 | 3.36 | 3.09 | 2.94 |
+| nor2_1 `A` | 3.44 | 3.33 | 3.01 | 3.02 |
+| nor2_1 `B` | 3.67 | 3.01 | 3.16 | 2.63 |
+| a21oi_1 `A1` | 3.09 | 3.30 | 2.71 | 2.99 |
+| a21oi_1 `A2` | 3.32 | 3.26 | 3.03 | 2.98 |
+| a21oi_1 `B1` | 3.67 | 3.24 | 3.16 | 2.79 |
 | xor2_1 `A` | 5.83 | 5.72 | 5.37 | 5.24 |
-| xor2_1 `B` | 5.46 | 5.12 | 5.51 | 4.77 |
-| a221oi_1 `A1` | 3.04 | 3.24 | 2.67 | 2.93 |
-| a221oi_1 `A2` | 3.26 | 3.22 | 2.99 | 2.93 |
-| a221oi_1 `B1` | 3.17 | 3.18 | 2.76 | 2.88 |
-| a221oi_1 `B2` | 3.34 | 3.14 | 3.04 | 2.86 |
-| a221oi_1 `C1` | 3.72 | 3.16 | 3.28 | 2.72 |
-| mux2_1 `A0` | 3.38 | 3.07 | 2.95 | 2.72 |
-| mux2_1 `A1` | 3.38 | 3.07 | 2.95 | 2.72 |
+| xor2_1 `B` | 5.57 | 5.13 | 5.54 | 4.77 |
+| a221oi_1 `A1` | 2.96 | 3.21 | 2.63 | 2.93 |
+| a221oi_1 `A2` | 3.24 | 3.20 | 2.98 | 2.93 |
+| a221oi_1 `B1` | 3.07 | 3.13 | 2.70 | 2.86 |
+| a221oi_1 `B2` | 3.31 | 3.11 | 3.02 | 2.85 |
+| a221oi_1 `C1` | 3.64 | 3.00 | 3.13 | 2.63 |
+| mux2_1 `A0` | 3.39 | 3.07 | 2.95 | 2.72 |
+| mux2_1 `A1` | 3.39 | 3.07 | 2.95 | 2.72 |
 | mux2_1 `S` | 6.03 | 5.94 | 5.57 | 5.46 |
-| ebufn_2 `A` | 3.27 | 3.22 | 3.05 | 2.96 |
-| ebufn_2 `TE_B` | 6.60 | 6.79 | 6.17 | 6.32 |
-| buf_8 `A` | 9.56 | 9.36 | 8.84 | 8.54 |
-| xnor2_1 `A` | 5.69 | 5.70 | 5.23 | 5.24 |
-| xnor2_1 `B` | 5.35 | 5.14 | 4.87 | 5.29 |
-| einvn_2 `A` | 6.43 | 5.90 | 5.39 | 4.97 |
-| einvn_2 `TE_B` | 5.43 | 5.63 | 5.05 | 5.18 |
+| ebufn_2 `A` | 3.28 | 3.24 | 3.06 | 2.97 |
+| ebufn_2 `TE_B` | 6.58 | 6.74 | 6.16 | 6.31 |
+| buf_8 `A` | 9.58 | 9.41 | 8.86 | 8.57 |
+| xnor2_1 `A` | 5.69 | 5.71 | 5.23 | 5.24 |
+| xnor2_1 `B` | 5.25 | 5.27 | 4.82 | 5.32 |
+| einvn_2 `A` | 6.02 | 5.50 | 5.11 | 4.75 |
+| einvn_2 `TE_B` | 5.41 | 5.57 | 5.04 | 5.17 |
 
-The definition was chosen by the pin capacitance study (`python -m worstarc.checks.pin_study
---cache build/cache --build build --out STUDY --definition slew --definition ramp --load third
---load 6.6d --load 12.2d --jobs 6` with the eleven cells, on cores 2 to 7 on 2026-12-26, 960
-transients for the capacitance points). It measured two definitions with the measured cell's output
-at three loads, rewrote the libraries of a `make lib` build of the same tree with each of the six pairs, and timed every path
-case with both calculators and the case analysis of the path check. `slew` is the charge between
-the input's slew thresholds over their step, and `ramp` the charge over the whole input ramp over
-VDD. The third load is 39 fF for inv_1. The table gives the largest error over both corners, both
-edges and both calculators.
+The load was chosen by the pin capacitance study (`python -m worstarc.checks.pin_study --cache
+build/cache --build build --out STUDY --definition ramp --load 6.6d --load 8d --load 9d --load 9.6d
+--load 10d --load 12.2d --jobs 6` with the eleven cells, on cores 2 to 7 on 2026-12-26, 614
+transients beyond the build's waveform cache). It rewrote the libraries of a `make lib` build of
+1e38b55's tree with the charge over the ramp at six loads on the measured cell's output, and timed
+every path case with both calculators and the case analysis of the path check. The table gives the
+largest error over both corners, both edges and both calculators.
 
-| Definition and load | Both chains | three_state | receiver_pair | Every other path | Rows past 10 % |
+| Load a drive | Fanout-of-four chains | Heavy chains | receiver_pair | Every other path | Rows past 10 %, both calculators |
 |---|---|---|---|---|---|
-| slew, third load | -18.3 % | -2.0 % | -1.1 % | -9.6 % | 8 |
-| ramp, third load | -17.1 % | -1.9 % | +0.5 % | -9.2 % | 7 |
-| slew, 6.6 fF per drive | -12.1 % | +1.4 % | +6.9 % | -8.7 % | 2 |
-| ramp, 6.6 fF per drive (written) | -6.6 % | +2.2 % | +7.9 % | -8.1 % | 0 |
-| slew, 12.2 fF per drive | -15.1 % | -1.4 % | +3.1 % | -9.0 % | 5 |
-| ramp, 12.2 fF per drive | -11.5 % | +1.1 % | +6.4 % | -8.5 % | 1 |
+| 6.6 fF | -6.6 % | +10.9 % | +8.2 % | -8.1 % | 4 |
+| 8 fF | -8.2 % | +10.4 % | +8.0 % | -8.2 % | 2 |
+| 9 fF | -9.1 % | +10.0 % | +7.8 % | -8.3 % | 2 |
+| 9.6 fF (written) | -9.6 % | +9.7 % | +7.7 % | -8.4 % | 0 |
+| 10 fF | -10.0 % | +9.5 % | +7.5 % | -8.4 % | 0 |
+| 12.2 fF | -11.5 % | +8.1 % | +6.7 % | -8.5 % | 2 |
 
-Only the charge over the ramp with 6.6 fF a drive holds every path within 10 %. The charge that a
-receiver draws grows as its own load falls, because its output then swings while its input is still
-on its edge and the Miller charge arrives inside the driver's transition. At typ inv_1 `A` takes
-2.95 fF rising between the slew thresholds with 39 fF on its output, 3.65 fF with 6.6 fF, and 3.74
-fF over the whole ramp with 6.6 fF. An earlier study of the same project (the libraries of the
-two-core clean-clone run of b8ed3fa) compared four definitions at the third load on the adders,
-`compare`, `chain` and `fanout`: the charge to the end of the window read the adders up to +11.0 %
-slow, and the charge to the delay threshold up to -10.7 % fast.
+A receiver draws more of its Miller charge inside the driver's edge the lighter its own load, so
+each step up in the measured load lowers every figure. The chains whose side receivers drive one
+inv_1 read their worst fast at slow, and those whose side receivers drive twenty read theirs slow
+at typ. At 9.6 fF a drive the two are about equal in size, and every path holds 10 %. At 10 fF the
+light chain reads -9.97 %, so the window is narrow.
+
+Every path loaded by pins reads slower at typ than at slow: the adders by about 4.8 points,
+`compare` by about 3 and the chains by 5 to 6. At the third slew (174 ps) inv_1 `A` with 9.6 fF on its output draws 3.69 fF
+rising over the ramp at typ against 3.75 fF when the edge has settled, so the receiver finishes its
+own edge inside the ramp. At slow it draws 3.20 fF against 3.56 fF. In a path the driver's edge and
+the receiver's speed scale together with the corner, which one fixed slew does not, and that is the
+likely cause of the gap. A measuring slew that follows the corner's speed was not tried.
+
+An earlier run of the study on the libraries of dcd4163's tree compared the charge between the
+input's slew thresholds (`slew`) with `ramp` at the third load, 6.6 and 12.2 fF a drive, on the
+thirteen path cases of then. `slew` read the fanout-of-four chains 1.2 to 5.5 points faster than
+`ramp` at each load, and the third load (39 fF for inv_1) read them -17.1 % and more. A study
+before that (the libraries of the two-core clean-clone run of b8ed3fa) compared four definitions at
+the third load on the adders, `compare`, `chain` and `fanout`: the charge to the end of the window
+read the adders up to +11.0 % slow, and the charge to the delay threshold up to -10.7 % fast.
 
 ## Whole paths
 
-`python -m worstarc.checks.paths` times thirteen paths with OpenSTA on the written libraries and
+`python -m worstarc.checks.paths` times fifteen paths with OpenSTA on the written libraries and
 the same paths in ngspice on the kit netlists, one ngspice run of each path and corner timed with
 `dmp_ceff_two_pole` and with `ccs_ceff`. The bound is 10 %. `named` runs buf_8, mux2, a221oi and
 ebufn_2 into inv_1 over a short net, `bus` hands one net between two einvn_2, `metal1_select` is a
 slow select line over 1.5 mm of Metal1, and `three_state` runs xnor2_1 over `pi_300um`, then
-einvn_2 into inv_1. `adder_carry`, `adder_sum`, `compare`, `receiver_pair` and the two
-fanout-of-four chains have no wires, so their nets are loaded by pins alone (the section Pin
-capacitance). These are the figures of the two-core clean-clone run of dcd4163; every row passes.
+einvn_2 into inv_1. `adder_carry`, `adder_sum`, `compare`, `receiver_pair`, the two fanout-of-four
+chains and the two heavy chains have no wires, so their nets are loaded by pins alone (the section
+Pin capacitance). These are the figures of the two-core clean-clone run of 1e38b55, and every row
+passes.
 
 | Path | Corner | `dmp_ceff_two_pole` rise | fall | `ccs_ceff` rise | fall |
 |---|---|---|---|---|---|
-| adder_carry | typ_1p20V_25C | +3.1 % | +5.9 % | +3.1 % | +5.9 % |
-| adder_sum | typ_1p20V_25C | +3.4 % | +5.7 % | +3.4 % | +5.7 % |
-| bus | typ_1p20V_25C | -0.2 % | -1.1 % | -0.3 % | -1.1 % |
-| chain | typ_1p20V_25C | -1.6 % | -0.5 % | -0.7 % | +0.5 % |
-| compare | typ_1p20V_25C | -2.4 % | +2.3 % | -2.4 % | +2.3 % |
-| fanout | typ_1p20V_25C | +0.8 % | -0.0 % | +2.2 % | +1.2 % |
-| fo4_chain_20ps | typ_1p20V_25C | -0.7 % | -2.8 % | -0.7 % | -2.8 % |
-| fo4_chain_300ps | typ_1p20V_25C | +0.7 % | -1.3 % | +0.7 % | -1.3 % |
-| long_wire | typ_1p20V_25C | -1.6 % | -5.2 % | -0.8 % | -4.1 % |
-| metal1_select | typ_1p20V_25C | +0.5 % | -0.5 % | +0.9 % | +1.1 % |
-| named | typ_1p20V_25C | -1.7 % | +1.0 % | -1.4 % | +1.7 % |
-| receiver_pair | typ_1p20V_25C | +7.9 % | +7.9 % | +7.9 % | +7.9 % |
-| three_state | typ_1p20V_25C | +1.0 % | +1.8 % | +1.8 % | +2.2 % |
-| adder_carry | slow_1p08V_125C | -1.2 % | +1.5 % | -1.2 % | +1.5 % |
-| adder_sum | slow_1p08V_125C | -1.2 % | +1.2 % | -1.2 % | +1.2 % |
-| bus | slow_1p08V_125C | -1.9 % | -7.9 % | -2.1 % | -8.1 % |
-| chain | slow_1p08V_125C | -2.2 % | -1.0 % | -1.2 % | -0.2 % |
-| compare | slow_1p08V_125C | -4.9 % | -1.0 % | -4.9 % | -1.0 % |
-| fanout | slow_1p08V_125C | -0.3 % | -1.3 % | +0.8 % | -0.5 % |
-| fo4_chain_20ps | slow_1p08V_125C | -4.0 % | -6.6 % | -4.0 % | -6.6 % |
-| fo4_chain_300ps | slow_1p08V_125C | -2.7 % | -5.0 % | -2.7 % | -5.0 % |
-| long_wire | slow_1p08V_125C | -1.5 % | -5.0 % | -0.8 % | -2.9 % |
-| metal1_select | slow_1p08V_125C | -0.1 % | -0.5 % | +0.5 % | +0.8 % |
-| named | slow_1p08V_125C | -1.9 % | +0.3 % | -1.5 % | +0.9 % |
-| receiver_pair | slow_1p08V_125C | +6.0 % | +6.7 % | +6.0 % | +6.7 % |
-| three_state | slow_1p08V_125C | -0.2 % | +0.9 % | +0.2 % | +1.2 % |
+| adder_carry | typ_1p20V_25C | +1.7 % | +4.5 % | +1.7 % | +4.5 % |
+| adder_sum | typ_1p20V_25C | +2.0 % | +4.2 % | +2.0 % | +4.2 % |
+| bus | typ_1p20V_25C | -0.5 % | -1.2 % | -0.6 % | -1.2 % |
+| chain | typ_1p20V_25C | -1.7 % | -0.7 % | -0.9 % | +0.3 % |
+| compare | typ_1p20V_25C | -2.9 % | +1.4 % | -2.9 % | +1.4 % |
+| fanout | typ_1p20V_25C | +0.3 % | -0.6 % | +1.8 % | +0.6 % |
+| fo4_chain_20ps | typ_1p20V_25C | -1.8 % | -4.3 % | -1.8 % | -4.3 % |
+| fo4_chain_300ps | typ_1p20V_25C | -0.4 % | -2.6 % | -0.4 % | -2.6 % |
+| heavy_chain_20ps | typ_1p20V_25C | +9.1 % | +7.2 % | +9.1 % | +7.2 % |
+| heavy_chain_300ps | typ_1p20V_25C | +9.7 % | +7.9 % | +9.7 % | +7.9 % |
+| long_wire | typ_1p20V_25C | -1.6 % | -5.3 % | -0.8 % | -4.2 % |
+| metal1_select | typ_1p20V_25C | +0.4 % | -0.6 % | +0.8 % | +1.0 % |
+| named | typ_1p20V_25C | -1.8 % | +0.9 % | -1.6 % | +1.7 % |
+| receiver_pair | typ_1p20V_25C | +7.1 % | +7.7 % | +7.1 % | +7.7 % |
+| three_state | typ_1p20V_25C | +0.4 % | +1.1 % | +1.2 % | +1.5 % |
+| adder_carry | slow_1p08V_125C | -3.1 % | -0.3 % | -3.1 % | -0.3 % |
+| adder_sum | slow_1p08V_125C | -3.2 % | -0.5 % | -3.2 % | -0.5 % |
+| bus | slow_1p08V_125C | -2.2 % | -8.2 % | -2.4 % | -8.4 % |
+| chain | slow_1p08V_125C | -2.3 % | -1.1 % | -1.3 % | -0.3 % |
+| compare | slow_1p08V_125C | -5.5 % | -1.6 % | -5.5 % | -1.6 % |
+| fanout | slow_1p08V_125C | -1.1 % | -1.9 % | +0.0 % | -1.1 % |
+| fo4_chain_20ps | slow_1p08V_125C | -7.0 % | -9.6 % | -7.0 % | -9.6 % |
+| fo4_chain_300ps | slow_1p08V_125C | -5.5 % | -7.8 % | -5.5 % | -7.8 % |
+| heavy_chain_20ps | slow_1p08V_125C | +3.3 % | +1.1 % | +3.3 % | +1.1 % |
+| heavy_chain_300ps | slow_1p08V_125C | +4.1 % | +2.1 % | +4.1 % | +2.1 % |
+| long_wire | slow_1p08V_125C | -1.6 % | -5.0 % | -0.9 % | -2.9 % |
+| metal1_select | slow_1p08V_125C | -0.3 % | -0.6 % | +0.3 % | +0.6 % |
+| named | slow_1p08V_125C | -2.1 % | +0.2 % | -1.6 % | +0.8 % |
+| receiver_pair | slow_1p08V_125C | +4.4 % | +4.8 % | +4.4 % | +4.8 % |
+| three_state | slow_1p08V_125C | -0.7 % | +0.3 % | -0.4 % | +0.5 % |
 
-The largest error is `bus` falling at slow, -7.9 % (-8.1 % with `ccs_ceff`). The chains read -0.7
-to -6.6 % and hold the same figures with both calculators, since every net is lumped. `three_state`
-reads -0.2 to +2.2 %, because the path check disables xnor2's `when !B` group at `u1/Y` (Design,
-section Checks). `receiver_pair` times inv_1 into one receiver inv_1 whose output carries 6.6 fF,
-the point at which the library measures the receiver's capacitance, and reads +6.0 to +7.9 %: the
-figure holds the charge over the receiver's whole input ramp, more than the driver delivers by its
-own delay threshold. The driver's delay alone (`u1/Y`) read +11.4 and +13.0 % at typ and +7.9 and
-+9.3 % at slow with both calculators, past the 10 % that a `[stage]` may have, in a run of the path
-check on the same libraries with the stage still in the case, so the pair has no stage now. With
-inv_1 `A` doubled it read +42.0 to +57.6 %, and halved -13.6 to -17.0 % (one-off copies of those
-libraries, `dmp_ceff_two_pole`, not committed).
+The largest errors are `heavy_chain_300ps` rising at typ, +9.7 %, and `fo4_chain_20ps` falling at
+slow, -9.6 %. The four chains hold the same figures with both calculators, since every net is
+lumped, and OpenSTA gives the heavy chains exactly the delays of the fanout-of-four chains, because
+it sees the same pins on every net. On the written libraries of b4832e0 (6.6 fF a drive) the heavy
+chains read +10.3 and +10.9 % rising at typ with both calculators, past the bound, in a run of the
+path check with these cases on cores 0 and 1 of the working tree. `bus` falling at slow reads
+-8.2 % (-8.4 % with `ccs_ceff`). `three_state` reads -0.7 to +1.5 %, because the path check
+disables xnor2's `when !B` group at `u1/Y` (Design, section Checks).
+
+`receiver_pair` times inv_1 into one receiver inv_1 whose output carries 9.6 fF, the point at which
+the library measures the receiver's capacitance, and reads +4.4 to +7.7 %: the figure holds the
+charge over the receiver's whole input ramp, more than the driver delivers by its own delay
+threshold. With the load at 6.6 fF a drive the driver's delay alone (`u1/Y`) read +11.4 and +13.0 %
+at typ and +7.9 and +9.3 % at slow with both calculators, past the 10 % that a `[stage]` may have,
+so the pair has no stage. With inv_1 `A` doubled it read +42.0 to +57.6 %, and halved -13.6 to
+-17.0 % (one-off copies of the libraries of dcd4163, `dmp_ceff_two_pole`, not committed).
 
 `make pinload` measures inv_1 `A` at the build's point in a fresh deck of the path check (a ramp at
-the third slew, 6.6 fF on the output) and holds each written edge within 2 % of it, and the written
+the third slew, 9.6 fF on the output) and holds each written edge within 2 % of it, and the written
 edges in its order where its edges lie more than 0.5 % apart. Figures of the same run:
 
 | Corner | Edge | Written fF | ngspice fF | Error |
 |---|---|---|---|---|
-| typ_1p20V_25C | rise | 3.7365 | 3.7369 | -0.01 % |
-| typ_1p20V_25C | fall | 3.6875 | 3.6880 | -0.01 % |
-| slow_1p08V_125C | rise | 3.3811 | 3.3819 | -0.02 % |
-| slow_1p08V_125C | fall | 3.2593 | 3.2592 | +0.00 % |
+| typ_1p20V_25C | rise | 3.6906 | 3.6912 | -0.02 % |
+| typ_1p20V_25C | fall | 3.5715 | 3.5715 | +0.00 % |
+| slow_1p08V_125C | rise | 3.1987 | 3.1996 | -0.03 % |
+| slow_1p08V_125C | fall | 3.0851 | 3.0861 | -0.03 % |
 
-The fresh run's edges lie 1.3 % apart at typ and 3.8 % at slow. The committed sample with its edges
+The fresh run's edges lie 3.4 % apart at typ and 3.7 % at slow. The committed sample with its edges
 swapped, or with both doubled or halved, fails the check (`tests/test_pin_load.py`).
 
 ### Three-state disable transitions
