@@ -212,7 +212,7 @@ def test_every_path_case_builds():
     assert "ladder_1mm" in ladders
 
 
-def test_heavy_chain_netlist_is_its_generators(tmp_path):
+def test_heavy_chain_netlist_is_its_generators():
     print("heavy_chain.v is what heavy_chain.py writes, with twenty inv_1 behind each side receiver")
     import runpy
 

@@ -1,7 +1,5 @@
 # Heavy fanout chain netlist
 
-"""Writes heavy_chain.v beside this file: python tests/cases/paths/heavy_chain.py"""
-
 from pathlib import Path
 
 STAGES = [
@@ -48,6 +46,7 @@ def netlist():
     return "\n".join(lines) + "\n"
 
 
+# write heavy_chain.v beside this script
 if __name__ == "__main__":
     target = Path(__file__).with_suffix(".v")
     target.write_text(netlist())
