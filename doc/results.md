@@ -4,14 +4,12 @@ Every figure on this page comes from one run unless its table names another: `.c
 clone of commit 8aee40b, pinned to two cores with `taskset -c 0,1`, started at 22:51:05 UTC on
 2026-12-24. It took 37 min 33 s of wall time and exited 0, and its last sign-off line was
 `SIGNOFF OPEN worstarc (not signed off): 6 passed; open: arcs; not applicable: spec, goals`, which
-is not a sign-off. The commits after 8aee40b up to b8ed3fa change the judge study's code and the
-documents, not the build. The pin capacitance (the section of that name) changed the written
-`capacitance`, `rise_capacitance` and `fall_capacitance` of every input pin and nothing else in the
-libraries, so the figures that read them, the sign-off table, OpenSTA's columns of CCS playback and
-the whole paths, come from `.ci/run` on a clean clone of a1d77bd, pinned to two cores with
-`taskset -c 2,3`, started at 02:52:29 UTC on 2026-12-25, which took 38 min 0 s and exited 0 with the
-same sign-off line. Its build ran the same 36,502 transients, and the receiver check and every CCS
-playback figure against ngspice and NLDM equal this run's.
+is not a sign-off. The commits after 8aee40b up to b8ed3fa change the judge study's code and the documents,
+not the build. The pin capacitance (the section of that name) has changed the written `capacitance`,
+`rise_capacitance` and `fall_capacitance` of every input pin since, and nothing else in the
+libraries. The sections whose figures read it, the sign-off table, the whole paths and OpenSTA's
+columns of CCS playback, each name the run they come from. The receiver check and every CCS playback
+figure against ngspice and NLDM do not read it.
 
 ## Discovery
 
