@@ -75,8 +75,19 @@ transients (49.7 ms a transient), the paths 235 s for 26 path and corner runs, p
 faults 141 s. The clean clone of 1e38b55, pinned to cores 0 and 1 while the pin capacitance study
 ran on cores 2 to 7 for its first 30 minutes, passed in 55 min 11 s: tests 264 s, the build 1,553 s
 over 36,710 transients (74.6 ms a transient), the paths 708 s for 30 path and corner runs, playback
-301 s and faults 214 s. A heavy chain's ngspice run at typ took 121 and 155 s of CPU in two timed
-runs on one core, against about 17 s of wall time for a fanout-of-four chain in the study.
+301 s and faults 214 s. That is the slowest measured run, so 55 min 11 s is the CI figure, past the
+architecture's 45 minutes and inside the specification's 60, and `signoff/pending` lists it.
+
+To part the heavy chains' cost from the machine's, clean clones of 2eaa844 (the documents on top of
+1e38b55) and of b4832e0 (6.6 fF a drive, without the heavy chains) ran side by side from 07:35:04
+UTC on 2026-12-26, pinned to cores 0 and 1 and to cores 2 and 3, with nothing else on the machine.
+Both passed. 2eaa844 took 47 min 31 s and b4832e0 42 min 28 s. Their builds took 1,321 s and 1,320 s
+(63.1 and 63.3 ms a transient, against 46.8 ms in an earlier two-core clean-clone run of b4832e0
+the same day), and their paths 626 s
+and 296 s. So the heavy chains cost about 5 minutes of the two-core run, and the rest of the rise
+over that earlier run's 30 min 54 s is the machine. A heavy chain's ngspice run at typ took
+121 and 155 s of CPU in two timed runs on one core, against about 17 s of wall time for a
+fanout-of-four chain in the study.
 
 ### The judge study
 
