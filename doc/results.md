@@ -82,15 +82,14 @@ To part the heavy chains' cost from the machine's, clean clones of 2eaa844 (the 
 1e38b55) and of b4832e0 (6.6 fF a drive, without the heavy chains) ran side by side from 07:35:04
 UTC on 2026-12-26, pinned to cores 0 and 1 and to cores 2 and 3, with nothing else on the machine.
 Both passed. 2eaa844 took 47 min 31 s and b4832e0 42 min 28 s. Their builds took 1,321 s and 1,320 s
-(63.1 and 63.3 ms a transient, against 46.8 ms in an earlier two-core clean-clone run of b4832e0
-the same day), and their paths 626 s
-and 296 s. So the heavy chains cost about 5 minutes of the two-core run, and the rest of the rise
-over that earlier run's 30 min 54 s is the machine. A clean clone of e5b6cfe (these documents, the
-pending list and a test's tidying on top of 2eaa844), alone on cores 0 and 1 from 08:28:08 UTC, passed in 43 min
-26 s: tests 196 s, the build 1,155 s over the same 36,710 transients (55.4 ms a transient), the
-paths 541 s, playback 292 s and faults 191 s. A heavy chain's ngspice run at typ took
-121 and 155 s of CPU in two timed runs on one core, against about 17 s of wall time for a
-fanout-of-four chain in the study.
+(63.1 and 63.3 ms a transient, against 46.8 ms in an earlier two-core clean-clone run of b4832e0 the
+same day), and their paths 626 s and 296 s. So the heavy chains cost about 5 minutes of the two-core
+run, and the rest of the rise over that earlier run's 30 min 54 s is the machine. A clean clone of
+e5b6cfe (these documents, the pending list and a test's tidying on top of 2eaa844), alone on cores 0
+and 1 from 08:28:08 UTC, passed in 43 min 26 s: tests 196 s, the build 1,155 s over the same 36,710
+transients (55.4 ms a transient), the paths 541 s, playback 292 s and faults 191 s. A heavy chain's
+ngspice run at typ took 121 and 155 s of CPU in two timed runs on one core, against about 17 s of
+wall time for a fanout-of-four chain in the study.
 
 ### The judge study
 
