@@ -20,7 +20,8 @@ from ..kit.ngspice import Cache
 from . import paths
 
 STUDY_PATHS = ("adder_carry", "adder_sum", "bus", "chain", "compare", "fanout", "long_wire", "metal1_select", "named",
-               "receiver_pair", "three_state", "fo4_chain_20ps", "fo4_chain_300ps", "heavy_chain_20ps", "heavy_chain_300ps")
+               "receiver_pair", "three_state", "fo4_chain_20ps", "fo4_chain_300ps", "heavy_chain_20ps",
+               "heavy_chain_300ps")
 
 
 PIN_DEFINITIONS = ("settled", "ramp", "slew", "delay")

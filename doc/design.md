@@ -109,8 +109,9 @@ whose side receivers each drive twenty read worst errors of about the same size,
 slow. Every path case holds its bound with it (Results, sections Pin capacitance and Whole paths).
 Both chains sit within half a point of the 10 % bound, the light one fast at the slow corner and the
 heavy one slow at the typical corner, so a receiver that drives a still lighter or heavier load than
-these can read past it. The figure also reads a driver's own delay into a single receiver slow, because it holds more
-charge than the driver has delivered when its output crosses its delay threshold.
+these can read past it. The figure also reads a driver's own delay into a single receiver slow,
+because it holds more charge than the driver has delivered when its output crosses its delay
+threshold.
 
 The figure is checked against a second simulation (`make pinload`): inv_1 driven by a ramp at the
 same point in a fresh deck of the path check (`tests/cases/pin_load/receiver.toml`), whose charge
@@ -545,11 +546,11 @@ every other input held at a sensitising value and every other cell on the path's
 load. The two fanout-of-four chains (`fo4_chain_20ps` and `fo4_chain_300ps`) run inv_1, nand2_1,
 nor2_1 and xor2_1 with every inner net driving the next stage and three inv_1 that each drive one
 more inv_1. The two heavy chains (`heavy_chain_20ps` and `heavy_chain_300ps`) are the same stages
-with each of those three inv_1 driving twenty inv_1 (about 75 fF), so the side receivers hardly
-move during their input edge. Their netlist is written by `tests/cases/paths/heavy_chain.py`. A case may name a `[stage]`, one output pin whose arrival is judged on its own, tighter
-bound; no committed case has one now. Every SPICE node of a net
-is named `n_` and the net, since a bare name such as `gt` or `eq` is a word of ngspice's
-expressions and its `wrdata` misreads it.
+with each of those three inv_1 driving twenty inv_1 (about 75 fF), so the side receivers hardly move
+during their input edge. Their netlist is written by `tests/cases/paths/heavy_chain.py`. A case may
+name a `[stage]`, one output pin whose arrival is judged on its own, tighter bound; no committed
+case has one now. Every SPICE node of a net is named `n_` and the net, since a bare name such as
+`gt` or `eq` is a word of ngspice's expressions and its `wrdata` misreads it.
 
 Case analysis holds the side inputs. OpenSTA 3.1.0, the version on this machine, still merges
 into a pin's slew the slews of the arcs that case analysis disables: the arcs from or to a constant
