@@ -1,6 +1,7 @@
 # Whole path check tests
 
 import re
+import shutil
 from pathlib import Path
 
 import numpy
@@ -518,7 +519,8 @@ class StoppingNgspice:
                                    "1.25e-20: trouble with node \"vvss#branch\""):
         self.stops, self.line, self.decks = stops, line, []
 
-    def __call__(self, command, log_path, subject, cwd=None, environment=None):
+    def __call__(self, command, log_path, subject, cwd=None, environment=None, timeout=None):
+        assert timeout == paths.NGSPICE_TIMEOUT
         folder = Path(cwd)
         self.decks.append((folder / "path.sp").read_text())
         if len(self.decks) <= self.stops:
@@ -584,6 +586,19 @@ def test_missing_ngspice_fails(tmp_path, monkeypatch):
     deck = "* resistor\nv1 a 0 dc 1\nr1 a 0 1k\n"
     monkeypatch.setenv("PATH", str(tmp_path / "empty"))
     with pytest.raises(PathError, match="ngspice not found"):
+        paths.run_ngspice(lambda step: deck + paths.control_block(["a"], 1e-10, step), 1e-10, tmp_path, "resistor")
+
+
+def test_ngspice_past_the_guard_fails(tmp_path, monkeypatch):
+    print("simulating with an ngspice that never finishes, against a 1 s guard")
+    (tmp_path / "bin").mkdir()
+    script = tmp_path / "bin" / "ngspice"
+    script.write_text(f"#!/bin/sh\nexec {shutil.which('sleep')} 60\n")
+    script.chmod(0o755)
+    monkeypatch.setenv("PATH", str(tmp_path / "bin"))
+    monkeypatch.setattr(paths, "NGSPICE_TIMEOUT", 1)
+    deck = "* resistor\nv1 a 0 dc 1\nr1 a 0 1k\n"
+    with pytest.raises(PathError, match="timed out after 1 s"):
         paths.run_ngspice(lambda step: deck + paths.control_block(["a"], 1e-10, step), 1e-10, tmp_path, "resistor")
 
 

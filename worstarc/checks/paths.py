@@ -33,8 +33,11 @@ CALCULATOR = "dmp_ceff_two_pole"
 CALCULATORS = (CALCULATOR, "ccs_ceff")
 SDF_TOLERANCE_NS = 1e-5
 START = 50e-12
-MAX_STEP = 1e-12
+# ngspice's own step control resolves the edges, so tmax only bounds the quiet stretches between them
+MAX_STEP = 4e-12
 MAX_STEPS = 200_000
+# Guard only. The runs share the cores, and the largest case takes minutes of one core.
+NGSPICE_TIMEOUT = 3600
 SETTLE_FRACTION = 0.02
 
 DELAY_LINE = re.compile(r"^delay (rise|fall) (rise|fall) (\S+)$")
@@ -646,7 +649,8 @@ def run_ngspice(deck_for, stop, folder, label):
         waves.unlink(missing_ok=True)
         failure = None
         try:
-            output = tools.run_tool([ngspice, "-b", "path.sp"], log, label, cwd=folder, environment=environment)
+            output = tools.run_tool([ngspice, "-b", "path.sp"], log, label, cwd=folder, environment=environment,
+                                    timeout=NGSPICE_TIMEOUT)
         except tools.ToolError as error:
             failure = str(error)
             output = log.read_text(errors="replace") if log.is_file() else ""

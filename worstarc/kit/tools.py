@@ -41,7 +41,8 @@ def find_tool(name):
     return path
 
 
-def run_tool(command, log_path, subject, cwd=None, environment=None):
+def run_tool(command, log_path, subject, cwd=None, environment=None, timeout=None):
+    timeout = timeout or TIMEOUT_SECONDS
     log_path = Path(log_path)
     log_path.parent.mkdir(parents=True, exist_ok=True)
     name = Path(command[0]).name
@@ -58,12 +59,12 @@ def run_tool(command, log_path, subject, cwd=None, environment=None):
         start_new_session=True,
     )
     try:
-        output, _ = process.communicate(timeout=TIMEOUT_SECONDS)
+        output, _ = process.communicate(timeout=timeout)
     except subprocess.TimeoutExpired:
         os.killpg(process.pid, signal.SIGKILL)
         output, _ = process.communicate()
         log_path.write_text(output)
-        raise ToolError(f"{name} on {subject} timed out after {TIMEOUT_SECONDS} s, see {log_path}")
+        raise ToolError(f"{name} on {subject} timed out after {timeout} s, see {log_path}")
     log_path.write_text(output)
 
     # report a bad exit with the first problem line, if any

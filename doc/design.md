@@ -259,8 +259,8 @@ time goes back is refused, also from the cache. Either point runs again with `tm
 0.97, within the six runs again that a point has. The path check's transistor-level runs follow
 the same rule from the same code (`nudged_step` in `worstarc/kit/ngspice.py`): a path deck that ngspice
 stops this way is run again at `tmax` times 0.97, at most six times, and the log of each stopped run
-is kept beside the deck as `ngspice.N.log`. The path `metal1_select` (a select line on 1.5 mm of
-Metal1) needs it at the slow corner.
+is kept beside the deck as `ngspice.N.log`. No committed path case needs it at the path check's
+`tmax` of 4 ps.
 
 ## CCS and receiver capacitance
 
@@ -536,7 +536,9 @@ the output, the input slew, the output load, a constant for every other input, a
 each internal wire that carries one. OpenSTA times it from the SPEF that the net cases give and
 writes SDF, a second OpenSTA run reads that SDF back and must give the same delays, and ngspice
 simulates the kit subcircuits with the same nets, a rising and then a falling input in one
-transient. OpenSTA's path delay must lie within 10 % of ngspice's, unless the case is a listed
+transient with a `tmax` of 4 ps. ngspice's own step control sets the steps on the edges, so `tmax`
+only bounds the quiet stretches between them (Results, section Whole paths, gives its effect).
+OpenSTA's path delay must lie within 10 % of ngspice's, unless the case is a listed
 miss, which names its figures and cause and is printed without failing the check. One ngspice run
 of each path and corner serves both calculators. A case without wires has no SPEF, and its nets are
 loaded by the receivers' pins alone: `adder_carry` and `adder_sum` run the carry through all eight
