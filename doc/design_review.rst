@@ -1133,10 +1133,11 @@ the reason for none), and the test or run that covers it. A row whose part is no
        (strict xfail) and ``::test_sample_related_capacitance_is_the_written_pin_capacitance``
    * - 101
      - Chains without wires read -18.3 % with lightly loaded side receivers and +10.9 % with
-       heavily loaded ones.
+       eighty inv_1 behind each.
      - high
-     - Pin capacitance is the ramp charge with 9.6 fF a drive on the output.
-     - Path cases ``fo4_chain_*`` and ``heavy_chain_*``; ``make pinload``
+     - Pin capacitance is the ramp charge with 9.6 fF a drive on the output, at 130 ps times the
+       corner's slew ratio.
+     - Path cases ``fo4_chain_*``, ``heavy_chain_*`` and ``heavy80_chain_300ps``; ``make pinload``
    * - 102
      - OpenSTA 3.1.0 merges into ``three_state``'s ``u1/Y`` the slew of xnor2's ``when !B`` group
        while ``B`` is held high, and the path read +8.7 to +9.8 % slow on its rising input.

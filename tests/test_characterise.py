@@ -8,7 +8,8 @@ import pytest
 
 from worstarc.kit import kitlib
 from worstarc.kit import ngspice as spice
-from worstarc.characterise.cell import CellJob, CharacteriseError, Measured, drive_strength, load_axis
+from worstarc.characterise.cell import (CellJob, CharacteriseError, Measured, capacitance_slew, drive_strength,
+                                       load_axis)
 from worstarc.discovery.discover import Arc, Cube, Discovery, discover
 from worstarc.characterise.grid import MAX_POINTS, slowest_table
 from worstarc.kit.netlist import Cell, Device, kit_paths, read_cell
@@ -61,7 +62,7 @@ def test_default_table_takes_the_slowest_state(tmp_path, order):
 def test_pin_capacitance_takes_the_largest_state(tmp_path, order):
     print(f"capacitance of a21oi B1 over its side states, {order} in turn: the largest is taken")
     job = make_job("sg13g2_a21oi_1", tmp_path)
-    slew = job.header.slews[2]
+    slew = capacitance_slew(job.corner, job.time_scale)
     values = iter(order * 20)
     for state in job.states:
         value = next(values)
@@ -77,6 +78,12 @@ def test_pin_capacitance_load_scales_with_the_drive(tmp_path, cell, drive, expec
     job = make_job(cell, tmp_path)
     assert job.drive == drive
     assert {job.capacitance_load(state) for state in job.states} == {expected}
+
+
+@pytest.mark.parametrize("corner, expected", [("typ_1p20V_25C", 0.13), ("slow_1p08V_125C", 0.195)])
+def test_pin_capacitance_slew_follows_the_corner(corner, expected):
+    print(f"an input's capacitance is measured at {expected} ns at {corner}")
+    assert capacitance_slew(kitlib.corner(corner), 1e-9) == pytest.approx(expected)
 
 
 def test_pin_capacitance_load_of_a_three_state_output_holds_its_own(tmp_path):

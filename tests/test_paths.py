@@ -203,9 +203,9 @@ def test_every_path_case_builds():
     print("reading every path case and its netlist")
     cases = sorted(PATHS.glob("*.toml"))
     assert [case.stem for case in cases] == ["adder_carry", "adder_sum", "bus", "chain", "compare", "fanout",
-                                             "fo4_chain_20ps", "fo4_chain_300ps", "heavy_chain_20ps",
-                                             "heavy_chain_300ps", "long_wire", "metal1_select", "named",
-                                             "receiver_pair", "three_state"]
+                                             "fo4_chain_20ps", "fo4_chain_300ps", "heavy80_chain_300ps",
+                                             "heavy_chain_20ps", "heavy_chain_300ps", "long_wire", "metal1_select",
+                                             "named", "receiver_pair", "three_state"]
     ladders = set()
     for path in cases:
         design = paths.build_design(paths.read_path(path))
@@ -213,18 +213,20 @@ def test_every_path_case_builds():
     assert "ladder_1mm" in ladders
 
 
-def test_heavy_chain_netlist_is_its_generators():
-    print("heavy_chain.v is what heavy_chain.py writes, with twenty inv_1 behind each side receiver")
+@pytest.mark.parametrize("fanout, name, case", [(20, "heavy_chain", "heavy_chain_20ps"),
+                                                 (80, "heavy80_chain", "heavy80_chain_300ps")])
+def test_heavy_chain_netlists_are_their_generators(fanout, name, case):
+    print(f"{name}.v is what heavy_chain.py writes, with {fanout} inv_1 behind each side receiver")
     import runpy
 
     generator = runpy.run_path(str(PATHS / "heavy_chain.py"))
-    assert generator["netlist"]() == (PATHS / "heavy_chain.v").read_text()
-    design = paths.build_design(paths.read_path(PATHS / "heavy_chain_20ps.toml"))
+    assert generator["netlist"](fanout) == (PATHS / f"{name}.v").read_text()
+    design = paths.build_design(paths.read_path(PATHS / f"{case}.toml"))
     cells = [instance.cell for instance in design.module.instances]
-    assert len(cells) == 8 + 7 * 3 * 21
-    assert cells.count("sg13g2_inv_1") == 3 + 7 * 3 * 21
+    assert len(cells) == 8 + 7 * 3 * (fanout + 1)
+    assert cells.count("sg13g2_inv_1") == 3 + 7 * 3 * (fanout + 1)
     receivers = [i for i in design.module.instances if i.name.startswith("g") and i.pins["A"] == "f1_1"]
-    assert len(receivers) == 20
+    assert len(receivers) == fanout
 
 
 def test_ngspice_words_are_not_bare_nodes():

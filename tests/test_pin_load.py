@@ -78,7 +78,8 @@ def test_fresh_run_passes_the_sample_and_fails_it_swapped(tmp_path):
 
 
 @pytest.mark.parametrize("line, message", [
-    ("slew_ns = 0.0966", "slew_ns 0.0966 is not the template's third slew, 0.174 ns"),
+    ("slew_ns = 0.174", "slew_ns 0.174 is not the slew at which the build measures sg13g2_inv_1 A at the nominal "
+                        "corner, 0.13 ns"),
     ("load_pf = 0.039", "load_pf 0.039 is not the load at which the build measures sg13g2_inv_1 A, 0.0096 pF"),
 ])
 def test_a_case_off_the_build_point_fails(tmp_path, monkeypatch, line, message):

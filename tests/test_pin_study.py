@@ -152,10 +152,22 @@ def test_study_load_of_the_written_point_is_the_builds(tmp_path, cell):
         assert pin_study.study_load(index, job.header.loads, job.drive, "9.6d") == job.capacitance_load(state)
 
 
-def test_candidates_name_each_definition_at_each_load():
-    assert pin_study.candidates(("slew", "ramp"), ("first", "third")) == (
-        "slew@first", "ramp@first", "slew@third", "ramp@third")
-    assert len(pin_study.candidates()) == len(pin_study.PIN_DEFINITIONS) * len(pin_study.STUDY_LOADS)
+def test_candidates_name_each_definition_at_each_load_and_slew():
+    assert pin_study.candidates(("slew", "ramp"), ("first", "third"), ("corner",)) == (
+        "slew@first/corner", "ramp@first/corner", "slew@third/corner", "ramp@third/corner")
+    assert pin_study.candidates(("ramp",), ("9.6d",)) == ("ramp@9.6d/corner", "ramp@9.6d/third")
+    assert len(pin_study.candidates()) == (len(pin_study.PIN_DEFINITIONS) * len(pin_study.STUDY_LOADS)
+                                           * len(pin_study.STUDY_SLEWS))
+
+
+@pytest.mark.parametrize("corner", ["typ_1p20V_25C", "slow_1p08V_125C"])
+def test_study_slew_of_the_written_point_is_the_builds(tmp_path, corner):
+    print(f"{corner}: the study's corner slew is the build's, its third slew the template's")
+    from worstarc.characterise.cell import capacitance_slew
+    header = kitlib.header(corner)
+    found = pin_study.study_slew(kitlib.corner(corner), header, "corner")
+    assert found == capacitance_slew(kitlib.corner(corner), header.time_scale)
+    assert pin_study.study_slew(kitlib.corner(corner), header, "third") == 0.174
 
 
 def test_rewrite_takes_a_candidate_name():
@@ -236,3 +248,31 @@ def test_study_rows_take_the_path_checks_verdict():
     assert [(r["path"], r["stage"], r["misses"]) for r in rows] == [
         ("receiver_pair", "", False), ("receiver_pair[stage]", "u1/Y", True)]
     assert {(r["definition"], r["calculator"]) for r in rows} == {("slew@12.2d", "ccs_ceff")}
+
+
+def test_table_times_the_kit_beside_the_candidates():
+    print("the kit's library reads -7 % beside a candidate's +4 %; it has no capacitance column")
+    values = {"typ_1p20V_25C": {"sg13g2_inv_1": {"A": {"rise": {"ramp@9.6d/corner": 3.5},
+                                                       "fall": {"ramp@9.6d/corner": 3.4}}}}}
+    rows = [study_row("ramp@9.6d/corner", "chain", "rise", 4.0), study_row("kit", "chain", "rise", -7.0)]
+    text = pin_study.table(values, rows, ("ramp@9.6d/corner",), ("ramp@9.6d/corner", "kit"))
+    assert "| chain | +4.0 | -7.0 |" in text
+    assert "kit rise" not in text
+
+
+@pytest.mark.parametrize("slow", [(0.12, 0.15, 0.3), (0.3, 0.12, 0.15)])
+def test_slew_ratio_is_the_median_over_the_states(slow):
+    print(f"slow slews {slow} over typical ones of 0.1: the median ratio is 1.5 in either order")
+    typical = {"sg13g2_inv_1": {"A->Y rise": 0.1, "A->Y fall": 0.1}, "sg13g2_nand2_1": {"A->Y rise": 0.1}}
+    found = {"sg13g2_inv_1": {"A->Y rise": slow[0], "A->Y fall": slow[1]}, "sg13g2_nand2_1": {"A->Y rise": slow[2]}}
+    ratios = pin_study.slew_ratios({"typ_1p20V_25C": typical, "slow_1p08V_125C": found})
+    assert ratios == {"slow_1p08V_125C": pytest.approx(1.5), "typ_1p20V_25C": pytest.approx(1.0)}
+
+
+def test_slew_ratio_needs_every_state_at_the_nominal_corner():
+    print("a slow state with no typical slew, and no typical corner at all, fail")
+    with pytest.raises(StudyError, match="A->Y fall has no output slew at typ_1p20V_25C"):
+        pin_study.slew_ratios({"typ_1p20V_25C": {"sg13g2_inv_1": {"A->Y rise": 0.1}},
+                               "slow_1p08V_125C": {"sg13g2_inv_1": {"A->Y fall": 0.15}}})
+    with pytest.raises(StudyError, match="no output slews at the nominal corner"):
+        pin_study.slew_ratios({"slow_1p08V_125C": {"sg13g2_inv_1": {"A->Y fall": 0.15}}})

@@ -24,6 +24,12 @@ REFERENCE_NMOS_WIDTH = 0.74e-6
 DISABLE_PULL = 10e3          # ohm from a disabled output to the other rail
 PIN_LOAD = 1e-18             # F left on an output while its own capacitance is measured
 CAPACITANCE_LOAD = 9.6e-15   # F a drive on the output while an input's capacitance is measured
+CAPACITANCE_SLEW = 130e-12   # s input slew at the nominal corner, times the corner's slew_ratio, likewise
+
+
+def capacitance_slew(corner, time_scale):
+    """The input slew, in library time units, at which an input's capacitance is measured."""
+    return round(CAPACITANCE_SLEW * corner.slew_ratio / time_scale, 6)
 
 
 def output_edges(timing_type, level):
@@ -478,9 +484,9 @@ class CellJob:
 
     def capacitance(self):
         """Each input pin's capacitance by its edge: the charge over the input ramp over VDD, at the
-        template's third slew with CAPACITANCE_LOAD times the drive on the output, the largest over
-        the states that switch the pin."""
-        slew = self.header.slews[2]
+        corner's capacitance slew with CAPACITANCE_LOAD times the drive on the output, the largest
+        over the states that switch the pin."""
+        slew = capacitance_slew(self.corner, self.time_scale)
         found = {}
         for state in self.states:
             measured = self.point(state, slew, self.capacitance_load(state))

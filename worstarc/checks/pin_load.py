@@ -9,7 +9,7 @@ from pathlib import Path
 from ..characterise.liberty_reader import LibraryError, attribute, library_units, read_library
 from ..characterise.liberty_writer import library_name
 from ..characterise.ccs import CcsError, ramp_capacitance, receiver_levels
-from ..characterise.cell import CAPACITANCE_LOAD, drive_strength
+from ..characterise.cell import CAPACITANCE_LOAD, CAPACITANCE_SLEW, capacitance_slew, drive_strength
 from ..kit import kitlib, nets, project, tools
 from ..kit.netlist import NetlistError
 from ..kit.ngspice import SpiceError
@@ -64,16 +64,19 @@ def written_capacitance(liberty, cell_name=CELL, pin_name=PIN):
 def simulate(corner, liberty, folder):
     """The receiver pin's capacitance over its input ramp for each of its edges, in F, from a fresh
     ngspice run of the path check's deck with a 0 V source in series with the pin. The case must
-    give the build's point: the template's third slew and CAPACITANCE_LOAD times the drive."""
+    give the build's point: CAPACITANCE_SLEW, which the corner's slew_ratio scales, and
+    CAPACITANCE_LOAD times the drive."""
     case = paths.read_path(project.find(CASE, PinLoadError))
     design = paths.build_design(case)
     header = paths.library_header(liberty, corner)
     if RECEIVER not in design.nodes:
         raise PinLoadError(f"{case.source}: the case has no pin {RECEIVER}")
-    slew = kitlib.header(corner.name).slews[2]
+    nominal = CAPACITANCE_SLEW * 1e9
+    slew = capacitance_slew(corner, header.time_scale)
     load = CAPACITANCE_LOAD * drive_strength(design.cells[CELL]) * 1e12
-    if not math.isclose(case.slew, slew, rel_tol=1e-6):
-        raise PinLoadError(f"{case.source}: slew_ns {case.slew:g} is not the template's third slew, {slew:g} ns")
+    if not math.isclose(case.slew, nominal, rel_tol=1e-6):
+        raise PinLoadError(f"{case.source}: slew_ns {case.slew:g} is not the slew at which the build measures "
+                           f"{CELL} {PIN} at the nominal corner, {nominal:g} ns")
     if not math.isclose(case.load, load, rel_tol=1e-6):
         raise PinLoadError(f"{case.source}: load_pf {case.load:g} is not the load at which the build measures "
                            f"{CELL} {PIN}, {load:g} pF")
@@ -81,11 +84,12 @@ def simulate(corner, liberty, folder):
     sensed = f"{net}_sense"
     design.nodes[RECEIVER] = sensed
 
-    rise = paths.ramp_time(header, case.slew, True)
-    fall = paths.ramp_time(header, case.slew, False)
+    # drive the corner's own slew, the case's scaled by slew_ratio
+    rise = paths.ramp_time(header, slew, True)
+    fall = paths.ramp_time(header, slew, False)
     half = paths.START + max(rise, fall) + 2e-9
     stop = 2 * half
-    deck = paths.spice_deck(design, corner, header, case.slew, half) + f"{SENSE} {net} {sensed} dc 0\n"
+    deck = paths.spice_deck(design, corner, header, slew, half) + f"{SENSE} {net} {sensed} dc 0\n"
     folder.mkdir(parents=True, exist_ok=True)
     data, _ = paths.run_ngspice(lambda step: deck + paths.control_block([sensed], stop, step, [SENSE]), stop,
                                 folder, f"pin load at {corner.name}")
@@ -123,8 +127,9 @@ def compare(corner_name, written, simulated):
 def report_text(rows, failures):
     lines = ["# Pin capacitance against a second simulation", "",
              f"{CELL} {PIN}: rise_capacitance and fall_capacitance of the written library against the same "
-             f"measure (the charge over the input ramp over VDD, at the template's third slew with "
-             f"{CAPACITANCE_LOAD * 1e15:g} fF a drive on the output) in a fresh ngspice run of {CASE}; bound "
+             f"measure (the charge over the input ramp over VDD, at an input slew of "
+             f"{CAPACITANCE_SLEW * 1e12:g} ps times the corner's slew ratio with {CAPACITANCE_LOAD * 1e15:g} fF a "
+             f"drive on the output) in a fresh ngspice run of {CASE}; bound "
              f"{PERCENT:g} %, and the written edges in the fresh run's order where it has them more than "
              f"{ORDER_FLOOR:g} % apart.", "",
              "| Corner | Edge | Written fF | ngspice fF | Error % | Result |", "|---|---|---|---|---|---|"]

@@ -12,7 +12,7 @@ import numpy
 from ..characterise import decks
 from ..characterise.ccs import (CcsError, cumulative_charge, pin_capacitance, ramp_capacitance, receiver_capacitance,
                                 receiver_levels)
-from ..characterise.cell import START, CellJob
+from ..characterise.cell import START, CellJob, capacitance_slew
 from ..characterise.measure import crossings, thresholds_for
 from ..discovery.discover import load
 from ..kit import kitlib, project
@@ -21,7 +21,7 @@ from . import paths
 
 STUDY_PATHS = ("adder_carry", "adder_sum", "bus", "chain", "compare", "fanout", "long_wire", "metal1_select", "named",
                "receiver_pair", "three_state", "fo4_chain_20ps", "fo4_chain_300ps", "heavy_chain_20ps",
-               "heavy_chain_300ps")
+               "heavy_chain_300ps", "heavy80_chain_300ps")
 
 
 PIN_DEFINITIONS = ("settled", "ramp", "slew", "delay")
@@ -32,9 +32,20 @@ STUDY_LOADS = {"first": 0, "3.8d": 0.0038, "5.2d": 0.0052, "6.6d": 0.0066, "8d":
                "9.6d": 0.0096, "10d": 0.010, "12.2d": 0.0122, "second": 1, "third": 2}
 
 
-def candidates(definitions=PIN_DEFINITIONS, loads=tuple(STUDY_LOADS)):
-    """Every definition at every load, as 'definition@load'."""
-    return tuple(f"{definition}@{load}" for load in loads for definition in definitions)
+# the input slew: the build's, which follows the corner, or the template's third at every corner
+STUDY_SLEWS = ("corner", "third")
+
+
+def candidates(definitions=PIN_DEFINITIONS, loads=tuple(STUDY_LOADS), slews=STUDY_SLEWS):
+    """Every definition at every load and slew, as 'definition@load/slew'."""
+    return tuple(f"{definition}@{load}/{slew}" for slew in slews for load in loads for definition in definitions)
+
+
+def study_slew(corner, header, name):
+    """The input slew of one study slew, in library time units."""
+    if name == "third":
+        return header.slews[2]
+    return capacitance_slew(corner, header.time_scale)
 
 
 def study_load(index, template, drive, name):
@@ -90,9 +101,9 @@ def pin_capacitances(waves, vdd, header, input_rising, start, ramp_end):
 
 # the capacitance of every input pin by each definition
 
-def measure_cell(cell_name, corner_name, cache, folder, loads=tuple(STUDY_LOADS)):
-    """{pin: {edge: {definition@load: fF}}}, each the largest over the states that switch the pin, at
-    the third slew and each study load of each state's output (the build takes 9.6d with ramp)."""
+def measure_cell(cell_name, corner_name, cache, folder, loads=tuple(STUDY_LOADS), slews=STUDY_SLEWS):
+    """{pin: {edge: {definition@load/slew: fF}}}, each the largest over the states that switch the pin,
+    at each study slew and each study load of each state's output (the build takes ramp@9.6d/corner)."""
     cell, discovery = load(cell_name)
     corner, header = kitlib.corner(corner_name), kitlib.header(corner_name)
     job = CellJob(cell, discovery, corner, header, Path(folder) / corner_name / cell_name, Cache(cache),
@@ -102,37 +113,62 @@ def measure_cell(cell_name, corner_name, cache, folder, loads=tuple(STUDY_LOADS)
         for pin in job.floating:
             for rising, edge in ((True, "rise"), (False, "fall")):
                 job.offsets[(pin, rising)] = round(job.off_capacitance(pin)[edge], 6)
-        slew = header.slews[2]
         found = {}
         for state in job.states:
             index = job.loads(state.pin, state.output_rising)
-            ramp_end = START + decks.ramp_time(header, slew, state.input_rising)
             edge = "rise" if state.input_rising else "fall"
             own = found.setdefault(state.related, {}).setdefault(edge, {})
-            for load_name in loads:
-                load_index = study_load(index, header.loads, job.drive, load_name)
-                job.point(state, slew, load_index)
-                waves, _ = job.waves[(state, slew, load_index)]
-                values = pin_capacitances(waves, corner.vdd, header, state.input_rising, START, ramp_end)
-                for name, value in values.items():
-                    key = f"{name}@{load_name}"
-                    own[key] = max(own.get(key, 0.0), value * 1e15)
+            for slew_name in slews:
+                slew = study_slew(corner, header, slew_name)
+                ramp_end = START + decks.ramp_time(header, slew, state.input_rising)
+                for load_name in loads:
+                    load_index = study_load(index, header.loads, job.drive, load_name)
+                    job.point(state, slew, load_index)
+                    waves, _ = job.waves[(state, slew, load_index)]
+                    values = pin_capacitances(waves, corner.vdd, header, state.input_rising, START, ramp_end)
+                    for name, value in values.items():
+                        key = f"{name}@{load_name}/{slew_name}"
+                        own[key] = max(own.get(key, 0.0), value * 1e15)
+
+        # each state's output slew at the template's third slew and the build's load
+        slews = {state.label: job.point(state, header.slews[2], job.capacitance_load(state)).slew
+                 for state in job.states}
     finally:
         job.session.close()
-    return cell_name, corner_name, found, job.session.transients
+    return cell_name, corner_name, found, job.session.transients, slews
 
 
-def measure_all(cells, cache, folder, jobs, loads=tuple(STUDY_LOADS)):
-    results, transients = {}, 0
+def measure_all(cells, cache, folder, jobs, loads=tuple(STUDY_LOADS), slews=STUDY_SLEWS):
+    results, transients, output_slews = {}, 0, {}
     work = [(cell, corner) for corner in sorted(kitlib.CORNERS) for cell in cells]
     with ProcessPoolExecutor(max_workers=jobs) as pool:
-        futures = [pool.submit(measure_cell, cell, corner, cache, folder, loads) for cell, corner in work]
+        futures = [pool.submit(measure_cell, cell, corner, cache, folder, loads, slews) for cell, corner in work]
         for future in futures:
-            cell, corner, found, count = future.result()
+            cell, corner, found, count, own = future.result()
             results.setdefault(corner, {})[cell] = found
+            output_slews.setdefault(corner, {})[cell] = own
             transients += count
             print(f"  {cell} {corner}: {count} transients")
-    return results, transients
+    return results, transients, output_slews
+
+
+def slew_ratios(output_slews):
+    """Each corner's median, over every state, of its output slew over the nominal corner's at the
+    template's third slew and the build's load: the figure that a corner's slew_ratio is set from."""
+    nominal = next(name for name, corner in kitlib.CORNERS.items() if corner.slew_ratio == 1.0)
+    if nominal not in output_slews:
+        raise StudyError(f"no output slews at the nominal corner {nominal}")
+    found = {}
+    for corner_name, cells in sorted(output_slews.items()):
+        ratios = []
+        for cell, states in cells.items():
+            for label, slew in states.items():
+                base = output_slews[nominal].get(cell, {}).get(label)
+                if base is None:
+                    raise StudyError(f"{cell} {label} has no output slew at {nominal}")
+                ratios.append(slew / base)
+        found[corner_name] = float(numpy.median(ratios))
+    return found
 
 
 # libraries with the pin capacitance of one definition
@@ -223,8 +259,18 @@ def run_study_paths(libraries, out, names, jobs):
     return rows
 
 
-def table(values, rows, names):
-    lines = ["## Pin capacitance by definition and load, fF (largest over side states, third slew)", "",
+def table(values, rows, names, timed=None, ratios=None):
+    """The study's tables: the capacitance of each candidate in names, and the path errors of each
+    library in timed (names and, with --kit, the kit's own)."""
+    timed = tuple(timed or names)
+    lines = []
+    if ratios:
+        lines += ["## Output slew over the nominal corner's, median over every state", "",
+                  "| Corner | Median | slew_ratio |", "|---|---|---|"]
+        lines += [f"| {corner} | {ratio:.3f} | {kitlib.corner(corner).slew_ratio:g} |"
+                  for corner, ratio in sorted(ratios.items())]
+        lines.append("")
+    lines += ["## Pin capacitance by definition, load and slew, fF (largest over side states)", "",
              "| Corner | Pin | " + " | ".join(f"{d} rise | {d} fall" for d in names) + " |",
              "|---|---|" + "---|---|" * len(names)]
     for corner, cells in sorted(values.items()):
@@ -235,36 +281,36 @@ def table(values, rows, names):
     lines += ["", "## Whole paths, OpenSTA against ngspice, error %", ""]
     keys = sorted({(r["path"], r["corner"], r["edge"], r["calculator"]) for r in rows},
                   key=lambda k: (k[3], k[0], k[1], k[2] != "rise"))
-    lines += ["| Calculator | Path | Corner | Input | ngspice ns | " + " | ".join(names) + " |",
-              "|---|---|---|---|---|" + "---|" * len(names)]
+    lines += ["| Calculator | Path | Corner | Input | ngspice ns | " + " | ".join(timed) + " |",
+              "|---|---|---|---|---|" + "---|" * len(timed)]
     by_key = {(r["path"], r["corner"], r["edge"], r["calculator"], r["definition"]): r for r in rows}
     for key in keys:
-        spice = by_key[key + (names[0],)]["spice"]
-        errors = " | ".join(f"{by_key[key + (d,)]['error']:+.1f}" for d in names)
+        spice = by_key[key + (timed[0],)]["spice"]
+        errors = " | ".join(f"{by_key[key + (d,)]['error']:+.1f}" for d in timed)
         lines.append(f"| {key[3]} | {key[0]} | {key[1]} | {key[2]} | {spice:.4f} | {errors} |")
     # the largest error of each path over corners, edges and calculators
     lines += ["", "## Largest error of each path by definition, %", "",
-              "| Path | " + " | ".join(names) + " |", "|---|" + "---|" * len(names)]
+              "| Path | " + " | ".join(timed) + " |", "|---|" + "---|" * len(timed)]
     for path in sorted({r["path"] for r in rows}):
         figures = []
-        for d in names:
+        for d in timed:
             errors = [r["error"] for r in rows if r["path"] == path and r["definition"] == d]
             figures.append(f"{max(errors, key=abs):+.1f}")
         lines.append(f"| {path} | " + " | ".join(figures) + " |")
 
     # summary by calculator, stage rows apart on their own bound
     lines += ["", "Stage rows (`[stage]`) are judged on their own bound and are left out of the path figures.", "",
-              "| Calculator | Figure | " + " | ".join(names) + " |",
-              "|---|---|" + "---|" * len(names)]
+              "| Calculator | Figure | " + " | ".join(timed) + " |",
+              "|---|---|" + "---|" * len(timed)]
     for calculator in [c for c in paths.CALCULATORS if any(r["calculator"] == c for r in rows)]:
-        own = {d: [r for r in rows if r["definition"] == d and r["calculator"] == calculator] for d in names}
-        whole = {d: [r for r in own[d] if not r["stage"]] for d in names}
-        staged = {d: [r for r in own[d] if r["stage"]] for d in names}
+        own = {d: [r for r in rows if r["definition"] == d and r["calculator"] == calculator] for d in timed}
+        whole = {d: [r for r in own[d] if not r["stage"]] for d in timed}
+        staged = {d: [r for r in own[d] if r["stage"]] for d in timed}
         figures = {
-            "largest error %": [f"{max((r['error'] for r in whole[d]), key=abs):+.1f}" for d in names],
-            "mean error %": [f"{sum(r['error'] for r in whole[d]) / len(whole[d]):+.1f}" for d in names],
-            f"rows past {paths.BOUND_PERCENT:g} %": [str(sum(r["misses"] for r in whole[d])) for d in names],
-            "stage rows past their bound": [str(sum(r["misses"] for r in staged[d])) for d in names],
+            "largest error %": [f"{max((r['error'] for r in whole[d]), key=abs):+.1f}" for d in timed],
+            "mean error %": [f"{sum(r['error'] for r in whole[d]) / len(whole[d]):+.1f}" for d in timed],
+            f"rows past {paths.BOUND_PERCENT:g} %": [str(sum(r["misses"] for r in whole[d])) for d in timed],
+            "stage rows past their bound": [str(sum(r["misses"] for r in staged[d])) for d in timed],
         }
         for label, values in figures.items():
             lines.append(f"| {calculator} | {label} | " + " | ".join(values) + " |")
@@ -285,18 +331,32 @@ def main(argv=None):
                         help="definition to write (default each)")
     parser.add_argument("--load", action="append", choices=tuple(STUDY_LOADS),
                         help="load on the measured cell's output (default each)")
+    parser.add_argument("--slew", action="append", choices=STUDY_SLEWS,
+                        help="input slew: the build's for the corner, or the template's third (default each)")
+    parser.add_argument("--kit", action="store_true", help="time the kit's own library on the same runs too")
     arguments = parser.parse_args(argv)
     out = Path(arguments.out)
     out.mkdir(parents=True, exist_ok=True)
     loads = tuple(arguments.load or STUDY_LOADS)
-    names = candidates(tuple(arguments.definition or PIN_DEFINITIONS), loads)
-    values, transients = measure_all(arguments.cell, arguments.cache, out / "runs", arguments.jobs, loads)
+    slews = tuple(arguments.slew or STUDY_SLEWS)
+    names = candidates(tuple(arguments.definition or PIN_DEFINITIONS), loads, slews)
+    values, transients, output_slews = measure_all(arguments.cell, arguments.cache, out / "runs", arguments.jobs,
+                                                   loads, slews)
     (out / "values.json").write_text(json.dumps(values, indent=1))
     print(f"pin study: {transients} transients simulated for the capacitance points")
+    ratios = slew_ratios(output_slews)
+    for corner_name, ratio in ratios.items():
+        print(f"pin study: {corner_name} output slew over the nominal corner's, median {ratio:.3f} "
+              f"(slew_ratio {kitlib.corner(corner_name).slew_ratio:g})")
     libraries = write_libraries(arguments.build, values, out, names)
+    timed = names
+    if arguments.kit:
+        timed = names + ("kit",)
+        for corner_name, by_definition in libraries.items():
+            by_definition["kit"] = kitlib.kit_library_path(corner_name)
     rows = run_study_paths(libraries, out, arguments.path or STUDY_PATHS, arguments.jobs)
     (out / "rows.json").write_text(json.dumps(rows, indent=1))
-    (out / "table.md").write_text(table(values, rows, names))
+    (out / "table.md").write_text(table(values, rows, names, timed, ratios))
     print(f"pin study: wrote {out / 'table.md'}")
     return 0
 

@@ -31,6 +31,7 @@ class Corner:
     vdd: float
     temp: float
     process: str
+    slew_ratio: float = 1.0     # the corner's output slews over the nominal corner's
 
     @property
     def kit_library(self):
@@ -39,7 +40,7 @@ class Corner:
 
 CORNERS = {
     "typ_1p20V_25C": Corner("typ_1p20V_25C", "mos_tt", 1.20, 25.0, "tt"),
-    "slow_1p08V_125C": Corner("slow_1p08V_125C", "mos_ss", 1.08, 125.0, "ss"),
+    "slow_1p08V_125C": Corner("slow_1p08V_125C", "mos_ss", 1.08, 125.0, "ss", 1.5),
 }
 
 

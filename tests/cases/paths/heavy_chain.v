@@ -1,7 +1,7 @@
 // Written by heavy_chain.py; edit that script, not this file.
 // The eight stages of fo4_chain without wires. Each inner net also drives three inv_1, each of
-// which drives 20 more inv_1 (about 75 fF), so the side receivers hardly move during their
-// input edge.
+// which drives 20 more inv_1 (about 72 fF), so the side receivers hardly move
+// during their input edge.
 
 module heavy_chain (in, high, low, out);
   input in, high, low;

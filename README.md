@@ -53,9 +53,9 @@ Only a change to `pyproject.toml` installs it again.
 | `worstarc read` | OpenSTA reads every written library; any line with `Warning` or `Error` fails |
 | `worstarc map` | Yosys maps `tests/cases/designs/small.v` with each library, and OpenSTA times the result |
 | `python -m worstarc.checks.paths [--calculator C]` (formerly `worstarc.paths`) | whole paths timed by OpenSTA against ngspice within 10 %, one ngspice run of each path and corner timed with `dmp_ceff_two_pole` (`build/reports/paths.md`) and with `ccs_ceff` (`build/reports/paths_ccs_ceff.md`); a case's `[stage]` pin is judged on its own bound |
-| `python -m worstarc.checks.pin_load` | inv_1 `A`'s `rise_capacitance` and `fall_capacitance` against the same measure (the charge over the input ramp at the third slew with 9.6 fF on the output) in a fresh ngspice run of `tests/cases/pin_load/receiver.toml`, within 2 % and in the fresh run's order; `build/reports/pin_load.md` |
+| `python -m worstarc.checks.pin_load` | inv_1 `A`'s `rise_capacitance` and `fall_capacitance` against the same measure (the charge over the input ramp at 130 ps times the corner's slew ratio with 9.6 fF on the output) in a fresh ngspice run of `tests/cases/pin_load/receiver.toml`, within 2 % and in the fresh run's order; `build/reports/pin_load.md` |
 | `make path-designs` | maps `tests/cases/designs/adder.v` and `compare.v` with `yosys/map_path.ys` onto the built typical library into the committed `tests/cases/paths/*_mapped.v` |
-| `python -m worstarc.checks.pin_study --cache DIR --build DIR --out DIR --cell C [--cell C ...] [--definition D ...] [--load L ...] [--path P ...] [--jobs N]` | the pin capacitance study of `doc/results.md`: each input pin's capacitance by each definition (`settled`, `ramp`, `slew`, `delay`) with the measured cell's output at each load (`first`, `3.8d`, `5.2d`, `6.6d`, `8d`, `9d`, `9.6d`, `10d`, `12.2d`, `second`, `third`, where `Nd` is N fF times the drive), the build's libraries rewritten with each pair, and the study's paths timed by OpenSTA against one ngspice run each (`table.md`); the paths are the path check's cases |
+| `python -m worstarc.checks.pin_study --cache DIR --build DIR --out DIR --cell C [--cell C ...] [--definition D ...] [--load L ...] [--slew S ...] [--kit] [--path P ...] [--jobs N]` | the pin capacitance study of `doc/results.md`: each input pin's capacitance by each definition (`settled`, `ramp`, `slew`, `delay`) with the measured cell's output at each load (`first`, `3.8d`, `5.2d`, `6.6d`, `8d`, `9d`, `9.6d`, `10d`, `12.2d`, `second`, `third`, where `Nd` is N fF times the drive) and each input slew (`corner`, the build's; `third`, the template's third at every corner), the build's libraries rewritten with each candidate, and the study's paths timed by OpenSTA against one ngspice run each, with `--kit` the kit's own library too (`table.md`, which also gives each corner's median output slew over the nominal corner's); the paths are the path check's cases |
 | `worstarc check ccs` | reads every written library back and checks each current vector's sign, start, end, grid coverage, charge against `index_2` times the swing, and the delay and transition that it gives rebuilt into `index_2` against the group's tables; prints every vector that fails |
 | `worstarc check solver [--list]` | drives every net case in `tests/cases/nets/` at both corners with a PWL current in the transient solver and in ngspice, and holds every ngspice sample at every node within 1 % of VDD; `build/reports/solver.md`, and the time a step on `ladder_2mm` (`--list` prints the net cases and runs none) |
 | `worstarc check receiver [-j N] [--seed S]` | runs two off-grid points of every receiver table pair afresh in ngspice (seed 20261222 unless `--seed` draws others) against the interpolated tables, within 0.2 fF or 5 %; `build/reports/receiver.md`, or `receiver_S.md` for another seed |

@@ -95,23 +95,25 @@ from a221oi fails with `Y floats in 3 of 32 states where the kit drives 1`.
 |---|---|
 | Delay | output crossing of `output_threshold_pct` minus input crossing of `input_threshold_pct`, linearly interpolated, taken at the last crossing so that a Miller excursion is passed over |
 | Slew | time between the slew thresholds divided by `slew_derate_from_library` |
-| Pin capacitance | charge into the pin over the input ramp, over VDD, at the template's third slew with 9.6 fF times the drive on the output (plus a three-state output's own capacitance), the largest over the pin's side states, for each input edge apart: `rise_capacitance` from a rising input, `fall_capacitance` from a falling one, and `capacitance` their mean. The ramp runs where the straight line through the input's slew thresholds leaves and reaches the rails, which on the testbench's ramp is the ramp itself |
+| Pin capacitance | charge into the pin over the input ramp, over VDD, at an input slew of 130 ps times the corner's slew ratio (1 at typ, 1.5 at slow) with 9.6 fF times the drive on the output (plus a three-state output's own capacitance), the largest over the pin's side states, for each input edge apart: `rise_capacitance` from a rising input, `fall_capacitance` from a falling one, and `capacitance` their mean. The ramp runs where the straight line through the input's slew thresholds leaves and reaches the rails, which on the testbench's ramp is the ramp itself |
 | Default arc | at every table point, the delay and slew of the side state with the largest delay |
 
 OpenSTA 3.1.0 reads no receiver capacitance, so on a net loaded by pins the pin capacitance alone
 sets each driver's load, and the NLDM table it is read in was built on a linear capacitor. How much
 of its Miller charge a receiver draws inside the driver's transition depends on the receiver's own
-load. A receiver that drives one small cell switches while its input is still on its edge and draws
-nearly all of it. A receiver that drives twenty hardly moves during the edge and draws little. One
-figure must serve both, so the pin capacitance is the charge over the whole input ramp with 9.6 fF a
-drive on the output, the load at which a chain whose side receivers each drive one inv_1 and a chain
-whose side receivers each drive twenty read worst errors of about the same size, one fast and one
-slow. Every path case holds its bound with it (Results, sections Pin capacitance and Whole paths).
-Both chains sit within half a point of the 10 % bound, the light one fast at the slow corner and the
-heavy one slow at the typical corner, so a receiver that drives a still lighter or heavier load than
-these can read past it. The figure also reads a driver's own delay into a single receiver slow,
-because it holds more charge than the driver has delivered when its output crosses its delay
-threshold.
+load and on the driver's edge against the receiver's own speed. A receiver that drives one small
+cell switches while its input is still on its edge and draws nearly all of it. A receiver that
+drives eighty hardly moves during the edge and draws little. One figure must serve both, so the pin
+capacitance is the charge over the whole input ramp with 9.6 fF a drive on the output and a 130 ps
+input slew at typ. In a path the drivers' edges and the receivers slow down together at the slow
+corner, so the measuring slew is scaled by the corner's slew ratio: 1.5 at slow (195 ps), the median
+of the slow corner's output slew over the typical one's at that point over every built state. At
+this point a chain whose side receivers each drive one inv_1 and a chain whose side receivers each
+drive eighty (about 290 fF, near inv_1's `max_capacitance` of 300 fF) read worst errors of about
+the same size, one fast and one slow, at both corners, and every path case holds its bound (Results,
+sections Pin capacitance and Whole paths). The path cases do not hold a side receiver lighter than
+one inv_1. The figure also reads a driver's own delay into a single receiver slow, because it holds
+more charge than the driver has delivered when its output crosses its delay threshold.
 
 The figure is checked against a second simulation (`make pinload`): inv_1 driven by a ramp at the
 same point in a fresh deck of the path check (`tests/cases/pin_load/receiver.toml`), whose charge
@@ -548,8 +550,9 @@ every other input held at a sensitising value and every other cell on the path's
 load. The two fanout-of-four chains (`fo4_chain_20ps` and `fo4_chain_300ps`) run inv_1, nand2_1,
 nor2_1 and xor2_1 with every inner net driving the next stage and three inv_1 that each drive one
 more inv_1. The two heavy chains (`heavy_chain_20ps` and `heavy_chain_300ps`) are the same stages
-with each of those three inv_1 driving twenty inv_1 (about 75 fF), so the side receivers hardly move
-during their input edge. Their netlist is written by `tests/cases/paths/heavy_chain.py`. A case may
+with each of those three inv_1 driving twenty inv_1 (about 72 fF), so the side receivers hardly move
+during their input edge, and `heavy80_chain_300ps` has eighty (about 290 fF) behind each. Their
+netlists are written by `tests/cases/paths/heavy_chain.py`. A case may
 name a `[stage]`, one output pin whose arrival is judged on its own, tighter bound; no committed
 case has one now. Every SPICE node of a net is named `n_` and the net, since a bare name such as
 `gt` or `eq` is a word of ngspice's expressions and its `wrdata` misreads it.
