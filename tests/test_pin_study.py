@@ -154,8 +154,8 @@ def test_study_load_of_the_written_point_is_the_builds(tmp_path, cell):
 
 def test_candidates_name_each_definition_at_each_load_and_slew():
     assert pin_study.candidates(("slew", "ramp"), ("first", "third"), ("corner",)) == (
-        "slew@first/corner", "ramp@first/corner", "slew@third/corner", "ramp@third/corner")
-    assert pin_study.candidates(("ramp",), ("9.6d",)) == ("ramp@9.6d/corner", "ramp@9.6d/third")
+        "slew@first@corner", "ramp@first@corner", "slew@third@corner", "ramp@third@corner")
+    assert pin_study.candidates(("ramp",), ("9.6d",)) == ("ramp@9.6d@corner", "ramp@9.6d@third")
     assert len(pin_study.candidates()) == (len(pin_study.PIN_DEFINITIONS) * len(pin_study.STUDY_LOADS)
                                            * len(pin_study.STUDY_SLEWS))
 
@@ -252,10 +252,10 @@ def test_study_rows_take_the_path_checks_verdict():
 
 def test_table_times_the_kit_beside_the_candidates():
     print("the kit's library reads -7 % beside a candidate's +4 %; it has no capacitance column")
-    values = {"typ_1p20V_25C": {"sg13g2_inv_1": {"A": {"rise": {"ramp@9.6d/corner": 3.5},
-                                                       "fall": {"ramp@9.6d/corner": 3.4}}}}}
-    rows = [study_row("ramp@9.6d/corner", "chain", "rise", 4.0), study_row("kit", "chain", "rise", -7.0)]
-    text = pin_study.table(values, rows, ("ramp@9.6d/corner",), ("ramp@9.6d/corner", "kit"))
+    values = {"typ_1p20V_25C": {"sg13g2_inv_1": {"A": {"rise": {"ramp@9.6d@corner": 3.5},
+                                                       "fall": {"ramp@9.6d@corner": 3.4}}}}}
+    rows = [study_row("ramp@9.6d@corner", "chain", "rise", 4.0), study_row("kit", "chain", "rise", -7.0)]
+    text = pin_study.table(values, rows, ("ramp@9.6d@corner",), ("ramp@9.6d@corner", "kit"))
     assert "| chain | +4.0 | -7.0 |" in text
     assert "kit rise" not in text
 

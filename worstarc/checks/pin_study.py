@@ -37,8 +37,8 @@ STUDY_SLEWS = ("corner", "third")
 
 
 def candidates(definitions=PIN_DEFINITIONS, loads=tuple(STUDY_LOADS), slews=STUDY_SLEWS):
-    """Every definition at every load and slew, as 'definition@load/slew'."""
-    return tuple(f"{definition}@{load}/{slew}" for slew in slews for load in loads for definition in definitions)
+    """Every definition at every load and slew, as 'definition@load@slew'."""
+    return tuple(f"{definition}@{load}@{slew}" for slew in slews for load in loads for definition in definitions)
 
 
 def study_slew(corner, header, name):
@@ -102,8 +102,8 @@ def pin_capacitances(waves, vdd, header, input_rising, start, ramp_end):
 # the capacitance of every input pin by each definition
 
 def measure_cell(cell_name, corner_name, cache, folder, loads=tuple(STUDY_LOADS), slews=STUDY_SLEWS):
-    """{pin: {edge: {definition@load/slew: fF}}}, each the largest over the states that switch the pin,
-    at each study slew and each study load of each state's output (the build takes ramp@9.6d/corner)."""
+    """{pin: {edge: {definition@load@slew: fF}}}, each the largest over the states that switch the pin,
+    at each study slew and each study load of each state's output (the build takes ramp@9.6d@corner)."""
     cell, discovery = load(cell_name)
     corner, header = kitlib.corner(corner_name), kitlib.header(corner_name)
     job = CellJob(cell, discovery, corner, header, Path(folder) / corner_name / cell_name, Cache(cache),
@@ -127,7 +127,7 @@ def measure_cell(cell_name, corner_name, cache, folder, loads=tuple(STUDY_LOADS)
                     waves, _ = job.waves[(state, slew, load_index)]
                     values = pin_capacitances(waves, corner.vdd, header, state.input_rising, START, ramp_end)
                     for name, value in values.items():
-                        key = f"{name}@{load_name}/{slew_name}"
+                        key = f"{name}@{load_name}@{slew_name}"
                         own[key] = max(own.get(key, 0.0), value * 1e15)
 
         # each state's output slew at the template's third slew and the build's load
