@@ -203,7 +203,7 @@ def test_opensta_delay_at_its_own_ceff_is_the_table_value(tmp_path):
     assert near < found.ceff < near + far
 
 
-@pytest.mark.xfail(strict=True, reason="sample pin A reads 3.71195 fF against the expected 3.74868 fF, "
+@pytest.mark.xfail(strict=True, reason="sample pin A reads 3.46722 fF against the expected 3.74868 fF, "
                                        "its value before the slew-threshold definition")
 def test_sample_related_capacitance():
     print(f"reading pin A's capacitance in the fall group of {SAMPLE}")

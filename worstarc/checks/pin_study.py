@@ -131,11 +131,11 @@ def measure_cell(cell_name, corner_name, cache, folder, loads=tuple(STUDY_LOADS)
                         own[key] = max(own.get(key, 0.0), value * 1e15)
 
         # each state's output slew at the template's third slew and the build's load
-        slews = {state.label: job.point(state, header.slews[2], job.capacitance_load(state)).slew
-                 for state in job.states}
+        output_slews = {state.label: job.point(state, header.slews[2], job.capacitance_load(state)).slew
+                        for state in job.states}
     finally:
         job.session.close()
-    return cell_name, corner_name, found, job.session.transients, slews
+    return cell_name, corner_name, found, job.session.transients, output_slews
 
 
 def measure_all(cells, cache, folder, jobs, loads=tuple(STUDY_LOADS), slews=STUDY_SLEWS):
