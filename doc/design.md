@@ -117,7 +117,8 @@ more charge than the driver has delivered when its output crosses its delay thre
 
 The figure is checked against a second simulation (`make pinload`): inv_1 driven by a ramp at the
 same point in a fresh deck of the path check (`tests/cases/pin_load/receiver.toml`), whose charge
-over the ramp must match each written edge within 2 % and in the same order. The check fails when
+over the ramp must match each written edge within 2 % and in the same order. The case gives the
+nominal corner's slew, which the check scales by each corner's slew ratio, and the check fails when
 the case's slew or load differs from the build's point.
 
 The input is a straight full-swing ramp of 40 equal PWL segments whose 20 to 80 % time equals the
@@ -537,25 +538,25 @@ A path case (`tests/cases/paths/`) gives a Verilog netlist of kit cells, the inp
 the output, the input slew, the output load, a constant for every other input, and a net case for
 each internal wire that carries one. OpenSTA times it from the SPEF that the net cases give and
 writes SDF, a second OpenSTA run reads that SDF back and must give the same delays, and ngspice
-simulates the kit subcircuits with the same nets, a rising and then a falling input in one
-transient with a `tmax` of 4 ps. ngspice's own step control sets the steps on the edges, so `tmax`
-only bounds the quiet stretches between them (Results, section Whole paths, gives its effect).
-OpenSTA's path delay must lie within 10 % of ngspice's, unless the case is a listed
-miss, which names its figures and cause and is printed without failing the check. One ngspice run
-of each path and corner serves both calculators. A case without wires has no SPEF, and its nets are
-loaded by the receivers' pins alone: `adder_carry` and `adder_sum` run the carry through all eight
-bits of an adder, and `compare` a comparator, each written in `tests/cases/designs/` and mapped by
-Yosys onto the typical library (`make path-designs`, committed with the generator's name), with
-every other input held at a sensitising value and every other cell on the path's nets kept as a
-load. The two fanout-of-four chains (`fo4_chain_20ps` and `fo4_chain_300ps`) run inv_1, nand2_1,
-nor2_1 and xor2_1 with every inner net driving the next stage and three inv_1 that each drive one
-more inv_1. The two heavy chains (`heavy_chain_20ps` and `heavy_chain_300ps`) are the same stages
-with each of those three inv_1 driving twenty inv_1 (about 72 fF), so the side receivers hardly move
-during their input edge, and `heavy80_chain_300ps` has eighty (about 290 fF) behind each. Their
-netlists are written by `tests/cases/paths/heavy_chain.py`. A case may
-name a `[stage]`, one output pin whose arrival is judged on its own, tighter bound; no committed
-case has one now. Every SPICE node of a net is named `n_` and the net, since a bare name such as
-`gt` or `eq` is a word of ngspice's expressions and its `wrdata` misreads it.
+simulates the kit subcircuits with the same nets, a rising and then a falling input in one transient
+with a `tmax` of 4 ps. ngspice's own step control sets the steps on the edges, so `tmax` only bounds
+the quiet stretches between them (Results, section Whole paths, gives its effect). OpenSTA's path
+delay must lie within 10 % of ngspice's, unless the case is a listed miss, which names its figures
+and cause and is printed without failing the check. One ngspice run of each path and corner serves
+both calculators. A case without wires has no SPEF, and its nets are loaded by the receivers' pins
+alone: `adder_carry` and `adder_sum` run the carry through all eight bits of an adder, and `compare`
+a comparator, each written in `tests/cases/designs/` and mapped by Yosys onto the typical library
+(`make path-designs`, committed with the generator's name), with every other input held at a
+sensitising value and every other cell on the path's nets kept as a load. The two fanout-of-four
+chains (`fo4_chain_20ps` and `fo4_chain_300ps`) run inv_1, nand2_1, nor2_1 and xor2_1 with every
+inner net driving the next stage and three inv_1 that each drive one more inv_1. The two heavy
+chains (`heavy_chain_20ps` and `heavy_chain_300ps`) are the same stages with each of those three
+inv_1 driving twenty inv_1 (about 72 fF), so the side receivers hardly move during their input edge,
+and `heavy80_chain_300ps` has eighty (about 290 fF) behind each. Their netlists are written by
+`tests/cases/paths/heavy_chain.py`. A case may name a `[stage]`, one output pin whose arrival is
+judged on its own, tighter bound; no committed case has one now. Every SPICE node of a net is named
+`n_` and the net, since a bare name such as `gt` or `eq` is a word of ngspice's expressions and its
+`wrdata` misreads it.
 
 Case analysis holds the side inputs. OpenSTA 3.1.0, the version on this machine, still merges
 into a pin's slew the slews of the arcs that case analysis disables: the arcs from or to a constant

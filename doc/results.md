@@ -2,14 +2,15 @@
 
 Every figure on this page comes from one run unless its table names another: `.ci/run` on a clean
 clone of commit 8aee40b, pinned to two cores with `taskset -c 0,1`, started at 22:51:05 UTC on
-2026-12-24. It took 37 min 33 s of wall time and exited 0, and its last sign-off line was
-`SIGNOFF OPEN worstarc (not signed off): 6 passed; open: arcs; not applicable: spec, goals`, which
-is not a sign-off. The commits after 8aee40b up to b8ed3fa change the judge study's code and the documents,
+2026-12-24. It took 37 min 33 s of wall time and exited 0, and its last sign-off line was `SIGNOFF
+OPEN worstarc (not signed off): 6 passed; open: arcs; not applicable: spec, goals`, which is not a
+sign-off. The commits after 8aee40b up to b8ed3fa change the judge study's code and the documents,
 not the build. The pin capacitance (the section of that name) has changed the written `capacitance`,
 `rise_capacitance` and `fall_capacitance` of every input pin since, and nothing else in the
-libraries. The sections whose figures read it, the sign-off table, the whole paths and OpenSTA's
-columns of CCS playback, each name the run they come from. The receiver check and every CCS playback
-figure against ngspice and NLDM do not read it.
+libraries, and the path check's ngspice runs now take a `tmax` of 4 ps. The sections whose figures
+read either, the sign-off table, the whole paths and OpenSTA's columns of CCS playback, each name
+the run they come from. The receiver check and every CCS playback figure against ngspice and NLDM do
+not read either.
 
 ## Discovery
 
@@ -75,8 +76,8 @@ transients (49.7 ms a transient), the paths 235 s for 26 path and corner runs, p
 faults 141 s. The clean clone of 1e38b55, pinned to cores 0 and 1 while the pin capacitance study
 ran on cores 2 to 7 for its first 30 minutes, passed in 55 min 11 s: tests 264 s, the build 1,553 s
 over 36,710 transients (74.6 ms a transient), the paths 708 s for 30 path and corner runs, playback
-301 s and faults 214 s. That is the slowest measured run, so 55 min 11 s is the CI figure, past the
-architecture's 45 minutes and inside the specification's 60, and `signoff/pending` lists it.
+301 s and faults 214 s. That was the slowest measured run of that tree, past the architecture's 45
+minutes and inside the specification's 60.
 
 To part the heavy chains' cost from the machine's, clean clones of 2eaa844 (the documents on top of
 1e38b55) and of b4832e0 (6.6 fF a drive, without the heavy chains) ran side by side from 07:35:04
@@ -90,6 +91,15 @@ and 1 from 08:28:08 UTC, passed in 43 min 26 s: tests 196 s, the build 1,155 s o
 transients (55.4 ms a transient), the paths 541 s, playback 292 s and faults 191 s. A heavy chain's
 ngspice run at typ took 121 and 155 s of CPU in two timed runs on one core, against about 17 s of
 wall time for a fanout-of-four chain in the study.
+
+The chain with eighty inv_1 behind each side receiver (1,709 cells) and the slew that follows the
+corner came with a `tmax` of 4 ps for the path check's ngspice runs (section Whole paths). The
+clean clone of bd5e0c1, alone on cores 0 and 1 from 16:18:14 UTC on 2026-12-26, passed in 35 min
+21 s: tests 161 s, the build 937 s over 36,722 transients (45.1 ms a transient), the paths 481 s for
+32 path and corner runs, playback 230 s and faults 128 s. It is the only measured run of this tree,
+so 35 min 21 s is the CI figure, inside the architecture's 45 minutes. The machine has run the same
+build at 45 to 75 ms a transient on this day, and at 75 ms the build alone would take about 10
+minutes more.
 
 ### The judge study
 
@@ -204,10 +214,10 @@ while OpenSTA and the kit take it as the outside load plus the `Z` capacitance (
 findings 9 and 45). The whole path `named` through ebufn_2 stands in for them (below).
 
 `signoff` compares each pin capacitance with the charge over the whole swing within a factor of
-1.35, and every capacitance item passes. In the two-core clean-clone run of 1e38b55, inv_1 `A`
-gives "capacitance is 3.142 fF; charge over swing in ngspice is 3.555 to 3.556 fF" at slow, and
-"capacitance is 3.631 fF; charge over swing in ngspice is 3.749 fF" at typ. Every other figure of
-this section is the same in that run.
+1.35, and every capacitance item passes. In the two-core clean-clone run of bd5e0c1, inv_1 `A`
+gives "capacitance is 3.212 fF; charge over swing in ngspice is 3.555 to 3.556 fF" at slow, and
+"capacitance is 3.467 fF; charge over swing in ngspice is 3.749 fF" at typ. Every other figure of
+this section is the same in that run, and its faults took 128 s.
 
 ## Current vectors and receiver capacitance
 
@@ -422,67 +432,70 @@ with the load on the machine.
 ## Pin capacitance
 
 Each input pin's `rise_capacitance` and `fall_capacitance` is the charge over the input ramp, over
-VDD, at the third slew with 9.6 fF times the drive on the output, the largest over the pin's side
-states (Design, section Characterisation). The figures, in fF, are those of the two-core
-clean-clone run of 1e38b55:
+VDD, with 9.6 fF times the drive on the output and an input slew of 130 ps times the corner's slew
+ratio (130 ps at typ, 195 ps at slow), the largest over the pin's side states (Design, section
+Characterisation). The figures, in fF, are those of the two-core clean-clone run of bd5e0c1:
 
 | Pin | typ rise | typ fall | slow rise | slow fall |
 |---|---|---|---|---|
-| inv_1 `A` | 3.69 | 3.57 | 3.20 | 3.09 |
-| nand2_1 `A` | 3.28 | 3.53 | 2.81 | 3.04 |
-| nand2_1 `B` | 3.45 | 3.36 | 3.09 | 2.94 |
-| nor2_1 `A` | 3.44 | 3.33 | 3.01 | 3.02 |
-| nor2_1 `B` | 3.67 | 3.01 | 3.16 | 2.63 |
-| a21oi_1 `A1` | 3.09 | 3.30 | 2.71 | 2.99 |
-| a21oi_1 `A2` | 3.32 | 3.26 | 3.03 | 2.98 |
-| a21oi_1 `B1` | 3.67 | 3.24 | 3.16 | 2.79 |
-| xor2_1 `A` | 5.83 | 5.72 | 5.37 | 5.24 |
-| xor2_1 `B` | 5.57 | 5.13 | 5.54 | 4.77 |
-| a221oi_1 `A1` | 2.96 | 3.21 | 2.63 | 2.93 |
-| a221oi_1 `A2` | 3.24 | 3.20 | 2.98 | 2.93 |
-| a221oi_1 `B1` | 3.07 | 3.13 | 2.70 | 2.86 |
-| a221oi_1 `B2` | 3.31 | 3.11 | 3.02 | 2.85 |
-| a221oi_1 `C1` | 3.64 | 3.00 | 3.13 | 2.63 |
-| mux2_1 `A0` | 3.39 | 3.07 | 2.95 | 2.72 |
-| mux2_1 `A1` | 3.39 | 3.07 | 2.95 | 2.72 |
-| mux2_1 `S` | 6.03 | 5.94 | 5.57 | 5.46 |
-| ebufn_2 `A` | 3.28 | 3.24 | 3.06 | 2.97 |
-| ebufn_2 `TE_B` | 6.58 | 6.74 | 6.16 | 6.31 |
-| buf_8 `A` | 9.58 | 9.41 | 8.86 | 8.57 |
-| xnor2_1 `A` | 5.69 | 5.71 | 5.23 | 5.24 |
-| xnor2_1 `B` | 5.25 | 5.27 | 4.82 | 5.32 |
-| einvn_2 `A` | 6.02 | 5.50 | 5.11 | 4.75 |
-| einvn_2 `TE_B` | 5.41 | 5.57 | 5.04 | 5.17 |
+| inv_1 `A` | 3.54 | 3.39 | 3.27 | 3.15 |
+| nand2_1 `A` | 3.09 | 3.34 | 2.86 | 3.11 |
+| nand2_1 `B` | 3.34 | 3.22 | 3.12 | 2.99 |
+| nor2_1 `A` | 3.30 | 3.25 | 3.06 | 3.04 |
+| nor2_1 `B` | 3.50 | 2.85 | 3.23 | 2.68 |
+| a21oi_1 `A1` | 2.95 | 3.22 | 2.75 | 3.02 |
+| a21oi_1 `A2` | 3.26 | 3.20 | 3.05 | 2.99 |
+| a21oi_1 `B1` | 3.50 | 3.05 | 3.23 | 2.84 |
+| xor2_1 `A` | 5.80 | 5.63 | 5.42 | 5.28 |
+| xor2_1 `B` | 5.78 | 5.08 | 5.51 | 4.83 |
+| a221oi_1 `A1` | 2.85 | 3.16 | 2.66 | 2.95 |
+| a221oi_1 `A2` | 3.19 | 3.15 | 3.00 | 2.95 |
+| a221oi_1 `B1` | 2.93 | 3.07 | 2.73 | 2.88 |
+| a221oi_1 `B2` | 3.25 | 3.05 | 3.04 | 2.87 |
+| a221oi_1 `C1` | 3.47 | 2.85 | 3.20 | 2.67 |
+| mux2_1 `A0` | 3.19 | 2.95 | 2.99 | 2.78 |
+| mux2_1 `A1` | 3.19 | 2.95 | 2.99 | 2.78 |
+| mux2_1 `S` | 5.95 | 5.85 | 5.60 | 5.51 |
+| ebufn_2 `A` | 3.26 | 3.19 | 3.08 | 3.01 |
+| ebufn_2 `TE_B` | 6.52 | 6.70 | 6.17 | 6.33 |
+| buf_8 `A` | 9.53 | 9.25 | 8.93 | 8.69 |
+| xnor2_1 `A` | 5.64 | 5.64 | 5.28 | 5.29 |
+| xnor2_1 `B` | 5.15 | 5.55 | 4.85 | 5.30 |
+| einvn_2 `A` | 5.65 | 5.19 | 5.21 | 4.83 |
+| einvn_2 `TE_B` | 5.36 | 5.51 | 5.06 | 5.20 |
 
-The load was chosen by the pin capacitance study (`python -m worstarc.checks.pin_study --cache
-build/cache --build build --out STUDY --definition ramp --load 6.6d --load 8d --load 9d --load 9.6d
---load 10d --load 12.2d --jobs 6` with the eleven cells, on cores 2 to 7 on 2026-12-26, 614
-transients beyond the build's waveform cache). It rewrote the libraries of a `make lib` build of
-1e38b55's tree with the charge over the ramp at six loads on the measured cell's output, and timed
-every path case with both calculators and the case analysis of the path check. The table gives the
-largest error over both corners, both edges and both calculators.
+The slew was chosen by the pin capacitance study (`python -m worstarc.checks.pin_study --cache
+build/cache --build build --out STUDY --definition ramp --load 9.6d --jobs 3` with the eleven cells,
+once with `--kit` on the five chains and once on the other eleven path cases, on cores 2 to 7 on
+2026-12-26, no transient beyond the build's waveform cache). It rewrote the libraries of a `make
+lib` build of 7e4307a's tree with the charge over the ramp at the build's slew (`corner`) and at the
+template's third slew, 174 ps, at both corners (`third`, the earlier definition), and timed every
+path case with both calculators, the case analysis of the path check and its `tmax` of 4 ps. The
+table gives the largest error over both corners, both edges and both calculators.
 
-| Load a drive | Fanout-of-four chains | Heavy chains | receiver_pair | Every other path | Rows past 10 %, both calculators |
-|---|---|---|---|---|---|
-| 6.6 fF | -6.6 % | +10.9 % | +8.2 % | -8.1 % | 4 |
-| 8 fF | -8.2 % | +10.4 % | +8.0 % | -8.2 % | 2 |
-| 9 fF | -9.1 % | +10.0 % | +7.8 % | -8.3 % | 2 |
-| 9.6 fF (written) | -9.6 % | +9.7 % | +7.7 % | -8.4 % | 0 |
-| 10 fF | -10.0 % | +9.5 % | +7.5 % | -8.4 % | 0 |
-| 12.2 fF | -11.5 % | +8.1 % | +6.7 % | -8.5 % | 2 |
+| Measuring slew | Fanout-of-four chains | Twenty inv_1 a side receiver | Eighty | receiver_pair | Every other path | Rows past 10 %, both calculators |
+|---|---|---|---|---|---|---|
+| 130 ps times the slew ratio (written) | -8.4 % | +7.2 % | +8.4 % | +6.1 % | -8.2 % | 0 |
+| 174 ps at both corners | -9.7 % | +9.7 % | +10.9 % | +7.7 % | -8.4 % | 2 |
 
-A receiver draws more of its Miller charge inside the driver's edge the lighter its own load, so
-each step up in the measured load lowers every figure. The chains whose side receivers drive one
-inv_1 read their worst fast at slow, and those whose side receivers drive twenty read theirs slow
-at typ. At 9.6 fF a drive the two are about equal in size, and every path holds 10 %. At 10 fF the
-light chain reads -9.97 %, so the window is narrow.
+With one slew at both corners every path loaded by pins reads slower at typ than at slow: the
+adders by about 4.8 points and the chains by 5 to 6. The receiver is 1.3 to 1.5 times slower at
+slow, so inside a fixed ramp it draws less of its Miller charge there, while in a path the drivers'
+edges slow down with it. The slow corner's slew ratio, 1.5, is the median over every built state of
+the slow corner's output slew over the typical one's at the third slew with 9.6 fF a drive, which
+the study prints (1.506). With it the light and the heavy chains read -7.1 and +8.4 % at typ and
+-8.4 and +6.5 % at slow in the clean-clone run of bd5e0c1, and the adders -2.3 to +2.2 % at both
+corners.
 
-Every path loaded by pins reads slower at typ than at slow: the adders by about 4.8 points,
-`compare` by about 3 and the chains by 5 to 6. At the third slew (174 ps) inv_1 `A` with 9.6 fF on its output draws 3.69 fF
-rising over the ramp at typ against 3.75 fF when the edge has settled, so the receiver finishes its
-own edge inside the ramp. At slow it draws 3.20 fF against 3.56 fF. In a path the driver's edge and
-the receiver's speed scale together with the corner, which one fixed slew does not, and that is the
-likely cause of the gap. A measuring slew that follows the corner's speed was not tried.
+The nominal 130 ps was chosen from the capacitance at seven slews from 50 to 329 ps with 9.6 fF a
+drive, written into the libraries of a `make lib` build of 6186ce9 and timed against that build's
+path runs at a `tmax` of 1 ps (one-off scripts, not committed). With 1.5 times the slew at slow,
+the path cases other than `heavy80_chain_300ps` read -10.2 to +5.3 % at 110 ps, -8.5 to +7.2 % at
+130 ps and -8.1 to +8.4 % at 150 ps, and `heavy80_chain_300ps` reads about 1.2 points above
+`heavy_chain_300ps`. 130 ps puts the light and the heavy chains about equally far from the bound.
+The load, 9.6 fF a drive, comes from an earlier run of the study at the third slew on the libraries
+of 1e38b55's tree (6.6 to 12.2 fF a drive), where a heavier load read the light chains faster and
+a lighter one the heavy chains slower.
 
 An earlier run of the study on the libraries of dcd4163's tree compared the charge between the
 input's slew thresholds (`slew`) with `ramp` at the third load, 6.6 and 12.2 fF a drive, on the
@@ -494,78 +507,108 @@ read the adders up to +11.0 % slow, and the charge to the delay threshold up to 
 
 ## Whole paths
 
-`python -m worstarc.checks.paths` times fifteen paths with OpenSTA on the written libraries and
+`python -m worstarc.checks.paths` times sixteen paths with OpenSTA on the written libraries and
 the same paths in ngspice on the kit netlists, one ngspice run of each path and corner timed with
 `dmp_ceff_two_pole` and with `ccs_ceff`. The bound is 10 %. `named` runs buf_8, mux2, a221oi and
 ebufn_2 into inv_1 over a short net, `bus` hands one net between two einvn_2, `metal1_select` is a
 slow select line over 1.5 mm of Metal1, and `three_state` runs xnor2_1 over `pi_300um`, then
 einvn_2 into inv_1. `adder_carry`, `adder_sum`, `compare`, `receiver_pair`, the two fanout-of-four
-chains and the two heavy chains have no wires, so their nets are loaded by pins alone (the section
-Pin capacitance). These are the figures of the two-core clean-clone run of 1e38b55, and every row
-passes.
+chains and the three heavy chains have no wires, so their nets are loaded by pins alone (the
+section Pin capacitance). These are the figures of the two-core clean-clone run of bd5e0c1, and
+every row passes.
 
 | Path | Corner | `dmp_ceff_two_pole` rise | fall | `ccs_ceff` rise | fall |
 |---|---|---|---|---|---|
-| adder_carry | typ_1p20V_25C | +1.7 % | +4.5 % | +1.7 % | +4.5 % |
-| adder_sum | typ_1p20V_25C | +2.0 % | +4.2 % | +2.0 % | +4.2 % |
-| bus | typ_1p20V_25C | -0.5 % | -1.2 % | -0.6 % | -1.2 % |
-| chain | typ_1p20V_25C | -1.7 % | -0.7 % | -0.9 % | +0.3 % |
-| compare | typ_1p20V_25C | -2.9 % | +1.4 % | -2.9 % | +1.4 % |
-| fanout | typ_1p20V_25C | +0.3 % | -0.6 % | +1.8 % | +0.6 % |
-| fo4_chain_20ps | typ_1p20V_25C | -1.8 % | -4.3 % | -1.8 % | -4.3 % |
-| fo4_chain_300ps | typ_1p20V_25C | -0.4 % | -2.6 % | -0.4 % | -2.6 % |
-| heavy_chain_20ps | typ_1p20V_25C | +9.1 % | +7.2 % | +9.1 % | +7.2 % |
-| heavy_chain_300ps | typ_1p20V_25C | +9.7 % | +7.9 % | +9.7 % | +7.9 % |
-| long_wire | typ_1p20V_25C | -1.6 % | -5.3 % | -0.8 % | -4.2 % |
-| metal1_select | typ_1p20V_25C | +0.4 % | -0.6 % | +0.8 % | +1.0 % |
-| named | typ_1p20V_25C | -1.8 % | +0.9 % | -1.6 % | +1.7 % |
-| receiver_pair | typ_1p20V_25C | +7.1 % | +7.7 % | +7.1 % | +7.7 % |
-| three_state | typ_1p20V_25C | +0.4 % | +1.1 % | +1.2 % | +1.5 % |
-| adder_carry | slow_1p08V_125C | -3.1 % | -0.3 % | -3.1 % | -0.3 % |
-| adder_sum | slow_1p08V_125C | -3.2 % | -0.5 % | -3.2 % | -0.5 % |
-| bus | slow_1p08V_125C | -2.2 % | -8.2 % | -2.4 % | -8.4 % |
-| chain | slow_1p08V_125C | -2.3 % | -1.1 % | -1.3 % | -0.3 % |
-| compare | slow_1p08V_125C | -5.5 % | -1.6 % | -5.5 % | -1.6 % |
-| fanout | slow_1p08V_125C | -1.1 % | -1.9 % | +0.0 % | -1.1 % |
-| fo4_chain_20ps | slow_1p08V_125C | -7.0 % | -9.6 % | -7.0 % | -9.6 % |
-| fo4_chain_300ps | slow_1p08V_125C | -5.5 % | -7.8 % | -5.5 % | -7.8 % |
-| heavy_chain_20ps | slow_1p08V_125C | +3.3 % | +1.1 % | +3.3 % | +1.1 % |
-| heavy_chain_300ps | slow_1p08V_125C | +4.1 % | +2.1 % | +4.1 % | +2.1 % |
+| adder_carry | typ_1p20V_25C | -0.6 % | +2.2 % | -0.6 % | +2.2 % |
+| adder_sum | typ_1p20V_25C | -0.3 % | +1.9 % | -0.3 % | +1.9 % |
+| bus | typ_1p20V_25C | -0.9 % | -1.5 % | -1.0 % | -1.6 % |
+| chain | typ_1p20V_25C | -1.9 % | -0.9 % | -1.1 % | +0.1 % |
+| compare | typ_1p20V_25C | -3.7 % | +0.5 % | -3.7 % | +0.5 % |
+| fanout | typ_1p20V_25C | -0.6 % | -1.3 % | +0.9 % | -0.1 % |
+| fo4_chain_20ps | typ_1p20V_25C | -4.3 % | -7.1 % | -4.3 % | -7.1 % |
+| fo4_chain_300ps | typ_1p20V_25C | -2.7 % | -5.2 % | -2.7 % | -5.2 % |
+| heavy80_chain_300ps | typ_1p20V_25C | +8.4 % | +6.6 % | +8.4 % | +6.6 % |
+| heavy_chain_20ps | typ_1p20V_25C | +6.3 % | +4.0 % | +6.3 % | +4.0 % |
+| heavy_chain_300ps | typ_1p20V_25C | +7.2 % | +5.1 % | +7.2 % | +5.1 % |
+| long_wire | typ_1p20V_25C | -1.7 % | -5.3 % | -0.9 % | -4.1 % |
+| metal1_select | typ_1p20V_25C | +0.2 % | -0.8 % | +0.6 % | +0.7 % |
+| named | typ_1p20V_25C | -2.1 % | +0.8 % | -1.9 % | +1.5 % |
+| receiver_pair | typ_1p20V_25C | +5.3 % | +6.1 % | +5.3 % | +6.1 % |
+| three_state | typ_1p20V_25C | -0.2 % | +0.5 % | +0.4 % | +0.8 % |
+| adder_carry | slow_1p08V_125C | -2.3 % | +0.5 % | -2.3 % | +0.5 % |
+| adder_sum | slow_1p08V_125C | -2.3 % | +0.3 % | -2.3 % | +0.3 % |
+| bus | slow_1p08V_125C | -2.1 % | -8.0 % | -2.3 % | -8.2 % |
+| chain | slow_1p08V_125C | -2.2 % | -1.0 % | -1.3 % | -0.2 % |
+| compare | slow_1p08V_125C | -5.2 % | -1.3 % | -5.2 % | -1.3 % |
+| fanout | slow_1p08V_125C | -0.7 % | -1.7 % | +0.4 % | -0.9 % |
+| fo4_chain_20ps | slow_1p08V_125C | -5.9 % | -8.4 % | -5.9 % | -8.4 % |
+| fo4_chain_300ps | slow_1p08V_125C | -4.4 % | -6.7 % | -4.4 % | -6.7 % |
+| heavy80_chain_300ps | slow_1p08V_125C | +6.5 % | +5.0 % | +6.5 % | +5.0 % |
+| heavy_chain_20ps | slow_1p08V_125C | +4.6 % | +2.5 % | +4.6 % | +2.5 % |
+| heavy_chain_300ps | slow_1p08V_125C | +5.3 % | +3.4 % | +5.3 % | +3.4 % |
 | long_wire | slow_1p08V_125C | -1.6 % | -5.0 % | -0.9 % | -2.9 % |
-| metal1_select | slow_1p08V_125C | -0.3 % | -0.6 % | +0.3 % | +0.6 % |
-| named | slow_1p08V_125C | -2.1 % | +0.2 % | -1.6 % | +0.8 % |
-| receiver_pair | slow_1p08V_125C | +4.4 % | +4.8 % | +4.4 % | +4.8 % |
-| three_state | slow_1p08V_125C | -0.7 % | +0.3 % | -0.4 % | +0.5 % |
+| metal1_select | slow_1p08V_125C | -0.2 % | -0.6 % | +0.4 % | +0.7 % |
+| named | slow_1p08V_125C | -1.9 % | +0.3 % | -1.5 % | +0.9 % |
+| receiver_pair | slow_1p08V_125C | +5.0 % | +5.6 % | +5.0 % | +5.6 % |
+| three_state | slow_1p08V_125C | -0.5 % | +0.5 % | -0.2 % | +0.8 % |
 
-The largest errors are `heavy_chain_300ps` rising at typ, +9.7 %, and `fo4_chain_20ps` falling at
-slow, -9.6 %. The four chains hold the same figures with both calculators, since every net is
+The largest errors are `heavy80_chain_300ps` rising at typ, +8.4 %, and `fo4_chain_20ps` falling
+at slow, -8.4 %. The five chains hold the same figures with both calculators, since every net is
 lumped, and OpenSTA gives the heavy chains exactly the delays of the fanout-of-four chains, because
-it sees the same pins on every net. On the written libraries of b4832e0 (6.6 fF a drive) the heavy
-chains read +10.3 and +10.9 % rising at typ with both calculators, past the bound, in a run of the
-path check with these cases on cores 0 and 1 of the working tree. `bus` falling at slow reads
--8.2 % (-8.4 % with `ccs_ceff`). `three_state` reads -0.7 to +1.5 %, because the path check
-disables xnor2's `when !B` group at `u1/Y` (Design, section Checks).
+it sees the same pins on every net. On the libraries of a `make lib` build of 6186ce9 (the third
+slew at both corners) `heavy80_chain_300ps` read +10.9 % rising and +9.5 % falling at typ with both
+calculators, past the bound, against ngspice runs at a `tmax` of 1 ps on cores 0 and 1 (one-off
+script over the path check's code). `bus` falling at slow reads -8.0 % (-8.2 % with `ccs_ceff`).
+`three_state` reads -0.5 to +0.8 %, because the path check disables xnor2's `when !B` group at
+`u1/Y` (Design, section Checks).
 
-`receiver_pair` times inv_1 into one receiver inv_1 whose output carries 9.6 fF, the point at which
-the library measures the receiver's capacitance, and reads +4.4 to +7.7 %: the figure holds the
-charge over the receiver's whole input ramp, more than the driver delivers by its own delay
-threshold. With the load at 6.6 fF a drive the driver's delay alone (`u1/Y`) read +11.4 and +13.0 %
-at typ and +7.9 and +9.3 % at slow with both calculators, past the 10 % that a `[stage]` may have,
-so the pair has no stage. With inv_1 `A` doubled it read +42.0 to +57.6 %, and halved -13.6 to
--17.0 % (one-off copies of the libraries of dcd4163, `dmp_ceff_two_pole`, not committed).
+The kit's own libraries (NLDM only) were timed on the chains by the pin capacitance study against
+the same ngspice runs as the written libraries, with `dmp_ceff_two_pole` and with no bound (both
+calculators give the same figures on these lumped nets):
 
-`make pinload` measures inv_1 `A` at the build's point in a fresh deck of the path check (a ramp at
-the third slew, 9.6 fF on the output) and holds each written edge within 2 % of it, and the written
-edges in its order where its edges lie more than 0.5 % apart. Figures of the same run:
+| Path | Corner | Written rise | Written fall | Kit rise | Kit fall |
+|---|---|---|---|---|---|
+| fo4_chain_20ps | typ_1p20V_25C | -4.3 % | -7.1 % | -5.8 % | -4.0 % |
+| fo4_chain_300ps | typ_1p20V_25C | -2.7 % | -5.2 % | -5.4 % | -4.1 % |
+| heavy_chain_20ps | typ_1p20V_25C | +6.3 % | +4.0 % | +4.6 % | +7.4 % |
+| heavy_chain_300ps | typ_1p20V_25C | +7.2 % | +5.1 % | +4.2 % | +6.3 % |
+| heavy80_chain_300ps | typ_1p20V_25C | +8.4 % | +6.7 % | +5.3 % | +7.9 % |
+| fo4_chain_20ps | slow_1p08V_125C | -5.8 % | -8.4 % | -7.3 % | -5.3 % |
+| fo4_chain_300ps | slow_1p08V_125C | -4.4 % | -6.7 % | -6.2 % | -4.6 % |
+| heavy_chain_20ps | slow_1p08V_125C | +4.7 % | +2.5 % | +3.0 % | +5.9 % |
+| heavy_chain_300ps | slow_1p08V_125C | +5.3 % | +3.4 % | +3.3 % | +5.7 % |
+| heavy80_chain_300ps | slow_1p08V_125C | +6.6 % | +5.0 % | +4.5 % | +7.4 % |
+
+The kit holds 10 % on these paths as well, so no wider bound is taken for a class of arcs.
+
+The path check's ngspice runs take a `tmax` of 4 ps. Against 1 ps, on every path case at both
+corners on the libraries of a `make lib` build of 6186ce9, no ngspice path delay moved by more
+than 0.028 % (`compare` rising at typ, 0.27057 against 0.27065 ns), a chain by more than 0.012 %
+and an RC case by more than 0.0015 % (one-off scripts, not committed). `heavy80_chain_300ps` took
+194 s at typ and 262 s at slow at 4 ps, against 657 s and 877 s at 1 ps.
+
+`receiver_pair` times inv_1 into one receiver inv_1 whose output carries 9.6 fF, the load at which
+the library measures the receiver's capacitance, with about 174 ps at the receiver's input at typ,
+and reads +5.0 to +6.1 %: the figure holds the charge over the receiver's whole input ramp, more
+than the driver delivers by its own delay threshold. With the load at 6.6 fF a drive the driver's
+delay alone (`u1/Y`) read +11.4 and +13.0 % at typ and +7.9 and +9.3 % at slow with both
+calculators, past the 10 % that a `[stage]` may have, so the pair has no stage. With inv_1 `A`
+doubled it read +42.0 to +57.6 %, and halved -13.6 to -17.0 % (one-off copies of the libraries of
+dcd4163, `dmp_ceff_two_pole`, not committed).
+
+`make pinload` measures inv_1 `A` at the build's point in a fresh deck of the path check (a ramp of
+130 ps at typ and 195 ps at slow, 9.6 fF on the output) and holds each written edge within 2 % of
+it, and the written edges in its order where its edges lie more than 0.5 % apart. Figures of the
+same run:
 
 | Corner | Edge | Written fF | ngspice fF | Error |
 |---|---|---|---|---|
-| typ_1p20V_25C | rise | 3.6906 | 3.6912 | -0.02 % |
-| typ_1p20V_25C | fall | 3.5715 | 3.5715 | +0.00 % |
-| slow_1p08V_125C | rise | 3.1987 | 3.1996 | -0.03 % |
-| slow_1p08V_125C | fall | 3.0851 | 3.0861 | -0.03 % |
+| typ_1p20V_25C | rise | 3.5441 | 3.5433 | +0.02 % |
+| typ_1p20V_25C | fall | 3.3903 | 3.3917 | -0.04 % |
+| slow_1p08V_125C | rise | 3.2714 | 3.2712 | +0.01 % |
+| slow_1p08V_125C | fall | 3.1528 | 3.1528 | +0.00 % |
 
-The fresh run's edges lie 3.4 % apart at typ and 3.7 % at slow. The committed sample with its edges
+The fresh run's edges lie 4.5 % apart at typ and 3.8 % at slow. The committed sample with its edges
 swapped, or with both doubled or halved, fails the check (`tests/test_pin_load.py`).
 
 ### Three-state disable transitions
