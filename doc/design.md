@@ -103,17 +103,18 @@ sets each driver's load, and the NLDM table it is read in was built on a linear 
 of its Miller charge a receiver draws inside the driver's transition depends on the receiver's own
 load and on the driver's edge against the receiver's own speed. A receiver that drives one small
 cell switches while its input is still on its edge and draws nearly all of it. A receiver that
-drives eighty hardly moves during the edge and draws little. One figure must serve both, so the pin
-capacitance is the charge over the whole input ramp with 9.6 fF a drive on the output and a 130 ps
-input slew at typ. In a path the drivers' edges and the receivers slow down together at the slow
-corner, so the measuring slew is scaled by the corner's slew ratio: 1.5 at slow (195 ps), the median
-of the slow corner's output slew over the typical one's at that point over every built state. At
-this point a chain whose side receivers each drive one inv_1 and a chain whose side receivers each
-drive eighty (about 290 fF, near inv_1's `max_capacitance` of 300 fF) read worst errors of about
-the same size, one fast and one slow, at both corners, and every path case holds its bound (Results,
-sections Pin capacitance and Whole paths). The path cases do not hold a side receiver lighter than
-one inv_1. The figure also reads a driver's own delay into a single receiver slow, because it holds
-more charge than the driver has delivered when its output crosses its delay threshold.
+drives eighty inv_1 hardly moves during the edge and draws little. One figure must serve both, so
+the pin capacitance is the charge over the whole input ramp with 9.6 fF a drive on the output and a
+130 ps input slew at typ. In a path the drivers' edges and the receivers slow down together at the
+slow corner, so the measuring slew is scaled by the corner's slew ratio: 1.5 at slow (195 ps), the
+median, over every built state, of the slow corner's output slew over the typical one's at the
+template's third slew with 9.6 fF a drive. At this point a chain whose side receivers each drive one
+inv_1 and a chain whose side receivers each drive eighty (about 290 fF, near inv_1's
+`max_capacitance` of 300 fF) read worst errors of about the same size, one fast and one slow, at
+both corners, and every path case holds its bound (Results, sections Pin capacitance and Whole
+paths). The path cases do not hold a side receiver lighter than one inv_1. The figure also reads a
+driver's own delay into a single receiver slow, because it holds more charge than the driver has
+delivered when its output crosses its delay threshold.
 
 The figure is checked against a second simulation (`make pinload`): inv_1 driven by a ramp at the
 same point in a fresh deck of the path check (`tests/cases/pin_load/receiver.toml`), whose charge

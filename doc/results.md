@@ -464,14 +464,15 @@ Characterisation). The figures, in fF, are those of the two-core clean-clone run
 | einvn_2 `A` | 5.65 | 5.19 | 5.21 | 4.83 |
 | einvn_2 `TE_B` | 5.36 | 5.51 | 5.06 | 5.20 |
 
-The slew was chosen by the pin capacitance study (`python -m worstarc.checks.pin_study --cache
-build/cache --build build --out STUDY --definition ramp --load 9.6d --jobs 3` with the eleven cells,
-once with `--kit` on the five chains and once on the other eleven path cases, on cores 2 to 7 on
-2026-12-26, no transient beyond the build's waveform cache). It rewrote the libraries of a `make
-lib` build of 7e4307a's tree with the charge over the ramp at the build's slew (`corner`) and at the
-template's third slew, 174 ps, at both corners (`third`, the earlier definition), and timed every
-path case with both calculators, the case analysis of the path check and its `tmax` of 4 ps. The
-table gives the largest error over both corners, both edges and both calculators.
+The pin capacitance study (`python -m worstarc.checks.pin_study --cache build/cache --build build
+--out STUDY --definition ramp --load 9.6d --jobs 3` with the eleven cells, once with `--kit` on the
+five chains and once on the other eleven path cases, the code of bd5e0c1 on cores 2 to 7 on
+2026-12-26, no transient beyond the build's waveform cache) compares the written slew with the
+earlier one. It rewrote the libraries of a `make lib` build of 7e4307a's tree with the charge over
+the ramp at the build's slew (`corner`) and at the template's third slew, 174 ps, at both corners
+(`third`, the earlier definition), and timed every path case with both calculators, the case
+analysis of the path check and its `tmax` of 4 ps. The table gives the largest error over both
+corners, both edges and both calculators.
 
 | Measuring slew | Fanout-of-four chains | Twenty inv_1 a side receiver | Eighty | receiver_pair | Every other path | Rows past 10 %, both calculators |
 |---|---|---|---|---|---|---|
@@ -562,9 +563,11 @@ script over the path check's code). `bus` falling at slow reads -8.0 % (-8.2 % w
 `three_state` reads -0.5 to +0.8 %, because the path check disables xnor2's `when !B` group at
 `u1/Y` (Design, section Checks).
 
-The kit's own libraries (NLDM only) were timed on the chains by the pin capacitance study against
-the same ngspice runs as the written libraries, with `dmp_ceff_two_pole` and with no bound (both
-calculators give the same figures on these lumped nets):
+The kit's own libraries (NLDM only) were timed on the chains by the pin capacitance study (section
+Pin capacitance) on the same ngspice runs as its libraries at the written point, with
+`dmp_ceff_two_pole` and no bound. Both calculators give the same figures on these lumped nets. The
+study measures the capacitance again from the waveform cache, within 0.1 % of the written figures,
+so four rows differ from the table above by a tenth of a point.
 
 | Path | Corner | Written rise | Written fall | Kit rise | Kit fall |
 |---|---|---|---|---|---|
@@ -585,7 +588,8 @@ The path check's ngspice runs take a `tmax` of 4 ps. Against 1 ps, on every path
 corners on the libraries of a `make lib` build of 6186ce9, no ngspice path delay moved by more
 than 0.028 % (`compare` rising at typ, 0.27057 against 0.27065 ns), a chain by more than 0.012 %
 and an RC case by more than 0.0015 % (one-off scripts, not committed). `heavy80_chain_300ps` took
-194 s at typ and 262 s at slow at 4 ps, against 657 s and 877 s at 1 ps.
+194 s at typ and 262 s at slow at 4 ps, with three runs on three cores, and 657 s and 877 s at 1 ps
+alone on a core.
 
 `receiver_pair` times inv_1 into one receiver inv_1 whose output carries 9.6 fF, the load at which
 the library measures the receiver's capacitance, with about 174 ps at the receiver's input at typ,
