@@ -83,7 +83,7 @@ def test_pin_capacitance_load_scales_with_the_drive(tmp_path, cell, drive, expec
 @pytest.mark.parametrize("corner, expected", [("typ_1p20V_25C", 0.13), ("slow_1p08V_125C", 0.195)])
 def test_pin_capacitance_slew_follows_the_corner(corner, expected):
     print(f"an input's capacitance is measured at {expected} ns at {corner}")
-    assert capacitance_slew(kitlib.corner(corner), 1e-9) == pytest.approx(expected)
+    assert capacitance_slew(kitlib.corner(corner), 1e-9) == pytest.approx(expected, rel=1e-9, abs=0)
 
 
 def test_pin_capacitance_load_of_a_three_state_output_holds_its_own(tmp_path):

@@ -266,7 +266,8 @@ def test_slew_ratio_is_the_median_over_the_states(slow):
     typical = {"sg13g2_inv_1": {"A->Y rise": 0.1, "A->Y fall": 0.1}, "sg13g2_nand2_1": {"A->Y rise": 0.1}}
     found = {"sg13g2_inv_1": {"A->Y rise": slow[0], "A->Y fall": slow[1]}, "sg13g2_nand2_1": {"A->Y rise": slow[2]}}
     ratios = pin_study.slew_ratios({"typ_1p20V_25C": typical, "slow_1p08V_125C": found})
-    assert ratios == {"slow_1p08V_125C": pytest.approx(1.5), "typ_1p20V_25C": pytest.approx(1.0)}
+    assert ratios == {"slow_1p08V_125C": pytest.approx(1.5, rel=1e-9, abs=0),
+                      "typ_1p20V_25C": pytest.approx(1.0, rel=1e-9, abs=0)}
 
 
 def test_slew_ratio_needs_every_state_at_the_nominal_corner():
