@@ -161,7 +161,7 @@ def test_candidates_name_each_definition_at_each_load_and_slew():
 
 
 @pytest.mark.parametrize("corner", ["typ_1p20V_25C", "slow_1p08V_125C"])
-def test_study_slew_of_the_written_point_is_the_builds(tmp_path, corner):
+def test_study_slew_of_the_written_point_is_the_builds(corner):
     print(f"{corner}: the study's corner slew is the build's, its third slew the template's")
     from worstarc.characterise.cell import capacitance_slew
     header = kitlib.header(corner)

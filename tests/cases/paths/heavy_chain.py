@@ -1,17 +1,12 @@
 # Heavy fanout chain netlist
 
+import re
 from pathlib import Path
 
-STAGES = [
-    "sg13g2_inv_1 u0 (.A(in), .Y(n1));",
-    "sg13g2_nand2_1 u1 (.A(n1), .B(high), .Y(n2));",
-    "sg13g2_nor2_1 u2 (.A(low), .B(n2), .Y(n3));",
-    "sg13g2_inv_1 u3 (.A(n3), .Y(n4));",
-    "sg13g2_nand2_1 u4 (.A(high), .B(n4), .Y(n5));",
-    "sg13g2_nor2_1 u5 (.A(n5), .B(low), .Y(n6));",
-    "sg13g2_xor2_1 u6 (.A(low), .B(n6), .X(n7));",
-    "sg13g2_inv_1 u7 (.A(n7), .Y(out));",
-]
+# the eight stages of fo4_chain, read from its netlist so that the chains stay the same path
+STAGE = re.compile(r"^\s*(sg13g2_\w+ u\d+ \(.*\);)$")
+STAGES = [match.group(1) for line in Path(__file__).with_name("fo4_chain.v").read_text().splitlines()
+          if (match := STAGE.match(line))]
 SIDE = 3
 
 # module name by the count of inv_1 behind each side receiver
