@@ -96,13 +96,21 @@ The chain with eighty inv_1 behind each side receiver (1,709 cells) and the slew
 corner came with a `tmax` of 4 ps for the path check's ngspice runs (section Whole paths). The
 clean clone of bd5e0c1, alone on cores 0 and 1 from 16:18:14 UTC on 2026-12-26, passed in 35 min
 21 s: tests 161 s, the build 937 s over 36,722 transients (45.1 ms a transient), the paths 481 s for
-32 path and corner runs, playback 230 s and faults 128 s. Clean clones of 6227396 and 0b576c3 (the
-documents and two tests' tolerances on top of it), alone on cores 0 and 1 from 17:01:20 and
-17:39:46 UTC, passed in 36 min 36 s and 37 min 24 s: builds of 1,011 s and 1,043 s (48.3 and 50.0
-ms a transient) and paths of 480 s and 500 s, with the same figures. 37 min 24 s is the slowest
-measured run of this tree, so it is the CI figure, inside the architecture's 45 minutes. The machine
-has run the same build at 45 to 75 ms a transient on this day, and in the contended run of 1e38b55
-(74.6 ms a transient) the build alone took 1,553 s, about 8 minutes more than here.
+32 path and corner runs, playback 230 s and faults 128 s. Clean clones of four later commits of the
+same change (documents, tests and the heavy chains' generator, which writes the same netlists),
+alone on cores 0 and 1, passed with the same figures:
+
+| Commit | Started (UTC) | Wall time | Build | ms a transient | Paths |
+|---|---|---|---|---|---|
+| 6227396 | 17:01:20 | 36 min 36 s | 1,011 s | 48.3 | 480 s |
+| 0b576c3 | 17:39:46 | 37 min 24 s | 1,043 s | 50.0 | 500 s |
+| bb03cfe | 18:18:46 | 35 min 12 s | 964 s | 46.3 | 456 s |
+| b171ac3 | 18:57:29 | 37 min 49 s | 1,031 s | 49.1 | 491 s |
+
+37 min 49 s is the slowest measured run of this change, so it is the CI figure, inside the
+architecture's 45 minutes. The machine has run the same build at 45 to 75 ms a transient on this
+day, and in the contended run of 1e38b55 (74.6 ms a transient) the build alone took 1,553 s, about 8
+minutes more than here.
 
 ### The judge study
 
